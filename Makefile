@@ -1,0 +1,47 @@
+# comet-rx: make lane (the lane at typical, results table and eye plot), make test (all tests)
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all setup lane lane-behavioural test pytest logic signoff channel sizing plots clean
+
+all: test
+
+# Python packages the project imports; the EDA tools (ngspice, iverilog, signoff) are the machine's.
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# The whole transistor lane at one corner (default tt): prints the figures and writes the eye plot.
+lane: setup
+	$(PYTHON) -m comet.lane --corner $(CORNER) --plot docs/plots/eye_$(CORNER).png
+
+lane-behavioural: setup
+	$(PYTHON) -m comet.lane --corner $(CORNER) --behavioural all
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	$(PYTHON) tb/run_logic.py
+
+signoff:
+	signoff run signoff/comet_rx.toml
+
+# The test command (.ci/run calls it): unit tests, logic tests, then the sign-off run, then the
+# list of what is not met yet.
+test: setup
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) tb/run_logic.py
+	signoff run signoff/comet_rx.toml
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+# Generators of committed files
+channel:
+	$(PYTHON) -m channel.fit
+	$(PYTHON) channel/plot.py
+
+sizing:
+	$(PYTHON) -m comet.sizing
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+* comet-rx ctle bench: ctle1 -> ctle2 into four slicer inputs, AC at code 15 and at code 0
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/ctle1.spice
+.include ../blocks/ctle2.spice
+* Two copies of the data path side by side, each on its own supply: code 15 (b3..b0 = 1111, most
+* boost) and code 0 (least). Inputs at the pad common mode (2/3 of vdd, as rx_term sets it),
+* +-0.5 V AC differential, so v(outp) - v(outn) is the gain.
+* The four slicers are lumped (their transistor inputs are not in this bench): 4 x 10 fF a side to
+* vss, and their four 2 x 50 kohm common-mode senses as 12.5 kohm a side to one node with
+* 4 x 200 fF of filter capacitance (block interfaces; the sa_latch input network).
+* Each 50 uA bias reference is pushed from the chain's own supply into its ibias pin, so idd_ma
+* counts both stages and both references.
+.param vcm_in={vdd*2/3}
+
+* ---- code 15
+vdd15 vdd15 0 dc {vdd}
+vhi15 hi15 0 dc {vdd}
+ia15 vdd15 iba15 dc 50u
+ib15 vdd15 ibb15 dc 50u
+vip15 ip15 0 dc {vcm_in} ac 0.5
+vin15 in15 0 dc {vcm_in} ac 0.5 180
+X1c15 ip15 in15 m1p15 m1n15 hi15 hi15 hi15 hi15 iba15 vdd15 0 ctle1
+X2c15 m1p15 m1n15 op15 on15 hi15 hi15 hi15 hi15 ibb15 vdd15 0 ctle2
+cslp15 op15 0 40f
+csln15 on15 0 40f
+rcmp15 op15 cm15 12.5k
+rcmn15 on15 cm15 12.5k
+ccm15 cm15 0 800f
+
+* ---- code 0
+vdd0 vdd0 0 dc {vdd}
+va0 lo0 0 dc 0
+ia0 vdd0 iba0 dc 50u
+ib0 vdd0 ibb0 dc 50u
+vip0 ip0 0 dc {vcm_in} ac 0.5
+vin0 in0 0 dc {vcm_in} ac 0.5 180
+X1c0 ip0 in0 m1p0 m1n0 lo0 lo0 lo0 lo0 iba0 vdd0 0 ctle1
+X2c0 m1p0 m1n0 op0 on0 lo0 lo0 lo0 lo0 ibb0 vdd0 0 ctle2
+cslp0 op0 0 40f
+csln0 on0 0 40f
+rcmp0 op0 cm0 12.5k
+rcmn0 on0 cm0 12.5k
+ccm0 cm0 0 800f
+
+.control
+set num_threads=1
+op
+let idd_ma = -i(vdd15)*1e3
+let idd0_ma = -i(vdd0)*1e3
+let ocm1_v = (v(m1p15)+v(m1n15))/2
+let ocm2_v = (v(op15)+v(on15))/2
+let ocm1_code0_v = (v(m1p0)+v(m1n0))/2
+let ocm2_code0_v = (v(op0)+v(on0))/2
+echo "idd_ma = $&idd_ma"
+echo "idd0_ma = $&idd0_ma"
+echo "ocm1_v = $&ocm1_v"
+echo "ocm2_v = $&ocm2_v"
+echo "ocm1_code0_v = $&ocm1_code0_v"
+echo "ocm2_code0_v = $&ocm2_code0_v"
+
+ac dec 100 1e6 20e9
+let g15 = db(v(op15)-v(on15))
+let g0 = db(v(op0)-v(on0))
+let g1st = db(v(m1p15)-v(m1n15))
+let dg15 = deriv(g15)
+let dg0 = deriv(g0)
+meas ac dcg15 find g15 at=1e6
+meas ac g1g15 find g15 at=1e9
+meas ac pk15 max g15
+meas ac fpk15 when dg15=0 fall=last
+meas ac dcg0 find g0 at=1e6
+meas ac g1g0 find g0 at=1e9
+meas ac pk0 max g0
+meas ac fpk0 when dg0=0 fall=last
+meas ac dcg1st find g1st at=1e6
+meas ac g1g1st find g1st at=1e9
+* upper -3 dB point from the peak (the second pole seen at the output), code 15
+let lvl15 = pk15 - 3
+meas ac f3hi15 when g15=$&lvl15 fall=last
+
+let boost_db = g1g15 - dcg15
+let dc_gain_db = dcg15
+let gain_1g_db = g1g15
+let peak_db = pk15
+let f_peak_ghz = fpk15/1e9
+let f_3db_ghz = f3hi15/1e9
+let boost_ctle1_db = g1g1st - dcg1st
+let boost0_db = g1g0 - dcg0
+let dc_gain0_db = dcg0
+let gain0_1g_db = g1g0
+let peak0_db = pk0
+let f_peak0_ghz = fpk0/1e9
+echo "boost_db = $&boost_db"
+echo "dc_gain_db = $&dc_gain_db"
+echo "gain_1g_db = $&gain_1g_db"
+echo "peak_db = $&peak_db"
+echo "f_peak_ghz = $&f_peak_ghz"
+echo "f_3db_ghz = $&f_3db_ghz"
+echo "boost_ctle1_db = $&boost_ctle1_db"
+echo "boost0_db = $&boost0_db"
+echo "dc_gain0_db = $&dc_gain0_db"
+echo "gain0_1g_db = $&gain0_1g_db"
+echo "peak0_db = $&peak0_db"
+echo "f_peak0_ghz = $&f_peak0_ghz"
+.endc
+.end

@@ -1,0 +1,137 @@
+* comet-rx pad bench: on-die capacitance at each pad and differential return loss of the front end
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/esd_clamp.spice
+.include ../blocks/rail_clamp.spice
+.include ../blocks/rx_term.spice
+.include ../blocks/ctle1.spice
+.include ../blocks/ctle2.spice
+.include ../blocks/levels/frontend.spice
+* The lane's input: frontend (clamps, rail clamp, termination, wire loads) -> ctle1 -> ctle2 into
+* four lumped slicer inputs (4 x 10 fF a side, 4 x 2 x 50 kohm common-mode sense), CTLE code 8
+* (b3..b0 = 1000, the middle of the range). The pads are driven differentially, +-0.5 V AC from
+* ideal sources through 1 uF (a short at 10 MHz and above; the pads keep the common mode that
+* rx_term sets). With the drive balanced, rx_term's centre tap is an AC ground, so
+* Y = i/v at a pad is 1/R_leg + j*w*C and C = Im(Y)/(2 pi f) is the pad's on-die capacitance.
+* Bond pads (100 fF a pad) are left out of cpad_ff and put in for the return loss only.
+*
+* Contributors (design review R6), each measured the same way at 1 GHz on a copy of its own at the
+* same bias: esd_clamp alone (c_esd_ff), split into ggNMOS and PMOS drain from the devices'
+* operating-point capacitances (junction capbd plus gate overlap cgdo; schematic only);
+* rx_term alone (c_term_ff: the legs' poly body); ctle1 with ctle2 behind it (c_ctle1_ff: its input
+* with its Miller gain); wiring (c_wire_ff) is the whole frontend less esd_clamp and rx_term.
+.param vcm_in={vdd*2/3}
+
+* ===== the lane input, at the pads (no bond pads): cpad_ff
+vdd vdd 0 dc {vdd}
+vhi hi 0 dc {vdd}
+vlo lo 0 dc 0
+ia vdd iba dc 50u
+ib vdd ibb dc 50u
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+ccp sp padp 1u
+ccn sn padn 1u
+Xfe padp padn vdd 0 frontend
+X1 padp padn m1p m1n hi lo lo lo iba vdd 0 ctle1
+X2 m1p m1n o2p o2n hi lo lo lo ibb vdd 0 ctle2
+cslp o2p 0 40f
+csln o2n 0 40f
+rcmp o2p cm 12.5k
+rcmn o2n cm 12.5k
+ccm cm 0 800f
+
+* ===== the same with the 100 fF bond pads: return loss
+vdb vdb 0 dc {vdd}
+iab vdb ibab dc 50u
+ibb vdb ibbb dc 50u
+vbp bsp 0 dc 0 ac 0.5
+vbn bsn 0 dc 0 ac 0.5 180
+cbcp bsp bpadp 1u
+cbcn bsn bpadn 1u
+cbondp bpadp 0 100f
+cbondn bpadn 0 100f
+Xfeb bpadp bpadn vdb 0 frontend
+X1b bpadp bpadn bm1p bm1n vdb 0 0 0 ibab vdb 0 ctle1
+X2b bm1p bm1n bo2p bo2n vdb 0 0 0 ibbb vdb 0 ctle2
+cblp bo2p 0 40f
+cbln bo2n 0 40f
+rbcp bo2p bcm 12.5k
+rbcn bo2n bcm 12.5k
+cbcm bcm 0 800f
+
+* ===== contributors, each on a copy at the pad common mode
+* esd_clamp alone
+vde vde 0 dc {vdd}
+vep ep 0 dc {vcm_in} ac 1
+Xesd ep vde 0 esd_clamp
+* rx_term alone, driven differentially
+vdt vdt 0 dc {vdd}
+vtp tsp 0 dc 0 ac 0.5
+vtn tsn 0 dc 0 ac 0.5 180
+ctp tsp tp 1u
+ctn tsn tn 1u
+Xterm tp tn vdt 0 rx_term
+* frontend alone, driven differentially (for the wiring)
+vdf vdf 0 dc {vdd}
+vfp fsp 0 dc 0 ac 0.5
+vfn fsn 0 dc 0 ac 0.5 180
+cfp fsp fp 1u
+cfn fsn fn 1u
+Xfeo fp fn vdf 0 frontend
+* ctle1 input, with ctle2 and the slicer load behind it, at code 8
+vdc vdc 0 dc {vdd}
+iac vdc ibac dc 50u
+ibc vdc ibbc dc 50u
+vcp cip 0 dc {vcm_in} ac 0.5
+vcn cin 0 dc {vcm_in} ac 0.5 180
+X1c cip cin cm1p cm1n vdc 0 0 0 ibac vdc 0 ctle1
+X2c cm1p cm1n co2p co2n vdc 0 0 0 ibbc vdc 0 ctle2
+cclp co2p 0 40f
+ccln co2n 0 40f
+rccp co2p ccm 12.5k
+rccn co2n ccm 12.5k
+cccm ccm 0 800f
+
+.control
+set num_threads=1
+op
+* ggNMOS and PMOS drain capacitance from the operating point (schematic devices of esd_clamp)
+let c_ggnmos_ff = (@m.xesd.xn.msky130_fd_pr__nfet_01v8[capbd] + @m.xesd.xn.msky130_fd_pr__nfet_01v8[cgdo])*1e15
+let c_pmos_ff = (@m.xesd.xp.msky130_fd_pr__pfet_01v8[capbd] + @m.xesd.xp.msky130_fd_pr__pfet_01v8[cgdo])*1e15
+echo "c_ggnmos_ff = $&c_ggnmos_ff"
+echo "c_pmos_ff = $&c_pmos_ff"
+
+ac lin 1 1e9 1e9
+let w = 2*pi*1e9
+* current into each pad: through the 1 uF from its source (i(v) flows into the source's + node)
+let cp = imag(-i(vsp)/v(padp))/w*1e15
+let cn = imag(-i(vsn)/v(padn))/w*1e15
+echo "cpad_ff = $&cp"
+echo "cpad_ff = $&cn"
+let cpadp_ff = cp
+let cpadn_ff = cn
+echo "cpadp_ff = $&cpadp_ff"
+echo "cpadn_ff = $&cpadn_ff"
+let c_esd_ff = imag(-i(vep)/v(ep))/w*1e15
+let c_term_ff = imag(-i(vtp)/v(tp))/w*1e15
+let c_ctle1_ff = imag(-i(vcp)/v(cip))/w*1e15
+let c_fe_ff = imag(-i(vfp)/v(fp))/w*1e15
+let c_wire_ff = c_fe_ff - c_esd_ff - c_term_ff
+echo "c_esd_ff = $&c_esd_ff"
+echo "c_term_ff = $&c_term_ff"
+echo "c_ctle1_ff = $&c_ctle1_ff"
+echo "c_wire_ff = $&c_wire_ff"
+let r_leg_ohm = 1/real(-i(vtp)/v(tp))
+echo "r_leg_ohm = $&r_leg_ohm"
+
+* differential return loss against 100 ohm, bond pads in, 10 MHz to 1 GHz
+ac dec 50 1e7 1e9
+let zd = (v(bpadp) - v(bpadn))/(-i(vbp))
+let gam = (zd - 100)/(zd + 100)
+let rl = -db(gam)
+let rl_min_db = vecmin(rl)
+let rdiff_10m_ohm = real(zd[0])
+echo "rl_min_db = $&rl_min_db"
+echo "rdiff_10m_ohm = $&rdiff_10m_ohm"
+.endc
+.end

@@ -1,0 +1,134 @@
+"""Figures of the pi bench (benches/pi.sp) from the wrdata file it writes.
+
+Usage: python3 benches/pi_post.py [pi_wave.txt] [-v]   (-v adds the per-code phases, steps, duties)
+
+The deck holds code 0 for a 4 ns lead-in, then steps the interpolator code every 4 ns (four 1 GHz
+periods a code), c = floor((time - 4 ns) / 4 ns) mod 64. For each code, in its last period (3 to 4 ns
+after the code changed), the phase is the first ck0 rising crossing of vdd/2 less the I source's
+rising zero crossing, modulo one period. The 64 steps are the phase differences of consecutive codes,
+63 -> 0 included, each folded into (-T/2, T/2]. The duty cycle of ck0 is taken over the last full
+period of each code (rising edge in the third period to the next rising edge). pi_amp_mv is the
+smallest peak a side of the pi output, (max - min) / 4 of v(pio) - v(pin) in the last period.
+Currents are the mean over the whole run (supply sources deliver a negative current).
+
+Prints `name = value` lines. Exits non-zero when the file is short, empty, not numeric, or when an
+edge that a figure needs is missing: a figure that cannot be measured is never printed.
+"""
+import sys
+
+import numpy as np
+
+T = 1e-9           # clock period
+T_CODE = 4e-9      # time a code is held
+T_LEAD = 4e-9      # lead-in at code 0 before the stepping starts
+N_CODES = 64
+
+
+class PostError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    with open(path) as f:
+        header = f.readline().split()
+        if not header:
+            raise PostError(f"{path}: empty file")
+        rows = []
+        for n, line in enumerate(f, start=2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(header):
+                raise PostError(f"{path}:{n}: {len(parts)} columns, header has {len(header)}")
+            try:
+                rows.append([float(p) for p in parts])
+            except ValueError as e:
+                raise PostError(f"{path}:{n}: not a number ({e})")
+    data = np.array(rows)
+    if data.size == 0:
+        raise PostError(f"{path}: no data rows")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: nan or inf in the data")
+    return {h: data[:, i] for i, h in enumerate(header)}
+
+
+def crossings(t, v, level, rising):
+    """Linear-interpolated crossing times of v through level (rising or falling)."""
+    y = v - level
+    if rising:
+        i = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    else:
+        i = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    return t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def first_in(times, lo, hi, what):
+    sel = times[(times >= lo) & (times < hi)]
+    if sel.size == 0:
+        raise PostError(f"no {what} between {lo * 1e9:.3f} and {hi * 1e9:.3f} ns")
+    return sel[0]
+
+
+def figures(w):
+    t = w["time"]
+    if t[-1] < T_LEAD + N_CODES * T_CODE - 0.5 * T:
+        raise PostError(f"run ends at {t[-1] * 1e9:.1f} ns, before the last code's last period")
+    vdd = float(np.mean(w["v(vddp)"]))
+    half = vdd / 2
+    ref = crossings(t, w["v(ckip)"] - w["v(ckin)"], 0.0, True)
+    ck_r = crossings(t, w["v(ck0)"], half, True)
+    ck_f = crossings(t, w["v(ck0)"], half, False)
+    pid = w["v(pio)"] - w["v(pin)"]
+
+    phase = np.empty(N_CODES)
+    duty = np.empty(N_CODES)
+    amp = np.empty(N_CODES)
+    for c in range(N_CODES):
+        last = T_LEAD + c * T_CODE + 3 * T
+        r = first_in(ref, last - 1e-12, last + T - 1e-12, f"I zero crossing, code {c}")
+        e = first_in(ck_r, last, last + T, f"ck0 rising edge, code {c}")
+        phase[c] = (e - r) % T
+        r1 = first_in(ck_r, last - T, last, f"ck0 rising edge, code {c}, third period")
+        f1 = first_in(ck_f, r1, r1 + T, f"ck0 falling edge, code {c}")
+        r2 = first_in(ck_r, f1, f1 + T, f"ck0 next rising edge, code {c}")
+        duty[c] = 100.0 * (f1 - r1) / (r2 - r1)
+        m = (t >= last) & (t < last + T)
+        amp[c] = (pid[m].max() - pid[m].min()) / 4     # peak a side of a differential sine
+
+    steps = np.diff(np.r_[phase, phase[0] + T])
+    steps = (steps + T / 2) % T - T / 2
+    worst = int(np.argmax(np.abs(duty - 50.0)))
+    return {
+        "max_step_ps": steps.max() * 1e12,
+        "min_step_ps": steps.min() * 1e12,
+        "max_step_code": float(np.argmax(steps)),
+        "duty_pct": duty[worst],
+        "duty_code": float(worst),
+        "ck_delay_ps": phase[0] * 1e12,
+        "pi_amp_mv": amp.min() * 1e3,
+        "pi_ma": -np.mean(w["i(vddp)"]) * 1e3,
+        "clkbuf_ma": -np.mean(w["i(vddb)"]) * 1e3,
+        "supply_ma": -np.mean(w["i(vddp)"] + w["i(vddb)"]) * 1e3,
+    }, phase, steps, duty
+
+
+def main(argv):
+    args = [a for a in argv[1:] if not a.startswith("-")]
+    path = args[0] if args else "pi_wave.txt"
+    try:
+        figs, phase, steps, duty = figures(read_wrdata(path))
+    except (OSError, KeyError, PostError) as e:
+        print(f"pi_post: error: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.4g}")
+    if "-v" in argv:
+        np.set_printoptions(precision=1, linewidth=140, suppress=True)
+        print("phase_ps", phase * 1e12)
+        print("steps_ps", steps * 1e12)
+        print("duty_pct", duty)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

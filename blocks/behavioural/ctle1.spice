@@ -1,0 +1,20 @@
+* ctle1, behavioural view: one real zero and two poles, boost set by the code.
+* H(s) = adc * (1 + kb * s*tz/(1 + s*tz)) / (1 + s/wp2), kb = kmax*code/15.
+* The high-pass branch: hp = vd * s*tz/(1 + s*tz), tz = rz*cz.
+.subckt ctle1 inp inn outp outn b3 b2 b1 b0 ibias vdd vss
+.param adc=0.55 kmax=1.6 rz=1k cz=0.32p rp=1k cp=0.064p ocm=1.45
+Ea a vss inp inn 1
+Cz a hp {cz}
+Rz hp vss {rz}
+Bcode code vss V = 8*(v(b3)>v(vdd)/2) + 4*(v(b2)>v(vdd)/2) + 2*(v(b1)>v(vdd)/2) + (v(b0)>v(vdd)/2)
+Bsum s vss V = {adc}*(v(a) + {kmax}*v(code)/15*v(hp))
+Rp s o {rp}
+Cp o vss {cp}
+Bp outp vss V = {ocm} + v(o)/2
+Bn outn vss V = {ocm} - v(o)/2
+* 50 uA reference sunk as the transistor view does
+Rib ibias vss 12k
+* input capacitance budget of design review R6
+Cip inp vss 20f
+Cin inn vss 20f
+.ends ctle1

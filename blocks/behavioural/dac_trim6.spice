@@ -1,0 +1,8 @@
+* dac_trim6, behavioural view: outp - outn = lsb*(code - 31.5), around a 0.9 V common mode.
+.subckt dac_trim6 t5 t4 t3 t2 t1 t0 outp outn vdd vss
+.param lsb=4m cm=0.9
+Bc c vss V = 32*(v(t5)>v(vdd)/2) + 16*(v(t4)>v(vdd)/2) + 8*(v(t3)>v(vdd)/2) + 4*(v(t2)>v(vdd)/2)
++ + 2*(v(t1)>v(vdd)/2) + (v(t0)>v(vdd)/2)
+Bp outp vss V = {cm} + {lsb}*(v(c) - 31.5)/2
+Bn outn vss V = {cm} - {lsb}*(v(c) - 31.5)/2
+.ends dac_trim6

@@ -1,0 +1,67 @@
+"""The sign-off corners of comet-rx and the ngspice model header for each.
+
+Outside a sign-off run (make lane, pytest) the header is built here from the kit's combined models, in
+the same form that the sign-off tool writes as $SIGNOFF_HEADER: the corner's parameter files, the
+continuous models, the corner's FET models and the resistor/capacitor corner, then .temp and vdd.
+"""
+import os
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rescap: str          # "nom", "high" or "low": resistors and capacitors together
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.80, 27.0, "nom"),
+    "ss": Corner("ss", "ss", 1.71, 125.0, "high"),
+    "ff": Corner("ff", "ff", 1.89, -40.0, "low"),
+}
+
+
+def combined_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: the sky130A kit is needed")
+    path = os.path.join(root, "sky130A", "libs.tech", "combined")
+    if not os.path.isdir(path):
+        raise RuntimeError(f"no sky130A combined models under {path}")
+    return path
+
+
+def header_text(corner: str, seed: int | None = None) -> str:
+    """Model header for one corner (no mismatch)."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    c = CORNERS[corner]
+    d = combined_dir()
+    rc = c.rescap
+    rr = "typical" if rc == "nom" else rc   # the rescap files call nominal 'typical'
+    lines = [
+        f"* {c.name}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {d}/continuous/parameters_fet_{c.process}.spice",
+        f".include {d}/continuous/parameters_res_{rc}.spice",
+        f".include {d}/continuous/parameters_cap_{rc}.spice",
+    ]
+    for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {d}/continuous/models_{m}.spice")
+    lines += [
+        f".include {d}/corners/{c.process}.spice",
+        f".include {d}/corners/{c.process}/specialized_cells.spice",
+        f".include {d}/rescap/res_{rr}__cap_{rr}.spice",
+        f".include {d}/rescap/res_{rr}__cap_{rr}__lin.spice",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {c.temp:g}", f".param vdd={c.vdd:g}"]
+    return "\n".join(lines) + "\n"

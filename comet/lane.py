@@ -1,0 +1,590 @@
+"""The lane bench: one corner of the whole comet-rx lane, pad to the logic's PRBS7 checker.
+
+    python3 -m comet.lane                       # in a sign-off run: corner, header, cells and folder
+                                                # from SIGNOFF_CORNER, _HEADER, _NETLIST and _DIR
+    python3 -m comet.lane --corner tt           # outside one: header from the kit, the transistor cells
+    python3 -m comet.lane --corner tt --behavioural all        # the lane on behavioural views
+    python3 -m comet.lane --corner tt --behavioural deser4,pi  # some blocks behavioural
+
+Steps, all on the Tx's time origin (design review R2):
+1. The slicer's decision instant against its clock edge: a data step swept across the edge.
+2. The clock path, end to end, per interpolator code: I/Q sources -> pi -> clkbuf -> the slicers' clock
+   pins, loaded as in the lane (the whole rx_lane, pads idle), plus the decision offset of step 1.
+3. The data path's pulse response at the data-slicer input (front end, ctle1, ctle2, four slicers).
+   The sampling phase is where h0 - sum|h_k| is largest; the code is the one whose decision instant
+   falls nearest to it. CTLE codes are chosen the same way from a few settings; trims and thresholds
+   stay at mid code (the logic's codes come once offset_cal and cdr_mm exist: see signoff/pending).
+4. The whole transistor lane: run-in at 0 V differential, a known pattern (bit order, design review
+   R1), then PRBS7. The nibbles are captured at each ck250 rising edge and checked by the RTL gearbox
+   and PRBS7 checker (Icarus).
+
+Figures are printed as `name = value`; a failed simulation or garbled output exits non-zero naming the
+corner and the deck, and prints no figure.
+"""
+import argparse
+import os
+from concurrent.futures import ThreadPoolExecutor
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from comet import corners, ngspice, rtlcheck
+from comet.measure import crossings, eye_height
+from comet.spiceout import read_wrdata, SpiceOutputError
+from comet.tx import prbs7, tx_pwl
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
+TCK = 2 * UI
+BLOCKS = ["esd_clamp", "rail_clamp", "rx_term", "ctle1", "ctle2", "pi", "clkbuf", "sa_latch",
+          "dac_trim6", "dac_thr7", "deser4", "clkdiv4"]
+LEVELS = ["frontend", "slicer_data", "slicer_err", "rx_afe", "rx_lane"]
+
+# Bench timing (counts, not seconds)
+T_IDLE = 2e-9             # Tx at 0 V differential through the operating point and this run-in (R5)
+RUN_IN_BITS = 8           # alternating bits ahead of the pattern, to settle the CTLE
+PATTERN = [1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 1,
+           0, 1, 1, 0, 0, 1, 0, 0, 0, 0, 1, 1, 1, 1, 0, 1]  # 32 bits, not equal to itself with pairs swapped
+PRBS_BITS = 224           # PRBS7 after the pattern: 14 words of 16, of which the checker compares >= 127 bits
+TAIL_BITS = 32            # the channel's 9.7 ns delay and the deserialiser pipeline
+TX_SEED = 0x5A            # start state of the bench Tx's PRBS7 generator
+CLK_PERIODS_PER_CODE = 2  # clock-path table: periods a code, the last one measured
+CTLE_CANDIDATES = [(15, 15), (12, 12), (8, 8), (15, 8)]
+TMAX = 20e-12             # largest transient step; edges take smaller ones by truncation error
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------------------------
+# set-up of a run
+
+class Setup:
+    def __init__(self, args):
+        env = os.environ
+        self.signoff = "SIGNOFF_CORNER" in env
+        self.views = "transistor lane, schematic"
+        if self.signoff:
+            for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+                if not env.get(k):
+                    raise LaneError(f"{k} is not set in a sign-off run")
+            self.corner = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+            self.workdir = Path(env["SIGNOFF_DIR"])
+            if args.behavioural:
+                raise LaneError("--behavioural is for design work, not for a sign-off run")
+        else:
+            self.corner = args.corner
+            self.vdd = corners.CORNERS[self.corner].vdd
+            self.header = corners.header_text(self.corner)
+            self.workdir = Path(args.workdir or ROOT / "build" / "lane" / self.corner)
+            self.cells = self.cell_text(args.behavioural)
+            if args.behavioural:
+                self.views = f"behavioural: {args.behavioural}"
+        missing = [b for b in BLOCKS if f".subckt {b} " not in self.cells.lower()]
+        if missing:
+            raise LaneError(f"cells missing from the netlist: {', '.join(missing)}")
+        self.levels = "".join(self.level_text(n) for n in LEVELS)
+        # bench parts: Tx, board (coupling caps, bond pads) and the stripline; their own .include
+        # lines point beside them, so the texts are joined here instead
+        self.channel = "".join(
+            "".join(l + "\n" for l in (ROOT / "channel" / f).read_text().splitlines()
+                    if not l.lower().startswith(".include"))
+            for f in ("bench_tx.spice", "board.spice", "stripline.spice"))
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    @staticmethod
+    def cell_text(behavioural):
+        beh = set()
+        if behavioural:
+            beh = set(BLOCKS) if behavioural == "all" else set(behavioural.split(","))
+            unknown = beh - set(BLOCKS)
+            if unknown:
+                raise LaneError(f"unknown blocks: {', '.join(sorted(unknown))}")
+        out = []
+        for b in BLOCKS:
+            path = ROOT / "blocks" / ("behavioural" if b in beh else "") / f"{b}.spice"
+            if not path.exists():
+                raise LaneError(f"no view of {b}: {path} is missing")
+            out.append(path.read_text())
+        return "\n".join(out)
+
+    @staticmethod
+    def level_text(name):
+        dirs = [ROOT / "blocks" / "levels"]
+        extra = os.environ.get("COMET_LEVELS_EXTRA")   # design work only: levels not yet written
+        if extra:
+            dirs.append(Path(extra))
+        for d in dirs:
+            p = d / f"{name}.spice"
+            if p.exists():
+                return p.read_text()
+        raise LaneError(f"level {name} is missing from blocks/levels")
+
+    def deck(self, title, body, control, klu=True):
+        return "\n".join([f"* comet-rx lane bench: {title} at {self.corner}", self.header,
+                          self.cells, self.levels, self.channel, body,
+                          ngspice.control_block(control, klu), ".end\n"])
+
+    def sim(self, name, title, body, control, outputs, klu=True):
+        text = self.deck(title, body, control, klu)
+        log = ngspice.run(text, self.workdir, name, self.corner)
+        res = {}
+        for key, fname in outputs.items():
+            path = self.workdir / fname
+            if not path.exists():
+                raise LaneError(f"corner {self.corner}, deck {self.workdir / name}.sp: "
+                                f"ngspice wrote no {fname}")
+            try:
+                hdr, data = read_wrdata(path)
+            except SpiceOutputError as e:
+                raise LaneError(f"corner {self.corner}, deck {self.workdir / name}.sp: {e}")
+            res[key] = (hdr, data)
+        return res, log
+
+
+def vec(res, key, name, tstop=None):
+    hdr, data = res[key]
+    names = [h.lower() for h in hdr]
+    if name.lower() not in names:
+        raise LaneError(f"vector {name} missing from {key} (have {', '.join(hdr)})")
+    t = data[:, 0]
+    if tstop is not None and t[-1] < tstop * 0.999:
+        raise LaneError(f"{key}: the transient stopped at {t[-1]:.4g} s, before {tstop:.4g} s")
+    return t, data[:, names.index(name.lower())]
+
+
+# ----------------------------------------------------------------------------------------------
+# sources
+
+def bit_sources(prefix, nodes, value_bits, vdd):
+    return "".join(f"V{prefix}{n} {n} 0 {vdd if b else 0}\n" for n, b in zip(nodes, value_bits))
+
+
+def code_bits(code, width):
+    return [(code >> (width - 1 - i)) & 1 for i in range(width)]
+
+
+def pi_bits(code):
+    """isgn, qsgn, w15..w0 for a code, as the pi table in docs/interfaces.md."""
+    q, k = divmod(code % 64, 16)
+    isgn, qsgn = [(0, 0), (1, 0), (1, 1), (0, 1)][q]
+    n_i = 16 - k if q in (0, 2) else k
+    return [isgn, qsgn] + [1 if j < n_i else 0 for j in range(15, -1, -1)]
+
+
+PI_NODES = ["isgn", "qsgn"] + [f"w{j}" for j in range(15, -1, -1)]
+LANE_PORTS = ("padp padn ckip ckin ckqp ckqn a3 a2 a1 a0 c3 c2 c1 c0 " + " ".join(PI_NODES) +
+              " te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0"
+              " he6 he5 he4 he3 he2 he1 he0 ho6 ho5 ho4 ho3 ho2 ho1 ho0 cal rstb ib1 ib2 ibpi"
+              " deq3 deq2 deq1 deq0 doq3 doq2 doq1 doq0 eeq3 eeq2 eeq1 eeq0"
+              " eoq3 eoq2 eoq1 eoq0 ck250 vdd 0")
+
+
+def supplies(vdd):
+    # the three 50 uA references are drawn from the same supply, so they count in the energy
+    return (f"Vvdd vdd 0 {vdd}\n"
+            "Iib1 vdd ib1 50u\nIib2 vdd ib2 50u\nIibpi vdd ibpi 50u\n")
+
+
+def iq_sources():
+    # 1 GHz quadrature, 0.6 Vppd differential around 1.3 V; Q lags I by 90 degrees. Phase 0 at t = 0.
+    return ("Vckip ckip 0 SIN(1.3 0.15 1G 0 0 0)\nVckin ckin 0 SIN(1.3 0.15 1G 0 0 180)\n"
+            "Vckqp ckqp 0 SIN(1.3 0.15 1G 0 0 -90)\nVckqn ckqn 0 SIN(1.3 0.15 1G 0 0 90)\n")
+
+
+def ctle_sources(vdd, ctle):
+    return (bit_sources("", ["a3", "a2", "a1", "a0"], code_bits(ctle[0], 4), vdd) +
+            bit_sources("", ["c3", "c2", "c1", "c0"], code_bits(ctle[1], 4), vdd))
+
+
+def slicer_code_sources(vdd, trim=32, thr=64, cal=0):
+    """Trims and thresholds at mid code (the logic's codes are not in the loop yet)."""
+    s = ""
+    for p in ("te", "to"):
+        s += bit_sources("", [f"{p}{i}" for i in range(5, -1, -1)], code_bits(trim, 6), vdd)
+    for p in ("he", "ho"):
+        s += bit_sources("", [f"{p}{i}" for i in range(6, -1, -1)], code_bits(thr, 7), vdd)
+    return s + f"Vcal cal 0 {vdd if cal else 0}\n"
+
+
+def code_sources(vdd, ctle, pi_code):
+    return (ctle_sources(vdd, ctle) + bit_sources("", PI_NODES, pi_bits(pi_code), vdd) +
+            slicer_code_sources(vdd))
+
+
+def tx_source(bits, t0, idle_after=None):
+    """Bench Tx (channel/bench_tx.spice) on the board: 0 V differential until t0 (R5), then BITS."""
+    pts = tx_pwl(bits, ui=UI, tr=30e-12, t0=0.0, idle_before=t0, idle_after=idle_after)
+    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+    return (f"Vtxctl txctl 0 PWL({pwl})\n"
+            "Xtx txp txn txctl bench_tx\n"
+            "Xboard txp txn padp padn board\n")
+
+
+# ----------------------------------------------------------------------------------------------
+# step 1: decision instant of the slicer against its clock
+
+def aperture(su):
+    """Delay from the slicer clock's vdd/2 crossing to the instant whose input decides."""
+    cm, amp = 1.25, 0.05
+    offsets = np.arange(-80e-12, 81e-12, 4e-12)
+    t_first = 2e-9
+    pts = [(0.0, -amp)]
+    edges = []
+    for i, off in enumerate(offsets):
+        te = t_first + i * TCK                       # clock rising edge (vdd/2) of cycle i
+        edges.append(te)
+        ts = te + off                                 # data steps up here ...
+        pts += [(ts - 1e-12, -amp), (ts, amp), (te + 0.45e-9, amp), (te + 0.46e-9, -amp)]
+    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+    tstop = t_first + len(offsets) * TCK
+    body = (supplies(su.vdd) +
+            f"Vd d 0 PWL({pwl})\nBip inp 0 V={cm}+v(d)/2\nBin inn 0 V={cm}-v(d)/2\n"
+            # clock: rising through vdd/2 at t_first + k*TCK, 30 ps edges
+            f"Vck ck 0 PULSE(0 {su.vdd} {t_first - 15e-12:.6e} 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            "Vcal cal 0 0\n" + bit_sources("", [f"t{i}" for i in range(5, -1, -1)],
+                                           code_bits(32, 6), su.vdd) +
+            "Xs inp inn ck cal t5 t4 t3 t2 t1 t0 outp outn vdd 0 slicer_data\n"
+            "Cl outp 0 10f\nCl2 outn 0 10f\n")
+    ctl = ["save v(ck) v(outp) v(outn)", f"tran 1p {tstop:.6e}",
+           "wrdata aperture.txt v(ck) v(outp) v(outn)"]
+    res, _ = su.sim("aperture", "slicer decision instant", body, ctl, {"ap": "aperture.txt"},
+                    klu=False)
+    t, ck = vec(res, "ap", "v(ck)", tstop)
+    _, op = vec(res, "ap", "v(outp)")
+    _, on = vec(res, "ap", "v(outn)")
+    dec = []
+    for te in edges:
+        k = np.searchsorted(t, te + 0.4e-9)
+        dec.append(1 if op[k] - on[k] > 0 else 0)
+    dec = np.array(dec)
+    # decisions are 1 where the step came before the sampling instant (early offsets)
+    if dec[0] != 1 or dec[-1] != 0:
+        raise LaneError(f"corner {su.corner}: the slicer's decision did not flip across the "
+                        f"swept step ({''.join(map(str, dec))})")
+    flip = np.argmax(dec == 0)
+    return float((offsets[flip - 1] + offsets[flip]) / 2)
+
+
+# ----------------------------------------------------------------------------------------------
+# step 2: clock path per code
+
+def clock_table(su, t_ap, ctle=(8, 8)):
+    ncode = 64
+    tcode = CLK_PERIODS_PER_CODE * TCK
+    t_start = 3e-9
+    lines = []
+    # pi code bits as PWL sources stepping every tcode after t_start
+    for idx, node in enumerate(PI_NODES):
+        pts = []
+        prev = None
+        for c in range(ncode):
+            v = su.vdd if pi_bits(c)[idx] else 0.0
+            t = t_start + c * tcode
+            if prev is None:
+                pts.append((0.0, v))
+            elif v != prev:
+                pts += [(t, prev), (t + 20e-12, v)]
+            prev = v
+        lines.append(f"V{node} {node} 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")\n")
+    body = (supplies(su.vdd) + iq_sources() + "".join(lines) +
+            ctle_sources(su.vdd, ctle) + slicer_code_sources(su.vdd) +
+            f"Vrstb rstb 0 PWL(0 0 1n 0 1.02n {su.vdd})\n"
+            # pads idle: no Tx, the termination holds them at its common mode
+            f"Xlane {LANE_PORTS} rx_lane\n")
+    tstop = t_start + ncode * tcode
+    ctl = ["save v(xlane.ck0) v(xlane.ck180)", f"tran 5p {tstop:.6e} 0 {TMAX:.3e}",
+           "wrdata clock.txt v(xlane.ck0) v(xlane.ck180)"]
+    res, _ = su.sim("clock", "clock path per code", body, ctl, {"ck": "clock.txt"})
+    t, ck0 = vec(res, "ck", "v(xlane.ck0)", tstop)
+    _, ck180 = vec(res, "ck", "v(xlane.ck180)")
+    r0 = crossings(t, ck0, su.vdd / 2, "rise")
+    r180 = crossings(t, ck180, su.vdd / 2, "rise")
+    table = []
+    for c in range(ncode):
+        lo = t_start + c * tcode + (CLK_PERIODS_PER_CODE - 1) * TCK
+        hi = lo + TCK
+        e0 = r0[(r0 >= lo) & (r0 < hi)]
+        e1 = r180[(r180 >= lo) & (r180 < hi)]
+        if len(e0) != 1 or len(e1) != 1:
+            raise LaneError(f"corner {su.corner}: code {c}: {len(e0)} ck0 and {len(e1)} ck180 "
+                            f"rising edges in its last period")
+        # decision instants modulo the 1 GHz period, on the I source's time origin (t = 0)
+        table.append(((e0[0] + t_ap) % TCK, (e1[0] + t_ap) % TCK))
+    return np.array(table)
+
+
+# ----------------------------------------------------------------------------------------------
+# step 3: pulse response of the data path
+
+def pulse_response(su, ctle, t0=2e-9, span_ui=36):
+    """Response at the data-slicer input to one UI at +0.5 V (open circuit) from 0 V differential."""
+    tstop = t0 + span_ui * UI
+    body = (supplies(su.vdd) + tx_source([1], t0, idle_after=2 * UI) + ctle_sources(su.vdd, ctle) +
+            slicer_code_sources(su.vdd) +
+            f"Vck0 ck0 0 PULSE(0 {su.vdd} 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            f"Vck180 ck180 0 PULSE({su.vdd} 0 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 ib1 ib2 vdd 0 rx_afe\n"
+            "Xsde vsp vsn ck0 cal te5 te4 te3 te2 te1 te0 sde sdeb vdd 0 slicer_data\n"
+            "Xsdo vsp vsn ck180 cal to5 to4 to3 to2 to1 to0 sdo sdob vdd 0 slicer_data\n"
+            "Xsee vsp vsn ck0 cal he6 he5 he4 he3 he2 he1 he0 see seeb vdd 0 slicer_err\n"
+            "Xseo vsp vsn ck180 cal ho6 ho5 ho4 ho3 ho2 ho1 ho0 seo seob vdd 0 slicer_err\n")
+    # a pulse train would mix the slicers' kickback in; the pulse is the response minus the idle level
+    name = f"pulse_{ctle[0]}_{ctle[1]}"
+    ctl = ["save v(vsp) v(vsn)", f"tran 5p {tstop:.6e} 0 {TMAX:.3e}",
+           f"wrdata {name}.txt v(vsp) v(vsn)"]
+    res, _ = su.sim(name, f"pulse response, ctle codes {ctle}", body, ctl, {"p": f"{name}.txt"})
+    t, vp = vec(res, "p", "v(vsp)", tstop)
+    _, vn = vec(res, "p", "v(vsn)")
+    vd = vp - vn
+    # the slicers' clocks kick back on the input at 1 GHz: take the idle level per clock phase
+    tt = np.arange(0, span_ui * UI, 2e-12)
+    base_t = np.arange(t0 - 4 * TCK, t0, 2e-12)
+    base = np.interp(base_t, t, vd)
+    # idle waveform, periodic in TCK, removed from the response
+    ph = np.mod(base_t, TCK)
+    order = np.argsort(ph)
+    idle = np.interp(np.mod(t0 + tt, TCK), ph[order], base[order])
+    p = np.interp(t0 + tt, t, vd) - idle
+    return tt, p
+
+
+def best_phase(tt, p):
+    """Sampling phase (from the bit's start) that maximises h0 - sum|h_k|, and that figure."""
+    best = None
+    for tau in np.arange(0, len(tt) * 2e-12 - 12 * UI, 2e-12):
+        k = np.arange(-2, 14)
+        ts = tau + k * UI
+        ok = (ts >= 0) & (ts < tt[-1])
+        h = np.interp(ts[ok], tt, p)
+        h0 = np.interp(tau, tt, p)
+        isi = np.sum(np.abs(h)) - abs(h0)
+        eye = 2 * (h0 - isi)
+        if best is None or eye > best[1]:
+            best = (tau, eye, h0)
+    return best
+
+
+def pick_code(table, t_target, col=0):
+    d = np.mod(table[:, col] - t_target + TCK / 2, TCK) - TCK / 2
+    c = int(np.argmin(np.abs(d)))
+    return c, float(d[c])
+
+
+# ----------------------------------------------------------------------------------------------
+# step 4: the whole lane
+
+def lane_run(su, ctle, code):
+    prbs = prbs7(PRBS_BITS, TX_SEED)
+    bits = [0, 1] * (RUN_IN_BITS // 2) + PATTERN + list(prbs) + [0, 1] * (TAIL_BITS // 2)
+    # the run-in is at 0 V differential; its toggling bits start after t0 only as the preamble
+    t0 = T_IDLE
+    tstop = t0 + len(bits) * UI
+    body = (supplies(su.vdd) + iq_sources() + code_sources(su.vdd, ctle, code) +
+            f"Vrstb rstb 0 PWL(0 0 2n 0 2.02n {su.vdd})\n" + tx_source(bits, t0) +
+            f"Xlane {LANE_PORTS} rx_lane\n")
+    probes = ["v(xlane.vsp)", "v(xlane.vsn)", "v(xlane.ck0)", "v(xlane.ck180)",
+              "v(xlane.sde)", "v(xlane.sdo)", "v(xlane.see)", "v(xlane.seo)",
+              "v(xlane.ld0)", "v(xlane.ld180)", "v(ck250)"]
+    for d in ("de", "do", "ee", "eo"):
+        probes += [f"v(xlane.x{d}.s{i})" for i in range(4)]
+        probes += [f"v({d}q{i})" for i in range(4)]
+    probes += ["i(vvdd)", "v(txp)", "v(xboard.cp)", "v(txn)", "v(xboard.cn)"]
+    ctl = ["save " + " ".join(probes), f"tran 5p {tstop:.6e} 0 {TMAX:.3e}",
+           "wrdata lane.txt " + " ".join(probes)]
+    res, _ = su.sim("lane", "whole lane", body, ctl, {"lane": "lane.txt"})
+    return res, bits, t0, tstop
+
+
+def transitions(t, v, level):
+    return np.sort(np.concatenate([crossings(t, v, level, "rise"), crossings(t, v, level, "fall")]))
+
+
+def margins(edges, changes, t_lo, t_hi):
+    """Worst setup (edge - last change before it) and hold (next change - edge) over the edges."""
+    setup, hold = np.inf, np.inf
+    for e in edges[(edges > t_lo) & (edges < t_hi)]:
+        before = changes[changes < e]
+        after = changes[changes >= e]
+        if len(before):
+            setup = min(setup, e - before[-1])
+        if len(after):
+            hold = min(hold, after[0] - e)
+    return setup, hold
+
+
+def analyse_lane(su, res, bits, t0, tstop, t_ap, phase_target):
+    v = su.vdd
+    g = lambda n: vec(res, "lane", n, tstop if n == "v(xlane.vsp)" else None)  # noqa: E731
+    t, vsp = g("v(xlane.vsp)")
+    _, vsn = g("v(xlane.vsn)")
+    _, ck0 = g("v(xlane.ck0)")
+    _, ck180 = g("v(xlane.ck180)")
+    _, ck250 = g("v(ck250)")
+    r0, f0 = crossings(t, ck0, v / 2, "rise"), crossings(t, ck0, v / 2, "fall")
+    r180, f180 = crossings(t, ck180, v / 2, "rise"), crossings(t, ck180, v / 2, "fall")
+    r250 = crossings(t, ck250, v / 2, "rise")
+    t_lo = 4e-9
+    fig = {}
+
+    # capture the nibbles at each ck250 rising edge
+    def level(name, ts):
+        _, x = g(name)
+        return (np.interp(ts, t, x) > v / 2).astype(int)
+    q = {d: np.array([level(f"v({d}q{i})", r250) for i in range(4)]) for d in ("de", "do", "ee", "eo")}
+    data8 = [sum(int(q["de"][i][k]) << (2 * i) | int(q["do"][i][k]) << (2 * i + 1) for i in range(4))
+             for k in range(len(r250))]
+    err8 = [sum(int(q["ee"][i][k]) << (2 * i) | int(q["eo"][i][k]) << (2 * i + 1) for i in range(4))
+            for k in range(len(r250))]
+    stream = []
+    for w in data8:
+        stream += [(w >> i) & 1 for i in range(8)]
+
+    # bit order: the known pattern, in order, somewhere in the captured stream (design review R1)
+    pat = PATTERN
+    pos = [i for i in range(len(stream) - len(pat) + 1) if stream[i:i + len(pat)] == pat]
+    fig["bit_order_ok"] = 1 if len(pos) == 1 else 0
+    if len(pos) != 1:
+        return fig, data8, err8, None
+    # captured bit index i  <->  Tx bit index i - pos + index of the pattern in the Tx bits
+    tx_pat = RUN_IN_BITS
+    shift = pos[0] - tx_pat
+    prbs_lo = tx_pat + len(PATTERN)
+    prbs_hi = prbs_lo + PRBS_BITS
+    # words wholly inside the PRBS section
+    w_first = -(-(prbs_lo + shift) // 8)
+    w_last = (prbs_hi + shift) // 8 - 1
+    if w_last - w_first < 4:
+        raise LaneError(f"corner {su.corner}: only {w_last - w_first + 1} captured words in the PRBS")
+    fig["_words"] = (w_first, w_last)
+    # direct comparison with the Tx bits, as a cross-check of the RTL checker
+    cmp = [stream[i] != bits[i - shift] for i in range(w_first * 8, (w_last + 1) * 8)]
+    fig["tx_compare_errors"] = int(sum(cmp))
+    fig["tx_compare_bits"] = len(cmp)
+
+    # eye at the data-slicer input, at the decision instants used, over the PRBS section
+    vd = vsp - vsn
+    t_prbs0 = t0 + prbs_lo * UI
+    t_prbs1 = t0 + prbs_hi * UI
+    inst = np.sort(np.concatenate([r0, r180])) + t_ap
+    inst = inst[(inst > t_prbs0 + 20 * UI) & (inst < t_prbs1)]
+    # which Tx bit each instant samples: the one that started one sampling delay (the pulse
+    # response's, channel included) earlier
+    kbit = np.round((inst - t0 - phase_target) / UI).astype(int)
+    ok = (kbit >= prbs_lo) & (kbit < prbs_hi)
+    samples = np.interp(inst[ok], t, vd)
+    labels = np.array([bits[k] for k in kbit[ok]])
+    fig["eye_height_mv"] = eye_height(samples, labels) * 1e3
+    ph = np.mod(inst[ok] - t0, UI)
+    fig["phase_lane_ps"] = float(np.angle(np.mean(np.exp(2j * np.pi * ph / UI))) / (2 * np.pi) % 1 * UI * 1e12)
+
+    # hand-off margins (design review R1), worst of even and odd, data and error
+    lo, hi = t0 + phase_target - 2e-9, tstop - 2e-9     # from just before the first bit arrives
+    worst = {}
+    def upd(name, s, h):
+        a, b = worst.get(name, (np.inf, np.inf))
+        worst[name] = (min(a, s), min(b, h))
+    _, ld0 = g("v(xlane.ld0)")
+    _, ld180 = g("v(xlane.ld180)")
+    ld0_hi = lambda te: np.interp(te, t, ld0) > v / 2    # noqa: E731
+    ld180_hi = lambda te: np.interp(te, t, ld180) > v / 2  # noqa: E731
+    load0 = np.array([e for e in r0 if ld0_hi(e)])
+    load180 = np.array([e for e in r180 if ld180_hi(e)])
+    for d, sl, fall, loads in (("de", "sde", f0, load0), ("do", "sdo", f180, load180),
+                               ("ee", "see", f0, load0), ("eo", "seo", f180, load180)):
+        _, s = g(f"v(xlane.{sl})")
+        upd("slicer_shift", *margins(fall, transitions(t, s, v / 2), lo, hi))
+        sch = np.sort(np.concatenate([transitions(t, g(f"v(xlane.x{d}.s{i})")[1], v / 2)
+                                      for i in range(4)]))
+        upd("shift_load", *margins(loads, sch, lo, hi))
+        qch = np.sort(np.concatenate([transitions(t, g(f"v({d}q{i})")[1], v / 2) for i in range(4)]))
+        upd("load_capture", *margins(r250, qch, lo, hi))
+    upd("ld_enable", *margins(r0, transitions(t, ld0, v / 2), lo, hi))
+    upd("ld_enable", *margins(r180, transitions(t, ld180, v / 2), lo, hi))
+    for k, (s, h) in worst.items():
+        fig[f"handoff_{k}_setup_ps"] = s * 1e12
+        fig[f"handoff_{k}_hold_ps"] = h * 1e12
+
+    # energy per bit over the PRBS section: supply energy, the 50 uA references included
+    _, ivdd = g("i(vvdd)")
+    m = (t >= t_prbs0) & (t <= t_prbs1)
+    e = -np.trapezoid(ivdd[m], t[m]) * v
+    fig["energy_pj"] = e / PRBS_BITS * 1e12
+    fig["power_mw"] = e / (t_prbs1 - t_prbs0) * 1e3
+
+    # coupling caps' initial differential voltage (design review R5)
+    vals = {n: g(f"v({n})")[1][0] for n in ("txp", "xboard.cp", "txn", "xboard.cn")}
+    fig["cap_initial_diff_mv"] = abs((vals["txp"] - vals["xboard.cp"]) -
+                                     (vals["txn"] - vals["xboard.cn"])) * 1e3
+    return fig, data8, err8, (w_first, w_last)
+
+
+# ----------------------------------------------------------------------------------------------
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    ap.add_argument("--behavioural", default="", help="'all' or a comma list of blocks")
+    ap.add_argument("--workdir", default="")
+    ap.add_argument("--ctle", default="", help="fix both CTLE codes, e.g. 12,12 (design work)")
+    ap.add_argument("--plot", default="", help="write the eye plot to this PNG")
+    args = ap.parse_args(argv)
+    try:
+        su = Setup(args)
+        t_ap = aperture(su)
+        cands = [tuple(int(x) for x in args.ctle.split(","))] if args.ctle else CTLE_CANDIDATES
+        # the clock-path table (the longest run) goes on beside the pulse responses: two ngspice
+        # runs at a time, one thread each
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            f_table = pool.submit(clock_table, su, t_ap)
+            pulses = [(ctle, pool.submit(pulse_response, su, ctle)) for ctle in cands]
+            best = None
+            for ctle, f in pulses:
+                tt, p = f.result()
+                tau, eye, h0 = best_phase(tt, p)
+                if best is None or eye > best[1]:
+                    best = (tau, eye, h0, ctle, tt, p)
+            table = f_table.result()
+        tau, eye_est, h0, ctle, tt, p = best
+        code, miss = pick_code(table, np.mod(T_IDLE + tau, TCK))
+        res, bits, t0, tstop = lane_run(su, ctle, code)
+        fig, data8, err8, words = analyse_lane(su, res, bits, t0, tstop, t_ap, tau)
+        out = {"aperture_ps": t_ap * 1e12, "ctle1_code": ctle[0], "ctle2_code": ctle[1],
+               "pi_code": code, "phase_target_ps": (tau % UI) * 1e12,
+               "code_phase_error_ps": miss * 1e12, "h0_mv": h0 * 1e3,
+               "pulse_eye_estimate_mv": eye_est * 1e3}
+        out.update({k: v for k, v in fig.items() if not k.startswith("_")})
+        if words is None:
+            raise LaneError(f"corner {su.corner}, deck {su.workdir / 'lane.sp'}: the known pattern "
+                            "was not found once, in order, in the captured words: bit order or "
+                            "capture failed")
+        w_first, w_last = words
+        chk = rtlcheck.check_lane_words(data8[w_first:w_last + 1], err8[w_first:w_last + 1])
+        out["prbs_errors"] = chk["errors"]
+        out["prbs_bits"] = chk["bits"]
+        out["prbs_locked"] = int(bool(chk["locked"]))
+        out["prbs_lock_lost"] = int(bool(chk["lock_lost"]))
+        if args.plot:
+            from comet import plots
+            t, vp = vec(res, "lane", "v(xlane.vsp)")
+            _, vn = vec(res, "lane", "v(xlane.vsn)")
+            plots.eye_plot(args.plot, t, vp - vn,
+                           t0 + tau + (RUN_IN_BITS + len(PATTERN) + 20) * UI,
+                           t0 + tau + (RUN_IN_BITS + len(PATTERN) + PRBS_BITS) * UI,
+                           t0 + tau, su.corner, su.views)
+    except (LaneError, ngspice.SimulationError, SpiceOutputError, rtlcheck.RtlCheckError,
+            ValueError) as e:
+        print(f"lane bench failed: {e}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+"""Small PNG plots for the datasheet: the eye at the data-slicer input from a lane run."""
+import numpy as np
+
+UI = 500e-12
+
+
+def eye_plot(png, t, vd, t_first, t_last, phase, corner, views):
+    """Fold v(vsp) - v(vsn) over two UI, centred on the sampling phase, from t_first to t_last."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    m = (t >= t_first) & (t <= t_last)
+    tt, vv = t[m], vd[m]
+    # centre each trace on a sampling instant: phase + k*UI
+    x = np.mod(tt - phase + UI, 2 * UI) - UI
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    # break the line where the folded time wraps
+    wrap = np.flatnonzero(np.diff(x) < 0) + 1
+    for seg_t, seg_v in zip(np.split(x, wrap), np.split(vv, wrap)):
+        ax.plot(seg_t * 1e12, seg_v * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
+    ax.axvline(0, color="k", lw=0.6, ls="--")
+    ax.set_xlabel("time from sampling instant (ps)")
+    ax.set_ylabel("v(vsp) - v(vsn) (mV)")
+    ax.set_title(f"eye at the data-slicer input, {corner}\n({views})", fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)

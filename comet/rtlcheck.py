@@ -1,0 +1,86 @@
+"""Check captured lane words with the RTL: gearbox_2to1 and prbs7_check under Icarus Verilog.
+
+check_lane_words(data8, err8, order=0) takes the 8-bit data and error words captured at successive
+ck250 rising edges (bit 0 earliest), runs them through the RTL gearbox into the RTL PRBS7 checker
+(testbench tb/lane_check_tb.sv, `seed` with the first 16-bit word) and returns the checker's final
+counts. Any failure to build, run or read the simulation raises RtlCheckError (a RuntimeError);
+bad arguments raise ValueError. Nothing is guessed and no count is ever filled in.
+
+A clean stream seeded at its first 16-bit word counts 16 * (len(data8) // 2 - 1) bits: the seed word
+itself is not compared; the next two words prove lock and are counted with everything after them.
+"""
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = [
+    os.path.join(ROOT, "rtl", "clkdiv2.sv"),
+    os.path.join(ROOT, "rtl", "gearbox_2to1.sv"),
+    os.path.join(ROOT, "rtl", "prbs7_check.sv"),
+    os.path.join(ROOT, "tb", "lane_check_tb.sv"),
+]
+RESULT = re.compile(
+    r"^LANE_CHECK bits=(\d+) errors=(\d+) locked=([01]) lock_lost=([01]) pairs=(\d+)\s*$", re.M)
+
+
+class RtlCheckError(RuntimeError):
+    """The RTL check could not be built, run or read."""
+
+
+def _words(name, values):
+    out = []
+    for k, v in enumerate(values):
+        iv = int(v)
+        if iv != v or not 0 <= iv <= 255:
+            raise ValueError(f"{name}[{k}] = {v!r} is not an 8-bit word")
+        out.append(iv)
+    return out
+
+
+def _run(cmd, what, cwd):
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired as e:
+        raise RtlCheckError(f"{what} did not finish: {e}") from None
+    if p.returncode != 0:
+        raise RtlCheckError(f"{what} failed (exit {p.returncode}):\n{p.stdout}\n{p.stderr}")
+    return p
+
+
+def check_lane_words(data8, err8, order=0):
+    """Run the words through gearbox_2to1 + prbs7_check; return bits, errors, locked, lock_lost."""
+    data = _words("data8", data8)
+    err = _words("err8", err8)
+    if len(data) != len(err):
+        raise ValueError(f"data8 has {len(data)} words, err8 {len(err)}")
+    if len(data) < 2:
+        raise ValueError("at least two words (one 16-bit word) are needed")
+    if order not in (0, 1):
+        raise ValueError(f"order must be 0 or 1, not {order!r}")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RtlCheckError(f"{tool} (Icarus Verilog) is not on PATH")
+    for src in SOURCES:
+        if not os.path.isfile(src):
+            raise RtlCheckError(f"missing RTL source {src}")
+
+    with tempfile.TemporaryDirectory(prefix="comet-rtlcheck-") as tmp:
+        hexfile = os.path.join(tmp, "words.hex")
+        with open(hexfile, "w") as f:
+            f.write("".join(f"{e:02x}{d:02x}\n" for d, e in zip(data, err)))
+        vvpfile = os.path.join(tmp, "lane_check.vvp")
+        _run(["iverilog", "-g2012", "-s", "lane_check_tb", "-o", vvpfile, *SOURCES],
+             "iverilog (lane_check_tb)", tmp)
+        p = _run(["vvp", "-n", vvpfile, f"+hex={hexfile}", f"+n={len(data)}", f"+order={order}"],
+                 "vvp (lane_check_tb)", tmp)
+    found = RESULT.findall(p.stdout)
+    if len(found) != 1:
+        raise RtlCheckError(f"lane_check_tb printed no single result line:\n{p.stdout}\n{p.stderr}")
+    bits, errors, locked, lost, pairs = found[0]
+    if int(pairs) != len(data) // 2:
+        raise RtlCheckError(f"lane_check_tb ran {pairs} pairs, expected {len(data) // 2}")
+    return {"bits": int(bits), "errors": int(errors), "locked": locked == "1",
+            "lock_lost": lost == "1"}

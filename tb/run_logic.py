@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Run every logic test of comet-rx: cocotb tests under Icarus Verilog, lint and synthesis checks.
+
+Suites: each tb/test_<module>.py runs against top <module> (rtl/<module>.sv), built with every file of
+rtl/; prbs7_check also runs with narrow counters. Every rtl/<module>.sv is linted as a top (Verilator
+-Wall) and synthesised as a top (Yosys, generic cells: no errors, `check` clean, no latches).
+
+Usage, from the repository root: python3 tb/run_logic.py [--keep]
+Prints one line per test, then `N passed, M failed`, `tests = N` and `failures = M` as the last two
+lines. Exits non-zero if any test fails or a tool is missing. Builds in a temporary folder (kept and
+named with --keep), never in the source tree.
+"""
+import os
+import shutil
+import subprocess
+import glob
+import sys
+import tempfile
+import xml.etree.ElementTree as ET
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TB = os.path.join(ROOT, "tb")
+RTL = os.path.join(ROOT, "rtl")
+
+
+def rtl_sources():
+    """Every module of rtl/, one a file; each build takes them all and names its top."""
+    return sorted(glob.glob(os.path.join(RTL, "*.sv")))
+
+
+def suites():
+    """One suite for each tb/test_<module>.py (top <module>), and the parameter variants below.
+    Each: name, toplevel, cocotb test module, HDL parameters, test environment, test cases."""
+    out = []
+    for path in sorted(glob.glob(os.path.join(TB, "test_*.py"))):
+        top = os.path.basename(path)[len("test_"):-len(".py")]
+        out.append((top, top, "test_" + top, {}, {}, None))
+    # prbs7_check with 10 b and 5 b counters: saturation of both, against the model
+    out.append(("prbs7_check_narrow", "prbs7_check", "test_prbs7_check",
+                {"BITS_W": 10, "ERRS_W": 5}, {"PRBS7_BITS_W": "10", "PRBS7_ERRS_W": "5"},
+                ["against_model"]))
+    return out
+
+
+def results_of(xml_path):
+    """(name, passed, message) for each test case in a cocotb results file."""
+    out = []
+    for case in ET.parse(xml_path).getroot().iter("testcase"):
+        bad = case.find("failure")
+        if bad is None:
+            bad = case.find("error")
+        if bad is None and case.find("skipped") is not None:
+            out.append((case.get("name"), False, "skipped"))
+            continue
+        msg = "" if bad is None else (bad.get("message") or bad.text or "failed").strip()
+        out.append((case.get("name"), bad is None, msg))
+    return out
+
+
+def run_suite(runner_cls, work, suite):
+    name, top, module, params, env, cases = suite
+    sources = rtl_sources()
+    if not os.path.isfile(os.path.join(RTL, top + ".sv")):
+        return [(name, False, f"no rtl/{top}.sv for tb/{module}.py")]
+    build = os.path.join(work, name)
+    os.makedirs(build, exist_ok=True)
+    xml = os.path.join(build, "results.xml")
+    log = os.path.join(build, "sim.log")
+    runner = runner_cls()
+    try:
+        runner.build(sources=sources, hdl_toplevel=top, build_dir=build, parameters=params,
+                     always=True, timescale=("1ns", "1ps"), log_file=os.path.join(build, "build.log"))
+        runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=build,
+                    results_xml=xml, extra_env={**env, "PYTHONDONTWRITEBYTECODE": "1"},
+                    testcase=cases, log_file=log, seed=1)
+    except (SystemExit, Exception) as e:          # the runner exits on a simulator failure
+        if not os.path.isfile(xml):
+            return [(f"{name}", False, f"simulator failed ({e!r}); log {log}")]
+    if not os.path.isfile(xml):
+        return [(f"{name}", False, "no results file")]
+    got = results_of(xml)
+    if not got:
+        return [(f"{name}", False, "no test ran")]
+    if cases is not None and sorted(n for n, _, _ in got) != sorted(cases):
+        got.append((f"{name}.selection", False, f"ran {[n for n, _, _ in got]}, wanted {cases}"))
+    return [(f"{name}.{n}", ok, m) for n, ok, m in got]
+
+
+def run_lint(work, top, sources):
+    """Verilator -Wall lint of one top module (a warning fails)."""
+    cmd = ["verilator", "--lint-only", "-Wall", "--top-module", top, "--Mdir",
+           os.path.join(work, "lint_" + top), *sources]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=work)
+    text = (p.stdout + p.stderr).strip()
+    bad = p.returncode != 0 or "%Warning" in text or "%Error" in text
+    return (f"lint.{top}", not bad, text.splitlines()[0] if bad and text else "")
+
+
+def run_synth(work, top, sources):
+    """Yosys generic synthesis of one top: no errors, no problems from `check`, no latches."""
+    script = (f"read_slang {' '.join(sources)} --top {top}; synth -top {top}; "
+              "check -assert; select -assert-none t:$_DLATCH* t:$dlatch*")
+    p = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=work)
+    text = (p.stdout + p.stderr).strip()
+    bad = p.returncode != 0 or "ERROR" in text
+    return (f"synth.{top}", not bad, text.splitlines()[-1] if bad and text else "")
+
+
+def main():
+    keep = "--keep" in sys.argv[1:]
+    missing = [t for t in ("iverilog", "vvp", "verilator", "yosys") if shutil.which(t) is None]
+    runner_cls = None
+    if not missing:
+        try:
+            from cocotb_tools.runner import get_runner
+            runner_cls = type(get_runner("icarus"))
+        except (SystemExit, Exception) as e:     # cocotb missing or broken
+            missing.append(f"cocotb ({e})")
+    if missing:
+        print(f"cannot run the logic tests: missing {', '.join(missing)}")
+        print("tests = 0")
+        print("failures = 1")
+        return 2
+
+    sys.path.insert(0, TB)                       # the runner passes sys.path on to the simulator
+    work = tempfile.mkdtemp(prefix="comet-logic-")
+    results = []
+    try:
+        for suite in suites():
+            results += run_suite(runner_cls, work, suite)
+        sources = rtl_sources()
+        for src in sources:
+            results.append(run_lint(work, os.path.basename(src)[:-len(".sv")], sources))
+        for src in sources:
+            results.append(run_synth(work, os.path.basename(src)[:-len(".sv")], sources))
+    finally:
+        if keep:
+            print(f"build folder kept: {work}", file=sys.stderr)
+        else:
+            shutil.rmtree(work, ignore_errors=True)
+
+    for name, ok, msg in results:
+        line = f"{'PASS' if ok else 'FAIL'} {name}"
+        if not ok and msg:
+            line += "  " + " ".join(msg.split())[:200]
+        print(line)
+    failed = sum(1 for _, ok, _ in results if not ok)
+    print(f"{len(results) - failed} passed, {failed} failed")
+    print(f"tests = {len(results)}")
+    print(f"failures = {failed}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
