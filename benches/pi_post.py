@@ -14,6 +14,7 @@ Currents are the mean over the whole run (supply sources deliver a negative curr
 Prints `name = value` lines. Exits non-zero when the file is short, empty, not numeric, or when an
 edge that a figure needs is missing: a figure that cannot be measured is never printed.
 """
+import os
 import sys
 
 import numpy as np
@@ -114,7 +115,8 @@ def figures(w):
 
 def main(argv):
     args = [a for a in argv[1:] if not a.startswith("-")]
-    path = args[0] if args else "pi_wave.txt"
+    # in a sign-off run the deck writes into $SIGNOFF_DIR, and this script starts in the project root
+    path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pi_wave.txt")
     try:
         figs, phase, steps, duty = figures(read_wrdata(path))
     except (OSError, KeyError, PostError) as e:

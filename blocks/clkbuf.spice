@@ -23,13 +23,22 @@
 * duty ran 49.5 % at ss and 51.3 % at ff (design note "clkbuf: duty cycle 51.3 % at ff with weak
 * cross-coupling").
 *
+* Measured (pi bench: I/Q -> pi -> clkbuf -> 50 fF a phase, all 64 codes, schematic), ss / tt / ff:
+*   ck0 duty cycle, worst code, 49.3 / 49.4 / 49.4 % (code 0, the first measured, 6 to 8 ns into
+*   the run; 49.5 to 50.0 % from code 1 on); I zero crossing to ck0 at code 0 270 / 212 / 160 ps;
+*   supply 0.65 / 0.69 / 0.86 mA; with the pi 2.22 / 2.28 / 2.46 mA (budget 3 mA at tt).
+*
 * Load: each phase drives two sa_latch clocks (15 fF each), deser4 (10 fF) and clkdiv4 (10 fF): 50 fF.
 *
 * Sizes (first cut, schematic; P/N width 2:1 for near-equal rise and fall at L=0.15):
 *   C_c cap_mim_m3_1 10 x 10 um: ~200 fF against ~15 fF at the stage-1 input: ~93 % of the swing.
 *   R_f res_high_po w=0.35 l=50: ~50 kohm (tt).
-*   stage 1 N 4 / P 8: ~0.25 mA static a phase at its trip point (tt); the price of low AM-PM.
+*   stage 1 N 4 / P 8: 0.11 / 0.10 / 0.18 mA static a phase at its trip point (0.85 V) at tt / ss /
+*     ff (scratch op runs); the price of low AM-PM.
 *   stage 2 N 2 / P 4, stage 3 N 3 / P 6, driver N 6 / P 12: fan-out ~2 to 3 a stage into 50 fF.
+*     The sizing tables' minimum inverter at fan-out 3 takes 58 / 73 / 47 ps to a rising output and
+*     57 / 84 / 41 ps to a falling one (tt / ss / ff): ~60 ps a stage at tt, and the rise/fall
+*     imbalance that swings from ss to ff is what the cross-coupling has to cancel.
 *   cross-coupling after stage 3 N 2 / P 4 and at the clocks N 2 / P 4: strong enough to set the
 *     duty, still overridden by the stage it loads (no latching: steps stay monotonic).
 
@@ -43,7 +52,7 @@ xrfn  an  bn vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * stage 1 (self-biased): ap -> bp, an -> bn
 xs1pp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-xs1pn bp ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ ~0.25 mA static at trip
+xs1pn bp ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ 0.11 mA static at trip (tt)
 xs1np bn an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 xs1nn bn an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 

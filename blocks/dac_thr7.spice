@@ -4,11 +4,14 @@
 * vdd and Rdn to vss:
 *   v(out) = a*vdd*code/128 + (1-a)*vd,   a = Rp/(R + Rp), Rp = Rup||Rdn, vd = vdd*Rdn/(Rup + Rdn)
 *   outp - outn = a*vdd*(2*code - 127)/128: code 64 gives +a*vdd/128 (half an LSB), higher code higher.
-* a = 0.33: +-0.59 V at trp/trn at tt (+-0.56 V at ss), LSB 9.3 mV there. Input-referred, times the
-* threshold pair's gain k (0.53 at ss with a 1.45 V input common mode, its weakest): +-0.3 V at least,
-* over the +-260 mV the error slicer needs. Common mode 0.722*vdd (1.30 V at tt). One resistor width
-* throughout, so a, vd and the common mode are ratios and hold at every corner.
-* R = 100 kohm (l = 99.5 um): ~25 uA an output with Rp = 49 kohm. 2R is two R in series.
+* a = 0.33. Measured (DAC transfer over all codes, op, scratch deck): outp - outn +-0.586 / +-0.557 /
+* +-0.616 V at tt / ss / ff, LSB 9.2 / 8.8 / 9.7 mV, DNL -0.21 / -0.25 / -0.18 LSB, common mode 1.30 /
+* 1.23 / 1.36 V, 25 / 20 / 30 uA. Input-referred through the threshold pair's gain k (balance by
+* bisection, slicer_err, codes 0 and 127): beyond +-600 mV (the search's range) at ctle2's common mode
+* of each corner, +-293 mV at its weakest (ss, 1.45 V input common mode), +-487 mV at ff, 1.45 V: at
+* least the +-260 mV the error slicer needs everywhere in the interfaces' range.
+* One resistor width throughout, so a, vd and the common mode are ratios and hold at every corner.
+* R = 100 kohm (l = 100 um, 995 ohm/um + 0.96 kohm of heads): Rp = 49 kohm. 2R is two R in series.
 .subckt dac_thr7 t6 t5 t4 t3 t2 t1 t0 outp outn vdd vss
 * bit 6 (MSB): tb6 = not t6 drives the outn ladder, tt6 = t6 the outp ladder.
 * Drivers n 1 / p 2: their ron (~2 kohm) is ~1 % of 2R and nearly equal high and low; minimum

@@ -4,12 +4,16 @@
 * bend the levels). Each ladder's output (Thevenin R) is pulled by Rup to vdd and Rdn to vss:
 *   v(out) = a*vdd*code/64 + (1-a)*vd,   a = Rp/(R + Rp), Rp = Rup||Rdn, vd = vdd*Rdn/(Rup + Rdn)
 *   outp - outn = a*vdd*(2*code - 63)/64: code 32 gives +a*vdd/64 (half an LSB), higher code higher.
-* a = 0.075: +-126 mV at trp/trn at tt (+-120 mV at ss), LSB 4.2 mV there. Input-referred, times the
-* threshold pair's gain k (0.53 to 2.3 over corners and a 1.1 to 1.45 V input common mode): at least
-* +-64 mV, against a 4 sigma untrimmed offset of 4 x 21 mV in trp/trn units at the weakest k (kit
-* mismatch figures; see the sa_latch). Common mode 0.722*vdd (1.30 V at tt), where the threshold pair
-* has a useful overdrive. All resistors are res_high_po of one width, so a, vd and the common mode are
-* ratios and hold at every corner; only the ladder's absolute value moves.
+* a = 0.075. Measured (DAC transfer over all codes, op, scratch deck): outp - outn +-133 / +-126 /
+* +-140 mV at tt / ss / ff, LSB 4.2 / 4.0 / 4.4 mV, DNL -0.05 / -0.06 / -0.04 LSB, common mode 1.30 /
+* 1.23 / 1.36 V (0.722*vdd), 51 / 41 / 62 uA. Input-referred through the threshold pair's gain k (0.53
+* to 2.3 over corners and the 1.1 to 1.45 V input common mode; balance by bisection, slicer_data, codes
+* 0 and 63): +-112 / +-120 / +-107 mV at ctle2's common mode of each corner (1.27 / 1.16 / 1.36 V),
+* +-62 mV at its weakest (ss, 1.45 V). Against the untrimmed offset: kit mismatch figures give sigma
+* ~ 9.1 mV (input pair) and k*12.9 mV (threshold pair) plus the latch, about 12 to 15 mV, so +-4 sigma
+* is 48 to 60 mV; the offset bench's samples are in the slicer's report. Common mode 0.722*vdd, where
+* the threshold pair has a useful overdrive. One resistor width throughout, so a, vd and the common mode
+* are ratios and hold at every corner; only the ladder's absolute value moves.
 * R = 200 kohm (l = 200 um at ~995 ohm/um + 0.96 kohm of heads): a small a needs Rp << R, and
 * Rp = 16 kohm keeps the attenuator at ~25 uA an output. 2R is two R in series (heads match exactly).
 .subckt dac_trim6 t5 t4 t3 t2 t1 t0 outp outn vdd vss

@@ -27,6 +27,12 @@
 * 7 and 8 the lightest (0.79). Each unit scales sink W, pair W and 1/R together, so every unit pair
 * has the same current density and the same linear range.
 *
+* Measured (pi bench: I/Q -> pi -> clkbuf -> 50 fF a phase, all 64 codes, schematic), at ss / tt / ff:
+*   largest step 21.9 / 20.8 / 19.2 ps, smallest 11.3 / 10.9 / 12.0 ps (wrap 63 -> 0 included);
+*   pi supply 1.57 / 1.59 / 1.60 mA with its 50 uA bias. Within a quadrant the steps fall from ~21 ps
+*   at its first code to ~12 ps at its last: the remaining amplitude-to-phase of the clock buffer
+*   and the pi's own output pole, which symmetric unit weights cannot take out.
+*
 * Sizes (weight-1 unit; first cut, schematic). Device figures from the project's sizing tables
 * (gm/ID charts at |VDS| = 0.9 V, VSB = 0, tt unless named):
 *   half sinks nfet_01v8 W=4 L=0.5 against the 50 uA diode of W=4 L=0.5: 50 uA each, 100 uA a unit,
@@ -37,11 +43,15 @@
 *     (VSB = 0; ~0.8 V with the ~0.5 V source), ft ~30 GHz; gm ~0.7 mS, so 2/gm ~3 kohm beside the
 *     degeneration. At ss the same density sits near gm/ID 11, at ff near 16.
 *   degeneration res_high_po w=0.35 L~5 um: ~6 kohm (tt): 0.3 V peak input gives ~35 uA of the
-*     50 uA a side, so the pair stays near linear; L scales with 1/weight.
+*     50 uA a side, so the pair stays near linear; L scales with 1/weight. 7 kohm left the smallest
+*     amplitude at 148 mV a side at ss (design note "pi: output amplitude under 150 mV at ss").
 *   loads res_high_po w=2 l=2.2: ~575 ohm at tt (about +18 % at ss, -15 % at ff; scratch calibration
 *     run). Gain is R_load/R_deg, a ratio of one resistor type, so it holds over the resistor
-*     corners. Output common mode vdd - 0.8 mA * R_load (~1.34 V at tt); the smallest amplitude, mid-
-*     quadrant, must stay >= 150 mV a side (interfaces): see the bench figures.
+*     corners. Output common mode 1.21 / 1.37 / 1.52 V at ss / tt / ff (scratch op runs, code 8);
+*     smallest amplitude, mid-quadrant, 163 / 171 / 166 mV a side (pi bench, ss / tt / ff), against
+*     >= 150 mV in the block interfaces.
+*   headroom at ss (scratch op run, code 8): half-sink drains 0.40 V, pair sources 0.51 V, pair
+*     drains 0.88 V; at tt 0.46 / 0.53 / 1.00 V.
 *   commutator nfet_01v8_lvt W=20 L=0.15: up to ~1 mA each (~50 uA/um, gm/ID ~8); it also cascodes
 *     the pair drains against the output swing.
 *   control inverters: minimum, static (they switch only at a code change).

@@ -1,10 +1,19 @@
 * sa_latch: StrongARM slicer of comet-rx with a threshold pair, input-shorting calibration gates and an
 * SR latch out. Decides while ck is high, resets while ck is low.
-*   outp = 1 iff (inp - inn) + k*(trp - trn) > 0,  k = threshold pair over input pair, about 0.5
+*   outp = 1 iff (inp - inn) + k*(trp - trn) > 0,  k = threshold pair over input pair.
+* k is set by the widths (2 : 4 um) and by the two pairs' overdrives: with trp/trn at 1.30 V it is
+* 0.8 at a 1.3 V input common mode, 0.53 at 1.45 V (ss) and up to 2.3 at 1.1 V (tt) (scratch balance
+* runs): the DACs' spans are sized at its weakest.
 * cal = 1: the series gates open and the pair's gates are shorted to vref, the midpoint of this
 * slicer's own input pins (2 x 50 kohm res_high_po, MIM filter), so the reference follows ctle2's output
 * common mode at every corner and nothing is shorted on ctle2's output (design review R3).
 * Inputs: common mode 1.1 to 1.45 V. trp/trn: common mode about 1.3 V from dac_trim6 / dac_thr7.
+* Figures (scratch decks, schematic, 5 fF on each output, input common mode 1.3 V, trp = trn = 1.3 V,
+* 1 GHz clock with 30 ps edges): clock (vdd/2) to the later output (vdd/2), tt / ss / ff:
+*   40 mV in 145 / 178 / 117 ps;  10 mV 167 / 205 / 132 ps;  1 mV 203 / 251 / 158 ps;
+*   0.3 mV 221 / 279 / 170 ps (alternating +-0.3 mV decides right every cycle: no hysteresis seen).
+* Supply 87 to 102 uA at 1 GHz with alternating data (clock input charge not included). Input
+* capacitance at 1 GHz, tt, cal = 0: 7.8 fF with ck low, 10.9 fF with ck high (ac from the pin).
 * Internal names: gp gn (pair gates), vref (cal reference), rp rn (regeneration nodes; rn falls when
 * the p side wins), sp sn (buffered, rise when that side wins), spb snb, dp dn (pair drains), s (tail), calb.
 .subckt sa_latch inp inn trp trn ck cal outp outn vdd vss
@@ -45,7 +54,9 @@ xshd  gp calb gn   vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
 * clock-to-output at ss; beyond 10 it stops paying)
 xmt s ck vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 * input pair, lvt: W*L = 0.72 um^2 sets sigma(dVt) = 5.456 mV*um/sqrt(0.72) = 6.4 mV a device
-* (kit mismatch parameter) and about 7 fF of gate a side (input budget ~10 fF)
+* (kit mismatch parameter). Gate: Cgg/W 1.20 fF/um at L 0.15 and 1.75 at L 0.25 (sizing table,
+* nfet_01v8_lvt tt, gm/ID 10), ~1.36 at L 0.18: 5.4 fF a side, inside the lane's ~10 fF budget with
+* the series gate's junctions. L 0.18 rather than 0.15: 17 % less sigma for 13 % more gate.
 xmip dp gp s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18
 xmin dn gn s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18
 * threshold pair, lvt, half the input pair's width: k ~ 0.5, in parallel on the same drains and tail
@@ -66,8 +77,8 @@ xmr4 dn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * --- output latch. Only buffered copies of rn/rp touch it, so rn/rp see the same load at every
 * decision whatever state is held (a NAND SR latch straight on rn/rp, and output drivers gated by
-* rn/rp, both left a state-dependent Miller load there: a wrong decision at ff with 10 mV in,
-* docs/notes/slicer-sr-load-hysteresis.md). sp/sn rise when the p/n side wins, spb/snb fall.
+* rn/rp, both left a state-dependent Miller load there: a wrong decision at ff with 10 mV in; design
+* note on the output latch's load). sp/sn rise when the p/n side wins, spb/snb fall.
 * The winning side's output is pulled up by its own spb/snb, the other pulled down by sp/sn: both
 * outputs move in parallel, neither waits for the other (a cross-coupled SR released the second
 * output 90 ps after the first at ss). Weak keepers hold the state while sp = sn = 0 (reset).

@@ -8,12 +8,14 @@
 
 Steps, all on the Tx's time origin (design review R2):
 1. The slicer's decision instant against its clock edge: a data step swept across the edge.
-2. The clock path, end to end, per interpolator code: I/Q sources -> pi -> clkbuf -> the slicers' clock
-   pins, loaded as in the lane (the whole rx_lane, pads idle), plus the decision offset of step 1.
-3. The data path's pulse response at the data-slicer input (front end, ctle1, ctle2, four slicers).
-   The sampling phase is where h0 - sum|h_k| is largest; the code is the one whose decision instant
-   falls nearest to it. CTLE codes are chosen the same way from a few settings; trims and thresholds
-   stay at mid code (the logic's codes come once offset_cal and cdr_mm exist: see signoff/pending).
+2. The data path's pulse response at the data-slicer input (front end, ctle1, ctle2, four slicers),
+   for a few CTLE settings. The sampling phase is where h0 - sum|h_k| is largest, and the CTLE codes
+   are the setting where that figure is largest.
+3. The clock path, end to end, per interpolator code: I/Q sources -> pi -> clkbuf -> the slicers' clock
+   pins, loaded as in the lane (the whole rx_lane, pads idle), plus the decision offset of step 1. The
+   four quadrant codes first, then the 13 codes around the first guess, one step at a time; the code
+   is the one whose decision instant falls nearest to the sampling phase. Trims and thresholds stay at
+   mid code (the logic's codes come once offset_cal and cdr_mm exist: see signoff/pending).
 4. The whole transistor lane: run-in at 0 V differential, a known pattern (bit order, design review
    R1), then PRBS7. The nibbles are captured at each ck250 rising edge and checked by the RTL gearbox
    and PRBS7 checker (Icarus).
@@ -23,8 +25,8 @@ corner and the deck, and prints no figure.
 """
 import argparse
 import os
-from concurrent.futures import ThreadPoolExecutor
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -125,12 +127,12 @@ class Setup:
                 return p.read_text()
         raise LaneError(f"level {name} is missing from blocks/levels")
 
-    def deck(self, title, body, control, klu=True):
+    def deck(self, title, body, control, klu=False):
         return "\n".join([f"* comet-rx lane bench: {title} at {self.corner}", self.header,
                           self.cells, self.levels, self.channel, body,
                           ngspice.control_block(control, klu), ".end\n"])
 
-    def sim(self, name, title, body, control, outputs, klu=True):
+    def sim(self, name, title, body, control, outputs, klu=False):
         text = self.deck(title, body, control, klu)
         log = ngspice.run(text, self.workdir, name, self.corner)
         res = {}
@@ -253,8 +255,7 @@ def aperture(su):
             "Cl outp 0 10f\nCl2 outn 0 10f\n")
     ctl = ["save v(ck) v(outp) v(outn)", f"tran 1p {tstop:.6e}",
            "wrdata aperture.txt v(ck) v(outp) v(outn)"]
-    res, _ = su.sim("aperture", "slicer decision instant", body, ctl, {"ap": "aperture.txt"},
-                    klu=False)
+    res, _ = su.sim("aperture", "slicer decision instant", body, ctl, {"ap": "aperture.txt"})
     t, ck = vec(res, "ap", "v(ck)", tstop)
     _, op = vec(res, "ap", "v(outp)")
     _, on = vec(res, "ap", "v(outn)")
@@ -272,55 +273,79 @@ def aperture(su):
 
 
 # ----------------------------------------------------------------------------------------------
-# step 2: clock path per code
+# step 3: clock path per code
 
-def clock_table(su, t_ap, ctle=(8, 8)):
-    ncode = 64
+def clock_table(su, t_ap, codes, name, ctle=(8, 8)):
+    """Decision instants of ck0 and ck180, modulo the 1 GHz period, for each code in CODES.
+
+    The codes are applied in the order given, each for CLK_PERIODS_PER_CODE periods, in the whole
+    lane deck with its pads idle (loaded as in the lane). The instant of a code is its last rising
+    edge, plus the slicer's decision offset, on the I source's time origin (t = 0).
+    """
     tcode = CLK_PERIODS_PER_CODE * TCK
     t_start = 3e-9
     lines = []
-    # pi code bits as PWL sources stepping every tcode after t_start
     for idx, node in enumerate(PI_NODES):
         pts = []
         prev = None
-        for c in range(ncode):
+        for k, c in enumerate(codes):
             v = su.vdd if pi_bits(c)[idx] else 0.0
-            t = t_start + c * tcode
+            t = t_start + k * tcode
             if prev is None:
                 pts.append((0.0, v))
             elif v != prev:
                 pts += [(t, prev), (t + 20e-12, v)]
             prev = v
+        if len(pts) == 1:
+            pts.append((1e-6, pts[0][1]))
         lines.append(f"V{node} {node} 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")\n")
     body = (supplies(su.vdd) + iq_sources() + "".join(lines) +
             ctle_sources(su.vdd, ctle) + slicer_code_sources(su.vdd) +
             f"Vrstb rstb 0 PWL(0 0 1n 0 1.02n {su.vdd})\n"
             # pads idle: no Tx, the termination holds them at its common mode
             f"Xlane {LANE_PORTS} rx_lane\n")
-    tstop = t_start + ncode * tcode
+    tstop = t_start + len(codes) * tcode
     ctl = ["save v(xlane.ck0) v(xlane.ck180)", f"tran 5p {tstop:.6e} 0 {TMAX:.3e}",
-           "wrdata clock.txt v(xlane.ck0) v(xlane.ck180)"]
-    res, _ = su.sim("clock", "clock path per code", body, ctl, {"ck": "clock.txt"})
+           f"wrdata {name}.txt v(xlane.ck0) v(xlane.ck180)"]
+    res, _ = su.sim(name, "clock path per code", body, ctl, {"ck": f"{name}.txt"})
     t, ck0 = vec(res, "ck", "v(xlane.ck0)", tstop)
     _, ck180 = vec(res, "ck", "v(xlane.ck180)")
     r0 = crossings(t, ck0, su.vdd / 2, "rise")
     r180 = crossings(t, ck180, su.vdd / 2, "rise")
-    table = []
-    for c in range(ncode):
-        lo = t_start + c * tcode + (CLK_PERIODS_PER_CODE - 1) * TCK
-        hi = lo + TCK
+    table = {}
+    for k, c in enumerate(codes):
+        lo = t_start + k * tcode + TCK / 2       # the first half period lets the new code through
+        hi = t_start + (k + 1) * tcode
         e0 = r0[(r0 >= lo) & (r0 < hi)]
         e1 = r180[(r180 >= lo) & (r180 < hi)]
-        if len(e0) != 1 or len(e1) != 1:
-            raise LaneError(f"corner {su.corner}: code {c}: {len(e0)} ck0 and {len(e1)} ck180 "
-                            f"rising edges in its last period")
-        # decision instants modulo the 1 GHz period, on the I source's time origin (t = 0)
-        table.append(((e0[0] + t_ap) % TCK, (e1[0] + t_ap) % TCK))
-    return np.array(table)
+        if len(e0) == 0 or len(e1) == 0:
+            raise LaneError(f"corner {su.corner}, deck {su.workdir / name}.sp: code {c}: no ck0 or "
+                            f"ck180 rising edge while it was applied")
+        table[c] = ((e0[-1] + t_ap) % TCK, (e1[-1] + t_ap) % TCK)
+    return table
+
+
+def code_for_phase(su, t_ap, t_target):
+    """The code whose ck0 decision instant lies nearest T_TARGET (mod 1 ns), and its error.
+
+    The four quadrant codes are measured first; the phase per code between them gives a first
+    guess, and the codes within +-6 of it are measured one step at a time, as the CDR moves.
+    """
+    coarse = clock_table(su, t_ap, [0, 16, 32, 48], "clock_coarse")
+    ph = np.unwrap(np.array([coarse[c][0] for c in (0, 16, 32, 48)]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
+    per_code = (ph[-1] - ph[0]) / 48
+    if not 5e-12 < per_code < 40e-12:
+        raise LaneError(f"corner {su.corner}: the quadrant codes give {per_code * 1e12:.1f} ps a code")
+    guess = int(round(((t_target - coarse[0][0]) % TCK) / per_code)) % 64
+    fine_codes = [(guess + d) % 64 for d in range(-6, 7)]
+    fine = clock_table(su, t_ap, fine_codes, "clock_fine")
+    table = np.array([fine[c] for c in fine_codes])
+    k, err = pick_code(table, t_target)
+    return fine_codes[k], err, fine
 
 
 # ----------------------------------------------------------------------------------------------
-# step 3: pulse response of the data path
+# step 2: pulse response of the data path
 
 def pulse_response(su, ctle, t0=2e-9, span_ui=36):
     """Response at the data-slicer input to one UI at +0.5 V (open circuit) from 0 V differential."""
@@ -538,10 +563,8 @@ def main(argv=None):
         su = Setup(args)
         t_ap = aperture(su)
         cands = [tuple(int(x) for x in args.ctle.split(","))] if args.ctle else CTLE_CANDIDATES
-        # the clock-path table (the longest run) goes on beside the pulse responses: two ngspice
-        # runs at a time, one thread each
+        # the pulse responses, two ngspice runs at a time, one thread each
         with ThreadPoolExecutor(max_workers=2) as pool:
-            f_table = pool.submit(clock_table, su, t_ap)
             pulses = [(ctle, pool.submit(pulse_response, su, ctle)) for ctle in cands]
             best = None
             for ctle, f in pulses:
@@ -549,9 +572,8 @@ def main(argv=None):
                 tau, eye, h0 = best_phase(tt, p)
                 if best is None or eye > best[1]:
                     best = (tau, eye, h0, ctle, tt, p)
-            table = f_table.result()
         tau, eye_est, h0, ctle, tt, p = best
-        code, miss = pick_code(table, np.mod(T_IDLE + tau, TCK))
+        code, miss, _ = code_for_phase(su, t_ap, np.mod(T_IDLE + tau, TCK))
         res, bits, t0, tstop = lane_run(su, ctle, code)
         fig, data8, err8, words = analyse_lane(su, res, bits, t0, tstop, t_ap, tau)
         out = {"aperture_ps": t_ap * 1e12, "ctle1_code": ctle[0], "ctle2_code": ctle[1],

@@ -50,11 +50,11 @@ def run(deck_text: str, workdir: Path, name: str, corner: str) -> str:
     return proc.stdout
 
 
-def control_block(lines, klu=True):
+def control_block(lines, klu=False):
     """The .control block every lane deck uses: one thread, vector names in wrdata files.
 
-    KLU takes the channel's 2000-element ladder several times faster than the default solver; a
-    deck without the channel keeps the default (KLU met a zero time step there on a behavioural run).
+    KLU is off: with the kit's transistors it stopped the lane's decks at their first time step
+    ('timestep too small' at 1 fs), where the default solver runs (docs/notes/lane-klu.md).
     """
     body = ["set num_threads=1"] + (["option klu"] if klu else []) + \
         ["option noinit", "set wr_vecnames", "set wr_singlescale", "option numdgt=9"]

@@ -1,0 +1,53 @@
+"""The lane bench's own arithmetic, without ngspice: codes, phase choice and hand-off margins."""
+import numpy as np
+import pytest
+
+from comet import lane
+
+
+def test_pi_bits_follow_the_interface_table():
+    # one unit moves per code step, wrap included, and a sign flips only where its weight is zero
+    for c in range(64):
+        a, b = lane.pi_bits(c), lane.pi_bits((c + 1) % 64)
+        n_a, n_b = sum(a[2:]), sum(b[2:])
+        assert abs(n_a - n_b) == 1, c
+        if a[0] != b[0]:
+            assert min(n_a, n_b) == 0, c       # no unit on I on one side of the flip
+        if a[1] != b[1]:
+            assert max(n_a, n_b) == 16, c      # no unit on Q on one side of the flip
+    assert lane.pi_bits(0) == [0, 0] + [1] * 16
+    assert lane.pi_bits(16) == [1, 0] + [0] * 16
+    assert lane.pi_bits(32) == [1, 1] + [1] * 16
+    assert lane.pi_bits(48) == [0, 1] + [0] * 16
+
+
+def test_code_bits_msb_first():
+    assert lane.code_bits(32, 6) == [1, 0, 0, 0, 0, 0]
+    assert lane.code_bits(64, 7) == [1, 0, 0, 0, 0, 0, 0]
+    assert lane.code_bits(15, 4) == [1, 1, 1, 1]
+
+
+def test_best_phase_finds_the_cursor_of_a_known_pulse():
+    tt = np.arange(0, 20e-9, 2e-12)
+    # a pulse peaking 3.2 ns after the bit starts, 1 UI wide at half height, with one post-cursor
+    p = 0.2 * np.exp(-((tt - 3.2e-9) / 300e-12) ** 2) + 0.03 * np.exp(-((tt - 3.7e-9) / 300e-12) ** 2)
+    tau, eye, h0 = lane.best_phase(tt, p)
+    assert abs(tau - 3.2e-9) < 60e-12
+    assert h0 == pytest.approx(np.interp(tau, tt, p))
+    assert eye < 2 * h0
+
+
+def test_pick_code_wraps_round_the_period():
+    table = np.array([[0.990e-9, 0.490e-9], [0.005e-9, 0.505e-9], [0.020e-9, 0.520e-9]])
+    c, err = lane.pick_code(table, 0.0)
+    assert c == 1 and err == pytest.approx(5e-12)
+    c, err = lane.pick_code(table, 0.994e-9)
+    assert c == 0 and err == pytest.approx(-4e-12)
+
+
+def test_margins_are_the_nearest_changes_on_each_side():
+    edges = np.array([1.0, 2.0, 3.0])
+    changes = np.array([0.7, 1.4, 2.9, 3.2])
+    s, h = lane.margins(edges, changes, 0.0, 10.0)
+    assert s == pytest.approx(0.1)      # 3.0 - 2.9
+    assert h == pytest.approx(0.2)      # 3.2 - 3.0

@@ -18,5 +18,7 @@ symmetric and can only correct a phase error of the opposite symmetry.
 
 **Fix.** A wide first stage (N 4 / P 8 um) and a stronger stage 2 and 3 (N 2 / P 4, N 3 / P 6),
 feedback 50 kohm. Ideal-sine scratch run, tt: bump about 10 ps (164 to 175 ps), steps 12.3 to 17.7 ps.
-Full bench, tt: steps 10.7 to 20.9 ps. The price is about 0.25 mA a phase of static current in the
-self-biased stage (clock buffer 0.58 mA at tt in all).
+Full bench, tt, with the weak cross-coupling still in: steps 10.7 to 20.9 ps (clock buffer 0.58 mA).
+With the final cross-coupling: 11.3 to 21.9 / 10.9 to 20.8 / 12.0 to 19.2 ps at ss / tt / ff (same
+bench). The price is 0.11 mA a phase of static current in the self-biased stage at tt (clock buffer
+0.69 mA at tt in all).

@@ -13,4 +13,6 @@ differ by the chain's pull-up to pull-down imbalance, which moves with the corne
 themselves (N 2 / P 4, a third of the driver). A falling ck0 is then pushed by ck180's rising edge as
 well, so both edges of each phase come mostly from rising-edge delays and the imbalance cancels. The
 clock buffer alone with ideal sines (scratch deck, threshold 0.9 V) gave 49.5 to 49.9 % at ff and 48.9
-to 49.5 % at ss with it; the full-bench figures at every corner are those of benches/pi.sp.
+to 49.5 % at ss with it. Full bench (benches/pi.sp, schematic), worst code: 49.3 / 49.4 / 49.4 % at
+ss / tt / ff, the worst being code 0, 6 to 8 ns into the run while the buffer's bias still settles;
+49.5 to 50.0 % from code 1 on.

@@ -19,5 +19,6 @@ sources, about 6 to 8 kohm for a 100 uA unit) so the input stays in the linear r
 to a drain commutator. The sum is then two sines, phase atan(sQ/sI), and the units are weighted so
 that every code is one 5.625 degree step of that law (u(s) = 16 [F(s) - F(s-1)], F = sin/(sin + cos) of
 s pi/32; 1.44 at the quadrant ends to 0.79 mid-quadrant). Same scratch deck, tt, codes 0 to 17: steps
-12.3 to 17.7 ps, amplitude 140 to 195 mV a side. The full bench (pi -> clkbuf -> 50 fF) results are in
-the block's datasheet figures (benches/pi.sp).
+12.3 to 17.7 ps, amplitude 140 to 195 mV a side (8 kohm degeneration then). Through the clock
+buffer, final sizes (benches/pi.sp, schematic, all 64 codes): 11.3 to 21.9 / 10.9 to 20.8 / 12.0 to
+19.2 ps at ss / tt / ff.

@@ -1,0 +1,58 @@
+# comet-rx
+
+comet-rx is a 2 GBd NRZ receiver lane for accelerator-to-accelerator links over a board trace or a
+short cable, on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the signal from a pad with local ESD
+clamps and a 100 Ω termination, through two source-degenerated CTLE stages, to four StrongARM slicers
+clocked at half rate by a 64-code phase interpolator, and deserialises it to a 16-bit word at 125 MHz.
+The analog blocks are hand-written SPICE subcircuits sized from gm/ID and delay tables; the logic is
+synthesisable SystemVerilog. This is the first cut of the whole lane: every block of the data path is
+a working transistor circuit, not yet polished or drawn, and the codes it runs with are not yet the
+logic's (see "Not yet built").
+
+## Block diagram
+
+```
+bench Tx 1.0 Vppd, 50 ohm, 30 ps ─ 100 nF ─ 100 fF ─ stripline RLGC, 14 dB @ 1 GHz ─ 100 fF ─ padp/padn
+ frontend: esd_clamp x2 · rail_clamp · rx_term (100 ohm, centre tap at vcm)       [no isolation resistor]
+ ─ ctle1 ─ ctle2 ─┬─ sa_latch+dac_trim6 (data even, ck0)   ─ deser4 ─┐
+                  ├─ sa_latch+dac_thr7  (error even, ck0)  ─ deser4 ─┤ 4 x 4 b, captured on ck250
+                  ├─ sa_latch+dac_trim6 (data odd, ck180)  ─ deser4 ─┤
+                  └─ sa_latch+dac_thr7  (error odd, ck180) ─ deser4 ─┘
+ bench 1 GHz I/Q ─ pi ─ clkbuf ─ ck0 / ck180 (CMOS)     clkdiv4: ld0, ld180, ck250
+ logic (SystemVerilog): gearbox_2to1 · prbs7_check · pi_decode  (offset_cal, cdr_mm, bringup_seq, regs: not yet)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project is judged by the machine's sign-off command, `signoff`, a tool that the project needs
+(`signoff run signoff/comet_rx.toml`; `signoff help` describes it). Its last line is its verdict, and
+only **SIGNOFF PASS** is signed off. The configuration is `signoff/comet_rx.toml`; the specification's
+limits are in `signoff/comet_rx.limits.toml`, an equal copy of the locked file. What is not met or not
+built yet is listed, each with its reason, in `signoff/pending`, which the test command prints.
+
+## Commands
+
+On a fresh machine, from the repository root (each installs the Python packages it needs):
+
+    make lane     # the whole transistor lane at typical: prints the figures and writes docs/plots/eye_tt.png
+    make test     # pytest, the logic tests, the sign-off run, then signoff/pending
+
+`make lane CORNER=ss` runs another corner; `make lane-behavioural` runs the lane on the behavioural
+views. The lane at one corner takes about LANE_MINUTES minutes of one core.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `blocks/` | the twelve blocks, one hand-written subcircuit a file; `blocks/behavioural/` the same ports as behavioural views; `blocks/levels/` frontend, slicer_data, slicer_err, rx_afe, rx_lane |
+| `channel/` | the bench channel (fit and generated stripline), the board and the bench Tx |
+| `benches/` | plain ngspice decks: pad, ctle, ctle_offset, pi, slicer_cm, offset |
+| `comet/` | the lane bench (`lane.py`), measurement code, ngspice output reader, sizing tables and their generator |
+| `rtl/`, `tb/` | the logic and its cocotb tests (Icarus) |
+| `signoff/` | the sign-off configuration, the limits' copy, the pending list |
+| `docs/` | datasheet, review table (`review.md`), block interfaces, design notes (`notes/`), plots |
+| `tests/` | pytest tests; `tests/cases/` inputs the project wrote |
