@@ -12,7 +12,7 @@ setup:
 
 # The whole transistor lane at one corner (default tt): prints the figures and writes the eye plot.
 lane: setup
-	$(PYTHON) -m comet.lane --corner $(CORNER) --plot docs/plots/eye_$(CORNER).png
+	$(PYTHON) -m comet.lane --corner $(CORNER) --plot docs/plots/eye_$(CORNER).png --table
 
 lane-behavioural: setup
 	$(PYTHON) -m comet.lane --corner $(CORNER) --behavioural all

@@ -558,6 +558,7 @@ def main(argv=None):
     ap.add_argument("--workdir", default="")
     ap.add_argument("--ctle", default="", help="fix both CTLE codes, e.g. 12,12 (design work)")
     ap.add_argument("--plot", default="", help="write the eye plot to this PNG")
+    ap.add_argument("--table", action="store_true", help="also print the results as a table")
     args = ap.parse_args(argv)
     try:
         su = Setup(args)
@@ -605,7 +606,40 @@ def main(argv=None):
         return 1
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    if args.table:
+        print(results_table(out, su))
+        if args.plot:
+            print(f"\neye plot: {args.plot}")
     return 0
+
+
+def results_table(out, su):
+    """The lane's figures beside the specification's limits for its rows, as a Markdown table."""
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "comet_rx.limits.toml").read_text())
+    rows = [f"\ncomet-rx lane, corner {su.corner}, {su.views}\n",
+            "| figure | value | limit | row |", "|---|---|---|---|"]
+    shown = set()
+    for spec in limits.get("spec", []):
+        bench, _, name = spec["figure"].partition(".")
+        if bench != "lane":
+            continue
+        shown.add(name)
+        corners_ok = su.corner in spec.get("corners", [su.corner])
+        lim = " ".join(f"{k} {spec[k]:g}" for k in ("min", "max") if k in spec) or "reported"
+        if spec.get("stretch"):
+            lim += " (stretch)"
+        if not corners_ok:
+            lim += f" (at {', '.join(spec['corners'])})"
+        val = out.get(name)
+        rows.append(f"| {name} | {'not printed (no link model yet)' if val is None else f'{val:.4g}'} | {lim} | "
+                    f"{spec['name']} |")
+    for name in ("bit_order_ok", "h0_mv", "pi_code", "ctle1_code", "ctle2_code", "phase_target_ps",
+                 "phase_lane_ps", "cap_initial_diff_mv", "power_mw"):
+        rows.append(f"| {name} | {out[name]:.4g} | | |")
+    worst = min((v, k) for k, v in out.items() if k.startswith("handoff_"))
+    rows.append(f"| worst hand-off margin ({worst[1][8:-3]}) | {worst[0]:.4g} ps | 150 ps (design) | |")
+    return "\n".join(rows)
 
 
 if __name__ == "__main__":
