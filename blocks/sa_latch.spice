@@ -9,11 +9,13 @@
 * common mode at every corner and nothing is shorted on ctle2's output (design review R3).
 * Inputs: common mode 1.1 to 1.45 V. trp/trn: common mode about 1.3 V from dac_trim6 / dac_thr7.
 * Figures (scratch decks, schematic, 5 fF on each output, input common mode 1.3 V, trp = trn = 1.3 V,
-* 1 GHz clock with 30 ps edges): clock (vdd/2) to the later output (vdd/2), tt / ss / ff:
+* 1 GHz clock with 30 ps edges): clock (vdd/2) to the later output (vdd/2), tt / ss / ff (first cut;
+* after the second offset attempt's switch change only 10 mV at ss was rerun: 203 ps):
 *   40 mV in 145 / 178 / 117 ps;  10 mV 167 / 205 / 132 ps;  1 mV 203 / 251 / 158 ps;
 *   0.3 mV 221 / 279 / 170 ps (alternating +-0.3 mV decides right every cycle: no hysteresis seen).
-* Supply 87 to 102 uA at 1 GHz with alternating data (clock input charge not included). Input
-* capacitance at 1 GHz, tt, cal = 0: 7.8 fF with ck low, 10.9 fF with ck high (ac from the pin).
+* Supply 87 to 102 uA at 1 GHz with alternating data (clock input charge not included; first cut). Input
+* capacitance at 1 GHz, tt, cal = 0, pins at 1.27 V: 7.5 fF with ck low, 10.8 fF with ck high (ac from
+* the pin; first cut 7.8 / 10.9).
 * Internal names: gp gn (pair gates), vref (cal reference), rp rn (regeneration nodes; rn falls when
 * the p side wins), sp sn (buffered, rise when that side wins), spb snb, dp dn (pair drains), s (tail), calb.
 .subckt sa_latch inp inn trp trn ck cal outp outn vdd vss
@@ -22,32 +24,36 @@
 xcip calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xcin calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
-* --- series gates, pin to pair gate; on while cal = 0. At a 1.1 to 1.45 V common mode the PMOS does
-* most of the work (Vsg >= 1.1 V); the lvt NMOS helps at the low end. About 1.5 kohm with ~7 fF of
-* gate behind it: a 10 ps pole, far above the 1 GHz Nyquist.
-xsgp1 gp calb inp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-xsgp2 gp cal  inp vdd sky130_fd_pr__pfet_01v8     w=1.26 l=0.15
-xsgn1 gn calb inn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-xsgn2 gn cal  inn vdd sky130_fd_pr__pfet_01v8     w=1.26 l=0.15
+* --- series gates, pin to pair gate; on while cal = 0. PMOS only (Vsg >= 1.1 V over the 1.1 to 1.45 V
+* common mode): 9.0 / 4.9 / 3.4 kohm at 1.10 / 1.27 / 1.45 V (tt, DC, scratch deck; the first cut's
+* PMOS + lvt NMOS pair gave 9.2 / 5.9 / 4.1), with ~7 fF of gate behind it: a pole at 2.5 GHz or more.
+* The clock's kick (gates sag by up to 0.4 V at ck rising) is recharged through this gate while the pair
+* integrates, so any mismatch of its resistance is an input offset that only operation sees. An lvt NMOS
+* in parallel (first cut) turned on hard only during the sag, at a small overdrive: its mismatch set
+* several mV of the operating offset (design note on the second offset attempt). 1.5 um PMOS takes the
+* NMOS's place at no more input capacitance.
+xsgp  gp cal  inp vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15
+xsgn  gn cal  inn vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15
 
 * --- cal reference: midpoint of the pins through 2 x ~52 kohm (res_high_po w=0.35, l=52: 995 ohm/um
 * + 0.96 kohm of heads at tt); 4 slicers load ctle2 with 26 kohm differential, nothing against its
 * 428 ohm loads. The MIM holds vref against the clock's kick on the shorted gates: 200 fF left vref
 * 20 mV high at the start of a decision and a 40 mV common-mode error at the gates; 1 pF (22.4 um
-* square) brings it to 17 mV (slicer_cm bench, tt). tau = 26 ns: vref follows ctle2's common mode,
-* not the data.
+* square) brings it to 17 mV (slicer_cm bench, tt; 17.5 / 16.7 / 18.9 mV at tt / ss / ff with the
+* second offset attempt's switches). tau = 26 ns: vref follows ctle2's common mode, not the data.
 xrcp inp vref vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrcn inn vref vss sky130_fd_pr__res_high_po w=0.35 l=52
 xccm vref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* --- shorting gates, on while cal = 1: each pair gate to vref, and the gates to each other (so the
-* differential at the gates is held near zero whatever is left on vref). Every clock kicks the gates
-* (+-0.3 V) and they must settle back to vref before the next decision: 2 um PMOS (Vsg >= 1.1 V) and
-* 1 um lvt NMOS give ~3 kohm with ~8 fF of gate, tau ~25 ps (minimum sizes left +8 mV at ck rising).
-xshp1 gp cal  vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-xshp2 gp calb vref vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15
-xshn1 gn cal  vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-xshn2 gn calb vref vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15
-xshd  gp calb gn   vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
+* --- shorting gates, on while cal = 1: each pair gate to vref, and the gates to each other. Every clock
+* kicks the gates (+-0.3 V) and the recharge current flows through these switches; any mismatch between
+* the two vref switches then leaves a differential at the gates that only the calibration sees (design
+* note on the second offset attempt). So the gate-to-gate short is the strong one (2.5 um, Vsg >= 1.1 V)
+* and holds that differential down, and the vref switches only set the common mode (1.5 um each). PMOS
+* only: an lvt NMOS here turns on hard only during the sag, at a small overdrive, and is the worst matched
+* part of the path. Junctions on the gates as before: 10.82 fF input capacitance (tt, ck high).
+xshp  gp calb vref vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15
+xshn  gn calb vref vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15
+xshd  gp calb gn   vdd sky130_fd_pr__pfet_01v8     w=2.5 l=0.15
 
 * --- StrongARM core
 * tail: nfet_01v8, wide so the pair's sources fall fast at ck rising (W 6 -> 10 took 12 ps off
