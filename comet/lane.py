@@ -602,7 +602,9 @@ def main(argv=None):
                            t0 + tau, su.corner, su.views)
     except (LaneError, ngspice.SimulationError, SpiceOutputError, rtlcheck.RtlCheckError,
             ValueError) as e:
-        print(f"lane bench failed: {e}", file=sys.stderr)
+        corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+        print(f"lane bench failed at corner {corner} (decks in {workdir_of(args)}): {e}",
+              file=sys.stderr)
         return 1
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
@@ -611,6 +613,12 @@ def main(argv=None):
         if args.plot:
             print(f"\neye plot: {args.plot}")
     return 0
+
+
+def workdir_of(args):
+    if "SIGNOFF_DIR" in os.environ:
+        return os.environ["SIGNOFF_DIR"]
+    return args.workdir or ROOT / "build" / "lane" / args.corner
 
 
 def results_table(out, su):

@@ -38,10 +38,13 @@ def run(deck_text: str, workdir: Path, name: str, corner: str) -> str:
         # for sky130 (HSPICE-compatible parameter handling)
         (workdir / ".spiceinit").write_text(SPICEINIT)
         env["SPICE_USERINIT_DIR"] = str(workdir)
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(proc.stdout)
     where = f"corner {corner}, deck {deck}"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as e:
+        raise SimulationError(f"ngspice could not be started ({where}): {e}") from None
+    log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} ({where}); see {log}")
     for line in proc.stdout.splitlines():

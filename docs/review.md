@@ -8,7 +8,7 @@ the transistor blocks (schematic).
 | finding | fix in the design | shown by | state |
 |---|---|---|---|
 | R1 deserialiser hand-offs race, bit order flips | deser4 shifts on ck falling and loads on ck rising with ld0/ld180; clkdiv4's ck250 rises 1.5 ns after the even load (docs/interfaces.md, deser4 and clkdiv4) | lane prints `handoff_*_setup_ps` / `_hold_ps` for slicer to shift, shift to load, the load enable, and load to the ck250 capture, and `bit_order_ok` from a known 32-bit pattern ahead of the PRBS, at every corner; `tests/test_deser.py` checks the order and the >= 150 ps windows at tt | run; figures in the README |
-| R2 the model's code does not carry over | the lane measures the slicer's decision instant (a data step swept across its clock edge), the clock path per code end to end in the whole lane deck, and the data path's pulse response, all on the Tx's time origin, and picks the code from them | lane prints `phase_target_ps` (from the pulse response) beside `phase_lane_ps` (measured at the slicers' decision instants in the lane run) | run; the link model and the logic in the loop (d_cosim) are not built: pending `model`, `cdr_cosim` |
+| R2 the model's code does not carry over | the lane measures the slicer's decision instant (a data step swept across its clock edge), the clock path per code end to end in the whole lane deck (the four quadrant codes, then the 13 codes around the first guess, one step at a time; the pi bench measures all 64), and the data path's pulse response, all on the Tx's time origin, and picks the code from them | lane prints `phase_target_ps` (from the pulse response) beside `phase_lane_ps` (measured at the slicers' decision instants in the lane run) | run; the link model and the logic in the loop (d_cosim) are not built: pending `model`, `cdr_cosim` |
 | R3 calibration shorted a live shared node | sa_latch's cal opens series gates and shorts its own gates to its own common-mode reference | `benches/slicer_cm.sp` (`cal_leak_mv`: +-50 mV of data on the pins during cal); the `offset` bench drives PRBS at the slicer inputs while its trim search runs | see signoff/pending for the offset bench's state |
 | R4 error-slicer threshold cannot reach dLev | CTLE bias held by a res_high_po-referenced current (ctle1, ctle2); cdr_mm to saturate and flag | lane prints `h0_mv` (the main cursor from the pulse response) at each corner | cdr_mm, the model's h0 and headroom print and its cocotb test are not built: pending `cdr_mm`, `model` |
 | R5 AC coupling upsets the start | the bench Tx holds 0 V differential through the operating point and a run-in | lane prints `cap_initial_diff_mv` at every corner | run; bringup_seq's SETTLE and its cocotb test are not built: pending `bringup_seq` |
