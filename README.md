@@ -24,7 +24,8 @@ bench Tx 1.0 Vppd, 50 ohm, 30 ps ─ 100 nF ─ 100 fF ─ stripline RLGC, 14 dB
 
 ## Results
 
-Figures from the sign-off run of this revision (`signoff run signoff/comet_rx.toml`), all on the
+Figures from the sign-off run of this revision (`signoff run signoff/comet_rx.toml`, inside `.ci/run` on
+a clean clone), all on the
 **schematic** of the twelve transistor blocks (nothing is drawn or extracted yet). The lane runs with
 CTLE and interpolator codes that the lane bench picks from its own pulse response and clock-path
 table, and with trims and thresholds at mid code: not yet the logic's codes. The full table, block by
@@ -33,10 +34,10 @@ block, is in [docs/datasheet.md](docs/datasheet.md).
 | row | figure (tt / ss / ff) | limit | run | state |
 |---|---|---|---|---|
 | PRBS7 through the 14 dB channel | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met; codes not yet the logic's |
-| eye height at the data-slicer input | 382 / **418** / 272 mVppd | >= 80 at ss, extracted | lane bench | met on the schematic |
+| eye height at the data-slicer input | 382 / **417** / 275 mVppd | >= 80 at ss, extracted | lane bench | met on the schematic |
 | energy per bit (stretch) | **6.6** / 5.7 / 7.9 pJ | <= 15 at tt | lane bench | met |
-| residual data-slicer offset, 5 seeds | 10.7 / 7.5 / **13.6** mV | <= 12 | offset bench | **missed at ff** (1 of 30 values) |
-| untrimmed data-slicer offset, 5 seeds (reported) | up to 41.1 / 40.1 / 40.9 mV | | offset bench | reported |
+| residual data-slicer offset, worst of two slicers, 5 seeds | 9.9 / 8.0 / 9.7 mV | <= 12 | offset bench | met on the schematic (second attempt; first: 13.6 mV at ff) |
+| untrimmed data-slicer offset, 5 seeds (reported) | up to 44.3 / 43.2 / 44.5 mV | | offset bench | reported |
 | on-die capacitance at each pad | 93.0 / 98.7 / 87.0 fF | <= 120, extracted | pad bench | met on the schematic |
 | differential return loss, 10 MHz to 1 GHz | 30.1 / 21.7 / 20.3 dB | >= 12, extracted | pad bench | met on the schematic |
 | CTLE boost at 1 GHz, code 15 | 17.6 dB at ss | >= 12 at ss | ctle bench | met |
@@ -46,7 +47,10 @@ block, is in [docs/datasheet.md](docs/datasheet.md).
 | flow: setup and hold slack, DRC | | >= 0, >= 0, 0 | | not built |
 | HBM peak, clamp leakage, front-end area (reported) | | | | not built |
 
-Worst hand-off margin in the lane (design review R1, budget 150 ps): 303 / 244 / 347 ps. The sign-off
+Worst hand-off margin in the lane (design review R1, budget 150 ps): 303 / 243 / 346 ps. The project's
+own rows for the second review's case 1 (slicer_cm bench): the cal reference sits 17.5 / 16.7 / 18.9 mV
+from the input common mode (at most 25 mV), and 0.001 / 0.017 / 0.000 mV of data reaches the pair's
+gates during cal (at most 1 mV). The sign-off
 verdict of this revision is SIGNOFF OPEN: everything that fails is on the pending list.
 
 ![eye at the data-slicer input, tt](docs/plots/eye_tt.png)

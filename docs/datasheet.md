@@ -6,8 +6,8 @@ Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, R and C high), ff (1.89 V, -4
 Every figure below names its run. "Lane" is the lane bench (`python3 -m comet.lane`, sign-off bench
 `lane`) on the twelve transistor blocks; the other benches are the plain decks in `benches/`. All
 netlists are the **schematic**: nothing is drawn or extracted yet, so no figure here is extracted.
-The figures are from the sign-off run `signoff run signoff/comet_rx.toml` of this revision (slicer_cm
-from `signoff sim ... slicer_cm` at each corner), except where a row says otherwise.
+The figures are from the sign-off run `signoff run signoff/comet_rx.toml` of this revision, inside
+`.ci/run` on a clean clone. The eye plot is from `make lane` (tt) on the same blocks.
 
 ## Lane (lane bench, schematic, codes from the lane bench itself, not yet the logic's)
 
@@ -15,12 +15,12 @@ from `signoff sim ... slicer_cm` at each corner), except where a row says otherw
 |---|---|---|---|---|
 | PRBS7 errors / bits compared by the RTL checker | 0 / 192 | 0 / 192 | 0 / 192 | 0 errors, >= 127 bits |
 | bit order from the known pattern | right | right | right | (R1) |
-| eye height at the data-slicer input, sampling phase used | 382 mVppd | 418 mVppd | 272 mVppd | >= 80 at ss, extracted |
-| main cursor h0 at the slicer (pulse response) | 228 mV | 265 mV | 177 mV | 110 to 200 mV (budget, R4): **over at tt and ss** |
-| CTLE codes (ctle1, ctle2), interpolator code | 8, 8, 49 | 8, 8, 47 | 8, 8, 51 | |
-| sampling phase: pulse response target / lane | 472 / 466 ps | 490 / 494 ps | 450 / 446 ps | (R2) |
-| slicer decision offset from its clock edge | -14 ps | -10 ps | -18 ps | |
-| worst hand-off margin (setup or hold) | 303 ps | 244 ps | 347 ps | >= 150 ps (budget, R1) |
+| eye height at the data-slicer input, sampling phase used | 382 mVppd | 417 mVppd | 275 mVppd | >= 80 at ss, extracted |
+| main cursor h0 at the slicer (pulse response) | 231 mV | 268 mV | 178 mV | 110 to 200 mV (budget, R4): **over at tt and ss** |
+| CTLE codes (ctle1, ctle2), interpolator code | 8, 8, 49 | 8, 8, 46 | 8, 8, 51 | |
+| sampling phase: pulse response target / lane | 462 / 470 ps | 490 / 489 ps | 450 / 449 ps | (R2) |
+| slicer decision offset from its clock edge | -10 ps | -2 ps | -14 ps | |
+| worst hand-off margin (setup or hold) | 303 ps | 243 ps | 346 ps | >= 150 ps (budget, R1) |
 | coupling caps' initial differential voltage | 0 mV | 0 mV | 0 mV | < 1 mV (R5) |
 | supply power, references included | 13.2 mW | 11.4 mW | 15.8 mW | 30 mW (stretch) |
 | energy per bit | 6.6 pJ | 5.7 pJ | 7.9 pJ | <= 15 pJ at tt (stretch) |
@@ -29,10 +29,10 @@ The hand-offs, each the worst of the four deserialisers (ps, setup / hold):
 
 | hand-off | tt | ss | ff |
 |---|---|---|---|
-| slicer output to shift (ck falling) | 334 / 596 | 310 / 631 | 367 / 575 |
-| shift register to load (ck rising with ld) | 343 / 636 | 283 / 683 | 381 / 603 |
-| load enable around every ck rising edge | 303 / 664 | 244 / 720 | 347 / 627 |
-| load register to the ck250 capture | 874 / 2594 | 843 / 2623 | 893 / 2576 |
+| slicer output to shift (ck falling) | 340 / 595 | 306 / 629 | 358 / 574 |
+| shift register to load (ck rising with ld) | 343 / 636 | 284 / 683 | 382 / 602 |
+| load enable around every ck rising edge | 303 / 664 | 243 / 721 | 346 / 628 |
+| load register to the ck250 capture | 874 / 2594 | 845 / 2621 | 894 / 2576 |
 
 ## Blocks (schematic)
 
@@ -48,10 +48,10 @@ The hand-offs, each the worst of the four deserialisers (ps, setup / hold):
 | pi + clkbuf | largest / smallest phase step over 64 codes, wrap included | | 21.8 / 11.3 ps | | <= 30 / >= 0 ps at ss | pi bench |
 | | worst duty cycle of ck0 | | 49.3 % (code 0) | | 50 ± 1 % (R7) | pi bench |
 | | supply current | | 2.22 mA | | 3 mA (budget, tt) | pi bench |
-| sa_latch + dac_trim6 | residual offset after trim, worst of two, 5 seeds | 10.7 mV | 7.5 mV | **13.6 mV** | <= 12 mV | offset bench: **missed at ff** |
-| | untrimmed offset, 5 seeds, largest | 41.1 mV | 40.1 mV | 40.9 mV | reported | offset bench |
-| sa_latch | cal reference against the input common mode (1.10 and 1.45 V) | 17.4 mV | 16.3 mV | 18.8 mV | <= 25 mV (project row, S1) | slicer_cm bench |
-| | data left at the pair's gates during cal, +-50 mV on the pins | 0.001 mV | 0.016 mV | 0.001 mV | <= 1 mV (project row, R3) | slicer_cm bench |
+| sa_latch + dac_trim6 | residual offset after trim, worst of two, 5 seeds | 9.9 mV | 8.0 mV | 9.7 mV | <= 12 mV | offset bench (second attempt; the first missed with 13.6 mV at ff) |
+| | untrimmed offset, 5 seeds, largest | 44.3 mV | 43.2 mV | 44.5 mV | reported | offset bench |
+| sa_latch | cal reference against the input common mode (1.10 and 1.45 V) | 17.5 mV | 16.7 mV | 18.9 mV | <= 25 mV (project row, S1) | slicer_cm bench |
+| | data left at the pair's gates during cal, +-50 mV on the pins | 0.001 mV | 0.017 mV | 0.000 mV | <= 1 mV (project row, R3) | slicer_cm bench |
 | logic | logic tests run / failed | 25 / 0 | | | >= 6 / 0 | logic bench (cocotb, Icarus, Verilator lint, Yosys) |
 
 Channel (bench part, no devices): 14.0 dB differential loss at 1 GHz, 9.7 ns delay; the transient pulse
