@@ -7,7 +7,7 @@ clocked at half rate by a 64-code phase interpolator, and deserialises it to a 1
 The analog blocks are hand-written SPICE subcircuits sized from gm/ID and delay tables; the logic is
 synthesisable SystemVerilog. This is the first cut of the whole lane: every block of the data path is
 a working transistor circuit, not yet polished or drawn, and the codes it runs with are not yet the
-logic's (see "Not yet built").
+logic's (see `signoff/pending`).
 
 ## Block diagram
 
@@ -24,9 +24,8 @@ bench Tx 1.0 Vppd, 50 ohm, 30 ps ─ 100 nF ─ 100 fF ─ stripline RLGC, 14 dB
 
 ## Results
 
-Figures from the sign-off run of this revision (`signoff run signoff/comet_rx.toml`, inside `.ci/run` on
-a clean clone), all on the
-**schematic** of the twelve transistor blocks (nothing is drawn or extracted yet). The lane runs with
+Figures from the sign-off run of this revision (`signoff run signoff/comet_rx.toml`, inside `.ci/run`
+on a clean clone), all on the **schematic** of the twelve transistor blocks (nothing is drawn or extracted yet). The lane runs with
 CTLE and interpolator codes that the lane bench picks from its own pulse response and clock-path
 table, and with trims and thresholds at mid code: not yet the logic's codes. The full table, block by
 block, is in [docs/datasheet.md](docs/datasheet.md).
@@ -50,8 +49,11 @@ block, is in [docs/datasheet.md](docs/datasheet.md).
 Worst hand-off margin in the lane (design review R1, budget 150 ps): 303 / 243 / 346 ps. The project's
 own rows for the second review's case 1 (slicer_cm bench): the cal reference sits 17.5 / 16.7 / 18.9 mV
 from the input common mode (at most 25 mV), and 0.001 / 0.017 / 0.000 mV of data reaches the pair's
-gates during cal (at most 1 mV). The sign-off
-verdict of this revision is SIGNOFF OPEN: everything that fails is on the pending list.
+gates during cal (at most 1 mV). The sign-off verdict of this revision is SIGNOFF OPEN: everything that
+fails is on the pending list.
+
+The eye at the data-slicer input, tt, from `make lane` (transistor lane, schematic; the dashed line is
+the sampling phase the lane bench chose):
 
 ![eye at the data-slicer input, tt](docs/plots/eye_tt.png)
 
