@@ -431,7 +431,11 @@ def transitions(t, v, level):
 
 
 def margins(edges, changes, t_lo, t_hi):
-    """Worst setup (edge - last change before it) and hold (next change - edge) over the edges."""
+    """Worst setup (edge - last change before it) and hold (next change - edge) over the edges.
+
+    Both are windows at the pins: the clock edge at the receiving block's pin against the changes of
+    its data pin. The receiving flip-flop's own setup and hold are not subtracted here.
+    """
     setup, hold = np.inf, np.inf
     for e in edges[(edges > t_lo) & (edges < t_hi)]:
         before = changes[changes < e]

@@ -46,7 +46,9 @@ block, is in [docs/datasheet.md](docs/datasheet.md).
 | flow: setup and hold slack, DRC | | >= 0, >= 0, 0 | | not built |
 | HBM peak, clamp leakage, front-end area (reported) | | | | not built |
 
-Worst hand-off margin in the lane (design review R1, budget 150 ps): 303 / 243 / 346 ps. The project's
+Worst hand-off window in the lane (design review R1, budget 150 ps): 303 / 243 / 346 ps, measured at
+the block pins; the receiving flip-flop's own setup and hold (up to 80 / 240 ps at ss, deser4 note on
+the load set-up) are not subtracted in the lane. The project's
 own rows for the second review's case 1 (slicer_cm bench): the cal reference sits 17.5 / 16.7 / 18.9 mV
 from the input common mode (at most 25 mV), and 0.001 / 0.017 / 0.000 mV of data reaches the pair's
 gates during cal (at most 1 mV). The sign-off verdict of this revision is SIGNOFF OPEN: everything that

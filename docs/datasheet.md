@@ -20,12 +20,16 @@ The figures are from the sign-off run `signoff run signoff/comet_rx.toml` of thi
 | CTLE codes (ctle1, ctle2), interpolator code | 8, 8, 49 | 8, 8, 46 | 8, 8, 51 | |
 | sampling phase: pulse response target / lane | 462 / 470 ps | 490 / 489 ps | 450 / 449 ps | (R2) |
 | slicer decision offset from its clock edge | -10 ps | -2 ps | -14 ps | |
-| worst hand-off margin (setup or hold) | 303 ps | 243 ps | 346 ps | >= 150 ps (budget, R1) |
+| worst hand-off window at the block pins (setup or hold) | 303 ps | 243 ps | 346 ps | >= 150 ps (budget, R1) |
 | coupling caps' initial differential voltage | 0 mV | 0 mV | 0 mV | < 1 mV (R5) |
 | supply power, references included | 13.2 mW | 11.4 mW | 15.8 mW | 30 mW (stretch) |
 | energy per bit | 6.6 pJ | 5.7 pJ | 7.9 pJ | <= 15 pJ at tt (stretch) |
 
-The hand-offs, each the worst of the four deserialisers (ps, setup / hold):
+The hand-offs, each the worst of the four deserialisers (ps, setup / hold). Each is the window between
+the clock edge at the receiving block's pin and the nearest change of its data pin; the receiving
+flip-flop's own needs (deser4 inputs at ss: d 50 / 50 ps, ld 80 / 240 ps, from a scratch bench of the
+deser4's designer, not committed) are not subtracted. With them subtracted the load-enable set-up at ss
+keeps about 160 ps.
 
 | hand-off | tt | ss | ff |
 |---|---|---|---|
