@@ -11,7 +11,8 @@
 * 0 and 63): +-112 / +-120 / +-107 mV at ctle2's common mode of each corner (1.27 / 1.16 / 1.36 V),
 * +-62 mV at its weakest (ss, 1.45 V). Against the untrimmed offset: kit mismatch figures give sigma
 * ~ 9.1 mV (input pair) and k*12.9 mV (threshold pair) plus the latch, about 12 to 15 mV, so +-4 sigma
-* is 48 to 60 mV; the offset bench's samples are in the slicer's report. Common mode 0.722*vdd, where
+* is 48 to 60 mV; the offset bench read at most 44.5 mV untrimmed over 5 seeds at each corner
+* (sign-off run, datasheet). Common mode 0.722*vdd, where
 * the threshold pair has a useful overdrive. One resistor width throughout, so a, vd and the common mode
 * are ratios and hold at every corner; only the ladder's absolute value moves.
 * R = 200 kohm (l = 200 um at ~995 ohm/um + 0.96 kohm of heads): a small a needs Rp << R, and

@@ -1,7 +1,7 @@
 # ctle: at ss the best-eye codes put the main cursor above 200 mV (open, scratch channel)
 
 **Failure.** Design review R4 holds the main cursor h0 at the slicer to 110 to 200 mV at every code in
-use. A scratch estimate of the data path (the channel worker's scratch Sdd21 at 14.0 dB loss at 1 GHz,
+use. A scratch estimate of the data path (a scratch Sdd21 of the channel at 14.0 dB loss at 1 GHz,
 turned into a one-bit pulse of a 0.5 V symbol and driven as a Thevenin source of 50 ohm a side with the
 100 fF bond pads into frontend -> ctle1 -> ctle2 -> four lumped slicers, schematic, codes 0 to 15) gave
 the widest peak-distortion eye at code 8 (tt, h0 226 mV, eye 343 mVpp), code 6 (ss, h0 286 mV, eye 411

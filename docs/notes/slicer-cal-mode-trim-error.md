@@ -16,6 +16,6 @@ overdrive (design note on the threshold pair's gain). So the trim found in cal m
 k that is 10 to 25 % off the one in operation: the error grows with the offset being trimmed.
 
 **Status.** Not fixed in the first cut (the second attempt is in the note on the slicer offset, attempt 2); the residual stays under the 12 mV limit in the runs made
-(offset bench figures in the slicer's report). Ways forward: give the shorting path the impedance of
+(offset bench figures of the first cut; the sign-off run later read 13.6 mV at ff). Ways forward: give the shorting path the impedance of
 the operating path (series resistance in the shorting gates), or a threshold DAC whose common mode
 follows vref so that k stops moving with the gates' overdrive.
