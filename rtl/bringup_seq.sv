@@ -1,0 +1,165 @@
+// bringup_seq: the lane's bring-up, RESET -> SETTLE -> CAL -> ACQUIRE -> TRACK -> READY, or FAULT.
+//
+// One counter, cleared on every change of state, counts ck125 cycles in the state; every step ends
+// by its event or by its time-out, both counts from registers:
+//   RESET    one cycle after reset or a restart request.
+//   SETTLE   32 x settle_count cycles (default 32768: 2^20 cycles, 8.4 ms, for the coupling network,
+//            design review R5); a short count by register in simulation. No other exit.
+//   CAL      start pulse to offset_cal on entry; its done ends CAL: rail_flag -> FAULT CAUSE_RAIL,
+//            else -> ACQUIRE. Time-out 64 x to_cal cycles -> FAULT CAUSE_CAL_TIMEOUT.
+//   ACQUIRE  clear pulse to cdr_mm on entry (code_init, dLev from dlev_init, i.e. the zero codes),
+//            loop running. "Lock": cdr_mm's locked held for 64 x lock_hold cycles without a break
+//            -> TRACK. Time-out 64 x to_acq -> FAULT CAUSE_NO_CDR_LOCK.
+//   TRACK    seed pulse to prbs7_check on entry, loop running. prbs7_check's locked held for
+//            READY_HOLD cycles (64 words, 1024 bits) without lock_lost -> READY. Time-out
+//            64 x to_track -> FAULT CAUSE_NO_PRBS_LOCK.
+//   READY    ready = 1, loop running.
+//   FAULT    fault = 1, fault_cause holds the reason; left only by a recal or restart request.
+// Loss of lock in TRACK or READY (prbs7_check's lock_lost, or cdr_mm's locked low for CDR_LOST
+// cycles, four of its blocks: one unbalanced block, e.g. while tracking jitter, is not) returns to
+// ACQUIRE (the CDR cleared and acquired afresh) while the losses since the last RESET or recal
+// number at most relock_max; the next one -> FAULT CAUSE_LOCK_LOST. dlev_sat in ACQUIRE, TRACK or
+// READY -> FAULT CAUSE_DLEV_SAT.
+// A recal request, in CAL to FAULT, goes back to CAL (and clears the count of losses); a restart
+// request, in any state, goes to RESET. Status from the other blocks is ignored in the first
+// IGNORE cycles of a state, while they answer the pulse given on entry (pipelines of 1 to 2 cycles).
+`default_nettype none
+
+module bringup_seq (
+  input  wire         ck,              // ck125
+  input  wire         rstb,            // asynchronous, active low
+  input  wire         restart,         // pulse: to RESET (then SETTLE again)
+  input  wire         recal,           // pulse: to CAL (from CAL, ACQUIRE, TRACK, READY, FAULT)
+  input  wire  [15:0] settle_count,    // SETTLE lasts 32 x settle_count cycles
+  input  wire  [15:0] to_cal,          // time-outs, 64 cycles a unit
+  input  wire  [15:0] to_acq,
+  input  wire  [15:0] to_track,
+  input  wire  [2:0]  relock_max,      // losses of lock allowed before FAULT
+  input  wire  [3:0]  lock_hold,       // ACQUIRE: cdr locked held 64 x lock_hold cycles
+  input  wire         cal_done,        // offset_cal
+  input  wire         cal_rail,        // offset_cal's rail_flag
+  input  wire         cdr_locked,      // cdr_mm
+  input  wire         dlev_sat,        // cdr_mm
+  input  wire         prbs_locked,     // prbs7_check
+  input  wire         prbs_lock_lost,  // prbs7_check
+  output logic [2:0]  state,
+  output logic        cal_start,       // pulse, first cycle of CAL
+  output logic        cdr_clear,       // pulse, first cycle of ACQUIRE
+  output logic        cdr_en,          // loop runs: ACQUIRE, TRACK, READY
+  output logic        prbs_seed,       // pulse, first cycle of TRACK
+  output logic        ready,
+  output logic        fault,
+  output logic [2:0]  fault_cause,
+  output logic [2:0]  relocks          // losses of lock since RESET or recal (saturating)
+);
+
+  localparam logic [2:0] S_RESET = 3'd0, S_SETTLE = 3'd1, S_CAL = 3'd2, S_ACQUIRE = 3'd3,
+                         S_TRACK = 3'd4, S_READY = 3'd5, S_FAULT = 3'd6;
+  localparam logic [2:0] CAUSE_NONE = 3'd0, CAUSE_CAL_TIMEOUT = 3'd1, CAUSE_RAIL = 3'd2,
+                         CAUSE_NO_CDR_LOCK = 3'd3, CAUSE_NO_PRBS_LOCK = 3'd4,
+                         CAUSE_DLEV_SAT = 3'd5, CAUSE_LOCK_LOST = 3'd6;
+  localparam int CW = 23;                         // counter: 64 x 65535 < 2^22
+  localparam logic [CW-1:0] IGNORE = CW'(4);
+  localparam logic [CW-1:0] READY_HOLD = CW'(64);
+  localparam logic [8:0]    CDR_LOST = 9'd256;
+
+  logic [CW-1:0] cnt;                             // cycles in the state before this one, saturating
+  logic [CW-1:0] cnt1;                            // cycles in the state, this one included
+  logic [CW-1:0] held;                            // cycles the awaited lock has held
+  logic [2:0]    next;
+  logic [2:0]    cause_n;
+  logic          lost;
+  logic [8:0]    unlocked;                        // cycles cdr_mm's locked has been low, saturating
+
+  function automatic logic [CW-1:0] x64(input logic [15:0] v);
+    return {1'b0, v, 6'd0};
+  endfunction
+
+  assign cnt1 = (cnt == '1) ? cnt : cnt + 1'b1;
+  assign lost = cnt >= IGNORE && (prbs_lock_lost || unlocked >= CDR_LOST);
+
+  always_comb begin
+    next = state;
+    cause_n = fault_cause;
+    case (state)
+      S_RESET:  next = S_SETTLE;
+      S_SETTLE: if (cnt1 >= {2'b0, settle_count, 5'd0}) next = S_CAL;
+      S_CAL:
+        if (cnt >= IGNORE && cal_done) begin
+          if (cal_rail) begin next = S_FAULT; cause_n = CAUSE_RAIL; end
+          else                next = S_ACQUIRE;
+        end else if (cnt1 >= x64(to_cal)) begin
+          next = S_FAULT; cause_n = CAUSE_CAL_TIMEOUT;
+        end
+      S_ACQUIRE:
+        if (cnt >= IGNORE && dlev_sat) begin
+          next = S_FAULT; cause_n = CAUSE_DLEV_SAT;
+        end else if (held >= x64({12'd0, lock_hold})) begin
+          next = S_TRACK;
+        end else if (cnt1 >= x64(to_acq)) begin
+          next = S_FAULT; cause_n = CAUSE_NO_CDR_LOCK;
+        end
+      S_TRACK, S_READY:
+        if (cnt >= IGNORE && dlev_sat) begin
+          next = S_FAULT; cause_n = CAUSE_DLEV_SAT;
+        end else if (lost) begin
+          if (relocks >= relock_max) begin next = S_FAULT; cause_n = CAUSE_LOCK_LOST; end
+          else                             next = S_ACQUIRE;
+        end else if (state == S_TRACK && held >= READY_HOLD) begin
+          next = S_READY;
+        end else if (state == S_TRACK && cnt1 >= x64(to_track)) begin
+          next = S_FAULT; cause_n = CAUSE_NO_PRBS_LOCK;
+        end
+      S_FAULT:  ;
+      default:  next = S_RESET;
+    endcase
+    if (recal && state >= S_CAL) begin next = S_CAL; cause_n = CAUSE_NONE; end
+    if (restart)                 begin next = S_RESET; cause_n = CAUSE_NONE; end
+  end
+
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin
+      state       <= S_RESET;
+      fault_cause <= CAUSE_NONE;
+      cnt         <= '0;
+      held        <= '0;
+      relocks     <= '0;
+      unlocked    <= '0;
+      cal_start   <= 1'b0;
+      cdr_clear   <= 1'b0;
+      prbs_seed   <= 1'b0;
+    end else begin
+      state       <= next;
+      fault_cause <= cause_n;
+      cal_start   <= (next == S_CAL) && (next != state || recal);
+      cdr_clear   <= (next == S_ACQUIRE) && (next != state);
+      prbs_seed   <= (next == S_TRACK) && (next != state);
+      if (next != state || recal || restart) begin
+        cnt  <= '0;
+        held <= '0;
+      end else begin
+        cnt <= cnt1;
+        // the awaited lock: cdr_mm's in ACQUIRE, prbs7_check's (without lock_lost) in TRACK
+        if (cnt >= IGNORE && ((state == S_ACQUIRE && cdr_locked) ||
+                              (state == S_TRACK && prbs_locked && !prbs_lock_lost)))
+          held <= (held == '1) ? held : held + 1'b1;
+        else
+          held <= '0;
+      end
+      if (cdr_locked || next != state || !(state == S_TRACK || state == S_READY))
+        unlocked <= '0;
+      else if (unlocked != CDR_LOST)
+        unlocked <= unlocked + 9'd1;
+      if (next == S_RESET || (recal && state >= S_CAL))
+        relocks <= '0;
+      else if ((state == S_TRACK || state == S_READY) && next == S_ACQUIRE && relocks != 3'd7)
+        relocks <= relocks + 3'd1;
+    end
+
+  assign cdr_en = (state == S_ACQUIRE) || (state == S_TRACK) || (state == S_READY);
+  assign ready  = (state == S_READY);
+  assign fault  = (state == S_FAULT);
+
+endmodule
+
+`default_nettype wire

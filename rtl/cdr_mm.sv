@@ -1,0 +1,214 @@
+// cdr_mm: baud-rate Mueller-Muller CDR loop and dLev tracking, one update a 16-bit word (ck125).
+//
+// Phase detector: mm_pd on the registered word and the previous word's last bits; its vote v is
+// +1 (code up: sampling early), -1 (code down) or 0.
+//
+// Second-order loop (design review R7), in codes of the interpolator, FP = 16 fractional bits:
+//     phase[k+1] = phase[k] + freq[k] + v Kp      Kp = 2^-(3 + kp_sel) code     (<= 1/8 code)
+//     freq[k+1]  = freq[k]  + v Ki                Ki = 2^-(8 + ki_sel) code/cycle
+//     cdr_code   = round(phase) mod 64
+// phase wraps modulo 64 codes (the interpolator is a circle: a frequency offset turns it for ever);
+// freq saturates at +-(1 - 2^-16) code a cycle, never wraps: the slew of pi_decode (one step a
+// cycle) is the most that can be followed. +-200 ppm at 2 GBd is 0.1024 code a ck125 cycle, a tenth
+// of freq's span; the integral path holds it with v balanced at zero.
+//
+// Latency: the word is registered at the ck125 edge that takes it from the gearbox; the next edge
+// registers phase and cdr_code; pi_decode applies the code at the edge after: two ck125 cycles from
+// the word's capture to the interpolator's switches (the gearbox and the deserialisers add about
+// two more: 4 of the 6 budgeted).
+//
+// dLev (design review R4): sign-sign on data-one bits. Per word, among the bits with data 1, more
+// error bits 1 (above the threshold) than 0 move dLev up by 2^-dlev_step_sel code, more 0 than 1
+// move it down; FD = 8 fractional bits, dLev held in 0 .. 127 + 255/256 codes, never wrapping.
+// thr = zero - dLev (integer part), saturated at 0; dlev_sat (sticky until `clear`) is set when,
+// with the loop running, a threshold saturates or dLev is held at its top.
+//
+// Lock detector: over blocks of 64 words with the loop running, `locked` is set at the end of a
+// block when at least LOCK_MIN_VOTES words voted, |ups - downs| <= LOCK_MAX_BAL for the phase, and
+// the dLev loop's own moves are balanced too (|ups - downs| <= LOCK_MAX_BAL); it is cleared at the
+// end of a block that fails. A dead channel (no data-one bits: no votes) is never locked; a loop
+// still slewing (at 0.1 code a cycle and Kp = 1/8, a net 80 % of the votes one way) is not locked;
+// nor is one whose dLev is still ramping from the zero codes, where the phase votes carry no
+// information and balance by chance.
+//
+// clear (a pulse, priority over en): phase to code_init, freq to 0, dLev to dlev_init, dlev_sat,
+// locked and the block to zero.
+`default_nettype none
+
+module cdr_mm (
+  input  wire         ck,             // ck125
+  input  wire         rstb,           // asynchronous, active low
+  input  wire         en,             // loop runs; 0: holds
+  input  wire         clear,          // pulse: start values
+  input  wire  [15:0] data16,         // from gearbox_2to1, bit 0 earliest
+  input  wire  [15:0] err16,
+  input  wire  [6:0]  zero_e,         // error slicers' zero codes (offset_cal)
+  input  wire  [6:0]  zero_o,
+  input  wire  [5:0]  code_init,      // start code
+  input  wire  [2:0]  kp_sel,         // Kp = 2^-(3 + kp_sel) code
+  input  wire  [2:0]  ki_sel,         // Ki = 2^-(8 + ki_sel) code a cycle
+  input  wire  [2:0]  dlev_step_sel,  // dLev step = 2^-dlev_step_sel code
+  input  wire  [6:0]  dlev_init,      // dLev start, threshold codes
+  output logic [5:0]  cdr_code,       // target to pi_decode
+  output logic [6:0]  thr_e,          // zero_e - dLev, saturated at 0
+  output logic [6:0]  thr_o,          // zero_o - dLev, saturated at 0
+  output logic [6:0]  dlev,           // dLev, integer part
+  output logic        dlev_sat,       // a threshold saturated or dLev at its top (sticky)
+  output logic [1:0]  vote,           // last word's vote: 01 up, 11 down, 00 none
+  output logic        locked          // lock detector
+);
+
+  localparam int FP = 16;                         // fractional bits of phase and freq
+  localparam int PW = 6 + FP;                     // phase: 6 integer bits, modulo 64
+  localparam int FW = FP + 2;                     // freq: signed, |freq| < 1 code a cycle
+  localparam int FD = 8;                          // fractional bits of dLev
+  localparam int DW = 7 + FD;
+  localparam int LOCK_MIN_VOTES = 16;             // of 64 words
+  localparam int LOCK_MAX_BAL   = 16;             // |ups - downs| of 64 words
+
+  localparam logic signed [FW-1:0] FREQ_MAX = FW'((1 << FP) - 1);
+  localparam logic signed [FW-1:0] FREQ_MIN = -FREQ_MAX;
+  localparam logic [DW-1:0] DLEV_MAX = '1;
+
+  // ---- input registers: the words cross from the ck250 domain ------------------------------------
+  logic [15:0] d_q, e_q;
+  logic        d_prev, e_prev;                    // last bits of the word before d_q / e_q
+
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin
+      d_q <= '0; e_q <= '0; d_prev <= 1'b0; e_prev <= 1'b0;
+    end else begin
+      d_q <= data16; e_q <= err16; d_prev <= d_q[15]; e_prev <= e_q[15];
+    end
+
+  // ---- phase detector -----------------------------------------------------------------------------
+  logic [1:0] pd_vote;
+  mm_pd u_pd (.data16(d_q), .err16(e_q), .d_prev(d_prev), .e_prev(e_prev), .vote(pd_vote));
+
+  logic up, dn;
+  assign up = (pd_vote == 2'b01);
+  assign dn = (pd_vote == 2'b11);
+
+  // ---- loop ---------------------------------------------------------------------------------------
+  logic        [PW-1:0] phase, phase_n, kp_step;
+  logic signed [FW-1:0] freq, freq_n, ki_step, freq_sum;
+
+  always_comb begin
+    kp_step = PW'(1) << (FP - 3 - int'(kp_sel));
+    ki_step = FW'(1) << (FP - 8 - int'(ki_sel));
+    freq_sum = freq;
+    if (up) freq_sum = freq + ki_step;
+    if (dn) freq_sum = freq - ki_step;
+    if (freq_sum > FREQ_MAX)      freq_n = FREQ_MAX;
+    else if (freq_sum < FREQ_MIN) freq_n = FREQ_MIN;
+    else                          freq_n = freq_sum;
+    phase_n = phase + PW'(freq);                  // freq sign-extended: modulo 64 codes
+    if (up) phase_n = phase_n + kp_step;
+    if (dn) phase_n = phase_n - kp_step;
+  end
+
+  function automatic logic [5:0] round_code(input logic [PW-1:0] p);   // nearest code, mod 64
+    return p[PW-1:FP] + 6'(p[FP-1]);
+  endfunction
+
+  // ---- dLev ---------------------------------------------------------------------------------------
+  logic [4:0]    n_hi, n_lo;                      // data-one bits with error 1 / 0
+  logic [DW-1:0] dlev_acc, dlev_n, dlev_step;
+  logic          dlev_top;                        // held at the top this word
+
+  always_comb begin
+    n_hi = '0;
+    n_lo = '0;
+    for (int i = 0; i < 16; i++) begin
+      n_hi = n_hi + 5'(d_q[i] & e_q[i]);
+      n_lo = n_lo + 5'(d_q[i] & !e_q[i]);
+    end
+    dlev_step = DW'(1) << (FD - int'(dlev_step_sel));
+    dlev_n = dlev_acc;
+    dlev_top = 1'b0;
+    if (n_hi > n_lo) begin
+      if (dlev_acc > DLEV_MAX - dlev_step) begin dlev_n = DLEV_MAX; dlev_top = 1'b1; end
+      else                                        dlev_n = dlev_acc + dlev_step;
+    end else if (n_lo > n_hi) begin
+      if (dlev_acc < dlev_step) dlev_n = '0;
+      else                      dlev_n = dlev_acc - dlev_step;
+    end
+  end
+
+  assign dlev = dlev_acc[DW-1:FD];
+
+  logic [7:0] diff_e, diff_o;                     // zero - dLev, 8 b two's complement
+  assign diff_e = {1'b0, zero_e} - {1'b0, dlev};
+  assign diff_o = {1'b0, zero_o} - {1'b0, dlev};
+
+  // ---- lock detector ------------------------------------------------------------------------------
+  logic [5:0]        blk;                         // word in the block
+  logic [6:0]        n_votes;                     // words that voted, 0..64
+  logic signed [7:0] bal;                         // ups - downs, -64..64
+  logic [6:0]        n_votes_n;
+  logic signed [7:0] bal_n, bal_abs;
+  logic signed [7:0] dbal, dbal_n, dbal_abs;     // dLev moves, up - down, -64..64
+
+  always_comb begin
+    n_votes_n = n_votes + 7'(up | dn);
+    bal_n = bal + (up ? 8'sd1 : 8'sd0) - (dn ? 8'sd1 : 8'sd0);
+    bal_abs = (bal_n < 0) ? -bal_n : bal_n;
+    dbal_n = dbal + ((n_hi > n_lo) ? 8'sd1 : 8'sd0) - ((n_lo > n_hi) ? 8'sd1 : 8'sd0);
+    dbal_abs = (dbal_n < 0) ? -dbal_n : dbal_n;
+  end
+
+  // ---- registers ----------------------------------------------------------------------------------
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin
+      phase    <= '0;
+      freq     <= '0;
+      cdr_code <= '0;
+      vote     <= 2'b00;
+      dlev_acc <= '0;
+      dlev_sat <= 1'b0;
+      thr_e    <= 7'd64;
+      thr_o    <= 7'd64;
+      blk      <= '0;
+      n_votes  <= '0;
+      bal      <= '0;
+      dbal     <= '0;
+      locked   <= 1'b0;
+    end else begin
+      vote  <= pd_vote;
+      thr_e <= diff_e[7] ? 7'd0 : diff_e[6:0];
+      thr_o <= diff_o[7] ? 7'd0 : diff_o[6:0];
+      if (clear) begin
+        phase    <= {code_init, {FP{1'b0}}};
+        freq     <= '0;
+        cdr_code <= code_init;
+        dlev_acc <= {dlev_init, {FD{1'b0}}};
+        dlev_sat <= 1'b0;
+        blk      <= '0;
+        n_votes  <= '0;
+        bal      <= '0;
+        dbal     <= '0;
+        locked   <= 1'b0;
+      end else if (en) begin
+        phase    <= phase_n;
+        freq     <= freq_n;
+        cdr_code <= round_code(phase_n);
+        dlev_acc <= dlev_n;
+        if (diff_e[7] || diff_o[7] || dlev_top) dlev_sat <= 1'b1;
+        blk <= blk + 6'd1;
+        if (blk == 6'd63) begin
+          locked  <= (n_votes_n >= 7'(LOCK_MIN_VOTES)) && (bal_abs <= 8'(LOCK_MAX_BAL)) &&
+                     (dbal_abs <= 8'(LOCK_MAX_BAL));
+          n_votes <= '0;
+          bal     <= '0;
+          dbal    <= '0;
+        end else begin
+          n_votes <= n_votes_n;
+          bal     <= bal_n;
+          dbal    <= dbal_n;
+        end
+      end
+    end
+
+endmodule
+
+`default_nettype wire

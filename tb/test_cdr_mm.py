@@ -1,0 +1,208 @@
+"""cocotb tests of cdr_mm: the code's direction and rate under a constant vote (against the loop's
+equations), the integral path learning +-0.1 code a cycle (+-200 ppm) in a closed loop with the
+proportional dither held, the lock detector, and dLev driven past full scale (design review R4)."""
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
+
+FP = 16                                   # fractional bits of phase and freq (rtl/cdr_mm.sv)
+# Words with a known vote (see test_mm_pd): data 0110 repeated; the previous word's bit 15 is 0.
+UP_WORD = (0x6666, 0x4444)                # the second one high: sampling early, code up
+DOWN_WORD = (0x6666, 0x2222)              # code down
+NONE_WORD = (0x0000, 0x0000)              # no data-one bit: no vote
+
+
+async def start(dut, kp_sel=0, ki_sel=3, dlev_step_sel=2, code_init=0, dlev_init=0,
+                zero_e=64, zero_o=64):
+    dut.rstb.value = 0
+    dut.en.value = 0
+    dut.clear.value = 0
+    dut.data16.value, dut.err16.value = NONE_WORD
+    dut.zero_e.value = zero_e
+    dut.zero_o.value = zero_o
+    dut.code_init.value = code_init
+    dut.kp_sel.value = kp_sel
+    dut.ki_sel.value = ki_sel
+    dut.dlev_step_sel.value = dlev_step_sel
+    dut.dlev_init.value = dlev_init
+    Clock(dut.ck, 8, unit="ns").start()
+    for _ in range(2):
+        await RisingEdge(dut.ck)
+    await FallingEdge(dut.ck)
+    dut.rstb.value = 1
+    await clear(dut)
+
+
+async def clear(dut):
+    dut.clear.value = 1
+    await RisingEdge(dut.ck)
+    await FallingEdge(dut.ck)
+    dut.clear.value = 0
+
+
+async def cycle(dut, word):
+    """Present a word for the next edge; return the outputs after that edge."""
+    dut.data16.value, dut.err16.value = word
+    await RisingEdge(dut.ck)
+    await ReadOnly()
+    out = {"code": int(dut.cdr_code.value), "phase": int(dut.phase.value),
+           "freq": dut.freq.value.to_signed(), "vote": int(dut.vote.value),
+           "locked": int(dut.locked.value), "thr_e": int(dut.thr_e.value),
+           "thr_o": int(dut.thr_o.value), "dlev": int(dut.dlev.value),
+           "dlev_sat": int(dut.dlev_sat.value)}
+    await FallingEdge(dut.ck)
+    return out
+
+
+class LoopModel:
+    """The loop's equations (rtl/README.md, cdr_mm), in units of 2^-16 code."""
+
+    def __init__(self, code_init, kp_sel, ki_sel):
+        self.phase = code_init << FP
+        self.freq = 0
+        self.kp = 1 << (FP - 3 - kp_sel)
+        self.ki = 1 << (FP - 8 - ki_sel)
+        self.fmax = (1 << FP) - 1
+
+    def step(self, v):
+        self.phase = (self.phase + self.freq + v * self.kp) % (64 << FP)
+        self.freq = max(-self.fmax, min(self.fmax, self.freq + v * self.ki))
+
+    def code(self):
+        return ((self.phase + (1 << (FP - 1))) >> FP) % 64
+
+
+@cocotb.test()
+async def cdr_constant_vote_moves_code_at_loop_rate(dut):
+    """Early-sampling words (vote up) move the code UP, late ones down; code, phase and freq follow
+    the loop's equations exactly, two edges after the word (input register, loop register). With
+    en = 0 the loop holds."""
+    await start(dut, kp_sel=0, ki_sel=7, code_init=20)
+    model = LoopModel(20, 0, 7)
+    votes = [+1] * 80 + [-1] * 160 + [0] * 8
+    words = {+1: UP_WORD, -1: DOWN_WORD, 0: NONE_WORD}
+    dut.en.value = 1
+    outs = [await cycle(dut, words[v]) for v in votes]
+    # after edge k the loop has taken the votes of words 0..k-1 (word k-1 registered at edge k-1)
+    for k, out in enumerate(outs):
+        if k >= 1:
+            model.step(votes[k - 1])
+        assert (out["phase"], out["freq"], out["code"]) == (model.phase, model.freq, model.code()), \
+            (k, out, model.phase, model.freq)
+    # direction and rate: 80 up votes at Kp = 1/8 (Ki = 2^-15 adds 0.1 code): +10 codes
+    assert outs[80]["code"] == 30, outs[80]
+    assert outs[81]["code"] >= 30 and outs[81]["vote"] == 0b11
+    assert outs[240]["code"] < outs[80]["code"] - 15, outs[240]
+    # hold: en = 0 keeps the code whatever the votes
+    dut.en.value = 0
+    held = outs[-1]
+    for _ in range(20):
+        o = await cycle(dut, UP_WORD)
+        assert (o["phase"], o["code"]) == (held["phase"], held["code"])
+
+
+async def closed_loop(dut, drift, cycles, delay=1):
+    """The data's phase turns `drift` codes a cycle; the sampling code is cdr_code, seen by the
+    words `delay` cycles later (the gearbox and analog path). A word votes up if the code is early
+    (below the data's phase, the shorter way round the 64-code circle), else down."""
+    phi = 10.0
+    codes = [0] * (delay + 1)
+    trace = []
+    for _ in range(cycles):
+        err = (codes[-1 - delay] - phi + 32) % 64 - 32       # code - phase, in codes
+        out = await cycle(dut, UP_WORD if err < 0 else DOWN_WORD)
+        codes.append(out["code"])
+        full = out["phase"] / (1 << FP)
+        trace.append(((full - phi + 32) % 64 - 32, (out["code"] - phi + 32) % 64 - 32, out))
+        phi = (phi + drift) % 64
+    return trace
+
+
+@cocotb.test()
+async def cdr_integral_learns_200ppm(dut):
+    """+-0.1 code a cycle (+-195 ppm; 200 ppm is 0.1024): the integral path learns it (freq within
+    0.01 code a cycle), the phase error settles within +-1 code with the proportional path's
+    dither, and the lock detector declares lock; at default gains (Kp 1/8, Ki 2^-11)."""
+    for drift in (+0.1, -0.1):
+        await start(dut, code_init=10)
+        dut.en.value = 1
+        trace = await closed_loop(dut, drift, 2000)
+        tail = trace[1000:]
+        f = [t[2]["freq"] / (1 << FP) for t in tail]
+        assert all(abs(x - drift) < 0.02 for x in f), (drift, min(f), max(f))
+        mean_f = sum(f) / len(f)
+        assert abs(mean_f - drift) < 0.005, (drift, mean_f)
+        perr = [t[0] for t in tail]
+        cerr = [t[1] for t in tail]
+        dut._log.info("drift %+.2f: freq %.4f code/cycle, phase error %.3f .. %.3f codes, "
+                      "code error %.2f .. %.2f", drift, mean_f, min(perr), max(perr),
+                      min(cerr), max(cerr))
+        assert max(abs(x) for x in perr) < 1.0, (drift, min(perr), max(perr))
+        assert max(abs(x) for x in cerr) <= 1.5, (drift, min(cerr), max(cerr))
+        assert all(t[2]["locked"] for t in tail[200:]), drift
+
+
+@cocotb.test()
+async def cdr_lock_detector(dut):
+    """Locked in a closed loop at zero drift; never locked on a dead channel (no votes), while
+    slewing (a constant vote), or while dLev ramps (phase votes balanced, every word moving dLev up:
+    the votes of an unsettled dLev carry no information)."""
+    await start(dut, code_init=40, dlev_step_sel=7)
+    dut.en.value = 1
+    trace = await closed_loop(dut, 0.0, 900)      # 30 codes to slew at 1/8 code a cycle, then lock
+    first = next(k for k, t in enumerate(trace) if t[2]["locked"])
+    dut._log.info("locked first after %d cycles", first)
+    assert first >= 240                            # not while slewing
+    assert all(t[2]["locked"] for t in trace[600:])
+    await clear(dut)
+    outs = [await cycle(dut, NONE_WORD) for _ in range(300)]
+    assert not any(o["locked"] for o in outs)
+    outs = [await cycle(dut, UP_WORD) for _ in range(300)]
+    assert not any(o["locked"] for o in outs)
+    # all ones: each word votes e[15] - e[-1]; alternating e[15] gives down, up, down, ... and
+    # 15 or 16 of 16 error bits high move dLev up every word
+    await clear(dut)
+    ramp = [(0xFFFF, 0x7FFF), (0xFFFF, 0xFFFF)]
+    outs = [await cycle(dut, ramp[k % 2]) for k in range(300)]
+    assert not any(o["locked"] for o in outs)
+    votes = [o["vote"] for o in outs[2:]]
+    assert votes.count(0b01) == votes.count(0b11) == len(votes) // 2, votes[:8]
+    assert outs[-1]["dlev"] >= 2
+
+
+@cocotb.test()
+async def cdr_dlev_saturates_never_wraps(dut):
+    """R4: dLev driven past full scale (every data-one bit above the error threshold, 1 code a
+    word): each threshold is zero - dLev down to 0 and stays 0, dlev_sat sets once the first
+    threshold saturates and stays set, dLev stops at 127 without wrapping; driven back down it stops
+    at 0. clear resets dLev to dlev_init and the flag."""
+    await start(dut, dlev_step_sel=0, zero_e=20, zero_o=30)
+    dut.en.value = 1
+    high = (0xFFFF, 0xFFFF)               # data all ones, every error sample above the threshold
+    outs = [await cycle(dut, high) for _ in range(200)]
+    prev = None
+    for k, o in enumerate(outs):
+        d = o["dlev"]
+        if prev is not None:
+            assert d >= prev["dlev"], (k, o)                      # never wraps to 0
+            assert o["thr_e"] <= prev["thr_e"] and o["thr_o"] <= prev["thr_o"], (k, o)
+        prev = o
+    # thresholds one edge behind dLev: check against the previous dLev
+    for a, b in zip(outs, outs[1:]):
+        assert b["thr_e"] == max(0, 20 - a["dlev"]) and b["thr_o"] == max(0, 30 - a["dlev"]), (a, b)
+    first_sat = next(k for k, o in enumerate(outs) if o["dlev_sat"])
+    assert outs[first_sat - 1]["dlev"] == 21 and outs[first_sat - 2]["dlev"] <= 20, outs[first_sat]
+    assert all(o["dlev_sat"] for o in outs[first_sat:])
+    assert outs[-1]["dlev"] == 127 and outs[-1]["thr_e"] == 0 and outs[-1]["thr_o"] == 0
+    # down past zero: every data-one bit below
+    low = (0xFFFF, 0x0000)
+    outs = [await cycle(dut, low) for _ in range(200)]
+    for a, b in zip(outs, outs[1:]):
+        assert b["dlev"] <= a["dlev"], (a, b)                     # never wraps to 127
+    assert outs[-1]["dlev"] == 0 and outs[-1]["thr_e"] == 20 and outs[-1]["thr_o"] == 30
+    assert outs[-1]["dlev_sat"] == 1                              # sticky
+    dut.dlev_init.value = 5
+    dut.en.value = 0
+    await clear(dut)
+    o = await cycle(dut, NONE_WORD)
+    assert o["dlev"] == 5 and o["dlev_sat"] == 0 and o["thr_e"] == 15, o

@@ -100,3 +100,171 @@ decode glitch reaches the interpolator's switches. At a quadrant step the table 
 a sign at the same edge (15 -> 16: w0 off and isgn on); while the flops' outputs skew, that one unit
 may count with the wrong sign, about one code's step away from the new state, for the skew's duration.
 The flow is to keep these 18 flops together with matched output wiring.
+
+## mm_pd
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| data16, err16 | in | 16 | data and error words, bit 0 earliest |
+| d_prev, e_prev | in | 1 | the previous word's bit 15 (data, error) |
+| vote | out | 2 | 01 code up (sample later), 11 code down, 00 none |
+
+Combinational, so that a bench can run it alone on recorded words (design review R2, P2); cdr_mm
+registers its inputs and its state.
+
+**Equation.** With data a[n] = +1 for bit 1 and -1 for bit 0, and the error sample
+e[n] = sign(y[n] - dLev), the sign-sign Mueller-Muller estimate of the pair (n-1, n) is
+
+    z[n] = e[n] a[n-1] - e[n-1] a[n]
+
+With y[n] = sum_k h(k) a[n-k] and dLev = h(0), e[n] a[n-1] averages to the sign of h(+1) and
+e[n-1] a[n] to that of h(-1), so z tells the sign of h(+1) - h(-1): h(k) is the pulse response
+sampled k UI after the sampling instant. The error slicer sits at +dLev only, so e[n] is valid only
+where a[n] = +1: term A (e[n] a[n-1]) counts only where data[n] = 1, term B (-e[n-1] a[n]) only
+where data[n-1] = 1. In bits: A votes up if err[n] == data[n-1], else down; B votes up if
+err[n-1] != data[n], else down. Pair 0 takes the previous word's last bits. The word's vote is the
+sign of ups - downs over its 16 pairs (a tie, or no data-one bit, votes nothing).
+
+**Why early sampling gives "code up".** Sampling early, before the pulse's peak, the sample one UI
+after it (h(+1)) lies nearer the peak than the sample one UI before it (h(-1)): h(+1) > h(-1), z > 0.
+Example: data 0 1 1 0 with h(-1) < h(+1); the first 1 sees h0 - h(+1) + h(-1) (below dLev), the
+second h0 + h(+1) - h(-1) (above); the four terms of the pattern sum to 2 (e_second - e_first) = +4. The code must then go up,
+because a higher interpolator code samples later. The loop settles where h(+1) = h(-1) (the first
+cut's review, F2). `tb/test_mm_pd.py` checks hand-made words of both signs, the word boundary, 2000
+random words against this equation, and the direction on a three-tap pulse response sampled early
+(h(+1) = 0.4, h(-1) = 0.1: over 80 % of words vote up, none down) and late (the mirror).
+
+## cdr_mm
+
+Ports as the lead's table (docs: architecture, "Logic"): ck, rstb, en, clear, data16, err16,
+zero_e, zero_o, code_init, kp_sel, ki_sel, dlev_step_sel, dlev_init; out cdr_code, thr_e, thr_o,
+dlev, dlev_sat, vote, locked.
+
+**Loop** (one update a word, ck125; FP = 16 fractional bits; v = +1, -1, 0 from mm_pd):
+
+    phase[k+1] = phase[k] + freq[k] + v Kp      Kp = 2^-(3 + kp_sel) code        (1/8 .. 1/1024)
+    freq[k+1]  = freq[k]  + v Ki                Ki = 2^-(8 + ki_sel) code/cycle  (2^-8 .. 2^-15)
+    cdr_code   = round(phase) mod 64
+
+phase wraps modulo 64 codes (the interpolator is a circle); freq saturates at +-(1 - 2^-16) code a
+cycle and never wraps (pi_decode slews one step a cycle, the most the code can follow). +-200 ppm at
+2 GBd is 0.1024 code a ck125 cycle: a tenth of freq's span, held by the integral path with the votes
+balanced (Kp = 1/8 alone would hold it only with 90 % of the votes one way). Defaults (regs): Kp 1/8,
+Ki 2^-11. `tb/test_cdr_mm.py` `cdr_integral_learns_200ppm` (closed loop, code -> vote, one cycle of
+path delay, deterministic) at +-0.1 code a cycle logs, in the run of `python3 tb/run_logic.py` on this
+revision: freq settles at +-0.0996 code a cycle, and from cycle 1000 to 2000 the full-precision phase
+error stays within -0.20 .. +0.67 codes at +0.1 (the mirror at -0.1) and the applied code within
+-0.3 .. +0.8 codes of the data's phase: the dither is a few proportional steps of 1/8 code.
+
+**Latency.** The word is registered at the ck125 edge that takes it from the gearbox; the next edge
+updates phase and cdr_code; pi_decode applies the code at the edge after: 2 ck125 cycles from capture
+to the interpolator's switches; with the word's own 16 UI, the gearbox and the deserialisers, about
+4 cycles of the 6 budgeted.
+
+**dLev** (design review R4). Sign-sign on data-one bits: in a word, more data-one bits with error 1
+(above the threshold) than with error 0 raise dLev by 2^-dlev_step_sel code (default 1/4), more with
+0 lower it. It has 8 fractional bits and is held within 0 .. 127 + 255/256 codes, never wrapping.
+thr_e = zero_e - dLev and thr_o = zero_o - dLev (integer part), saturated at 0: a higher dLev is a
+lower threshold code, which trips at a higher input level. dlev_sat, sticky until clear, is set
+while the loop runs (en = 1) if a threshold saturates or dLev is held at its top. Thresholds are
+registered from the dLev of the previous word. R4's test: `cdr_dlev_saturates_never_wraps`.
+
+**Lock detector.** Over blocks of 64 words (while en = 1), `locked` is set at the end of a block in
+which at least 16 words voted, the phase votes balance (|ups - downs| <= 16) and so do dLev's moves
+(|ups - downs| <= 16), and cleared at the end of a block that fails. A dead channel (no votes), a loop
+still slewing (a constant vote) and a dLev still ramping from the zero codes (when the phase votes
+carry no information and balance by chance) are never locked
+(docs/notes/rtl-cdr-lock-during-dlev-ramp.md).
+
+**clear** (priority over en): phase to code_init, freq 0, dLev to dlev_init, dlev_sat and the lock
+detector cleared. `vote` is the registered vote of the last word, for tests and R2.
+
+## bringup_seq
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| ck, rstb | in | 1 | ck125; reset |
+| restart, recal | in | 1 | pulses from regs |
+| settle_count | in | 16 | SETTLE lasts 32 x settle_count cycles |
+| to_cal, to_acq, to_track | in | 16 | time-outs, 64 cycles a unit |
+| relock_max | in | 3 | losses of lock allowed before FAULT |
+| lock_hold | in | 4 | ACQUIRE: cdr_mm locked held 64 x lock_hold cycles |
+| cal_done, cal_rail | in | 1 | offset_cal's done and rail_flag |
+| cdr_locked, dlev_sat | in | 1 | cdr_mm |
+| prbs_locked, prbs_lock_lost | in | 1 | prbs7_check |
+| state | out | 3 | 0 RESET, 1 SETTLE, 2 CAL, 3 ACQUIRE, 4 TRACK, 5 READY, 6 FAULT |
+| cal_start, cdr_clear, prbs_seed | out | 1 | one-cycle pulses, in the first cycle of CAL, ACQUIRE, TRACK |
+| cdr_en | out | 1 | ACQUIRE, TRACK, READY |
+| ready, fault | out | 1 | state READY, FAULT |
+| fault_cause | out | 3 | see below; cleared by a recal or restart |
+| relocks | out | 3 | losses of lock since RESET or recal |
+
+A state's count is its cycles; a step with a count of N cycles leaves at the edge that ends its N-th
+cycle. Every step but SETTLE ends by its event or its time-out:
+
+| state | leaves when | to |
+|---|---|---|
+| RESET | one cycle (after reset or restart) | SETTLE |
+| SETTLE | 32 x settle_count cycles (default 2^20, 8.4 ms, for the coupling network, R5) | CAL |
+| CAL | offset_cal done (level, seen from the 5th cycle) | ACQUIRE, or FAULT 2 if rail_flag |
+| CAL | 64 x to_cal cycles (default 1024) | FAULT 1 |
+| ACQUIRE | cdr_mm locked for 64 x lock_hold cycles without a break (default 256) | TRACK |
+| ACQUIRE | 64 x to_acq cycles (default 65536) | FAULT 3 |
+| TRACK | prbs7_check locked and no lock_lost for 64 cycles (1024 bits) | READY |
+| TRACK | 64 x to_track cycles (default 4096) | FAULT 4 |
+| ACQUIRE, TRACK, READY | dlev_sat | FAULT 5 |
+| TRACK, READY | loss of lock: prbs7_check's lock_lost, or cdr_mm's locked low for 256 cycles (four of its blocks; one unbalanced block, as while tracking jitter, is not a loss) | ACQUIRE (cdr cleared, PRBS reseeded in TRACK) while relocks < relock_max, else FAULT 6 |
+| CAL .. FAULT | recal request | CAL (relocks and the cause cleared) |
+| any | restart request | RESET |
+
+Fault causes: 0 none, 1 calibration time-out, 2 calibration out of range (offset_cal's rail_flag),
+3 no CDR lock, 4 no PRBS lock, 5 dLev saturated, 6 lock lost too often. FAULT is left only by a
+recal or restart request (or reset). Status from the other blocks is ignored in a state's first 4
+cycles, while they answer the pulse given on entry.
+
+## regs
+
+APB-style port on ck125: a write takes effect at the edge of its access phase (psel, penable,
+pwrite = 1); pready is always 1; prdata is the addressed register while psel = 1, else 0
+(combinational from paddr). Unused bits read 0; writes to read-only registers are ignored.
+
+| addr | name | bits (reset) |
+|---|---|---|
+| 0 | CTRL | 0 ovr_pi_en, 1 ovr_trim_en, 2 ovr_thr_en, 3 ovr_cal_en, 4 ovr_cal (cal's value when overridden), 5 prbs_order (all 0); 8 recal, 9 restart: write 1 for a one-cycle request, read 0 |
+| 1 | CTLE | 3:0 ctle1_code (8), 7:4 ctle2_code (8): `CTLE1_INIT`, `CTLE2_INIT` in regs.sv, the same at every corner |
+| 2 | PI | 5:0 override code (0), 13:8 code_init, cdr_mm's start code (0) |
+| 3 | TRIM | 5:0 trim_e override (32), 13:8 trim_o override (32) |
+| 4 | THR | 6:0 thr_e override (64), 14:8 thr_o override (64) |
+| 5 | SETTLE | SETTLE lasts 32 x this many ck125 cycles (0x8000: 2^20) |
+| 6 | TO_CAL | CAL time-out, 64 cycles a unit (16) |
+| 7 | TO_ACQ | ACQUIRE time-out, 64 cycles a unit (1024) |
+| 8 | TO_TRACK | TRACK time-out, 64 cycles a unit (64) |
+| 9 | LOOP | 2:0 kp_sel (0: Kp 1/8), 6:4 ki_sel (3: Ki 2^-11), 10:8 dlev_step_sel (2: 1/4 code), 15:12 settle_words of offset_cal (6) |
+| 10 | SEQ | 6:0 dlev_init (0: the zero codes), 10:8 relock_max (3), 15:12 lock_hold (4: 256 cycles) |
+| 11 | STATUS (ro) | 2:0 state, 3 ready, 4 fault, 7:5 fault_cause, 8 cdr locked, 9 prbs locked, 10 prbs lock_lost, 11 dlev_sat, 12 rail_flag, 15:13 relocks |
+| 12 | OBS (ro) | 5:0 applied interpolator code, 7:6 last vote (01 up, 11 down), 14:8 dLev (codes), 15 pi_decode settled |
+| 13 | BITS_HI (ro) | prbs7_check's bit count, bits 31:16 (units of 65536 bits) |
+| 14 | BITS_LO (ro) | bit count, bits 15:0 (not latched with BITS_HI: read HI, LO, HI again and retry if HI moved) |
+| 15 | ERRORS (ro) | error count saturated to 16 bits: 0xFFFF means 65535 or more |
+
+Overrides: the interpolator's through pi_decode's slew (one step a cycle, second review case 2); trims,
+thresholds and cal at once. A short bring-up for simulation: write SETTLE = 1 (32 cycles) within the
+first 32 cycles after reset, or write it and then CTRL.restart.
+
+## comet_rx_logic
+
+Ports as the lead's table. Inside: rstb's release is synchronised to ck250 (two flops; resets the
+gearbox and its clkdiv2, so ck125 is low in reset) and then to ck125 (two flops; everything else).
+Codes out, overrides first: trim = TRIM register or offset_cal's; thr = THR register, else offset_cal's
+zero codes while calibrating (state CAL or offset_cal busy), else cdr_mm's thresholds; cal = CTRL's
+ovr_cal or offset_cal's; the interpolator code is pi_decode's (override or cdr_mm's, slewed).
+prbs7_check takes every word (en = 1) with the order bit from CTRL.
+
+Lint: Verilator copies the top's ports into its top scope, so its `w` port (fixed by the interface)
+makes every function argument named `w` below it a VARHIDDEN warning (prbs7_check's and offset_cal's
+word arguments). `tb/run_logic.py` waives that one name for this top only; renaming those arguments
+would let the waiver go.
+
+`tb/test_comet_rx_logic.py`: reset and defaults, register access, overrides, a bring-up with
+offset_cal against crude slicers ending in FAULT 3 on a dead channel, and a whole bring-up to READY
+on a toy lane (triangular pulse, not the project's link model).
