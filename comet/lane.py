@@ -1,37 +1,42 @@
-"""The lane bench: one corner of the whole comet-rx lane, pad to the logic's PRBS7 checker.
+"""The lane benches: `model` (the link model and the logic against it) and `lane` (the same, then the
+corner's whole transistor lane with the logic's codes), pad to the logic's PRBS7 checker.
 
-    python3 -m comet.lane                       # in a sign-off run: corner, header, cells and folder
-                                                # from SIGNOFF_CORNER, _HEADER, _NETLIST and _DIR
-    python3 -m comet.lane --corner tt           # outside one: header from the kit, the transistor cells
+    python3 -m comet.lane --bench model         # in a sign-off run: corner, header, cells and folder
+    python3 -m comet.lane --bench lane          # from SIGNOFF_CORNER, _HEADER, _NETLIST and _DIR
+    python3 -m comet.lane --corner tt           # outside one (the lane bench): header from the kit
     python3 -m comet.lane --corner tt --behavioural all        # the lane on behavioural views
-    python3 -m comet.lane --corner tt --behavioural deser4,pi  # some blocks behavioural
 
-Steps, all on the Tx's time origin (design review R2):
-1. The slicer's decision instant against its clock edge: a data step swept across the edge.
-2. The data path's pulse response at the data-slicer input (front end, ctle1, ctle2, four slicers),
-   for a few CTLE settings. The sampling phase is where h0 - sum|h_k| is largest, and the CTLE codes
-   are the setting where that figure is largest.
-3. The clock path, end to end, per interpolator code: I/Q sources -> pi -> clkbuf -> the slicers' clock
-   pins, loaded as in the lane (the whole rx_lane, pads idle), plus the decision offset of step 1. The
-   four quadrant codes first, then the 13 codes around the first guess, one step at a time; the code
-   is the one whose decision instant falls nearest to the sampling phase. Trims and thresholds stay at
-   mid code (the logic's codes come once offset_cal and cdr_mm exist: see signoff/pending).
-4. The whole transistor lane: run-in at 0 V differential, a known pattern (bit order, design review
-   R1), then PRBS7. The nibbles are captured at each ck250 rising edge and checked by the RTL gearbox
-   and PRBS7 checker (Icarus).
+Both benches first train the lane as a part would (architecture, "Training"), all on the Tx's time
+origin (design review R2):
+1. The model's parameters at this corner (comet.linkparams): the slicer's decision instant, the data
+   path's pulse response at the data-slicer input at the register-default CTLE codes (rtl/regs.sv),
+   the decision instant of all 64 interpolator codes (F4), the DACs' input-referred transfers and
+   the slicers' nominal offsets.
+2. The logic itself (rtl/, comet_rx_logic under Icarus and cocotb, tb/bench_link.py) against the
+   bit-by-bit model (comet.model) built from them: bring-up to READY at 0 ppm, whose applied codes
+   are the corner's codes; then bring-up and 2 x 10^5 bits at +200 and at -200 ppm, whose visited
+   phases give the error-rate estimate `ber_decades` (the worse of the two), with 0.02 UI rms RJ,
+   2 mV rms noise and the rows' offset limits (12 mV slicer, 20 mV CTLE).
+The `lane` bench then runs the whole transistor lane with the codes the logic applied at READY
+(interpolator code, trims, thresholds; CTLE codes from the register defaults): run-in at 0 V
+differential, a known pattern (bit order, R1), then PRBS7, checked by the RTL gearbox and PRBS7
+checker (Icarus). It compares the eye at the data-slicer input with the model's at the same phases,
+bits and codes (`eye_model_error_pct`), prints the CDR's phase beside the best-eye phase (F2), and
+runs the lane's own data and error words through the RTL phase detector (rtl/mm_pd.sv): its vote
+balance, turned into codes by the model's vote-against-code curve, is `r2_code_error` (R2, P2).
 
-Figures are printed as `name = value`; a failed simulation or garbled output exits non-zero naming the
-corner and the deck, and prints no figure.
+Figures are printed as `name = value`; a failed simulation, a training run that does not reach READY,
+or garbled output exits non-zero naming the corner and the deck, and prints no figure.
 """
 import argparse
+import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from comet import corners, ngspice, rtlcheck
+from comet import corners, model, ngspice, paramgen, rtlcheck, training
 from comet.measure import crossings, eye_height
 from comet.spiceout import read_wrdata, SpiceOutputError
 from comet.tx import prbs7, tx_pwl
@@ -52,7 +57,8 @@ PRBS_BITS = 224           # PRBS7 after the pattern: 14 words of 16, of which th
 TAIL_BITS = 32            # the channel's 9.7 ns delay and the deserialiser pipeline
 TX_SEED = 0x5A            # start state of the bench Tx's PRBS7 generator
 CLK_PERIODS_PER_CODE = 2  # clock-path table: periods a code, the last one measured
-CTLE_CANDIDATES = [(15, 15), (12, 12), (8, 8), (15, 8)]
+R2_CODES = 6              # the model's vote-against-code curve: the READY code +-6
+R2_WORDS = 250            # ck250 words of the model a code for that curve
 TMAX = 20e-12             # largest transient step; edges take smaller ones by truncation error
 
 
@@ -204,19 +210,20 @@ def ctle_sources(vdd, ctle):
             bit_sources("", ["c3", "c2", "c1", "c0"], code_bits(ctle[1], 4), vdd))
 
 
-def slicer_code_sources(vdd, trim=32, thr=64, cal=0):
-    """Trims and thresholds at mid code (the logic's codes are not in the loop yet)."""
+def slicer_code_sources(vdd, trim=(32, 32), thr=(64, 64), cal=0):
+    """Trims (even, odd data slicer) and thresholds (even, odd error slicer); mid codes by default
+    (the measurement decks), the logic's codes in the lane run."""
     s = ""
-    for p in ("te", "to"):
-        s += bit_sources("", [f"{p}{i}" for i in range(5, -1, -1)], code_bits(trim, 6), vdd)
-    for p in ("he", "ho"):
-        s += bit_sources("", [f"{p}{i}" for i in range(6, -1, -1)], code_bits(thr, 7), vdd)
+    for p, c in zip(("te", "to"), trim):
+        s += bit_sources("", [f"{p}{i}" for i in range(5, -1, -1)], code_bits(c, 6), vdd)
+    for p, c in zip(("he", "ho"), thr):
+        s += bit_sources("", [f"{p}{i}" for i in range(6, -1, -1)], code_bits(c, 7), vdd)
     return s + f"Vcal cal 0 {vdd if cal else 0}\n"
 
 
-def code_sources(vdd, ctle, pi_code):
+def code_sources(vdd, ctle, pi_code, trim, thr):
     return (ctle_sources(vdd, ctle) + bit_sources("", PI_NODES, pi_bits(pi_code), vdd) +
-            slicer_code_sources(vdd))
+            slicer_code_sources(vdd, trim, thr))
 
 
 def tx_source(bits, t0, idle_after=None):
@@ -325,25 +332,6 @@ def clock_table(su, t_ap, codes, name, ctle=(8, 8)):
     return table
 
 
-def code_for_phase(su, t_ap, t_target):
-    """The code whose ck0 decision instant lies nearest T_TARGET (mod 1 ns), and its error.
-
-    The four quadrant codes are measured first; the phase per code between them gives a first
-    guess, and the codes within +-6 of it are measured one step at a time, as the CDR moves.
-    """
-    coarse = clock_table(su, t_ap, [0, 16, 32, 48], "clock_coarse")
-    ph = np.unwrap(np.array([coarse[c][0] for c in (0, 16, 32, 48)]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
-    per_code = (ph[-1] - ph[0]) / 48
-    if not 5e-12 < per_code < 40e-12:
-        raise LaneError(f"corner {su.corner}: the quadrant codes give {per_code * 1e12:.1f} ps a code")
-    guess = int(round(((t_target - coarse[0][0]) % TCK) / per_code)) % 64
-    fine_codes = [(guess + d) % 64 for d in range(-6, 7)]
-    fine = clock_table(su, t_ap, fine_codes, "clock_fine")
-    table = np.array([fine[c] for c in fine_codes])
-    k, err = pick_code(table, t_target)
-    return fine_codes[k], err, fine
-
-
 # ----------------------------------------------------------------------------------------------
 # step 2: pulse response of the data path
 
@@ -395,22 +383,16 @@ def best_phase(tt, p):
     return best
 
 
-def pick_code(table, t_target, col=0):
-    d = np.mod(table[:, col] - t_target + TCK / 2, TCK) - TCK / 2
-    c = int(np.argmin(np.abs(d)))
-    return c, float(d[c])
-
-
 # ----------------------------------------------------------------------------------------------
 # step 4: the whole lane
 
-def lane_run(su, ctle, code):
+def lane_run(su, ctle, code, trim, thr):
     prbs = prbs7(PRBS_BITS, TX_SEED)
     bits = [0, 1] * (RUN_IN_BITS // 2) + PATTERN + list(prbs) + [0, 1] * (TAIL_BITS // 2)
     # the run-in is at 0 V differential; its toggling bits start after t0 only as the preamble
     t0 = T_IDLE
     tstop = t0 + len(bits) * UI
-    body = (supplies(su.vdd) + iq_sources() + code_sources(su.vdd, ctle, code) +
+    body = (supplies(su.vdd) + iq_sources() + code_sources(su.vdd, ctle, code, trim, thr) +
             f"Vrstb rstb 0 PWL(0 0 2n 0 2.02n {su.vdd})\n" + tx_source(bits, t0) +
             f"Xlane {LANE_PORTS} rx_lane\n")
     probes = ["v(xlane.vsp)", "v(xlane.vsn)", "v(xlane.ck0)", "v(xlane.ck180)",
@@ -458,7 +440,6 @@ def analyse_lane(su, res, bits, t0, tstop, t_ap, phase_target):
     r0, f0 = crossings(t, ck0, v / 2, "rise"), crossings(t, ck0, v / 2, "fall")
     r180, f180 = crossings(t, ck180, v / 2, "rise"), crossings(t, ck180, v / 2, "fall")
     r250 = crossings(t, ck250, v / 2, "rise")
-    t_lo = 4e-9
     fig = {}
 
     # capture the nibbles at each ck250 rising edge
@@ -500,8 +481,12 @@ def analyse_lane(su, res, bits, t0, tstop, t_ap, phase_target):
     vd = vsp - vsn
     t_prbs0 = t0 + prbs_lo * UI
     t_prbs1 = t0 + prbs_hi * UI
-    inst = np.sort(np.concatenate([r0, r180])) + t_ap
-    inst = inst[(inst > t_prbs0 + 20 * UI) & (inst < t_prbs1)]
+    inst = np.concatenate([r0, r180]) + t_ap
+    on_ck0 = np.concatenate([np.ones(len(r0), bool), np.zeros(len(r180), bool)])
+    order = np.argsort(inst)
+    inst, on_ck0 = inst[order], on_ck0[order]
+    keep = (inst > t_prbs0 + 20 * UI) & (inst < t_prbs1)
+    inst, on_ck0 = inst[keep], on_ck0[keep]
     # which Tx bit each instant samples: the one that started one sampling delay (the pulse
     # response's, channel included) earlier
     kbit = np.round((inst - t0 - phase_target) / UI).astype(int)
@@ -509,6 +494,7 @@ def analyse_lane(su, res, bits, t0, tstop, t_ap, phase_target):
     samples = np.interp(inst[ok], t, vd)
     labels = np.array([bits[k] for k in kbit[ok]])
     fig["eye_height_mv"] = eye_height(samples, labels) * 1e3
+    fig["_samples"] = (kbit[ok], on_ck0[ok], samples)
     ph = np.mod(inst[ok] - t0, UI)
     fig["phase_lane_ps"] = float(np.angle(np.mean(np.exp(2j * np.pi * ph / UI))) / (2 * np.pi) % 1 * UI * 1e12)
 
@@ -555,64 +541,190 @@ def analyse_lane(su, res, bits, t0, tstop, t_ap, phase_target):
 
 # ----------------------------------------------------------------------------------------------
 
+def train(su, log):
+    """Steps 1 and 2 of the docstring: the model's parameters at this corner and the logic against
+    the model. Returns (par, raw parameters, training results, figures)."""
+    from comet import linkparams           # it builds on this module's decks
+    ctle = paramgen.default_ctle()
+    raw = linkparams.measure(su, ctle, log=log)
+    path = su.workdir / "params.json"
+    path.write_text(json.dumps(raw))
+    par = model.LinkParams(raw)
+    try:
+        res = training.run(path, su.workdir)
+    except training.TrainingError as e:
+        raise LaneError(f"corner {su.corner}: {e}") from None
+    for run in ("train", "ppm_plus", "ppm_minus"):
+        r = res[run]
+        if not (r["ready"] and not r["fault"]):
+            raise LaneError(f"corner {su.corner}: the logic did not reach READY against the model "
+                            f"in its {run} run (state {r['status']['state']}, fault cause "
+                            f"{r['status']['fault_cause']}); see {su.workdir / 'link'}")
+    at = res["train"]["at_ready"]
+    code = at["pi_code"]
+    step_h = float(np.mean(np.diff(par.thr_mv)))
+    plus, minus = res["ppm_plus"], res["ppm_minus"]
+    out = {
+        "ctle1_code": at["ctle1_code"], "ctle2_code": at["ctle2_code"],
+        "h0_mv": model.h0(par), "best_phase_ps": par.tau_c,
+        "clock_max_step_ps": raw["clock_max_step_ps"], "clock_min_step_ps": raw["clock_min_step_ps"],
+        "clock_anchor_error_ps": raw["clock_anchor_error_ps"],
+        "thr_step_mv": step_h,
+        "pi_code": code, "trim_e": at["trim_e"], "trim_o": at["trim_o"],
+        "thr_e": at["thr_e"], "thr_o": at["thr_o"], "zero_e": at["zero_e"], "zero_o": at["zero_o"],
+        "dlev_codes": at["dlev"],
+        "dlev_mv": float(np.mean([par.thr_mv[at["zero_e"]] - par.thr_mv[at["thr_e"]],
+                                  par.thr_mv[at["zero_o"]] - par.thr_mv[at["thr_o"]]])),
+        # dLev's headroom: threshold codes left before thr = zero - dLev saturates at 0 (R4, P1)
+        "dlev_headroom_codes": min(at["thr_e"], at["thr_o"]),
+        "cycles_to_ready": at["cycles_to_ready"],
+    }
+    # the CDR's phase against the best-eye phase (F2): the READY code's decision instants in the
+    # model's clock table, as the phase of the bit each samples
+    tau0 = par.tau_c + float(model.wrap(par.ck0[code] - par.tau_c, UI * 1e12))
+    tau1 = par.tau_c + float(model.wrap(par.ck180[code] - par.tau_c, UI * 1e12))
+    out["cdr_phase_ck0_ps"], out["cdr_phase_ck180_ps"] = tau0, tau1
+    out["cdr_minus_best_ps"] = (tau0 + tau1) / 2 - par.tau_c
+    out["eye_model_at_best_mv"] = model.pulse_eye(par, par.tau_c)
+    out["eye_model_at_cdr_mv"] = min(model.pulse_eye(par, tau0), model.pulse_eye(par, tau1))
+    # the CDR's dither at 0 ppm after READY (R7): codes visited, and their spread
+    hist = {int(k): v for k, v in res["train"]["dither_histogram"].items()}
+    cs = np.array(sorted(hist))
+    spread = int(np.max(np.abs(model.wrap(cs - code, 64)))) if len(cs) else 0
+    out["dither_codes"] = len(cs)
+    out["dither_max_codes"] = spread
+    out["model_errors_0ppm"] = res["train"]["data_errors_after"]
+    for name, r in (("plus", plus), ("minus", minus)):
+        out[f"ber_decades_{name}200"] = r["ber_decades"]
+        out[f"model_slips_{name}200"] = r["slips_twice"] + r["slips_skipped"]
+        out[f"model_net_slip_{name}200"] = r["net_slip"]
+        out[f"model_errors_{name}200"] = r["data_errors"] + r["prbs_errors"]
+        out[f"phase_sd_{name}200_ps"] = r["phase_sd_ps"]
+        out[f"model_bits_{name}200"] = r["bits"]
+    out["ber_decades"] = min(plus["ber_decades"], minus["ber_decades"])
+    out["model_cpu_s"] = raw["cpu_s"]
+    return par, raw, res, out
+
+
+def model_eye(par, bits, t0, kbit, on_ck0, tau0, tau1):
+    """The model's eye (mV) at the lane's bits and codes: each bit k that the lane sampled, at the
+    phase that the READY code's table gives its clock (ck0: tau0, ck180: tau1; ps from the bit's
+    start); idle (0 V differential) before the first Tx bit, as in the lane."""
+    s = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    v = np.empty(len(kbit))
+    for i, (k, c0) in enumerate(zip(kbit, on_ck0)):
+        tau = tau0 if c0 else tau1
+        j_lo = max(0, int(np.ceil(k + (tau - par.t_hi) / (UI * 1e12))))
+        j_hi = min(len(s) - 1, int(np.floor(k + (tau - par.t_lo) / (UI * 1e12))))
+        j = np.arange(j_lo, j_hi + 1)
+        v[i] = np.sum(s[j] * par.pulse_at(tau + (k - j) * UI * 1e12))
+    labels = np.array([bits[k] for k in kbit])
+    return eye_height(v * 1e-3, labels) * 1e3
+
+
+def r2_curve(par, tr, log):
+    """The model's vote-against-code curve: the mean vote of the RTL phase detector on the model's
+    words at each code within R2_CODES of the READY code, with the READY trims and thresholds."""
+    at = tr["at_ready"]
+    codes = [(at["pi_code"] + d) % 64 for d in range(-R2_CODES, R2_CODES + 1)]
+    d16, e16, idx = [], [], []
+    for c in codes:
+        link = model.Link(par, seed=7, start_code=c)
+        d8, e8 = [], []
+        for _ in range(R2_WORDS):
+            d, e, _ = link.step(c, at["trim_e"], at["trim_o"], at["thr_e"], at["thr_o"], 0)
+            d8.append(d)
+            e8.append(e)
+        dd, ee = rtlcheck.pair_words(d8[8:], e8[8:])      # the first words: the code's start
+        d16 += dd
+        e16 += ee
+        idx += [c] * len(dd)
+    votes = np.array(rtlcheck.mm_votes(d16, e16))
+    idx = np.array(idx)
+    return np.arange(-R2_CODES, R2_CODES + 1), np.array([votes[idx == c].mean() for c in codes])
+
+
+def r2_codes(offsets, curve, balance):
+    """The code offset at which the model's curve gives the lane's vote balance (linear between the
+    curve's points; the curve falls through zero at lock: a later code votes down)."""
+    # the curve's falling stretch through its zero crossing, from its highest to its lowest point
+    hi, lo = int(np.argmax(curve)), int(np.argmin(curve))
+    if not hi < lo:
+        raise LaneError(f"the model's vote-against-code curve does not fall ({np.round(curve, 2)})")
+    x, y = offsets[hi:lo + 1], curve[hi:lo + 1]
+    if balance >= y[0]:
+        return float(x[0])
+    if balance <= y[-1]:
+        return float(x[-1])
+    order = np.argsort(y)
+    return float(np.interp(balance, y[order], x[order]))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--bench", default="lane", choices=["model", "lane"])
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     ap.add_argument("--behavioural", default="", help="'all' or a comma list of blocks")
     ap.add_argument("--workdir", default="")
-    ap.add_argument("--ctle", default="", help="fix both CTLE codes, e.g. 12,12 (design work)")
     ap.add_argument("--plot", default="", help="write the eye plot to this PNG")
     ap.add_argument("--table", action="store_true", help="also print the results as a table")
     args = ap.parse_args(argv)
+    quiet = lambda *a, **k: None    # noqa: E731 (linkparams' progress lines are not figures)
     try:
         su = Setup(args)
-        t_ap = aperture(su)
-        cands = [tuple(int(x) for x in args.ctle.split(","))] if args.ctle else CTLE_CANDIDATES
-        # the pulse responses, two ngspice runs at a time, one thread each
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            pulses = [(ctle, pool.submit(pulse_response, su, ctle)) for ctle in cands]
-            best = None
-            for ctle, f in pulses:
-                tt, p = f.result()
-                tau, eye, h0 = best_phase(tt, p)
-                if best is None or eye > best[1]:
-                    best = (tau, eye, h0, ctle, tt, p)
-        tau, eye_est, h0, ctle, tt, p = best
-        code, miss, _ = code_for_phase(su, t_ap, np.mod(T_IDLE + tau, TCK))
-        res, bits, t0, tstop = lane_run(su, ctle, code)
-        fig, data8, err8, words = analyse_lane(su, res, bits, t0, tstop, t_ap, tau)
-        out = {"aperture_ps": t_ap * 1e12, "ctle1_code": ctle[0], "ctle2_code": ctle[1],
-               "pi_code": code, "phase_target_ps": (tau % UI) * 1e12,
-               "code_phase_error_ps": miss * 1e12, "h0_mv": h0 * 1e3,
-               "pulse_eye_estimate_mv": eye_est * 1e3}
-        out.update({k: v for k, v in fig.items() if not k.startswith("_")})
-        if words is None:
-            raise LaneError(f"corner {su.corner}, deck {su.workdir / 'lane.sp'}: the known pattern "
-                            "was not found once, in order, in the captured words: bit order or "
-                            "capture failed")
-        w_first, w_last = words
-        chk = rtlcheck.check_lane_words(data8[w_first:w_last + 1], err8[w_first:w_last + 1])
-        out["prbs_errors"] = chk["errors"]
-        out["prbs_bits"] = chk["bits"]
-        out["prbs_locked"] = int(bool(chk["locked"]))
-        out["prbs_lock_lost"] = int(bool(chk["lock_lost"]))
-        if args.plot:
-            from comet import plots
-            t, vp = vec(res, "lane", "v(xlane.vsp)")
-            _, vn = vec(res, "lane", "v(xlane.vsn)")
-            plots.eye_plot(args.plot, t, vp - vn,
-                           t0 + tau + (RUN_IN_BITS + len(PATTERN) + 20) * UI,
-                           t0 + tau + (RUN_IN_BITS + len(PATTERN) + PRBS_BITS) * UI,
-                           t0 + tau, su.corner, su.views)
+        par, raw, res, out = train(su, quiet)
+        if args.bench == "lane":
+            t_ap = raw["aperture_ps"] * 1e-12
+            tau = par.tau_c * 1e-12
+            ctle = (out["ctle1_code"], out["ctle2_code"])
+            code = out["pi_code"]
+            lres, bits, t0, tstop = lane_run(su, ctle, code, (out["trim_e"], out["trim_o"]),
+                                             (out["thr_e"], out["thr_o"]))
+            fig, data8, err8, words = analyse_lane(su, lres, bits, t0, tstop, t_ap, tau)
+            out.update({k: v for k, v in fig.items() if not k.startswith("_")})
+            if words is None:
+                raise LaneError(f"corner {su.corner}, deck {su.workdir / 'lane.sp'}: the known "
+                                "pattern was not found once, in order, in the captured words: bit "
+                                "order or capture failed")
+            w_first, w_last = words
+            chk = rtlcheck.check_lane_words(data8[w_first:w_last + 1], err8[w_first:w_last + 1])
+            out["prbs_errors"] = chk["errors"]
+            out["prbs_bits"] = chk["bits"]
+            out["prbs_locked"] = int(bool(chk["locked"]))
+            out["prbs_lock_lost"] = int(bool(chk["lock_lost"]))
+            # the model's eye at the same phases, bits and codes
+            kbit, on_ck0, _ = fig["_samples"]
+            eye_m = model_eye(par, bits, t0, kbit, on_ck0, out["cdr_phase_ck0_ps"],
+                              out["cdr_phase_ck180_ps"])
+            out["eye_model_mv"] = eye_m
+            out["eye_model_error_pct"] = abs(eye_m - fig["eye_height_mv"]) / fig["eye_height_mv"] * 100
+            # R2 on transistors: the lane's own words through the RTL phase detector
+            d16, e16 = rtlcheck.pair_words(data8[w_first:w_last + 1], err8[w_first:w_last + 1])
+            v = np.array(rtlcheck.mm_votes(d16, e16))
+            balance = float(v[1:].mean())        # the first word is paired with zeros
+            offs, curve = r2_curve(par, res["train"], quiet)
+            out["r2_vote_balance"] = balance
+            out["r2_words"] = len(v) - 1
+            out["r2_curve_votes"] = " ".join(f"{x:+.2f}" for x in curve)
+            out["r2_code_offset"] = r2_codes(offs, curve, balance)
+            out["r2_code_error"] = abs(out["r2_code_offset"])
+            if args.plot:
+                from comet import plots
+                t, vp = vec(lres, "lane", "v(xlane.vsp)")
+                _, vn = vec(lres, "lane", "v(xlane.vsn)")
+                plots.eye_plot(args.plot, t, vp - vn,
+                               t0 + tau + (RUN_IN_BITS + len(PATTERN) + 20) * UI,
+                               t0 + tau + (RUN_IN_BITS + len(PATTERN) + PRBS_BITS) * UI,
+                               t0 + out["cdr_phase_ck0_ps"] * 1e-12, su.corner, su.views)
     except (LaneError, ngspice.SimulationError, SpiceOutputError, rtlcheck.RtlCheckError,
             ValueError) as e:
         corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-        print(f"lane bench failed at corner {corner} (decks in {workdir_of(args)}): {e}",
+        print(f"{args.bench} bench failed at corner {corner} (decks in {workdir_of(args)}): {e}",
               file=sys.stderr)
         return 1
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    if args.table:
+    if args.table and args.bench == "lane":
         print(results_table(out, su))
         if args.plot:
             print(f"\neye plot: {args.plot}")

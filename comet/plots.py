@@ -26,3 +26,29 @@ def eye_plot(png, t, vd, t_first, t_last, phase, corner, views):
     fig.tight_layout()
     fig.savefig(png)
     plt.close(fig)
+
+
+def bathtub_plot(png, taus_ps, ber, corner, source, phase_ps=None, floor=1e-30,
+                 phase_label="sampling phase"):
+    """Error rate against sampling phase (a bathtub), log scale, floored at FLOOR for the plot only.
+
+    taus_ps: phases in ps; ber: the model's error rate at each (comet.model.bathtub); phase_ps: a
+    phase to mark (the CDR's, or the best one); source: what made the figure (named in the title).
+    """
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    ax.semilogy(np.asarray(taus_ps), np.maximum(np.asarray(ber), floor), color="tab:blue")
+    ax.axhline(1e-12, color="tab:red", lw=0.6, ls="--", label="1e-12")
+    if phase_ps is not None:
+        ax.axvline(phase_ps, color="k", lw=0.6, ls=":", label=phase_label)
+    ax.set_ylim(floor, 1.0)
+    ax.set_xlabel("sampling phase from the Tx bit's start (ps)")
+    ax.set_ylabel("error rate")
+    ax.set_title(f"bathtub at the data slicer, {corner}\n({source})", fontsize=8)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)

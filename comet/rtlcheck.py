@@ -84,3 +84,62 @@ def check_lane_words(data8, err8, order=0):
         raise RtlCheckError(f"lane_check_tb ran {pairs} pairs, expected {len(data) // 2}")
     return {"bits": int(bits), "errors": int(errors), "locked": locked == "1",
             "lock_lost": lost == "1"}
+
+
+# ----------------------------------------------------------------------------------------------
+# the RTL phase detector alone (design review R2, P2)
+
+MM_SOURCES = [
+    os.path.join(ROOT, "rtl", "mm_pd.sv"),
+    os.path.join(ROOT, "tb", "mm_votes_tb.sv"),
+]
+MM_VOTE = re.compile(r"^MM_VOTE (\d+) (-?1|0)\s*$", re.M)
+MM_COUNT = re.compile(r"^MM_VOTES n=(\d+)\s*$", re.M)
+
+
+def pair_words(data8, err8):
+    """8-bit words (successive ck250 captures) into 16-bit ones as the gearbox pairs them: the earlier
+    word in bits 7:0. An odd last word is dropped."""
+    data = _words("data8", data8)
+    err = _words("err8", err8)
+    if len(data) != len(err):
+        raise ValueError(f"data8 has {len(data)} words, err8 {len(err)}")
+    n = len(data) // 2
+    return ([data[2 * k] | data[2 * k + 1] << 8 for k in range(n)],
+            [err[2 * k] | err[2 * k + 1] << 8 for k in range(n)])
+
+
+def mm_votes(data16, err16):
+    """The vote of rtl/mm_pd.sv for each 16-bit (data, error) word, in order: +1 code up, -1 down,
+    0 none. Word k is paired with word k-1's last bits, word 0 with zeros, as in cdr_mm."""
+    if len(data16) != len(err16):
+        raise ValueError(f"data16 has {len(data16)} words, err16 {len(err16)}")
+    if not data16:
+        raise ValueError("no words")
+    for name, ws in (("data16", data16), ("err16", err16)):
+        for k, v in enumerate(ws):
+            if int(v) != v or not 0 <= int(v) <= 0xFFFF:
+                raise ValueError(f"{name}[{k}] = {v!r} is not a 16-bit word")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RtlCheckError(f"{tool} (Icarus Verilog) is not on PATH")
+    for src in MM_SOURCES:
+        if not os.path.isfile(src):
+            raise RtlCheckError(f"missing RTL source {src}")
+    with tempfile.TemporaryDirectory(prefix="comet-mmvotes-") as tmp:
+        hexfile = os.path.join(tmp, "words.hex")
+        with open(hexfile, "w") as f:
+            f.write("".join(f"{int(e):04x}{int(d):04x}\n" for d, e in zip(data16, err16)))
+        vvpfile = os.path.join(tmp, "mm_votes.vvp")
+        _run(["iverilog", "-g2012", "-s", "mm_votes_tb", "-o", vvpfile, *MM_SOURCES],
+             "iverilog (mm_votes_tb)", tmp)
+        p = _run(["vvp", "-n", vvpfile, f"+hex={hexfile}", f"+n={len(data16)}"],
+                 "vvp (mm_votes_tb)", tmp)
+    votes = MM_VOTE.findall(p.stdout)
+    count = MM_COUNT.findall(p.stdout)
+    if len(count) != 1 or int(count[0]) != len(data16) or len(votes) != len(data16):
+        raise RtlCheckError(f"mm_votes_tb printed {len(votes)} votes for {len(data16)} words:\n"
+                            f"{p.stdout}\n{p.stderr}")
+    if [int(k) for k, _ in votes] != list(range(len(data16))):
+        raise RtlCheckError("mm_votes_tb printed the votes out of order")
+    return [int(v) for _, v in votes]

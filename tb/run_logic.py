@@ -28,13 +28,25 @@ def rtl_sources():
     return sorted(glob.glob(os.path.join(RTL, "*.sv")))
 
 
+# suites whose test module is not named after its top: module suffix -> top
+TOP_OF = {"comet_rx_link": "comet_rx_logic"}
+LINK_CORNERS = ["tt", "ss", "ff"]
+
+
 def suites():
     """One suite for each tb/test_<module>.py (top <module>), and the parameter variants below.
     Each: name, toplevel, cocotb test module, HDL parameters, test environment, test cases."""
     out = []
     for path in sorted(glob.glob(os.path.join(TB, "test_*.py"))):
         top = os.path.basename(path)[len("test_"):-len(".py")]
+        if top in TOP_OF:
+            continue
         out.append((top, top, "test_" + top, {}, {}, None))
+    # the logic top against the link model, at each corner's committed parameter set (design
+    # review P3: tests/test_paramsets.py checks that each set is the current netlists')
+    for corner in LINK_CORNERS:
+        out.append((f"comet_rx_link_{corner}", "comet_rx_logic", "test_comet_rx_link", {},
+                    {"COMET_CORNER": corner}, None))
     # prbs7_check with 10 b and 5 b counters: saturation of both, against the model
     out.append(("prbs7_check_narrow", "prbs7_check", "test_prbs7_check",
                 {"BITS_W": 10, "ERRS_W": 5}, {"PRBS7_BITS_W": "10", "PRBS7_ERRS_W": "5"},

@@ -37,14 +37,6 @@ def test_best_phase_finds_the_cursor_of_a_known_pulse():
     assert eye < 2 * h0
 
 
-def test_pick_code_wraps_round_the_period():
-    table = np.array([[0.990e-9, 0.490e-9], [0.005e-9, 0.505e-9], [0.020e-9, 0.520e-9]])
-    c, err = lane.pick_code(table, 0.0)
-    assert c == 1 and err == pytest.approx(5e-12)
-    c, err = lane.pick_code(table, 0.994e-9)
-    assert c == 0 and err == pytest.approx(-4e-12)
-
-
 def test_margins_are_the_nearest_changes_on_each_side():
     edges = np.array([1.0, 2.0, 3.0])
     changes = np.array([0.7, 1.4, 2.9, 3.2])

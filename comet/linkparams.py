@@ -1,0 +1,434 @@
+"""The link model's parameters at one corner, measured through the lane bench's header and cells.
+
+    python3 -m comet.linkparams --corner tt          # outside a sign-off run (header from the kit)
+    (in a sign-off run: SIGNOFF_CORNER, _HEADER, _NETLIST and _DIR, as comet.lane.Setup reads them)
+
+Everything is on the Tx's time origin (bit k of the Tx starts at k*UI mod 1 ns; the I source has
+phase 0 at t = 0), as in comet/lane.py (design review R2). Five measurements, two ngspice runs at a
+time, one thread each:
+
+(a) aperture: the slicer's decision instant after its clock's vdd/2 crossing (comet.lane.aperture).
+(b) pulse: the data path's response at the data-slicer input to one UI of the bench Tx, at the
+    register-default CTLE codes (comet.lane.pulse_response, four slicers loading ctle2).
+(c) clock: the decision instant of all 64 interpolator codes for ck0 and ck180 (design review F4).
+    First the whole rx_lane deck (pads idle) measures the quadrant codes 0, 16, 32, 48 as
+    comet.lane.clock_table does (two periods a code). Then a short deck: pi -> clkbuf -> ck0/ck180
+    with rx_lane's clock loads (the four slicers' latches, the four deserialisers, the divider; the
+    front end, CTLEs and DACs left out, the slicer inputs at ctle2's output common mode). The codes
+    step in order, one unit cell a step as the CDR moves them, one period a code (three for a code
+    whose step in flips a sign, two for the code after it: hold_periods): each code's last period
+    starts 0.3 ns before its expected ck0 edge (interpolated from the quadrant codes), its ck180 edge
+    half a period later. Two decks of 32 codes, each led in by the two codes before its first, run
+    side by side; the second lead-in code is compared with the other deck's as a check. The table
+    is shifted to the whole lane's quadrant codes by their mean difference (ck0 and ck180 apart);
+    the residual is printed as the anchor error.
+(d) DAC transfers, input-referred at ctle2's output common mode. One deck gives every code's
+    differential output (one dac_trim6 and one dac_thr7, each code set by `alter`, an operating point
+    each) and ctle2's output common mode (rx_afe, pads idle). One transient balances four slicers
+    (data at trim 32 and 63, error at threshold 64 and 127), each on a slow ramp of input
+    differential at that common mode: the input where the decision turns 0 -> 1 is -u, with
+    u = offset + k vdac. The mid and end probes give k (the threshold pair's gain, secant to full
+    scale) and the offset; T(code) = k vdac(code), so a higher code gives a larger T (the slicer
+    says 1 more often).
+(e) the slicers' nominal offsets: offset = u - k vdac at the mid code, with which
+    decision = (v_in + offset + T(code) > 0).
+
+Prints `name = value` lines; a failed simulation raises (names the corner and the deck).
+"""
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from comet import lane
+from comet.lane import (LaneError, Setup, TCK, UI, PI_NODES, code_bits, pi_bits, supplies,
+                        iq_sources, ctle_sources, vec)
+from comet.measure import crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_CTLE = (8, 8)      # measure()'s default; the commands take rtl/regs.sv's register defaults
+CLK_T_START = 6e-9         # the clock path settles from the operating point before the first code
+#                            (the clkbuf coupling, ~2 ns: at 3 ns the first codes of a deck rang by +-3 ps)
+QUADRANT = [0, 16, 32, 48]
+
+
+def _pwl(pts):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pts) + ")"
+
+
+# ----------------------------------------------------------------------------------------------
+# (c) the clock path, all 64 codes
+
+def clock_loads(cm, vdd):
+    """rx_lane's clock loads without its front end and CTLEs: the four slicers' latches, the four
+    deserialisers and the divider, on ck0 and ck180 as in blocks/levels/rx_lane.spice. The DACs are
+    left out (they load trp/trn, not the clock): their outputs are held at their common mode,
+    0.722 vdd. The slicer inputs sit at ctle2's output common mode CM, 100 mV apart: with 0 V between
+    them every decision is metastable and the deck crawls (first try: over 4 CPU-minutes for 34
+    codes), and the latches' clock pins load the clock alike either way."""
+    vt = 0.722 * vdd
+    return (f"Vvsp vsp 0 {cm + 0.05:.4f}\nVvsn vsn 0 {cm - 0.05:.4f}\n"
+            f"Vtrp trp 0 {vt:.4f}\nVtrn trn 0 {vt:.4f}\nVcal cal 0 0\n"
+            "Xsde vsp vsn trp trn ck0 cal sde sdeb vdd 0 sa_latch\n"
+            "Xsdo vsp vsn trp trn ck180 cal sdo sdob vdd 0 sa_latch\n"
+            "Xsee vsp vsn trp trn ck0 cal see seeb vdd 0 sa_latch\n"
+            "Xseo vsp vsn trp trn ck180 cal seo seob vdd 0 sa_latch\n"
+            "Xdiv ck0 ck180 rstb ld0 ld180 ck250 vdd 0 clkdiv4\n"
+            "Xde sde ck0 ld0 deq3 deq2 deq1 deq0 vdd 0 deser4\n"
+            "Xdo sdo ck180 ld180 doq3 doq2 doq1 doq0 vdd 0 deser4\n"
+            "Xee see ck0 ld0 eeq3 eeq2 eeq1 eeq0 vdd 0 deser4\n"
+            "Xeo seo ck180 ld180 eoq3 eoq2 eoq1 eoq0 vdd 0 deser4\n")
+
+
+CK0_AFTER_SWITCH = 0.3e-9   # where ck0's edge of a code is placed after the code's switch
+SIGN_FLIP_CODES = (0, 16, 32, 48)   # a step into these flips isgn or qsgn
+
+
+def hold_periods(code):
+    """Periods a code is held: 3 for a code whose step in flips a sign, 2 for the code after it, 1
+    for the rest. The sign switches' kick takes about 2 ns to leave the clkbuf's coupling: with one
+    period each, the code after each flip read 8 to 12 ps early (steps of 3.7 then 30.4 ps at the
+    quadrant codes, tt, first run of this deck), against 10.9 to 20.8 ps in the pi bench."""
+    if code in SIGN_FLIP_CODES:
+        return 3
+    if code - 1 in SIGN_FLIP_CODES:
+        return 2
+    return 1
+
+
+def clock_codes(su, codes, name, cm, expect):
+    """Rising-edge instants (mod TCK, no aperture added) of ck0 and ck180 for each code, {code: (a, b)}.
+
+    Code k is switched in at s_k and held n_k = hold_periods(code) periods (plus one code's phase
+    step), placed so that its last ck0 edge, expected at EXPECT(code) (mod TCK, from the whole lane's
+    quadrant codes), falls CK0_AFTER_SWITCH after the start of its last period and its ck180 edge
+    about half a period after that, both before the next switch. So each code settles for the same
+    time: 0.3 ns before ck0 (the pi's output node: a few tens of ps), 0.8 ns before ck180, more for
+    the codes around a sign flip. The clkbuf's coupling (about 2 ns) lags a steadily stepping code
+    by a nearly constant amount, which the anchor's shift takes out.
+    """
+    e = np.unwrap(np.array([expect(c) for c in codes]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
+    e = e - e[0] + np.mod(e[0] - CK0_AFTER_SWITCH, TCK)
+    n = np.array([hold_periods(c) for c in codes])
+    # switch instants: code k's last period starts at CLK_T_START + (sum of earlier holds + n_k - 1) TCK
+    # + e_k - e_0 + e_0' (e already holds the phase of its expected edge less CK0_AFTER_SWITCH)
+    before = np.concatenate([[0], np.cumsum(n)[:-1]])
+    last = CLK_T_START + (before + n - 1) * TCK + e      # start of code k's last period
+    s = last - (n - 1) * TCK                             # its switch
+    lines = []
+    for idx, node in enumerate(PI_NODES):
+        pts, prev = [], None
+        for k, c in enumerate(codes):
+            v = su.vdd if pi_bits(c)[idx] else 0.0
+            if prev is None:
+                pts.append((0.0, v))
+            elif v != prev:
+                pts += [(s[k], prev), (s[k] + 20e-12, v)]
+            prev = v
+        if len(pts) == 1:
+            pts.append((1e-6, pts[0][1]))
+        lines.append(f"V{node} {node} 0 {_pwl(pts)}\n")
+    body = (supplies(su.vdd) + iq_sources() + "".join(lines) +
+            f"Vrstb rstb 0 PWL(0 0 1n 0 1.02n {su.vdd})\n" +
+            "Xpi ckip ckin ckqp ckqn isgn qsgn w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 "
+            "ibpi pip pin vdd 0 pi\nXcb pip pin ck0 ck180 vdd 0 clkbuf\n" + clock_loads(cm, su.vdd))
+    tstop = last[-1] + TCK + 0.1e-9
+    ctl = ["save v(ck0) v(ck180)", f"tran 5p {tstop:.6e} 0 {lane.TMAX:.3e}",
+           f"wrdata {name}.txt v(ck0) v(ck180)"]
+    res, _ = su.sim(name, "clock path, codes in order", body, ctl, {"ck": f"{name}.txt"})
+    t, ck0 = vec(res, "ck", "v(ck0)", tstop)
+    _, ck180 = vec(res, "ck", "v(ck180)")
+    r0 = crossings(t, ck0, su.vdd / 2, "rise")
+    r1 = crossings(t, ck180, su.vdd / 2, "rise")
+    out = {}
+    for k, c in enumerate(codes):
+        e0 = r0[(r0 >= last[k] + 0.05e-9) & (r0 < last[k] + 0.55e-9)]
+        e1 = r1[(r1 >= last[k] + 0.55e-9) & (r1 < last[k] + TCK + 0.05e-9)]
+        if len(e0) != 1 or len(e1) != 1:
+            raise LaneError(f"corner {su.corner}, deck {su.workdir / name}.sp: code {c}: "
+                            f"{len(e0)} ck0 and {len(e1)} ck180 rising edges where one each was "
+                            "expected (the quadrant codes' guess is off)")
+        out[c] = (e0[0] % TCK, e1[0] % TCK)
+    return out
+
+
+def wrap(x):
+    """x modulo TCK into [-TCK/2, TCK/2)."""
+    return np.mod(np.asarray(x) + TCK / 2, TCK) - TCK / 2
+
+
+# ----------------------------------------------------------------------------------------------
+# (b) the pulse response
+
+PULSE_SPAN_UI = 56        # from the Tx bit: the channel's ~19.5 UI, then 36 UI of tail
+
+
+def pulse(su, ctle):
+    """comet.lane.pulse_response over PULSE_SPAN_UI, less the idle residue of its lead-in.
+
+    The lane bench subtracts the idle waveform of the 4 ns before the Tx bit (the slicers' clock
+    kickback, periodic in TCK); what is left before the response arrives (a few tenths of a mV, the
+    same every period) would add to every cursor of the model. It is folded over TCK across the
+    quiet lead-in (whole periods ending 2 UI before p first reaches 2 % of its peak) and subtracted.
+    """
+    tt, p = lane.pulse_response(su, ctle, span_ui=PULSE_SPAN_UI)
+    dt = tt[1] - tt[0]
+    n_ck = int(round(TCK / dt))
+    first = int(np.argmax(np.abs(p) > 0.02 * np.max(p)))
+    n_lead = (max(0, first - int(round(2 * UI / dt))) // n_ck) * n_ck
+    if n_lead < 4 * n_ck:
+        raise LaneError(f"corner {su.corner}: the pulse arrives {first * dt * 1e9:.2f} ns after the "
+                        "Tx bit: too little quiet lead-in to take its residue")
+    base = p[:n_lead].reshape(-1, n_ck).mean(axis=0)
+    return tt, p - base[np.arange(len(p)) % n_ck]
+
+
+# ----------------------------------------------------------------------------------------------
+# (d) DAC transfers and (e) offsets
+
+def dac_op(su, ctle):
+    """Differential output of every DAC code (V) and ctle2's output common mode (V).
+
+    One deck: one dac_trim6 and one dac_thr7 with their code bits on sources, and rx_afe with its
+    pads idle. The control block sets each code with `alter` and solves an operating point (192 in
+    all). One instance a DAC: a deck of 192 instances spent five minutes expanding the kit's
+    resistor subcircuits (tt, this bench's first try).
+    """
+    body = [supplies(su.vdd), ctle_sources(su.vdd, ctle),
+            "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 ib1 ib2 vdd 0 rx_afe\n",
+            "".join(f"Vt{i} t{i} 0 0\n" for i in range(6)),
+            "".join(f"Vh{i} h{i} 0 0\n" for i in range(7)),
+            "Xt t5 t4 t3 t2 t1 t0 tp tn vdd 0 dac_trim6\n",
+            "Xh h6 h5 h4 h3 h2 h1 h0 hp hn vdd 0 dac_thr7\n"]
+    ctl = ["op", "let cm = (v(vsp) + v(vsn)) / 2", "echo VAL cm 0 $&cm"]
+    for kind, n, width, vp in (("t", 64, 6, "tp"), ("h", 128, 7, "hp")):
+        prev = [0] * width
+        for c in range(n):
+            bits = code_bits(c, width)
+            for j, (b, pb) in enumerate(zip(bits, prev)):
+                if b != pb or c == 0:
+                    ctl.append(f"alter v{kind}{width - 1 - j} dc = {su.vdd if b else 0}")
+            prev = bits
+            ctl += ["op", f"let d = v({vp}) - v({kind}n)", f"echo VAL {kind} {c} $&d"]
+    text = su.deck("DAC transfers, operating points", "".join(body), ctl)
+    from comet import ngspice
+    log = ngspice.run(text, su.workdir, "dac_op", su.corner)
+    vals = {}
+    for line in log.splitlines():
+        p = line.split()
+        if len(p) == 4 and p[0] == "VAL":
+            vals[(p[1], int(p[2]))] = float(p[3])
+    want = [("cm", 0)] + [("t", c) for c in range(64)] + [("h", c) for c in range(128)]
+    if any(k not in vals or not np.isfinite(vals[k]) for k in want):
+        raise LaneError(f"corner {su.corner}, deck {su.workdir / 'dac_op.sp'}: "
+                        f"{len(vals)} of {len(want)} values printed")
+    trim = np.array([vals[("t", c)] for c in range(64)])
+    thr = np.array([vals[("h", c)] for c in range(128)])
+    return trim, thr, vals[("cm", 0)]
+
+
+BAL_CYCLES = 100          # balance deck: clock cycles a ramp
+BAL_MID_MV = 20.0         # the mid-code probes' ramp: +-20 mV (offset plus half an LSB)
+
+
+def balance(su, cm, trim_v, thr_v):
+    """Input differential u (V) that each probe slicer's code adds to its decision, from the input
+    where the decision turns 0 -> 1 on a slow ramp (u = -input there).
+
+    Four probes: data slicer at trim 32 and 63, error slicer at threshold 64 and 127. A mid code's
+    ramp spans +-BAL_MID_MV; an end code's spans the balance that a threshold pair's gain of 0.4 to
+    2.5 would give (the sa_latch's notes: 0.53 to 2.3). BAL_CYCLES steps resolve the balance to
+    0.4 mV at the mid codes and to 2.1 |vdac| / BAL_CYCLES at the end codes (about 2 % of full scale:
+    the secant gain k to about 1 %). Each slicer has its own input sources; the slicer's clock is ideal (30 ps
+    edges, 1 GHz). The ramp moves less than 0.02 mV in the slicer's aperture offset: not counted.
+    """
+    t_first = 2e-9
+    n_skip = 2                # the first decisions after the operating point can be either: held, unread
+    tstop = t_first + (n_skip + BAL_CYCLES + 1) * TCK
+    probes = [("t", 32, trim_v[32]), ("t", 63, trim_v[63]), ("h", 64, thr_v[64]), ("h", 127, thr_v[127])]
+    body = [supplies(su.vdd),
+            f"Vck ck 0 PULSE(0 {su.vdd} {t_first - 15e-12:.6e} 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n",
+            "Vcal cal 0 0\n"]
+    ranges, outs = [], []
+    rail = lambda b: "vdd" if b else "0"   # noqa: E731
+    t_ramp = t_first + n_skip * TCK
+    t_end = t_ramp + BAL_CYCLES * TCK
+    for i, (kind, c, vd) in enumerate(probes):
+        if c in (32, 64):
+            lo, hi = -BAL_MID_MV * 1e-3, BAL_MID_MV * 1e-3
+        else:
+            # balance input = -u = -(offset + k vdac), k in 0.4 .. 2.5, offset within 20 mV
+            lo, hi = -2.5 * vd - 0.02, -0.4 * vd + 0.02
+            lo, hi = min(lo, hi), max(lo, hi)
+        ranges.append((lo, hi))
+        body.append(f"Vd{i} d{i} 0 {_pwl([(0, lo), (t_ramp, lo), (t_end, hi), (tstop, hi)])}\n"
+                    f"Bp{i} ip{i} 0 V={cm:.5f}+v(d{i})/2\nBn{i} in{i} 0 V={cm:.5f}-v(d{i})/2\n")
+        bits = " ".join(rail(b) for b in code_bits(c, 6 if kind == "t" else 7))
+        lvl = "slicer_data" if kind == "t" else "slicer_err"
+        body.append(f"Xs{i} ip{i} in{i} ck cal {bits} op{i} on{i} vdd 0 {lvl}\n"
+                    f"Clp{i} op{i} 0 5f\nCln{i} on{i} 0 5f\n")
+        outs += [f"v(op{i})", f"v(on{i})"]
+    ctl = ["save v(ck) " + " ".join(outs), f"tran 5p {tstop:.6e} 0 {lane.TMAX:.3e}",
+           "wrdata balance.txt v(ck) " + " ".join(outs)]
+    res, _ = su.sim("balance", "slicer balance against DAC code", "".join(body), ctl,
+                    {"b": "balance.txt"})
+    t, ck = vec(res, "b", "v(ck)", tstop)
+    edges = t_ramp + np.arange(BAL_CYCLES + 1) * TCK
+    k = np.minimum(np.searchsorted(t, edges + 0.9e-9), len(t) - 1)
+    u = []
+    for i, (kind, c, vd) in enumerate(probes):
+        _, op = vec(res, "b", f"v(op{i})")
+        _, on = vec(res, "b", f"v(on{i})")
+        dec = (op[k] - on[k]) > 0
+        lo, hi = ranges[i]
+        vin = lo + (hi - lo) * (edges - t_ramp) / (BAL_CYCLES * TCK)
+        if dec[0] or not dec[-1]:
+            raise LaneError(f"corner {su.corner}, deck {su.workdir / 'balance.sp'}: slicer {kind}{c} "
+                            f"did not turn 0 -> 1 from {lo * 1e3:.0f} to {hi * 1e3:.0f} mV")
+        first1 = int(np.argmax(dec))
+        if not np.all(dec[first1:]):
+            raise LaneError(f"corner {su.corner}: slicer {kind}{c} decided 0 after 1 on a rising ramp")
+        u.append(-(vin[first1 - 1] + vin[first1]) / 2)
+    return probes, np.array(u)
+
+
+def transfer(vdac_all, v_mid, u_mid, v_end, u_end):
+    """Input-referred transfer of every code (V) and the slicer's nominal offset (V).
+
+    u = offset + k vdac through the mid-code and end-code probes (the threshold pair taken as linear
+    over the DAC's span: k is the secant gain to full scale); T(code) = k vdac(code)."""
+    k = (u_end - u_mid) / (v_end - v_mid)
+    if not k > 0:
+        raise LaneError(f"the threshold pair's gain came out {k:.3g}: the balance is not rising")
+    off = u_mid - k * v_mid
+    return k * np.asarray(vdac_all), off, k
+
+
+# ----------------------------------------------------------------------------------------------
+
+def measure(su, ctle=DEFAULT_CTLE, log=print):
+    """All parameters of the model at su's corner, as a dict of plain lists and floats."""
+    t_wall = time.time()
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=2) as pool:      # two ngspice runs at a time
+        f_anchor = pool.submit(lane.clock_table, su, 0.0, QUADRANT, "anchor", ctle)
+        f_dac = pool.submit(dac_op, su, ctle)
+        trim_v, thr_v, cm = f_dac.result()
+        f_pulse = pool.submit(pulse, su, ctle)
+        anchor = f_anchor.result()
+        # expected edge of every code: linear in code between the lane's quadrant codes
+        qa = np.array([anchor[c][0] for c in QUADRANT])
+        qu = np.unwrap(np.append(qa, qa[0]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
+        if not qu[-1] - qu[0] > TCK / 2:
+            raise LaneError(f"corner {su.corner}: the quadrant codes do not turn the phase once "
+                            f"round ({(qa * 1e12).round(1)} ps)")
+
+        def expect(c):
+            return float(np.interp(c, [0, 16, 32, 48, 64], qu))
+        half_a = [62, 63] + list(range(0, 32))
+        half_b = [30, 31] + list(range(32, 64))
+        f_ca = pool.submit(clock_codes, su, half_a, "clock64_a", cm, expect)
+        tt, p = f_pulse.result()
+        f_cb = pool.submit(clock_codes, su, half_b, "clock64_b", cm, expect)
+        ca = f_ca.result()
+        f_ap = pool.submit(lane.aperture, su)
+        cb = f_cb.result()
+        f_bal = pool.submit(balance, su, cm, trim_v, thr_v)
+        t_ap = f_ap.result()
+        probes, u = f_bal.result()
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+
+    # (c) assemble, check the overlap, anchor to the whole lane
+    edges = np.array([ca[c] if c < 32 else cb[c] for c in range(64)])        # (64, 2), no aperture
+    # the second lead-in code of each deck against the same code settled in the other (the first
+    # lead-in code follows the operating point, and is not compared)
+    overlap = [abs(float(wrap(ca[c][j] - cb[c][j]))) for c in (31, 63) for j in (0, 1)]
+    diff = np.array([[wrap(anchor[c][j] - edges[c][j]) for j in (0, 1)] for c in QUADRANT])
+    shift = np.array([np.angle(np.mean(np.exp(2j * np.pi * diff[:, j] / TCK))) * TCK / (2 * np.pi)
+                      for j in (0, 1)])
+    resid = wrap(diff - shift)
+    table = np.mod(edges + shift + t_ap, TCK)
+    steps = wrap(np.diff(np.concatenate([table[:, 0], table[:1, 0]])))
+    steps180 = wrap(np.diff(np.concatenate([table[:, 1], table[:1, 1]])))
+
+    # (b) pulse: h0 and best phase
+    tau, eye, h0 = lane.best_phase(tt, p)
+
+    # (d, e)
+    trim_mv, off_d, k_d = transfer(trim_v, probes[0][2], u[0], probes[1][2], u[1])
+    thr_mv, off_e, k_e = transfer(thr_v, probes[2][2], u[2], probes[3][2], u[3])
+
+    return {
+        "corner": su.corner, "views": su.views, "ctle": list(ctle),
+        "ui_ps": UI * 1e12, "tck_ps": TCK * 1e12,
+        "aperture_ps": t_ap * 1e12,
+        "ctle2_out_cm_v": cm,
+        "pulse_t0_ps": float(tt[0] * 1e12), "pulse_dt_ps": float((tt[1] - tt[0]) * 1e12),
+        "pulse_mv": (p * 1e3).tolist(),
+        "best_phase_ps": tau * 1e12, "pulse_eye_mv": eye * 1e3, "h0_mv": h0 * 1e3,
+        "ck0_ps": (table[:, 0] * 1e12).tolist(), "ck180_ps": (table[:, 1] * 1e12).tolist(),
+        "clock_anchor_shift_ps": (shift * 1e12).tolist(),
+        "clock_anchor_error_ps": float(np.max(np.abs(resid)) * 1e12),
+        "clock_overlap_error_ps": float(max(overlap) * 1e12),
+        "clock_max_step_ps": float(max(steps.max(), steps180.max()) * 1e12),
+        "clock_min_step_ps": float(min(steps.min(), steps180.min()) * 1e12),
+        "trim_dac_v": trim_v.tolist(), "thr_dac_v": thr_v.tolist(),
+        "trim_mv": (trim_mv * 1e3).tolist(), "thr_mv": (thr_mv * 1e3).tolist(),
+        "threshold_gain": {"data": k_d, "err": k_e},
+        "balance_probes": [{"slicer": "data" if kd == "t" else "err", "code": int(c),
+                            "vdac_mv": v * 1e3, "u_mv": float(uu * 1e3)}
+                           for (kd, c, v), uu in zip(probes, u)],
+        # nominal offsets (no mismatch): the same netlist for even and odd
+        "offset_mv": {"de": off_d * 1e3, "do": off_d * 1e3, "ee": off_e * 1e3, "eo": off_e * 1e3},
+        "cpu_s": cpu_s, "wall_s": time.time() - t_wall,
+    }
+
+
+def summary(par):
+    lines = []
+    for k in ("aperture_ps", "ctle2_out_cm_v", "h0_mv", "best_phase_ps", "pulse_eye_mv",
+              "clock_max_step_ps", "clock_min_step_ps", "clock_anchor_error_ps",
+              "clock_overlap_error_ps", "cpu_s", "wall_s"):
+        lines.append(f"{k} = {par[k]:.6g}")
+    lines.append("clock_anchor_shift_ps = " + ", ".join(f"{x:.2f}" for x in par["clock_anchor_shift_ps"]))
+    t, h = np.array(par["trim_mv"]), np.array(par["thr_mv"])
+    lines.append(f"trim_span_mv = {t[0]:.2f} .. {t[-1]:.2f} (step {np.mean(np.diff(t)):.3f})")
+    lines.append(f"thr_span_mv = {h[0]:.2f} .. {h[-1]:.2f} (step {np.mean(np.diff(h)):.3f})")
+    for k, v in par["offset_mv"].items():
+        lines.append(f"offset_{k}_mv = {v:.3f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    ap.add_argument("--workdir", default="")
+    ap.add_argument("--ctle", default="", help="default: the register defaults of rtl/regs.sv")
+    ap.add_argument("--json", default="", help="write the raw parameters here")
+    args = ap.parse_args(argv)
+    args.behavioural = ""
+    if not args.workdir and "SIGNOFF_DIR" not in os.environ:
+        args.workdir = str(ROOT / "build" / "model" / args.corner / "linkparams")
+    try:
+        su = Setup(args)
+        from comet.paramgen import default_ctle
+        ctle = tuple(int(x) for x in args.ctle.split(",")) if args.ctle else default_ctle()
+        par = measure(su, ctle)
+    except Exception as e:   # noqa: BLE001 - every failure names the corner and exits non-zero
+        print(f"linkparams failed at corner {args.corner}: {e}", file=sys.stderr)
+        return 1
+    print(summary(par))
+    if args.json:
+        Path(args.json).write_text(json.dumps(par))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+"""The training runs of the `model` and `lane` benches: the logic (comet_rx_logic, the RTL itself)
+against the link model at this run's parameter set, through tb/model_link.py.
+
+Not one of the logic bench's tests (no `test_` prefix): comet/training.py runs it with
+COMET_CORNER = the parameter set's path and COMET_MODEL_OUT = a folder, and reads what it writes
+there. Nothing is asserted here that a row judges: each run writes its figures, and a run that cannot
+reach READY writes that (state, fault cause), so the bench prints it and the rows fail on it.
+
+- train: bring-up to READY at 0 ppm (a short SETTLE by register), the codes the logic applies at
+  READY, then WORDS_AFTER more words for the CDR's dither; a trace of state, interpolator code and
+  dLev every 8 ck125 cycles (the training trace).
+- ppm_plus, ppm_minus: bring-up at +200 / -200 ppm, then PPM_BITS bits: slips, data and PRBS errors,
+  the phases the CDR visited and the error-rate estimate over them (comet.model.ber_visited).
+"""
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ReadOnly, RisingEdge
+
+import model_link as ml
+from comet import model
+
+PARAMS = os.environ.get("COMET_CORNER", "")
+OUT = os.environ.get("COMET_MODEL_OUT", "")
+SEED = int(os.environ.get("COMET_SEED", "11"))
+PPM_BITS = int(os.environ.get("COMET_PPM_BITS", "200000"))
+BRINGUP_MAX = 40000                  # ck125 cycles to READY at most
+WORDS_AFTER = 2000                   # ck250 words after READY at 0 ppm
+READY = 5
+A_SETTLE, A_OBS, A_ERRORS, A_BITS_HI, A_BITS_LO = 5, 12, 15, 13, 14
+
+
+def save(name, fig):
+    if not OUT:
+        raise RuntimeError("COMET_MODEL_OUT is not set")
+    os.makedirs(OUT, exist_ok=True)
+    with open(os.path.join(OUT, f"{name}.json"), "w") as f:
+        json.dump(fig, f, indent=1)
+
+
+def params():
+    if not PARAMS:
+        raise RuntimeError("COMET_CORNER (the parameter set's path) is not set")
+    return model.LinkParams.load(PARAMS)
+
+
+def status(dut):
+    return {k: int(getattr(dut, k).value) for k in ("state", "fault_cause", "pi_code", "trim_e",
+                                                    "trim_o", "thr_e", "thr_o", "cal", "ready",
+                                                    "fault", "ctle1_code", "ctle2_code")}
+
+
+async def trace(dut, rows, every=8):
+    """(ck125 cycle, state, applied code, dLev) every EVERY ck125 cycles, for the training plot."""
+    n = 0
+    while True:
+        await RisingEdge(dut.ck125)
+        if n % every == 0:
+            await ReadOnly()
+            rows.append((n, int(dut.state.value), int(dut.pi_code.value), int(dut.u_cdr.dlev.value)))
+        n += 1
+
+
+async def bring_up(dut, link, rows=None):
+    feeder = await ml.start(dut, link)
+    if rows is not None:
+        cocotb.start_soon(trace(dut, rows))
+    await ml.apb_write(dut, A_SETTLE, 1)          # SETTLE 32 cycles: the model has no coupling caps
+    n, ready, fault = await ml.wait_ready(dut, BRINGUP_MAX)
+    return feeder, n, ready, fault
+
+
+async def words(dut, n):
+    for _ in range(n):
+        await RisingEdge(dut.ck250)
+
+
+async def ready_figures(dut, n):
+    s = status(dut)
+    obs = await ml.apb_read(dut, A_OBS)
+    s["dlev"] = (obs >> 8) & 0x7F
+    s["zero_e"] = s["thr_e"] + s["dlev"]
+    s["zero_o"] = s["thr_o"] + s["dlev"]
+    s["cycles_to_ready"] = n
+    return s
+
+
+@cocotb.test()
+async def train(dut):
+    par = params()
+    link = model.Link(par, seed=SEED)
+    rows = []
+    feeder, n, ready, fault = await bring_up(dut, link, rows)
+    fig = {"ready": ready, "fault": fault, "status": status(dut)}
+    if ready and not fault:
+        fig["at_ready"] = await ready_figures(dut, n)
+        k0 = len(feeder.codes)
+        e0 = feeder.errors
+        await words(dut, WORDS_AFTER)
+        codes = [c[0] for c in feeder.codes[k0:]]
+        fig["dither_histogram"] = {int(k): int(v) for k, v in zip(*np.unique(codes,
+                                                                           return_counts=True))}
+        fig["data_errors_after"] = feeder.errors - e0
+        fig["words_after"] = WORDS_AFTER
+        fig["status_end"] = status(dut)
+    fig["trace"] = rows
+    fig["code_mismatch"] = feeder.code_mismatch
+    save("train", fig)
+
+
+async def ppm_run(dut, ppm, name):
+    par = params()
+    link = model.Link(par, ppm=ppm, seed=SEED)
+    feeder, n, ready, fault = await bring_up(dut, link)
+    fig = {"ppm": ppm, "ready": ready, "fault": fault, "status": status(dut)}
+    if ready and not fault:
+        fig["at_ready"] = await ready_figures(dut, n)
+        k0 = len(link.rec_tau)
+        j0 = int(link.rec_j[k0 - 1][-1])             # the last bit decided before the window
+        twice0, skip0 = link.slips()
+        e0, err0 = feeder.errors, await ml.apb_read(dut, A_ERRORS)
+        await words(dut, PPM_BITS // 8)
+        twice, skip = link.slips()
+        tau = np.concatenate(link.rec_tau[k0:])
+        j = np.concatenate(link.rec_j[k0:])
+        u, cnt = model.visited(tau)
+        rate, dec = model.ber_visited(par, u, cnt)
+        codes = [c[0] for c in feeder.codes[k0:]]
+        fig.update({
+            "bits": PPM_BITS, "slips_twice": twice - twice0, "slips_skipped": skip - skip0,
+            "net_slip": int(j[-1] - j0) - len(j),   # bits skipped less bits decided twice
+            "data_errors": feeder.errors - e0, "prbs_errors": (await ml.apb_read(dut, A_ERRORS)) - err0,
+            "state_end": int(dut.state.value), "ber": rate, "ber_decades": dec,
+            "code_histogram": {int(k): int(v) for k, v in zip(*np.unique(codes, return_counts=True))},
+            "phase_mean_ps": float(np.mean(tau)), "phase_sd_ps": float(np.std(tau)),
+            "phase_min_max_ps": [float(tau.min()), float(tau.max())],
+            "phases_ps": u.tolist(), "phase_counts": cnt.tolist()})
+    fig["code_mismatch"] = feeder.code_mismatch
+    save(name, fig)
+
+
+@cocotb.test()
+async def ppm_plus(dut):
+    await ppm_run(dut, 200.0, "ppm_plus")
+
+
+@cocotb.test()
+async def ppm_minus(dut):
+    await ppm_run(dut, -200.0, "ppm_minus")

@@ -1,0 +1,170 @@
+"""The link model (comet/model.py) against pulses and cases whose answers are known in closed form."""
+import math
+
+import numpy as np
+import pytest
+
+from comet import model
+from comet.measure import eye_height as measure_eye_height
+
+UI = model.UI
+
+
+def params(cursors, tau=5000.0, width=300.0, dt=2.0, offsets=(0, 0, 0, 0), trim_step=2.0,
+           thr_step=4.0, ck0=None):
+    """A parameter set whose pulse is flat at h_k over +-width/2 around tau + k UI, zero elsewhere."""
+    t = np.arange(0.0, 12000.0, dt)
+    p = np.zeros_like(t)
+    for k, h in cursors.items():
+        p[np.abs(t - (tau + k * UI)) <= width / 2] = h
+    ck0 = np.mod(np.arange(64) * 15.625 + tau, 1000.0) if ck0 is None else np.asarray(ck0)
+    return model.LinkParams({
+        "corner": "test", "pulse_mv": p.tolist(), "pulse_dt_ps": dt, "pulse_t0_ps": 0.0,
+        "ck0_ps": ck0.tolist(), "ck180_ps": np.mod(ck0 + 500.0, 1000.0).tolist(),
+        "trim_mv": ((np.arange(64) - 32) * trim_step).tolist(),
+        "thr_mv": ((np.arange(128) - 64) * thr_step).tolist(),
+        "offset_mv": dict(zip(("de", "do", "ee", "eo"), offsets)), "best_phase_ps": tau})
+
+
+def bits_prbs(n):
+    seq = model.prbs7_sequence()
+    return seq[np.arange(n) % 127]
+
+
+def test_one_cursor_pulse_gives_an_eye_of_twice_the_cursor():
+    par = params({0: 100.0})
+    assert model.pulse_eye(par, par.tau_c) == pytest.approx(200.0)
+    assert model.eye_height(par, par.tau_c, bits_prbs(300)) == pytest.approx(200.0)
+    assert model.h0(par) == pytest.approx(100.0)
+
+
+def test_two_cursor_isi_closes_the_eye_by_twice_the_postcursor():
+    par = params({0: 100.0, 1: 30.0})
+    bits = bits_prbs(400)
+    assert model.pulse_eye(par, par.tau_c) == pytest.approx(2 * (100 - 30))
+    assert model.eye_height(par, par.tau_c, bits) == pytest.approx(140.0)
+    # the same samples by hand: v_k = 100 s_k + 30 s_{k-1}
+    s = 2.0 * bits - 1
+    v = 100 * s[1:] + 30 * s[:-1]
+    assert measure_eye_height(v, bits[1:]) == pytest.approx(140.0)
+    # the ISI distribution of one cursor is two points
+    x, pmf = model.isi_pmf([30.0])
+    assert pmf.sum() == pytest.approx(1.0)
+    assert np.sum(pmf * x) == pytest.approx(0.0, abs=1e-12)
+    assert np.sum(pmf * x ** 2) == pytest.approx(900.0, rel=1e-9)
+
+
+def test_the_bit_loop_decides_the_tx_bits_without_noise_or_jitter():
+    par = params({0: 100.0, 1: 30.0, -1: 10.0})
+    link = model.Link(par, rj_ui=0.0, noise_mv=0.0, start_code=0)
+    for _ in range(200):
+        d8, e8, tx8 = link.step(0, 32, 32, 64, 64, 0)
+        assert d8 == tx8
+    assert link.slips() == (0, 0)
+
+
+def test_noise_and_jitter_are_seeded():
+    par = params({0: 20.0, 1: 15.0})         # a nearly closed eye: noise and jitter decide bits
+
+    def run(seed):
+        link = model.Link(par, seed=seed, rj_ui=0.05, noise_mv=5.0)
+        return [link.step(0, 32, 32, 64, 64, 0) for _ in range(300)]
+    assert run(7) == run(7)
+    assert run(7) != run(8)
+
+
+@pytest.mark.parametrize("ppm, twice, skipped", [(200.0, True, False), (-200.0, False, True)])
+def test_a_frequency_offset_with_a_frozen_code_slips_bits(ppm, twice, skipped):
+    par = params({0: 100.0, 1: 30.0})
+    link = model.Link(par, ppm=ppm, rj_ui=0.0, noise_mv=0.0)
+    errors = 0
+    for _ in range(5000):                    # 40 000 bits: 8 UI of drift at 200 ppm
+        d8, _, tx8 = link.step(0, 32, 32, 64, 64, 0)
+        errors += bin(d8 ^ tx8).count("1")
+    n_twice, n_skipped = link.slips()
+    assert (n_twice > 0) == twice and (n_skipped > 0) == skipped
+    assert max(n_twice, n_skipped) == pytest.approx(8, abs=1)
+    # net: a fast receiver (+ppm) decides 8 bits twice, a slow one skips 8
+    assert link.net_slip() == pytest.approx(-8 if ppm > 0 else 8, abs=1)
+    # samples near a slip sit at the eye's edge: the decisions there are not the decided bits
+    assert errors > 0
+    # a code that follows the drift (one code per 15.625 ps of it) does not slip
+    link = model.Link(par, ppm=ppm, rj_ui=0.0, noise_mv=0.0)
+    drift = 0.0
+    for _ in range(5000):
+        drift += ppm * 1e-6 * 4 * model.TCK
+        code = int(round(drift / 15.625)) % 64
+        link.step(code, 32, 32, 64, 64, 0)
+    assert link.slips() == (0, 0)
+
+
+def test_error_rate_of_a_single_cursor_is_the_q_function():
+    h0, sigma, off = 20.0, 2.0, 5.0
+    par = params({0: h0}, width=400.0)
+    want = 0.5 * (model.q_func((h0 + off) / sigma) + model.q_func((h0 - off) / sigma))
+    assert want == pytest.approx(0.5 * 0.5 * math.erfc(7.5 / math.sqrt(2)), rel=1e-3)
+    got = model.ber_noise(par, par.tau_c, noise_mv=sigma, offset_mv=off)
+    assert got == pytest.approx(want, rel=1e-9)
+    # jitter on a pulse flat over +-8 sigma changes nothing
+    got_j = model.ber(par, [par.tau_c], rj_ui=0.02, noise_mv=sigma, offset_mv=off)[0]
+    assert got_j == pytest.approx(want, rel=1e-6)
+    # a second cursor: the average of the two shifted cases
+    par2 = params({0: h0, 1: 4.0}, width=400.0)
+    want2 = 0.5 * sum(0.5 * (model.q_func((h0 + x + off) / sigma) + model.q_func((h0 - x - off) / sigma))
+                      for x in (4.0, -4.0))
+    assert model.ber_noise(par2, par2.tau_c, noise_mv=sigma, offset_mv=off) == \
+        pytest.approx(want2, rel=1e-6)
+    # visit weighting and decades
+    rate, dec = model.ber_visited(par2, [par2.tau_c], [10], rj_ui=0.0, noise_mv=sigma, offset_mv=off)
+    assert dec == pytest.approx(-math.log10(want2), rel=1e-6)
+
+
+def test_dac_transfer_has_the_right_sign():
+    # data slicer offset +10 mV (says 1 with 0 V in): a trim 5 codes down (2 mV a code) cancels it
+    par = params({0: 100.0}, offsets=(10.0, -6.0, 8.0, -8.0))
+    link = model.Link(par, rj_ui=0.0, noise_mv=0.5)
+    ones = lambda w: bin(w).count("1")                     # noqa: E731
+    d8, e8, _ = link.step(0, 32, 32, 64, 64, cal=1)        # inputs shorted: the offsets decide
+    assert d8 & 0x55 == 0x55 and d8 & 0xAA == 0            # even +10 -> 1, odd -6 -> 0
+    assert e8 & 0x55 == 0x55 and e8 & 0xAA == 0
+    d8, _, _ = link.step(0, 20, 40, 64, 64, cal=1)          # even -24 + 10 < 0, odd +16 - 6 > 0
+    assert d8 == 0xAA
+    # a higher threshold code makes the error slicer say 1 more often
+    n_lo = n_hi = 0
+    for _ in range(200):
+        n_lo += ones(link.step(0, 32, 32, 64 - 30, 64 - 30, 0)[1])
+        n_hi += ones(link.step(0, 32, 32, 64 + 30, 64 + 30, 0)[1])
+    assert n_hi > n_lo
+    # +dLev: the zero code minus dLev / step codes turns the error slicer at +h0
+    z = 64 - 2                                             # cancels the error slicer's +8 mV
+    n = 0
+    for _ in range(200):
+        d8, e8, _ = link.step(0, 32, 32, z - 25, z - 25, 0)  # threshold +100 mV = h0
+        n += ones(e8 & d8)
+    assert 0.25 * 1600 * 0.5 < n < 0.75 * 1600 * 0.5      # about half the ones exceed h0 with noise
+
+
+def test_span_rule_cuts_quiet_ends_only():
+    p = np.zeros(3000)
+    p[1000:1100] = 50.0
+    p[2500:] = 0.01
+    lo, hi, c_lo, c_hi = model.span(p, 2.0)
+    assert lo <= 1000 and hi >= 1100
+    assert c_lo <= model.SPAN_TOL_MV and c_hi <= model.SPAN_TOL_MV
+
+
+def test_the_adapter_decodes_the_interpolator_controls():
+    # tb/model_link.py turns isgn, qsgn, w back into the code: the inverse of the interfaces' table
+    import importlib.util
+    from pathlib import Path
+    from comet.lane import pi_bits
+    spec = importlib.util.spec_from_file_location(
+        "model_link", Path(__file__).resolve().parent.parent / "tb" / "model_link.py")
+    ml = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ml)
+    for c in range(64):
+        b = pi_bits(c)
+        w = sum(bit << j for j, bit in zip(range(15, -1, -1), b[2:]))
+        assert ml.code_of(b[0], b[1], w) == c
+    with pytest.raises(ValueError):
+        ml.code_of(0, 0, 0b101)

@@ -1,0 +1,49 @@
+"""Each committed parameter set of the link model matches the netlists and channel it was made from
+(design review P3): a set whose digest differs from the current files is stale and fails."""
+import json
+from pathlib import Path
+
+import pytest
+
+from comet import paramgen
+
+SETS = sorted(paramgen.PARAMS.glob("*.json"))
+
+
+def test_there_are_parameter_sets():
+    # the logic bench runs against these; none at all is a failure, not a skip
+    assert SETS, f"no parameter sets in {paramgen.PARAMS}"
+
+
+@pytest.mark.parametrize("path", SETS, ids=[p.stem for p in SETS])
+def test_parameter_set_is_current(path):
+    doc = json.loads(Path(path).read_text())
+    assert doc.get("_generated", "").startswith("GENERATED"), f"{path.name} has no generated header"
+    ctle = paramgen.default_ctle()
+    assert tuple(doc["ctle"]) == ctle, (
+        f"{path.name} was made at CTLE codes {doc['ctle']}, the register defaults are {ctle}; "
+        f"run `python3 -m comet.paramgen --corner {path.stem}`")
+    assert doc["digest"] == paramgen.digest(ctle), (
+        f"{path.name} is stale: the netlists or channel changed since it was made; "
+        f"run `python3 -m comet.paramgen --corner {path.stem}`")
+
+
+@pytest.mark.parametrize("path", SETS, ids=[p.stem for p in SETS])
+def test_parameter_set_is_complete(path):
+    doc = json.loads(Path(path).read_text())
+    assert len(doc["ck0_ps"]) == 64 and len(doc["ck180_ps"]) == 64
+    assert len(doc["trim_mv"]) == 64 and len(doc["thr_mv"]) == 128
+    assert doc["trim_mv"][-1] > doc["trim_mv"][0] and doc["thr_mv"][-1] > doc["thr_mv"][0]
+    assert set(doc["offset_mv"]) == {"de", "do", "ee", "eo"}
+
+
+def test_digest_follows_the_files(tmp_path):
+    for sub in ("blocks/levels", "channel"):
+        (tmp_path / sub).mkdir(parents=True)
+    (tmp_path / "blocks" / "a.spice").write_text("* a\n")
+    (tmp_path / "channel" / "c.spice").write_text("* c\n")
+    d1 = paramgen.digest((8, 8), tmp_path)
+    assert d1 == paramgen.digest((8, 8), tmp_path)
+    assert d1 != paramgen.digest((8, 9), tmp_path)
+    (tmp_path / "blocks" / "levels" / "l.spice").write_text("* l\n")
+    assert d1 != paramgen.digest((8, 8), tmp_path)
