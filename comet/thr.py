@@ -1,0 +1,261 @@
+"""The threshold bench: the error slicer's threshold span, step and headroom at one corner (design
+review F1, P1, R4).
+
+    python3 -m comet.thr                  # in a sign-off run: corner, header, cells and folder from
+                                          # SIGNOFF_CORNER, _HEADER, _NETLIST and _DIR
+    python3 -m comet.thr --corner ss      # outside one: header from the kit, the transistor cells
+
+Four decks, two at a time, one thread each:
+1. span (schematic, no mismatch): ctle1 -> ctle2 at the register-default CTLE codes (CTLE1_INIT and
+   CTLE2_INIT of rtl/regs.sv; --ctle overrides them while designing), inputs at the pad
+   common mode, loaded by four lumped slicer inputs as in benches/ctle.sp, sets ctle2's output common
+   mode. Error slicers (slicer_err: sa_latch + dac_thr7) at threshold codes 0, 64 and 127 take that
+   common mode through ctle2's 428 ohm loads plus a DC differential, found by bisection (15 steps over
+   +-0.8 V, the second decision a step) where each slicer balances. The balance input at code 0
+   is +span, at 127 -span.
+   A second deck (dac) runs dac_thr7 alone at each of its 128 codes (op) for the DAC's own steps.
+2. offset (mismatch on, MC_MM_SWITCH=1, fixed seed): 16 error slicers at code 64, each with its own
+   devices, at the same common mode; the input that balances each (12 steps over +-0.15 V). The sigma
+   is the rms over the copies (the systematic part, half an LSB at code 64, included).
+3. h0: the data path's pulse response at the data-slicer input at the default codes, and its main
+   cursor at the best-eye phase, with comet.lane's pulse_response and best_phase.
+
+Figures (mV unless named otherwise):
+  ctle2_cm_v       ctle2's output common mode at the default codes (V)
+  dac_span_v       half the DAC's differential range at its pins, (v(127) - v(0))/2 (V)
+  dac_cm_v, dac_idd_ua  the DAC's output common mode and supply current at code 64
+  k_threshold      input-referred span over the DAC's span: the threshold pair's gain k
+  span_pos_mv      balance input at code 0;  span_neg_mv  -(balance input at code 127)
+  span_mv          the smaller of the two
+  step_mv          (span_pos + span_neg) / 127: the average step, input-referred
+  dac_max_step_lsb the DAC's largest step over its 127, in average steps (differential at its pins);
+                   dac_min_step_lsb its smallest (DNL = these - 1)
+  step_max_mv      step_mv * dac_max_step_lsb: the largest step, input-referred through the average k
+  zero_mv          balance input at code 64 (the half-LSB of the mid code), no mismatch
+  offset_sigma_mv  rms of the 16 untrimmed offsets;  offset_max_mv  the largest of them
+  h0_mv            main cursor at the default codes
+  headroom_codes   (span_mv - h0_mv - 4 offset_sigma_mv) / step_max_mv
+A failed simulation or measurement exits non-zero naming the corner and the deck, and prints no figure.
+"""
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from comet import corners, lane, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+# The CTLE codes are the register defaults (CTLE1_INIT, CTLE2_INIT of rtl/regs.sv), the same at every
+# corner: a part does not know its corner. 13/13 holds h0 in 110 to 200 mV at tt, ss and ff
+# (docs/notes/ctle-default-codes-h0.md).
+R_CTLE2 = 428          # ctle2's load resistance a side: the source resistance the slicers see
+N_MC = 16              # error-slicer copies in the mismatch deck
+MC_SEED = 1            # fixed seed of the mismatch deck, the same in and out of a sign-off run
+SPAN_CODES = (0, 64, 127)
+
+
+class ThrError(RuntimeError):
+    pass
+
+
+def register_ctle(root=ROOT):
+    """(CTLE1_INIT, CTLE2_INIT) as rtl/regs.sv declares them."""
+    text = (Path(root) / "rtl" / "regs.sv").read_text()
+    got = []
+    for name in ("CTLE1_INIT", "CTLE2_INIT"):
+        m = re.search(rf"localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)\s*;", text)
+        if not m:
+            raise ThrError(f"rtl/regs.sv: no `localparam logic [3:0] {name} = 4'dN;`")
+        got.append(int(m.group(1)))
+    return tuple(got)
+
+
+def bits(code, width):
+    return [(code >> (width - 1 - i)) & 1 for i in range(width)]
+
+
+def ctle_chain(vdd, ctle):
+    """ctle1 -> ctle2 at the given codes, inputs at the pad common mode, four lumped slicer inputs
+    (as benches/ctle.sp); cm2 is its output common mode."""
+    a = bits(ctle[0], 4)
+    c = bits(ctle[1], 4)
+    nodes = lambda b: " ".join("hi" if x else "lo" for x in b)  # noqa: E731
+    return (f"vdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvlo lo 0 0\n"
+            "ia vdd iba 50u\nib vdd ibb 50u\n"
+            f"vpin pin 0 {vdd * 2 / 3}\n"
+            f"X1 pin pin m1p m1n {nodes(a)} iba vdd 0 ctle1\n"
+            f"X2 m1p m1n o2p o2n {nodes(c)} ibb vdd 0 ctle2\n"
+            "cslp o2p 0 40f\ncsln o2n 0 40f\nrcmp o2p cmx 12.5k\nrcmn o2n cmx 12.5k\nccm cmx 0 800f\n"
+            "bcm cm2 0 v=(v(o2p)+v(o2n))/2\n"
+            f"vck ck 0 pulse(0 {vdd} 0.25n 30p 30p 470p 1n)\nvcal cal 0 0\n")
+
+
+def slicer_copy(i, code):
+    """One error slicer at threshold CODE, its pins at cm2 +- v(dc<i>)/2 through ctle2's loads."""
+    tb = " ".join("hi" if x else "lo" for x in bits(code, 7))
+    return (f"vdc{i} dc{i} 0 0\n"
+            f"bp{i} sp{i} 0 v=v(cm2)+v(dc{i})/2\nbn{i} sn{i} 0 v=v(cm2)-v(dc{i})/2\n"
+            f"rp{i} sp{i} ip{i} {R_CTLE2}\nrn{i} sn{i} in{i} {R_CTLE2}\n"
+            f"xe{i} ip{i} in{i} ck cal {tb} op{i} on{i} vdd 0 slicer_err\n"
+            f"cop{i} op{i} 0 5f\ncon{i} on{i} 0 5f\n")
+
+
+def bisection_control(n, vdd, rng, steps):
+    """Bisect each copy's DC input at once: outp = 1 at the second decision (clock edge at 1.25 ns,
+    read at 1.7 ns) -> the threshold is lower."""
+    c = ["set num_threads=1", "let cmv = -9"]
+    # every vector that outlives a tran is made before the first one, in the const plot
+    for i in range(n):
+        c += [f"let lo{i} = {-rng}", f"let hi{i} = {rng}", f"let m{i} = 0", f"let b{i} = 0"]
+    c += ["let it = 0", f"while it lt {steps}"]
+    for i in range(n):
+        c += [f"let m{i} = (lo{i} + hi{i})/2", f"alter vdc{i} dc = $&m{i}"]
+    c += ["tran 5p 1.75n", "meas tran cmv find v(cm2) at=1.7n"]
+    for i in range(n):
+        c += [f"meas tran d{i} find v(op{i}) at=1.7n",
+              f"if d{i} gt {vdd / 2}", f"let hi{i} = m{i}", "else", f"let lo{i} = m{i}", "end"]
+    c += ["destroy all", "let it = it + 1", "end", 'echo "ctle2_cm_v = $&cmv"']
+    for i in range(n):
+        c += [f"let b{i} = (lo{i} + hi{i})/2*1000", f'echo "bal{i} = $&b{i}"']
+    # the bisection must have ended inside its range
+    for i in range(n):
+        c += [f"if abs(b{i}) gt {rng * 1000 * 0.99}", f'echo "bisection of copy {i} hit its range: error"', "end"]
+    return ".control\n" + "\n".join(c) + "\n.endc\n"
+
+
+def read(log, names, where):
+    vals = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            vals[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in vals or not np.isfinite(vals[n])]
+    if missing:
+        raise ThrError(f"{where}: no figure for {', '.join(missing)}")
+    return vals
+
+
+class Setup:
+    def __init__(self, args):
+        env = os.environ
+        self.lane_args = argparse.Namespace(corner=args.corner, behavioural="", workdir="", ctle="",
+                                            plot="", table=False)
+        if "SIGNOFF_CORNER" in env:
+            self.corner = env["SIGNOFF_CORNER"]
+            self.workdir = Path(env["SIGNOFF_DIR"])
+        else:
+            self.corner = args.corner
+            self.workdir = Path(args.workdir or ROOT / "build" / "thr" / "bench" / self.corner)
+            self.lane_args.workdir = str(self.workdir / "pulse")
+        # the lane's own set-up reads the header, the cells and the levels the same way
+        self.su = lane.Setup(self.lane_args)
+        self.vdd = self.su.vdd
+        self.header = self.su.header
+        self.cells = self.su.cells
+        self.level = lane.Setup.level_text("slicer_err")
+
+    def run(self, name, body, control, mc=False):
+        # ngspice takes the first .option seed and the last .param: the seed goes ahead of the header
+        # (a sign-off header carries its own), the mismatch switch after it
+        seed = f".option seed={MC_SEED}\n" if mc else ""
+        extra = ".param MC_MM_SWITCH=1\n" if mc else ""
+        text = "\n".join([f"* comet-rx thr bench: {name} at {self.corner}", seed, self.header, extra,
+                          self.cells, self.level, body, control, ".end\n"])
+        log = ngspice.run(text, self.workdir, name, self.corner)
+        if re.search(r"hit its range: error", log):
+            raise ThrError(f"corner {self.corner}, deck {self.workdir / name}.sp: a bisection hit its range")
+        return log
+
+
+def span(s, ctle):
+    body = ctle_chain(s.vdd, ctle) + "".join(slicer_copy(i, c) for i, c in enumerate(SPAN_CODES))
+    log = s.run("span", body, bisection_control(len(SPAN_CODES), s.vdd, 0.8, 15))
+    v = read(log, ["ctle2_cm_v"] + [f"bal{i}" for i in range(len(SPAN_CODES))],
+             f"corner {s.corner}, deck {s.workdir / 'span'}.sp")
+    return v["ctle2_cm_v"], v["bal0"], v["bal1"], v["bal2"]
+
+
+def dac_steps(s):
+    """The DAC's differential output at all 128 codes (one dac_thr7, an op a code), and its largest
+    step over the average step."""
+    body = [f"vdd vdd 0 {s.vdd}"] + [f"vt{j} t{j} 0 0" for j in range(7)]
+    body.append("xd t6 t5 t4 t3 t2 t1 t0 p n vdd 0 dac_thr7")
+    ctl = ["set num_threads=1"]
+    for c in range(128):
+        b = bits(c, 7)
+        ctl += [f"alter vt{6 - j} dc = {s.vdd if b[j] else 0}" for j in range(7)]
+        ctl += ["op", "let x = v(p) - v(n)", f'echo "o{c} = $&x"']
+        if c == 64:
+            ctl += ["let y = (v(p) + v(n))/2", 'echo "dac_cm_v = $&y"', "let y = -i(vdd)*1e6",
+                    'echo "dac_idd_ua = $&y"']
+        ctl += ["destroy all"]
+    log = s.run("dac", "\n".join(body), ".control\n" + "\n".join(ctl) + "\n.endc\n")
+    v = read(log, [f"o{c}" for c in range(128)] + ["dac_cm_v", "dac_idd_ua"],
+             f"corner {s.corner}, deck {s.workdir / 'dac'}.sp")
+    o = np.array([v[f"o{c}"] for c in range(128)])
+    d = np.diff(o)
+    if not np.all(d > 0):
+        raise ThrError(f"corner {s.corner}: dac_thr7 is not monotonic (deck {s.workdir / 'dac'}.sp)")
+    return (float(d.max() / d.mean()), float(d.min() / d.mean()), float(o[0]), float(o[-1]),
+            v["dac_cm_v"], v["dac_idd_ua"])
+
+
+def offsets(s, ctle):
+    body = ctle_chain(s.vdd, ctle) + "".join(slicer_copy(i, 64) for i in range(N_MC))
+    log = s.run("offset", body, bisection_control(N_MC, s.vdd, 0.15, 12), mc=True)
+    v = read(log, [f"bal{i}" for i in range(N_MC)], f"corner {s.corner}, deck {s.workdir / 'offset'}.sp")
+    return np.array([v[f"bal{i}"] for i in range(N_MC)])
+
+
+def h0(s, ctle):
+    tt, p = lane.pulse_response(s.su, ctle)
+    tau, eye, h = lane.best_phase(tt, p)
+    return h * 1e3, eye * 1e3
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    ap.add_argument("--workdir", default="")
+    ap.add_argument("--ctle", default="", help="CTLE codes other than the register defaults, e.g. 13,13 "
+                    "(design work)")
+    args = ap.parse_args(argv)
+    try:
+        s = Setup(args)
+        ctle = tuple(int(x) for x in args.ctle.split(",")) if args.ctle else register_ctle()
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            f_h0 = pool.submit(h0, s, ctle)
+            f_span = pool.submit(span, s, ctle)
+            f_off = pool.submit(offsets, s, ctle)
+            f_dac = pool.submit(dac_steps, s)
+            cm, b0, b64, b127 = f_span.result()
+            off = f_off.result()
+            lsb_max, lsb_min, o0, o127, dac_cm, dac_idd = f_dac.result()
+            h0_mv, eye_mv = f_h0.result()
+    except (ThrError, lane.LaneError, ngspice.SimulationError, ValueError) as e:
+        corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+        print(f"thr bench failed at corner {corner}: {e}", file=sys.stderr)
+        return 1
+    span_pos, span_neg = b0, -b127
+    span_mv = min(span_pos, span_neg)
+    step = (span_pos + span_neg) / 127
+    step_max = step * lsb_max
+    sigma = float(np.sqrt(np.mean(off ** 2)))
+    out = {"ctle1_code": ctle[0], "ctle2_code": ctle[1], "ctle2_cm_v": cm,
+           "dac_span_v": (o127 - o0) / 2, "dac_cm_v": dac_cm, "dac_idd_ua": dac_idd, "k_threshold": (span_pos + span_neg) / 1e3 / (o127 - o0),
+           "span_pos_mv": span_pos, "span_neg_mv": span_neg, "span_mv": span_mv,
+           "step_mv": step, "dac_max_step_lsb": lsb_max, "dac_min_step_lsb": lsb_min, "step_max_mv": step_max, "zero_mv": b64,
+           "offset_sigma_mv": sigma, "offset_max_mv": float(np.max(np.abs(off))),
+           "offset_mean_mv": float(np.mean(off)), "h0_mv": h0_mv, "pulse_eye_estimate_mv": eye_mv,
+           "headroom_codes": (span_mv - h0_mv - 4 * sigma) / step_max}
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,7 @@ this page fixes the levels, polarities and internal names that one block relies 
 - Codes are static CMOS levels (0 or vdd), MSB first in the port list.
 - `ibias`: the bench pushes 50 uA from vdd into the pin; the block sinks it in a diode-connected NMOS
   and mirrors it.
-- Benches include the corner's model header (the same one that `signoff` writes as `$SIGNOFF_HEADER`);
+- Benches include the corner's model header (the same one that `signoff` writes as `$SIGNO27.7ER`);
   every deck sets `set num_threads=1`.
 
 ## Levels between blocks
@@ -26,7 +26,7 @@ this page fixes the levels, polarities and internal names that one block relies 
 | I/Q clocks from the bench | sines, 0.6 Vppd differential around 1.3 V, 1 GHz; Q lags I by 90 degrees |
 | pi out | differential sine, >= 150 mV peak a side at every code; common mode free (clkbuf is AC-coupled) |
 | ck0 / ck180 | rail to rail; ck0 rises where v(outp) - v(outn) of the pi crosses upwards; ck180 is its complement |
-| dac outputs (trp/trn) | differential voltage around the common mode that the sa_latch threshold pair needs |
+| dac outputs (trp/trn) | differential voltage around the common mode that the sa_latch threshold pair needs; dac_thr7: 0.65*vdd (1.17 / 1.11 / 1.23 V at tt / ss / ff, just under ctle2's output common mode, so that k holds over corners: design review F1), +-0.217*vdd*127/128 differential at codes 127 / 0 |
 
 ## Polarities and timing
 
@@ -39,6 +39,9 @@ this page fixes the levels, polarities and internal names that one block relies 
   second review's case 1); no data reaches the pair, and nothing is shorted on ctle2's output.
 - **dac_trim6 / dac_thr7**: the mid code (32 / 64) gives `outp - outn` about 0 (half an LSB); a higher
   code gives a higher `outp - outn`.
+  dac_thr7 at ctle2's output common mode of the corner, input-referred through k: a span of +-260 to
+  +-350 mV (+-316 / +-326 / +-286.8 mV at tt / ss / ff, thr bench, schematic), about 5 mV a step;
+  k = 0.82 / 0.89 / 0.706 there.
 - **pi**: code c = 16*quadrant + k. Q lags I by 90 degrees; a higher code gives a later output phase,
   about 15.6 ps a code. `isgn = 1` inverts the I contribution and `qsgn = 1` the Q contribution. `w15..w0`
   is a thermometer: unit j steers its current to the I pair when `wj = 1`, else to the Q pair; nI is the
