@@ -746,7 +746,7 @@ def results_table(out, su):
     shown = set()
     for spec in limits.get("spec", []):
         bench, _, name = spec["figure"].partition(".")
-        if bench != "lane":
+        if bench not in ("lane", "model"):
             continue
         shown.add(name)
         corners_ok = su.corner in spec.get("corners", [su.corner])
@@ -756,10 +756,12 @@ def results_table(out, su):
         if not corners_ok:
             lim += f" (at {', '.join(spec['corners'])})"
         val = out.get(name)
-        rows.append(f"| {name} | {'not printed (no link model yet)' if val is None else f'{val:.4g}'} | {lim} | "
-                    f"{spec['name']} |")
-    for name in ("bit_order_ok", "h0_mv", "pi_code", "ctle1_code", "ctle2_code", "phase_target_ps",
-                 "phase_lane_ps", "cap_initial_diff_mv", "power_mw"):
+        shown_val = "not printed" if val is None else f"{val:.4g}"
+        rows.append(f"| {spec['figure']} | {shown_val} | {lim} | {spec['name']} |")
+    for name in ("bit_order_ok", "h0_mv", "pi_code", "trim_e", "trim_o", "thr_e", "thr_o",
+                 "dlev_headroom_codes", "ctle1_code", "ctle2_code", "best_phase_ps",
+                 "cdr_minus_best_ps", "eye_model_mv", "r2_code_error", "cap_initial_diff_mv",
+                 "power_mw"):
         rows.append(f"| {name} | {out[name]:.4g} | | |")
     worst = min((v, k) for k, v in out.items() if k.startswith("handoff_"))
     rows.append(f"| worst hand-off margin ({worst[1][8:-3]}) | {worst[0]:.4g} ps | 150 ps (design) | |")
