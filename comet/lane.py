@@ -56,7 +56,8 @@ PATTERN = [1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 1,
 PRBS_BITS = 224           # PRBS7 after the pattern: 14 words of 16, of which the checker compares >= 127 bits
 TAIL_BITS = 32            # the channel's 9.7 ns delay and the deserialiser pipeline
 TX_SEED = 0x5A            # start state of the bench Tx's PRBS7 generator
-CLK_PERIODS_PER_CODE = 2  # clock-path table: periods a code, the last one measured
+CLK_PERIODS_PER_CODE = 3  # clock-path table (the anchor): periods a code, the last one measured; a
+                          # quadrant code flips a sign, whose kick lasts about 2 ns (note model-clock-sign-flip)
 R2_CODES = 6              # the model's vote-against-code curve: the READY code +-6
 R2_WORDS = 250            # ck250 words of the model a code for that curve
 TMAX = 20e-12             # largest transient step; edges take smaller ones by truncation error

@@ -7,24 +7,29 @@ Everything is on the Tx's time origin (bit k of the Tx starts at k*UI mod 1 ns; 
 phase 0 at t = 0), as in comet/lane.py (design review R2). Five measurements, two ngspice runs at a
 time, one thread each:
 
-(a) aperture: the slicer's decision instant after its clock's vdd/2 crossing (comet.lane.aperture).
+(a) aperture: the slicer's decision instant after its clock's vdd/2 crossing (comet.lane.aperture's
+    deck, its largest time step 2 ps instead of tstep's 1 ps: the same flip at half the cost).
 (b) pulse: the data path's response at the data-slicer input to one UI of the bench Tx, at the
     register-default CTLE codes (comet.lane.pulse_response, four slicers loading ctle2).
 (c) clock: the decision instant of all 64 interpolator codes for ck0 and ck180 (design review F4).
     First the whole rx_lane deck (pads idle) measures the quadrant codes 0, 16, 32, 48 as
     comet.lane.clock_table does (two periods a code). Then a short deck: pi -> clkbuf -> ck0/ck180
-    with rx_lane's clock loads (the four slicers' latches, the four deserialisers, the divider; the
-    front end, CTLEs and DACs left out, the slicer inputs at ctle2's output common mode). The codes
-    step in order, one unit cell a step as the CDR moves them, one period a code (three for a code
-    whose step in flips a sign, two for the code after it: hold_periods): each code's last period
-    starts 0.3 ns before its expected ck0 edge (interpolated from the quadrant codes), its ck180 edge
-    half a period later. Two decks of 32 codes, each led in by the two codes before its first, run
-    side by side; the second lead-in code is compared with the other deck's as a check. The table
-    is shifted to the whole lane's quadrant codes by their mean difference (ck0 and ck180 apart);
-    the residual is printed as the anchor error.
+    with rx_lane's clock loads: the four slicers' latches as in the lane (slicer inputs at ctle2's
+    output common mode), the deserialisers and the divider cut to their clock-pin inverters, each
+    driving a capacitor for the logic behind it (clock_loads_lean; the front end, CTLEs and DACs
+    left out). The codes step in order, one unit cell a step as the CDR moves them, one period a
+    code (three for a code whose step in flips a sign, two for the code after it: hold_periods):
+    each code's last period starts 0.3 ns before its expected ck0 edge (interpolated from the
+    quadrant codes), its ck180 edge half a period later. One deck of all 64 codes, led in by 52 to
+    63 (CLOCK_LEAD: the deck settles from its operating point); the lead-in 63 is compared with the
+    settled 63 at the end as a check (the overlap error).
+    The table is shifted to the whole lane's quadrant codes by their mean difference (ck0 and ck180
+    apart); the residual is printed as the anchor error. Cost and checks of this deck against the
+    full logic's two decks: docs/notes/model-clock-deck-lean-load.md.
 (d) DAC transfers, input-referred at ctle2's output common mode. One deck gives every code's
     differential output (one dac_trim6 and one dac_thr7, each code set by `alter`, an operating point
-    each) and ctle2's output common mode (rx_afe, pads idle). One transient balances four slicers
+    each), both DACs' output common modes at their mid codes (where (c) holds the latches'
+    trp/trn) and ctle2's output common mode (rx_afe, pads idle). One transient balances four slicers
     (data at trim 32 and 63, error at threshold 64 and 127), each on a slow ramp of input
     differential at that common mode: the input where the decision turns 0 -> 1 is -u, with
     u = offset + k vdac. The mid and end probes give k (the threshold pair's gain, secant to full
@@ -65,25 +70,74 @@ def _pwl(pts):
 # ----------------------------------------------------------------------------------------------
 # (c) the clock path, all 64 codes
 
-def clock_loads(cm, vdd):
+def clock_loads(cm, vdd, dac_cm=None):
     """rx_lane's clock loads without its front end and CTLEs: the four slicers' latches, the four
     deserialisers and the divider, on ck0 and ck180 as in blocks/levels/rx_lane.spice. The DACs are
-    left out (they load trp/trn, not the clock): their outputs are held at their common mode,
-    0.722 vdd. The slicer inputs sit at ctle2's output common mode CM, 100 mV apart: with 0 V between
-    them every decision is metastable and the deck crawls (first try: over 4 CPU-minutes for 34
-    codes), and the latches' clock pins load the clock alike either way."""
-    vt = 0.722 * vdd
+    left out (they load trp/trn, not the clock): their outputs are held at their common mode at the
+    mid code, DAC_CM = (dac_trim6's, dac_thr7's) in V as dac_op measures them (0.722 vdd for both
+    if not given: both DACs' first cut). The slicer inputs sit at ctle2's output common mode CM,
+    100 mV apart: with 0 V between them every decision is metastable and the deck crawls (first
+    try: over 4 CPU-minutes for 34 codes), and the latches' clock pins load the clock alike either
+    way."""
+    vd, ve = dac_cm or (0.722 * vdd, 0.722 * vdd)
     return (f"Vvsp vsp 0 {cm + 0.05:.4f}\nVvsn vsn 0 {cm - 0.05:.4f}\n"
-            f"Vtrp trp 0 {vt:.4f}\nVtrn trn 0 {vt:.4f}\nVcal cal 0 0\n"
+            f"Vtrp trp 0 {vd:.4f}\nVtrn trn 0 {vd:.4f}\nVhrp hrp 0 {ve:.4f}\nVhrn hrn 0 {ve:.4f}\n"
+            "Vcal cal 0 0\n"
             "Xsde vsp vsn trp trn ck0 cal sde sdeb vdd 0 sa_latch\n"
             "Xsdo vsp vsn trp trn ck180 cal sdo sdob vdd 0 sa_latch\n"
-            "Xsee vsp vsn trp trn ck0 cal see seeb vdd 0 sa_latch\n"
-            "Xseo vsp vsn trp trn ck180 cal seo seob vdd 0 sa_latch\n"
+            "Xsee vsp vsn hrp hrn ck0 cal see seeb vdd 0 sa_latch\n"
+            "Xseo vsp vsn hrp hrn ck180 cal seo seob vdd 0 sa_latch\n"
             "Xdiv ck0 ck180 rstb ld0 ld180 ck250 vdd 0 clkdiv4\n"
             "Xde sde ck0 ld0 deq3 deq2 deq1 deq0 vdd 0 deser4\n"
             "Xdo sdo ck180 ld180 doq3 doq2 doq1 doq0 vdd 0 deser4\n"
             "Xee see ck0 ld0 eeq3 eeq2 eeq1 eeq0 vdd 0 deser4\n"
             "Xeo seo ck180 ld180 eoq3 eoq2 eoq1 eoq0 vdd 0 deser4\n")
+
+
+# The logic behind the clock pins, as seen from them (blocks/deser4.spice, blocks/clkdiv4.spice):
+# each deserialiser's ck pin drives one 3x inverter (n 1.26 / p 2.52 um) whose output ckb carries
+# the shift register's 16 gates (6.7 um) and the next 3x inverter (3.8 um); the divider's ck0 pin
+# one 3x inverter (c0b: three flip-flops' 5.0 um and a 3x inverter), its ck180 pin one 2x inverter
+# (c1b: one flip-flop's 1.7 um and a 2x inverter). Past the first inverter, a pin sees the logic
+# only through that inverter's gate-drain capacitance, so each first inverter is kept and what it
+# drives is a capacitor: about 1.8 fF per um of gate at l = 0.15 plus the inverter's own drains.
+CKB_LOAD_F = {"deser4": 20e-15, "div_ck0": 18e-15, "div_ck180": 10e-15}
+
+
+def clock_loads_lean(cm, vdd, dac_cm=None):
+    """clock_loads with the deserialisers and the divider cut to their clock-pin inverters, each
+    driving a capacitor for what lies behind it (CKB_LOAD_F): the four latches as in the lane. The
+    whole lane's quadrant codes still set the table's mean (the anchor). Against the full logic
+    (ss, the same deck otherwise) the table moved by a constant, -0.9 ps (ck0) and +0.8 ps (ck180),
+    no code by more than 0.03 ps against another (docs/notes/model-clock-deck-lean-load.md)."""
+    full = clock_loads(cm, vdd, dac_cm)
+    cut = ("Xdiv", "Xde", "Xdo", "Xee", "Xeo")
+    keep = "".join(l + "\n" for l in full.splitlines() if not l.startswith(cut))
+    # the blocks' own inverter: l = 0.15, junctions ad = as = 0.29 w, pd = ps = 2 w + 0.58
+    inv = (".subckt ckpin_inv a y vdd vss wn=1.26 wp=2.52\n"
+           "Xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} "
+           "pd={2*wn+0.58} ps={2*wn+0.58}\n"
+           "Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} "
+           "pd={2*wp+0.58} ps={2*wp+0.58}\n"
+           ".ends ckpin_inv\n")
+    c = CKB_LOAD_F
+    lines = []
+    for name, ck in (("de", "ck0"), ("do", "ck180"), ("ee", "ck0"), ("eo", "ck180")):
+        lines.append(f"X{name}i {ck} {name}_ckb vdd 0 ckpin_inv\nC{name}b {name}_ckb 0 {c['deser4']:.3e}\n")
+    lines.append(f"Xdv0 ck0 dv_c0b vdd 0 ckpin_inv\nCdv0 dv_c0b 0 {c['div_ck0']:.3e}\n")
+    lines.append(f"Xdv1 ck180 dv_c1b vdd 0 ckpin_inv wn=0.84 wp=1.68\nCdv1 dv_c1b 0 {c['div_ck180']:.3e}\n")
+    return inv + keep + "".join(lines)
+
+
+CLOCK_LEAD = 12             # lead-in codes before code 0 (52..63, in order): from the operating
+#                            point the table takes some 18 ns to settle; with 2 (8 ns in all) codes
+#                            0 to 8 read up to 1.8 ps off at ss, and 63 read 4.9 ps off its settled
+#                            self (docs/notes/model-clock-deck-lean-load.md)
+
+
+def clock_codes_list():
+    """The 64-code deck's codes: CLOCK_LEAD lead-in codes, then every code in the CDR's order."""
+    return list(range(64 - CLOCK_LEAD, 64)) + list(range(64))
 
 
 CK0_AFTER_SWITCH = 0.3e-9   # where ck0's edge of a code is placed after the code's switch
@@ -102,8 +156,9 @@ def hold_periods(code):
     return 1
 
 
-def clock_codes(su, codes, name, cm, expect):
-    """Rising-edge instants (mod TCK, no aperture added) of ck0 and ck180 for each code, {code: (a, b)}.
+def clock_codes(su, codes, name, cm, expect, loads=None, dac_cm=None):
+    """Rising-edge instants (mod TCK, no aperture added) of ck0 and ck180 for each code, as a list
+    [(code, (a, b)), ...] in the order of CODES (a code may appear twice: lead-in and settled).
 
     Code k is switched in at s_k and held n_k = hold_periods(code) periods (plus one code's phase
     step), placed so that its last ck0 edge, expected at EXPECT(code) (mod TCK, from the whole lane's
@@ -111,8 +166,11 @@ def clock_codes(su, codes, name, cm, expect):
     about half a period after that, both before the next switch. So each code settles for the same
     time: 0.3 ns before ck0 (the pi's output node: a few tens of ps), 0.8 ns before ck180, more for
     the codes around a sign flip. The clkbuf's coupling (about 2 ns) lags a steadily stepping code
-    by a nearly constant amount, which the anchor's shift takes out.
+    by a nearly constant amount, which the anchor's shift takes out. LOADS (cm, vdd, dac_cm) ->
+    netlist text: clock_loads_lean unless given (clock_loads, the full logic, to check it against);
+    DAC_CM: the DACs' output common modes (clock_loads).
     """
+    loads = loads or clock_loads_lean
     e = np.unwrap(np.array([expect(c) for c in codes]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
     e = e - e[0] + np.mod(e[0] - CK0_AFTER_SWITCH, TCK)
     n = np.array([hold_periods(c) for c in codes])
@@ -137,8 +195,12 @@ def clock_codes(su, codes, name, cm, expect):
     body = (supplies(su.vdd) + iq_sources() + "".join(lines) +
             f"Vrstb rstb 0 PWL(0 0 1n 0 1.02n {su.vdd})\n" +
             "Xpi ckip ckin ckqp ckqn isgn qsgn w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 "
-            "ibpi pip pin vdd 0 pi\nXcb pip pin ck0 ck180 vdd 0 clkbuf\n" + clock_loads(cm, su.vdd))
+            "ibpi pip pin vdd 0 pi\nXcb pip pin ck0 ck180 vdd 0 clkbuf\n" +
+            loads(cm, su.vdd, dac_cm))
     tstop = last[-1] + TCK + 0.1e-9
+    # lane.TMAX, not more: the edges take the largest step (20 ps through a 45 ps rise, not smaller
+    # ones by truncation error), and at 50 ps the table moved by up to 8 ps a code at more CPU
+    # (docs/notes/model-clock-deck-lean-load.md)
     ctl = ["save v(ck0) v(ck180)", f"tran 5p {tstop:.6e} 0 {lane.TMAX:.3e}",
            f"wrdata {name}.txt v(ck0) v(ck180)"]
     res, _ = su.sim(name, "clock path, codes in order", body, ctl, {"ck": f"{name}.txt"})
@@ -146,7 +208,7 @@ def clock_codes(su, codes, name, cm, expect):
     _, ck180 = vec(res, "ck", "v(ck180)")
     r0 = crossings(t, ck0, su.vdd / 2, "rise")
     r1 = crossings(t, ck180, su.vdd / 2, "rise")
-    out = {}
+    out = []
     for k, c in enumerate(codes):
         e0 = r0[(r0 >= last[k] + 0.05e-9) & (r0 < last[k] + 0.55e-9)]
         e1 = r1[(r1 >= last[k] + 0.55e-9) & (r1 < last[k] + TCK + 0.05e-9)]
@@ -154,13 +216,83 @@ def clock_codes(su, codes, name, cm, expect):
             raise LaneError(f"corner {su.corner}, deck {su.workdir / name}.sp: code {c}: "
                             f"{len(e0)} ck0 and {len(e1)} ck180 rising edges where one each was "
                             "expected (the quadrant codes' guess is off)")
-        out[c] = (e0[0] % TCK, e1[0] % TCK)
+        out.append((c, (e0[0] % TCK, e1[0] % TCK)))
     return out
+
+
+def quadrant_expect(anchor, corner):
+    """Expected ck0 edge of every code (mod TCK, s): linear in code between the whole lane's
+    quadrant codes ANCHOR ({code: (ck0, ck180)})."""
+    qa = np.array([anchor[c][0] for c in QUADRANT])
+    qu = np.unwrap(np.append(qa, qa[0]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
+    if not qu[-1] - qu[0] > TCK / 2:
+        raise LaneError(f"corner {corner}: the quadrant codes do not turn the phase once "
+                        f"round ({(qa * 1e12).round(1)} ps)")
+    return lambda c: float(np.interp(c, [0, 16, 32, 48, 64], qu))
+
+
+def assemble_clock(anchor, seq, t_ap):
+    """The 64-code table from clock_codes' list SEQ (clock_codes_list(): the lead-in codes, then
+    0..63), shifted to the whole lane's quadrant codes ANCHOR, the aperture T_AP added: the
+    measure() keys for the clock."""
+    lead = len(seq) - 64
+    if [c for c, _ in seq] != list(range(64 - lead, 64)) + list(range(64)):
+        raise LaneError("the clock deck's codes are not the lead-in codes and then 0..63")
+    edges = np.array([e for _, e in seq[lead:]])                              # (64, 2), no aperture
+    # the last lead-in code (63) against the same code settled at the deck's end
+    overlap = [abs(float(wrap(seq[lead - 1][1][j] - seq[-1][1][j]))) for j in (0, 1)]
+    diff = np.array([[wrap(anchor[c][j] - edges[c][j]) for j in (0, 1)] for c in QUADRANT])
+    shift = np.array([np.angle(np.mean(np.exp(2j * np.pi * diff[:, j] / TCK))) * TCK / (2 * np.pi)
+                      for j in (0, 1)])
+    resid = wrap(diff - shift)
+    table = np.mod(edges + shift + t_ap, TCK)
+    steps = wrap(np.diff(np.concatenate([table[:, 0], table[:1, 0]])))
+    steps180 = wrap(np.diff(np.concatenate([table[:, 1], table[:1, 1]])))
+    return {
+        "ck0_ps": (table[:, 0] * 1e12).tolist(), "ck180_ps": (table[:, 1] * 1e12).tolist(),
+        "clock_anchor_shift_ps": (shift * 1e12).tolist(),
+        "clock_anchor_error_ps": float(np.max(np.abs(resid)) * 1e12),
+        "clock_overlap_error_ps": float(max(overlap) * 1e12),
+        "clock_max_step_ps": float(max(steps.max(), steps180.max()) * 1e12),
+        "clock_min_step_ps": float(min(steps.min(), steps180.min()) * 1e12),
+    }
 
 
 def wrap(x):
     """x modulo TCK into [-TCK/2, TCK/2)."""
     return np.mod(np.asarray(x) + TCK / 2, TCK) - TCK / 2
+
+
+# ----------------------------------------------------------------------------------------------
+# (a) the slicer's decision instant
+
+APERTURE_TMAX = 2e-12     # lane.aperture's deck, largest step: its tran line leaves it at tstep, 1 ps
+
+
+class _StepCap:
+    """SU as lane.aperture uses it, its transient's largest step set to TMAX. lane.aperture's
+    `tran 1p` gives no largest step, so ngspice takes tstep, 1 ps: 43 000 steps for 43 ns of one
+    slicer (33.5 CPU-s at tt). At 2 ps the swept data step flips the decision between the same two
+    offsets (tt and ss); at 5 ps it moved one offset (4 ps) later
+    (docs/notes/model-clock-deck-lean-load.md)."""
+    def __init__(self, su, tmax):
+        self._su, self._tmax = su, tmax
+
+    def __getattr__(self, k):
+        return getattr(self._su, k)
+
+    def sim(self, name, title, body, control, outputs, klu=False):
+        ctl = [c + f" 0 {self._tmax:.3e}" if c.startswith("tran ") and len(c.split()) == 3 else c
+               for c in control]
+        if ctl == list(control):
+            raise LaneError(f"corner {self._su.corner}: deck {name}: no `tran tstep tstop` line to "
+                            "give a largest step")
+        return self._su.sim(name, title, body, ctl, outputs, klu)
+
+
+def aperture(su):
+    """comet.lane.aperture with its largest time step APERTURE_TMAX."""
+    return lane.aperture(_StepCap(su, APERTURE_TMAX))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -193,7 +325,8 @@ def pulse(su, ctle):
 # (d) DAC transfers and (e) offsets
 
 def dac_op(su, ctle):
-    """Differential output of every DAC code (V) and ctle2's output common mode (V).
+    """Differential output of every DAC code (V), ctle2's output common mode (V) and the two DACs'
+    output common modes at their mid codes (dac_trim6's, dac_thr7's; V).
 
     One deck: one dac_trim6 and one dac_thr7 with their code bits on sources, and rx_afe with its
     pads idle. The control block sets each code with `alter` and solves an operating point (192 in
@@ -216,6 +349,8 @@ def dac_op(su, ctle):
                     ctl.append(f"alter v{kind}{width - 1 - j} dc = {su.vdd if b else 0}")
             prev = bits
             ctl += ["op", f"let d = v({vp}) - v({kind}n)", f"echo VAL {kind} {c} $&d"]
+            if c == n // 2:
+                ctl += [f"let m = (v({vp}) + v({kind}n)) / 2", f"echo VAL {kind}cm 0 $&m"]
     text = su.deck("DAC transfers, operating points", "".join(body), ctl)
     from comet import ngspice
     log = ngspice.run(text, su.workdir, "dac_op", su.corner)
@@ -224,13 +359,14 @@ def dac_op(su, ctle):
         p = line.split()
         if len(p) == 4 and p[0] == "VAL":
             vals[(p[1], int(p[2]))] = float(p[3])
-    want = [("cm", 0)] + [("t", c) for c in range(64)] + [("h", c) for c in range(128)]
+    want = [("cm", 0), ("tcm", 0), ("hcm", 0)] + [("t", c) for c in range(64)] + \
+        [("h", c) for c in range(128)]
     if any(k not in vals or not np.isfinite(vals[k]) for k in want):
         raise LaneError(f"corner {su.corner}, deck {su.workdir / 'dac_op.sp'}: "
                         f"{len(vals)} of {len(want)} values printed")
     trim = np.array([vals[("t", c)] for c in range(64)])
     thr = np.array([vals[("h", c)] for c in range(128)])
-    return trim, thr, vals[("cm", 0)]
+    return trim, thr, vals[("cm", 0)], (vals[("tcm", 0)], vals[("hcm", 0)])
 
 
 BAL_CYCLES = 100          # balance deck: clock cycles a ramp
@@ -319,44 +455,21 @@ def measure(su, ctle=DEFAULT_CTLE, log=print):
     with ThreadPoolExecutor(max_workers=2) as pool:      # two ngspice runs at a time
         f_anchor = pool.submit(lane.clock_table, su, 0.0, QUADRANT, "anchor", ctle)
         f_dac = pool.submit(dac_op, su, ctle)
-        trim_v, thr_v, cm = f_dac.result()
+        trim_v, thr_v, cm, dac_cm = f_dac.result()
         f_pulse = pool.submit(pulse, su, ctle)
         anchor = f_anchor.result()
-        # expected edge of every code: linear in code between the lane's quadrant codes
-        qa = np.array([anchor[c][0] for c in QUADRANT])
-        qu = np.unwrap(np.append(qa, qa[0]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
-        if not qu[-1] - qu[0] > TCK / 2:
-            raise LaneError(f"corner {su.corner}: the quadrant codes do not turn the phase once "
-                            f"round ({(qa * 1e12).round(1)} ps)")
-
-        def expect(c):
-            return float(np.interp(c, [0, 16, 32, 48, 64], qu))
-        half_a = [62, 63] + list(range(0, 32))
-        half_b = [30, 31] + list(range(32, 64))
-        f_ca = pool.submit(clock_codes, su, half_a, "clock64_a", cm, expect)
+        expect = quadrant_expect(anchor, su.corner)
+        f_ck = pool.submit(clock_codes, su, clock_codes_list(), "clock64", cm, expect, dac_cm=dac_cm)
         tt, p = f_pulse.result()
-        f_cb = pool.submit(clock_codes, su, half_b, "clock64_b", cm, expect)
-        ca = f_ca.result()
-        f_ap = pool.submit(lane.aperture, su)
-        cb = f_cb.result()
+        f_ap = pool.submit(aperture, su)
         f_bal = pool.submit(balance, su, cm, trim_v, thr_v)
         t_ap = f_ap.result()
         probes, u = f_bal.result()
+        seq = f_ck.result()
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
 
-    # (c) assemble, check the overlap, anchor to the whole lane
-    edges = np.array([ca[c] if c < 32 else cb[c] for c in range(64)])        # (64, 2), no aperture
-    # the second lead-in code of each deck against the same code settled in the other (the first
-    # lead-in code follows the operating point, and is not compared)
-    overlap = [abs(float(wrap(ca[c][j] - cb[c][j]))) for c in (31, 63) for j in (0, 1)]
-    diff = np.array([[wrap(anchor[c][j] - edges[c][j]) for j in (0, 1)] for c in QUADRANT])
-    shift = np.array([np.angle(np.mean(np.exp(2j * np.pi * diff[:, j] / TCK))) * TCK / (2 * np.pi)
-                      for j in (0, 1)])
-    resid = wrap(diff - shift)
-    table = np.mod(edges + shift + t_ap, TCK)
-    steps = wrap(np.diff(np.concatenate([table[:, 0], table[:1, 0]])))
-    steps180 = wrap(np.diff(np.concatenate([table[:, 1], table[:1, 1]])))
+    clk = assemble_clock(anchor, seq, t_ap)
 
     # (b) pulse: h0 and best phase
     tau, eye, h0 = lane.best_phase(tt, p)
@@ -370,15 +483,11 @@ def measure(su, ctle=DEFAULT_CTLE, log=print):
         "ui_ps": UI * 1e12, "tck_ps": TCK * 1e12,
         "aperture_ps": t_ap * 1e12,
         "ctle2_out_cm_v": cm,
+        "dac_cm_v": {"trim": dac_cm[0], "thr": dac_cm[1]},
         "pulse_t0_ps": float(tt[0] * 1e12), "pulse_dt_ps": float((tt[1] - tt[0]) * 1e12),
         "pulse_mv": (p * 1e3).tolist(),
         "best_phase_ps": tau * 1e12, "pulse_eye_mv": eye * 1e3, "h0_mv": h0 * 1e3,
-        "ck0_ps": (table[:, 0] * 1e12).tolist(), "ck180_ps": (table[:, 1] * 1e12).tolist(),
-        "clock_anchor_shift_ps": (shift * 1e12).tolist(),
-        "clock_anchor_error_ps": float(np.max(np.abs(resid)) * 1e12),
-        "clock_overlap_error_ps": float(max(overlap) * 1e12),
-        "clock_max_step_ps": float(max(steps.max(), steps180.max()) * 1e12),
-        "clock_min_step_ps": float(min(steps.min(), steps180.min()) * 1e12),
+        **clk,
         "trim_dac_v": trim_v.tolist(), "thr_dac_v": thr_v.tolist(),
         "trim_mv": (trim_mv * 1e3).tolist(), "thr_mv": (thr_mv * 1e3).tolist(),
         "threshold_gain": {"data": k_d, "err": k_e},

@@ -25,6 +25,20 @@ unwrapped phase of the applied code: on a change c -> c', phi += wrap(d0(c') - d
 with tau_c the best phase of the pulse; under a frequency offset with a frozen code j repeats (a bit
 sampled twice) or skips one, as it would in silicon.
 
+Sinusoidal jitter (optional, SJ; off by default): the Tx's bit edges move late by
+
+    x(t) = A_SJ * UI * sin(2 pi f_SJ (t - t_SJ)),        A_SJ in UI peak, f_SJ in Hz, t_SJ its start
+
+The SJ is slow against the pulse's span (x changes by at most 2 pi f_SJ A_SJ UI a UI: 0.06 A_SJ UI at
+20 MHz), so every cursor of a sample is taken as moved by x at the sample's instant; sampling the
+moving data at t is then sampling the still data at
+
+    t_s = t - x(t),      j = round((t_s - tau_c)/UI),      recorded phase tau = t_s - j*UI
+
+and v, j and the recorded phases all use t_s: the SJ is in the phases that ber_visited weighs, while
+the RJ (e0, e180, drawn from the same seeded stream as without SJ) stays random and is integrated in
+the statistical eye below.
+
 Slicers (data even/odd on ck0/ck180 with 6-bit trims, error even/odd with 7-bit thresholds):
 
     d = [v + v_ctle + n + off_slicer + T(code) > 0],   n ~ N(0, 2 mV) per slicer and sample
@@ -200,11 +214,12 @@ class Link:
     step(pi_code, trim_e, trim_o, thr_e, thr_o, cal) -> (data8, err8, tx8): the next 8 data and error
     decisions in gearbox order (e.q0, o.q0, e.q1, o.q1, ...; bit i is the i-th in time) and the Tx bits
     they decided (bit i of tx8: the bit whose main cursor sample i was). The phases sampled, with the
-    decided bit index and the code, are recorded.
+    decided bit index and the code, are recorded. sj_ui, sj_hz (or set_sj during a run): the sinusoidal
+    jitter of the module's equations, in the recorded phases.
     """
 
     def __init__(self, par, ppm=0.0, seed=1, tx_seed=PRBS7_SEED, rj_ui=RJ_UI, noise_mv=NOISE_MV,
-                 offsets_mv=None, ctle_offset_mv=0.0, start_code=0):
+                 offsets_mv=None, ctle_offset_mv=0.0, start_code=0, sj_ui=0.0, sj_hz=0.0):
         self.par = par
         self.ppm = float(ppm)
         self.rng = np.random.default_rng(seed)
@@ -217,6 +232,23 @@ class Link:
         self.code = int(start_code) % 64
         self.phi = float(par.ck0[self.code])
         self.rec_tau, self.rec_j, self.rec_code = [], [], []
+        self.set_sj(sj_ui, sj_hz, start_ps=0.0)
+
+    def set_sj(self, amplitude_ui, freq_hz, start_ps=None):
+        """Sinusoidal jitter from now on: x(t) = A UI sin(2 pi f (t - t_SJ)), A = AMPLITUDE_UI (UI peak),
+        f = FREQ_HZ; t_SJ = START_PS, by default the next ck0 instant, so x starts at 0 there."""
+        if amplitude_ui < 0 or freq_hz < 0:
+            raise ValueError("the SJ's amplitude and frequency are not negative")
+        self.sj_ui = float(amplitude_ui)
+        self.sj_hz = float(freq_hz)
+        self.sj_t0 = float(self.instants(1)[0][0]) if start_ps is None else float(start_ps)
+
+    def sj(self, t):
+        """x(t), ps: how late the Tx's bit edges are at Tx time T (ps)."""
+        t = np.asarray(t, dtype=float)
+        if self.sj_ui == 0.0:
+            return np.zeros_like(t)
+        return self.sj_ui * UI * np.sin(2.0 * math.pi * self.sj_hz * 1e-12 * (t - self.sj_t0))
 
     def set_code(self, code):
         code = int(code) % 64
@@ -237,6 +269,8 @@ class Link:
         self.m += 4
         t = np.empty(8)
         t[0::2], t[1::2] = t0, t1                       # time order: ck0, ck180, ck0, ...
+        if self.sj_ui:
+            t = t - self.sj(t)                          # t_s: the instant on the still data
         j = np.floor((t - self.par.tau_c) / UI + 0.5).astype(np.int64)
         tau = t - j * UI
         self.rec_tau.append(tau)

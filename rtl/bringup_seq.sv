@@ -15,9 +15,11 @@
 //            64 x to_track -> FAULT CAUSE_NO_PRBS_LOCK.
 //   READY    ready = 1, loop running.
 //   FAULT    fault = 1, fault_cause holds the reason; left only by a recal or restart request.
-// Loss of lock in TRACK or READY (prbs7_check's lock_lost, or cdr_mm's locked low for CDR_LOST
-// cycles, four of its blocks: one unbalanced block, e.g. while tracking jitter, is not) returns to
-// ACQUIRE (the CDR cleared and acquired afresh) while the losses since the last RESET or recal
+// Loss of lock in TRACK or READY is judged on the data: prbs7_check's lock_lost (8 or more wrong bits
+// in 64). cdr_mm's vote-balance detector serves ACQUIRE only: a loop that follows sinusoidal jitter
+// votes one way for much of each half period, so its blocks fail while the data are clean
+// (docs/notes/rtl-lock-loss-under-sj.md). A loss returns to ACQUIRE (the CDR cleared and acquired
+// afresh) while the losses since the last RESET or recal
 // number at most relock_max; the next one -> FAULT CAUSE_LOCK_LOST. dlev_sat in ACQUIRE, TRACK or
 // READY -> FAULT CAUSE_DLEV_SAT.
 // A recal request, in CAL to FAULT, goes back to CAL (and clears the count of losses); a restart
@@ -61,7 +63,6 @@ module bringup_seq (
   localparam int CW = 23;                         // counter: 64 x 65535 < 2^22
   localparam logic [CW-1:0] IGNORE = CW'(4);
   localparam logic [CW-1:0] READY_HOLD = CW'(64);
-  localparam logic [8:0]    CDR_LOST = 9'd256;
 
   logic [CW-1:0] cnt;                             // cycles in the state before this one, saturating
   logic [CW-1:0] cnt1;                            // cycles in the state, this one included
@@ -69,14 +70,13 @@ module bringup_seq (
   logic [2:0]    next;
   logic [2:0]    cause_n;
   logic          lost;
-  logic [8:0]    unlocked;                        // cycles cdr_mm's locked has been low, saturating
 
   function automatic logic [CW-1:0] x64(input logic [15:0] v);
     return {1'b0, v, 6'd0};
   endfunction
 
   assign cnt1 = (cnt == '1) ? cnt : cnt + 1'b1;
-  assign lost = cnt >= IGNORE && (prbs_lock_lost || unlocked >= CDR_LOST);
+  assign lost = cnt >= IGNORE && prbs_lock_lost;
 
   always_comb begin
     next = state;
@@ -124,7 +124,6 @@ module bringup_seq (
       cnt         <= '0;
       held        <= '0;
       relocks     <= '0;
-      unlocked    <= '0;
       cal_start   <= 1'b0;
       cdr_clear   <= 1'b0;
       prbs_seed   <= 1'b0;
@@ -146,10 +145,6 @@ module bringup_seq (
         else
           held <= '0;
       end
-      if (cdr_locked || next != state || !(state == S_TRACK || state == S_READY))
-        unlocked <= '0;
-      else if (unlocked != CDR_LOST)
-        unlocked <= unlocked + 9'd1;
       if (next == S_RESET || (recal && state >= S_CAL))
         relocks <= '0;
       else if ((state == S_TRACK || state == S_READY) && next == S_ACQUIRE && relocks != 3'd7)

@@ -29,7 +29,7 @@ def rtl_sources():
 
 
 # suites whose test module is not named after its top: module suffix -> top
-TOP_OF = {"comet_rx_link": "comet_rx_logic"}
+TOP_OF = {"comet_rx_link": "comet_rx_logic", "comet_rx_jtol": "comet_rx_logic"}
 LINK_CORNERS = ["tt", "ss", "ff"]
 
 
@@ -47,6 +47,10 @@ def suites():
     for corner in LINK_CORNERS:
         out.append((f"comet_rx_link_{corner}", "comet_rx_logic", "test_comet_rx_link", {},
                     {"COMET_CORNER": corner}, None))
+    # jitter tolerance: the logic top's CDR against the link model with sinusoidal jitter, at the tt
+    # set only (tb/test_comet_rx_jtol.py)
+    out.append(("comet_rx_jtol_tt", "comet_rx_logic", "test_comet_rx_jtol", {},
+                {"COMET_CORNER": "tt"}, None))
     # prbs7_check with 10 b and 5 b counters: saturation of both, against the model
     out.append(("prbs7_check_narrow", "prbs7_check", "test_prbs7_check",
                 {"BITS_W": 10, "ERRS_W": 5}, {"PRBS7_BITS_W": "10", "PRBS7_ERRS_W": "5"},

@@ -212,8 +212,8 @@ async def sequencer_dlev_saturated_faults(dut):
 @cocotb.test()
 async def sequencer_lock_lost_relocks_then_faults(dut):
     """relock_max = 2: a loss of lock in READY returns to ACQUIRE twice (the CDR cleared, PRBS
-    reseeded each time); the third loss is FAULT, cause 6. cdr_mm's locked low for 256 cycles is a
-    loss too; low for 200 cycles is not."""
+    reseeded each time); the third loss is FAULT, cause 6. cdr_mm's locked low in READY, however
+    long, is not a loss: the loss is judged on the data (docs/notes/rtl-lock-loss-under-sj.md)."""
     w = World(dut)
     await start(dut, w, relock_max=2)
     await until(dut, w, lambda: int(dut.ready.value), 2000)
@@ -231,28 +231,19 @@ async def sequencer_lock_lost_relocks_then_faults(dut):
                    READY, FAULT], seq
     assert [p[1] for p in w.pulses].count("cdr_clear") == 3
     assert [p[1] for p in w.pulses].count("prbs_seed") == 3
-    # cdr_mm's lock detector dropping in TRACK is a loss of lock too: restart, then drop it
+    # cdr_mm's lock detector dropping in READY (a loop following jitter) is not a loss: restart,
+    # then hold it low for 2000 cycles with clean data
     await pulse(dut, "restart")
     w.active = False
     await RisingEdge(dut.ck)
     w2 = World(dut)                       # fresh answers
     cocotb.start_soon(w2.run())
-    await until(dut, w2, lambda: int(dut.state.value) == TRACK, 2000)
-    await until(dut, w2, lambda: int(dut.ready.value), 2000)
-    w2.cdr_drop = True                    # cdr_mm's locked goes low: a loss after 256 cycles
-    t0 = w2.cycle
-    await until(dut, w2, lambda: int(dut.state.value) == ACQUIRE, 300)
-    assert w2.cycle - t0 >= 256 and int(dut.relocks.value) == 1, w2.cycle - t0
-    # a low shorter than 256 cycles (one or a few unbalanced blocks) is not a loss
-    w2.cdr_drop = False
-    await until(dut, w2, lambda: int(dut.ready.value), 2000)
+    await until(dut, w2, lambda: int(dut.ready.value), 4000)
     w2.cdr_drop = True
-    for _ in range(200):
+    for _ in range(2000):
         await FallingEdge(dut.ck)
+        assert int(dut.ready.value) == 1 and int(dut.relocks.value) == 0
     w2.cdr_drop = False
-    for _ in range(300):
-        await FallingEdge(dut.ck)
-        assert int(dut.ready.value) == 1
 
 
 @cocotb.test()

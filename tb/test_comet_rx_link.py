@@ -3,7 +3,9 @@
 
 Kinds: bring-up (to READY, no data errors after it), calibration (the trims and zero codes the logic
 finds against the model's offsets), CDR lock (from 8 start codes), frequency offset (+-200 ppm, no
-slip and no error over >= 2 x 10^5 bits; the phases the CDR visited give the error-rate figure).
+slip and no error over >= 2 x 10^5 bits; the phases the CDR visited give the error-rate figure);
+fault cases (a dead channel, a stuck data slicer, +-2000 ppm, an interpolator override jump in READY,
+a recalibration from READY), each ending in a named state and fault cause that it asserts.
 Figures go to the log and, with COMET_MODEL_OUT set, to <that folder>/link_<corner>_<test>.json.
 The top is comet_rx_logic (not comet_rx_link): a runner builds rtl/*.sv with that top and runs this
 module against it.
@@ -13,7 +15,7 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import ReadOnly, RisingEdge
 
 import model_link as ml
 from comet import model
@@ -186,3 +188,213 @@ async def frequency_offset_plus_200ppm_no_slip(dut):
 async def frequency_offset_minus_200ppm_no_slip(dut):
     """-200 ppm (the receiver's clock slow): READY, then 2 x 10^5 bits with no slip and no error."""
     await ppm_run(dut, -200.0)
+
+
+# ------------------------------------------------------------------------------------------------
+# Fault cases: each ends in a named state (and fault cause), asserted; short by register settings
+# (SETTLE = 1 unit, small time-outs) and by count. Causes as rtl/README.md (bringup_seq): 2 calibration
+# out of range, 3 no CDR lock, 6 lock lost too often.
+
+A_TO_ACQ, A_TO_TRACK, A_STATUS_ = 7, 8, 11
+CAL, ACQUIRE, TRACK = 2, 3, 4
+CAUSE_RAIL, CAUSE_NO_CDR_LOCK, CAUSE_LOCK_LOST = 2, 3, 6
+SETTLE_AFTER = 2048               # ck125 cycles after an override's release
+
+
+class StuckSlicer:
+    """The model with the even data slicer stuck at 1 (every even bit of data8 reads 1)."""
+
+    def __init__(self, link):
+        self.link = link
+
+    def step(self, *codes):
+        d8, e8, tx8 = self.link.step(*codes)
+        return d8 | 0x55, e8, tx8
+
+
+async def short_bring_up(dut, link, to_acq=16, to_track=16, max_cycles=8000):
+    """Reset, SETTLE one unit, ACQUIRE and TRACK time-outs of TO_ACQ, TO_TRACK units (64 cycles each),
+    then wait (by count) for READY or FAULT."""
+    feeder = await ml.start(dut, link)
+    await ml.apb_write(dut, A_SETTLE, 1)
+    await ml.apb_write(dut, A_TO_ACQ, to_acq)
+    await ml.apb_write(dut, A_TO_TRACK, to_track)
+    n, ready, fault = await ml.wait_ready(dut, max_cycles)
+    await ck125(dut, 2)                                    # the state log takes the last change
+    return feeder, n, ready, fault
+
+
+async def ck125(dut, n):
+    for _ in range(n):
+        await RisingEdge(dut.ck125)
+
+
+async def state_log(dut, seen):
+    """Every change of the sequencer's state, as (ck125 cycle, state)."""
+    n, last = 0, None
+    while True:
+        await RisingEdge(dut.ck125)
+        s = int(dut.state.value)
+        if s != last:
+            seen.append((n, s))
+            last = s
+        n += 1
+
+
+@cocotb.test()
+async def fault_dead_channel_no_cdr_lock(dut):
+    """The model's input at zero amplitude (pulse 0: the slicers see their offsets, trims and 2 mV
+    noise only): calibration passes, the CDR finds no lock, ACQUIRE times out: FAULT, cause 3."""
+    par = params()
+    par.p = np.zeros_like(par.p)
+    link = model.Link(par, seed=SEED)
+    seen = []
+    cocotb.start_soon(state_log(dut, seen))
+    feeder, n, ready, fault = await short_bring_up(dut, link, to_acq=16)
+    s = status(dut)
+    dut._log.info(f"dead channel: states {seen}, {s}")
+    assert fault and not ready, f"no FAULT in {n} cycles: {s}, states {seen}"
+    assert s["fault_cause"] == CAUSE_NO_CDR_LOCK, f"cause {s['fault_cause']}, states {seen}"
+    assert [x for _, x in seen][-2:] == [ACQUIRE, FAULT], seen
+
+
+@cocotb.test()
+async def fault_stuck_slicer_cal_out_of_range(dut):
+    """The even data slicer stuck at 1: its trim search runs to code 0 and offset_cal flags the
+    rail: FAULT, cause 2 (calibration out of range), straight from CAL."""
+    link = StuckSlicer(model.Link(params(), seed=SEED))
+    seen = []
+    cocotb.start_soon(state_log(dut, seen))
+    feeder, n, ready, fault = await short_bring_up(dut, link)
+    s = status(dut)
+    dut._log.info(f"stuck slicer: states {seen}, {s}")
+    assert fault and not ready, f"no FAULT in {n} cycles: {s}"
+    assert s["fault_cause"] == CAUSE_RAIL, f"cause {s['fault_cause']}"
+    assert s["trim_e"] == 0, f"trim_e {s['trim_e']}: the stuck slicer's search should end at 0"
+    assert [x for _, x in seen][-2:] == [CAL, FAULT], seen
+
+
+# +-2000 ppm: the documented outcomes of an offset the loop cannot follow, by direction (run
+# link_faults1 of build/jtol, seed 11): +2000 ppm, the votes stay one way while the integral path
+# ramps (0.70 code a cycle at the time-out), cdr_mm never declares lock: FAULT 3. -2000 ppm, the
+# integral path does not ramp (0.02 code a cycle): the sampling phase turns through the UI about
+# every 31 cycles, a 64-word block sees it turn twice and its votes balance, so cdr_mm declares lock;
+# TRACK's PRBS lock does not hold, each loss goes back to ACQUIRE, and the fourth is FAULT 6.
+FAR_PPM_CAUSE = {2000.0: CAUSE_NO_CDR_LOCK, -2000.0: CAUSE_LOCK_LOST}
+
+
+async def far_ppm(dut, ppm):
+    """+-2000 ppm is 1.024 codes a ck125 cycle: beyond the integral path's span (freq saturates at
+    1 - 2^-16 code a cycle) and pi_decode's one step a cycle (rtl/README.md, cdr_mm). The lane never
+    reaches READY and ends in FAULT, with the cause of FAR_PPM_CAUSE (ACQUIRE's time-out 64 units,
+    4096 cycles: the integral path reaches full scale in 2048 votes)."""
+    link = model.Link(params(), ppm=ppm, seed=SEED)
+    seen = []
+    cocotb.start_soon(state_log(dut, seen))
+    feeder, n, ready, fault = await short_bring_up(dut, link, to_acq=64, max_cycles=12000)
+    s = status(dut)
+    freq = int(dut.u_cdr.freq.value.to_signed()) / 2 ** 16
+    dut._log.info(f"{ppm:+g} ppm: states {seen}, {s}, cdr freq {freq} code/cycle")
+    save(f"ppm{ppm:+.0f}_fault", {"ppm": ppm, "states": seen, "status": s, "cycles": n,
+                                  "cdr_freq_code_per_cycle": freq})
+    assert fault and not ready, f"{ppm:+g} ppm: no FAULT in {n} cycles: {s}, states {seen}"
+    assert READY not in [x for _, x in seen], f"{ppm:+g} ppm: READY reached: {seen}"
+    assert s["fault_cause"] == FAR_PPM_CAUSE[ppm], f"{ppm:+g} ppm: cause {s['fault_cause']}, {seen}"
+
+
+@cocotb.test()
+async def fault_plus_2000ppm_no_cdr_lock(dut):
+    await far_ppm(dut, 2000.0)
+
+
+@cocotb.test()
+async def fault_minus_2000ppm_lock_lost_too_often(dut):
+    await far_ppm(dut, -2000.0)
+
+
+async def slew_watch(dut, log):
+    """Each ck125 cycle: the applied code, and the code decoded from isgn, qsgn, w (a thermometer:
+    one unit cell a step, design review case S2)."""
+    while True:
+        await RisingEdge(dut.ck125)
+        await ReadOnly()
+        log.append((int(dut.pi_code.value),
+                    ml.code_of(int(dut.isgn.value), int(dut.qsgn.value), int(dut.w.value))))
+
+
+@cocotb.test()
+async def override_jump_in_ready_slews_and_keeps_or_regains_ready(dut):
+    """In READY, an override of the interpolator code, held, then released (cdr_mm's code again):
+    - 4 codes away (62 ps), held 16 cycles: the sampling stays in the eye and cdr_mm's lock is not
+      low for 256 cycles, so READY is kept (no relock);
+    - 32 codes away (1 UI, the tie, which goes up), held 64 cycles: the code slews through the eye's
+      edge, the PRBS checker loses lock, and the sequencer goes back through ACQUIRE and TRACK to
+      READY again, with at most one relock and no FAULT.
+    At no cycle does the applied code move more than one step, and isgn, qsgn, w always decode to it
+    (one unit cell a step: no runt clock pulse, second design review case S2)."""
+    par = params()
+    link = model.Link(par, seed=SEED)
+    feeder, n, ready, fault = await bring_up(dut, link)
+    assert ready and not fault, f"no READY in {n} cycles: {status(dut)}"
+    await words(dut, 512)
+    seen, log = [], []
+    cocotb.start_soon(state_log(dut, seen))
+    cocotb.start_soon(slew_watch(dut, log))
+    c0 = status(dut)["pi_code"]
+    figs = {}
+    for jump, hold in ((4, 16), (32, 64)):
+        i0 = len(seen)                                     # changes from here on
+        c = status(dut)["pi_code"]
+        target = (c + jump) % 64
+        k0 = len(log)
+        await ml.apb_write(dut, A_PI, target)
+        await ml.apb_write(dut, A_CTRL, 1)                 # ovr_pi_en
+        await ck125(dut, jump + 4)
+        got = status(dut)["pi_code"]
+        assert got == target, f"+{jump}: override target {target} not reached, code {got}"
+        await ck125(dut, hold)
+        await ml.apb_write(dut, A_CTRL, 0)                 # release: back to cdr_mm's code
+        await ck125(dut, SETTLE_AFTER)                     # by count: a relock takes ~900 cycles
+        st = status(dut)
+        rel = (await ml.apb_read(dut, A_STATUS_) >> 13) & 7
+        states = [READY]
+        for _, x in seen[i0:]:                             # the changes (the log's first row repeats)
+            if x != states[-1]:
+                states.append(x)
+        figs[jump] = {"from": c, "target": target, "hold": hold, "states": seen[i0:], "relocks": rel,
+                      "state": st["state"], "code_end": st["pi_code"]}
+        dut._log.info(f"override +{jump}: {figs[jump]}")
+        steps = [abs(int(model.wrap(b[0] - a[0], 64))) for a, b in zip(log[k0:], log[k0 + 1:])]
+        assert max(steps) <= 1, f"+{jump}: a step of {max(steps)} codes in one cycle"
+        assert all(a == b for a, b in log[k0:]), f"+{jump}: pi_code differs from isgn, qsgn, w"
+        assert st["state"] == READY and FAULT not in states, \
+            f"+{jump}: not READY after the release: {st}, states {seen}"
+        if jump == 4:
+            assert rel == 0 and states == [READY], f"+4: READY not kept: relocks {rel}, states {seen}"
+        else:
+            assert rel <= 1 and states[-1] == READY, f"+32: relocks {rel}, states {seen}"
+    save("override_jump", {"start_code": c0, "runs": figs})
+
+
+@cocotb.test()
+async def recal_from_ready_returns_to_ready(dut):
+    """A recalibration request in READY: CAL (offset_cal runs again, the slicers shorted), ACQUIRE,
+    TRACK and READY again, cause 0, no relock; the trims come out as before (same offsets)."""
+    link = model.Link(params(), seed=SEED, offsets_mv=CAL_OFFSETS)
+    feeder, n, ready, fault = await bring_up(dut, link)
+    assert ready and not fault, f"no READY in {n} cycles: {status(dut)}"
+    s0 = status(dut)
+    seen = []
+    cocotb.start_soon(state_log(dut, seen))
+    await ml.apb_write(dut, A_CTRL, 1 << 8)                # recal
+    await left_ready(dut)
+    n, ready, fault = await ml.wait_ready(dut, BRINGUP_MAX)
+    await ck125(dut, 2)
+    s = status(dut)
+    states = [x for _, x in seen]
+    dut._log.info(f"recal: states {seen}, before {s0}, after {s}")
+    assert ready and not fault, f"no READY after recal in {n} cycles: {s}, states {seen}"
+    assert states == [READY, CAL, ACQUIRE, TRACK, READY], seen
+    assert s["fault_cause"] == 0
+    assert (await ml.apb_read(dut, A_STATUS_) >> 13) & 7 == 0
+    assert abs(s["trim_e"] - s0["trim_e"]) <= 1 and abs(s["trim_o"] - s0["trim_o"]) <= 1, (s0, s)

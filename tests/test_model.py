@@ -168,3 +168,51 @@ def test_the_adapter_decodes_the_interpolator_controls():
         assert ml.code_of(b[0], b[1], w) == c
     with pytest.raises(ValueError):
         ml.code_of(0, 0, 0b101)
+
+
+@pytest.mark.parametrize("amp_ui", [0.1, 0.3])
+def test_sinusoidal_jitter_is_in_the_recorded_phases(amp_ui):
+    # a frozen code at 0 ppm samples at one phase; SJ of A UI peak moves the recorded phases by
+    # -x(t): their peak-to-peak is 2 A UI, their rms A UI / sqrt(2), and they follow the sine
+    par = params({0: 100.0, 1: 30.0, -1: 10.0}, width=400.0)
+    f = 20e6                                 # 50 ns: 100 UI a period, 8 words x 25 = 2 periods
+    ref = model.Link(par, rj_ui=0.0, noise_mv=0.0)
+    link = model.Link(par, rj_ui=0.0, noise_mv=0.0, sj_ui=amp_ui, sj_hz=f)
+    for _ in range(25 * 4):                  # 8 periods
+        ref.step(0, 32, 32, 64, 64, 0)
+        d8, _, tx8 = link.step(0, 32, 32, 64, 64, 0)
+        assert d8 == tx8                     # the pulse is flat over +-200 ps: no decision moves
+    tau0 = ref.phases()
+    assert np.ptp(tau0) == pytest.approx(0.0, abs=1e-9)
+    dtau = link.phases() - tau0
+    a = amp_ui * UI
+    assert np.ptp(dtau) == pytest.approx(2 * a, rel=0.01)
+    assert np.std(dtau) == pytest.approx(a / math.sqrt(2), rel=0.01)
+    t = tau0 + ref.decided() * UI                          # the instants on the Tx's time origin
+    assert np.allclose(dtau, -a * np.sin(2 * math.pi * f * 1e-12 * t), atol=1e-6)
+    assert link.slips() == (0, 0)
+    # the error rate over the visited phases sees the SJ: on a pulse flat over +-125 ps only, 0.3 UI
+    # (150 ps) reaches past its edge, 0.1 UI does not
+    narrow = params({0: 100.0, 1: 30.0, -1: 10.0}, width=250.0)
+    kw = dict(rj_ui=0.0, noise_mv=2.0, offset_mv=0.0)
+    r0, _ = model.ber_visited(narrow, *model.visited(tau0), **kw)
+    r1, _ = model.ber_visited(narrow, *model.visited(link.phases()), **kw)
+    assert r0 < 1e-30
+    assert (r1 > 1e-3) if amp_ui > 0.25 else (r1 < 1e-30)
+
+
+def test_sinusoidal_jitter_off_changes_nothing_and_keeps_the_seeded_rj():
+    par = params({0: 20.0, 1: 15.0})
+
+    def run(**kw):
+        link = model.Link(par, seed=5, rj_ui=0.05, noise_mv=5.0, **kw)
+        return [link.step(3, 32, 32, 64, 64, 0) for _ in range(200)], link.phases()
+    w0, p0 = run()
+    w1, p1 = run(sj_ui=0.0, sj_hz=1e6)
+    assert w0 == w1 and np.array_equal(p0, p1)
+    # with SJ the RJ draws are the same stream: a zero-amplitude SJ set during a run changes nothing
+    link = model.Link(par, seed=5, rj_ui=0.05, noise_mv=5.0)
+    w2 = [link.step(3, 32, 32, 64, 64, 0) for _ in range(100)]
+    link.set_sj(0.0, 5e6)
+    w2 += [link.step(3, 32, 32, 64, 64, 0) for _ in range(100)]
+    assert w2 == w0

@@ -179,6 +179,32 @@ carry no information and balance by chance) are never locked
 **clear** (priority over en): phase to code_init, freq 0, dLev to dlev_init, dlev_sat and the lock
 detector cleared. `vote` is the registered vote of the last word, for tests and R2.
 
+## offset_cal
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| ck, rstb | in | 1 | ck125; reset |
+| start | in | 1 | one-cycle pulse from bringup_seq: begin (or restart) a calibration |
+| data16, err16 | in | 16 | words from the gearbox (even bits: even slicers, odd bits: odd) |
+| settle_words | in | 4 | words skipped after each code change (regs, default 6) |
+| cal | out | 1 | 1 while calibrating: the slicers' inputs shorted (sa_latch's own cal) |
+| trim_e, trim_o | out | 6 | data-slicer trims; 32 after reset |
+| zero_e, zero_o | out | 7 | error-slicer zero codes; 64 after reset |
+| done | out | 1 | level, set at the last step, held until the next start |
+| busy | out | 1 | calibrating |
+| rail_flag | out | 1 | with done: a trim ended at 0 or 63, or a zero code at 0 or 127 |
+
+With cal = 1, a binary search MSB first on both slicers of a kind at once: the data slicers' trims
+first (6 steps), then the error slicers' zero codes (7 steps). Each step skips `settle_words` words,
+then counts 4 words (32 decisions a slicer); 16 or more ones (a tie included) clear the bit under
+trial, else it is kept (a higher code makes the slicer say 1 more often). A calibration takes
+13 x (settle_words + 4) cycles from the start edge: 130 cycles (1.04 us) at the default 6. Codes
+change only at step ends; zero codes stay 64 during the trim search, and the trims hold after it.
+`start` sets trims to 32, zero codes to 64, cal and busy to 1, done and rail_flag to 0; it restarts
+a calibration that is running. At the last step cal and busy fall and done rises. Tests:
+`tb/test_offset_cal.py`; on transistors the offset bench runs it through d_cosim
+(`benches/offset_cal_cosim.sv`, design review F5).
+
 ## bringup_seq
 
 | port | dir | width | meaning |
@@ -213,7 +239,7 @@ cycle. Every step but SETTLE ends by its event or its time-out:
 | TRACK | prbs7_check locked and no lock_lost for 64 cycles (1024 bits) | READY |
 | TRACK | 64 x to_track cycles (default 4096) | FAULT 4 |
 | ACQUIRE, TRACK, READY | dlev_sat | FAULT 5 |
-| TRACK, READY | loss of lock: prbs7_check's lock_lost, or cdr_mm's locked low for 256 cycles (four of its blocks; one unbalanced block, as while tracking jitter, is not a loss) | ACQUIRE (cdr cleared, PRBS reseeded in TRACK) while relocks < relock_max, else FAULT 6 |
+| TRACK, READY | loss of lock, judged on the data: prbs7_check's lock_lost (cdr_mm's vote-balance detector serves ACQUIRE only: a loop following sinusoidal jitter fails its blocks while the data are clean, docs/notes/rtl-lock-loss-under-sj.md; a loss detector for traffic that is not PRBS7 is not built) | ACQUIRE (cdr cleared, PRBS reseeded in TRACK) while relocks < relock_max, else FAULT 6 |
 | CAL .. FAULT | recal request | CAL (relocks and the cause cleared) |
 | any | restart request | RESET |
 

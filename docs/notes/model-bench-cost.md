@@ -30,3 +30,8 @@ With these, `python3 -m comet.paramgen --corner tt` took 547 and 584 s of ngspic
 of it, the whole-lane anchor deck about 10 % and the aperture deck 6 %; the lane bench measures the
 same anchor codes (clock_coarse) and aperture, so a bench that runs both can share them. Each set
 records its own cost (`cpu_s`, `wall_s` in comet/params/<corner>.json).
+
+**Later** (see model-clock-deck-lean-load.md). The two 64-code decks became one deck in which the
+deserialisers and the divider are cut to their clock-pin inverters, and the aperture deck got a
+2 ps largest step. One corner then took 227 CPU-s at tt, against 531 for the old code run under the
+same load.
