@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup lane lane-behavioural test pytest logic signoff channel sizing plots clean
+.PHONY: all setup lane model lane-behavioural test pytest logic signoff channel sizing params trainplots crossed clean
 
 all: test
 
@@ -10,9 +10,14 @@ all: test
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-# The whole transistor lane at one corner (default tt): prints the figures and writes the eye plot.
+# The whole transistor lane at one corner (default tt), trained by the logic against the corner's
+# link model: prints the figures and writes the eye plot.
 lane: setup
-	$(PYTHON) -m comet.lane --corner $(CORNER) --plot docs/plots/eye_$(CORNER).png --table
+	$(PYTHON) -m comet.lane --bench lane --corner $(CORNER) --plot docs/plots/eye_$(CORNER).png --table
+
+# The link model at one corner and the logic against it (no transistor lane run).
+model: setup
+	$(PYTHON) -m comet.lane --bench model --corner $(CORNER)
 
 lane-behavioural: setup
 	$(PYTHON) -m comet.lane --corner $(CORNER) --behavioural all
@@ -42,6 +47,18 @@ channel:
 
 sizing:
 	$(PYTHON) -m comet.sizing
+
+# The logic bench's committed link-model parameter sets, one corner a run (comet/params/<corner>.json)
+params:
+	$(PYTHON) -m comet.paramgen --corner $(CORNER)
+
+# Jitter tolerance, training trace and the ss bathtub (docs/plots)
+trainplots:
+	$(PYTHON) -m comet.trainplots
+
+# Crossed corners (outside CI): one ngspice at a time, about an hour; writes docs/crossed-corners.md
+crossed: setup
+	$(PYTHON) -m comet.crossed
 
 clean:
 	rm -rf build

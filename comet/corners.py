@@ -65,3 +65,44 @@ def header_text(corner: str, seed: int | None = None) -> str:
         lines.append(f".option seed={int(seed)}")
     lines += [f".temp {c.temp:g}", f".param vdd={c.vdd:g}"]
     return "\n".join(lines) + "\n"
+
+
+def header_for(process: str, vdd: float, temp: float, rescap: str, seed: int | None = None,
+               label: str | None = None) -> str:
+    """Model header for any process, supply, temperature and passive corner ("nom", "high", "low").
+
+    The same form as header_text, for conditions that are not one of CORNERS (the crossed corners of
+    comet.crossed). With a seed (1 or more) the kit's mismatch is on (MC_MM_SWITCH=1, the kit's `_mm`
+    sections) and `.option seed` fixes the draw, as a sign-off sample does; without one it is off.
+    """
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"unknown process {process!r}")
+    if rescap not in ("nom", "high", "low"):
+        raise ValueError(f"unknown passive corner {rescap!r}; known: nom, high, low")
+    d = combined_dir()
+    rr = "typical" if rescap == "nom" else rescap
+    mm = 1 if seed is not None else 0
+    lines = [
+        f"* {label or process} ({process}, {vdd:g} V, {temp:g} C, passives {rescap}"
+        + (f", mismatch seed {int(seed)})" if seed is not None else ")"),
+        f".param MC_MM_SWITCH={mm}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {d}/continuous/parameters_fet_{process}.spice",
+        f".include {d}/continuous/parameters_res_{rescap}.spice",
+        f".include {d}/continuous/parameters_cap_{rescap}.spice",
+    ]
+    for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {d}/continuous/models_{m}.spice")
+    lines += [
+        f".include {d}/corners/{process}.spice",
+        f".include {d}/corners/{process}/specialized_cells.spice",
+        f".include {d}/rescap/res_{rr}__cap_{rr}.spice",
+        f".include {d}/rescap/res_{rr}__cap_{rr}__lin.spice",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"

@@ -373,6 +373,9 @@ BAL_CYCLES = 100          # balance deck: clock cycles a ramp
 BAL_MID_MV = 20.0         # the mid-code probes' ramp: +-20 mV (offset plus half an LSB)
 
 
+BAL_FLIPS = 3              # decisions out of place allowed next to the balance, each a ramp step of span / BAL_CYCLES
+
+
 def balance(su, cm, trim_v, thr_v):
     """Input differential u (V) that each probe slicer's code adds to its decision, from the input
     where the decision turns 0 -> 1 on a slow ramp (u = -input there).
@@ -427,9 +430,17 @@ def balance(su, cm, trim_v, thr_v):
         if dec[0] or not dec[-1]:
             raise LaneError(f"corner {su.corner}, deck {su.workdir / 'balance.sp'}: slicer {kind}{c} "
                             f"did not turn 0 -> 1 from {lo * 1e3:.0f} to {hi * 1e3:.0f} mV")
-        first1 = int(np.argmax(dec))
-        if not np.all(dec[first1:]):
-            raise LaneError(f"corner {su.corner}: slicer {kind}{c} decided 0 after 1 on a rising ramp")
+        # the turning point: the cycle that best splits the ramp into 0s before and 1s after (the
+        # fewest decisions on the wrong side). Near balance a decision may go either way (ff, trim
+        # 63: one 1 before the last 0); more than BAL_FLIPS decisions out of place, or any far from
+        # the turning point, is not a balance and fails.
+        d = dec.astype(int)
+        wrong = np.cumsum(np.concatenate([[0], d])) + (np.sum(1 - d) - np.cumsum(np.concatenate([[0], 1 - d])))
+        first1 = int(np.argmin(wrong))
+        out = np.nonzero(d != (np.arange(len(d)) >= first1))[0]
+        if len(out) > BAL_FLIPS or (len(out) and np.max(np.abs(out - first1)) > BAL_FLIPS):
+            raise LaneError(f"corner {su.corner}: slicer {kind}{c} decided {len(out)} times against "
+                            f"the ramp, up to {np.max(np.abs(out - first1))} cycles from its turn")
         u.append(-(vin[first1 - 1] + vin[first1]) / 2)
     return probes, np.array(u)
 

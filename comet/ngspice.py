@@ -40,17 +40,20 @@ def run(deck_text: str, workdir: Path, name: str, corner: str) -> str:
         env["SPICE_USERINIT_DIR"] = str(workdir)
     where = f"corner {corner}, deck {deck}"
     try:
+        # stdout and stderr apart: merged, a solver note on stderr (e.g. 'Starting dynamic gmin
+        # stepping') can land inside a line that the deck echoes on stdout and garble its number
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     except OSError as e:
         raise SimulationError(f"ngspice could not be started ({where}): {e}") from None
-    log.write_text(proc.stdout)
+    text = proc.stdout + ("\n" + proc.stderr if proc.stderr else "")
+    log.write_text(text)
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} ({where}); see {log}")
-    for line in proc.stdout.splitlines():
+    for line in text.splitlines():
         if ERROR_LINE.search(line) and not BENIGN.search(line):
             raise SimulationError(f"ngspice reported '{line.strip()}' ({where}); see {log}")
-    return proc.stdout
+    return text
 
 
 def control_block(lines, klu=False):

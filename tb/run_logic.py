@@ -5,8 +5,9 @@ Suites: each tb/test_<module>.py runs against top <module> (rtl/<module>.sv), bu
 rtl/; prbs7_check also runs with narrow counters. Every rtl/<module>.sv is linted as a top (Verilator
 -Wall) and synthesised as a top (Yosys, generic cells: no errors, `check` clean, no latches).
 
-Usage, from the repository root: python3 tb/run_logic.py [--keep]
-Prints one line per test, then `N passed, M failed`, `tests = N` and `failures = M` as the last two
+Usage, from the repository root: python3 tb/run_logic.py [--keep] [--only SUITE,SUITE]
+--only runs those suites alone, without lint and synthesis (the planted CDR fault of the sign-off
+runs the CDR's own suites this way). Prints one line per test, then `N passed, M failed`, `tests = N` and `failures = M` as the last two
 lines. Exits non-zero if any test fails or a tool is missing. Builds in a temporary folder (kept and
 named with --keep), never in the source tree.
 """
@@ -138,7 +139,23 @@ def run_synth(work, top, sources):
 
 
 def main():
-    keep = "--keep" in sys.argv[1:]
+    argv = sys.argv[1:]
+    keep = "--keep" in argv
+    only = None
+    if "--only" in argv:
+        k = argv.index("--only")
+        if k + 1 >= len(argv):
+            print("--only needs a comma list of suites")
+            print("tests = 0")
+            print("failures = 1")
+            return 2
+        only = set(argv[k + 1].split(","))
+        unknown = only - {sname for sname, *_ in suites()}
+        if unknown:
+            print(f"--only: no suite {', '.join(sorted(unknown))}")
+            print("tests = 0")
+            print("failures = 1")
+            return 2
     missing = [t for t in ("iverilog", "vvp", "verilator", "yosys") if shutil.which(t) is None]
     runner_cls = None
     if not missing:
@@ -158,12 +175,14 @@ def main():
     results = []
     try:
         for suite in suites():
-            results += run_suite(runner_cls, work, suite)
+            if only is None or suite[0] in only:
+                results += run_suite(runner_cls, work, suite)
         sources = rtl_sources()
-        for src in sources:
-            results.append(run_lint(work, os.path.basename(src)[:-len(".sv")], sources))
-        for src in sources:
-            results.append(run_synth(work, os.path.basename(src)[:-len(".sv")], sources))
+        if only is None:
+            for src in sources:
+                results.append(run_lint(work, os.path.basename(src)[:-len(".sv")], sources))
+            for src in sources:
+                results.append(run_synth(work, os.path.basename(src)[:-len(".sv")], sources))
     finally:
         if keep:
             print(f"build folder kept: {work}", file=sys.stderr)

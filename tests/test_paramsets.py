@@ -47,3 +47,14 @@ def test_digest_follows_the_files(tmp_path):
     assert d1 != paramgen.digest((8, 9), tmp_path)
     (tmp_path / "blocks" / "levels" / "l.spice").write_text("* l\n")
     assert d1 != paramgen.digest((8, 8), tmp_path)
+
+
+def test_ctle_offset_bench_runs_at_the_register_defaults():
+    """benches/ctle_offset.sp measures the CTLE's offset at the codes a part starts with (the
+    register defaults of rtl/regs.sv), the codes its row (ctle_offset) is about."""
+    import re
+    from comet import paramgen
+    text = (paramgen.ROOT / "benches" / "ctle_offset.sp").read_text()
+    m = re.search(r"^\.param code1=(\d+) code2=(\d+)\s*$", text, re.M)
+    assert m, "no `.param code1=N code2=M` line in benches/ctle_offset.sp"
+    assert (int(m.group(1)), int(m.group(2))) == paramgen.default_ctle()
