@@ -55,14 +55,14 @@ module prbs7_check #(
     end
   endfunction
 
-  // Generator state after word w (bit 0 earliest): its last 7 bits.
-  function automatic logic [6:0] state_after(input logic [15:0] w);
-    for (int k = 0; k < 7; k++) state_after[k] = w[15-k];
+  // Generator state after a word (bit 0 earliest): its last 7 bits.
+  function automatic logic [6:0] state_after(input logic [15:0] word);
+    for (int k = 0; k < 7; k++) state_after[k] = word[15-k];
   endfunction
 
-  // A word is a PRBS7 word if w[i] = w[i-6] ^ w[i-7] for i = 7..15.
-  function automatic logic is_prbs_word(input logic [15:0] w);
-    return (w[15:7] ^ w[9:1] ^ w[8:0]) == 9'd0;
+  // A word is a PRBS7 word if word[i] = word[i-6] ^ word[i-7] for i = 7..15.
+  function automatic logic is_prbs_word(input logic [15:0] word);
+    return (word[15:7] ^ word[9:1] ^ word[8:0]) == 9'd0;
   endfunction
 
   function automatic logic [4:0] ones16(input logic [15:0] v);

@@ -103,14 +103,8 @@ def run_suite(runner_cls, work, suite):
     return [(f"{name}.{n}", ok, m) for n, ok, m in got]
 
 
-# Verilator copies the top's ports into its top scope, so a function argument named like a port of
-# the top is reported as hiding it, in any module below. comet_rx_logic's interpolator port `w` (fixed
-# by the interface) meets the `w` word arguments of prbs7_check's and offset_cal's functions: this
-# waiver, for that top only, takes out that one name and nothing else.
-LINT_WAIVERS = {
-    "comet_rx_logic": ['lint_off -rule VARHIDDEN -file "*" '
-                       '-match "*hides declaration in upper scope: \'w\'"'],
-}
+# Lint waivers, top by top (none at present): Verilator configuration lines.
+LINT_WAIVERS = {}
 
 
 def run_lint(work, top, sources):

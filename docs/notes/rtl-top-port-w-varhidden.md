@@ -13,3 +13,6 @@ the warnings.
 **Fix.** The port keeps its name. `tb/run_logic.py` gives the lint of the top `comet_rx_logic` a
 Verilator configuration that waives VARHIDDEN for the name `w` only; every other warning still fails.
 Renaming those function arguments (for example to `word`) in the two files would let the waiver go.
+
+**Later.** The function arguments of prbs7_check and offset_cal were renamed (`word`), and the waiver
+left `tb/run_logic.py`: `verilator --lint-only -Wall --top-module comet_rx_logic rtl/*.sv` is clean.
