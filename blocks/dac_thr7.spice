@@ -24,8 +24,11 @@
 *   zero (code 64, half an LSB, no mismatch) -1.4 / -1.5 / -1.4 mV.
 *   Error slicer's untrimmed offset under mismatch (16 copies at code 64, seed 1): 15.3 / 15.5 / 15.5
 *   mV rms, largest 26.6 / 26.7 / 27.1 mV (seed 2024 gave 11.4 / 11.7 / 11.4: 16 copies pin sigma to
-*   about +-20 %); with h0 at the CTLE defaults 13/13 (157.7 / 193.7 / 115.2 mV) the headroom
+*   about +-20 %); with h0 at CTLE codes 13/13 (157.7 / 193.7 / 115.2 mV) the headroom
 *   (span - h0 - 4 sigma) / largest step is 19.3 / 13.6 / 24.1 codes (design review P1: >= 8).
+*   The register defaults are now 12/12 (13/13 over-equalised the pulse and moved the CDR's lock
+*   75 ps early: docs/notes/ctle-default-codes-h0.md); the thr bench's figures at 12/12 are those
+*   of the sign-off run, in the datasheet.
 *   The first try (a = 0.23) gave +-354.6 mV at ss, over the +-350 mV the architecture allows.
 * One resistor width throughout, so a, vd and the common mode are ratios and hold at every corner.
 * R = 100.5 kohm (l = 100 um, 995 ohm/um + 0.96 kohm of heads). Rup 40.3 k (l 39.5), Rdn 90.3 k

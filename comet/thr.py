@@ -50,8 +50,7 @@ from comet import corners, lane, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 # The CTLE codes are the register defaults (CTLE1_INIT, CTLE2_INIT of rtl/regs.sv), the same at every
-# corner: a part does not know its corner. 13/13 holds h0 in 110 to 200 mV at tt, ss and ff
-# (docs/notes/ctle-default-codes-h0.md).
+# corner: a part does not know its corner. 12/12 (docs/notes/ctle-default-codes-h0.md).
 R_CTLE2 = 428          # ctle2's load resistance a side: the source resistance the slicers see
 N_MC = 16              # error-slicer copies in the mismatch deck
 MC_SEED = 1            # fixed seed of the mismatch deck, the same in and out of a sign-off run

@@ -73,8 +73,8 @@ module regs (
   input  wire  [31:0] st_errors
 );
 
-  localparam logic [3:0] CTLE1_INIT = 4'd13;      // register defaults, every corner
-  localparam logic [3:0] CTLE2_INIT = 4'd13;
+  localparam logic [3:0] CTLE1_INIT = 4'd12;      // register defaults, every corner
+  localparam logic [3:0] CTLE2_INIT = 4'd12;
   localparam logic [15:0] SETTLE_INIT = 16'd32768;   // x 32: 2^20 ck125 cycles
   localparam logic [15:0] TO_CAL_INIT = 16'd16;      // x 64: 1024 cycles
   localparam logic [15:0] TO_ACQ_INIT = 16'd1024;    // x 64: 65536 cycles

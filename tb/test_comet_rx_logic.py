@@ -58,7 +58,7 @@ async def read(dut, addr):
 @cocotb.test()
 async def top_reset_defaults_and_registers(dut):
     """After reset: ck125 runs at ck250 / 2, the register port reads and writes on it, the codes
-    are at their defaults (CTLE 13 and 13, trims 32, thresholds 64, interpolator code 0, cal 0), and
+    are at their defaults (CTLE 12 and 12, trims 32, thresholds 64, interpolator code 0, cal 0), and
     the sequencer counts SETTLE."""
     await start(dut)
     await RisingEdge(dut.ck125)
@@ -71,10 +71,10 @@ async def top_reset_defaults_and_registers(dut):
                                                    "thr_e", "thr_o", "pi_code", "cal", "isgn",
                                                    "qsgn", "w", "ready", "fault", "state",
                                                    "fault_cause")}
-    assert got == {"ctle1_code": 13, "ctle2_code": 13, "trim_e": 32, "trim_o": 32, "thr_e": 64,
+    assert got == {"ctle1_code": 12, "ctle2_code": 12, "trim_e": 32, "trim_o": 32, "thr_e": 64,
                    "thr_o": 64, "pi_code": 0, "cal": 0, "isgn": 0, "qsgn": 0, "w": 0xFFFF,
                    "ready": 0, "fault": 0, "state": SETTLE, "fault_cause": 0}, got
-    assert await read(dut, A_CTLE) == 0xDD
+    assert await read(dut, A_CTLE) == 0xCC
     assert await read(dut, A_SETTLE) == 0x8000
     assert await read(dut, A_STATUS) & 0x7 == SETTLE
     await write(dut, A_CTLE, 0x3C)

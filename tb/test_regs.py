@@ -10,7 +10,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 # address: (name, reset value, writable mask) -- the map of rtl/README.md
 MAP = {
     0: ("CTRL", 0x0000, 0x003F),
-    1: ("CTLE", 0x00DD, 0x00FF),
+    1: ("CTLE", 0x00CC, 0x00FF),
     2: ("PI", 0x0000, 0x3F3F),
     3: ("TRIM", 0x2020, 0x3F3F),
     4: ("THR", 0x4040, 0x7F7F),
@@ -74,13 +74,13 @@ async def read(dut, addr):
 
 @cocotb.test()
 async def registers_reset_values(dut):
-    """Every register reads its documented reset value; CTLE codes 13 and 13, SETTLE 2^20 cycles."""
+    """Every register reads its documented reset value; CTLE codes 12 and 12, SETTLE 2^20 cycles."""
     await start(dut)
     for addr, (name, reset, _) in MAP.items():
         assert await read(dut, addr) == reset, (name, hex(await read(dut, addr)))
     for addr in READ_ONLY:
         assert await read(dut, addr) == 0, addr           # status inputs all 0
-    assert int(dut.ctle1_code.value) == 13 and int(dut.ctle2_code.value) == 13
+    assert int(dut.ctle1_code.value) == 12 and int(dut.ctle2_code.value) == 12
     assert int(dut.settle_count.value) * 32 == 1 << 20
     dut.psel.value = 0
     await ReadOnly()

@@ -257,7 +257,7 @@ pwrite = 1); pready is always 1; prdata is the addressed register while psel = 1
 | addr | name | bits (reset) |
 |---|---|---|
 | 0 | CTRL | 0 ovr_pi_en, 1 ovr_trim_en, 2 ovr_thr_en, 3 ovr_cal_en, 4 ovr_cal (cal's value when overridden), 5 prbs_order (all 0); 8 recal, 9 restart: write 1 for a one-cycle request, read 0 |
-| 1 | CTLE | 3:0 ctle1_code (13), 7:4 ctle2_code (13): `CTLE1_INIT`, `CTLE2_INIT` in regs.sv, the same at every corner (h0 inside 110 to 200 mV at tt, ss and ff: docs/notes/ctle-default-codes-h0.md) |
+| 1 | CTLE | 3:0 ctle1_code (12), 7:4 ctle2_code (12): `CTLE1_INIT`, `CTLE2_INIT` in regs.sv, the same at every corner (docs/notes/ctle-default-codes-h0.md) |
 | 2 | PI | 5:0 override code (0), 13:8 code_init, cdr_mm's start code (0) |
 | 3 | TRIM | 5:0 trim_e override (32), 13:8 trim_o override (32) |
 | 4 | THR | 6:0 thr_e override (64), 14:8 thr_o override (64) |

@@ -1,4 +1,4 @@
-# ctle: the main cursor left R4's window at codes 8/8; register defaults 13/13 (design review R4, P1)
+# ctle: the main cursor left R4's window at codes 8/8; register defaults 13/13, then 12/12 (design review R4, P1)
 
 **Failure.** With both CTLEs at code 8 the main cursor at the data-slicer input was 231 / 268 / 178 mV
 at tt / ss / ff (lane bench, schematic): over the 110 to 200 mV that design review R4 sets, and at ss,
@@ -38,3 +38,27 @@ rather than an RC product); not done here. The lane bench still picks its own CT
 candidates (15/15, 12/12, 8/8, 15/8), which do not hold the register default 13/13.
 The register defaults themselves are CTLE1_INIT and CTLE2_INIT of rtl/regs.sv (8 and 8 when this was
 written); the thr bench reads them from there, so it judges 13/13 only once they say 13.
+
+**Second failure: 13/13 over-equalised the pulse.** With the register defaults at 13/13 the model
+bench at ff (`signoff sim signoff/comet_rx.toml model --corner ff`, schematic) gave ber_decades =
+11.6 at +200 ppm, under the specification's 12: the RTL CDR locked 102 ps before the best-eye phase
+(eye 126 mV there against 164 mV at the best phase). **Cause.** At 13/13 the pulse at the slicer has
+a negative first post-cursor (h+1 = -16.5 / -18.0 / -11.0 mV at tt / ss / ff against h-1 = 0.3 /
+2.8 / 0.1 mV at the best phase), and a sign-sign Mueller-Muller loop settles where h+1 = h-1: 73 to
+76 ps early at every corner. A scan of CTLE codes (linkparams' pulse at each code, the committed
+parameter set otherwise; build/lead/ctlescan, schematic) gave, for the static MM lock point against
+the best phase, and h0 at tt / ss / ff:
+
+| ctle1/ctle2 | h0 tt / ss / ff (mV) | MM lock - best (ps) tt / ss / ff | worst-case eye at the lock, ss / ff (mV) |
+|---|---|---|---|
+| 11/11 | 182 / 221 / 138 | -4 / -10 / -5 | 322 / 222 |
+| 12/12 | 171 / 208 / 126 | -27 / -24 / -3 | 264 / 204 |
+| 13/13 | 156 / 193 / 115 | -73 / -76 / -76 | 215 / 146 |
+| 11/13 | 167 / 204 / 123 | -37 / -37 / -20 | 248 / 189 |
+
+**Fix.** Register defaults 12/12. h0 at ss is 208 mV, 4 % over R4's 200 mV window (a budget, kept
+as the project's row h0_window and listed as missed); what the window is for, dLev's headroom in the
+threshold DAC (P1), holds: (325.9 - 208.2 - 4 x 15.5) / 5.19 = 10.7 codes at ss by the thr bench's
+13/13 span and sigma (the sign-off run's thr bench gives the figure at 12/12). 11/11 would put h0 at
+ss to 221 mV and the headroom to about 8 codes. The way to meet both is still a data path whose
+in-band gain moves less between ss and ff.
