@@ -31,11 +31,10 @@ logic:
 signoff:
 	signoff run signoff/comet_rx.toml
 
-# The test command (.ci/run calls it): unit tests, logic tests, then the sign-off run, then the
-# list of what is not met yet.
+# The test command (.ci/run calls it): unit tests, then the sign-off run (its bench `logic` runs the
+# logic tests, tb/run_logic.py), then the list of what is not met yet.
 test: setup
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) tb/run_logic.py
 	signoff run signoff/comet_rx.toml
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending

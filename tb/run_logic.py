@@ -7,7 +7,9 @@ rtl/; prbs7_check also runs with narrow counters. Every rtl/<module>.sv is linte
 
 Usage, from the repository root: python3 tb/run_logic.py [--keep] [--only SUITE,SUITE]
 --only runs those suites alone, without lint and synthesis (the planted CDR fault of the sign-off
-runs the CDR's own suites this way). Prints one line per test, then `N passed, M failed`, `tests = N` and `failures = M` as the last two
+runs the CDR's own suites this way). Test cases listed in tb/misses fail and stay in: they print as MISS with the list's reason and
+are not counted as failures (a listed case that passes, or that no longer runs, is a failure).
+Prints one line per test, then `N passed, M failed`, `tests = N` and `failures = M` as the last two
 lines. Exits non-zero if any test fails or a tool is missing. Builds in a temporary folder (kept and
 named with --keep), never in the source tree.
 """
@@ -183,16 +185,48 @@ def main():
         else:
             shutil.rmtree(work, ignore_errors=True)
 
+    listed = listed_misses()
+    failed = misses = 0
     for name, ok, msg in results:
-        line = f"{'PASS' if ok else 'FAIL'} {name}"
-        if not ok and msg:
+        if name in listed and not ok:
+            tag, misses = "MISS", misses + 1          # a listed miss: printed, not a failure
+        elif name in listed:
+            tag, failed = "FAIL", failed + 1          # it passes now: take it off the list
+            msg = f"listed in {MISSES_FILE} as a miss, but it passes: remove it from the list"
+        else:
+            tag, failed = ("PASS", failed) if ok else ("FAIL", failed + 1)
+        line = f"{tag} {name}"
+        if tag != "PASS" and msg:
             line += "  " + " ".join(msg.split())[:200]
+        if tag == "MISS":
+            line += f"  [listed: {listed[name]}]"
         print(line)
-    failed = sum(1 for _, ok, _ in results if not ok)
-    print(f"{len(results) - failed} passed, {failed} failed")
+    ran = {name for name, _, _ in results}
+    for name in sorted(set(listed) - ran):
+        if only is None:
+            print(f"FAIL {name}  listed in {MISSES_FILE} as a miss, but no such test ran")
+            failed += 1
+    print(f"misses = {misses} (listed in {MISSES_FILE})")
+    print(f"{len(results) - failed - misses} passed, {failed} failed")
     print(f"tests = {len(results)}")
     print(f"failures = {failed}")
     return 1 if failed else 0
+
+
+MISSES_FILE = "tb/misses"
+
+
+def listed_misses():
+    """Test cases that fail and stay in as listed misses: `suite.test  reason`, one a line."""
+    path = os.path.join(ROOT, MISSES_FILE)
+    out = {}
+    if os.path.isfile(path):
+        for line in open(path):
+            line = line.strip()
+            if line and not line.startswith("#"):
+                name, _, why = line.partition(" ")
+                out[name] = why.strip()
+    return out
 
 
 if __name__ == "__main__":

@@ -62,7 +62,43 @@ with the tool's start-up file and a 5 ps maximum step (`build/cal/s4_5pe`), read
 22 / 37 and residuals 9.97 / 6.48 mV (old deck 9.95 / 6.43), at 507 CPU-s. So at 20 ps the bench
 reads high by up to about 1.2 mV: on the safe side here, but not a proof of that in general.
 
+**Second cut, for CI (cost): tried, not adopted.** The deck and wrapper of this attempt are parked in
+`build/offfast/new/`; the bench in the tree is the one above. The zero-code search (448 of 1005 ns) judged nothing here, and the
+first 60 ns waited for the DACs. Now: both bisections take 12 steps (400 mV / 2^12: within 0.05 mV of
+the threshold found), still 3 ns and the third decision a step (with the first decision, 1 ns a step,
+tt sample 4 slicer a read 0.6 mV lower: the latch remembers). The wrapper counts ck125 edges from
+offset_cal's start and raises `trimmed` at the edge of the 6th trim step (offset_cal's documented
+timing, no search of its own); the deck checks it and cal = 1 at go + 400 ns, turns the data off,
+releases the slicers' cal itself and bisects from go + 464 ns (go at 96 ns) while offset_cal runs on with its trims,
+whose 12 bits are checked not to move until the last decision. The wait after the last code change
+is 64 ns: at 32 ns, tt sample 3 slicer b (code 16) read 5.62 mV against 6.30 at 64 and 232 ns (and
+6.01 at 132 ns: the readings scatter by about 0.3 mV with the time-point history). The step stays
+20 ps, but the residual bisection runs at trtol 1 (`set xtrtol=1`: ngspice applies it again at each
+resume); trtol 7 elsewhere. Rejected: no step limit during the search (`set nostepsizelimit`, read at
+each resume) cost 88 CPU-s but moved tt sample 2 slicer b from code 26 to 25; a 40 ps step kept tt
+sample 4's codes but read slicer a 0.6 mV high. A first version also started the untrimmed bisection at 6 ns, with offset_cal's reset code preset
+on the DACs' bits in the operating point (kpre, kept: harmless); run `build/offfast/after`, all
+corners, 107 CPU-s a run: at tt and ss the same codes and untrimmed within 0.07 mV of the deck
+before, but at ff the untrimmed read up to 3 mV off, two trims moved one code (ff 1 slicer a 25 to
+24, ff 3 slicer b 15 to 14) and the row failed (13.92 mV at ff 3, 13.82 at ff 4): something at ff
+and -40 C settles for tens of ns from the operating point. Cause not found; fix: the bisection
+starts at 60 ns again. That version against the deck before (runs `build/cal/final`, same
+deck, reproduced today for tt samples 1, 2 and 4), tt, run `build/offfast/after`: the same codes in all ten slicers; untrimmed within 0.07 mV; residual
+0.05 / 0.24, 2.29 / 6.30, 1.90 / 6.30, 9.62 / 6.30, 2.59 / 2.20 mV against 0.82 / 0.31, 2.36 / 6.92,
+3.04 / 7.43, 11.12 / 7.04, 2.31 / 2.43 (samples 1 to 5). Sample 4 against the 5 ps deck
+(`build/cal/s4_5pe`, 9.97 / 6.48): 0.35 and 0.18 mV lower; the 20 / 10 / 5 ps trend of that deck
+(11.12 / 10.51 / 9.97) points to about 9.5 at no step, so the 5 ps figure is itself not converged.
+At ss (same run, 6 ns start): the same codes in all ten slicers, residual 0.3 to 1.2 mV lower.
+At ff with the 60 ns start (run `build/offfast/after60_ff`): ff 1 slicer a still code 24 (was 25,
+residual 3.37 against 2.14 mV), ff 2 slicer b read 9.13 against 8.39 mV, ff 3 slicer b 10.40
+against 8.39 and ff 4 slicer a 13.72 against 11.51 mV (row missed), each at the same code: at ff
+the trim search's last step and the residual move with the time-point history by more than the
+0.3 mV allowed, so the codes of the deck before are not a proof either. Cost: 219 CPU-s a run for the
+deck before (tt sample 4 by hand today, `build/offfast/x/old20_s4`), 88 for the attempt on the same
+sample, 107 on average over all 15 runs; the ff question is open before it can replace the bench: a 5 ps run of ff sample 4 would say
+whether trtol 1 or the deck before reads that slicer right (11.51 mV at 20 ps is the row's worst).
+
 **Open.** The step against the cost, tt sample 4 deck of `build/cal/final`, slicer a: 20 ps
 11.12 mV (217 CPU-s a run on average there), 10 ps 10.51 mV (284 CPU-s, `build/cal/s4_10pe`), 5 ps 9.97 mV
-(507 CPU-s): the lead's call. The zero-code search (7 of 13 steps, 448 of 1005 ns) is the bench's largest part and
-judges nothing here; it runs because cal stays 1 until done, as in the lane.
+(507 CPU-s). Taken up in the second cut above; the bench no longer runs offset_cal to done, so its
+done and the zero-code phase are not checked here.
