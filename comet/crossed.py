@@ -364,6 +364,28 @@ def from_logs(crossings, names, benches, state):
         for b in names:
             folder = OUT / c.name / b
             r = {"folder": str(folder.relative_to(ROOT)), "values": {}, "error": "", "cells": [], "seconds": math.nan}
+            if "command" in benches[b]:
+                # a command bench: its header and cells were written first, its printout last
+                head, clog = folder / "header.spice", folder / "command.log"
+                if not head.exists():
+                    continue
+                starts.append(head.stat().st_mtime)
+                cells = folder / "cells.spice"
+                if cells.exists():
+                    r["cells"] = re.findall(r"(?m)^\* The cells: (.*) \(schematics\)", cells.read_text())[0].split(", ")
+                if not clog.exists():
+                    r["error"] = "no command log: the run did not finish"
+                else:
+                    ends.append(clog.stat().st_mtime)
+                    r["seconds"] = clog.stat().st_mtime - head.stat().st_mtime
+                    if f".temp {c.temp:g}" not in head.read_text():
+                        r["error"] = f"the header does not set .temp {c.temp:g}"
+                    else:
+                        r["values"] = values_of(clog.read_text())
+                        if not r["values"]:
+                            r["error"] = f"the command printed no figure; see {r['folder']}/command.log"
+                results[(c.name, b)] = r
+                continue
             deck, log = folder / "run.sp", folder / "run.log"
             if not deck.exists():
                 continue
@@ -416,7 +438,8 @@ def main(argv=None):
     full = not a.crossing and not a.bench
     state = git_state()
     if a.from_logs:
-        names = [b for b in names if any((OUT / c.name / b / "run.sp").exists() for c in crossings)]
+        names = [b for b in names if any((OUT / c.name / b / ("header.spice" if "command" in benches[b]
+                                                              else "run.sp")).exists() for c in crossings)]
         results, started, wall = from_logs(crossings, names, benches, state)
         doc = DOC if full else OUT / "partial.md"
         misses = write_doc(doc, results, rows, benches, crossings, names, started, wall, a.state or state, full)

@@ -22,3 +22,8 @@ another draw (signoff --seed).
 At codes 13/13 (the register defaults that docs/notes/ctle-default-codes-h0.md proposes) the same deck
 gives 12.6 to 14.4 mV at tt / ss / ff over two seeds each (signoff sim, a copy of the deck written with
 --code1 13 --code2 13; not run at the crossed corners).
+
+**Later: met at the new register defaults.** With the CTLE register defaults at 12/12 (more boost,
+less DC gain than 8/8; docs/notes/ctle-default-codes-h0.md) the same deck gives 16.06 mV at ss,
+-40 C and 16.73 mV at ff with passives high (comet.crossed, crossings ss_cold and ff_rchigh, seed 1,
+at commit adf7696; docs/crossed-corners.md): under the 20 mV. No block was changed for it.
