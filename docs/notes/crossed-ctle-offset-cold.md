@@ -1,4 +1,4 @@
-# ctle: offset 3 sigma 21 mV in the cold at ss and at ff with passives high (crossed corners, not mended)
+# ctle: offset 3 sigma 21 mV in the cold at ss and at ff with passives high at codes 8/8 (crossed corners; met at the defaults 12/12)
 
 **Failure.** At ss, 1.71 V, -40 C, passives high, the ctle_offset bench (ctle1 -> ctle2 at codes 8/8,
 64 copies, kit mismatch at seed 1) gives offset_3sigma_mv = 21.20 (7.07 mV rms, largest copy 21.1 mV)
