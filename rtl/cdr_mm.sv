@@ -26,7 +26,9 @@
 // Lock detector: over blocks of 64 words with the loop running, `locked` is set at the end of a
 // block when at least LOCK_MIN_VOTES words voted, |ups - downs| <= LOCK_MAX_BAL for the phase, and
 // the dLev loop's own moves are balanced too (|ups - downs| <= LOCK_MAX_BAL); it is cleared at the
-// end of a block that fails. A dead channel (no data-one bits: no votes) is never locked; a loop
+// end of a block that fails, or whose integral path is beyond 1/4 code a cycle (a rotating phase,
+// about 490 ppm: no false lock at +-2000 ppm). A dead channel (no data-one bits: no votes) is never
+// locked; a loop
 // still slewing (at 0.1 code a cycle and Kp = 1/8, a net 80 % of the votes one way) is not locked;
 // nor is one whose dLev is still ramping from the zero codes, where the phase votes carry no
 // information and balance by chance.
@@ -65,6 +67,10 @@ module cdr_mm (
   localparam int DW = 7 + FD;
   localparam int LOCK_MIN_VOTES = 16;             // of 64 words
   localparam int LOCK_MAX_BAL   = 16;             // |ups - downs| of 64 words
+  // a frequency the loop may lock at: |freq| <= 1/4 code a cycle (about 490 ppm, 2.4 times the
+  // +-200 ppm the lane must hold); beyond it the phase is rotating, not locked (+-2000 ppm learns
+  // freq at its rail, and the vote balance alone declared a false lock there)
+  localparam logic signed [FW-1:0] FREQ_LOCK = FW'(1 << (FP - 2));
 
   localparam logic signed [FW-1:0] FREQ_MAX = FW'((1 << FP) - 1);
   localparam logic signed [FW-1:0] FREQ_MIN = -FREQ_MAX;
@@ -148,6 +154,8 @@ module cdr_mm (
   logic [6:0]        n_votes_n;
   logic signed [7:0] bal_n, bal_abs;
   logic signed [7:0] dbal, dbal_n, dbal_abs;     // dLev moves, up - down, -64..64
+  logic signed [FW-1:0] freq_abs;
+  assign freq_abs = (freq_n < 0) ? -freq_n : freq_n;
 
   always_comb begin
     n_votes_n = n_votes + 7'(up | dn);
@@ -197,7 +205,7 @@ module cdr_mm (
         blk <= blk + 6'd1;
         if (blk == 6'd63) begin
           locked  <= (n_votes_n >= 7'(LOCK_MIN_VOTES)) && (bal_abs <= 8'(LOCK_MAX_BAL)) &&
-                     (dbal_abs <= 8'(LOCK_MAX_BAL));
+                     (dbal_abs <= 8'(LOCK_MAX_BAL)) && (freq_abs <= FREQ_LOCK);
           n_votes <= '0;
           bal     <= '0;
           dbal    <= '0;

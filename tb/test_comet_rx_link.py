@@ -274,19 +274,21 @@ async def fault_stuck_slicer_cal_out_of_range(dut):
     assert [x for _, x in seen][-2:] == [CAL, FAULT], seen
 
 
-# +-2000 ppm: the documented outcomes of an offset the loop cannot follow, by direction (run
-# link_faults1 of build/jtol, seed 11): +2000 ppm, the votes stay one way while the integral path
-# ramps (0.70 code a cycle at the time-out), cdr_mm never declares lock: FAULT 3. -2000 ppm, the
-# integral path does not ramp (0.02 code a cycle): the sampling phase turns through the UI about
-# every 31 cycles, a 64-word block sees it turn twice and its votes balance, so cdr_mm declares lock;
-# TRACK's PRBS lock does not hold, each loss goes back to ACQUIRE, and the fourth is FAULT 6.
-FAR_PPM_CAUSE = {2000.0: CAUSE_NO_CDR_LOCK, -2000.0: CAUSE_LOCK_LOST}
+# +-2000 ppm: an offset the loop cannot follow ends in FAULT, never READY, with one of two causes.
+# Where the integral path ramps (the votes stay one way), cdr_mm never declares lock (its detector
+# also refuses an integral path beyond 1/4 code a cycle): FAULT 3. Where it does not ramp, the
+# sampling phase slips through the UI every few tens of cycles, a 64-word block sees it turn and its
+# votes balance, so the vote-balance detector can declare lock; TRACK's PRBS lock then does not hold,
+# each loss goes back to ACQUIRE, and the fourth is FAULT 6. Which of the two a direction takes
+# depends on the corner's pulse and the seed (seen: +2000 ppm cause 3 and -2000 ppm cause 6 at the
+# first tt set, the reverse at tt, ss and ff with the 12/12 sets before the integral-path bound).
+FAR_PPM_CAUSES = (CAUSE_NO_CDR_LOCK, CAUSE_LOCK_LOST)
 
 
 async def far_ppm(dut, ppm):
     """+-2000 ppm is 1.024 codes a ck125 cycle: beyond the integral path's span (freq saturates at
     1 - 2^-16 code a cycle) and pi_decode's one step a cycle (rtl/README.md, cdr_mm). The lane never
-    reaches READY and ends in FAULT, with the cause of FAR_PPM_CAUSE (ACQUIRE's time-out 64 units,
+    reaches READY and ends in FAULT, with a cause of FAR_PPM_CAUSES (ACQUIRE's time-out 64 units,
     4096 cycles: the integral path reaches full scale in 2048 votes)."""
     link = model.Link(params(), ppm=ppm, seed=SEED)
     seen = []
@@ -299,16 +301,16 @@ async def far_ppm(dut, ppm):
                                   "cdr_freq_code_per_cycle": freq})
     assert fault and not ready, f"{ppm:+g} ppm: no FAULT in {n} cycles: {s}, states {seen}"
     assert READY not in [x for _, x in seen], f"{ppm:+g} ppm: READY reached: {seen}"
-    assert s["fault_cause"] == FAR_PPM_CAUSE[ppm], f"{ppm:+g} ppm: cause {s['fault_cause']}, {seen}"
+    assert s["fault_cause"] in FAR_PPM_CAUSES, f"{ppm:+g} ppm: cause {s['fault_cause']}, {seen}"
 
 
 @cocotb.test()
-async def fault_plus_2000ppm_no_cdr_lock(dut):
+async def fault_plus_2000ppm_no_lock(dut):
     await far_ppm(dut, 2000.0)
 
 
 @cocotb.test()
-async def fault_minus_2000ppm_lock_lost_too_often(dut):
+async def fault_minus_2000ppm_no_lock(dut):
     await far_ppm(dut, -2000.0)
 
 

@@ -5,9 +5,11 @@ short cable, on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the signal f
 clamps and a 100 Ω termination, through two source-degenerated CTLE stages, to four StrongARM slicers
 clocked at half rate by a 64-code phase interpolator, and deserialises it to a 16-bit word at 125 MHz.
 The analog blocks are hand-written SPICE subcircuits sized from gm/ID and delay tables; the logic is
-synthesisable SystemVerilog. This is the first cut of the whole lane: every block of the data path is
-a working transistor circuit, not yet polished or drawn, and the codes it runs with are not yet the
-logic's (see `signoff/pending`).
+synthesisable SystemVerilog. The lane trains itself: the logic (offset calibration, a baud-rate
+Mueller-Muller CDR with dLev tracking, a bring-up sequencer, registers) is run against a bit-by-bit link
+model built from each corner's own simulations, and the transistor lane runs with the codes the logic
+applied at READY. Every block is a working transistor circuit, not yet polished or drawn (see
+`signoff/pending`).
 
 ## Block diagram
 
@@ -19,43 +21,51 @@ bench Tx 1.0 Vppd, 50 ohm, 30 ps ─ 100 nF ─ 100 fF ─ stripline RLGC, 14 dB
                   ├─ sa_latch+dac_trim6 (data odd, ck180)  ─ deser4 ─┤
                   └─ sa_latch+dac_thr7  (error odd, ck180) ─ deser4 ─┘
  bench 1 GHz I/Q ─ pi ─ clkbuf ─ ck0 / ck180 (CMOS)     clkdiv4: ld0, ld180, ck250
- logic (SystemVerilog): gearbox_2to1 · prbs7_check · pi_decode  (offset_cal, cdr_mm, bringup_seq, regs: not yet)
+ logic (SystemVerilog, comet_rx_logic): gearbox_2to1 · prbs7_check · offset_cal · cdr_mm (mm_pd) · pi_decode
+                                        · bringup_seq · regs  →  codes back to the analog blocks
 ```
 
 ## Results
 
 Figures from the sign-off run of this revision (`signoff run signoff/comet_rx.toml`, inside `.ci/run`
-on a clean clone), all on the **schematic** of the twelve transistor blocks (nothing is drawn or extracted yet). The lane runs with
-CTLE and interpolator codes that the lane bench picks from its own pulse response and clock-path
-table, and with trims and thresholds at mid code: not yet the logic's codes. The full table, block by
-block, is in [docs/datasheet.md](docs/datasheet.md).
+on a clean clone), all on the **schematic** of the twelve transistor blocks (nothing is drawn or
+extracted yet). *Model* marks a figure of the link model (built in the same run from the corner's
+simulations, with the RTL logic against it); the others are transistor runs. The CTLE codes are the
+register defaults (12/12, the same at every corner); the interpolator code, trims and thresholds are
+the ones the logic applied at READY against the corner's model. The full table, block by block, is in
+[docs/datasheet.md](docs/datasheet.md).
 
 | row | figure (tt / ss / ff) | limit | run | state |
 |---|---|---|---|---|
-| PRBS7 through the 14 dB channel | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met; codes not yet the logic's |
-| eye height at the data-slicer input | 382 / **417** / 275 mVppd | >= 80 at ss, extracted | lane bench | met on the schematic |
-| energy per bit (stretch) | **6.6** / 5.7 / 7.9 pJ | <= 15 at tt | lane bench | met |
-| residual data-slicer offset, worst of two slicers, 5 seeds | 9.9 / 8.0 / 9.7 mV | <= 12 | offset bench | met on the schematic (second attempt; first: 13.6 mV at ff) |
-| untrimmed data-slicer offset, 5 seeds (reported) | up to 44.3 / 43.2 / 44.5 mV | | offset bench | reported |
-| on-die capacitance at each pad | 93.0 / 98.7 / 87.0 fF | <= 120, extracted | pad bench | met on the schematic |
-| differential return loss, 10 MHz to 1 GHz | 30.1 / 21.7 / 20.3 dB | >= 12, extracted | pad bench | met on the schematic |
+| PRBS7 through the 14 dB channel, logic's codes | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met |
+| eye height at the data-slicer input | 266 / **303** / 216 mVppd | >= 80 at ss, extracted | lane bench | met on the schematic |
+| model against transistors on eye height | 2.9 / 5.5 / 2.7 % | <= 20 % | lane bench (model and transistors) | met |
+| error rate at +-200 ppm, -log10 | **19.8** / 34.7 / 39.0 | >= 12 | model bench (model) | met |
+| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met (the logic's energy not included) |
+| residual data-slicer offset with the logic's trims, worst of two, 5 seeds | 11.1 / 9.4 / **11.5** mV | <= 12 | offset bench (offset_cal through d_cosim) | met, with little margin (pending offset_ff_step) |
+| untrimmed data-slicer offset, 5 seeds (reported) | up to 45.0 / 43.8 / 44.3 mV | | offset bench | reported |
+| on-die capacitance at each pad | 93.0 / **98.7** / 87.0 fF | <= 120, extracted | pad bench | met on the schematic |
+| differential return loss, 10 MHz to 1 GHz | 30.1 / 21.7 / **20.3** dB | >= 12, extracted | pad bench | met on the schematic |
 | CTLE boost at 1 GHz, code 15 | 17.6 dB at ss | >= 12 at ss | ctle bench | met |
 | interpolator largest / smallest step | 21.8 / 11.3 ps at ss | <= 30 / >= 0 at ss | pi bench | met |
-| logic tests | 25 run, 0 failed | >= 6, 0 failed | logic bench | met, but only for the three modules built |
-| model: eye agreement, error rate at +-200 ppm | | <= 20 %, >= 12 decades | | not built |
+| logic tests | see the sign-off run's logic bench | >= 6, 0 failed | logic bench | met, with listed misses (tb/misses) |
 | flow: setup and hold slack, DRC | | >= 0, >= 0, 0 | | not built |
 | HBM peak, clamp leakage, front-end area (reported) | | | | not built |
 
-Worst hand-off window in the lane (design review R1, budget 150 ps): 303 / 243 / 346 ps, measured at
-the block pins; the receiving flip-flop's own setup and hold (up to 80 / 240 ps at ss, deser4 note on
-the load set-up) are not subtracted in the lane. The project's
-own rows for the second review's case 1 (slicer_cm bench): the cal reference sits 17.5 / 16.7 / 18.9 mV
-from the input common mode (at most 25 mV), and 0.001 / 0.017 / 0.000 mV of data reaches the pair's
-gates during cal (at most 1 mV). The sign-off verdict of this revision is SIGNOFF OPEN: everything that
-fails is on the pending list.
+The project's own rows in the same run: the threshold DAC's span +-316 / +-326 / +-287 mV (260 to 350)
+and its headroom over h0 + 4 sigma 16.1 / **10.4** / 21.3 codes (at least 8, thr bench); dLev's headroom
+at READY 31 / **25** / 36 codes (at least 8, model); the CTLE's offset, 3 sigma of 64 copies, at most
+15.2 mV (at most 20); the interpolator under five mismatch seeds at ss, 23.5 / 10.6 ps largest /
+smallest step; the slicer's cal reference 17.5 / 16.7 / 18.9 mV from the input common mode (at most
+25) with 0.017 mV of data at the gates at worst (at most 1). Missed, and on the pending list: the main
+cursor h0 is 210 mV at ss at the register defaults, over design review R4's 200 mV budget (13/13
+met it but over-equalised the pulse, so the CDR locked 75 ps early and the model's error rate fell
+under 12 decades at ff: docs/notes/ctle-default-codes-h0.md); the lane's own phase-detector votes
+read 2.36 codes from the model's curve at tt (at most 2; 12 words). The sign-off verdict of this
+revision is SIGNOFF OPEN: everything that fails is on the pending list.
 
-The eye at the data-slicer input, tt, from `make lane` (transistor lane, schematic; the dashed line is
-the sampling phase the lane bench chose):
+The eye at the data-slicer input, tt, from `make lane` (transistor lane, schematic, the logic's codes;
+the dashed line is the CDR's decision phase):
 
 ![eye at the data-slicer input, tt](docs/plots/eye_tt.png)
 
@@ -71,11 +81,19 @@ built yet is listed, each with its reason, in `signoff/pending`, which the test 
 
 On a fresh machine, from the repository root (each installs the Python packages it needs):
 
-    make lane     # the whole transistor lane at typical: prints the figures and writes docs/plots/eye_tt.png
-    make test     # pytest, the logic tests, the sign-off run, then signoff/pending
+    make lane     # the model, the logic against it, then the whole transistor lane with the logic's
+                  # codes at typical: prints the figures and writes docs/plots/eye_tt.png
+    make test     # pytest, then the sign-off run (its logic bench runs the logic tests), then
+                  # signoff/pending
 
-`make lane CORNER=ss` runs another corner; `make lane-behavioural` runs the lane on the behavioural
-views. The lane at one corner takes about 17 minutes of one core (tt, this machine).
+`make lane CORNER=ss` runs another corner; `make model` stops after the model and the logic against
+it. `make params CORNER=tt` makes the logic bench's committed parameter set of a corner again (its
+digest must match the netlists, the channel and the CTLE defaults: `tests/test_paramsets.py`);
+`make trainplots` draws the jitter-tolerance curve, the training trace and the ss bathtub;
+`make crossed` runs the crossed corners (about two hours of one core, outside CI). `make
+lane-behavioural` runs the lane on the behavioural views (not run since the training was added).
+The lane bench at one corner takes 21 to 32 minutes of wall time on two threads; CI on a clean clone
+took 35 minutes of wall time and about 216 CPU-minutes on this machine's 8 cores (pending ci_cost).
 
 ## Where things are
 
@@ -83,9 +101,9 @@ views. The lane at one corner takes about 17 minutes of one core (tt, this machi
 |---|---|
 | `blocks/` | the twelve blocks, one hand-written subcircuit a file; `blocks/behavioural/` the same ports as behavioural views; `blocks/levels/` frontend, slicer_data, slicer_err, rx_afe, rx_lane |
 | `channel/` | the bench channel (fit and generated stripline), the board and the bench Tx |
-| `benches/` | plain ngspice decks: pad, ctle, ctle_offset, pi, slicer_cm, offset |
-| `comet/` | the lane bench (`lane.py`), measurement code, ngspice output reader, sizing tables and their generator |
-| `rtl/`, `tb/` | the logic and its cocotb tests (Icarus) |
+| `benches/` | plain ngspice decks: pad, ctle, ctle_offset (and its generator), pi, slicer_cm, offset (offset_cal through d_cosim) |
+| `comet/` | the lane and model benches (`lane.py`), the link model (`model.py`), its parameters from a corner's runs (`linkparams.py`) and the committed sets with their generator (`params/`, `paramgen.py`), the logic against the model (`training.py`), the threshold bench (`thr.py`), crossed corners (`crossed.py`), measurement code, ngspice output reader, sizing tables and their generator |
+| `rtl/`, `tb/` | the logic and its cocotb tests (Icarus), the tests against the link model, the listed misses (`tb/misses`) |
 | `signoff/` | the sign-off configuration, the limits' copy, the pending list |
-| `docs/` | datasheet, review table (`review.md`), block interfaces, design notes (`notes/`), plots |
-| `tests/` | pytest tests; `tests/cases/` inputs the project wrote |
+| `docs/` | datasheet, review table (`review.md`), block interfaces, crossed corners (`crossed-corners.md`, generated), design notes (`notes/`), plots |
+| `tests/` | pytest tests; `tests/cases/` inputs the project wrote; `tests/faults/` the sign-off's planted faults (each a patch that says it is a deliberate test bug) |
