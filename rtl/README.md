@@ -170,8 +170,10 @@ while the loop runs (en = 1) if a threshold saturates or dLev is held at its top
 registered from the dLev of the previous word. R4's test: `cdr_dlev_saturates_never_wraps`.
 
 **Lock detector.** Over blocks of 64 words (while en = 1), `locked` is set at the end of a block in
-which at least 16 words voted, the phase votes balance (|ups - downs| <= 16) and so do dLev's moves
-(|ups - downs| <= 16), and cleared at the end of a block that fails. A dead channel (no votes), a loop
+which at least 16 words voted, the phase votes balance (|ups - downs| <= 16), so do dLev's moves
+(|ups - downs| <= 16), and the integral path is within 1/4 code a cycle (about 490 ppm: a phase
+rotating at +-2000 ppm is not a lock, docs/notes/rtl-far-ppm-false-lock.md); it is cleared at the
+end of a block that fails. A dead channel (no votes), a loop
 still slewing (a constant vote) and a dLev still ramping from the zero codes (when the phase votes
 carry no information and balance by chance) are never locked
 (docs/notes/rtl-cdr-lock-during-dlev-ramp.md).

@@ -1,0 +1,21 @@
+# cdr_mm: a false lock at +-2000 ppm, and the fault cases' causes changing with the corner
+
+**Seen.** The logic bench of the first clean-clone CI run of this revision (CTLE defaults 12/12, the
+tt, ss and ff parameter sets) failed `fault_plus_2000ppm_no_cdr_lock` at tt, ss and ff (FAULT cause 6,
+lock lost too often, where the test wanted 3, no CDR lock) and `fault_minus_2000ppm_lock_lost_too_often`
+at tt (cause 3 where it wanted 6). With the first tt set (CTLE 8/8) the two had come out the other
+way round, and the tests had been written to that.
+
+**Cause.** At +-2000 ppm (1.024 codes a ck125 cycle, beyond the integral path's span and pi_decode's
+one step a cycle) two things can happen. The integral path ramps towards its rail while the votes stay
+one way: the vote-balance lock detector never fires. Or it does not ramp, and the sampling phase slips
+through the UI every few tens of cycles: a 64-word block sees it turn, its votes balance, and the
+detector declares a lock that TRACK's PRBS check then loses, four times, to FAULT 6. Which of the two
+a direction takes depends on the pulse and the seed.
+
+**Fix.** cdr_mm's lock detector also asks that the integral path be within 1/4 code a cycle (about
+490 ppm, 2.4 times the +-200 ppm the lane must hold): the ramping case can no longer declare lock on a
+lucky block. The slipping case still can, and is caught by TRACK's PRBS check. The two fault tests now
+assert what the lane must do at +-2000 ppm: FAULT, never READY, with one of the two no-lock causes (3
+or 6), and log which (`tb/test_comet_rx_link.py`). A detector that tells a slipping phase from a lock
+(e.g. from the error slicers' statistics) is not built.
