@@ -48,7 +48,7 @@ the ones the logic applied at READY against the corner's model. The full table, 
 | differential return loss, 10 MHz to 1 GHz | 30.1 / 21.7 / **20.3** dB | >= 12, extracted | pad bench | met on the schematic |
 | CTLE boost at 1 GHz, code 15 | 17.6 dB at ss | >= 12 at ss | ctle bench | met |
 | interpolator largest / smallest step | 21.8 / 11.3 ps at ss | <= 30 / >= 0 at ss | pi bench | met |
-| logic tests | see the sign-off run's logic bench | >= 6, 0 failed | logic bench | met, with listed misses (tb/misses) |
+| logic tests | 109 run, 0 failed, 7 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter-tolerance floors, calibration at ss one code off) on the pending list |
 | flow: setup and hold slack, DRC | | >= 0, >= 0, 0 | | not built |
 | HBM peak, clamp leakage, front-end area (reported) | | | | not built |
 
@@ -93,7 +93,8 @@ digest must match the netlists, the channel and the CTLE defaults: `tests/test_p
 `make crossed` runs the crossed corners (about two hours of one core, outside CI). `make
 lane-behavioural` runs the lane on the behavioural views (not run since the training was added).
 The lane bench at one corner takes 21 to 32 minutes of wall time on two threads; CI on a clean clone
-took 35 minutes of wall time and about 216 CPU-minutes on this machine's 8 cores (pending ci_cost).
+took 42 minutes of wall time and about 237 CPU-minutes on this machine's 8 cores, over the
+architecture's 150 CPU-minutes and near CI's limit on a two-core machine (pending ci_cost).
 
 ## Where things are
 

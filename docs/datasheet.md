@@ -49,6 +49,7 @@ worse direction. The model's bathtub at ss and the training trace at tt (`make t
 | model against transistors | 2.9 % | 5.5 % | 2.7 % | <= 20 % (eye_agreement) |
 | the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | **2.36** | 0.87 | 0.35 | <= 2 (project row r2_vote_codes, P2): **missed at tt** |
 | worst hand-off window at the block pins (setup or hold) | 280 ps | 236 ps | 346 ps | >= 150 ps (budget, R1) |
+| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 358 / 353 ps | 412 / 405 ps | 355 / 351 ps | (R2) |
 | coupling caps' initial differential voltage | 0 mV | 0 mV | 0 mV | < 1 mV (R5) |
 | supply power, references included | 13.4 mW | 11.5 mW | 15.9 mW | 30 mW (stretch) |
 | energy per bit | 6.7 pJ | 5.8 pJ | 8.0 pJ | <= 15 pJ at tt (stretch) |
@@ -99,8 +100,8 @@ Modules: gearbox_2to1, prbs7_check, offset_cal, mm_pd, cdr_mm, pi_decode, bringu
 comet_rx_logic. The bench runs unit tests of each, the top against the link model at the committed
 tt, ss and ff parameter sets (bring-up, calibration, CDR lock from 8 start codes, ±200 ppm over
 2 x 10^5 bits, a dead channel, a stuck slicer, ±2000 ppm, an override jump in READY, a recalibration
-request), jitter tolerance at tt, and lint and synthesis of every module as a top. The counts of the
-sign-off run are in the README. Listed misses (`tb/misses`): the jitter-tolerance floors at every
+request), jitter tolerance at tt, and lint and synthesis of every module as a top: 109 tests, 0 failed,
+7 listed misses in the sign-off run. Listed misses (`tb/misses`): the jitter-tolerance floors at every
 frequency, and calibration at ss one code off (4.00 mV against a 3.83 mV trim step).
 
 Jitter tolerance at tt (RTL CDR against the tt model, sinusoidal jitter on the Tx edges, amplitude where
