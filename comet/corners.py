@@ -35,36 +35,12 @@ def combined_dir():
 
 
 def header_text(corner: str, seed: int | None = None) -> str:
-    """Model header for one corner (no mismatch)."""
+    """Model header for one of CORNERS: header_for with that corner's process, supply, temperature
+    and passives (no mismatch unless a seed is given)."""
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
     c = CORNERS[corner]
-    d = combined_dir()
-    rc = c.rescap
-    rr = "typical" if rc == "nom" else rc   # the rescap files call nominal 'typical'
-    lines = [
-        f"* {c.name}",
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-        f".include {d}/continuous/parameters_fet_{c.process}.spice",
-        f".include {d}/continuous/parameters_res_{rc}.spice",
-        f".include {d}/continuous/parameters_cap_{rc}.spice",
-    ]
-    for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {d}/continuous/models_{m}.spice")
-    lines += [
-        f".include {d}/corners/{c.process}.spice",
-        f".include {d}/corners/{c.process}/specialized_cells.spice",
-        f".include {d}/rescap/res_{rr}__cap_{rr}.spice",
-        f".include {d}/rescap/res_{rr}__cap_{rr}__lin.spice",
-    ]
-    if seed is not None:
-        lines.append(f".option seed={int(seed)}")
-    lines += [f".temp {c.temp:g}", f".param vdd={c.vdd:g}"]
-    return "\n".join(lines) + "\n"
+    return header_for(c.process, c.vdd, c.temp, c.rescap, seed=seed, label=c.name)
 
 
 def header_for(process: str, vdd: float, temp: float, rescap: str, seed: int | None = None,

@@ -50,6 +50,25 @@ def _run(cmd, what, cwd):
     return p
 
 
+def _simulate(top, sources, hexlines, plusargs):
+    """Build TOP from SOURCES with Icarus and run it on HEXLINES (+hex= file, +n= their count and
+    PLUSARGS) in a temporary folder; return the finished process. Any failure raises RtlCheckError."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RtlCheckError(f"{tool} (Icarus Verilog) is not on PATH")
+    for src in sources:
+        if not os.path.isfile(src):
+            raise RtlCheckError(f"missing RTL source {src}")
+    with tempfile.TemporaryDirectory(prefix=f"comet-{top}-") as tmp:
+        hexfile = os.path.join(tmp, "words.hex")
+        with open(hexfile, "w") as f:
+            f.write("".join(line + "\n" for line in hexlines))
+        vvpfile = os.path.join(tmp, f"{top}.vvp")
+        _run(["iverilog", "-g2012", "-s", top, "-o", vvpfile, *sources], f"iverilog ({top})", tmp)
+        return _run(["vvp", "-n", vvpfile, f"+hex={hexfile}", f"+n={len(hexlines)}", *plusargs],
+                    f"vvp ({top})", tmp)
+
+
 def check_lane_words(data8, err8, order=0):
     """Run the words through gearbox_2to1 + prbs7_check; return bits, errors, locked, lock_lost."""
     data = _words("data8", data8)
@@ -60,22 +79,8 @@ def check_lane_words(data8, err8, order=0):
         raise ValueError("at least two words (one 16-bit word) are needed")
     if order not in (0, 1):
         raise ValueError(f"order must be 0 or 1, not {order!r}")
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RtlCheckError(f"{tool} (Icarus Verilog) is not on PATH")
-    for src in SOURCES:
-        if not os.path.isfile(src):
-            raise RtlCheckError(f"missing RTL source {src}")
-
-    with tempfile.TemporaryDirectory(prefix="comet-rtlcheck-") as tmp:
-        hexfile = os.path.join(tmp, "words.hex")
-        with open(hexfile, "w") as f:
-            f.write("".join(f"{e:02x}{d:02x}\n" for d, e in zip(data, err)))
-        vvpfile = os.path.join(tmp, "lane_check.vvp")
-        _run(["iverilog", "-g2012", "-s", "lane_check_tb", "-o", vvpfile, *SOURCES],
-             "iverilog (lane_check_tb)", tmp)
-        p = _run(["vvp", "-n", vvpfile, f"+hex={hexfile}", f"+n={len(data)}", f"+order={order}"],
-                 "vvp (lane_check_tb)", tmp)
+    p = _simulate("lane_check_tb", SOURCES, [f"{e:02x}{d:02x}" for d, e in zip(data, err)],
+                  [f"+order={order}"])
     found = RESULT.findall(p.stdout)
     if len(found) != 1:
         raise RtlCheckError(f"lane_check_tb printed no single result line:\n{p.stdout}\n{p.stderr}")
@@ -120,21 +125,8 @@ def mm_votes(data16, err16):
         for k, v in enumerate(ws):
             if int(v) != v or not 0 <= int(v) <= 0xFFFF:
                 raise ValueError(f"{name}[{k}] = {v!r} is not a 16-bit word")
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RtlCheckError(f"{tool} (Icarus Verilog) is not on PATH")
-    for src in MM_SOURCES:
-        if not os.path.isfile(src):
-            raise RtlCheckError(f"missing RTL source {src}")
-    with tempfile.TemporaryDirectory(prefix="comet-mmvotes-") as tmp:
-        hexfile = os.path.join(tmp, "words.hex")
-        with open(hexfile, "w") as f:
-            f.write("".join(f"{int(e):04x}{int(d):04x}\n" for d, e in zip(data16, err16)))
-        vvpfile = os.path.join(tmp, "mm_votes.vvp")
-        _run(["iverilog", "-g2012", "-s", "mm_votes_tb", "-o", vvpfile, *MM_SOURCES],
-             "iverilog (mm_votes_tb)", tmp)
-        p = _run(["vvp", "-n", vvpfile, f"+hex={hexfile}", f"+n={len(data16)}"],
-                 "vvp (mm_votes_tb)", tmp)
+    p = _simulate("mm_votes_tb", MM_SOURCES,
+                  [f"{int(e):04x}{int(d):04x}" for d, e in zip(data16, err16)], [])
     votes = MM_VOTE.findall(p.stdout)
     count = MM_COUNT.findall(p.stdout)
     if len(count) != 1 or int(count[0]) != len(data16) or len(votes) != len(data16):

@@ -46,7 +46,7 @@ from pathlib import Path
 
 import numpy as np
 
-from comet import corners, lane, ngspice
+from comet import corners, lane, ngspice, paramgen
 
 ROOT = Path(__file__).resolve().parent.parent
 # The CTLE codes are the register defaults (CTLE1_INIT, CTLE2_INIT of rtl/regs.sv), the same at every
@@ -61,27 +61,11 @@ class ThrError(RuntimeError):
     pass
 
 
-def register_ctle(root=ROOT):
-    """(CTLE1_INIT, CTLE2_INIT) as rtl/regs.sv declares them."""
-    text = (Path(root) / "rtl" / "regs.sv").read_text()
-    got = []
-    for name in ("CTLE1_INIT", "CTLE2_INIT"):
-        m = re.search(rf"localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)\s*;", text)
-        if not m:
-            raise ThrError(f"rtl/regs.sv: no `localparam logic [3:0] {name} = 4'dN;`")
-        got.append(int(m.group(1)))
-    return tuple(got)
-
-
-def bits(code, width):
-    return [(code >> (width - 1 - i)) & 1 for i in range(width)]
-
-
 def ctle_chain(vdd, ctle):
     """ctle1 -> ctle2 at the given codes, inputs at the pad common mode, four lumped slicer inputs
     (as benches/ctle.sp); cm2 is its output common mode."""
-    a = bits(ctle[0], 4)
-    c = bits(ctle[1], 4)
+    a = lane.code_bits(ctle[0], 4)
+    c = lane.code_bits(ctle[1], 4)
     nodes = lambda b: " ".join("hi" if x else "lo" for x in b)  # noqa: E731
     return (f"vdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvlo lo 0 0\n"
             "ia vdd iba 50u\nib vdd ibb 50u\n"
@@ -95,7 +79,7 @@ def ctle_chain(vdd, ctle):
 
 def slicer_copy(i, code):
     """One error slicer at threshold CODE, its pins at cm2 +- v(dc<i>)/2 through ctle2's loads."""
-    tb = " ".join("hi" if x else "lo" for x in bits(code, 7))
+    tb = " ".join("hi" if x else "lo" for x in lane.code_bits(code, 7))
     return (f"vdc{i} dc{i} 0 0\n"
             f"bp{i} sp{i} 0 v=v(cm2)+v(dc{i})/2\nbn{i} sn{i} 0 v=v(cm2)-v(dc{i})/2\n"
             f"rp{i} sp{i} ip{i} {R_CTLE2}\nrn{i} sn{i} in{i} {R_CTLE2}\n"
@@ -185,7 +169,7 @@ def dac_steps(s):
     body.append("xd t6 t5 t4 t3 t2 t1 t0 p n vdd 0 dac_thr7")
     ctl = ["set num_threads=1"]
     for c in range(128):
-        b = bits(c, 7)
+        b = lane.code_bits(c, 7)
         ctl += [f"alter vt{6 - j} dc = {s.vdd if b[j] else 0}" for j in range(7)]
         ctl += ["op", "let x = v(p) - v(n)", f'echo "o{c} = $&x"']
         if c == 64:
@@ -225,7 +209,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         s = Setup(args)
-        ctle = tuple(int(x) for x in args.ctle.split(",")) if args.ctle else register_ctle()
+        ctle = tuple(int(x) for x in args.ctle.split(",")) if args.ctle else paramgen.default_ctle()
         with ThreadPoolExecutor(max_workers=2) as pool:
             f_h0 = pool.submit(h0, s, ctle)
             f_span = pool.submit(span, s, ctle)
