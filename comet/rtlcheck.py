@@ -96,6 +96,8 @@ def check_lane_words(data8, err8, order=0):
 
 MM_SOURCES = [
     os.path.join(ROOT, "rtl", "mm_pd.sv"),
+    os.path.join(ROOT, "rtl", "mm_pd_pairs.sv"),
+    os.path.join(ROOT, "rtl", "mm_pd_sum.sv"),
     os.path.join(ROOT, "tb", "mm_votes_tb.sv"),
 ]
 MM_VOTE = re.compile(r"^MM_VOTE (\d+) (-?1|0)\s*$", re.M)

@@ -75,6 +75,31 @@ module bringup_seq (
     return {1'b0, v, 6'd0};
   endfunction
 
+  // cnt1 >= v x 2^k, for a time-out in units of 2^k cycles, without cnt1's adder in the path:
+  // below saturation cnt1 = cnt + 1, so cnt1 >= v 2^k is v = 0 or cnt >= (v - 1) 2^k + 2^k - 1 (at
+  // saturation, 2^23 - 1, both forms hold: every time-out is under 2^22). The limits (v - 1) 2^k +
+  // 2^k - 1 and v = 0 are registered from the register port's static values, one cycle behind them,
+  // so the comparison starts at two registers.
+  function automatic logic [CW-1:0] limit_of(input logic [15:0] v, input int k);
+    logic [15:0] vm1;
+    vm1 = v - 16'd1;
+    return (CW'(vm1) << k) | CW'((1 << k) - 1);
+  endfunction
+
+  logic [CW-1:0] lim_settle, lim_cal, lim_acq, lim_track;
+  logic          nil_settle, nil_cal, nil_acq, nil_track;    // v = 0: reached at once
+
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin                              // no state reads them in RESET
+      lim_settle <= '0; lim_cal <= '0; lim_acq <= '0; lim_track <= '0;
+      nil_settle <= 1'b0; nil_cal <= 1'b0; nil_acq <= 1'b0; nil_track <= 1'b0;
+    end else begin
+      lim_settle <= limit_of(settle_count, 5);  nil_settle <= (settle_count == 16'd0);
+      lim_cal    <= limit_of(to_cal, 6);        nil_cal    <= (to_cal == 16'd0);
+      lim_acq    <= limit_of(to_acq, 6);        nil_acq    <= (to_acq == 16'd0);
+      lim_track  <= limit_of(to_track, 6);      nil_track  <= (to_track == 16'd0);
+    end
+
   assign cnt1 = (cnt == '1) ? cnt : cnt + 1'b1;
   assign lost = cnt >= IGNORE && prbs_lock_lost;
 
@@ -83,12 +108,12 @@ module bringup_seq (
     cause_n = fault_cause;
     case (state)
       S_RESET:  next = S_SETTLE;
-      S_SETTLE: if (cnt1 >= {2'b0, settle_count, 5'd0}) next = S_CAL;
+      S_SETTLE: if ((nil_settle || cnt >= lim_settle)) next = S_CAL;
       S_CAL:
         if (cnt >= IGNORE && cal_done) begin
           if (cal_rail) begin next = S_FAULT; cause_n = CAUSE_RAIL; end
           else                next = S_ACQUIRE;
-        end else if (cnt1 >= x64(to_cal)) begin
+        end else if ((nil_cal || cnt >= lim_cal)) begin
           next = S_FAULT; cause_n = CAUSE_CAL_TIMEOUT;
         end
       S_ACQUIRE:
@@ -96,7 +121,7 @@ module bringup_seq (
           next = S_FAULT; cause_n = CAUSE_DLEV_SAT;
         end else if (held >= x64({12'd0, lock_hold})) begin
           next = S_TRACK;
-        end else if (cnt1 >= x64(to_acq)) begin
+        end else if ((nil_acq || cnt >= lim_acq)) begin
           next = S_FAULT; cause_n = CAUSE_NO_CDR_LOCK;
         end
       S_TRACK, S_READY:
@@ -107,7 +132,7 @@ module bringup_seq (
           else                             next = S_ACQUIRE;
         end else if (state == S_TRACK && held >= READY_HOLD) begin
           next = S_READY;
-        end else if (state == S_TRACK && cnt1 >= x64(to_track)) begin
+        end else if (state == S_TRACK && (nil_track || cnt >= lim_track)) begin
           next = S_FAULT; cause_n = CAUSE_NO_PRBS_LOCK;
         end
       S_FAULT:  ;

@@ -13,9 +13,14 @@
 // of freq's span; the integral path holds it with v balanced at zero.
 //
 // Latency: the word is registered at the ck125 edge that takes it from the gearbox; the next edge
-// registers phase and cdr_code; pi_decode applies the code at the edge after: two ck125 cycles from
-// the word's capture to the interpolator's switches (the gearbox and the deserialisers add about
-// two more: 4 of the 6 budgeted).
+// registers mm_pd's vote (and the dLev decision); the edge after registers phase and cdr_code;
+// pi_decode applies the code at the edge after that: three ck125 cycles from the word's capture to
+// the interpolator's switches (the gearbox and the deserialisers add about two more: 5 of the 6
+// budgeted). The vote's own register keeps the phase detector's adder tree and the loop's 22-bit
+// update in separate cycles (docs/notes/flow-cdr-loop-path.md).
+//
+// The phase is held as phase + 1/2 code (phase_h), so that the nearest code is phase_h's integer
+// part, with no rounding adder after the loop's sum; `phase` itself is a wire for the benches.
 //
 // dLev (design review R4): sign-sign on data-one bits. Per word, among the bits with data 1, more
 // error bits 1 (above the threshold) than 0 move dLev up by 2^-dlev_step_sel code, more 0 than 1
@@ -77,65 +82,115 @@ module cdr_mm (
   localparam logic [DW-1:0] DLEV_MAX = '1;
 
   // ---- input registers: the words cross from the ck250 domain ------------------------------------
+  // mm_pd's pair votes are made from the words ahead of this register (a few gates), so that its
+  // adder tree starts at registers (dLev's per-bit terms, h1 below, are one gate after d_q, e_q).
   logic [15:0] d_q, e_q;
-  logic        d_prev, e_prev;                    // last bits of the word before d_q / e_q
+  logic [47:0] pairs, pairs_q;                    // mm_pd_pairs of d_q with the word before's last bits
+
+  mm_pd_pairs u_pairs (.data16(data16), .err16(err16), .d_prev(d_q[15]), .e_prev(e_q[15]),
+                       .pairs(pairs));
 
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
-      d_q <= '0; e_q <= '0; d_prev <= 1'b0; e_prev <= 1'b0;
+      d_q <= '0; e_q <= '0; pairs_q <= '0;
     end else begin
-      d_q <= data16; e_q <= err16; d_prev <= d_q[15]; e_prev <= e_q[15];
+      d_q <= data16; e_q <= err16; pairs_q <= pairs;
     end
 
-  // ---- phase detector -----------------------------------------------------------------------------
-  logic [1:0] pd_vote;
-  mm_pd u_pd (.data16(d_q), .err16(e_q), .d_prev(d_prev), .e_prev(e_prev), .vote(pd_vote));
+  // ---- phase detector, registered -----------------------------------------------------------------
+  // The tree's sum (ups - downs) is registered, and its sign taken after the register: the output
+  // `vote` and the loop's up / dn.
+  logic signed [6:0] pd_sum, sum_q;
+  mm_pd_sum u_pd (.pairs(pairs_q), .sum(pd_sum));
 
-  logic up, dn;
-  assign up = (pd_vote == 2'b01);
-  assign dn = (pd_vote == 2'b11);
+  logic up, dn;                                   // the registered vote of the word before
+  assign dn = sum_q[6];
+  assign up = !sum_q[6] && (sum_q[5:0] != 6'd0);
+  assign vote = up ? 2'b01 : dn ? 2'b11 : 2'b00;
 
   // ---- loop ---------------------------------------------------------------------------------------
-  logic        [PW-1:0] phase, phase_n, kp_step;
-  logic signed [FW-1:0] freq, freq_n, ki_step, freq_sum;
+  localparam logic [PW-1:0] HALF = PW'(1) << (FP - 1);   // 1/2 code
 
-  always_comb begin
-    kp_step = PW'(1) << (FP - 3 - int'(kp_sel));
-    ki_step = FW'(1) << (FP - 8 - int'(ki_sel));
-    freq_sum = freq;
-    if (up) freq_sum = freq + ki_step;
-    if (dn) freq_sum = freq - ki_step;
-    if (freq_sum > FREQ_MAX)      freq_n = FREQ_MAX;
-    else if (freq_sum < FREQ_MIN) freq_n = FREQ_MIN;
-    else                          freq_n = freq_sum;
-    phase_n = phase + PW'(freq);                  // freq sign-extended: modulo 64 codes
-    if (up) phase_n = phase_n + kp_step;
-    if (dn) phase_n = phase_n - kp_step;
-  end
+  logic        [PW-1:0] phase_h, phase_n, kp_step;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        [PW-1:0] phase;                    // read by the benches only
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [FW-1:0] freq, freq_n, ki_step;
 
-  function automatic logic [5:0] round_code(input logic [PW-1:0] p);   // nearest code, mod 64
-    return p[PW-1:FP] + 6'(p[FP-1]);
+  // The gains' steps and their negatives, registered from the static selects (one cycle behind a
+  // register write).
+  logic        [PW-1:0] kp_neg;
+  logic signed [FW-1:0] ki_neg;
+
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin
+      kp_step <= '0; kp_neg <= '0; ki_step <= '0; ki_neg <= '0;
+    end else begin
+      kp_step <= PW'(1) << (FP - 3 - int'(kp_sel));
+      kp_neg  <= -(PW'(1) << (FP - 3 - int'(kp_sel)));
+      ki_step <= FW'(1) << (FP - 8 - int'(ki_sel));
+      ki_neg  <= -(FW'(1) << (FP - 8 - int'(ki_sel)));
+    end
+
+  // The next phase and frequency for each vote (up, down, none) are summed from registers alone,
+  // beside the vote's decode, which then only selects among them.
+  logic        [PW-1:0] ph_base, ph_up, ph_dn;
+  logic signed [FW-1:0] fr_up, fr_dn;
+
+  function automatic logic signed [FW-1:0] sat_freq(input logic signed [FW-1:0] f);
+    // |freq| < 2^FP and the step <= 2^(FP-8): a sum leaves +-(2^FP - 1) only into the next binade,
+    // which its top two bits show (01: >= 2^FP, 10: <= -2^FP); no compare after the add
+    case (f[FW-1:FW-2])
+      2'b01:   return FREQ_MAX;
+      2'b10:   return FREQ_MIN;
+      default: return f;
+    endcase
   endfunction
 
+  always_comb begin
+    ph_base = phase_h + PW'(freq);                // freq sign-extended: modulo 64 codes
+    ph_up   = ph_base + kp_step;
+    ph_dn   = ph_base + kp_neg;
+    fr_up   = sat_freq(freq + ki_step);
+    fr_dn   = sat_freq(freq + ki_neg);
+    phase_n = up ? ph_up : dn ? ph_dn : ph_base;
+    freq_n  = up ? fr_up : dn ? fr_dn : freq;
+  end
+
+  assign phase = phase_h - HALF;                  // the loop's phase (benches; no logic reads it)
+
   // ---- dLev ---------------------------------------------------------------------------------------
-  logic [4:0]    n_hi, n_lo;                      // data-one bits with error 1 / 0
+  // Per word: sum over the data-one bits of +1 (error 1) or -1 (error 0), in a balanced tree as in
+  // mm_pd; the sum is registered beside the vote's, and the dLev loop takes its sign.
+  logic signed [1:0] h1 [16];
+  logic signed [2:0] h2 [8];
+  logic signed [3:0] h3 [4];
+  logic signed [4:0] h4 [2];
+  logic signed [5:0] h5;                          // data-one bits with error 1 less those with 0
+  logic signed [5:0] h5_q;                        // registered; its sign moves dLev (dl_up, dl_dn)
+  logic          dl_up, dl_dn;                    // dLev up / down for the word before
   logic [DW-1:0] dlev_acc, dlev_n, dlev_step;
   logic          dlev_top;                        // held at the top this word
 
   always_comb begin
-    n_hi = '0;
-    n_lo = '0;
-    for (int i = 0; i < 16; i++) begin
-      n_hi = n_hi + 5'(d_q[i] & e_q[i]);
-      n_lo = n_lo + 5'(d_q[i] & !e_q[i]);
-    end
+    for (int i = 0; i < 16; i++) h1[i] = !d_q[i] ? 2'sd0 : e_q[i] ? 2'sd1 : -2'sd1;
+    for (int i = 0; i < 8; i++)  h2[i] = 3'(h1[2*i]) + 3'(h1[2*i+1]);
+    for (int i = 0; i < 4; i++)  h3[i] = 4'(h2[2*i]) + 4'(h2[2*i+1]);
+    for (int i = 0; i < 2; i++)  h4[i] = 5'(h3[2*i]) + 5'(h3[2*i+1]);
+    h5 = 6'(h4[0]) + 6'(h4[1]);
+  end
+
+  assign dl_dn = h5_q[5];
+  assign dl_up = !h5_q[5] && (h5_q[4:0] != 5'd0);
+
+  always_comb begin
     dlev_step = DW'(1) << (FD - int'(dlev_step_sel));
     dlev_n = dlev_acc;
     dlev_top = 1'b0;
-    if (n_hi > n_lo) begin
+    if (dl_up) begin
       if (dlev_acc > DLEV_MAX - dlev_step) begin dlev_n = DLEV_MAX; dlev_top = 1'b1; end
       else                                        dlev_n = dlev_acc + dlev_step;
-    end else if (n_lo > n_hi) begin
+    end else if (dl_dn) begin
       if (dlev_acc < dlev_step) dlev_n = '0;
       else                      dlev_n = dlev_acc - dlev_step;
     end
@@ -154,24 +209,25 @@ module cdr_mm (
   logic [6:0]        n_votes_n;
   logic signed [7:0] bal_n, bal_abs;
   logic signed [7:0] dbal, dbal_n, dbal_abs;     // dLev moves, up - down, -64..64
-  logic signed [FW-1:0] freq_abs;
-  assign freq_abs = (freq_n < 0) ? -freq_n : freq_n;
+  logic signed [FW-1:0] freq_abs;                 // |freq| as the block's last word found it
+  assign freq_abs = (freq < 0) ? -freq : freq;
 
   always_comb begin
     n_votes_n = n_votes + 7'(up | dn);
     bal_n = bal + (up ? 8'sd1 : 8'sd0) - (dn ? 8'sd1 : 8'sd0);
     bal_abs = (bal_n < 0) ? -bal_n : bal_n;
-    dbal_n = dbal + ((n_hi > n_lo) ? 8'sd1 : 8'sd0) - ((n_lo > n_hi) ? 8'sd1 : 8'sd0);
+    dbal_n = dbal + (dl_up ? 8'sd1 : 8'sd0) - (dl_dn ? 8'sd1 : 8'sd0);
     dbal_abs = (dbal_n < 0) ? -dbal_n : dbal_n;
   end
 
   // ---- registers ----------------------------------------------------------------------------------
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
-      phase    <= '0;
+      phase_h  <= HALF;
       freq     <= '0;
       cdr_code <= '0;
-      vote     <= 2'b00;
+      sum_q    <= '0;
+      h5_q     <= '0;
       dlev_acc <= '0;
       dlev_sat <= 1'b0;
       thr_e    <= 7'd64;
@@ -182,11 +238,12 @@ module cdr_mm (
       dbal     <= '0;
       locked   <= 1'b0;
     end else begin
-      vote  <= pd_vote;
+      sum_q <= pd_sum;
+      h5_q  <= h5;
       thr_e <= diff_e[7] ? 7'd0 : diff_e[6:0];
       thr_o <= diff_o[7] ? 7'd0 : diff_o[6:0];
       if (clear) begin
-        phase    <= {code_init, {FP{1'b0}}};
+        phase_h  <= {code_init, 1'b1, {(FP-1){1'b0}}};
         freq     <= '0;
         cdr_code <= code_init;
         dlev_acc <= {dlev_init, {FD{1'b0}}};
@@ -197,9 +254,9 @@ module cdr_mm (
         dbal     <= '0;
         locked   <= 1'b0;
       end else if (en) begin
-        phase    <= phase_n;
+        phase_h  <= phase_n;
         freq     <= freq_n;
-        cdr_code <= round_code(phase_n);
+        cdr_code <= phase_n[PW-1:FP];             // phase_h's integer part: the nearest code
         dlev_acc <= dlev_n;
         if (diff_e[7] || diff_o[7] || dlev_top) dlev_sat <= 1'b1;
         blk <= blk + 6'd1;

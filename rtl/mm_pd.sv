@@ -14,8 +14,13 @@
 // (ups - downs) over the 16 pairs: 01 code up (sample later), 11 code down, 00 none (a tie, or no
 // data-one bit).
 //
-// Combinational: cdr_mm registers its inputs and the loop's state; a bench can run this module
-// alone on recorded words (design review R2, P2).
+// Combinational, in two parts that cdr_mm puts on either side of its input register: mm_pd_pairs (each
+// pair's net vote s[n] = term A + term B, in -2..+2, a few gates from the words) and mm_pd_sum (the
+// 16 pair votes summed in a balanced tree of four adder levels, 3 to 7 bits signed, and the sign),
+// so the vote is not 32 chained increments and its tree starts at registers (the flow's slow
+// Liberty corner gives an 8 ns ck125 cycle; docs/notes/flow-cdr-loop-path.md).
+// sign(sum s) = sign(ups - downs). mm_pd is the two together: a bench can run it alone on recorded
+// words (design review R2, P2).
 `default_nettype none
 
 module mm_pd (
@@ -26,28 +31,13 @@ module mm_pd (
   output logic        [1:0]  vote     // 01 up (sample later), 11 down, 00 none
 );
 
-  logic [16:0] d, e;                  // bit 0: the previous word's last bit; bit i+1: word bit i
-  logic [5:0]  n_up, n_dn;            // at most 2 votes a pair: 0 to 32
+  logic [47:0] pairs;
+  logic signed [6:0] sum;
+  mm_pd_pairs u_pairs (.data16(data16), .err16(err16), .d_prev(d_prev), .e_prev(e_prev),
+                       .pairs(pairs));
+  mm_pd_sum   u_sum (.pairs(pairs), .sum(sum));
 
-  always_comb begin
-    d = {data16, d_prev};
-    e = {err16, e_prev};
-    n_up = '0;
-    n_dn = '0;
-    for (int n = 1; n <= 16; n++) begin
-      if (d[n]) begin                                 // term A: e[n] d[n-1]
-        if (e[n] == d[n-1]) n_up = n_up + 6'd1;
-        else                n_dn = n_dn + 6'd1;
-      end
-      if (d[n-1]) begin                               // term B: -e[n-1] d[n]
-        if (e[n-1] != d[n]) n_up = n_up + 6'd1;
-        else                n_dn = n_dn + 6'd1;
-      end
-    end
-    if (n_up > n_dn)      vote = 2'b01;
-    else if (n_dn > n_up) vote = 2'b11;
-    else                  vote = 2'b00;
-  end
+  assign vote = (sum > 0) ? 2'b01 : (sum < 0) ? 2'b11 : 2'b00;
 
 endmodule
 

@@ -59,18 +59,25 @@ module offset_cal (
   logic [4:0] acc_o;
 
   // ones among the 8 even (bits 0, 2, .., 14) and 8 odd (1, 3, .., 15) decisions of a word
+  // (a balanced tree of 2-, 3- and 4-bit adders each)
+  function automatic logic [3:0] ones8(input logic [7:0] v);
+    logic [1:0] a [4];
+    logic [2:0] b [2];
+    for (int i = 0; i < 4; i++) a[i] = 2'(v[2*i]) + 2'(v[2*i+1]);
+    for (int i = 0; i < 2; i++) b[i] = 3'(a[2*i]) + 3'(a[2*i+1]);
+    return 4'(b[0]) + 4'(b[1]);
+  endfunction
+
   function automatic logic [3:0] ones_even(input logic [15:0] bits16);
-    logic [3:0] n;
-    n = 4'd0;
-    for (int i = 0; i < 8; i++) n = n + {3'd0, bits16[2*i]};
-    return n;
+    logic [7:0] v;
+    for (int i = 0; i < 8; i++) v[i] = bits16[2*i];
+    return ones8(v);
   endfunction
 
   function automatic logic [3:0] ones_odd(input logic [15:0] bits16);
-    logic [3:0] n;
-    n = 4'd0;
-    for (int i = 0; i < 8; i++) n = n + {3'd0, bits16[2*i+1]};
-    return n;
+    logic [7:0] v;
+    for (int i = 0; i < 8; i++) v[i] = bits16[2*i+1];
+    return ones8(v);
   endfunction
 
   logic [15:0] word;

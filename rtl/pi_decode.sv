@@ -37,14 +37,24 @@ module pi_decode (
     return {c[5] ^ c[4], c[5], t};
   endfunction
 
-  logic [5:0] target, steps_up, code_next;
+  // The three codes that can follow (held, one up, one down) and their decodes are made from the
+  // code register alone, beside the comparison with the target, which only selects among them: the
+  // decode is not behind the comparison (8 ns ck125 at the flow's slow Liberty corner).
+  logic [5:0]  target, steps_up, code_up, code_dn, code_next;
+  logic        go_up, go_dn;
+  logic [17:0] dec_hold, dec_up, dec_dn;
 
   always_comb begin
-    target = ovr_en ? ovr_code : cdr_code;
+    target   = ovr_en ? ovr_code : cdr_code;
     steps_up = target - code;                        // steps up, modulo 64
-    if (steps_up == 6'd0)       code_next = code;
-    else if (steps_up <= 6'd32) code_next = code + 6'd1;   // up, ties (32) included
-    else                    code_next = code - 6'd1;
+    go_up    = (steps_up != 6'd0) && (steps_up <= 6'd32);   // up, ties (32) included
+    go_dn    = (steps_up > 6'd32);
+    code_up  = code + 6'd1;
+    code_dn  = code - 6'd1;
+    dec_hold = decode(code);
+    dec_up   = decode(code_up);
+    dec_dn   = decode(code_dn);
+    code_next = go_up ? code_up : go_dn ? code_dn : code;
   end
 
   always_ff @(posedge ck or negedge rstb)
@@ -54,8 +64,8 @@ module pi_decode (
       {isgn, qsgn, w}   <= decode(6'd0);
     end else begin
       code              <= code_next;
-      settled           <= (code_next == target);
-      {isgn, qsgn, w}   <= decode(code_next);
+      settled           <= go_up ? (code_up == target) : go_dn ? (code_dn == target) : 1'b1;
+      {isgn, qsgn, w}   <= go_up ? dec_up : go_dn ? dec_dn : dec_hold;
     end
 
 endmodule

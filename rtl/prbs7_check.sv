@@ -20,7 +20,17 @@
 // keeps failing and the sequencer reseeds.
 //
 // Pipeline: din, en and seed are registered first (din comes from the ck250 domain), then checked;
-// the flags and counts change two ck125 edges after the word was presented.
+// the flags and `bits` change two ck125 edges after the word was presented, `errors` three (its add
+// has a cycle of its own; a seed clears it at the second edge, as it clears the rest).
+//
+// Structure for the 8 ns ck125 cycle at the flow's slow Liberty corner (docs/notes/flow-cdr-loop-path.md):
+// the wrong bits of a word are counted in a balanced adder tree; a clean word is found by equality,
+// not by the count; the window's three older words are summed from registers beside the count; and
+// the error counter adds the count to its low 5 bits only, its upper bits taking an increment made
+// from the register alone (carry select), so no adder runs the counter's full width after the count;
+// the count is registered before it is added.
+// The word is put in time order as it is registered, and the generator is held as its next expected
+// word (its state is that word's last 7 bits), so the comparison starts at the registers' outputs.
 `default_nettype none
 
 module prbs7_check #(
@@ -65,9 +75,15 @@ module prbs7_check #(
     return (word[15:7] ^ word[9:1] ^ word[8:0]) == 9'd0;
   endfunction
 
+  // Ones in a word: a balanced tree of 2-, 3-, 4- and 5-bit adders.
   function automatic logic [4:0] ones16(input logic [15:0] v);
-    ones16 = '0;
-    for (int i = 0; i < 16; i++) ones16 = ones16 + 5'(v[i]);
+    logic [1:0] a [8];
+    logic [2:0] b [4];
+    logic [3:0] c [2];
+    for (int i = 0; i < 8; i++) a[i] = 2'(v[2*i]) + 2'(v[2*i+1]);
+    for (int i = 0; i < 4; i++) b[i] = 3'(a[2*i]) + 3'(a[2*i+1]);
+    for (int i = 0; i < 2; i++) c[i] = 4'(b[2*i]) + 4'(b[2*i+1]);
+    return 5'(c[0]) + 5'(c[1]);
   endfunction
 
   function automatic logic [15:0] reverse16(input logic [15:0] v);
@@ -75,7 +91,7 @@ module prbs7_check #(
   endfunction
 
   // ---- input registers ----------------------------------------------------------------------------
-  logic [15:0] din_q;
+  logic [15:0] din_q;        // in time order (bit 0 earliest): `order` is applied here
   logic        en_q, seed_q;
 
   always_ff @(posedge ck or negedge rstb)
@@ -84,38 +100,65 @@ module prbs7_check #(
       en_q   <= 1'b0;
       seed_q <= 1'b0;
     end else begin
-      din_q  <= din;
+      din_q  <= order ? reverse16(din) : din;
       en_q   <= en;
       seed_q <= seed;
     end
 
   // ---- check --------------------------------------------------------------------------------------
   state_t      st;
-  logic [6:0]  gen;          // generator state
+  logic [15:0] expd_q;       // the generator's next word; its state is the last word's 7 last bits
   logic        clean1;       // one clean word seen towards the 32 clean bits
   logic [4:0]  win1, win2, win3;   // wrong bits in the three previous words
 
   logic [15:0] w, expd;
   logic [4:0]  nerr;
-  logic [6:0]  win_sum;
+  logic        clean;        // the word equals the generator's: nerr == 0
+  logic [6:0]  win_old;      // wrong bits in the three previous words
+  logic        win_full;     // with this word's, 8 or more in the window: nerr >= 8 - win_old
   logic        can_seed;
   logic [BITS_W:0] bits_sum;
-  logic [ERRS_W:0] errs_sum;
+  logic [4:0]  nerr_q;       // the last word's wrong bits, counted into `errors` one edge later
+  logic        nerr_v;       // ... if that word was compared in RUN
+  logic [ERRS_W-1:0] errs_next;   // errors + nerr_q, saturating
 
   always_comb begin
-    w        = order ? reverse16(din_q) : din_q;
-    expd     = prbs_word(gen);
+    w        = din_q;
+    expd     = expd_q;
     nerr     = ones16(w ^ expd);
-    win_sum  = 7'(nerr) + 7'(win1) + 7'(win2) + 7'(win3);
+    clean    = (w == expd);
+    win_old  = 7'(win1) + 7'(win2) + 7'(win3);      // registers only
+    win_full = (win_old >= 7'd8) || (7'(nerr) >= 7'd8 - win_old);   // no adder after the count
     can_seed = is_prbs_word(w) && (state_after(w) != 7'd0);
     bits_sum = {1'b0, bits} + (BITS_W+1)'(16);
-    errs_sum = {1'b0, errors} + (ERRS_W+1)'(nerr);
   end
+
+  localparam int LO_W = 5;   // the counter's low part, as wide as the count (<= 16): all that adds it
+  generate
+    if (ERRS_W > LO_W) begin : g_errs_split
+      logic [LO_W:0]          lo_sum;
+      logic [ERRS_W-LO_W-1:0] hi, hi_inc;
+      always_comb begin
+        hi     = errors[ERRS_W-1:LO_W];
+        hi_inc = hi + 1'b1;                          // from the register alone
+        lo_sum = {1'b0, errors[LO_W-1:0]} + (LO_W+1)'(nerr_q);
+        if (!lo_sum[LO_W])  errs_next = {hi, lo_sum[LO_W-1:0]};
+        else if (&hi)       errs_next = '1;          // the whole counter overflows: saturate
+        else                errs_next = {hi_inc, lo_sum[LO_W-1:0]};
+      end
+    end else begin : g_errs_whole
+      logic [ERRS_W:0] errs_sum;
+      always_comb begin
+        errs_sum  = {1'b0, errors} + (ERRS_W+1)'(nerr_q);
+        errs_next = errs_sum[ERRS_W] ? '1 : errs_sum[ERRS_W-1:0];
+      end
+    end
+  endgenerate
 
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
       st        <= IDLE;
-      gen       <= '0;
+      expd_q    <= '0;                            // prbs_word(0)
       clean1    <= 1'b0;
       win1      <= '0;
       win2      <= '0;
@@ -123,16 +166,14 @@ module prbs7_check #(
       locked    <= 1'b0;
       lock_lost <= 1'b0;
       bits      <= '0;
-      errors    <= '0;
     end else if (seed_q) begin
       bits      <= '0;
-      errors    <= '0;
       locked    <= 1'b0;
       lock_lost <= 1'b0;
       clean1    <= 1'b0;
       if (en_q && can_seed) begin
         st  <= VERIFY;
-        gen <= state_after(w);
+        expd_q <= prbs_word(state_after(w));
       end else begin
         st  <= HUNT;
       end
@@ -142,12 +183,12 @@ module prbs7_check #(
         HUNT:
           if (can_seed) begin
             st     <= VERIFY;
-            gen    <= state_after(w);
+            expd_q <= prbs_word(state_after(w));
             clean1 <= 1'b0;
           end
         VERIFY:
-          if (nerr == 5'd0) begin
-            gen <= state_after(expd);
+          if (clean) begin
+            expd_q <= prbs_word(state_after(expd));
             if (clean1) begin                     // 32 clean bits: lock, start counting
               st     <= RUN;
               locked <= 1'b1;
@@ -160,26 +201,25 @@ module prbs7_check #(
               clean1 <= 1'b1;
             end
           end else if (can_seed) begin            // wrong seed: take this word instead
-            gen    <= state_after(w);
+            expd_q <= prbs_word(state_after(w));
             clean1 <= 1'b0;
           end else begin
             st     <= HUNT;
             clean1 <= 1'b0;
           end
         RUN: begin
-          gen    <= state_after(expd);
+          expd_q <= prbs_word(state_after(expd));
           bits   <= bits_sum[BITS_W] ? '1 : bits_sum[BITS_W-1:0];
-          errors <= errs_sum[ERRS_W] ? '1 : errs_sum[ERRS_W-1:0];
           win1   <= nerr;
           win2   <= win1;
           win3   <= win2;
           if (locked) begin
-            if (win_sum >= 7'd8) begin
+            if (win_full) begin
               locked    <= 1'b0;
               lock_lost <= 1'b1;
               clean1    <= 1'b0;
             end
-          end else if (nerr != 5'd0) begin
+          end else if (!clean) begin
             clean1 <= 1'b0;
           end else if (clean1) begin              // 32 clean bits again
             locked <= 1'b1;
@@ -193,6 +233,21 @@ module prbs7_check #(
         end
         default: st <= IDLE;
       endcase
+    end
+
+  // The error count, one edge behind the word's check: a word's wrong bits are registered (nerr_q)
+  // and added at the next edge. A seed clears the count, and drops a count not yet added (the old
+  // count would have been cleared with it).
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin
+      errors <= '0;
+      nerr_q <= '0;
+      nerr_v <= 1'b0;
+    end else begin
+      nerr_q <= nerr;
+      nerr_v <= !seed_q && en_q && (st == RUN);
+      if (seed_q)      errors <= '0;
+      else if (nerr_v) errors <= errs_next;
     end
 
   assign hunting = (st == HUNT) || (st == VERIFY);

@@ -75,22 +75,23 @@ class LoopModel:
 @cocotb.test()
 async def cdr_constant_vote_moves_code_at_loop_rate(dut):
     """Early-sampling words (vote up) move the code UP, late ones down; code, phase and freq follow
-    the loop's equations exactly, two edges after the word (input register, loop register). With
-    en = 0 the loop holds."""
+    the loop's equations exactly, three edges after the word (input register, vote register, loop
+    register). With en = 0 the loop holds."""
     await start(dut, kp_sel=0, ki_sel=7, code_init=20)
     model = LoopModel(20, 0, 7)
     votes = [+1] * 80 + [-1] * 160 + [0] * 8
     words = {+1: UP_WORD, -1: DOWN_WORD, 0: NONE_WORD}
     dut.en.value = 1
     outs = [await cycle(dut, words[v]) for v in votes]
-    # after edge k the loop has taken the votes of words 0..k-1 (word k-1 registered at edge k-1)
+    # after edge k the loop has taken the votes of words 0..k-2 (word k-2 registered at edge k-2,
+    # its vote at edge k-1)
     for k, out in enumerate(outs):
-        if k >= 1:
-            model.step(votes[k - 1])
+        if k >= 2:
+            model.step(votes[k - 2])
         assert (out["phase"], out["freq"], out["code"]) == (model.phase, model.freq, model.code()), \
             (k, out, model.phase, model.freq)
     # direction and rate: 80 up votes at Kp = 1/8 (Ki = 2^-15 adds 0.1 code): +10 codes
-    assert outs[80]["code"] == 30, outs[80]
+    assert outs[81]["code"] == 30, outs[81]
     assert outs[81]["code"] >= 30 and outs[81]["vote"] == 0b11
     assert outs[240]["code"] < outs[80]["code"] - 15, outs[240]
     # hold: en = 0 keeps the code whatever the votes

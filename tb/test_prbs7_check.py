@@ -86,12 +86,12 @@ async def single_errors_counted(dut):
     pos = [48, 63, 64, 200, 333, 334, 510, 700, 959]     # after lock (bit 48 on); never 8 in 64
     snaps = await feed(dut, stream(flip(words, pos)))
     last = snaps[59]
-    assert last["errors"] == len(pos), last
     assert last["bits"] == 32 + 16 * 57
     assert last["locked"] == 1 and last["lock_lost"] == 0
+    assert snaps[60]["errors"] == len(pos), snaps[60]    # `errors` is one word behind the flags
     running = [sum(1 for p in pos if p < 16 * (k + 1)) for k in range(60)]
-    for k in range(3, 60):
-        assert snaps[k]["errors"] == running[k], (k, snaps[k])
+    for k in range(4, 61):
+        assert snaps[k]["errors"] == running[k - 1], (k, snaps[k])
 
 
 @cocotb.test()
@@ -222,14 +222,17 @@ async def against_model(dut):
             items.append((w, en, seed))
     snaps = await feed(dut, items)
     events = {"locks": 0, "losses": 0, "seeds": 0}
+    errors_before = 0                     # `errors` is one word behind the flags (its own add)
     for k, (w, en, seed) in enumerate(items):
         was = (model.locked, model.lock_lost)
+        errors_before = model.errors
         model.step(w, en, seed)
         events["locks"] += int(model.locked and not was[0])
         events["losses"] += int(model.lock_lost and not was[1])
         events["seeds"] += seed
         want = {"locked": int(model.locked), "lock_lost": int(model.lock_lost),
-                "hunting": int(model.hunting), "bits": model.bits, "errors": model.errors}
+                "hunting": int(model.hunting), "bits": model.bits,
+                "errors": 0 if seed else errors_before}
         assert snaps[k] == want, (k, items[k], snaps[k], want)
     dut._log.info("mixed stream: %d words, %s, final %s", len(items), events, snaps[len(items) - 1])
     assert min(events.values()) >= 3, events          # the stream exercised what it is for

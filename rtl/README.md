@@ -49,7 +49,7 @@ register, reset with clkdiv2, tells the ck250 logic which word of a pair it hold
 | lock_lost | out | 1 | 8 or more wrong bits in 64 while locked; held until the next seed |
 | hunting | out | 1 | seeded by command, lock not yet declared |
 | bits | out | BITS_W = 32 | bits compared, saturating at 2^32 - 1 (2.1 s at 2 Gb/s) |
-| errors | out | ERRS_W = 32 | wrong bits, saturating at 2^32 - 1 |
+| errors | out | ERRS_W = 32 | wrong bits, saturating at 2^32 - 1; one edge behind the flags and `bits` |
 
 PRBS7, x^7 + x^6 + 1: b[n] = b[n-6] xor b[n-7]. Once seeded the checker runs its own generator and
 compares, so each wrong bit counts once.
@@ -109,8 +109,10 @@ The flow is to keep these 18 flops together with matched output wiring.
 | d_prev, e_prev | in | 1 | the previous word's bit 15 (data, error) |
 | vote | out | 2 | 01 code up (sample later), 11 code down, 00 none |
 
-Combinational, so that a bench can run it alone on recorded words (design review R2, P2); cdr_mm
-registers its inputs and its state.
+Combinational, so that a bench can run it alone on recorded words (design review R2, P2). It is two
+parts, each its own module: mm_pd_pairs (each pair's net vote, -2..+2) and mm_pd_sum (the 16 pair
+votes in a balanced adder tree; the sign of the sum is the vote). cdr_mm puts its input register
+between them and registers the sum.
 
 **Equation.** With data a[n] = +1 for bit 1 and -1 for bit 0, and the error sample
 e[n] = sign(y[n] - dLev), the sign-sign Mueller-Muller estimate of the pair (n-1, n) is
@@ -156,10 +158,13 @@ revision: freq settles at +-0.0996 code a cycle, and from cycle 1000 to 2000 the
 error stays within -0.20 .. +0.67 codes at +0.1 (the mirror at -0.1) and the applied code within
 -0.3 .. +0.8 codes of the data's phase: the dither is a few proportional steps of 1/8 code.
 
-**Latency.** The word is registered at the ck125 edge that takes it from the gearbox; the next edge
-updates phase and cdr_code; pi_decode applies the code at the edge after: 2 ck125 cycles from capture
-to the interpolator's switches; with the word's own 16 UI, the gearbox and the deserialisers, about
-4 cycles of the 6 budgeted.
+**Latency.** The word is registered at the ck125 edge that takes it from the gearbox (with mm_pd's
+pair votes, mm_pd_pairs, made ahead of that register); the next edge registers the vote's sum
+(mm_pd_sum's adder tree) and dLev's; the edge after updates phase and cdr_code; pi_decode applies the
+code at the edge after that: 3 ck125 cycles from capture to the interpolator's switches; with the
+word's own 16 UI, the gearbox and the deserialisers, about 5 cycles of the 6 budgeted. The vote's
+register keeps the tree and the loop's 22-bit update in separate cycles for the flow's 8 ns at its
+slow Liberty corner (docs/notes/flow-cdr-loop-path.md).
 
 **dLev** (design review R4). Sign-sign on data-one bits: in a word, more data-one bits with error 1
 (above the threshold) than with error 0 raise dLev by 2^-dlev_step_sel code (default 1/4), more with
