@@ -11,7 +11,9 @@ origin (design review R2):
 1. The model's parameters at this corner (comet.linkparams): the slicer's decision instant, the data
    path's pulse response at the data-slicer input at the register-default CTLE codes (rtl/regs.sv),
    the decision instant of all 64 interpolator codes (F4), the DACs' input-referred transfers and
-   the slicers' nominal offsets.
+   the slicers' nominal offsets. The lane bench takes the corner's committed set (comet/params, made
+   by comet.paramgen with these decks) when its digest says it was made from the present netlists,
+   drawing, measuring code and CTLE codes (`model_params_measured = 0`); the model bench measures.
 2. The logic itself (rtl/, comet_rx_logic under Icarus and cocotb, tb/bench_link.py) against the
    bit-by-bit model (comet.model) built from them: bring-up to READY at 0 ppm, whose applied codes
    are the corner's codes; then bring-up and 2 x 10^5 bits at +200 and at -200 ppm, whose visited
@@ -565,12 +567,39 @@ def analyse_lane(su, res, bits, t0, tstop, t_ap, phase_target):
 
 # ----------------------------------------------------------------------------------------------
 
-def train(su, log):
+COMMITTED_VIEWS = "transistor lane, front end extracted, other blocks schematic"
+
+
+def committed_params(su, ctle):
+    """This corner's committed parameter set (comet/params, written by comet.paramgen from the same
+    measurement) if it was made from these very sources: its digest over the netlists, the channel,
+    the front end's drawing and the CTLE codes equals theirs now, and its corner, supply and views are
+    this run's (the front end extracted, the other blocks on their schematics; a sign-off run of this
+    project's configuration simulates exactly those). Otherwise None: the set is measured anew."""
+    path = paramgen.PARAMS / f"{su.corner}.json"
+    if not path.is_file():
+        return None
+    doc = json.loads(path.read_text())
+    views_ok = (su.views.startswith("transistor lane, the sign-off's netlists") if su.signoff
+                else su.views == COMMITTED_VIEWS)
+    if (doc.get("digest") != paramgen.digest(ctle) or doc.get("corner") != su.corner
+            or tuple(doc.get("ctle", ())) != tuple(ctle) or doc.get("views") != COMMITTED_VIEWS
+            or not views_ok or abs(su.vdd - corners.CORNERS[su.corner].vdd) > 1e-9):
+        return None
+    return {k: v for k, v in doc.items() if not k.startswith("_") and k != "digest"}
+
+
+def train(su, log, reuse=False):
     """Steps 1 and 2 of the docstring: the model's parameters at this corner and the logic against
-    the model. Returns (par, raw parameters, training results, figures)."""
+    the model. Returns (par, raw parameters, training results, figures). With reuse (the lane bench),
+    the corner's committed parameter set stands in for step 1 when it is current (committed_params):
+    the same decks on the same netlists, measured when it was made; the model bench always measures."""
     from comet import linkparams           # it builds on this module's decks
     ctle = paramgen.default_ctle()
-    raw = linkparams.measure(su, ctle, log=log)
+    raw = committed_params(su, ctle) if reuse else None
+    measured = raw is None
+    if measured:
+        raw = linkparams.measure(su, ctle, log=log)
     path = su.workdir / "params.json"
     path.write_text(json.dumps(raw))
     par = model.LinkParams(raw)
@@ -627,6 +656,7 @@ def train(su, log):
         out[f"model_bits_{name}200"] = r["bits"]
     out["ber_decades"] = min(plus["ber_decades"], minus["ber_decades"])
     out["model_cpu_s"] = raw["cpu_s"]
+    out["model_params_measured"] = int(measured)   # 0: the committed set (comet/params), current
     return par, raw, res, out
 
 
@@ -698,7 +728,7 @@ def main(argv=None):
     quiet = lambda *a, **k: None    # noqa: E731 (linkparams' progress lines are not figures)
     try:
         su = Setup(args)
-        par, raw, res, out = train(su, quiet)
+        par, raw, res, out = train(su, quiet, reuse=(args.bench == "lane"))
         if args.bench == "lane":
             t_ap = raw["aperture_ps"] * 1e-12
             tau = par.tau_c * 1e-12

@@ -5,9 +5,11 @@
 The set is what the logic bench (tb/model_link.py) runs against. Its first key says it is generated and
 by what; `digest` is the sha256 of the netlists and channel it came from (blocks/*.spice,
 blocks/levels/*.spice, channel/*.spice, and layout/frontend.py, whose drawing the front end's extracted
-netlist comes from) and of the CTLE codes (the register defaults of
-rtl/regs.sv, CTLE1_INIT and CTLE2_INIT), so tests/test_paramsets.py fails
-when any of them changes and the set was not made again (design review P3).
+netlist comes from), of the code that measures it (comet/linkparams.py and the decks it takes from
+comet/lane.py) and of the CTLE codes (the register defaults of rtl/regs.sv, CTLE1_INIT and
+CTLE2_INIT), so tests/test_paramsets.py fails when any of them changes and the set was not made again
+(design review P3). The lane bench trains against the set of its corner when the digest is current
+(comet.lane.committed_params) rather than measure it again.
 Contents: the pulse at the data-slicer input on PULSE_STEP_PS over the span the model uses, the
 64-code clock table (ck0, ck180 decision instants, ps mod 1 ns), the DACs' input-referred transfers
 (mV a code), the slicers' nominal offsets, h0 and the best phase, and the measurement's own checks.
@@ -24,7 +26,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "comet" / "params"
 PULSE_STEP_PS = 4.0
-SOURCES = ("blocks/*.spice", "blocks/levels/*.spice", "channel/*.spice", "layout/frontend.py")
+SOURCES = ("blocks/*.spice", "blocks/levels/*.spice", "channel/*.spice", "layout/frontend.py",
+           "comet/linkparams.py", "comet/lane.py")
 
 
 def source_files(root=ROOT):

@@ -58,3 +58,33 @@ def test_ctle_offset_bench_runs_at_the_register_defaults():
     m = re.search(r"^\.param code1=(\d+) code2=(\d+)\s*$", text, re.M)
     assert m, "no `.param code1=N code2=M` line in benches/ctle_offset.sp"
     assert (int(m.group(1)), int(m.group(2))) == paramgen.default_ctle()
+
+
+def _setup(corner, views, signoff=False):
+    from types import SimpleNamespace
+    from comet import corners
+    return SimpleNamespace(corner=corner, views=views, signoff=signoff,
+                           vdd=corners.CORNERS[corner].vdd)
+
+
+def test_lane_bench_takes_a_current_set_only():
+    """comet.lane.committed_params: the lane bench's stand-in for measuring the model's parameters is
+    the committed set of its corner, taken only while its digest is current and its views and corner
+    are the run's."""
+    from comet import lane
+    ctle = paramgen.default_ctle()
+    doc = json.loads((paramgen.PARAMS / "tt.json").read_text())
+    current = doc["digest"] == paramgen.digest(ctle)
+    got = lane.committed_params(_setup("tt", lane.COMMITTED_VIEWS), ctle)
+    assert (got is not None) == current
+    if got is not None:
+        assert got["corner"] == "tt" and "digest" not in got and "_generated" not in got
+    signoff_views = "transistor lane, the sign-off's netlists (front end extracted once drawn)"
+    assert (lane.committed_params(_setup("tt", signoff_views, signoff=True), ctle) is not None) == current
+    # another view, another CTLE code, or another corner's supply: measured again
+    assert lane.committed_params(_setup("tt", "transistor lane, front end schematic, other blocks "
+                                         "schematic"), ctle) is None
+    assert lane.committed_params(_setup("tt", lane.COMMITTED_VIEWS), (ctle[0], ctle[1] - 1)) is None
+    odd = _setup("tt", lane.COMMITTED_VIEWS)
+    odd.vdd = 1.71
+    assert lane.committed_params(odd, ctle) is None
