@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup gds extract touchstone robust flow lane model lane-behavioural test pytest logic signoff channel sizing params trainplots crossed clean
+.PHONY: all setup gds extract touchstone robust flow crosstalk lane model lane-behavioural test pytest logic signoff channel sizing params trainplots crossed clean
 
 all: test
 
@@ -88,6 +88,13 @@ params: extract
 # Jitter tolerance, training trace and the ss bathtub (docs/plots)
 trainplots:
 	$(PYTHON) -m comet.trainplots
+
+# The second lane (the specification's later work; outside CI): two lanes sharing the rail clamp and the
+# supply behind the package, the victim with and without the aggressor, at tt and ss (comet.crosstalk;
+# each corner's two runs side by side, about two whole lanes each). Figures in docs/crosstalk.md.
+crosstalk: setup extract
+	$(PYTHON) -m comet.crosstalk --corner tt
+	$(PYTHON) -m comet.crosstalk --corner ss
 
 # Crossed corners (outside CI): one ngspice at a time, about an hour; writes docs/crossed-corners.md
 crossed: setup
