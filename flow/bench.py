@@ -100,6 +100,24 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded > 
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded > {WORK}/hold_{corner}.rpt
 report_check_types -max_slew -max_capacitance -violators > {WORK}/drv_{corner}.rpt
 check_setup -verbose > {WORK}/check_setup_{corner}.rpt
+# Failing register D pins grouped by register name (bits and Yosys's cell suffix dropped): worst slack
+# and count of failing bits, worst first, so that the RTL can be cut where setup fails.
+set worst [dict create]
+set count [dict create]
+foreach pin [get_pins -of_objects [all_registers] -filter "direction==input"] {{
+  if {{[get_property $pin lib_pin_name] ni {{D}}}} continue
+  set slack [get_property $pin slack_max]
+  if {{$slack eq "" || $slack == "INF" || $slack >= 0}} continue
+  regsub {{(\\[[0-9]+\\])?(\\$.*)?/D$}} [get_full_name $pin] {{}} reg
+  dict incr count $reg
+  if {{![dict exists $worst $reg] || $slack < [dict get $worst $reg]}} {{ dict set worst $reg $slack }}
+}}
+set out [open {WORK}/setup_regs_{corner}.rpt w]
+puts $out "# register (D pins failing setup at the {corner} corner): worst slack ns, failing bits"
+foreach {{reg slack}} [lsort -real -stride 2 -index 1 $worst] {{
+  puts $out [format "%-40s %8.3f %4d" $reg $slack [dict get $count $reg]]
+}}
+close $out
 puts "RESULT setup [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "RESULT hold [sta::format_time [sta::worst_slack_cmd min] 4]"
 """)

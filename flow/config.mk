@@ -29,14 +29,17 @@ export COMET_SDC = $(COMET_FLOW)/constraint.sdc
 # (CTS stops on a generated clock defined at a divider's output).
 export PRE_SYNTH_TCL = $(COMET_FLOW)/ck125_gate.tcl
 
-# Timing repair at both library corners in one session: slow for setup, fast for hold.
+# Timing repair at both library corners: setup in the flow's sessions, which load both; hold once,
+# after the clock tree, in a session with the fast corner alone (post_cts.tcl, hold_fast.tcl): with
+# both loaded, the divided clock ck125 carries the slow corner's latency to its divider at the fast
+# corner too (docs/notes/flow-hold-mixed-corners.md).
 # ss 100 C 1.60 V is slower than the lane's slow corner (1.71 V, 125 C: no Liberty at that point),
 # ff -40 C 1.95 V faster than its fast corner (1.89 V, -40 C).
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-# 100 ps over-repair of hold, 50 ps of setup: room for the gap between the flow's mixed-corner
-# session and the one-corner timing of the bench.
+# 100 ps over-repair of hold, 50 ps of setup: room for the gap between the repair's placement
+# parasitics (hold is not repaired after global routing) and the routed, extracted timing of the bench.
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
@@ -45,15 +48,21 @@ export SETUP_SLACK_MARGIN = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(COMET_FLOW)/post_cts.tcl
 
-# Repair effort: the cdr_mm loop path is about five ck125 periods long at the slow corner
-# (docs/notes/flow-cdr-loop-path.md) and no move closes it. After the tree and after global routing
-# the repair is flow/repair.tcl (setup: worst 5 % of endpoints, at most 300 moves; hold: whole);
+# Repair effort: the cdr_mm loop path was about five ck125 periods long at the slow corner
+# (docs/notes/flow-cdr-loop-path.md) and no move closed it. After the tree and after global routing
+# the setup repair is flow/repair.tcl (worst 5 % of endpoints, at most 300 moves);
 # the floorplan's setup-only pass works on the worst 5 % without the last gasp. This bounds the run
 # time only: the bench times the routed block itself.
 export COMET_FLOW
 export PRE_GLOBAL_ROUTE_TCL = $(COMET_FLOW)/grt_repair.tcl
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP  = 1
+
+# Port buffers: buf_2 (the SDC's driver and about 10 fF of load each side). Left to choose,
+# buffer_ports took clkdlybuf4s15_1, a delay cell of 0.53 ns at the slow corner, and the repair's
+# footprint rule (MATCH_CELL_FOOTPRINT, the platform's) kept it: -0.78 ns on data8 -> data16 in run1
+# (docs/notes/flow-run-time.md).
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # Small block, ports on all sides; 40 % utilisation leaves room for hold buffers and routing.
 export CORE_UTILIZATION = 40

@@ -32,3 +32,8 @@ prints the negative slack.
 
 Routed (bench `flow`, OpenSTA per corner on 6_final with the flow's extracted parasitics): worst
 setup slack -34.0 ns at ss 100 C 1.60 V and -5.8 ns at ff -40 C 1.95 V.
+
+**Later.** After the RTL cut (mm_pd's vote an adder tree and registered, cdr_mm's dLev decision
+registered) the routed block's worst setup slack at ss 100 C 1.60 V is -4.33 ns (bench `flow`,
+build/flow2/run1); the attempts and the registers that still fail are in
+docs/notes/flow-setup-attempts.md.
