@@ -63,9 +63,9 @@ The hand-off windows are between the clock edge at the receiving block's pin and
 its data pin; the receiving flip-flop's own setup and hold are not subtracted. The logic's own energy
 is not in these figures: 2.07 pJ a bit at tt from its flow (`make flow`, typical Liberty; below).
 
-Eye at the data-slicer input, tt (`make lane` of the previous revision, all blocks on the schematic with
-25 fF of wire load a pad; not redrawn with the extracted front end, whose lane eye at tt reads the same
-266 mVppd in the sign-off run; the dashed line is the CDR's ck0 decision phase):
+Eye at the data-slicer input, tt (`make lane`, this revision: front end extracted, other blocks on
+their schematics, the codes the RTL reached at READY against the committed tt model; 265.7 mVppd, 0
+PRBS errors in 192 bits; the dashed line is the CDR's ck0 decision phase):
 ![eye tt](plots/eye_tt.png)
 
 ## Blocks (front end extracted; the rest schematic)
@@ -117,11 +117,11 @@ request), jitter tolerance at tt, and lint and synthesis of every module as a to
 of six frequencies, and calibration at ss one code off (4.00 mV against a 3.83 mV trim step).
 
 Jitter tolerance at tt (RTL CDR against the tt model, sinusoidal jitter on the Tx edges, amplitude where
-the estimated error rate reaches 1e-12; logic bench of the sign-off run, parameter sets from the
-extracted front end): 0.31 UI at 100 kHz, 0.156 UI at 250 kHz, at least its floor of 0.139 UI at 1 MHz,
-0.109 UI at 2.5 MHz, 0.094 UI at 10 and 20 MHz; five of the six under the floors the tests assert. The
-plot is `make trainplots` of the previous revision (schematic front end), not redrawn: it reads 0.125 UI
-at 250 kHz and 1 MHz.
+the estimated error rate reaches 1e-12; `make trainplots` of this revision, committed tt set from the
+extracted front end): 0.31 UI at 100 kHz, 0.125 UI at 250 kHz and 1 MHz, 0.109 UI at 2.5 MHz, 0.094
+UI at 10 and 20 MHz: under the floors the tests assert at all six frequencies. 1 MHz met its floor
+(0.139 UI) until cdr_mm's vote took a register of its own for the flow's timing, one more ck125
+cycle of loop latency (docs/notes/rtl-timing-restructure.md; tb/misses, pending jtol_floors).
 
 ![jitter tolerance](plots/jitter_tolerance.png)
 
