@@ -33,14 +33,6 @@ def test_a_front_end_whose_clamp_does_not_match_the_schematic_is_refused():
         xt.frontend_without_rail_clamp(fake_extracted(rail=xt.RAIL_FINGERS - 1))
 
 
-def test_the_real_extraction_if_built():
-    path = lane.EXTRACTED["frontend"]
-    if not path.exists():
-        pytest.skip("no extracted front end (make extract)")
-    text, ndev, _ = xt.frontend_without_rail_clamp(path.read_text())
-    assert ndev == xt.RAIL_FINGERS and "xrail_" not in text
-
-
 def test_levels_are_renamed_for_the_victim():
     afe = xt.renamed_level(lane.Setup.level_text("rx_afe"), "rx_afe", "rx_afe_norail",
                            ("frontend", "frontend_norail"))

@@ -1,9 +1,7 @@
 """The esd bench (design review R10): the committed deck is its generator's, and a clamp junction
 halved (half the area, twice the series resistance from the drawn geometry) reads a higher 2 kV peak."""
 import importlib.util
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -48,8 +46,6 @@ def run(text, folder, name):
     return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = (\S+)", done.stdout)}
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                    reason="needs ngspice and the sky130A kit")
 def test_halved_junction_reads_a_higher_2kv_peak(tmp_path):
     gen = generator()
     drawn = run(gen.deck_text(cases=CASES), tmp_path, "drawn")

@@ -12,7 +12,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | finding | fix in the design | shown by | state |
 |---|---|---|---|
 | R1 deserialiser hand-offs race, bit order flips | deser4 shifts on ck falling and loads on ck rising with ld0/ld180; clkdiv4's ck250 rises 1.5 ns after the even load (docs/interfaces.md, deser4 and clkdiv4) | lane prints `handoff_*_setup_ps` / `_hold_ps` for slicer to shift, shift to load, the load enable, and load to the ck250 capture, and `bit_order_ok` from a known 32-bit pattern ahead of the PRBS, at every corner; `tests/test_deser.py` checks the order and the >= 150 ps windows at tt | run; figures in the README |
-| R2 the model's code does not carry over | the model's parameters are measured at each corner on the Tx's time origin, loaded as in the lane: the slicer's decision instant, the pulse response at the slicer input, the decision instant of all 64 interpolator codes (anchored to the whole lane's quadrant codes); the lane runs with the code the RTL CDR reached against that model | lane prints `cdr_phase_ck0_ps` / `cdr_phase_ck180_ps` (the model's phase of the READY code) beside `phase_lane_ps` (measured at the slicers' decision instants in the lane run), and `r2_code_error`: the lane's own words through `rtl/mm_pd.sv`, the vote balance in codes of the model's vote-against-code curve (project row r2_vote_codes, at most 2) | run (r2_vote_codes missed at tt, on the pending list); the logic in the loop of the transistor deck itself, the first plan, was replaced by this test (P2: a warm-started CDR in a 224-bit lane could not fail) and is not built |
+| R2 the model's code does not carry over | the model's parameters are measured at each corner on the Tx's time origin, loaded as in the lane (the model bench measures them in each run; the lane bench trains against the corner's committed set, made by the same decks, while its digest over the netlists, the drawing, the measuring code and the CTLE codes is current): the slicer's decision instant, the pulse response at the slicer input, the decision instant of all 64 interpolator codes (anchored to the whole lane's quadrant codes); the lane runs with the code the RTL CDR reached against that model | lane prints `cdr_phase_ck0_ps` / `cdr_phase_ck180_ps` (the model's phase of the READY code) beside `phase_lane_ps` (measured at the slicers' decision instants in the lane run), and `r2_code_error`: the lane's own words through `rtl/mm_pd.sv`, the vote balance in codes of the model's vote-against-code curve (project row r2_vote_codes, at most 2) | run (r2_vote_codes missed at tt, on the pending list); the logic in the loop of the transistor deck itself, the first plan, was replaced by this test (P2: a warm-started CDR in a 224-bit lane could not fail) and is not built |
 | R3 calibration shorted a live shared node | sa_latch's cal opens series gates and shorts its own gates to its own common-mode reference | `benches/slicer_cm.sp` (`cal_leak_mv`, the project's row cal_data_isolation: +-50 mV of PRBS on the pins during cal leaves at most 0.017 mV at the gates); the `offset` bench drives PRBS at the slicer inputs while its trim search runs (residual 9.9 mV worst over 5 seeds at three corners, at most 12) | run |
 | R4 error-slicer threshold cannot reach dLev | CTLE register defaults 12/12 (the same at every corner); dac_thr7's span held over corners (F1); cdr_mm saturates the threshold at 0 with a sticky flag, never wraps. 13/13 held h0 in 110 to 200 mV but over-equalised the pulse (docs/notes/ctle-default-codes-h0.md) | thr bench prints `h0_mv` (project row h0_window) and `headroom_codes` (thr_headroom, at least 8); model bench prints `dlev_headroom_codes` at READY (dlev_headroom, at least 8); `tb/test_cdr_mm.py` `cdr_dlev_saturates_never_wraps` | run: the headroom rows are met (10.4 codes at ss, 25 at READY); h0 is 210 mV at ss, over the 200 mV window: pending `comet_rx:spec:h0_window` |
 | R5 AC coupling upsets the start | the bench Tx holds 0 V differential through the operating point and a run-in; bringup_seq's SETTLE (2^20 ck125 cycles by default) before CAL | lane prints `cap_initial_diff_mv` at every corner; `tb/test_bringup_seq.py` `sequencer_settle_counts_register` | run |
