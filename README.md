@@ -42,38 +42,38 @@ the ones the logic applied at READY against the corner's model. The full table, 
 | row | figure (tt / ss / ff) | limit | run | state |
 |---|---|---|---|---|
 | PRBS7 through the 14 dB channel, logic's codes | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met |
-| eye height at the data-slicer input | 266 / **303** / 212 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
-| model against transistors on eye height | 3.0 / 5.5 / 0.6 % | <= 20 % | lane bench (model and transistors) | met |
-| error rate at +-200 ppm, -log10 | **19.9** / 34.4 / 41.1 | >= 12 | model bench (model) | met |
-| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 2.07 pJ at tt (its flow, typical Liberty) |
+| eye height at the data-slicer input | 266 / **303** / 216 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
+| model against transistors on eye height | 2.9 / 5.5 / 2.7 % | <= 20 % | lane bench (model and transistors) | met |
+| error rate at +-200 ppm, -log10 | **19.4** / 29.0 / 39.0 | >= 12 | model bench (model) | met |
+| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 1.69 pJ at tt (flow bench, typical Liberty): 8.4 pJ together |
 | residual data-slicer offset with the logic's trims, worst of two, 5 seeds | 11.1 / 9.4 / **11.5** mV | <= 12 | offset bench (offset_cal through d_cosim) | met, with little margin (pending offset_ff_step) |
 | untrimmed data-slicer offset, 5 seeds (reported) | up to 45.0 / 43.8 / 44.3 mV | | offset bench | reported |
 | on-die capacitance at each pad | 101.0 / **106.8** / 94.9 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
 | differential return loss, 10 MHz to 1 GHz | 29.8 / 21.6 / **20.3** dB | >= 12, extracted | pad bench, front end extracted | met |
 | CTLE boost at 1 GHz, code 15 | 17.6 dB at ss | >= 12 at ss | ctle bench | met |
 | interpolator largest / smallest step | 21.8 / 11.3 ps at ss | <= 30 / >= 0 at ss | pi bench | met |
-| logic tests | 109 run, 0 failed, 6 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter-tolerance floors, calibration at ss one code off) on the pending list |
-| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **-34.0** ns; 0.085 ns; 0 | >= 0, >= 0, 0 | `make flow` (outside CI: 43 min) | setup missed (RTL loop path); not yet a bench of the sign-off (pending) |
+| logic tests | 113 run, 0 failed, 7 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter-tolerance floors at all six frequencies, calibration at ss one code off) on the pending list |
+| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **-2.90** ns; 0.124 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | setup missed at the slow corner after three recorded attempts (pending flow_setup_slack); hold and DRC met |
 | HBM peak at the pad, 1 and 2 kV, both polarities (reported) | 101.9 / 104.6 / 99.4 V | no rating claimed | esd bench (clamps' schematics, series resistance from the drawing) | reported; upper-bound well terms (pending esd_hbm_series_bound) |
 | leakage of both pads' clamps and the rail clamp at 125 C (reported) | 7.3 / 5.8 / 10.5 nA | (F6: rail clamp < 10 nA: 4.9 / 3.9 / 6.8) | esd bench at 125 C | reported |
 | front-end area (reported) | 20415 um2 | | signoff/frontend.toml, drawn | reported |
 
 The project's own rows in the same run: the threshold DAC's span +-316 / +-326 / +-287 mV (260 to 350)
 and its headroom over h0 + 4 sigma 16.1 / **10.4** / 21.3 codes (at least 8, thr bench); dLev's headroom
-at READY 31 / **25** / 36 codes (at least 8, model); the CTLE's offset, 3 sigma of 64 copies, at most
+at READY 31 / **26** / 36 codes (at least 8, model); the CTLE's offset, 3 sigma of 64 copies, at most
 15.2 mV (at most 20); the interpolator under five mismatch seeds at ss, 23.5 / 10.6 ps largest /
 smallest step; the slicer's cal reference 17.5 / 16.7 / 18.9 mV from the input common mode (at most
 25) with 0.017 mV of data at the gates at worst (at most 1). Missed, and on the pending list: the main
 cursor h0 is 210 mV at ss at the register defaults, over design review R4's 200 mV budget (13/13
 met it but over-equalised the pulse, so the CDR locked 75 ps early and the model's error rate fell
 under 12 decades at ff: docs/notes/ctle-default-codes-h0.md); the lane's own phase-detector votes
-read 2.36 codes from the model's curve at tt (at most 2; 12 words). The drawn front end's wiring is
+read 2.36 codes from the model's curve at tt (at most 2; 12 words; 1.17 and 0.30 at ss and ff). The drawn front end's wiring is
 30.7 fF a pad, over the architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds. The sign-off verdict of this
 revision is SIGNOFF OPEN: everything that fails is on the pending list.
 
-The eye at the data-slicer input, tt, from `make lane` of the previous revision (transistor lane, all
-blocks schematic with 25 fF of wire load a pad, the logic's codes; not redrawn with the extracted front
-end, whose lane run at tt reads the same 266 mVppd; the dashed line is the CDR's decision phase):
+The eye at the data-slicer input, tt, from `make lane` of this revision (transistor lane, front end
+extracted, other blocks schematic, the logic's codes; 265.7 mVppd, 0 errors; the dashed line is the
+CDR's decision phase):
 
 ![eye at the data-slicer input, tt](docs/plots/eye_tt.png)
 
@@ -101,10 +101,14 @@ model` and `make params` use that netlist (`python3 -m comet.lane --frontend sch
 schematic instead); `python3 layout/frontend.py --png docs/plots/frontend_layout.png` redraws the
 layout plot. `make touchstone` writes the receiver's input (tt, ss, ff) and the bench channel as Touchstone files
 in docs/touchstone and draws docs/plots/return_loss.png. `make lane CORNER=ss` runs another corner; `make model` stops after the model and the logic against
-it. `make params CORNER=tt` makes the logic bench's committed parameter set of a corner again (its
-digest must match the netlists, the channel and the CTLE defaults: `tests/test_paramsets.py`);
+it. `make params CORNER=tt` makes the committed parameter set of a corner again, which the logic bench and
+the lane bench's training take (its digest must match the netlists, the channel, the front end's
+drawing, the measuring code and the CTLE defaults: `tests/test_paramsets.py`);
 `make trainplots` draws the jitter-tolerance curve, the training trace and the ss bathtub;
-`make crossed` runs the crossed corners (about two hours of one core, outside CI). `make
+`make crossed` runs the crossed corners (about two hours of one core, outside CI); `make crosstalk`
+the second lane at tt and ss (two two-lane transients a corner side by side, about an hour each,
+outside CI; docs/crosstalk.md); `make robust` the robustness cases; `make flow` the flow bench alone
+(the logic through OpenROAD-flow-scripts, as the sign-off runs it) and the routed block's plot. `make
 lane-behavioural` runs the lane on the behavioural views (not run since the training was added).
 The lane bench at one corner takes 21 to 41 minutes of wall time; CI on a clean clone took 43.4
 minutes and 235 CPU-minutes in one quiet run and 47.5 minutes and 259 CPU-minutes in another with the

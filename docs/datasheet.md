@@ -24,17 +24,17 @@ corner (a part does not know its corner).
 
 | figure | tt | ss | ff | limit / budget | source |
 |---|---|---|---|---|---|
-| codes at READY: interpolator, trims (even, odd), thresholds (even, odd) | 9; 31, 31; 31, 31 | 8; 31, 31; 25, 25 | 12; 31, 31; 37, 37 | | model |
-| error slicers' zero codes (even = odd), dLev in codes / mV | 63; 32 / 169 mV | 63; 38 / 205 mV | 63; 26 / 123 mV | | model |
-| dLev's headroom: threshold codes left at READY | 31 | **25** | 37 | >= 8 (project row dlev_headroom, R4, P1) | model |
+| codes at READY: interpolator, trims (even, odd), thresholds (even, odd) | 10; 31, 31; 31, 31 | 8; 31, 31; 26, 26 | 13; 31, 31; 36, 36 | | model |
+| error slicers' zero codes (even = odd), dLev in codes / mV | 63; 32 / 169 mV | 64; 38 / 203 mV | 62; 26 / 123 mV | | model |
+| dLev's headroom: threshold codes left at READY | 31 | **26** | 36 | >= 8 (project row dlev_headroom, R4, P1) | model |
 | ck125 cycles from reset to READY (SETTLE shortened to 32 by register) | 682 | 746 | 682 | | model |
 | main cursor h0 at the best phase | 171 mV | 208 mV | 128 mV | 110 to 200 mV (R4): **over at ss** | model (pulse from the extracted front end and schematic CTLEs) |
-| CDR's phase less the best-eye phase (F2) | -37 ps | -29 ps | -28 ps | | model |
-| worst-case eye at the best phase / at the CDR's | 260 / 221 mV | 290 / 252 mV | 204 / 189 mV | | model |
-| codes visited after READY at 0 ppm (dither), largest step from the READY code | 5, 3 | 3, 2 | 3, 2 | (R7) | model |
-| error rate at +200 / -200 ppm, -log10, 2 x 10^5 bits each | 19.9 / 20.4 | 34.6 / 34.4 | 41.1 / 43.8 | >= 12 (model_ber) | model |
+| CDR's phase less the best-eye phase (F2) | -23 ps | -29 ps | -14 ps | | model |
+| worst-case eye at the best phase / at the CDR's | 260 / 243 mV | 290 / 252 mV | 204 / 202 mV | | model |
+| codes visited after READY at 0 ppm (dither), largest step from the READY code | 5, 4 | 4, 2 | 3, 1 | (R7) | model |
+| error rate at +200 / -200 ppm, -log10, 2 x 10^5 bits each | 19.4 / 20.4 | 29.0 / 29.3 | 44.6 / 39.0 | >= 12 (model_ber) | model |
 | slips and data errors in those runs | 0 / 0 | 0 / 0 | 0 / 0 | | model |
-| phase spread at +200 ppm (rms) | 10.7 ps | 11.0 ps | 9.4 ps | | model |
+| phase spread at +200 ppm (rms) | 11.0 ps | 11.0 ps | 8.9 ps | | model |
 | clock table, 64 codes: largest / smallest step; anchor to the whole lane | 21.1 / 10.2 ps; 7.0 ps | 22.0 / 8.6 ps; 6.2 ps | 20.1 / 10.2 ps; 6.0 ps | (F4) | schematic |
 
 The error-rate figure takes the phases the CDR visited, 0.02 UI rms random jitter, 2 mV rms noise and,
@@ -45,23 +45,32 @@ worse direction. The model's bathtub at ss and the training trace at tt (`make t
 
 ## Lane with the logic's codes (lane bench, transistor lane: front end extracted, other blocks schematic)
 
+The lane bench trains against the corner's committed parameter set (comet/params, made by the same
+decks from the same netlists; its digest is checked), where the model bench measures the set again;
+so the two benches' READY codes can differ by a code (tt: 9 in the lane bench, 10 in the model
+bench; pending training_repeat).
+
 | figure | tt | ss | ff | limit / budget |
 |---|---|---|---|---|
+| codes the lane ran with: interpolator; trims; thresholds | 9; 31, 31; 31, 31 | 8; 31, 31; 26, 26 | 13; 31, 31; 36, 36 | |
 | PRBS7 errors / bits compared by the RTL checker | 0 / 192 | 0 / 192 | 0 / 192 | 0 errors, >= 127 bits |
 | bit order from the known pattern | right | right | right | (R1) |
-| eye height at the data-slicer input, at the CDR's code (front end extracted) | 266 mVppd | 303 mVppd | 212 mVppd | >= 80 at ss, extracted |
-| the model's eye at the same phases, bits and codes | 258 mVppd | 286 mVppd | 210 mVppd | |
-| model against transistors | 3.0 % | 5.5 % | 0.6 % | <= 20 % (eye_agreement) |
-| the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | **2.36** | 1.58 | 0.62 | <= 2 (project row r2_vote_codes, P2): **missed at tt** |
-| worst hand-off window at the block pins (setup or hold) | 293 ps | 204 ps | 348 ps | >= 150 ps (budget, R1) |
-| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 358 / 353 ps | 412 / 405 ps | 342 / 337 ps | (R2) |
+| eye height at the data-slicer input, at the CDR's code (front end extracted) | 266 mVppd | 303 mVppd | 216 mVppd | >= 80 at ss, extracted |
+| the model's eye at the same phases, bits and codes | 258 mVppd | 286 mVppd | 221 mVppd | |
+| model against transistors | 2.9 % | 5.5 % | 2.7 % | <= 20 % (eye_agreement) |
+| the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | **2.36** | 1.17 | 0.30 | <= 2 (project row r2_vote_codes, P2): **missed at tt** |
+| worst hand-off window at the block pins (setup or hold) | 293 ps | 232 ps | 345 ps | >= 150 ps (budget, R1) |
+| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 358 / 353 ps | 412 / 405 ps | 355 / 351 ps | (R2) |
 | coupling caps' initial differential voltage | 0 mV | 0 mV | 0 mV | < 1 mV (R5) |
 | supply power, references included | 13.4 mW | 11.5 mW | 15.9 mW | 30 mW (stretch) |
 | energy per bit | 6.7 pJ | 5.8 pJ | 8.0 pJ | <= 15 pJ at tt (stretch) |
+| the logic's energy per bit, apart (flow bench: typical Liberty, routed parasitics) | 1.7 pJ | | | |
+| lane and logic together | 8.4 pJ | | | <= 15 pJ at tt (stretch) |
 
 The hand-off windows are between the clock edge at the receiving block's pin and the nearest change of
-its data pin; the receiving flip-flop's own setup and hold are not subtracted. The logic's own energy
-is not in these figures: 2.07 pJ a bit at tt from its flow (`make flow`, typical Liberty; below).
+its data pin; the receiving flip-flop's own setup and hold are not subtracted. The logic's energy is
+the flow bench's (3.37 mW at 125 MHz with its stated activity, typical Liberty, routed parasitics: 1.69
+pJ a bit at 2 Gb/s), stated apart from the lane's, which holds no logic.
 
 Eye at the data-slicer input, tt (`make lane`, this revision: front end extracted, other blocks on
 their schematics, the codes the RTL reached at READY against the committed tt model; 265.7 mVppd, 0
@@ -183,32 +192,56 @@ differential return loss with the 100 fF bond pads added, worst from 10 MHz to 1
 
 ![return loss](plots/return_loss.png)
 
-## The logic through the flow (`make flow`, outside CI)
+## The logic through the flow (flow bench of the sign-off)
 
 `flow/`: OpenROAD-flow-scripts on sky130hd for comet_rx_logic (read_slang, `SYNTH_ARGS = -noabc`,
 `OR_SEED` 7, slow and fast Liberty in one run); ck250 at 4 ns, ck125 a generated clock on a buffer
 after the divider, data8/err8 on ck250 rising (input delay 1.0 to 3.0 ns), the register port and the
-code outputs on ck125 (flow/constraint.sdc states each budget). The flow's own `make lvs` fails as
-installed and is neither run nor counted. Figures of its last run (`python3 flow/bench.py`; OpenSTA on
-6_final with the flow's SPEF, one corner loaded at a time):
+code outputs on ck125 (flow/constraint.sdc states each budget). Setup is repaired with both corners
+loaded, hold once after the clock tree with the fast Liberty alone (with both loaded, ck125's
+latency took the slow corner's path to its divider and the repair padded the register port:
+docs/notes/flow-hold-mixed-corners.md). The flow's own `make lvs` fails as installed and is neither
+run nor counted. Figures of the flow bench in the sign-off run of CI (OpenSTA on 6_final with the
+flow's SPEF, one corner loaded at a time):
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **-34.0** / -5.8 ns | >= 0: **missed** |
-| worst hold slack (slow / fast) | 0.224 / 0.085 ns | >= 0 |
+| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **-2.90** / +0.43 ns | >= 0: **missed** (pending flow_setup_slack) |
+| worst hold slack (slow / fast) | +0.33 / +0.12 ns | >= 0 |
 | detailed router's violations | 0 | 0 |
-| die / core area; cells routed (synthesised) | 123 106 / 120 289 um2; 7 755 (5 743) | |
-| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 4.14 mW | |
-| the logic's energy per bit at 2 Gb/s | 2.07 pJ | (the lane's: 6.7 pJ at tt; together 8.8 pJ, stretch limit 15) |
-| run time | 43 min wall, 74 CPU-minutes | |
+| die / core area; cells routed (synthesised) | 126 014 / 123 636 um2; 6 053 (5 137) | |
+| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 3.37 mW | |
+| the logic's energy per bit at 2 Gb/s | 1.69 pJ | (the lane's: 6.7 pJ at tt; together 8.4 pJ, stretch limit 15) |
+| run time in that CI run (2 threads, beside the corner benches) | 39 min wall, 61 CPU-minutes | |
 
-The setup miss is in the RTL: mm_pd counts its 32 votes with chained increments and cdr_mm updates
-the loop in the same ck125 cycle, 139 cells deep (docs/notes/flow-cdr-loop-path.md); an adder tree and
-a registered vote (one more cycle of loop latency, 5 of the 6 the CDR budget allows) are the fix, not
-made. The flow is not a bench of the sign-off configuration yet: its 43 minutes do not fit beside the
-lane bench in CI's 45 (pending flow_setup_slack, ci_cost).
+Setup at the slow corner, three recorded attempts (docs/notes/flow-setup-attempts.md and
+rtl-timing-restructure.md): -34.0 ns with the first RTL (mm_pd's 32 chained increments and cdr_mm's
+loop update in one cycle), -4.33 ns with mm_pd's tree and a registered vote, -2.76 ns (the flow
+helper's run 2) and -2.90 ns in CI with the rest of the restructuring. What is left: mm_pd_sum's and
+dLev's adder trees, offset_cal's count of a word in the 4 ns after the gearbox, prbs7_check's lock
+window behind its count and the phase update; each wants one more register.
 
 ![routed logic](plots/flow_routed.png)
+
+## Second lane: crosstalk (`make crosstalk`, outside CI)
+
+Two whole transistor lanes on one die sharing the rail clamp and one vdd and one vss pin (1 nH and
+0.1 ohm each, no added decoupling); the aggressor receives its own PRBS7 at full swing, 63 bits apart
+from the victim's stream; the victim's front end is the extracted one less the rail clamp, the
+aggressor's the whole extracted front end; ctle1 to clkdiv4 schematic (`python3 -m comet.crosstalk`,
+runs of 2026-12-20, 12:55 to 14:08 UTC, training on the RTL before the restructuring; docs/crosstalk.md):
+
+| figure | tt | ss |
+|---|---|---|
+| victim eye at the data-slicer input, aggressor idle / sending | 264.6 / 264.4 mV | 304.1 / 304.4 mV |
+| victim eye loss | 0.26 mV | -0.28 mV (within the deck's own noise) |
+| victim PRBS7 errors, idle and sending | 0 of 192 | 0 of 192 |
+| supply droop at the shared clamp below its mean, idle / sending | 44.2 / 47.1 mV | 30.8 / 31.8 mV |
+| supply peak to peak, idle / sending | 89.5 / 95.6 mV | 58.7 / 61.1 mV |
+
+The supply's ripple is mostly the slicers' clock load at 2 GHz, there with the aggressor idle; the
+aggressor's data add about 3 mV of droop. ff, a fractional-UI offset between the lanes, mismatch and
+added decoupling were not run.
 
 ## Not measured yet
 
