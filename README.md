@@ -110,10 +110,14 @@ the second lane at tt and ss (two two-lane transients a corner side by side, abo
 outside CI; docs/crosstalk.md); `make robust` the robustness cases; `make flow` the flow bench alone
 (the logic through OpenROAD-flow-scripts, as the sign-off runs it) and the routed block's plot. `make
 lane-behavioural` runs the lane on the behavioural views (not run since the training was added).
-The lane bench at one corner takes 21 to 41 minutes of wall time; CI on a clean clone took 43.4
-minutes and 235 CPU-minutes in one quiet run and 47.5 minutes and 259 CPU-minutes in another with the
-same benches, on this machine's 8 cores: at and over the 45 minutes allowed, over the architecture's
-150 CPU-minutes, and near CI's limit on a two-core machine (pending ci_cost).
+The lane bench at one corner takes 21 to 41 minutes of wall time. CI on a clean clone of this
+revision's code (2ad9e1a; later commits are documents) passed in 62.3 minutes on six of this
+machine's cores (taskset 2-7, beside a two-core run on the other two) and 318 CPU-minutes: over the
+45 minutes and over the architecture's 150 CPU-minutes (pending ci_cost). The sign-off starts the
+flow bench after the rows ahead of it in the specification's order (about 30 minutes in), and its
+routing is the run's tail. An eight-core run of an earlier commit (bcbfa14) took 63.9 minutes (its logic
+bench ran past a 20-minute time-out, since 45). On two cores CI takes well over CI's 120 minutes
+(pending ci_two_cores).
 
 ## Where things are
 

@@ -4,8 +4,9 @@
 Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, R and C high), ff (1.89 V, -40 °C, R and C low).
 
 **Source of every figure.** Unless a row says otherwise, the figures are from the sign-off run
-`signoff run signoff/comet_rx.toml` inside `.ci/run` on a clean clone of this revision (CI run of
-2026-12-20, this machine). *Model* is the bit-by-bit link model (`comet/model.py`) built from the
+`signoff run signoff/comet_rx.toml` inside `.ci/run` on a clean clone of this revision's code (CI run of
+2026-12-20 of commit 2ad9e1a, on six of this machine's cores; SIGNOFF OPEN, 23 of 26 rows, the three
+others on the pending list). *Model* is the bit-by-bit link model (`comet/model.py`) built from the
 corner's own simulations; *schematic* is the transistor blocks' hand-written netlists; *extracted*
 marks a figure in which the front end (pad clamps, rail clamp, termination and the pads' wiring) is
 its drawn layout's extracted netlist (`layout/frontend.py`, Magic through the sign-off, capacitance
@@ -117,13 +118,13 @@ response matches the FFT of the `.ac` S21 within 0.05 % of the peak (`tests/test
 
 ## Logic (logic bench: cocotb under Icarus, Verilator lint, Yosys synthesis)
 
-Modules: gearbox_2to1, prbs7_check, offset_cal, mm_pd, cdr_mm, pi_decode, bringup_seq, regs and the top
-comet_rx_logic. The bench runs unit tests of each, the top against the link model at the committed
+Modules: gearbox_2to1, prbs7_check, offset_cal, mm_pd (with mm_pd_pairs and mm_pd_sum), cdr_mm,
+pi_decode, bringup_seq, regs and the top comet_rx_logic. The bench runs unit tests of each, the top against the link model at the committed
 tt, ss and ff parameter sets (bring-up, calibration, CDR lock from 8 start codes, ±200 ppm over
 2 x 10^5 bits, a dead channel, a stuck slicer, ±2000 ppm, an override jump in READY, a recalibration
-request), jitter tolerance at tt, and lint and synthesis of every module as a top: 109 tests, 0 failed,
-6 listed misses in the sign-off run. Listed misses (`tb/misses`): the jitter-tolerance floors at five
-of six frequencies, and calibration at ss one code off (4.00 mV against a 3.83 mV trim step).
+request), jitter tolerance at tt, and lint and synthesis of every module as a top: 113 tests, 0 failed,
+7 listed misses in the sign-off run. Listed misses (`tb/misses`): the jitter-tolerance floors at all
+six frequencies, and calibration at ss one code off (4.00 mV against a 3.83 mV trim step).
 
 Jitter tolerance at tt (RTL CDR against the tt model, sinusoidal jitter on the Tx edges, amplitude where
 the estimated error rate reaches 1e-12; `make trainplots` of this revision, committed tt set from the
@@ -245,7 +246,8 @@ added decoupling were not run.
 
 ## Not measured yet
 
-The second lane's crosstalk (the specification's later work; pending crosstalk), the release check,
-CI on two cores; the flow in CI; ctle1 to clkdiv4 are not drawn, so every row the sign-off judges is
-"on the schematic" but pad_capacitance in signoff/frontend.toml. `signoff/pending` lists each with its
+The release check (`signoff run signoff/comet_rx.toml --release`) was started once on six cores at the
+end of the session (see the closing note and pending release_check); ff and mismatch in the
+crosstalk runs; ctle1 to clkdiv4 are not drawn, so every row the sign-off judges is "on the
+schematic" but pad_capacitance in signoff/frontend.toml. `signoff/pending` lists each with its
 reason.
