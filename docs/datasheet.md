@@ -246,8 +246,10 @@ added decoupling were not run.
 
 ## Not measured yet
 
-The release check (`signoff run signoff/comet_rx.toml --release`) was started once on six cores at the
-end of the session (see the closing note and pending release_check); ff and mismatch in the
+The release check (`signoff run signoff/comet_rx.toml --release`, run once on six cores): its spec
+check fails the three open rows, as a release must; its faults had not ended when the session
+stopped (pending release_check). CI on two cores ran past 140 minutes without ending (pending
+ci_two_cores); ff and mismatch in the
 crosstalk runs; ctle1 to clkdiv4 are not drawn, so every row the sign-off judges is "on the
 schematic" but pad_capacitance in signoff/frontend.toml. `signoff/pending` lists each with its
 reason.
