@@ -1,6 +1,6 @@
 """Write benches/ctle_offset.sp: ctle1 -> ctle2 output offset under mismatch at the register-default codes.
 
-Usage: python3 benches/gen_ctle_offset.py [--copies N] [--code1 C] [--code2 C] [--out PATH]\n(default 32 copies; the codes default to those in the deck's .param line, else 8 and 8)
+Usage: python3 benches/gen_ctle_offset.py [--copies N] [--code1 C] [--code2 C] [--out PATH]\n(default 64 copies, as committed; the codes default to those in the deck's .param line, else 8 and 8)
 
 The deck holds N copies of the data path (ctle1 -> ctle2 -> the four slicers' lumped common-mode sense),
 side by side at one operating point. With the kit's mismatch on, every copy draws its own devices, so the
@@ -66,17 +66,20 @@ def deck(n, code1=8, code2=8):
     out = [HEAD.format(n=n, acc=100 / (2 * n) ** 0.5, code1=code1, code2=code2)]
     out += [COPY.format(i=i) for i in range(n)]
     ctl = [".control", "set num_threads=1", "op",
+           "* The figures are worked out in a plot of their own. In the operating point's plot, which holds",
+           "* a vector for every node and branch, each let took about 30 ms at 64 copies (9 s in all).",
+           "set opplot = $curplot", "setplot new",
            "let s = 0", "let s2 = 0", "let w = 0"]
     for i in range(n):
-        ctl += [f"let o = (v(o{i}p) - v(o{i}n))*1e3",
+        ctl += [f"let o = ({{$opplot}}.o{i}p - {{$opplot}}.o{i}n)*1e3",
                 "let s = s + o", "let s2 = s2 + o*o",
                 "let w = (abs(o) gt w)*abs(o) + (abs(o) le w)*w"]
     ctl += [f"let offset_rms_mv = sqrt(s2/{n})",
             "let offset_3sigma_mv = 3*offset_rms_mv",
             f"let offset_mean_mv = s/{n}",
             "let offset_max_mv = w",
-            "let ctle_code1 = v(k1)",
-            "let ctle_code2 = v(k2)"]
+            "let ctle_code1 = {$opplot}.k1",
+            "let ctle_code2 = {$opplot}.k2"]
     for name in ("offset_3sigma_mv", "offset_rms_mv", "offset_mean_mv", "offset_max_mv",
                  "ctle_code1", "ctle_code2"):
         ctl.append(f'echo "{name} = $&{name}"')
@@ -95,7 +98,7 @@ def codes_now(path):
 
 def main():
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    p.add_argument("--copies", type=int, default=32)
+    p.add_argument("--copies", type=int, default=64)
     p.add_argument("--out", type=Path, default=DECK)
     p.add_argument("--code1", type=int, help="ctle1's code (default: the deck's present value, else 8)")
     p.add_argument("--code2", type=int, help="ctle2's code (default: the deck's present value, else 8)")

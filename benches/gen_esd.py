@@ -223,8 +223,23 @@ def deck_text(cases=CASES, half=False, geo=None):
     add("let leak_na = leak_esd_padp_na + leak_esd_padn_na + leak_rail_na")
     for v in ("leak_na", "leak_esd_padp_na", "leak_esd_padn_na", "leak_rail_na"):
         add(f'echo "{v} = $&{v}"')
-    add("* the whole strike and its decay's first part; fine steps for the first nanoseconds' edge")
-    add("tran 0.05n 250n 0 0.02n")
+    add("* the strike up to three times its peak time (about 13 ns, set by the HBM network), in fine steps")
+    add("* for the first nanoseconds' edge")
+    add("tran 0.05n 40n 0 0.02n")
+    # no HBM figure when a wave is still near its peak at the run's end (the peak may lie beyond it)
+    add("let n = length(time) - 1")
+    add("let late = 0")
+    for case in cases:
+        k = name(case)
+        s = "" if case[1] == "pos" else "-"
+        for wave in (f"{s}v(bp_{k})", f"{s}(v(pl_{k}) - v(xc_{k}.sa))"):
+            add(f"let w = {wave}")
+            add("if w[n] gt 0.95*vecmax(w)")
+            add("  let late = 1")
+            add("end")
+    add("if late gt 0")
+    add('echo "esd: a voltage at the end of the run is within 5 % of its peak, no HBM figures"')
+    add("else")
     add("let hbm_peak_v = 0")
     add("let gate_source_peak_v = 0")
     add("let gate_bulk_peak_v = 0")
@@ -246,6 +261,7 @@ def deck_text(cases=CASES, half=False, geo=None):
     add("let ctle1_gate_bulk_peak_v = gate_bulk_peak_v")
     add('echo "ctle1_gate_source_peak_v = $&ctle1_gate_source_peak_v"')
     add('echo "ctle1_gate_bulk_peak_v = $&ctle1_gate_bulk_peak_v"')
+    add("end")
     add("* the drawn series resistances that the deck used (from the generator)")
     add(f'echo "r_pmos_diode_ohm = {rp:.4f}"')
     add(f'echo "r_nmos_diode_ohm = {rn:.4f}"')

@@ -64,7 +64,9 @@ cl180 ck180 0 50f
 .options klu
 .control
 set num_threads=1
-tran 4p 260n
+* Time steps of at most 10 ps: a 4 ps limit moves no code step by more than 0.06 ps and ck_delay_ps
+* by 0.4 ps, at two to three times the cost (docs/notes/pi-bench-time-grid.md).
+tran 4p 260n 0 10p
 set wr_vecnames
 set wr_singlescale
 wrdata pi_wave.txt v(vddp) v(ckip) v(ckin) v(pio) v(pin) v(ck0) v(ck180) v(c) i(vddp) i(vddb)

@@ -7,12 +7,13 @@ periods a code), c = floor((time - 4 ns) / 4 ns) mod 64. For each code, in its l
 after the code changed), the phase is the first ck0 rising crossing of vdd/2 less the I source's
 rising zero crossing, modulo one period. The 64 steps are the phase differences of consecutive codes,
 63 -> 0 included, each folded into (-T/2, T/2]. The duty cycle of ck0 is taken over the last full
-period of each code (rising edge in the third period to the next rising edge). pi_amp_mv is the
-smallest peak a side of the pi output, (max - min) / 4 of v(pio) - v(pin) in the last period.
+period of each code (rising edge in the period before the last to the next rising edge). pi_amp_mv is
+the smallest peak a side of the pi output, (max - min) / 4 of v(pio) - v(pin) in the last period.
 Currents are the mean over the whole run (supply sources deliver a negative current).
 
-Prints `name = value` lines. Exits non-zero when the file is short, empty, not numeric, or when an
-edge that a figure needs is missing: a figure that cannot be measured is never printed.
+Prints `name = value` lines. Exits non-zero when the file is short, empty, not numeric, when the
+deck's code v(c) in a code's last period is not that code (deck and PERIODS or T_LEAD out of step), or
+when an edge that a figure needs is missing: a figure that cannot be measured is never printed.
 """
 import os
 import sys
@@ -20,7 +21,8 @@ import sys
 import numpy as np
 
 T = 1e-9           # clock period
-T_CODE = 4e-9      # time a code is held
+PERIODS = 4        # periods a code is held
+T_CODE = PERIODS * T
 T_LEAD = 4e-9      # lead-in at code 0 before the stepping starts
 N_CODES = 64
 
@@ -85,7 +87,12 @@ def figures(w):
     duty = np.empty(N_CODES)
     amp = np.empty(N_CODES)
     for c in range(N_CODES):
-        last = T_LEAD + c * T_CODE + 3 * T
+        last = T_LEAD + c * T_CODE + (PERIODS - 1) * T
+        held = w["v(c)"][(t > last + 1e-12) & (t < last + T - 1e-12)]
+        after = w["v(c)"][(t > last + T + 1e-12) & (t < last + 2 * T - 1e-12)]
+        if held.size == 0 or np.any(np.abs(held - c) > 1e-3) or np.any(np.abs(after - c) < 1e-3):
+            raise PostError(f"the deck does not hold code {c} in its last period "
+                            f"({last * 1e9:.3f} ns on)")
         r = first_in(ref, last - 1e-12, last + T - 1e-12, f"I zero crossing, code {c}")
         e = first_in(ck_r, last, last + T, f"ck0 rising edge, code {c}")
         phase[c] = (e - r) % T

@@ -87,9 +87,10 @@ def slicer_copy(i, code):
             f"cop{i} op{i} 0 5f\ncon{i} on{i} 0 5f\n")
 
 
-def bisection_control(n, vdd, rng, steps):
+def bisection_control(n, vdd, rng, steps, tmax=None):
     """Bisect each copy's DC input at once: outp = 1 at the second decision (clock edge at 1.25 ns,
-    read at 1.7 ns) -> the threshold is lower."""
+    read at 1.7 ns) -> the threshold is lower. tmax, when given, is the transient's largest time step
+    (else the 5 ps print step)."""
     c = ["set num_threads=1", "let cmv = -9"]
     # every vector that outlives a tran is made before the first one, in the const plot
     for i in range(n):
@@ -97,7 +98,7 @@ def bisection_control(n, vdd, rng, steps):
     c += ["let it = 0", f"while it lt {steps}"]
     for i in range(n):
         c += [f"let m{i} = (lo{i} + hi{i})/2", f"alter vdc{i} dc = $&m{i}"]
-    c += ["tran 5p 1.75n", "meas tran cmv find v(cm2) at=1.7n"]
+    c += ["tran 5p 1.75n" + (f" 0 {tmax}" if tmax else ""), "meas tran cmv find v(cm2) at=1.7n"]
     for i in range(n):
         c += [f"meas tran d{i} find v(op{i}) at=1.7n",
               f"if d{i} gt {vdd / 2}", f"let hi{i} = m{i}", "else", f"let lo{i} = m{i}", "end"]
@@ -189,7 +190,10 @@ def dac_steps(s):
 
 def offsets(s, ctle):
     body = ctle_chain(s.vdd, ctle) + "".join(slicer_copy(i, 64) for i in range(N_MC))
-    log = s.run("offset", body, bisection_control(N_MC, s.vdd, 0.15, 12), mc=True)
+    # Time steps of up to 10 ps move the balances here by up to 0.22 mV, as much as 5 ps against 2.5 ps.
+    # The span deck stays at 5 ps, where 10 ps moved its balance by 2.7 mV
+    # (docs/notes/thr-bench-time-grid.md).
+    log = s.run("offset", body, bisection_control(N_MC, s.vdd, 0.15, 12, tmax="10p"), mc=True)
     v = read(log, [f"bal{i}" for i in range(N_MC)], f"corner {s.corner}, deck {s.workdir / 'offset'}.sp")
     return np.array([v[f"bal{i}"] for i in range(N_MC)])
 
