@@ -3,48 +3,29 @@
 .include ../blocks/sa_latch.spice
 .include ../blocks/dac_trim6.spice
 .include ../blocks/levels/slicer_data.spice
-* Two slicer_data instances (a, b: the even and odd data slicers), each with its own input pins at
-* ctle2's output common mode (0.7*vdd: 1.26 / 1.20 / 1.32 V at tt / ss / ff, near ctle2's
-* 1.27 / 1.16 / 1.36 V) through ctle2's 428 ohm loads, clocked at 1 GHz. Mismatch and its seed come
-* from the run (the sign-off tool sets them).
-* The trim codes come from the logic itself: rtl/offset_cal.sv runs in the deck through d_cosim
-* (Icarus, simulation = "ivlng") inside benches/offset_cal_cosim.sv, a thin wrapper that makes data16
-* words from the two slicers' decisions at an 8 ns ck125 it derives from the slicer clock (slicer a the
-* even bits, b the odd ones) and brings out cal and the trims; it holds no search. The module is built
-* from the tree under test at the start of each run (benches/offset_cosim_build.sh, into the run's
-* folder); a module that cannot be built ends the run with an error. Icarus cannot go back in time,
-* so the whole bench is ONE transient, paused (stop/resume) where the control block changes a source:
-*   1. 60 to 102 ns, offset_cal in reset (trims 32, its reset value, checked; cal = 0). Its reset takes
-*      effect at its first clock edge (4.8 ns; the trims are 0 in the operating point), and dac_trim6
-*      then settles with a time constant of about 8 ns (0 to 32 at its pins: -37 mV at 12 ns, +2.0 at
-*      30 ns, +4.4 at 60 ns; scratch copy of this deck run by hand, tt; docs/notes/offset-cosim.md),
-*      so the bisection starts at 60 ns: the input-referred offset
-*      by bisection of a DC input (14 steps from +-200 mV, 3 ns a step, the third decision after the
-*      change): untrimmed_mv, one a slicer.
-*   2. from 102 ns, +-100 mV differential PRBS7 on the pins (the far end keeps sending, design review
-*      R3), reset released and offset_cal started: it sets cal = 1 and searches the trims (6 steps of
-*      SETTLE + 4 words), then the error slicers' zero codes on a held err16 (7 steps; cal stays 1, as
-*      in the lane). The data stays on until offset_cal says done (done and cal = 0 checked, 958 ns).
-*   3. from 963 ns, data off, cal = 0 from offset_cal, its codes held by offset_cal itself (checked at
-*      the end): residual_mv by the same bisection, one a slicer; trim_a and trim_b are the codes read
-*      back at the DACs' bit pins.
+* Two data slicers (a even, b odd) with their trims, pins at 0.7*vdd through ctle2's 428 ohm loads,
+* clocked at 1 GHz. offset_cal runs in the deck through d_cosim (benches/offset_cal_cosim.sv, built
+* from the tree under test by benches/offset_cosim_build.sh), so the whole bench is one transient,
+* paused where a source changes:
+*   60 to 102 ns    untrimmed offset by bisection, offset_cal in reset (trims 32)
+*   from 102 ns     PRBS on the pins, offset_cal started: the trim search, then its first zero step
+*   from 624 ns     data off, the slicers' cal released by the bench, residual offset by bisection
 * Figures are absolute values in mV. A measurement that does not run leaves the figures unprinted.
-* Words skipped after each code change: SETTLE = 4 (the wrapper's parameter): the register's default 6
-* less the deser4 and gearbox latency (about 2 words) that this bench does not have, so the DAC gets
-* about the time it gets in the lane: the first counted decision comes 28.5 ns after a code change,
-* 3.5 time constants (an MSB step of 67 mV at the pins is then within 2 mV, and within 0.1 mV by the
-* step's last word).
 .param vdat=0.1
 vdd vdd 0 dc {vdd}
 vck ck 0 pulse(0 {vdd} 0.25n 30p 30p 470p 1n)
-* bench controls, changed by alter at the pauses: data on/off, DC inputs (V), offset_cal's reset and go
+
+* BENCH CONTROLS
+* data on/off, DC inputs (V), offset_cal's reset and go, cal held (1) or released (0) by the bench
 vkdat kdat 0 dc 0
 vdca dca 0 dc 0
 vdcb dcb 0 dc 0
 vkrst krst 0 dc 0
 vkgo kgo 0 dc 0
-* data: PRBS7 (x^7 + x^6 + 1), 500 ps a bit, changing mid-way between decisions, +-1, repeated every
-* 127 bits (63.5 ns) from 0.5 ns
+vkhold khold 0 dc 1
+
+* PINS
+* PRBS7 (x^7 + x^6 + 1), 500 ps a bit, changing mid-way between decisions, repeated every 63.5 ns
 vpat pat 0 pwl(0.000n -1 0.500n -1 0.530n 1 1.500n 1 1.530n -1 2.000n -1 2.030n 1 4.000n 1
 + 4.030n -1 4.500n -1 4.530n 1 5.500n 1 5.530n -1 7.000n -1 7.030n 1 8.000n 1 8.030n -1 8.500n -1
 + 8.530n 1 9.000n 1 9.030n -1 10.000n -1 10.030n 1 10.500n 1 10.530n -1 11.000n -1 11.030n 1
@@ -68,23 +49,21 @@ rap sap inap 428
 ran san inan 428
 rbp sbp inbp 428
 rbn sbn inbn 428
-* ---- offset_cal through d_cosim. Into the logic: the slicer clock and the decisions, as fractions of
-* vdd at a 0.5 threshold; the bridges' delays are set to 1 ps (their 1 ns default would shift the
-* clock against the data), and the sampling edge is 0.5 ns from any change of outa/outb, so the
-* bridges' jitter of up to a time step does not matter.
+
+* OFFSET_CAL
+* The bridges' delays are 1 ps, because their 1 ns default would shift the clock against the data.
 bnck nck 0 v = v(ck)/v(vdd)
 bnda nda 0 v = v(outa)/v(vdd)
 bndb ndb 0 v = v(outb)/v(vdd)
 aadc [nck krst kgo nda ndb] [dck drst dgo dda ddb] tologic
 .model tologic adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
-acal [dck drst dgo dda ddb] [dcal ddone drail dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3 dtb2 dtb1
-+ dtb0] offcal
+acal [dck drst dgo dda ddb] [dcal ddone drail dzs dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3
++ dtb2 dtb1 dtb0] offcal
 .model offcal d_cosim simulation="ivlng" sim_args=["offset_cal_cosim.vvp"] delay=10p
-* out of the logic: 0/1 levels (50 ps edges), then CMOS levels on vdd for cal and the trim bits
-adac [dcal ddone drail dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3 dtb2 dtb1 dtb0] [kcal kdone
-+ krail ka5 ka4 ka3 ka2 ka1 ka0 kb5 kb4 kb3 kb2 kb1 kb0] fromlogic
+adac [dcal ddone drail dzs dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3 dtb2 dtb1 dtb0] [kcal kdone
++ krail kzs ka5 ka4 ka3 ka2 ka1 ka0 kb5 kb4 kb3 kb2 kb1 kb0] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
-bcal cal 0 v = v(vdd)*v(kcal)
+bcal cal 0 v = v(vdd)*v(kcal)*v(khold)
 ba5 ta5 0 v = v(vdd)*v(ka5)
 ba4 ta4 0 v = v(vdd)*v(ka4)
 ba3 ta3 0 v = v(vdd)*v(ka3)
@@ -97,21 +76,20 @@ bb3 tb3 0 v = v(vdd)*v(kb3)
 bb2 tb2 0 v = v(vdd)*v(kb2)
 bb1 tb1 0 v = v(vdd)*v(kb1)
 bb0 tb0 0 v = v(vdd)*v(kb0)
+
+* SLICERS
 xa inap inan ck cal ta5 ta4 ta3 ta2 ta1 ta0 outa outab vdd 0 slicer_data
 xb inbp inbn ck cal tb5 tb4 tb3 tb2 tb1 tb0 outb outbb vdd 0 slicer_data
-* outputs: a deser4 input and wiring
+* a deser4 input and wiring
 coa outa 0 5f
 cob outb 0 5f
 
 .control
 set num_threads=1
-* XSPICE devices would lower trtol from 7 to 1 for the whole circuit; keep the analog step control of
-* a deck without them
-set xtrtol=7
 * build the logic from the tree under test; sourcing the flag file fails the run if it was not built
 shell sh $ROOT/benches/offset_cosim_build.sh $ROOT
 source offset_cosim_built.cir
-* the sourced file is an empty circuit of its own: drop it, back to the bench
+* the sourced file is an empty circuit of its own
 remcirc
 if $?offset_cosim_built
   echo "offset: offset_cal_cosim.vvp built from rtl/offset_cal.sv"
@@ -138,18 +116,24 @@ let ca = 0
 let cb = 0
 let w = 0
 let kbit = 0
-let kdn = 0
+* no vector takes a node's name: a vector kzs would hide v(kzs) from meas
+let kzf = 0
 let kcl = 0
-* ---- the one transient: to the first pause. Maximum step 20 ps, for cost: 182 CPU-s a run at tt
-* (signoff sim, run build/cal/d3_tt). At 5 ps the tt sample 4 deck of run build/cal/final took
-* 507 CPU-s and read the same codes with residuals 9.97 / 6.48 mV against 11.12 / 7.04: this step
-* reads high by up to about 1.2 mV (docs/notes/offset-cosim.md)
+
+* DAC SETTLING
+* The trims are 0 in the operating point until offset_cal's reset takes effect at its first clock
+* edge (4.8 ns), and dac_trim6 settles with a time constant of about 8 ns.
+* trtol stays at 1 (the XSPICE setting) for the whole transient. At trtol 7 the slicer's decision
+* followed the time grid within several mV of its threshold at ff, in the bisections and in the
+* trim search alike.
+set xtrtol=1
 stop when time > 60e-9
-tran 5p 1005n 0 20p
+tran 5p 671n 0 20p
 let vh = 0.5*v(vdd)[0]
-foreach phase 1 3
-  * offset_cal's codes on the DACs: its reset codes (32, 32) before the untrimmed bisection and at its
-  * end, its own codes (read into ca, cb) after the calibration
+
+foreach phase 1 2
+  * offset_cal's codes on the DACs: its reset code before the untrimmed bisection, its own after the
+  * trim search
   let w = 32
   let ca = 0
   let cb = 0
@@ -162,49 +146,14 @@ foreach phase 1 3
     let cb = cb + w*(kbit gt 0.5)
     let w = w/2
   end
-  if ca ne 32 or cb ne 32
+  if $phase eq 1 and (ca ne 32 or cb ne 32)
     echo "offset: the trims were $&ca, $&cb, not offset_cal's reset code 32, at $&tp s"
     let ok = 0
   end
-  if $phase eq 3
-    * ---- 2. calibration by the RTL: data on, reset released, go
-    alter vkdat dc = 1
-    alter vkrst dc = 1
-    alter vkgo dc = 1
-    * start comes two ck125 edges after go (<= 16 ns); 13 steps of (4 + 4) words of 8 ns = 832 ns
-    let tp = tp + 856e-9
-    delete all
-    stop when time > $&tp
-    resume
-    let kdn = -9
-    let kcl = -9
-    meas tran kdn find v(kdone) at=$&tp
-    meas tran kcl find v(kcal) at=$&tp
-    if kdn lt 0.5 or kcl gt 0.5
-      echo "offset: offset_cal did not finish (done $&kdn, cal $&kcl at $&tp s)"
-      let ok = 0
-    end
-    * offset_cal's codes, read back at the DACs' bit pins (MSB first)
-    let ca = 0
-    let cb = 0
-    let w = 32
-    foreach bit 5 4 3 2 1 0
-      let kbit = -9
-      meas tran kbit find v(ka$bit) at=$&tp
-      let ca = ca + w*(kbit gt 0.5)
-      let kbit = -9
-      meas tran kbit find v(kb$bit) at=$&tp
-      let cb = cb + w*(kbit gt 0.5)
-      let w = w/2
-    end
-    alter vkdat dc = 0
-    let tp = tp + 5e-9
-    delete all
-    stop when time > $&tp
-    resume
-  end
-  * ---- bisection of the DC input, both slicers at once, 3 ns a step; the decision of the third
-  * clock after the change (read at 2.7 ns)
+
+  * BISECTION
+  * both slicers at once, 3 ns a step, the decision of the third clock after the change (read at
+  * 2.7 ns)
   let loa = -0.2
   let hia = 0.2
   let lob = -0.2
@@ -242,13 +191,42 @@ foreach phase 1 3
   if $phase eq 1
     let untr[0] = abs(loa + hia)/2
     let untr[1] = abs(lob + hib)/2
+
+    * CALIBRATION
+    * The trims are final once the zero codes leave 64 (offset_cal searches them after the trims).
+    * Start comes within two ck125 edges of go (16 ns), the trim search and the first zero step take
+    * 7 steps of 4 + 5 cycles of 8 ns (504 ns), and the wait after the last trim change (72 ns, nine
+    * time constants of the DAC) is that first zero step.
+    alter vdca dc = 0
+    alter vdcb dc = 0
+    alter vkdat dc = 1
+    alter vkrst dc = 1
+    alter vkgo dc = 1
+    let tp = tp + 522e-9
+    delete all
+    stop when time > $&tp
+    resume
+    let kzf = -9
+    let kcl = -9
+    meas tran kzf find v(kzs) at=$&tp
+    meas tran kcl find v(kcal) at=$&tp
+    if kzf lt 0.5 or kcl lt 0.5
+      echo "offset: offset_cal had not finished its trim search (zero search $&kzf, cal $&kcl at $&tp s)"
+      let ok = 0
+    end
+    alter vkdat dc = 0
+    alter vkhold dc = 0
+    let tp = tp + 5e-9
+    delete all
+    stop when time > $&tp
+    resume
   else
     let resid[0] = abs(loa + hia)/2
     let resid[1] = abs(lob + hib)/2
   end
 end
-* the transient ends at the last pause (1005 ns): nothing is left to run; the codes held from the
-* calibration's end to the last bisection step
+
+* the codes held from the end of the trim search to the last bisection step
 let w = 32
 let qa = 0
 let qb = 0
@@ -265,6 +243,13 @@ if qa ne ca or qb ne cb
   echo "offset: offset_cal's codes moved during the residual bisection ($&ca, $&cb to $&qa, $&qb)"
   let ok = 0
 end
+let kcl = -9
+meas tran kcl find v(kcal) at=$&tr
+if kcl lt 0.5
+  echo "offset: offset_cal left calibration during the residual bisection"
+  let ok = 0
+end
+
 if ok gt 0
   let u0 = untr[0]*1000
   let u1 = untr[1]*1000

@@ -1,6 +1,6 @@
 """cocotb tests of offset_cal against a slicer stand-in: trims and zero codes within one step of the
 ideal code at several offsets, ties counted as "1", the rail flag at both ends of both searches, the
-step timing (settle_words + 4 words a step, 13 steps), and a restart.
+step timing (settle_words + 5 cycles a step, 13 steps), and a restart.
 
 The stand-in is four slicers with inputs shorted (cal = 1): slicer k decides
     1 if offset_k + (code_k - mid) * lsb + noise > 0 else 0,   noise Gaussian (seeded),
@@ -18,6 +18,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 TRIM_MID, ZERO_MID = 32, 64
 STEPS = 6 + 7
+EXTRA = 5          # cycles of a step besides settle_words: the registered word and the 4 counted
 
 
 def pack(even, odd):
@@ -107,7 +108,7 @@ async def reset(dut, settle=6):
 
 async def calibrate(dut, limit=None):
     """Pulse start; return the states seen at each edge from the start edge on, until done."""
-    limit = limit or STEPS * (15 + 4) + 4          # the longest calibration (settle_words = 15)
+    limit = limit or STEPS * (15 + EXTRA) + 4      # the longest calibration (settle_words = 15)
     await FallingEdge(dut.ck)
     dut.start.value = 1
     await RisingEdge(dut.ck)
@@ -178,7 +179,7 @@ async def calibration_error_zero_codes(dut):
     task = cocotb.start_soon(si.run())
     trace = await calibrate(dut)
     check_within_one_step(trace[-1], sl)
-    step = 4 + 4
+    step = 4 + EXTRA
     trims_done = 6 * step                                # edge index (from the start edge) of the 6th step
     for k, s in enumerate(trace):
         if k < trims_done:
@@ -190,7 +191,7 @@ async def calibration_error_zero_codes(dut):
 
 @cocotb.test()
 async def calibration_step_timing(dut):
-    """settle_words 0, 3, 6, 15: codes change only at the start edge and every settle_words + 4 edges
+    """settle_words 0, 3, 6, 15: codes change only at the start edge and every settle_words + 5 edges
     after it; cal and busy are 1 from the start edge to the last step's edge, where done rises."""
     await reset(dut)
     for settle in (0, 3, 6, 15):
@@ -199,7 +200,7 @@ async def calibration_step_timing(dut):
         si, sl = gaussian_standin(dut, (17.0, -9.0, 33.0, -25.0), seed=settle, latency=min(settle, 3))
         task = cocotb.start_soon(si.run())
         trace = await calibrate(dut)
-        step = settle + 4
+        step = settle + EXTRA
         assert len(trace) == STEPS * step + 1, (settle, len(trace))
         assert (trace[0]["trim_e"], trace[0]["zero_e"], trace[0]["cal"], trace[0]["done"]) == (32, 64, 1, 0)
         for k in range(1, len(trace)):
@@ -269,7 +270,7 @@ async def calibration_restart(dut):
     dut.start.value = 1
     await FallingEdge(dut.ck)
     dut.start.value = 0
-    for _ in range(3 * 6 + 2):                 # into the 4th trim step: codes have moved
+    for _ in range(3 * (2 + EXTRA) + 2):       # into the 4th trim step: codes have moved
         await RisingEdge(dut.ck)
     await ReadOnly()
     assert state(dut)["trim_e"] != 32 and state(dut)["busy"] == 1
@@ -279,7 +280,7 @@ async def calibration_restart(dut):
     trace = await calibrate(dut)               # the restart
     s0 = trace[0]
     assert (s0["trim_e"], s0["trim_o"], s0["zero_e"], s0["zero_o"], s0["busy"]) == (32, 32, 64, 64, 1), s0
-    assert len(trace) == STEPS * 6 + 1
+    assert len(trace) == STEPS * (2 + EXTRA) + 1
     check_within_one_step(trace[-1], sl)
     task.cancel()
     si, sl = gaussian_standin(dut, (12.0, 12.0, -12.0, -12.0), seed=5, latency=2)

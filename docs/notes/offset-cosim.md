@@ -63,7 +63,7 @@ with the tool's start-up file and a 5 ps maximum step (`build/cal/s4_5pe`), read
 reads high by up to about 1.2 mV: on the safe side here, but not a proof of that in general.
 
 **Second cut, for CI (cost): tried, not adopted.** The deck and wrapper of this attempt are parked in
-`build/offfast/new/`; the bench in the tree is the one above. The zero-code search (448 of 1005 ns) judged nothing here, and the
+`build/offfast/new/`; it was not adopted, and the bench's later form is in the note on the offset bench's cost. The zero-code search (448 of 1005 ns) judged nothing here, and the
 first 60 ns waited for the DACs. Now: both bisections take 12 steps (400 mV / 2^12: within 0.05 mV of
 the threshold found), still 3 ns and the third decision a step (with the first decision, 1 ns a step,
 tt sample 4 slicer a read 0.6 mV lower: the latch remembers). The wrapper counts ck125 edges from
@@ -102,3 +102,7 @@ whether trtol 1 or the deck before reads that slicer right (11.51 mV at 20 ps is
 11.12 mV (217 CPU-s a run on average there), 10 ps 10.51 mV (284 CPU-s, `build/cal/s4_10pe`), 5 ps 9.97 mV
 (507 CPU-s). Taken up in the second cut above; the bench no longer runs offset_cal to done, so its
 done and the zero-code phase are not checked here.
+
+**Later.** trtol 7 turned out to set the slicer's decisions near its threshold at ff, in the
+bisections and in the trim search, and the bench went back to trtol 1 (note on the offset bench's time
+grid). The 20 ps step is kept.
