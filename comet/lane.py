@@ -18,7 +18,9 @@ origin (design review R2):
    bit-by-bit model (comet.model) built from them: bring-up to READY at 0 ppm, whose applied codes
    are the corner's codes; then bring-up and 2 x 10^5 bits at +200 and at -200 ppm, whose visited
    phases give the error-rate estimate `ber_decades` (the worse of the two), with 0.02 UI rms RJ,
-   2 mV rms noise and the rows' offset limits (12 mV slicer, 20 mV CTLE).
+   2 mV rms noise and the rows' offset limits (12 mV slicer, 20 mV CTLE). The `lane` bench runs
+   the 0 ppm bring-up alone, for its codes: `ber_decades` and the other +-200 ppm figures (slips,
+   errors, phase spread) come from the `model` bench only.
 The `lane` bench then runs the whole transistor lane with the codes the logic applied at READY
 (interpolator code, trims, thresholds; CTLE codes from the register defaults): run-in at 0 V
 differential, a known pattern (bit order, R1), then PRBS7, checked by the RTL gearbox and PRBS7
@@ -27,12 +29,18 @@ bits and codes (`eye_model_error_pct`), prints the CDR's phase beside the best-e
 runs the lane's own data and error words through the RTL phase detector (rtl/mm_pd.sv): its vote
 balance, turned into codes by the model's vote-against-code curve, is `r2_code_error` (R2, P2).
 
+Every deck joins the equal parallel fingers of a subcircuit into one instance (merge_parallel), so
+the extracted front end's 384 fingers become 34 instances. With the kit's mismatch off, as in both
+benches, the circuit equations stay the same. A deck whose header turns mismatch on keeps the cells
+as given.
+
 Figures are printed as `name = value`; a failed simulation, a training run that does not reach READY,
 or garbled output exits non-zero naming the corner and the deck, and prints no figure.
 """
 import argparse
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -160,8 +168,11 @@ class Setup:
         raise LaneError(f"level {name} is missing from blocks/levels")
 
     def deck(self, title, body, control, klu=False):
+        cells = self.cells
+        if mismatch_off(self.header + body):
+            cells = merge_parallel(cells)
         return "\n".join([f"* comet-rx lane bench: {title} at {self.corner}", self.header,
-                          self.cells, self.levels, self.channel, body,
+                          cells, self.levels, self.channel, body,
                           ngspice.control_block(control, klu), ".end\n"])
 
     def sim(self, name, title, body, control, outputs, klu=False):
@@ -179,6 +190,63 @@ class Setup:
                 raise LaneError(f"corner {self.corner}, deck {self.workdir / name}.sp: {e}")
             res[key] = (hdr, data)
         return res, log
+
+
+# ----------------------------------------------------------------------------------------------
+# parallel fingers
+
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
+
+
+def mismatch_off(text):
+    """True when the kit's mismatch is off in TEXT: ngspice keeps the last MC_MM_SWITCH assignment."""
+    found = re.findall(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    return bool(found) and found[-1] in ("0", "{0}", "'0'")
+
+
+def merge_parallel(cells):
+    """CELLS with the equal MOS fingers of each subcircuit joined: instances of one kit model on the
+    same four nets in the same order, with the same parameters and no m or mult of their own, become
+    the first of them with m=N mult=N.
+
+    The extracted front end carries 384 such fingers (the rail clamp's 320, the pad clamps, the
+    clamp's driver and trigger). N equal devices in parallel carry N times one device's currents and
+    charges, so the circuit equations are unchanged, with mismatch off. The kit uses mult only to scale
+    the mismatch terms, so this is done only for decks whose header keeps MC_MM_SWITCH at 0
+    (Setup.deck). A device followed by a continuation line is left alone."""
+    lines = cells.splitlines()
+    drop, count, first = set(), {}, {}
+    sub = None
+    for i, line in enumerate(lines):
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            sub = i
+            continue
+        if low.startswith(".ends"):
+            sub = None
+            continue
+        if sub is None or not low.startswith("x"):
+            continue
+        if i + 1 < len(lines) and lines[i + 1].lstrip().startswith("+"):
+            continue
+        words = line.split()
+        if len(words) < 7 or not MOS_MODEL.match(words[5]) or "=" in "".join(words[1:6]):
+            continue
+        params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+        if len(params) != len(words) - 6 or "m" in params or "mult" in params:
+            continue
+        key = (sub, tuple(w.lower() for w in words[1:6]), tuple(sorted(params.items())))
+        if key in first:
+            count[key] += 1
+            drop.add(i)
+        else:
+            first[key], count[key] = i, 1
+    if not drop:
+        return cells
+    for key, i in first.items():
+        if count[key] > 1:
+            lines[i] += f" m={count[key]} mult={count[key]}"
+    return "\n".join(l for i, l in enumerate(lines) if i not in drop) + "\n"
 
 
 def vec(res, key, name, tstop=None):
@@ -589,11 +657,13 @@ def committed_params(su, ctle):
     return {k: v for k, v in doc.items() if not k.startswith("_") and k != "digest"}
 
 
-def train(su, log, reuse=False):
+def train(su, log, reuse=False, ppm=True):
     """Steps 1 and 2 of the docstring: the model's parameters at this corner and the logic against
     the model. Returns (par, raw parameters, training results, figures). With reuse (the lane bench),
     the corner's committed parameter set stands in for step 1 when it is current (committed_params):
-    the same decks on the same netlists, measured when it was made; the model bench always measures."""
+    the same decks on the same netlists, measured when it was made; the model bench always measures.
+    Without ppm, only the 0 ppm bring-up runs (the lane bench's codes), and the +-200 ppm figures
+    (ber_decades and the slips, errors and phase spread beside it) are not made."""
     from comet import linkparams           # it builds on this module's decks
     ctle = paramgen.default_ctle()
     raw = committed_params(su, ctle) if reuse else None
@@ -604,11 +674,10 @@ def train(su, log, reuse=False):
     path.write_text(json.dumps(raw))
     par = model.LinkParams(raw)
     try:
-        res = training.run(path, su.workdir)
+        res = training.run(path, su.workdir, runs=training.RUNS if ppm else ["train"])
     except training.TrainingError as e:
         raise LaneError(f"corner {su.corner}: {e}") from None
-    for run in ("train", "ppm_plus", "ppm_minus"):
-        r = res[run]
+    for run, r in res.items():
         if not (r["ready"] and not r["fault"]):
             raise LaneError(f"corner {su.corner}: the logic did not reach READY against the model "
                             f"in its {run} run (state {r['status']['state']}, fault cause "
@@ -616,7 +685,6 @@ def train(su, log, reuse=False):
     at = res["train"]["at_ready"]
     code = at["pi_code"]
     step_h = float(np.mean(np.diff(par.thr_mv)))
-    plus, minus = res["ppm_plus"], res["ppm_minus"]
     out = {
         "ctle1_code": at["ctle1_code"], "ctle2_code": at["ctle2_code"],
         "h0_mv": model.h0(par), "best_phase_ps": par.tau_c,
@@ -647,14 +715,16 @@ def train(su, log, reuse=False):
     out["dither_codes"] = len(cs)
     out["dither_max_codes"] = spread
     out["model_errors_0ppm"] = res["train"]["data_errors_after"]
-    for name, r in (("plus", plus), ("minus", minus)):
-        out[f"ber_decades_{name}200"] = r["ber_decades"]
-        out[f"model_slips_{name}200"] = r["slips_twice"] + r["slips_skipped"]
-        out[f"model_net_slip_{name}200"] = r["net_slip"]
-        out[f"model_errors_{name}200"] = r["data_errors"] + r["prbs_errors"]
-        out[f"phase_sd_{name}200_ps"] = r["phase_sd_ps"]
-        out[f"model_bits_{name}200"] = r["bits"]
-    out["ber_decades"] = min(plus["ber_decades"], minus["ber_decades"])
+    if ppm:
+        plus, minus = res["ppm_plus"], res["ppm_minus"]
+        for name, r in (("plus", plus), ("minus", minus)):
+            out[f"ber_decades_{name}200"] = r["ber_decades"]
+            out[f"model_slips_{name}200"] = r["slips_twice"] + r["slips_skipped"]
+            out[f"model_net_slip_{name}200"] = r["net_slip"]
+            out[f"model_errors_{name}200"] = r["data_errors"] + r["prbs_errors"]
+            out[f"phase_sd_{name}200_ps"] = r["phase_sd_ps"]
+            out[f"model_bits_{name}200"] = r["bits"]
+        out["ber_decades"] = min(plus["ber_decades"], minus["ber_decades"])
     out["model_cpu_s"] = raw["cpu_s"]
     out["model_params_measured"] = int(measured)   # 0: the committed set (comet/params), current
     return par, raw, res, out
@@ -728,7 +798,8 @@ def main(argv=None):
     quiet = lambda *a, **k: None    # noqa: E731 (linkparams' progress lines are not figures)
     try:
         su = Setup(args)
-        par, raw, res, out = train(su, quiet, reuse=(args.bench == "lane"))
+        lane_bench = args.bench == "lane"
+        par, raw, res, out = train(su, quiet, reuse=lane_bench, ppm=not lane_bench)
         if args.bench == "lane":
             t_ap = raw["aperture_ps"] * 1e-12
             tau = par.tau_c * 1e-12

@@ -28,12 +28,12 @@ time, one thread each:
     full logic's two decks: docs/notes/model-clock-deck-lean-load.md.
 (d) DAC transfers, input-referred at ctle2's output common mode. One deck gives every code's
     differential output (one dac_trim6 and one dac_thr7, each code set by `alter`, an operating point
-    each), both DACs' output common modes at their mid codes (where (c) holds the latches'
-    trp/trn) and ctle2's output common mode (rx_afe, pads idle). One transient balances four slicers
-    (data at trim 32 and 63, error at threshold 64 and 127), each on a slow ramp of input
-    differential at that common mode: the input where the decision turns 0 -> 1 is -u, with
-    u = offset + k vdac. The mid and end probes give k (the threshold pair's gain, secant to full
-    scale) and the offset; T(code) = k vdac(code), so a higher code gives a larger T (the slicer
+    each) and both DACs' output common modes at their mid codes (where (c) holds the latches'
+    trp/trn). A second one gives ctle2's output common mode (rx_afe, pads idle). One transient
+    balances four slicers (data at trim 32 and 63, error at threshold 64 and 127), each on a slow
+    ramp of input differential at that common mode: the input where the decision turns 0 -> 1 is
+    -u, with u = offset + k vdac. The mid and end probes give k (the threshold pair's gain, secant to
+    full scale) and the offset; T(code) = k vdac(code), so a higher code gives a larger T (the slicer
     says 1 more often).
 (e) the slicers' nominal offsets: offset = u - k vdac at the mid code, with which
     decision = (v_in + offset + T(code) > 0).
@@ -328,18 +328,19 @@ def dac_op(su, ctle):
     """Differential output of every DAC code (V), ctle2's output common mode (V) and the two DACs'
     output common modes at their mid codes (dac_trim6's, dac_thr7's; V).
 
-    One deck: one dac_trim6 and one dac_thr7 with their code bits on sources, and rx_afe with its
-    pads idle. The control block sets each code with `alter` and solves an operating point (192 in
-    all). One instance a DAC: a deck of 192 instances spent five minutes expanding the kit's
-    resistor subcircuits (tt, this bench's first try).
+    Two decks. One dac_trim6 and one dac_thr7 with their code bits on sources: the control block sets
+    each code with `alter` and solves an operating point (192 in all). One instance a DAC: a deck of
+    192 instances spent five minutes expanding the kit's resistor subcircuits (tt, this bench's first
+    try). rx_afe with its pads idle is solved once in a deck of its own. In one deck with the DACs,
+    each of the 192 operating points solved it again (the two share only the ideal supply).
     """
-    body = [supplies(su.vdd), ctle_sources(su.vdd, ctle),
-            "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 ib1 ib2 vdd 0 rx_afe\n",
+    from comet import ngspice
+    body = [f"Vvdd vdd 0 {su.vdd}\n",
             "".join(f"Vt{i} t{i} 0 0\n" for i in range(6)),
             "".join(f"Vh{i} h{i} 0 0\n" for i in range(7)),
             "Xt t5 t4 t3 t2 t1 t0 tp tn vdd 0 dac_trim6\n",
             "Xh h6 h5 h4 h3 h2 h1 h0 hp hn vdd 0 dac_thr7\n"]
-    ctl = ["op", "let cm = (v(vsp) + v(vsn)) / 2", "echo VAL cm 0 $&cm"]
+    ctl = []
     for kind, n, width, vp in (("t", 64, 6, "tp"), ("h", 128, 7, "hp")):
         prev = [0] * width
         for c in range(n):
@@ -351,19 +352,23 @@ def dac_op(su, ctle):
             ctl += ["op", f"let d = v({vp}) - v({kind}n)", f"echo VAL {kind} {c} $&d"]
             if c == n // 2:
                 ctl += [f"let m = (v({vp}) + v({kind}n)) / 2", f"echo VAL {kind}cm 0 $&m"]
-    text = su.deck("DAC transfers, operating points", "".join(body), ctl)
-    from comet import ngspice
-    log = ngspice.run(text, su.workdir, "dac_op", su.corner)
+    afe = [supplies(su.vdd), ctle_sources(su.vdd, ctle),
+           "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 ib1 ib2 vdd 0 rx_afe\n"]
+    afe_ctl = ["op", "let cm = (v(vsp) + v(vsn)) / 2", "echo VAL cm 0 $&cm"]
     vals = {}
-    for line in log.splitlines():
-        p = line.split()
-        if len(p) == 4 and p[0] == "VAL":
-            vals[(p[1], int(p[2]))] = float(p[3])
+    for name, title, deck_body, deck_ctl in (
+            ("dac_op", "DAC transfers, operating points", body, ctl),
+            ("afe_cm", "ctle2 output common mode, pads idle", afe, afe_ctl)):
+        log = ngspice.run(su.deck(title, "".join(deck_body), deck_ctl), su.workdir, name, su.corner)
+        for line in log.splitlines():
+            p = line.split()
+            if len(p) == 4 and p[0] == "VAL":
+                vals[(p[1], int(p[2]))] = float(p[3])
     want = [("cm", 0), ("tcm", 0), ("hcm", 0)] + [("t", c) for c in range(64)] + \
         [("h", c) for c in range(128)]
     if any(k not in vals or not np.isfinite(vals[k]) for k in want):
-        raise LaneError(f"corner {su.corner}, deck {su.workdir / 'dac_op.sp'}: "
-                        f"{len(vals)} of {len(want)} values printed")
+        raise LaneError(f"corner {su.corner}, decks {su.workdir / 'dac_op.sp'} and "
+                        f"{su.workdir / 'afe_cm.sp'}: {len(vals)} of {len(want)} values printed")
     trim = np.array([vals[("t", c)] for c in range(64)])
     thr = np.array([vals[("h", c)] for c in range(128)])
     return trim, thr, vals[("cm", 0)], (vals[("tcm", 0)], vals[("hcm", 0)])

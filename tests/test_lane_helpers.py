@@ -59,3 +59,40 @@ def test_frontend_views_outside_signoff(tmp_path, monkeypatch):
     # a behavioural leaf of the front end puts the front end on its schematic level
     text = lane.Setup.cell_text("rx_term", "extracted")
     assert ".subckt rx_term " in text.lower() and ".subckt esd_clamp " in text.lower()
+
+
+FINGERS = """.subckt clamp a b g vss
+X0 a g b a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=25 l=0.25
+X1 a g b a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=25 l=0.25
+X2 b g a a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=25 l=0.25
+X3 a g b a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=25 l=0.25
+X4 a g b a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=20 l=0.25
+X5 g g vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 m=4 mult=4
+X6 g g vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 m=4 mult=4
+X7 a g b a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=25 l=0.25
++ nf=1
+R1 a b 1k
+.ends clamp
+.subckt other a b g vss
+X0 a g b a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=25 l=0.25
+.ends other
+"""
+
+
+def test_equal_fingers_become_one_instance():
+    lines = lane.merge_parallel(FINGERS).splitlines()
+    assert "X0 a g b a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=25 l=0.25 m=3 mult=3" in lines
+    for name in ("X1", "X3"):
+        assert not any(l.startswith(name + " ") for l in lines)
+    # drain and source swapped, another width, an own multiplier, a continuation: kept as they are
+    for line in FINGERS.splitlines()[3:11]:
+        if not line.startswith(("X1 ", "X3 ")):
+            assert line in lines, line
+    # the same device in another subcircuit is not a finger of the first
+    assert lines.count("X0 a g b a sky130_fd_pr__pfet_01v8_hvt ad=7.5 pd=25.6 as=7.5 ps=25.6 w=25 l=0.25") == 1
+
+
+def test_fingers_are_joined_only_with_mismatch_off():
+    assert lane.mismatch_off(".param MC_MM_SWITCH=0\n.param vdd=1.8\n")
+    assert not lane.mismatch_off(".param MC_MM_SWITCH=0\n.param mc_mm_switch=1\n")
+    assert not lane.mismatch_off("* no switch at all\n")

@@ -112,3 +112,6 @@ it without moving a figure.
 sign-off hands to it ($SIGNOFF_NETLIST); with mismatch on it would also draw one threshold shift for
 each merged group instead of one a finger. A cheaper deck that simulates exactly the sign-off's
 netlist is wanted first; until then the lane bench at ff stays CI's critical path (pending ci_cost).
+
+**Later** (see lane-bench-fingers-merged.md). The merge was adopted in the deck writer for decks
+with the kit's mismatch off, where it is exact. At tt it changed no printed figure of the lane.
