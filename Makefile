@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup gds extract touchstone robust flow crosstalk lane model lane-behavioural test pytest logic signoff channel sizing params trainplots crossed clean
+.PHONY: all setup gds extract touchstone robust flow crosstalk lane model lane-behavioural test pytest logic jtol signoff channel sizing params trainplots crossed clean
 
 all: test
 
@@ -51,6 +51,11 @@ pytest:
 
 logic:
 	$(PYTHON) tb/run_logic.py
+
+# The CDR's jitter tolerance at all six frequencies, tt (outside CI, which runs two of them in the
+# logic bench; about 5 CPU-minutes): prints the curve and writes build/jtol/jtol_tt.json
+jtol:
+	$(PYTHON) tb/run_jtol.py
 
 signoff: gds
 	signoff run signoff/frontend.toml

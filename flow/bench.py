@@ -15,8 +15,9 @@ Figures (one "name = value" a line):
   synth_cells                    Yosys's cell count (SYNTH_ARGS = -noabc)
   power_mw, energy_pj_per_bit    typical Liberty (tt 25 C 1.80 V), routed parasitics; activity: the
                                  clocks at 250 and 125 MHz, data8/err8 toggling 0.5 a ck250 cycle
-                                 (PRBS words), the register port and rstb quiet, the rest propagated;
-                                 energy per bit at 2 Gb/s = power / 2e9
+                                 (PRBS words) and so the gearbox's word registers, the register port
+                                 and rstb quiet, the rest propagated; energy per bit at 2 Gb/s =
+                                 power / 2e9
   flow_wall_s, flow_cpu_s        the flow's make, this run (0 work when reused)
 
 A failed or unread step exits non-zero and prints no figure for what it could not read.
@@ -45,7 +46,8 @@ TYPICAL = LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 CORES = max(1, len(os.sched_getaffinity(0)))
 BITRATE = 2e9
 
-WORK = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
+# Absolute: make runs in FLOW_HOME, where a relative WORK_HOME would land.
+WORK = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
 ORFS = WORK / "orfs"
 SUB = "sky130hd/comet_rx_logic/base"
 RESULTS, LOGS, REPORTS = (ORFS / d / SUB for d in ("results", "logs", "reports"))
@@ -133,9 +135,14 @@ puts "RESULT hold [sta::format_time [sta::worst_slack_cmd min] 4]"
 
 def power_and_area():
     quiet = "psel penable pwrite paddr[*] pwdata[*] rstb"
+    words = "u_gearbox.data_lo* u_gearbox.err_lo* u_gearbox.data16_q* u_gearbox.err16_q*"
     out = openroad("power_tt", load(TYPICAL) + f"""
 set_power_activity -input -activity 0.5
 set_power_activity -input_ports [get_ports {{{quiet}}}] -activity 0.0
+# OpenSTA carries no activity through the gearbox's enable flops (edfxtp), which hold the words: their
+# outputs get the words' own 0.5, as a plain flop passes it on.
+set_power_activity -pins [get_pins -of_objects [get_cells {{{words}}}] -filter "direction==output"] \
+  -activity 0.5
 report_power > {WORK}/power_tt.rpt
 set block [ord::get_db_block]
 set die [$block getDieArea]
@@ -181,7 +188,10 @@ def drc_count():
 
 def synth_cells():
     stat = REPORTS / "synth_stat.txt"
-    m = re.search(r"^\s*(\d+)\s+\S+\s+cells$", stat.read_text(), re.M) if stat.is_file() else None
+    text = stat.read_text() if stat.is_file() else ""
+    # with modules kept (SYNTH_KEEP_MODULES) each has its own count; the design's is the hierarchy's
+    text = text.split("=== design hierarchy ===")[-1]
+    m = re.search(r"^\s*(\d+)\s+\S+\s+cells$", text, re.M)
     if not m:
         fail("no cell count in synth_stat.txt")
     return int(m.group(1))

@@ -17,7 +17,18 @@ export SYNTH_HDL_FRONTEND = slang
 # Liberty cells still runs. Yosys's count: 5,743 cells, 48,700 um2 with it; 3,980 cells, 38,000 um2
 # without (the same RTL and flow): 44 % more cells.
 export SYNTH_ARGS = -noabc
-# ABC's delay target: ck250's period, the shortest clock (ORFS passes it to abc -D).
+# ABC maps each of these modules on its own. Mapped whole, the design's deepest cone set the delay that
+# ABC kept every other cone within, and it filled the slack with ripple chains: at the slow corner
+# before placement the worst ck125 paths went from -0.8 ns to +0.1 ns. Instances in them are named
+# with '/' (u_cdr/freq), the rest with '.' (u_gearbox.data16_q). The names are slang's, module$instance.
+export SYNTH_KEEP_MODULES = cdr_mm$$comet_rx_logic.u_cdr bringup_seq$$comet_rx_logic.u_seq \
+  prbs7_check$$comet_rx_logic.u_prbs offset_cal$$comet_rx_logic.u_cal pi_decode$$comet_rx_logic.u_pi \
+  regs$$comet_rx_logic.u_regs
+# No adder map: the platform's map turns every adder into fa_1/ha_1 chains that ABC cannot restructure
+# (1.3 ns on the routed worst path at the slow corner, docs/notes/flow-setup-attempts.md).
+export ADDER_MAP_FILE :=
+# ABC's delay target: ck250's period, the shortest clock. ORFS passes it to abc -D, but the speed
+# script does not read it (a netlist made with 2000 was the same; docs/notes/flow-abc-per-module.md).
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 
 export SDC_FILE  = $(COMET_FLOW)/constraint.sdc
@@ -63,10 +74,15 @@ export SKIP_LAST_GASP  = 1
 # footprint rule (MATCH_CELL_FOOTPRINT, the platform's) kept it: -0.78 ns on data8 -> data16 in run1
 # (docs/notes/flow-run-time.md).
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# data8 and err8 are not buffered at all (flow/place_ports.tcl).
+export PRE_GLOBAL_PLACE_TCL = $(COMET_FLOW)/place_ports.tcl
 
-# Small block, ports on all sides; 40 % utilisation leaves room for hold buffers and routing.
+# Small block, ports on all sides; 40 % utilisation leaves room for hold buffers and routing. The
+# placement density is below the platform's 0.60 and the global router keeps more tracks free
+# (fastroute.tcl), to start detailed routing with fewer violations.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
+export FASTROUTE_TCL    = $(COMET_FLOW)/fastroute.tcl
 
 # Fixed seed for the detailed router (global placement is deterministic).
 export OR_SEED = 7

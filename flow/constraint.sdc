@@ -88,5 +88,6 @@ set_false_path -hold -from [get_ports rstb]
 # ck250 edge that coincides with a ck125 rising edge launches nothing into them. Hold is judged against
 # the next real change, one ck250 period after the ck125 capture: move the launch edge one ck250 period.
 # Setup stays as timed (launch 4 ns before the capture).
-set_multicycle_path -hold 1 -start -from [get_cells {u_gearbox.data16* u_gearbox.err16*}] \
-  -to [get_clocks ck125]
+# The gearbox's `loaded` flag, which gates them, is set only at such an edge too.
+set_multicycle_path -hold 1 -start \
+  -from [get_cells {u_gearbox.data16_q* u_gearbox.err16_q* u_gearbox.loaded*}] -to [get_clocks ck125]

@@ -12,3 +12,10 @@
 source $::env(COMET_FLOW)/repair.tcl
 proc repair_timing_helper { args } { comet_repair_setup }
 proc pin_access { args } { puts "grt_repair: pin access left to the detailed router" }
+
+# Antennas: the step repairs them on the global routes, and the detailed router's own check found 2
+# more, so its step ran a second pin access and routing (5.5 of its 22 minutes). A 20 % margin on the
+# ratios here leaves fewer to the router (none in one run, 3 in the next, docs/notes/flow-run-time.md);
+# what it finds, it still repairs.
+rename repair_antennas comet_repair_antennas
+proc repair_antennas { args } { comet_repair_antennas {*}$args -ratio_margin 20 }

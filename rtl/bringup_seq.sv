@@ -71,68 +71,113 @@ module bringup_seq (
   logic [2:0]    cause_n;
   logic          lost;
 
-  function automatic logic [CW-1:0] x64(input logic [15:0] v);
-    return {1'b0, v, 6'd0};
-  endfunction
-
-  // cnt1 >= v x 2^k, for a time-out in units of 2^k cycles, without cnt1's adder in the path:
-  // below saturation cnt1 = cnt + 1, so cnt1 >= v 2^k is v = 0 or cnt >= (v - 1) 2^k + 2^k - 1 (at
-  // saturation, 2^23 - 1, both forms hold: every time-out is under 2^22). The limits (v - 1) 2^k +
-  // 2^k - 1 and v = 0 are registered from the register port's static values, one cycle behind them,
-  // so the comparison starts at two registers.
-  function automatic logic [CW-1:0] limit_of(input logic [15:0] v, input int k);
-    logic [15:0] vm1;
+  // ---- count limits ----------------------------------------------------------------------------
+  // Every comparison of a count with a limit is registered one edge ahead: where the state stays,
+  // the count steps by one (or holds at saturation), so `cnt >= M` after the edge is `cnt >= M - 1`
+  // before it; where the state changes, the count clears and none of them holds (every M >= 4 here;
+  // a limit of 0 is the separate nil flag). The limits are registered from the register port's
+  // static values, so a write reaches the comparisons two cycles later.
+  // A time-out of v units of 2^k cycles ends where cnt + 1 >= v 2^k, that is cnt >= v 2^k - 1, and
+  // is registered as cnt >= v 2^k - 2 an edge before; the lock hold is held >= 64 lock_hold.
+  function automatic logic [CW-1:0] less_of(input logic [15:0] v, input int k, input int d);
+    logic [15:0] vm1;                             // v 2^k - d = (v - 1) 2^k + 2^k - d, v > 0
     vm1 = v - 16'd1;
-    return (CW'(vm1) << k) | CW'((1 << k) - 1);
+    return (CW'(vm1) << k) + CW'((1 << k) - d);
   endfunction
 
-  logic [CW-1:0] lim_settle, lim_cal, lim_acq, lim_track;
-  logic          nil_settle, nil_cal, nil_acq, nil_track;    // v = 0: reached at once
+  // a >= b as a tree of (greater, equal) pairs, high half over low: log depth, where `>=` is an
+  // adder's carry chain (nine majority gates at the slow corner in one netlist)
+  function automatic logic at_least(input logic [CW-1:0] a, input logic [CW-1:0] b);
+    logic [CW-1:0] g, e;
+    g = a & ~b;
+    e = ~(a ^ b);
+    for (int n = CW; n > 1; n = (n + 1) / 2)
+      for (int k = 0; 2 * k < n; k++)
+        if (2 * k + 1 < n) begin
+          g[k] = g[2*k+1] | (e[2*k+1] & g[2*k]);
+          e[k] = e[2*k+1] & e[2*k];
+        end else begin
+          g[k] = g[2*k];
+          e[k] = e[2*k];
+        end
+    return g[0] | e[0];
+  endfunction
+
+  logic [CW-1:0] lim_settle, lim_cal, lim_acq, lim_track;   // time-outs less two
+  logic [CW-1:0] lim_hold;                                  // 64 x lock_hold less one
+  logic          nil_settle, nil_cal, nil_acq, nil_track;   // v = 0: reached at once
+  logic          nil_hold;
 
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin                              // no state reads them in RESET
-      lim_settle <= '0; lim_cal <= '0; lim_acq <= '0; lim_track <= '0;
-      nil_settle <= 1'b0; nil_cal <= 1'b0; nil_acq <= 1'b0; nil_track <= 1'b0;
+      lim_settle <= '0; lim_cal <= '0; lim_acq <= '0; lim_track <= '0; lim_hold <= '0;
+      nil_settle <= 1'b0; nil_cal <= 1'b0; nil_acq <= 1'b0; nil_track <= 1'b0; nil_hold <= 1'b0;
     end else begin
-      lim_settle <= limit_of(settle_count, 5);  nil_settle <= (settle_count == 16'd0);
-      lim_cal    <= limit_of(to_cal, 6);        nil_cal    <= (to_cal == 16'd0);
-      lim_acq    <= limit_of(to_acq, 6);        nil_acq    <= (to_acq == 16'd0);
-      lim_track  <= limit_of(to_track, 6);      nil_track  <= (to_track == 16'd0);
+      lim_settle <= less_of(settle_count, 5, 2);       nil_settle <= (settle_count == 16'd0);
+      lim_cal    <= less_of(to_cal, 6, 2);             nil_cal    <= (to_cal == 16'd0);
+      lim_acq    <= less_of(to_acq, 6, 2);             nil_acq    <= (to_acq == 16'd0);
+      lim_track  <= less_of(to_track, 6, 2);           nil_track  <= (to_track == 16'd0);
+      lim_hold   <= less_of({12'd0, lock_hold}, 6, 1); nil_hold   <= (lock_hold == 4'd0);
     end
 
+  logic stay;                                     // the state and its counts go on at this edge
+  logic bump;                                     // the awaited lock holds: held steps
+  logic past_ignore;                              // cnt >= IGNORE
+  logic end_settle, end_cal, end_acq, end_track;  // cnt >= time-out
+  logic hold_acq, hold_track;                     // held >= 64 x lock_hold, held >= READY_HOLD
+
   assign cnt1 = (cnt == '1) ? cnt : cnt + 1'b1;
-  assign lost = cnt >= IGNORE && prbs_lock_lost;
+  assign lost = past_ignore && prbs_lock_lost;
+  assign stay = (next == state) && !recal && !restart;
+  // the awaited lock: cdr_mm's in ACQUIRE, prbs7_check's (without lock_lost) in TRACK
+  assign bump = stay && past_ignore && ((state == S_ACQUIRE && cdr_locked) ||
+                                        (state == S_TRACK && prbs_locked && !prbs_lock_lost));
+
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin
+      past_ignore <= 1'b0;
+      end_settle  <= 1'b0; end_cal  <= 1'b0; end_acq  <= 1'b0; end_track <= 1'b0;
+      hold_acq    <= 1'b0; hold_track <= 1'b0;
+    end else begin
+      past_ignore <= stay && (cnt >= IGNORE - 1'b1);
+      end_settle  <= stay && at_least(cnt, lim_settle);
+      end_cal     <= stay && at_least(cnt, lim_cal);
+      end_acq     <= stay && at_least(cnt, lim_acq);
+      end_track   <= stay && at_least(cnt, lim_track);
+      hold_acq    <= bump && at_least(held, lim_hold);
+      hold_track  <= bump && (held >= READY_HOLD - 1'b1);
+    end
 
   always_comb begin
     next = state;
     cause_n = fault_cause;
     case (state)
       S_RESET:  next = S_SETTLE;
-      S_SETTLE: if ((nil_settle || cnt >= lim_settle)) next = S_CAL;
+      S_SETTLE: if (nil_settle || end_settle) next = S_CAL;
       S_CAL:
-        if (cnt >= IGNORE && cal_done) begin
+        if (past_ignore && cal_done) begin
           if (cal_rail) begin next = S_FAULT; cause_n = CAUSE_RAIL; end
           else                next = S_ACQUIRE;
-        end else if ((nil_cal || cnt >= lim_cal)) begin
+        end else if (nil_cal || end_cal) begin
           next = S_FAULT; cause_n = CAUSE_CAL_TIMEOUT;
         end
       S_ACQUIRE:
-        if (cnt >= IGNORE && dlev_sat) begin
+        if (past_ignore && dlev_sat) begin
           next = S_FAULT; cause_n = CAUSE_DLEV_SAT;
-        end else if (held >= x64({12'd0, lock_hold})) begin
+        end else if (nil_hold || hold_acq) begin
           next = S_TRACK;
-        end else if ((nil_acq || cnt >= lim_acq)) begin
+        end else if (nil_acq || end_acq) begin
           next = S_FAULT; cause_n = CAUSE_NO_CDR_LOCK;
         end
       S_TRACK, S_READY:
-        if (cnt >= IGNORE && dlev_sat) begin
+        if (past_ignore && dlev_sat) begin
           next = S_FAULT; cause_n = CAUSE_DLEV_SAT;
         end else if (lost) begin
           if (relocks >= relock_max) begin next = S_FAULT; cause_n = CAUSE_LOCK_LOST; end
           else                             next = S_ACQUIRE;
-        end else if (state == S_TRACK && held >= READY_HOLD) begin
+        end else if (state == S_TRACK && hold_track) begin
           next = S_READY;
-        end else if (state == S_TRACK && (nil_track || cnt >= lim_track)) begin
+        end else if (state == S_TRACK && (nil_track || end_track)) begin
           next = S_FAULT; cause_n = CAUSE_NO_PRBS_LOCK;
         end
       S_FAULT:  ;
@@ -158,18 +203,8 @@ module bringup_seq (
       cal_start   <= (next == S_CAL) && (next != state || recal);
       cdr_clear   <= (next == S_ACQUIRE) && (next != state);
       prbs_seed   <= (next == S_TRACK) && (next != state);
-      if (next != state || recal || restart) begin
-        cnt  <= '0;
-        held <= '0;
-      end else begin
-        cnt <= cnt1;
-        // the awaited lock: cdr_mm's in ACQUIRE, prbs7_check's (without lock_lost) in TRACK
-        if (cnt >= IGNORE && ((state == S_ACQUIRE && cdr_locked) ||
-                              (state == S_TRACK && prbs_locked && !prbs_lock_lost)))
-          held <= (held == '1) ? held : held + 1'b1;
-        else
-          held <= '0;
-      end
+      cnt  <= stay ? cnt1 : '0;
+      held <= !bump ? '0 : (held == '1) ? held : held + 1'b1;
       if (next == S_RESET || (recal && state >= S_CAL))
         relocks <= '0;
       else if ((state == S_TRACK || state == S_READY) && next == S_ACQUIRE && relocks != 3'd7)

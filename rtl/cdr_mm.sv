@@ -13,11 +13,12 @@
 // of freq's span; the integral path holds it with v balanced at zero.
 //
 // Latency: the word is registered at the ck125 edge that takes it from the gearbox; the next edge
-// registers mm_pd's vote (and the dLev decision); the edge after registers phase and cdr_code;
-// pi_decode applies the code at the edge after that: three ck125 cycles from the word's capture to
-// the interpolator's switches (the gearbox and the deserialisers add about two more: 5 of the 6
-// budgeted). The vote's own register keeps the phase detector's adder tree and the loop's 22-bit
-// update in separate cycles (docs/notes/flow-cdr-loop-path.md).
+// registers the adder tree's partial sums, the one after the vote; the edge after that registers
+// phase and cdr_code, and pi_decode applies the code at the next: four ck125 cycles from the word's
+// capture to the interpolator's switches (the gearbox and the deserialisers add about two more: the
+// 6 budgeted). The tree's two halves and the loop's update each take a cycle of their own for the
+// flow's 8 ns at its slow Liberty corner (docs/notes/rtl-timing-restructure.md). dLev moves a cycle
+// after the phase, from the same word.
 //
 // The phase is held as phase + 1/2 code (phase_h), so that the nearest code is phase_h's integer
 // part, with no rounding adder after the loop's sum; `phase` itself is a wire for the benches.
@@ -98,14 +99,16 @@ module cdr_mm (
     end
 
   // ---- phase detector, registered -----------------------------------------------------------------
-  // The tree's sum (ups - downs) is registered, and its sign taken after the register: the output
-  // `vote` and the loop's up / dn.
-  logic signed [6:0] pd_sum, sum_q;
-  mm_pd_sum u_pd (.pairs(pairs_q), .sum(pd_sum));
+  // The adder tree's four partial sums are registered (parts_q), then the vote itself: the loop
+  // starts at up and dn. This is the sixth and last ck125 cycle of the loop's latency budget.
+  logic [19:0]       parts, parts_q;
+  logic signed [6:0] pd_sum;
+  mm_pd_sum u_pd (.pairs(pairs_q), .parts(parts), .parts_q(parts_q), .sum(pd_sum));
 
-  logic up, dn;                                   // the registered vote of the word before
-  assign dn = sum_q[6];
-  assign up = !sum_q[6] && (sum_q[5:0] != 6'd0);
+  logic vote_up, vote_dn;                         // the tree's vote, ahead of its register
+  logic up, dn;                                   // the registered vote of the word before last
+  assign vote_up = (pd_sum > 7'sd0);
+  assign vote_dn = (pd_sum < 7'sd0);
   assign vote = up ? 2'b01 : dn ? 2'b11 : 2'b00;
 
   // ---- loop ---------------------------------------------------------------------------------------
@@ -117,25 +120,28 @@ module cdr_mm (
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [FW-1:0] freq, freq_n, ki_step;
 
-  // The gains' steps and their negatives, registered from the static selects (one cycle behind a
-  // register write).
+  // The gains' steps and their negatives, and dLev's step, registered from the static selects
+  // (a register write reaches the loop two cycles later).
   logic        [PW-1:0] kp_neg;
   logic signed [FW-1:0] ki_neg;
+  logic        [DW-1:0] dlev_step;
 
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
       kp_step <= '0; kp_neg <= '0; ki_step <= '0; ki_neg <= '0;
+      dlev_step <= '0;
     end else begin
+      dlev_step <= DW'(1) << (FD - int'(dlev_step_sel));
       kp_step <= PW'(1) << (FP - 3 - int'(kp_sel));
       kp_neg  <= -(PW'(1) << (FP - 3 - int'(kp_sel)));
       ki_step <= FW'(1) << (FP - 8 - int'(ki_sel));
       ki_neg  <= -(FW'(1) << (FP - 8 - int'(ki_sel)));
     end
 
-  // The next phase and frequency for each vote (up, down, none) are summed from registers alone,
-  // beside the vote's decode, which then only selects among them.
-  logic        [PW-1:0] ph_base, ph_up, ph_dn;
-  logic signed [FW-1:0] fr_up, fr_dn;
+  // The vote selects each path's step (v Kp, v Ki) as it is registered, so the phase is one
+  // three-operand sum from registers and the frequency one sum and its saturation.
+  logic        [PW-1:0] kp_term;
+  logic signed [FW-1:0] ki_term;
 
   function automatic logic signed [FW-1:0] sat_freq(input logic signed [FW-1:0] f);
     // |freq| < 2^FP and the step <= 2^(FP-8): a sum leaves +-(2^FP - 1) only into the next binade,
@@ -148,35 +154,33 @@ module cdr_mm (
   endfunction
 
   always_comb begin
-    ph_base = phase_h + PW'(freq);                // freq sign-extended: modulo 64 codes
-    ph_up   = ph_base + kp_step;
-    ph_dn   = ph_base + kp_neg;
-    fr_up   = sat_freq(freq + ki_step);
-    fr_dn   = sat_freq(freq + ki_neg);
-    phase_n = up ? ph_up : dn ? ph_dn : ph_base;
-    freq_n  = up ? fr_up : dn ? fr_dn : freq;
+    phase_n = phase_h + PW'(freq) + kp_term;      // freq sign-extended: modulo 64 codes
+    freq_n  = sat_freq(freq + ki_term);
   end
 
   assign phase = phase_h - HALF;                  // the loop's phase (benches; no logic reads it)
 
   // ---- dLev ---------------------------------------------------------------------------------------
   // Per word: sum over the data-one bits of +1 (error 1) or -1 (error 0), in a balanced tree as in
-  // mm_pd; the sum is registered beside the vote's, and the dLev loop takes its sign.
+  // mm_pd. The tree's four partial sums are registered, then its sum, and the dLev loop takes the
+  // sign: dLev moves one cycle after the phase's vote for the same word.
   logic signed [1:0] h1 [16];
   logic signed [2:0] h2 [8];
   logic signed [3:0] h3 [4];
+  logic [15:0]       h3_q;                        // h3, registered, 4 bits each
   logic signed [4:0] h4 [2];
   logic signed [5:0] h5;                          // data-one bits with error 1 less those with 0
   logic signed [5:0] h5_q;                        // registered; its sign moves dLev (dl_up, dl_dn)
-  logic          dl_up, dl_dn;                    // dLev up / down for the word before
-  logic [DW-1:0] dlev_acc, dlev_n, dlev_step;
+  logic          dl_up, dl_dn;                    // dLev up / down for the word before last
+  logic [DW-1:0] dlev_acc, dlev_n;
+  logic [DW:0]   dlev_inc, dlev_dec;              // with carry, borrow
   logic          dlev_top;                        // held at the top this word
 
   always_comb begin
     for (int i = 0; i < 16; i++) h1[i] = !d_q[i] ? 2'sd0 : e_q[i] ? 2'sd1 : -2'sd1;
     for (int i = 0; i < 8; i++)  h2[i] = 3'(h1[2*i]) + 3'(h1[2*i+1]);
     for (int i = 0; i < 4; i++)  h3[i] = 4'(h2[2*i]) + 4'(h2[2*i+1]);
-    for (int i = 0; i < 2; i++)  h4[i] = 5'(h3[2*i]) + 5'(h3[2*i+1]);
+    for (int i = 0; i < 2; i++)  h4[i] = 5'($signed(h3_q[8*i +: 4])) + 5'($signed(h3_q[8*i+4 +: 4]));
     h5 = 6'(h4[0]) + 6'(h4[1]);
   end
 
@@ -184,15 +188,16 @@ module cdr_mm (
   assign dl_up = !h5_q[5] && (h5_q[4:0] != 5'd0);
 
   always_comb begin
-    dlev_step = DW'(1) << (FD - int'(dlev_step_sel));
+    dlev_inc = {1'b0, dlev_acc} + {1'b0, dlev_step};
+    dlev_dec = {1'b0, dlev_acc} - {1'b0, dlev_step};
     dlev_n = dlev_acc;
     dlev_top = 1'b0;
     if (dl_up) begin
-      if (dlev_acc > DLEV_MAX - dlev_step) begin dlev_n = DLEV_MAX; dlev_top = 1'b1; end
-      else                                        dlev_n = dlev_acc + dlev_step;
+      if (dlev_inc[DW]) begin dlev_n = DLEV_MAX; dlev_top = 1'b1; end   // carry: over the top
+      else                    dlev_n = dlev_inc[DW-1:0];
     end else if (dl_dn) begin
-      if (dlev_acc < dlev_step) dlev_n = '0;
-      else                      dlev_n = dlev_acc - dlev_step;
+      if (dlev_dec[DW]) dlev_n = '0;                                     // borrow: under 0
+      else              dlev_n = dlev_dec[DW-1:0];
     end
   end
 
@@ -207,17 +212,18 @@ module cdr_mm (
   logic [6:0]        n_votes;                     // words that voted, 0..64
   logic signed [7:0] bal;                         // ups - downs, -64..64
   logic [6:0]        n_votes_n;
-  logic signed [7:0] bal_n, bal_abs;
-  logic signed [7:0] dbal, dbal_n, dbal_abs;     // dLev moves, up - down, -64..64
-  logic signed [FW-1:0] freq_abs;                 // |freq| as the block's last word found it
-  assign freq_abs = (freq < 0) ? -freq : freq;
+  logic signed [7:0] bal_n;
+  logic signed [7:0] dbal, dbal_n;               // dLev moves, up - down, -64..64
+  logic              bal_ok, dbal_ok, freq_ok;    // within LOCK_MAX_BAL, FREQ_LOCK either way
 
+  // Bounds as two comparisons each, without the negation of an absolute value.
   always_comb begin
     n_votes_n = n_votes + 7'(up | dn);
     bal_n = bal + (up ? 8'sd1 : 8'sd0) - (dn ? 8'sd1 : 8'sd0);
-    bal_abs = (bal_n < 0) ? -bal_n : bal_n;
     dbal_n = dbal + (dl_up ? 8'sd1 : 8'sd0) - (dl_dn ? 8'sd1 : 8'sd0);
-    dbal_abs = (dbal_n < 0) ? -dbal_n : dbal_n;
+    bal_ok = (bal_n >= -8'(LOCK_MAX_BAL)) && (bal_n <= 8'(LOCK_MAX_BAL));
+    dbal_ok = (dbal_n >= -8'(LOCK_MAX_BAL)) && (dbal_n <= 8'(LOCK_MAX_BAL));
+    freq_ok = (freq >= -FREQ_LOCK) && (freq <= FREQ_LOCK);
   end
 
   // ---- registers ----------------------------------------------------------------------------------
@@ -226,7 +232,12 @@ module cdr_mm (
       phase_h  <= HALF;
       freq     <= '0;
       cdr_code <= '0;
-      sum_q    <= '0;
+      parts_q  <= '0;
+      up       <= 1'b0;
+      dn       <= 1'b0;
+      kp_term  <= '0;
+      ki_term  <= '0;
+      h3_q     <= '0;
       h5_q     <= '0;
       dlev_acc <= '0;
       dlev_sat <= 1'b0;
@@ -238,10 +249,15 @@ module cdr_mm (
       dbal     <= '0;
       locked   <= 1'b0;
     end else begin
-      sum_q <= pd_sum;
-      h5_q  <= h5;
-      thr_e <= diff_e[7] ? 7'd0 : diff_e[6:0];
-      thr_o <= diff_o[7] ? 7'd0 : diff_o[6:0];
+      parts_q <= parts;
+      up      <= vote_up;
+      dn      <= vote_dn;
+      kp_term <= vote_up ? kp_step : vote_dn ? kp_neg : '0;
+      ki_term <= vote_up ? ki_step : vote_dn ? ki_neg : '0;
+      h3_q    <= {h3[3], h3[2], h3[1], h3[0]};
+      h5_q    <= h5;
+      thr_e   <= diff_e[7] ? 7'd0 : diff_e[6:0];
+      thr_o   <= diff_o[7] ? 7'd0 : diff_o[6:0];
       if (clear) begin
         phase_h  <= {code_init, 1'b1, {(FP-1){1'b0}}};
         freq     <= '0;
@@ -261,8 +277,7 @@ module cdr_mm (
         if (diff_e[7] || diff_o[7] || dlev_top) dlev_sat <= 1'b1;
         blk <= blk + 6'd1;
         if (blk == 6'd63) begin
-          locked  <= (n_votes_n >= 7'(LOCK_MIN_VOTES)) && (bal_abs <= 8'(LOCK_MAX_BAL)) &&
-                     (dbal_abs <= 8'(LOCK_MAX_BAL)) && (freq_abs <= FREQ_LOCK);
+          locked  <= (n_votes_n >= 7'(LOCK_MIN_VOTES)) && bal_ok && dbal_ok && freq_ok;
           n_votes <= '0;
           bal     <= '0;
           dbal    <= '0;

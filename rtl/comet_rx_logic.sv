@@ -55,9 +55,13 @@ module comet_rx_logic (
     else       rs250 <= {rs250[0], 1'b1};
   assign rstb250 = rs250[1];
 
-  always_ff @(posedge ck125 or negedge rstb250)
-    if (!rstb250) rs125 <= 2'b00;
-    else          rs125 <= {rs125[0], 1'b1};
+  // rs125 is cleared by the port itself, not by rstb250: ck125 has no edge until clkdiv2 leaves
+  // reset with rstb250, so its release comes at the same ck125 edges, and no path runs from a
+  // ck250 register to a ck125 reset pin (the hold repair padded that net, and the gearbox's resets
+  // on it, by 4.5 ns at the slow corner).
+  always_ff @(posedge ck125 or negedge rstb)
+    if (!rstb) rs125 <= 2'b00;
+    else       rs125 <= {rs125[0], 1'b1};
   assign rstb125 = rs125[1];
 
   // ---- gearbox ------------------------------------------------------------------------------------

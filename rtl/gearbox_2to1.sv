@@ -20,29 +20,38 @@ module gearbox_2to1 (
   output logic [15:0] err16
 );
 
-  logic       ph;        // state of ck125 as data: 0 = ck125 rises at the next ck250 edge
-  logic [7:0] data_lo;   // earlier word of the pair being built
-  logic [7:0] err_lo;
+  logic        ph;        // state of ck125 as data: 0 = ck125 rises at the next ck250 edge
+  logic        loaded;    // a pair has gone out since reset
+  logic [7:0]  data_lo;   // earlier word of the pair being built
+  logic [7:0]  err_lo;
+  logic [15:0] data16_q;  // the last pair
+  logic [15:0] err16_q;
 
   clkdiv2 u_ckdiv (.ck(ck250), .rstb(rstb), .ckdiv(ck125));
 
   always_ff @(posedge ck250 or negedge rstb)
     if (!rstb) begin
-      ph      <= 1'b0;
-      data_lo <= '0;
-      err_lo  <= '0;
-      data16  <= '0;
-      err16   <= '0;
+      ph     <= 1'b0;
+      loaded <= 1'b0;
     end else begin
       ph <= ~ph;
-      if (!ph) begin                 // ck125 rises at this edge: first word of a pair
-        data_lo <= data8;
-        err_lo  <= err8;
-      end else begin                 // ck125 falls at this edge: second word, the pair goes out
-        data16  <= {data8, data_lo};
-        err16   <= {err8, err_lo};
-      end
+      if (ph) loaded <= 1'b1;
     end
+
+  // The word registers have no reset, so that each port bit goes straight to the D of an enable flop
+  // (sky130hd has none with a reset): the block interface leaves 1 ns before ck250's edge, and a
+  // reset flop needs a mux in front. The outputs read 0 until the first pair, as with a reset.
+  always_ff @(posedge ck250)
+    if (!ph) begin                   // ck125 rises at this edge: first word of a pair
+      data_lo <= data8;
+      err_lo  <= err8;
+    end else begin                   // ck125 falls at this edge: second word, the pair goes out
+      data16_q <= {data8, data_lo};
+      err16_q  <= {err8, err_lo};
+    end
+
+  assign data16 = loaded ? data16_q : '0;
+  assign err16  = loaded ? err16_q : '0;
 
 endmodule
 

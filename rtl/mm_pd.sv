@@ -16,7 +16,8 @@
 //
 // Combinational, in two parts that cdr_mm puts on either side of its input register: mm_pd_pairs (each
 // pair's net vote s[n] = term A + term B, in -2..+2, a few gates from the words) and mm_pd_sum (the
-// 16 pair votes summed in a balanced tree of four adder levels, 3 to 7 bits signed, and the sign),
+// 16 pair votes summed in a balanced tree of four adder levels, 3 to 7 bits signed, in two halves
+// that cdr_mm registers between, and the sign),
 // so the vote is not 32 chained increments and its tree starts at registers (the flow's slow
 // Liberty corner gives an 8 ns ck125 cycle; docs/notes/flow-cdr-loop-path.md).
 // sign(sum s) = sign(ups - downs). mm_pd is the two together: a bench can run it alone on recorded
@@ -32,10 +33,11 @@ module mm_pd (
 );
 
   logic [47:0] pairs;
+  logic [19:0] parts;
   logic signed [6:0] sum;
   mm_pd_pairs u_pairs (.data16(data16), .err16(err16), .d_prev(d_prev), .e_prev(e_prev),
                        .pairs(pairs));
-  mm_pd_sum   u_sum (.pairs(pairs), .sum(sum));
+  mm_pd_sum   u_sum (.pairs(pairs), .parts(parts), .parts_q(parts), .sum(sum));
 
   assign vote = (sum > 0) ? 2'b01 : (sum < 0) ? 2'b11 : 2'b00;
 

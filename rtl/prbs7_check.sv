@@ -213,11 +213,10 @@ module prbs7_check #(
           win1   <= nerr;
           win2   <= win1;
           win3   <= win2;
-          if (locked) begin
+          if (locked) begin                       // clean1 is 0 throughout a lock
             if (win_full) begin
               locked    <= 1'b0;
               lock_lost <= 1'b1;
-              clean1    <= 1'b0;
             end
           end else if (!clean) begin
             clean1 <= 1'b0;

@@ -31,6 +31,9 @@ def rtl_sources():
     return sorted(glob.glob(os.path.join(RTL, "*.sv")))
 
 
+# the jitter-tolerance cases of this bench (the rest of the curve runs in tb/run_jtol.py)
+JTOL_CASES = ["jitter_tolerance_100khz", "jitter_tolerance_1mhz"]
+
 # suites whose test module is not named after its top: module suffix -> top
 TOP_OF = {"comet_rx_link": "comet_rx_logic", "comet_rx_jtol": "comet_rx_logic"}
 LINK_CORNERS = ["tt", "ss", "ff"]
@@ -51,9 +54,11 @@ def suites():
         out.append((f"comet_rx_link_{corner}", "comet_rx_logic", "test_comet_rx_link", {},
                     {"COMET_CORNER": corner}, None))
     # jitter tolerance: the logic top's CDR against the link model with sinusoidal jitter, at the tt
-    # set only (tb/test_comet_rx_jtol.py)
+    # set only (tb/test_comet_rx_jtol.py), at two of its six frequencies: 100 kHz, the largest
+    # amplitude to track, and 1 MHz on the 20 dB/decade slope near the loop's corner, where the loop's
+    # latency shows most. The whole curve is `make jtol` (tb/run_jtol.py).
     out.append(("comet_rx_jtol_tt", "comet_rx_logic", "test_comet_rx_jtol", {},
-                {"COMET_CORNER": "tt"}, None))
+                {"COMET_CORNER": "tt"}, JTOL_CASES))
     # prbs7_check with 10 b and 5 b counters: saturation of both, against the model
     out.append(("prbs7_check_narrow", "prbs7_check", "test_prbs7_check",
                 {"BITS_W": 10, "ERRS_W": 5}, {"PRBS7_BITS_W": "10", "PRBS7_ERRS_W": "5"},

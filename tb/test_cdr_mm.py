@@ -75,25 +75,25 @@ class LoopModel:
 @cocotb.test()
 async def cdr_constant_vote_moves_code_at_loop_rate(dut):
     """Early-sampling words (vote up) move the code UP, late ones down; code, phase and freq follow
-    the loop's equations exactly, three edges after the word (input register, vote register, loop
-    register). With en = 0 the loop holds."""
+    the loop's equations exactly, four edges after the word (input register, partial sums' register,
+    vote register, loop register). With en = 0 the loop holds."""
     await start(dut, kp_sel=0, ki_sel=7, code_init=20)
     model = LoopModel(20, 0, 7)
     votes = [+1] * 80 + [-1] * 160 + [0] * 8
     words = {+1: UP_WORD, -1: DOWN_WORD, 0: NONE_WORD}
     dut.en.value = 1
     outs = [await cycle(dut, words[v]) for v in votes]
-    # after edge k the loop has taken the votes of words 0..k-2 (word k-2 registered at edge k-2,
-    # its vote at edge k-1)
+    # after edge k the loop has taken the votes of words 0..k-3 (word k-3 registered at edge k-3,
+    # its partial sums at edge k-2, its vote at edge k-1)
     for k, out in enumerate(outs):
-        if k >= 2:
-            model.step(votes[k - 2])
+        if k >= 3:
+            model.step(votes[k - 3])
         assert (out["phase"], out["freq"], out["code"]) == (model.phase, model.freq, model.code()), \
             (k, out, model.phase, model.freq)
     # direction and rate: 80 up votes at Kp = 1/8 (Ki = 2^-15 adds 0.1 code): +10 codes
-    assert outs[81]["code"] == 30, outs[81]
-    assert outs[81]["code"] >= 30 and outs[81]["vote"] == 0b11
-    assert outs[240]["code"] < outs[80]["code"] - 15, outs[240]
+    assert outs[82]["code"] == 30, outs[82]
+    assert outs[82]["code"] >= 30 and outs[82]["vote"] == 0b11
+    assert outs[241]["code"] < outs[81]["code"] - 15, outs[241]
     # hold: en = 0 keeps the code whatever the votes
     dut.en.value = 0
     held = outs[-1]

@@ -8,6 +8,8 @@ an `order` input says otherwise.
 
 Tests: `python3 tb/run_logic.py` from the repository root (cocotb under Icarus Verilog, and a
 Verilator `-Wall` lint of each module); `tests/test_rtlcheck.py` (pytest) for `comet/rtlcheck.py`.
+The CDR's jitter tolerance at all six frequencies is `make jtol` (tb/run_jtol.py); the logic bench
+runs two of them, 100 kHz and 1 MHz.
 
 ## clkdiv2
 
@@ -34,6 +36,11 @@ word). The 16-bit outputs change only at ck250 edges where ck125 falls, so the c
 one ck250 period (4 ns) after they change and they hold one ck250 period after that capture. The later
 word of a pair reaches the ck125 domain one ck250 period after its own capture. A private phase
 register, reset with clkdiv2, tells the ck250 logic which word of a pair it holds.
+
+The word registers (data_lo, err_lo and the pair, data16_q, err16_q) have no reset, so that each
+port bit reaches the D pin of an enable flop (sky130hd's edfxtp) with no gate in front: the block
+interface leaves 1 ns before ck250's edge. A flag set with the first pair gates the outputs, so they
+read 0 in reset and until the first pair, as before.
 
 ## prbs7_check
 
@@ -111,8 +118,10 @@ The flow is to keep these 18 flops together with matched output wiring.
 
 Combinational, so that a bench can run it alone on recorded words (design review R2, P2). It is two
 parts, each its own module: mm_pd_pairs (each pair's net vote, -2..+2) and mm_pd_sum (the 16 pair
-votes in a balanced adder tree; the sign of the sum is the vote). cdr_mm puts its input register
-between them and registers the sum.
+votes in a balanced adder tree; the sign of the sum is the vote). mm_pd_sum is itself in two halves:
+the first two adder levels give four partial sums (`parts`), the last two add `parts_q`. cdr_mm puts
+its input register between mm_pd_pairs and mm_pd_sum, registers the partial sums, then the vote;
+mm_pd ties `parts` to `parts_q`.
 
 **Equation.** With data a[n] = +1 for bit 1 and -1 for bit 0, and the error sample
 e[n] = sign(y[n] - dLev), the sign-sign Mueller-Muller estimate of the pair (n-1, n) is
@@ -159,12 +168,13 @@ error stays within -0.20 .. +0.67 codes at +0.1 (the mirror at -0.1) and the app
 -0.3 .. +0.8 codes of the data's phase: the dither is a few proportional steps of 1/8 code.
 
 **Latency.** The word is registered at the ck125 edge that takes it from the gearbox (with mm_pd's
-pair votes, mm_pd_pairs, made ahead of that register); the next edge registers the vote's sum
-(mm_pd_sum's adder tree) and dLev's; the edge after updates phase and cdr_code; pi_decode applies the
-code at the edge after that: 3 ck125 cycles from capture to the interpolator's switches; with the
-word's own 16 UI, the gearbox and the deserialisers, about 5 cycles of the 6 budgeted. The vote's
-register keeps the tree and the loop's 22-bit update in separate cycles for the flow's 8 ns at its
-slow Liberty corner (docs/notes/flow-cdr-loop-path.md).
+pair votes, mm_pd_pairs, made ahead of that register); the next edge registers the adder tree's four
+partial sums, the next the vote itself; the edge after that updates phase and cdr_code; pi_decode
+applies the code at the edge after that: 4 ck125 cycles from capture to the interpolator's switches;
+with the word's own 16 UI, the gearbox and the deserialisers, about 6 cycles, the whole budget. Each
+cycle holds at most a sum and a decision for the flow's 8 ns at its slow Liberty corner: the phase
+update is one three-operand sum (phase + freq + the vote's step), the frequency one sum and its
+saturation (docs/notes/rtl-timing-restructure.md).
 
 **dLev** (design review R4). Sign-sign on data-one bits: in a word, more data-one bits with error 1
 (above the threshold) than with error 0 raise dLev by 2^-dlev_step_sel code (default 1/4), more with
@@ -172,7 +182,8 @@ slow Liberty corner (docs/notes/flow-cdr-loop-path.md).
 thr_e = zero_e - dLev and thr_o = zero_o - dLev (integer part), saturated at 0: a higher dLev is a
 lower threshold code, which trips at a higher input level. dlev_sat, sticky until clear, is set
 while the loop runs (en = 1) if a threshold saturates or dLev is held at its top. Thresholds are
-registered from the dLev of the previous word. R4's test: `cdr_dlev_saturates_never_wraps`.
+registered from the dLev of the previous word. dLev's tree registers its partial sums like the
+vote's, so dLev moves one cycle after the phase for the same word. R4's test: `cdr_dlev_saturates_never_wraps`.
 
 **Lock detector.** Over blocks of 64 words (while en = 1), `locked` is set at the end of a block in
 which at least 16 words voted, the phase votes balance (|ups - downs| <= 16), so do dLev's moves
@@ -204,8 +215,10 @@ detector cleared. `vote` is the registered vote of the last word, for tests and 
 With cal = 1, a binary search MSB first on both slicers of a kind at once: the data slicers' trims
 first (6 steps), then the error slicers' zero codes (7 steps). Each step skips `settle_words` words,
 then counts 4 words (32 decisions a slicer); 16 or more ones (a tie included) clear the bit under
-trial, else it is kept (a higher code makes the slicer say 1 more often). A calibration takes
-13 x (settle_words + 4) cycles from the start edge: 130 cycles (1.04 us) at the default 6. Codes
+trial, else it is kept (a higher code makes the slicer say 1 more often). The word under count is
+registered first, so a step skips one registered word more than `settle_words` and the words counted
+after a code change are those of the unregistered design. A calibration takes
+13 x (settle_words + 5) cycles from the start edge: 143 cycles (1.144 us) at the default 6. Codes
 change only at step ends; zero codes stay 64 during the trim search, and the trims hold after it.
 `start` sets trims to 32, zero codes to 64, cal and busy to 1, done and rail_flag to 0; it restarts
 a calibration that is running. At the last step cal and busy fall and done rises. Tests:
@@ -255,6 +268,10 @@ Fault causes: 0 none, 1 calibration time-out, 2 calibration out of range (offset
 recal or restart request (or reset). Status from the other blocks is ignored in a state's first 4
 cycles, while they answer the pulse given on entry.
 
+Every comparison of a count with a limit (the time-outs, the lock hold, the first 4 cycles) is made
+one edge ahead and registered, so a state's decision starts at registers. A write to SETTLE, TO_CAL,
+TO_ACQ, TO_TRACK or to lock_hold therefore reaches the comparisons two ck125 cycles after its edge.
+
 ## regs
 
 APB-style port on ck125: a write takes effect at the edge of its access phase (psel, penable,
@@ -287,7 +304,8 @@ first 32 cycles after reset, or write it and then CTRL.restart.
 ## comet_rx_logic
 
 Ports as the lead's table. Inside: rstb's release is synchronised to ck250 (two flops; resets the
-gearbox and its clkdiv2, so ck125 is low in reset) and then to ck125 (two flops; everything else).
+gearbox and its clkdiv2, so ck125 is low in reset) and then to ck125 (two flops, cleared by rstb
+itself; they see no ck125 edge before the gearbox leaves reset; everything else).
 Codes out, overrides first: trim = TRIM register or offset_cal's; thr = THR register, else offset_cal's
 zero codes while calibrating (state CAL or offset_cal busy), else cdr_mm's thresholds; cal = CTRL's
 ovr_cal or offset_cal's; the interpolator code is pi_decode's (override or cdr_mm's, slewed).
