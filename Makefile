@@ -28,8 +28,8 @@ touchstone: extract
 robust: extract
 	$(PYTHON) -m comet.robust
 
-# The logic through OpenROAD-flow-scripts (sky130hd) to the routed block (a bench of the sign-off; about
-# 28 min of wall time and 50 CPU-minutes on 2 cores): the flow bench's figures, then the routed block's PNG
+# The logic through OpenROAD-flow-scripts (sky130hd) to the routed block, as the sign-off's flow bench
+# runs it (about 33 CPU-minutes), then the routed block's PNG
 flow:
 	$(PYTHON) flow/bench.py
 	$${PYTHON_EXE:-python3} flow/plot_routed.py
