@@ -40,10 +40,9 @@ LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib",
            "fast": LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 TYPICAL = LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-# Threads for the flow's tools (ORFS NUM_CORES): the cores this process may use. In a sign-off run the
-# flow starts after most corner benches (the rows' order) and its detailed routing is the run's tail,
-# on an otherwise quiet machine; on a two-core machine this is 2.
-CORES = max(1, len(os.sched_getaffinity(0)))
+# Flow threads: at most four. The router's CPU time grows with its threads (33 CPU-minutes on three,
+# 47 on six, for about the same routed block), and beside the corner benches four end it in time.
+CORES = max(1, min(4, len(os.sched_getaffinity(0))))
 BITRATE = 2e9
 
 # Absolute: make runs in FLOW_HOME, where a relative WORK_HOME would land.

@@ -140,12 +140,22 @@ module bringup_seq (
       hold_acq    <= 1'b0; hold_track <= 1'b0;
     end else begin
       past_ignore <= stay && (cnt >= IGNORE - 1'b1);
-      end_settle  <= stay && at_least(cnt, lim_settle);
-      end_cal     <= stay && at_least(cnt, lim_cal);
-      end_acq     <= stay && at_least(cnt, lim_acq);
-      end_track   <= stay && at_least(cnt, lim_track);
-      hold_acq    <= bump && at_least(held, lim_hold);
       hold_track  <= bump && (held >= READY_HOLD - 1'b1);
+
+      // only the state's own limits are compared: each is read in its state alone, and a
+      // simulator then walks one tree a cycle instead of five
+      end_settle <= 1'b0; end_cal <= 1'b0; end_acq <= 1'b0; end_track <= 1'b0; hold_acq <= 1'b0;
+      if (stay)
+        case (state)
+          S_SETTLE:  end_settle <= at_least(cnt, lim_settle);
+          S_CAL:     end_cal    <= at_least(cnt, lim_cal);
+          S_ACQUIRE: begin
+                       end_acq  <= at_least(cnt, lim_acq);
+                       hold_acq <= bump && at_least(held, lim_hold);
+                     end
+          S_TRACK:   end_track  <= at_least(cnt, lim_track);
+          default:   ;
+        endcase
     end
 
   always_comb begin

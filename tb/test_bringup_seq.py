@@ -139,6 +139,9 @@ async def sequencer_settle_counts_register(dut):
     sp = spans(w.states)
     assert sp[0][0] == SETTLE and sp[0][2] == 320, sp
     # the default count, with the register's reset value, is 2^20 cycles
+    # World's per-cycle loop stops first: SETTLE needs no answers, and a Python wake-up on each of
+    # 2^20 edges adds minutes to the run
+    w.active = False
     await pulse(dut, "restart")
     dut.settle_count.value = 32768
     await RisingEdge(dut.ck)

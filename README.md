@@ -42,32 +42,32 @@ the ones the logic applied at READY against the corner's model. The full table, 
 | row | figure (tt / ss / ff) | limit | run | state |
 |---|---|---|---|---|
 | PRBS7 through the 14 dB channel, logic's codes | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met |
-| eye height at the data-slicer input | 266 / **303** / 216 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
-| model against transistors on eye height | 2.9 / 5.5 / 2.7 % | <= 20 % | lane bench (model and transistors) | met |
-| error rate at +-200 ppm, -log10 | **19.4** / 29.0 / 39.0 | >= 12 | model bench (model) | met |
-| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 1.69 pJ at tt (flow bench, typical Liberty): 8.4 pJ together |
-| residual data-slicer offset with the logic's trims, worst of two, 5 seeds | 11.1 / 9.4 / **11.5** mV | <= 12 | offset bench (offset_cal through d_cosim) | met, with little margin (pending offset_ff_step) |
-| untrimmed data-slicer offset, 5 seeds (reported) | up to 45.0 / 43.8 / 44.3 mV | | offset bench | reported |
+| eye height at the data-slicer input | 266 / **302** / 216 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
+| model against transistors on eye height | 2.9 / 2.5 / 2.7 % | <= 20 % | lane bench (model and transistors) | met |
+| error rate at +-200 ppm, -log10 | **20.3** / 29.1 / 44.9 | >= 12 | model bench (model) | met |
+| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 1.14 pJ at tt (flow bench, typical Liberty): 7.8 pJ together |
+| residual data-slicer offset with the logic's trims, worst of two, 5 seeds | 9.6 / 8.0 / **10.2** mV | <= 12 | offset bench (offset_cal through d_cosim) | met |
+| untrimmed data-slicer offset, 5 seeds (reported) | up to 44.7 / 43.2 / 46.3 mV | | offset bench | reported |
 | on-die capacitance at each pad | 101.0 / **106.8** / 94.9 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
 | differential return loss, 10 MHz to 1 GHz | 29.8 / 21.6 / **20.3** dB | >= 12, extracted | pad bench, front end extracted | met |
 | CTLE boost at 1 GHz, code 15 | 17.6 dB at ss | >= 12 at ss | ctle bench | met |
-| interpolator largest / smallest step | 21.8 / 11.3 ps at ss | <= 30 / >= 0 at ss | pi bench | met |
+| interpolator largest / smallest step | 21.8 / 11.4 ps at ss | <= 30 / >= 0 at ss | pi bench | met |
 | logic tests | 113 run, 0 failed, 7 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter-tolerance floors at all six frequencies, calibration at ss one code off) on the pending list |
-| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **-2.90** ns; 0.124 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | setup missed at the slow corner after three recorded attempts (pending flow_setup_slack); hold and DRC met |
+| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **+0.104** ns; 0.147 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | met (six recorded attempts, docs/notes/flow-setup-attempts.md) |
 | HBM peak at the pad, 1 and 2 kV, both polarities (reported) | 101.9 / 104.6 / 99.4 V | no rating claimed | esd bench (clamps' schematics, series resistance from the drawing) | reported; upper-bound well terms (pending esd_hbm_series_bound) |
 | leakage of both pads' clamps and the rail clamp at 125 C (reported) | 7.3 / 5.8 / 10.5 nA | (F6: rail clamp < 10 nA: 4.9 / 3.9 / 6.8) | esd bench at 125 C | reported |
 | front-end area (reported) | 20415 um2 | | signoff/frontend.toml, drawn | reported |
 
 The project's own rows in the same run: the threshold DAC's span +-316 / +-326 / +-287 mV (260 to 350)
-and its headroom over h0 + 4 sigma 16.1 / **10.4** / 21.3 codes (at least 8, thr bench); dLev's headroom
-at READY 31 / **26** / 36 codes (at least 8, model); the CTLE's offset, 3 sigma of 64 copies, at most
+and its headroom over h0 + 4 sigma 16.1 / **10.4** / 21.4 codes (at least 8, thr bench); dLev's headroom
+at READY 31 / **26** / 38 codes (at least 8, model); the CTLE's offset, 3 sigma of 64 copies, at most
 15.2 mV (at most 20); the interpolator under five mismatch seeds at ss, 23.5 / 10.6 ps largest /
 smallest step; the slicer's cal reference 17.5 / 16.7 / 18.9 mV from the input common mode (at most
 25) with 0.017 mV of data at the gates at worst (at most 1). Missed, and on the pending list: the main
 cursor h0 is 210 mV at ss at the register defaults, over design review R4's 200 mV budget (13/13
 met it but over-equalised the pulse, so the CDR locked 75 ps early and the model's error rate fell
 under 12 decades at ff: docs/notes/ctle-default-codes-h0.md); the lane's own phase-detector votes
-read 2.36 codes from the model's curve at tt (at most 2; 12 words; 1.17 and 0.30 at ss and ff). The drawn front end's wiring is
+read 2.36 and 3.25 codes from the model's curve at tt and ss (at most 2; 12 words; 0.38 at ff). The drawn front end's wiring is
 30.7 fF a pad, over the architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds. The sign-off verdict of this
 revision is SIGNOFF OPEN: everything that fails is on the pending list.
 

@@ -4,9 +4,10 @@
 Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, R and C high), ff (1.89 V, -40 °C, R and C low).
 
 **Source of every figure.** Unless a row says otherwise, the figures are from the sign-off run
-`signoff run signoff/comet_rx.toml` inside `.ci/run` on a clean clone of this revision's code (CI run of
-2026-12-20 of commit 2ad9e1a, on six of this machine's cores; SIGNOFF OPEN, 23 of 26 rows, the three
-others on the pending list). *Model* is the bit-by-bit link model (`comet/model.py`) built from the
+`signoff run signoff/comet_rx.toml` inside `.ci/run` on a clean clone (CI run of 2026-12-20 of commit
+765d74a, on six of this machine's cores: 25 of 28 spec items, the two rows h0_window and r2_vote_codes on
+the pending list, and a pending row for flow_setup_slack that the run found met and that was then
+removed; the logic's figures are from the later run named in its section). *Model* is the bit-by-bit link model (`comet/model.py`) built from the
 corner's own simulations; *schematic* is the transistor blocks' hand-written netlists; *extracted*
 marks a figure in which the front end (pad clamps, rail clamp, termination and the pads' wiring) is
 its drawn layout's extracted netlist (`layout/frontend.py`, Magic through the sign-off, capacitance
@@ -25,18 +26,18 @@ corner (a part does not know its corner).
 
 | figure | tt | ss | ff | limit / budget | source |
 |---|---|---|---|---|---|
-| codes at READY: interpolator, trims (even, odd), thresholds (even, odd) | 10; 31, 31; 31, 31 | 8; 31, 31; 26, 26 | 13; 31, 31; 36, 36 | | model |
-| error slicers' zero codes (even = odd), dLev in codes / mV | 63; 32 / 169 mV | 64; 38 / 203 mV | 62; 26 / 123 mV | | model |
-| dLev's headroom: threshold codes left at READY | 31 | **26** | 36 | >= 8 (project row dlev_headroom, R4, P1) | model |
-| ck125 cycles from reset to READY (SETTLE shortened to 32 by register) | 682 | 746 | 682 | | model |
+| codes at READY: interpolator, trims (even, odd), thresholds (even, odd) | 9; 31, 31; 31, 31 | 9; 31, 31; 26, 26 | 13; 30, 31; 38, 38 | | model |
+| error slicers' zero codes (even = odd), dLev in codes / mV | 63; 32 / 169 mV | 64; 38 / 203 mV | 64; 26 / 122 mV | | model |
+| dLev's headroom: threshold codes left at READY | 31 | **26** | 38 | >= 8 (project row dlev_headroom, R4, P1) | model |
+| ck125 cycles from reset to READY (SETTLE shortened to 32 by register) | 695 | 759 | 695 | | model |
 | main cursor h0 at the best phase | 171 mV | 208 mV | 128 mV | 110 to 200 mV (R4): **over at ss** | model (pulse from the extracted front end and schematic CTLEs) |
-| CDR's phase less the best-eye phase (F2) | -23 ps | -29 ps | -14 ps | | model |
-| worst-case eye at the best phase / at the CDR's | 260 / 243 mV | 290 / 252 mV | 204 / 202 mV | | model |
-| codes visited after READY at 0 ppm (dither), largest step from the READY code | 5, 4 | 4, 2 | 3, 1 | (R7) | model |
-| error rate at +200 / -200 ppm, -log10, 2 x 10^5 bits each | 19.4 / 20.4 | 29.0 / 29.3 | 44.6 / 39.0 | >= 12 (model_ber) | model |
+| CDR's phase less the best-eye phase (F2) | -37 ps | -12 ps | -15 ps | | model |
+| worst-case eye at the best phase / at the CDR's | 260 / 221 mV | 288 / 275 mV | 204 / 202 mV | | model |
+| codes visited after READY at 0 ppm (dither), largest step from the READY code | 5, 3 | 4, 3 | 3, 1 | (R7) | model |
+| error rate at +200 / -200 ppm, -log10, 2 x 10^5 bits each | 20.4 / 20.3 | 29.6 / 29.1 | 44.9 / 45.0 | >= 12 (model_ber) | model |
 | slips and data errors in those runs | 0 / 0 | 0 / 0 | 0 / 0 | | model |
-| phase spread at +200 ppm (rms) | 11.0 ps | 11.0 ps | 8.9 ps | | model |
-| clock table, 64 codes: largest / smallest step; anchor to the whole lane | 21.1 / 10.2 ps; 7.0 ps | 22.0 / 8.6 ps; 6.2 ps | 20.1 / 10.2 ps; 6.0 ps | (F4) | schematic |
+| phase spread at +200 ppm (rms) | 10.2 ps | 10.8 ps | 9.0 ps | | model |
+| clock table, 64 codes: largest / smallest step; anchor to the whole lane | 21.1 / 10.2 ps; 7.0 ps | 22.0 / 8.6 ps; 6.2 ps | 20.1 / 11.3 ps; 6.8 ps | (F4) | schematic |
 
 The error-rate figure takes the phases the CDR visited, 0.02 UI rms random jitter, 2 mV rms noise and,
 as offsets, the limits the rows bound: 12 mV for the trimmed slicer and 20 mV for the CTLE, in the
@@ -46,32 +47,35 @@ worse direction. The model's bathtub at ss and the training trace at tt (`make t
 
 ## Lane with the logic's codes (lane bench, transistor lane: front end extracted, other blocks schematic)
 
-The lane bench trains against the corner's committed parameter set (comet/params, made by the same
-decks from the same netlists; its digest is checked), where the model bench measures the set again;
-so the two benches' READY codes can differ by a code (tt: 9 in the lane bench, 10 in the model
-bench; pending training_repeat).
+The lane bench trains at 0 ppm against the corner's committed parameter set (comet/params, made by the
+same decks from the same netlists; its digest is checked), where the model bench measures the set
+again; the two benches' READY codes can differ by a code (pending training_repeat), and in this run
+they agree at every corner but ff's thresholds (37 in the lane bench, 38 in the model bench). The
+lane bench's decks join the extracted front end's equal parallel fingers into one instance each
+(exact without mismatch; docs/notes/lane-bench-fingers-merged.md).
 
 | figure | tt | ss | ff | limit / budget |
 |---|---|---|---|---|
-| codes the lane ran with: interpolator; trims; thresholds | 9; 31, 31; 31, 31 | 8; 31, 31; 26, 26 | 13; 31, 31; 36, 36 | |
+| codes the lane ran with: interpolator; trims; thresholds | 9; 31, 31; 31, 31 | 9; 31, 31; 26, 26 | 13; 30, 31; 37, 37 | |
 | PRBS7 errors / bits compared by the RTL checker | 0 / 192 | 0 / 192 | 0 / 192 | 0 errors, >= 127 bits |
 | bit order from the known pattern | right | right | right | (R1) |
-| eye height at the data-slicer input, at the CDR's code (front end extracted) | 266 mVppd | 303 mVppd | 216 mVppd | >= 80 at ss, extracted |
-| the model's eye at the same phases, bits and codes | 258 mVppd | 286 mVppd | 221 mVppd | |
-| model against transistors | 2.9 % | 5.5 % | 2.7 % | <= 20 % (eye_agreement) |
-| the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | **2.36** | 1.17 | 0.30 | <= 2 (project row r2_vote_codes, P2): **missed at tt** |
-| worst hand-off window at the block pins (setup or hold) | 293 ps | 232 ps | 345 ps | >= 150 ps (budget, R1) |
-| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 358 / 353 ps | 412 / 405 ps | 355 / 351 ps | (R2) |
+| eye height at the data-slicer input, at the CDR's code (front end extracted) | 266 mVppd | 302 mVppd | 216 mVppd | >= 80 at ss, extracted |
+| the model's eye at the same phases, bits and codes | 258 mVppd | 295 mVppd | 221 mVppd | |
+| model against transistors | 2.9 % | 2.5 % | 2.7 % | <= 20 % (eye_agreement) |
+| the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | **2.36** | **3.25** | 0.38 | <= 2 (project row r2_vote_codes, P2): **missed at tt and ss** |
+| worst hand-off window at the block pins (setup or hold) | 293 ps | 235 ps | 348 ps | >= 150 ps (budget, R1) |
+| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 358 / 353 ps | 426 / 419 ps | 355 / 351 ps | (R2) |
 | coupling caps' initial differential voltage | 0 mV | 0 mV | 0 mV | < 1 mV (R5) |
 | supply power, references included | 13.4 mW | 11.5 mW | 15.9 mW | 30 mW (stretch) |
 | energy per bit | 6.7 pJ | 5.8 pJ | 8.0 pJ | <= 15 pJ at tt (stretch) |
-| the logic's energy per bit, apart (flow bench: typical Liberty, routed parasitics) | 1.7 pJ | | | |
-| lane and logic together | 8.4 pJ | | | <= 15 pJ at tt (stretch) |
+| the logic's energy per bit, apart (flow bench: typical Liberty, routed parasitics) | 1.1 pJ | | | |
+| lane and logic together | 7.8 pJ | | | <= 15 pJ at tt (stretch) |
 
 The hand-off windows are between the clock edge at the receiving block's pin and the nearest change of
 its data pin; the receiving flip-flop's own setup and hold are not subtracted. The logic's energy is
-the flow bench's (3.37 mW at 125 MHz with its stated activity, typical Liberty, routed parasitics: 1.69
-pJ a bit at 2 Gb/s), stated apart from the lane's, which holds no logic.
+the flow bench's (2.27 mW at 125 MHz with its stated activity, typical Liberty, routed parasitics: 1.14
+pJ a bit at 2 Gb/s), stated apart from the lane's, which holds no logic. The earlier 3.37 mW came from
+other RTL and a larger netlist (docs/notes/flow-power-enable-flops.md).
 
 Eye at the data-slicer input, tt (`make lane`, this revision: front end extracted, other blocks on
 their schematics, the codes the RTL reached at READY against the committed tt model; 265.7 mVppd, 0
@@ -94,23 +98,24 @@ PRBS errors in 192 bits; the dashed line is the CDR's ck0 decision phase):
 | ctle1 + ctle2 | boost at 1 GHz over DC, code 15 | | 17.6 dB | | >= 12 dB at ss | ctle bench |
 | | output offset under mismatch, 3 sigma of 64 copies, codes 12/12, two seeds | 14.3, 15.1 mV | 13.6, 14.6 mV | 14.6, 15.2 mV | <= 20 mV (project row ctle_offset, F3) | ctle_offset bench |
 | | supply current, both stages and references | | 3.38 mA | | 1.2 + 2.5 mA (budget, tt) | ctle bench |
-| pi + clkbuf | largest / smallest phase step over 64 codes, wrap included | | 21.8 / 11.3 ps | | <= 30 / >= 0 ps at ss | pi bench |
+| pi + clkbuf | largest / smallest phase step over 64 codes, wrap included | | 21.8 / 11.4 ps | | <= 30 / >= 0 ps at ss | pi bench |
 | | the same under mismatch, five seeds (largest of the largest, smallest of the smallest) | | 23.5 / 10.6 ps | | <= 30 / >= 0 ps (project rows pi_mismatch_*) | pi bench |
-| | worst duty cycle of ck0 | | 49.3 % | | 50 ± 1 % (R7) | pi bench |
+| | worst duty cycle of ck0 (code 0, measured while clkbuf's bias still settles: 49.6 % held 4 ns later; pending pi_duty_startup) | | 49.3 % | | 50 ± 1 % (R7) | pi bench |
 | | supply current | | 2.22 mA | | 3 mA (budget, tt) | pi bench |
-| sa_latch + dac_trim6 | residual offset after the logic's trims (offset_cal through d_cosim), worst of two, 5 seeds | 11.1 mV | 9.4 mV | 11.5 mV | <= 12 mV | offset bench |
-| | untrimmed offset, 5 seeds, largest | 45.0 mV | 43.8 mV | 44.3 mV | reported | offset bench |
+| sa_latch + dac_trim6 | residual offset after the logic's trims (offset_cal through d_cosim), worst of two, 5 seeds | 9.6 mV | 8.0 mV | 10.2 mV | <= 12 mV | offset bench |
+| | untrimmed offset, 5 seeds, largest | 44.7 mV | 43.2 mV | 46.3 mV | reported | offset bench |
 | sa_latch | cal reference against the input common mode (1.10 and 1.45 V) | 17.5 mV | 16.7 mV | 18.9 mV | <= 25 mV (project row, S1) | slicer_cm bench |
 | | data left at the pair's gates during cal, ±50 mV on the pins | 0.001 mV | 0.017 mV | 0.000 mV | <= 1 mV (project row, R3) | slicer_cm bench |
 | sa_latch + dac_thr7 | threshold span, input-referred at ctle2's output common mode | ±316 mV | ±326 mV | ±287 mV | ±260 to ±350 mV (project row thr_span, F1) | thr bench |
 | | step, average / largest | 4.97 / 5.02 mV | 5.13 / 5.19 mV | 4.52 / 4.55 mV | about 4 mV (F1) | thr bench |
 | | threshold pair's gain k | 0.82 | 0.89 | 0.71 | | thr bench |
-| | error slicer's untrimmed offset, sigma of 16 copies | 15.3 mV | 15.5 mV | 15.5 mV | | thr bench |
-| | headroom (span - h0 - 4 sigma) / largest step, codes 12/12 | 16.1 | **10.4** | 21.3 | >= 8 (project row thr_headroom, P1) | thr bench |
+| | error slicer's untrimmed offset, sigma of 16 copies | 15.3 mV | 15.4 mV | 15.4 mV | | thr bench |
+| | headroom (span - h0 - 4 sigma) / largest step, codes 12/12 | 16.1 | **10.4** | 21.4 | >= 8 (project row thr_headroom, P1) | thr bench |
 
-The residual offset at ff, seed 4 (11.5 mV) is sensitive to the deck's time step: a faster variant of
-the deck read 13.7 mV for the same sample, and a 5 ps reference was not run (`signoff/pending`,
-offset_ff_step; docs/notes/offset-cosim.md).
+The offset bench runs at trtol 1: at the default the time grid decided slicer outcomes within several
+mV of their threshold, so the residual read 5.4 to 9.7 mV for one trim code depending on when it was
+measured (docs/notes/offset-bench-time-grid.md). At trtol 1 repeated bisections agree within 0.3 mV,
+and ff seed 4 reads 10.17 mV against 10.44 mV with a 5 ps largest step.
 
 Channel (bench part, no devices): 14.0 dB differential loss at 1 GHz, 9.7 ns delay; the transient pulse
 response matches the FFT of the `.ac` S21 within 0.05 % of the peak (`tests/test_channel.py`).
@@ -195,32 +200,32 @@ differential return loss with the 100 fF bond pads added, worst from 10 MHz to 1
 
 ## The logic through the flow (flow bench of the sign-off)
 
-`flow/`: OpenROAD-flow-scripts on sky130hd for comet_rx_logic (read_slang, `SYNTH_ARGS = -noabc`,
-`OR_SEED` 7, slow and fast Liberty in one run); ck250 at 4 ns, ck125 a generated clock on a buffer
-after the divider, data8/err8 on ck250 rising (input delay 1.0 to 3.0 ns), the register port and the
-code outputs on ck125 (flow/constraint.sdc states each budget). Setup is repaired with both corners
-loaded, hold once after the clock tree with the fast Liberty alone (with both loaded, ck125's
-latency took the slow corner's path to its divider and the repair padded the register port:
-docs/notes/flow-hold-mixed-corners.md). The flow's own `make lvs` fails as installed and is neither
-run nor counted. Figures of the flow bench in the sign-off run of CI (OpenSTA on 6_final with the
-flow's SPEF, one corner loaded at a time):
+`flow/`: OpenROAD-flow-scripts on sky130hd for comet_rx_logic (read_slang, `SYNTH_ARGS = -noabc`, no
+adder map, ABC run on six modules apart, `OR_SEED` 7, slow and fast Liberty in one run); ck250 at 4 ns,
+ck125 a generated clock on a buffer after the divider, data8/err8 on ck250 rising (input delay 1.0 to
+3.0 ns), the register port and the code outputs on ck125 (flow/constraint.sdc states each budget, with
+a 5 % derate). Setup is repaired with both corners loaded, hold once after the clock tree with the fast
+Liberty alone (docs/notes/flow-hold-mixed-corners.md). The flow's own `make lvs` fails as installed
+and is neither run nor counted. Figures of the flow bench in the CI run of 765d74a (OpenSTA on
+6_final with the flow's SPEF, one corner loaded at a time):
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **-2.90** / +0.43 ns | >= 0: **missed** (pending flow_setup_slack) |
-| worst hold slack (slow / fast) | +0.33 / +0.12 ns | >= 0 |
+| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **+0.104** / +0.608 ns | >= 0 |
+| worst hold slack (slow / fast) | +0.586 / +0.147 ns | >= 0 |
 | detailed router's violations | 0 | 0 |
-| die / core area; cells routed (synthesised) | 126 014 / 123 636 um2; 6 053 (5 137) | |
-| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 3.37 mW | |
-| the logic's energy per bit at 2 Gb/s | 1.69 pJ | (the lane's: 6.7 pJ at tt; together 8.4 pJ, stretch limit 15) |
-| run time in that CI run (2 threads, beside the corner benches) | 39 min wall, 61 CPU-minutes | |
+| die / core area; cells routed (synthesised) | 135 038 / 131 963 um2; 5 863 (5 542) | |
+| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 2.27 mW | |
+| the logic's energy per bit at 2 Gb/s | 1.14 pJ | (the lane's: 6.7 pJ at tt; together 7.8 pJ, stretch limit 15) |
+| run time in that CI run (six threads, beside the corner benches) | 18.6 min wall, 47 CPU-minutes | |
 
-Setup at the slow corner, three recorded attempts (docs/notes/flow-setup-attempts.md and
-rtl-timing-restructure.md): -34.0 ns with the first RTL (mm_pd's 32 chained increments and cdr_mm's
-loop update in one cycle), -4.33 ns with mm_pd's tree and a registered vote, -2.76 ns (the flow
-helper's run 2) and -2.90 ns in CI with the rest of the restructuring. What is left: mm_pd_sum's and
-dLev's adder trees, offset_cal's count of a word in the 4 ns after the gearbox, prbs7_check's lock
-window behind its count and the phase update; each wants one more register.
+Setup at the slow corner took six recorded attempts (docs/notes/flow-setup-attempts.md): -34.0, -4.33
+and -2.76 ns with the platform's adder map, -1.61 ns without it, then -1.00 and -1.14 ns while every
+ck125 register was cut to a sum and a decision (docs/notes/rtl-sum-and-decision.md), and +0.104 ns once
+the hold buffers that the fast-corner repair had put on the gearbox's reset and `loaded` nets were gone
+(docs/notes/rtl-rs125-reset.md). The worst paths left are bringup_seq's state to the threshold outputs
+(+0.10 ns), prbs7_check's lock_lost (+0.12 ns) and the gearbox's port paths (+0.14 ns), short of the
++0.3 ns aimed at. The CDR loop now uses all six ck125 cycles of its latency budget.
 
 ![routed logic](plots/flow_routed.png)
 

@@ -16,6 +16,7 @@ constraints read with the tree built); the failing registers come from its setup
 | 5: build/h1/run4 | as 4; the vote's step registered with the vote (the loop starts at registered operands) | as 4; data8 and err8 not buffered at the port (flow/place_ports.tcl) | -1.141 / +0.612 ns | +0.317 / +0.047 ns | 0 | 31.8 / 35.9 min (3 cores, shared) |
 | 6: build/h1/run5 | as 5; rs125 cleared by the port rstb (docs/notes/rtl-rs125-reset.md) | as 5; `loaded` in the words' multicycle hold exception | +0.104 / +0.608 ns | +0.586 / +0.147 ns | 0 | 21.0 / 32.7 min (3 cores, shared) |
 | 7: build/h1/run6 | as 6 | as 6; SETUP_SLACK_MARGIN 0.3 (not kept) | +0.113 / +0.608 ns | +0.577 / +0.143 ns | 0 | 20.3 / 41.9 min (3 cores, shared) |
+| 8: build/lead/flow7 | as 6; bringup_seq compares only the state's own limits (each end flag is read in its state alone; Icarus walked five comparison trees a cycle) | as 6; at most 4 threads | +0.111 / +0.604 ns | +0.310 / +0.115 ns | 0 | 11.7 / 32.9 min (4 cores) |
 
 Attempts 4 to 7 took offset_cal as it stood in the worktree when each started, with its registered
 input words. A run with attempt 4's RTL and attempt 3's placement and routing (build/h1/run2) was
