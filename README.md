@@ -45,15 +45,15 @@ the ones the logic applied at READY against the corner's model. The full table, 
 | eye height at the data-slicer input | 266 / **302** / 216 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
 | model against transistors on eye height | 2.9 / 2.5 / 2.7 % | <= 20 % | lane bench (model and transistors) | met |
 | error rate at +-200 ppm, -log10 | **20.3** / 29.1 / 44.9 | >= 12 | model bench (model) | met |
-| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 1.14 pJ at tt (flow bench, typical Liberty): 7.8 pJ together |
+| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 1.15 pJ at tt (flow bench, typical Liberty): 7.8 pJ together |
 | residual data-slicer offset with the logic's trims, worst of two, 5 seeds | 9.6 / 8.0 / **10.2** mV | <= 12 | offset bench (offset_cal through d_cosim) | met |
 | untrimmed data-slicer offset, 5 seeds (reported) | up to 44.7 / 43.2 / 46.3 mV | | offset bench | reported |
 | on-die capacitance at each pad | 101.0 / **106.8** / 94.9 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
 | differential return loss, 10 MHz to 1 GHz | 29.8 / 21.6 / **20.3** dB | >= 12, extracted | pad bench, front end extracted | met |
 | CTLE boost at 1 GHz, code 15 | 17.6 dB at ss | >= 12 at ss | ctle bench | met |
 | interpolator largest / smallest step | 21.8 / 11.4 ps at ss | <= 30 / >= 0 at ss | pi bench | met |
-| logic tests | 113 run, 0 failed, 7 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter-tolerance floors at all six frequencies, calibration at ss one code off) on the pending list |
-| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **+0.104** ns; 0.147 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | met (six recorded attempts, docs/notes/flow-setup-attempts.md) |
+| logic tests | 108 run, 0 failed, 3 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter tolerance at 100 kHz and 1 MHz, calibration at ss one code off) on the pending list |
+| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **+0.111** ns; 0.115 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | met (docs/notes/flow-setup-attempts.md) |
 | HBM peak at the pad, 1 and 2 kV, both polarities (reported) | 101.9 / 104.6 / 99.4 V | no rating claimed | esd bench (clamps' schematics, series resistance from the drawing) | reported; upper-bound well terms (pending esd_hbm_series_bound) |
 | leakage of both pads' clamps and the rail clamp at 125 C (reported) | 7.3 / 5.8 / 10.5 nA | (F6: rail clamp < 10 nA: 4.9 / 3.9 / 6.8) | esd bench at 125 C | reported |
 | front-end area (reported) | 20415 um2 | | signoff/frontend.toml, drawn | reported |
@@ -110,14 +110,15 @@ the second lane at tt and ss (two two-lane transients a corner side by side, abo
 outside CI; docs/crosstalk.md); `make robust` the robustness cases; `make flow` the flow bench alone
 (the logic through OpenROAD-flow-scripts, as the sign-off runs it) and the routed block's plot. `make
 lane-behavioural` runs the lane on the behavioural views (not run since the training was added).
-The lane bench at one corner takes 21 to 41 minutes of wall time. CI on a clean clone of this
-revision's code (2ad9e1a; later commits are documents) passed in 62.3 minutes on six of this
-machine's cores (taskset 2-7, beside a two-core run on the other two) and 318 CPU-minutes: over the
-45 minutes and over the architecture's 150 CPU-minutes (pending ci_cost). The sign-off starts the
-flow bench after the rows ahead of it in the specification's order (about 30 minutes in), and its
-routing is the run's tail. An eight-core run of an earlier commit (bcbfa14) took 63.9 minutes (its logic
-bench ran past a 20-minute time-out, since 45). On two cores CI takes well over CI's 120 minutes
-(pending ci_two_cores).
+The lane bench at one corner takes 15 to 28 minutes of wall time in CI. CI on a clean clone of
+eb751af passed (exit 0, SIGNOFF OPEN with both open rows on the pending list, the front end SIGNOFF
+PASS) in 36.3 minutes on six of this machine's cores (taskset 2-7, while other runs held cores 0 and
+1) and 183 CPU-minutes: inside the architecture's 200 CPU-minutes, over the 150 and the 30 minutes it
+aims at (pending ci_cost). The critical path is the lane bench at ff (28 minutes of one thread) and
+the flow bench, which the sign-off starts after the corner benches (16 minutes in). On two cores
+(taskset -c 0,1, clean clone of 765d74a, which differs from eb751af by a slower logic bench and a
+pending row) CI ran 98.6 minutes and 190 CPU-minutes and exited 2, failing only on that pending row
+(flow_setup_slack, met in that run); the two-core time of eb751af itself was not measured.
 
 ## Where things are
 

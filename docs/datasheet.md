@@ -5,9 +5,8 @@ Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, R and C high), ff (1.89 V, -4
 
 **Source of every figure.** Unless a row says otherwise, the figures are from the sign-off run
 `signoff run signoff/comet_rx.toml` inside `.ci/run` on a clean clone (CI run of 2026-12-20 of commit
-765d74a, on six of this machine's cores: 25 of 28 spec items, the two rows h0_window and r2_vote_codes on
-the pending list, and a pending row for flow_setup_slack that the run found met and that was then
-removed; the logic's figures are from the later run named in its section). *Model* is the bit-by-bit link model (`comet/model.py`) built from the
+eb751af, on six of this machine's cores: SIGNOFF OPEN, 25 of 27 spec items, the two others, h0_window
+and r2_vote_codes, on the pending list). *Model* is the bit-by-bit link model (`comet/model.py`) built from the
 corner's own simulations; *schematic* is the transistor blocks' hand-written netlists; *extracted*
 marks a figure in which the front end (pad clamps, rail clamp, termination and the pads' wiring) is
 its drawn layout's extracted netlist (`layout/frontend.py`, Magic through the sign-off, capacitance
@@ -68,12 +67,12 @@ lane bench's decks join the extracted front end's equal parallel fingers into on
 | coupling caps' initial differential voltage | 0 mV | 0 mV | 0 mV | < 1 mV (R5) |
 | supply power, references included | 13.4 mW | 11.5 mW | 15.9 mW | 30 mW (stretch) |
 | energy per bit | 6.7 pJ | 5.8 pJ | 8.0 pJ | <= 15 pJ at tt (stretch) |
-| the logic's energy per bit, apart (flow bench: typical Liberty, routed parasitics) | 1.1 pJ | | | |
+| the logic's energy per bit, apart (flow bench: typical Liberty, routed parasitics) | 1.15 pJ | | | |
 | lane and logic together | 7.8 pJ | | | <= 15 pJ at tt (stretch) |
 
 The hand-off windows are between the clock edge at the receiving block's pin and the nearest change of
 its data pin; the receiving flip-flop's own setup and hold are not subtracted. The logic's energy is
-the flow bench's (2.27 mW at 125 MHz with its stated activity, typical Liberty, routed parasitics: 1.14
+the flow bench's (2.30 mW at 125 MHz with its stated activity, typical Liberty, routed parasitics: 1.15
 pJ a bit at 2 Gb/s), stated apart from the lane's, which holds no logic. The earlier 3.37 mW came from
 other RTL and a larger netlist (docs/notes/flow-power-enable-flops.md).
 
@@ -124,19 +123,22 @@ response matches the FFT of the `.ac` S21 within 0.05 % of the peak (`tests/test
 ## Logic (logic bench: cocotb under Icarus, Verilator lint, Yosys synthesis)
 
 Modules: gearbox_2to1, prbs7_check, offset_cal, mm_pd (with mm_pd_pairs and mm_pd_sum), cdr_mm,
-pi_decode, bringup_seq, regs and the top comet_rx_logic. The bench runs unit tests of each, the top against the link model at the committed
-tt, ss and ff parameter sets (bring-up, calibration, CDR lock from 8 start codes, ±200 ppm over
-2 x 10^5 bits, a dead channel, a stuck slicer, ±2000 ppm, an override jump in READY, a recalibration
-request), jitter tolerance at tt, and lint and synthesis of every module as a top: 113 tests, 0 failed,
-7 listed misses in the sign-off run. Listed misses (`tb/misses`): the jitter-tolerance floors at all
-six frequencies, and calibration at ss one code off (4.00 mV against a 3.83 mV trim step).
+pi_decode, bringup_seq, regs and the top comet_rx_logic. The bench runs unit tests of each, the top
+against the link model at the committed tt, ss and ff parameter sets (bring-up, calibration, CDR lock
+from 8 start codes, ±200 ppm over 2 x 10^5 bits, a dead channel, a stuck slicer, ±2000 ppm, an
+override jump in READY, a recalibration request), jitter tolerance at tt at 100 kHz and 1 MHz, and
+lint and synthesis of every module as a top: 108 tests, 0 failed, 3 listed misses (603 CPU-s when run
+alone on one core). Listed misses (`tb/misses`): jitter tolerance at
+100 kHz and 1 MHz, and calibration at ss one code off (4.00 mV against a 3.83 mV trim step). Every
+ck125 register takes at most a sum and a decision, so the CDR loop takes six ck125 cycles from the
+captured word to the interpolator code, the architecture's whole budget (rtl/README.md).
 
 Jitter tolerance at tt (RTL CDR against the tt model, sinusoidal jitter on the Tx edges, amplitude where
-the estimated error rate reaches 1e-12; `make trainplots` of this revision, committed tt set from the
-extracted front end): 0.31 UI at 100 kHz, 0.125 UI at 250 kHz and 1 MHz, 0.109 UI at 2.5 MHz, 0.094
-UI at 10 and 20 MHz: under the floors the tests assert at all six frequencies. 1 MHz met its floor
-(0.139 UI) until cdr_mm's vote took a register of its own for the flow's timing, one more ck125
-cycle of loop latency (docs/notes/rtl-timing-restructure.md; tb/misses, pending jtol_floors).
+the estimated error rate reaches 1e-12; `make jtol` on this revision's RTL, committed tt set): 0.312 UI
+at 100 kHz, 0.125 UI at 250 kHz and 1 MHz, 0.102 UI at 2.5 MHz, 0.094 UI at 10 and 20 MHz, under the
+floors the tests assert at all six frequencies (pending jtol_floors). The sixth cycle of loop latency
+moved only 2.5 MHz (0.109 UI before it). The plot is `make trainplots` of this revision (the JSON of
+`make jtol`); the training trace and the ss bathtub above come from the same run.
 
 ![jitter tolerance](plots/jitter_tolerance.png)
 
@@ -206,26 +208,29 @@ ck125 a generated clock on a buffer after the divider, data8/err8 on ck250 risin
 3.0 ns), the register port and the code outputs on ck125 (flow/constraint.sdc states each budget, with
 a 5 % derate). Setup is repaired with both corners loaded, hold once after the clock tree with the fast
 Liberty alone (docs/notes/flow-hold-mixed-corners.md). The flow's own `make lvs` fails as installed
-and is neither run nor counted. Figures of the flow bench in the CI run of 765d74a (OpenSTA on
-6_final with the flow's SPEF, one corner loaded at a time):
+and is neither run nor counted. Figures of the flow bench in the CI run (OpenSTA on 6_final with the
+flow's SPEF, one corner loaded at a time):
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **+0.104** / +0.608 ns | >= 0 |
-| worst hold slack (slow / fast) | +0.586 / +0.147 ns | >= 0 |
+| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **+0.111** / +0.604 ns | >= 0 |
+| worst hold slack (slow / fast) | +0.310 / +0.115 ns | >= 0 |
 | detailed router's violations | 0 | 0 |
-| die / core area; cells routed (synthesised) | 135 038 / 131 963 um2; 5 863 (5 542) | |
-| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 2.27 mW | |
-| the logic's energy per bit at 2 Gb/s | 1.14 pJ | (the lane's: 6.7 pJ at tt; together 7.8 pJ, stretch limit 15) |
-| run time in that CI run (six threads, beside the corner benches) | 18.6 min wall, 47 CPU-minutes | |
+| die / core area; cells routed (synthesised) | 135 634 / 133 290 um2; 5 922 (5 579) | |
+| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 2.30 mW | |
+| the logic's energy per bit at 2 Gb/s | 1.15 pJ | (the lane's: 6.7 pJ at tt; together 7.8 pJ, stretch limit 15) |
+| run time in that CI run (four threads, beside the corner benches) | 16.7 min wall, 36.5 CPU-minutes | |
 
-Setup at the slow corner took six recorded attempts (docs/notes/flow-setup-attempts.md): -34.0, -4.33
+Setup at the slow corner took eight recorded runs (docs/notes/flow-setup-attempts.md): -34.0, -4.33
 and -2.76 ns with the platform's adder map, -1.61 ns without it, then -1.00 and -1.14 ns while every
 ck125 register was cut to a sum and a decision (docs/notes/rtl-sum-and-decision.md), and +0.104 ns once
 the hold buffers that the fast-corner repair had put on the gearbox's reset and `loaded` nets were gone
-(docs/notes/rtl-rs125-reset.md). The worst paths left are bringup_seq's state to the threshold outputs
-(+0.10 ns), prbs7_check's lock_lost (+0.12 ns) and the gearbox's port paths (+0.14 ns), short of the
-+0.3 ns aimed at. The CDR loop now uses all six ck125 cycles of its latency budget.
+(docs/notes/rtl-rs125-reset.md), and +0.111 ns with bringup_seq comparing only its state's own limits
+(docs/notes/rtl-bringup-compare-sim-cost.md). In the run before that one, the worst paths were
+bringup_seq's state to the threshold outputs (+0.10 ns), prbs7_check's lock_lost (+0.12 ns) and the
+gearbox's port paths (+0.14 ns), short of the +0.3 ns aimed at. The CDR loop now uses all six ck125 cycles of its latency budget.
+
+The routed block of that run (`flow/plot_routed.py` on its 6_final.gds):
 
 ![routed logic](plots/flow_routed.png)
 
@@ -251,10 +256,9 @@ added decoupling were not run.
 
 ## Not measured yet
 
-The release check (`signoff run signoff/comet_rx.toml --release`, run once on six cores): its spec
-check fails the three open rows, as a release must; its faults had not ended when the session
-stopped (pending release_check). CI on two cores ran past 140 minutes without ending (pending
-ci_two_cores); ff and mismatch in the
-crosstalk runs; ctle1 to clkdiv4 are not drawn, so every row the sign-off judges is "on the
-schematic" but pad_capacitance in signoff/frontend.toml. `signoff/pending` lists each with its
-reason.
+The release check (`signoff run signoff/comet_rx.toml --release`) ran once, before the flow met setup;
+its spec check failed the rows open then, as a release must, and its faults had not ended when that
+run was stopped (pending release_check). It was not run on this revision. CI on two cores was timed
+on 765d74a, not on this revision (README). ff and mismatch in the crosstalk runs were not run;
+ctle1 to clkdiv4 are not drawn, so every row the sign-off judges is "on the schematic" but
+pad_capacitance in signoff/frontend.toml. `signoff/pending` lists each with its reason.

@@ -1,8 +1,8 @@
 # comet-rx review table
 
 Each finding of the plan's design review (R1 to R10), of the second review of the plan (S1, S2), of the
-review of the first cut (F1 to F6) and of the review of the plan for training, layout and flow (P1 to
-P5), with the test or run that shows its fix, or the pending key that says it is not built yet.
+review of the first cut (F1 to F6), of the review of the plan for training, layout and flow (P1 to
+P5) and of the review of the trained lane (T7 and T11 so far; the other T and V findings are not built yet), with the test or run that shows its fix, or the pending key that says it is not built yet.
 "Lane" and "model" are the two benches of `python3 -m comet.lane` (sign-off benches `lane` and
 `model`), which run at tt, ss and ff on the transistor blocks (the front end extracted from its
 layout, the other blocks schematic): `model` measures the
@@ -32,5 +32,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | P1 with +-260 mV, dLev saturates at ss | F1 first: span and the CTLE's register defaults chosen so that h0 + 4 sigma of the error slicer's offset fits with at least 8 codes to spare | thr bench `headroom_codes` (thr_headroom); model bench `dlev_headroom_codes` at READY (dlev_headroom) | run |
 | P2 a warm-started CDR in a 224-bit lane could not fail | the fixed-code lane's own words go through the RTL phase detector alone | lane `r2_code_error` (project row r2_vote_codes, at most 2 codes) | run |
 | P3 rows judged on numbers from outside the run | the model bench measures its parameters in the run and applies the rows' limits (12 mV, 20 mV), the CTLE's 20 mV is a row measured at every corner; the logic bench's committed parameter sets carry a digest of their netlists, channel and CTLE codes | `tests/test_paramsets.py` fails on a stale set; ctle_offset row | run |
-| P4 CI cost grows past its budget unseen | the closing note gives CI's wall and CPU time; runs that judge no row (crossed corners) are make targets outside CI | the closing note of each issue | see the closing note |
+| P4 CI cost grows past its budget unseen | each bench's share of CI's CPU time stands beside it in signoff/comet_rx.toml; runs that judge no row (crossed corners, robustness, crosstalk, the whole jitter-tolerance curve) are make targets outside CI | CI timed on clean clones, on six and on two cores (README, Commands) | see README |
 | P5 the training issue was ordered backwards | the threshold repair (F1) came first; the committed parameter sets were made after it | git history of this revision | done |
+| T7 the flow's setup misses were mostly the platform's adder map | `ADDER_MAP_FILE` empty; ABC on six modules apart; every ck125 register a sum and a decision, the vote tree's second register being the loop's sixth and last budgeted cycle; the gearbox's words straight to enable flops; the ck125 reset synchroniser cleared by rstb | flow bench: setup +0.111 ns at the slow corner, hold +0.115 ns, 0 DRC violations (CI run of eb751af; row flow_setup_slack); docs/notes/flow-setup-attempts.md | met |
+| T11 CI over its budget, and too slow for two cores | the benches made cheaper with the same figures: pi and thr's offset deck at a 10 ps largest step, esd ending at 40 ns, ctle_offset's figures outside its big plot, the offset deck at trtol 1 ending after the trims, the lane decks' equal fingers joined and 0 ppm training alone, the DAC deck solving the data path once, the flow's density, routing and four threads, bringup_seq's comparisons, jitter tolerance at two frequencies in CI | CI timed on clean clones on six and on two cores (README, Commands) | partly met: pending ci_cost, ci_two_cores |
