@@ -104,7 +104,9 @@ in docs/touchstone and draws docs/plots/return_loss.png. `make lane CORNER=ss` r
 it. `make params CORNER=tt` makes the committed parameter set of a corner again, which the logic bench and
 the lane bench's training take (its digest must match the netlists, the channel, the front end's
 drawing, the measuring code and the CTLE defaults: `tests/test_paramsets.py`);
-`make trainplots` draws the jitter-tolerance curve, the training trace and the ss bathtub;
+`make jtol` runs the CDR's jitter tolerance at all six frequencies (the logic bench runs two of them)
+and exits non-zero while a point is under its floor; `make trainplots` draws the jitter-tolerance curve,
+the training trace and the ss bathtub;
 `make crossed` runs the crossed corners (about two hours of one core, outside CI); `make crosstalk`
 the second lane at tt and ss (two two-lane transients a corner side by side, about an hour each,
 outside CI; docs/crosstalk.md); `make robust` the robustness cases; `make flow` the flow bench alone

@@ -14,4 +14,4 @@ leave about 1.5 times. With twice as many runnable jobs as cores each took about
 a CI machine, or a slower one, reaches these time-outs before CI's own limit. The lane transient's
 cost is the lever (pending ci_cost; docs/notes/lane-transient-cost-ff.md). Here the sign-off started
 eight benches at once on eight cores; if it starts as many as there are cores on a two-core machine,
-each bench's own time stays about as here (not measured: pending ci_two_cores).
+each bench's own time stays about as here. A later two-core run took 98.6 minutes (README, Commands).
