@@ -15,17 +15,20 @@ origin (design review R2):
    by comet.paramgen with these decks) when its digest says it was made from the present netlists,
    drawing, measuring code and CTLE codes (`model_params_measured = 0`); the model bench measures.
 2. The logic itself (rtl/, comet_rx_logic under Icarus and cocotb, tb/bench_link.py) against the
-   bit-by-bit model (comet.model) built from them: bring-up to READY at 0 ppm, whose applied codes
-   are the corner's codes; then bring-up and 2 x 10^5 bits at +200 and at -200 ppm, whose visited
-   phases give the error-rate estimate `ber_decades` (the worse of the two), with 0.02 UI rms RJ,
-   2 mV rms noise and the rows' offset limits (12 mV slicer, 20 mV CTLE). The `lane` bench runs
-   the 0 ppm bring-up alone, for its codes: `ber_decades` and the other +-200 ppm figures (slips,
-   errors, phase spread) come from the `model` bench only.
-The `lane` bench then runs the whole transistor lane with the codes the logic applied at READY
-(interpolator code, trims, thresholds; CTLE codes from the register defaults): run-in at 0 V
-differential, a known pattern (bit order, R1), then PRBS7, checked by the RTL gearbox and PRBS7
-checker (Icarus). It compares the eye at the data-slicer input with the model's at the same phases,
-bits and codes (`eye_model_error_pct`), prints the CDR's phase beside the best-eye phase (F2), and
+   bit-by-bit model (comet.model) built from them: bring-up to READY at 0 ppm, then 1000 ck125
+   words for the loop to settle and 2000 more whose most-used interpolator code and thresholds are
+   the corner's codes (tb/bench_link.py, train; the codes at READY are printed beside them, and
+   codes.json in the run's folder holds both with the digests of rtl/ and of the parameter set);
+   then bring-up and 2 x 10^5 bits at +200 and at -200 ppm, whose visited phases give the
+   error-rate estimate `ber_decades` (the worse of the two), with 0.02 UI rms RJ, 2 mV rms noise
+   and the rows' offset limits (12 mV slicer, 20 mV CTLE). The `lane` bench runs the 0 ppm
+   training alone, for its codes: `ber_decades` and the other +-200 ppm figures (slips, errors,
+   phase spread) come from the `model` bench only.
+The `lane` bench then runs the whole transistor lane with the settled codes (interpolator code,
+trims, thresholds; CTLE codes from the register defaults): run-in at 0 V differential, a known
+pattern (bit order, R1), then PRBS7, checked by the RTL gearbox and PRBS7 checker (Icarus). It
+compares the eye at the data-slicer input with the model's at the same phases, bits and codes
+(`eye_model_error_pct`), prints the settled loop's mean phase beside the best-eye phase (F2, T5), and
 runs the lane's own data and error words through the RTL phase detector (rtl/mm_pd.sv): its vote
 balance, turned into codes by the model's vote-against-code curve, is `r2_code_error` (R2, P2).
 
@@ -72,7 +75,7 @@ TAIL_BITS = 32            # the channel's 9.7 ns delay and the deserialiser pipe
 TX_SEED = 0x5A            # start state of the bench Tx's PRBS7 generator
 CLK_PERIODS_PER_CODE = 3  # clock-path table (the anchor): periods a code, the last one measured; a
                           # quadrant code flips a sign, whose kick lasts about 2 ns (note model-clock-sign-flip)
-R2_CODES = 6              # the model's vote-against-code curve: the READY code +-6
+R2_CODES = 6              # the model's vote-against-code curve: the settled code +-6
 R2_WORDS = 250            # ck250 words of the model a code for that curve
 TMAX = 20e-12             # largest transient step; edges take smaller ones by truncation error
 
@@ -662,7 +665,7 @@ def train(su, log, reuse=False, ppm=True):
     the model. Returns (par, raw parameters, training results, figures). With reuse (the lane bench),
     the corner's committed parameter set stands in for step 1 when it is current (committed_params):
     the same decks on the same netlists, measured when it was made; the model bench always measures.
-    Without ppm, only the 0 ppm bring-up runs (the lane bench's codes), and the +-200 ppm figures
+    Without ppm, only the 0 ppm training runs (the lane bench's codes), and the +-200 ppm figures
     (ber_decades and the slips, errors and phase spread beside it) are not made."""
     from comet import linkparams           # it builds on this module's decks
     ctle = paramgen.default_ctle()
@@ -682,8 +685,9 @@ def train(su, log, reuse=False, ppm=True):
             raise LaneError(f"corner {su.corner}: the logic did not reach READY against the model "
                             f"in its {run} run (state {r['status']['state']}, fault cause "
                             f"{r['status']['fault_cause']}); see {su.workdir / 'link'}")
-    at = res["train"]["at_ready"]
-    code = at["pi_code"]
+    tr = res["train"]
+    at, st = tr["at_ready"], tr["settled"]
+    code = st["pi_code"]
     step_h = float(np.mean(np.diff(par.thr_mv)))
     out = {
         "ctle1_code": at["ctle1_code"], "ctle2_code": at["ctle2_code"],
@@ -691,30 +695,41 @@ def train(su, log, reuse=False, ppm=True):
         "clock_max_step_ps": raw["clock_max_step_ps"], "clock_min_step_ps": raw["clock_min_step_ps"],
         "clock_anchor_error_ps": raw["clock_anchor_error_ps"],
         "thr_step_mv": step_h,
-        "pi_code": code, "trim_e": at["trim_e"], "trim_o": at["trim_o"],
-        "thr_e": at["thr_e"], "thr_o": at["thr_o"], "zero_e": at["zero_e"], "zero_o": at["zero_o"],
-        "dlev_codes": at["dlev"],
+        "pi_code_ready": at["pi_code"], "thr_e_ready": at["thr_e"], "thr_o_ready": at["thr_o"],
+        "pi_code": code, "code_share": st["code_share"],
+        "trim_e": st["trim_e"], "trim_o": st["trim_o"], "trim_changes_after_ready": st["trim_changes"],
+        "thr_e": st["thr_e"], "thr_o": st["thr_o"],
+        "zero_e": at["zero_e"], "zero_o": at["zero_o"], "dlev_codes": at["dlev"],
         "dlev_mv": float(np.mean([par.thr_mv[at["zero_e"]] - par.thr_mv[at["thr_e"]],
                                   par.thr_mv[at["zero_o"]] - par.thr_mv[at["thr_o"]]])),
         # dLev's headroom: threshold codes left before thr = zero - dLev saturates at 0 (R4, P1)
         "dlev_headroom_codes": min(at["thr_e"], at["thr_o"]),
+        "dlev_headroom_settled_codes": st["thr_min"],
         "cycles_to_ready": at["cycles_to_ready"],
+        "settle_words": tr["settle_words"], "window_words": tr["window_words"],
     }
-    # the CDR's phase against the best-eye phase (F2): the READY code's decision instants in the
-    # model's clock table, as the phase of the bit each samples
-    tau0 = par.tau_c + float(model.wrap(par.ck0[code] - par.tau_c, UI * 1e12))
-    tau1 = par.tau_c + float(model.wrap(par.ck180[code] - par.tau_c, UI * 1e12))
+    # the CDR's phase against the best-eye phase (F2, T5): a code's decision instants in the model's
+    # clock table, as the phase of the bit each samples; the settled loop's mean sampled phase
+    def on_table(table, c):
+        return par.tau_c + float(model.wrap(table[c] - par.tau_c, UI * 1e12))
+
+    tau0, tau1 = on_table(par.ck0, code), on_table(par.ck180, code)
+    ready0, ready1 = on_table(par.ck0, at["pi_code"]), on_table(par.ck180, at["pi_code"])
     out["cdr_phase_ck0_ps"], out["cdr_phase_ck180_ps"] = tau0, tau1
-    out["cdr_minus_best_ps"] = (tau0 + tau1) / 2 - par.tau_c
+    out["cdr_ready_minus_best_ps"] = (ready0 + ready1) / 2 - par.tau_c
+    out["cdr_code_minus_best_ps"] = (tau0 + tau1) / 2 - par.tau_c
+    out["cdr_settled_phase_ps"] = st["phase_mean_ps"]
+    out["cdr_settled_minus_best_ps"] = st["minus_best_ps"]
+    out["cdr_settled_rms_ps"] = st["phase_rms_ps"]
     out["eye_model_at_best_mv"] = model.pulse_eye(par, par.tau_c)
     out["eye_model_at_cdr_mv"] = min(model.pulse_eye(par, tau0), model.pulse_eye(par, tau1))
-    # the CDR's dither at 0 ppm after READY (R7): codes visited, and their spread
-    hist = {int(k): v for k, v in res["train"]["dither_histogram"].items()}
+    # the CDR's dither in the window (R7): codes visited, and their spread about the settled code
+    hist = {int(k): v for k, v in st["code_histogram"].items()}
     cs = np.array(sorted(hist))
     spread = int(np.max(np.abs(model.wrap(cs - code, 64)))) if len(cs) else 0
     out["dither_codes"] = len(cs)
     out["dither_max_codes"] = spread
-    out["model_errors_0ppm"] = res["train"]["data_errors_after"]
+    out["model_errors_0ppm"] = st["data_errors"]
     if ppm:
         plus, minus = res["ppm_plus"], res["ppm_minus"]
         for name, r in (("plus", plus), ("minus", minus)):
@@ -727,12 +742,28 @@ def train(su, log, reuse=False, ppm=True):
         out["ber_decades"] = min(plus["ber_decades"], minus["ber_decades"])
     out["model_cpu_s"] = raw["cpu_s"]
     out["model_params_measured"] = int(measured)   # 0: the committed set (comet/params), current
+    record_codes(su, tr, out, None if measured else paramgen.PARAMS / f"{su.corner}.json")
     return par, raw, res, out
+
+
+def record_codes(su, tr, out, committed=None):
+    """codes.json in the run's folder: the codes at READY and settled, the settled phase, and the
+    digests of rtl/ and of the parameter set they were trained on (T13). A digest is not a number,
+    so it is written here and not printed as a figure. COMMITTED: the committed set that stood in for
+    the measurement, if one did."""
+    doc = {"corner": su.corner, "views": su.views,
+           **{k: tr[k] for k in ("rtl_sha256", "rtl_files", "params_sha256", "params_source",
+                                 "settle_words", "window_words")},
+           "params_committed": None if committed is None else {
+               "path": str(committed), "sha256": training.file_digest(committed)},
+           "best_phase_ps": out["best_phase_ps"],
+           "at_ready": tr["at_ready"], "settled": tr["settled"]}
+    (su.workdir / "codes.json").write_text(json.dumps(doc, indent=1))
 
 
 def model_eye(par, bits, t0, kbit, on_ck0, tau0, tau1):
     """The model's eye (mV) at the lane's bits and codes: each bit k that the lane sampled, at the
-    phase that the READY code's table gives its clock (ck0: tau0, ck180: tau1; ps from the bit's
+    phase that the settled code's table gives its clock (ck0: tau0, ck180: tau1; ps from the bit's
     start); idle (0 V differential) before the first Tx bit, as in the lane."""
     s = 2.0 * np.asarray(bits, dtype=float) - 1.0
     v = np.empty(len(kbit))
@@ -746,10 +777,10 @@ def model_eye(par, bits, t0, kbit, on_ck0, tau0, tau1):
     return eye_height(v * 1e-3, labels) * 1e3
 
 
-def r2_curve(par, tr, log):
+def r2_curve(par, at):
     """The model's vote-against-code curve: the mean vote of the RTL phase detector on the model's
-    words at each code within R2_CODES of the READY code, with the READY trims and thresholds."""
-    at = tr["at_ready"]
+    words at each code within R2_CODES of the settled code AT["pi_code"], with AT's trims and
+    thresholds (the settled ones)."""
     codes = [(at["pi_code"] + d) % 64 for d in range(-R2_CODES, R2_CODES + 1)]
     d16, e16, idx = [], [], []
     for c in codes:
@@ -829,7 +860,7 @@ def main(argv=None):
             d16, e16 = rtlcheck.pair_words(data8[w_first:w_last + 1], err8[w_first:w_last + 1])
             v = np.array(rtlcheck.mm_votes(d16, e16))
             balance = float(v[1:].mean())        # the first word is paired with zeros
-            offs, curve = r2_curve(par, res["train"], quiet)
+            offs, curve = r2_curve(par, out)
             out["r2_vote_balance"] = balance
             out["r2_words"] = len(v) - 1
             out["r2_curve_votes"] = " ".join(f"{x:+.2f}" for x in curve)
@@ -885,10 +916,10 @@ def results_table(out, su):
         val = out.get(name)
         shown_val = "not printed" if val is None else f"{val:.4g}"
         rows.append(f"| {spec['figure']} | {shown_val} | {lim} | {spec['name']} |")
-    for name in ("bit_order_ok", "h0_mv", "pi_code", "trim_e", "trim_o", "thr_e", "thr_o",
-                 "dlev_headroom_codes", "ctle1_code", "ctle2_code", "best_phase_ps",
-                 "cdr_minus_best_ps", "eye_model_mv", "r2_code_error", "cap_initial_diff_mv",
-                 "power_mw"):
+    for name in ("bit_order_ok", "h0_mv", "pi_code_ready", "pi_code", "trim_e", "trim_o", "thr_e",
+                 "thr_o", "dlev_headroom_codes", "ctle1_code", "ctle2_code", "best_phase_ps",
+                 "cdr_settled_minus_best_ps", "cdr_settled_rms_ps", "eye_model_mv",
+                 "r2_code_error", "cap_initial_diff_mv", "power_mw"):
         rows.append(f"| {name} | {out[name]:.4g} | | |")
     worst = min((v, k) for k, v in out.items() if k.startswith("handoff_"))
     rows.append(f"| worst hand-off margin ({worst[1][8:-3]}) | {worst[0]:.4g} ps | 150 ps (design) | |")

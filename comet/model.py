@@ -1,7 +1,7 @@
 """The bit-by-bit link model of comet-rx and its statistical eye, from one corner's parameter set.
 
 Time is in ps on the Tx's time origin: Tx bit j starts at j*UI, UI = 500 ps; the Tx sends s_j = +1 for
-a one and -1 for a zero (PRBS7, x^7 + x^6 + 1, from a seed). p(tau) is the measured response at the
+a one and -1 for a zero (PRBS7, x^7 + x^6 + 1, from a seed, or another pattern sent cyclically). p(tau) is the measured response at the
 data-slicer input to one UI of +1 (comet/linkparams.py), zero outside its span [T_lo, T_hi].
 
 Sample at instant t (the sum over every Tx bit whose pulse reaches t):
@@ -187,8 +187,10 @@ def best_phase(par):
 
 @njit(cache=True)
 def _samples(times, seq, p, t_lo, dt, ui):
-    """v(t) = sum_j s_j p(t - j ui) for each t; s_j = 2 seq[j mod 127] - 1; p linear between samples."""
+    """v(t) = sum_j s_j p(t - j ui) for each t; s_j = 2 seq[j mod L] - 1 (L = len(seq), the pattern's
+    period); p linear between samples."""
     n = len(p)
+    period = len(seq)
     t_hi = t_lo + (n - 1) * dt
     out = np.empty(len(times))
     for i in range(len(times)):
@@ -202,7 +204,7 @@ def _samples(times, seq, p, t_lo, dt, ui):
             if k < 0 or k >= n - 1:
                 continue
             f = x - k
-            s = 2.0 * seq[j % 127] - 1.0
+            s = 2.0 * seq[j % period] - 1.0
             v += s * (p[k] * (1.0 - f) + p[k + 1] * f)
         out[i] = v
     return out
@@ -216,14 +218,23 @@ class Link:
     they decided (bit i of tx8: the bit whose main cursor sample i was). The phases sampled, with the
     decided bit index and the code, are recorded. sj_ui, sj_hz (or set_sj during a run): the sinusoidal
     jitter of the module's equations, in the recorded phases.
+
+    tx_bits: the Tx's pattern, sent cyclically (its length is its period); PRBS7 from TX_SEED when
+    None; set_pattern changes it within a run (bit j is then tx_bits[j mod L]). set_ppm steps the
+    frequency offset within a run, and set_channel(False) removes the signal at the slicers (a dead
+    channel: offsets, trims and noise remain).
     """
 
     def __init__(self, par, ppm=0.0, seed=1, tx_seed=PRBS7_SEED, rj_ui=RJ_UI, noise_mv=NOISE_MV,
-                 offsets_mv=None, ctle_offset_mv=0.0, start_code=0, sj_ui=0.0, sj_hz=0.0):
+                 offsets_mv=None, ctle_offset_mv=0.0, start_code=0, sj_ui=0.0, sj_hz=0.0,
+                 tx_bits=None):
         self.par = par
         self.ppm = float(ppm)
         self.rng = np.random.default_rng(seed)
         self.seq = prbs7_sequence(tx_seed)
+        if tx_bits is not None:
+            self.set_pattern(tx_bits)
+        self.channel = True
         self.rj = rj_ui * UI
         self.noise = noise_mv
         self.own_offsets = offsets_mv is None
@@ -261,6 +272,20 @@ class Link:
             self.off = par.offset_mv.copy()
         self.par = par
 
+    def set_pattern(self, tx_bits):
+        seq = np.asarray(tx_bits, dtype=np.int8)
+        if seq.ndim != 1 or len(seq) == 0 or not np.all((seq == 0) | (seq == 1)):
+            raise ValueError("tx_bits is a non-empty sequence of 0 and 1")
+        self.seq = seq
+
+    def set_ppm(self, ppm):
+        """A frequency step from the next Rx cycle on: phi takes up the step, so t0 is continuous."""
+        self.phi += self.m * TCK * (float(ppm) - self.ppm) * 1e-6
+        self.ppm = float(ppm)
+
+    def set_channel(self, on):
+        self.channel = bool(on)
+
     def set_code(self, code):
         code = int(code) % 64
         if code != self.code:
@@ -288,7 +313,7 @@ class Link:
         self.rec_j.append(j)
         self.rec_code.append(self.code)
         tj = t + self.rng.normal(0.0, self.rj, 8) if self.rj > 0 else t
-        if cal:
+        if cal or not self.channel:
             v = np.zeros(8)
         else:
             v = _samples(tj, self.seq, self.par.p, self.par.t_lo, self.par.dt, UI) + self.ctle_off
@@ -300,7 +325,7 @@ class Link:
                          self.off[3] + self.par.thr_mv[int(thr_o)])
         dd = (v + n[0] + off_d) > 0
         de = (v + n[1] + off_e) > 0
-        txb = self.seq[np.mod(j, 127)]
+        txb = self.seq[np.mod(j, len(self.seq))]
         w = 1 << np.arange(8)
         return int(np.sum(w[dd])), int(np.sum(w[de])), int(np.sum(w[txb == 1]))
 

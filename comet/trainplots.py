@@ -8,7 +8,9 @@
   run wrote instead. The curve is plotted when the run wrote it, also if a frequency missed its floor
   (the title then says where); a run that wrote nothing is an error.
 - docs/plots/training_trace_tt.png: comet.training.run(comet/params/tt.json, <work>/train,
-  runs=["train"]) (tb/bench_link.py's `train`: bring-up to READY at 0 ppm) and its trace.
+  runs=["train"]) (tb/bench_link.py's `train`: bring-up to READY at 0 ppm, then the loop's settling
+  and the window of its settled codes) and its trace; the codes and the digests of rtl/ and of the
+  parameter set are printed.
 - docs/plots/bathtub_ss.png: comet.model.bathtub at comet/params/ss.json. While that set does not
   exist the plot is not made: the script says so and exits non-zero; no other corner stands in.
 Exit status 0 only when every plot asked for was written.
@@ -105,11 +107,19 @@ def main(argv=None):
         if not res.get("trace"):
             raise RuntimeError("the train run wrote no trace")
         end = "READY" if res.get("ready") else f"no READY: status {res.get('status')}"
-        cyc = res.get("at_ready", {}).get("cycles_to_ready")
+        at, st = res.get("at_ready", {}), res.get("settled", {})
+        cyc = at.get("cycles_to_ready")
+        codes = (f"; code {at['pi_code']} at READY, settled {st['pi_code']}"
+                 if at and st else "")
         plots.training_trace_plot(PLOTS / "training_trace_tt.png", res["trace"], "tt",
-                                  f"RTL vs model, params/tt.json, SETTLE 32 cycles; {end}"
-                                  + (f" at {cyc} cycles" if cyc is not None else ""))
-        print(f"training trace: {len(res['trace'])} rows, {end}, cycles to READY {cyc}")
+                                  f"RTL vs model, params/tt.json, SETTLE 32 cycles;\n{end}"
+                                  + (f" at {cyc} cycles" if cyc is not None else "") + codes)
+        print(f"training trace: {len(res['trace'])} rows, {end}, cycles to READY {cyc}{codes}")
+        if st:
+            print(f"settled (window of {res['window_words']} ck125 words): thresholds "
+                  f"{st['thr_e']}/{st['thr_o']}, mean phase less best-eye phase "
+                  f"{st['minus_best_ps']:.1f} ps, rms {st['phase_rms_ps']:.1f} ps")
+        print(f"rtl/ sha256 {res['rtl_sha256']}, params/tt.json sha256 {res['params_sha256']}")
         made.append("training_trace_tt.png")
 
     if "bathtub_ss" in args.only:

@@ -12,19 +12,20 @@
 //            -> TRACK. Time-out 64 x to_acq -> FAULT CAUSE_NO_CDR_LOCK.
 //   TRACK    seed pulse to prbs7_check on entry, loop running. prbs7_check's locked held for
 //            READY_HOLD cycles (64 words, 1024 bits) without lock_lost -> READY. Time-out
-//            64 x to_track -> FAULT CAUSE_NO_PRBS_LOCK.
-//   READY    ready = 1, loop running.
+//            64 x to_track -> FAULT CAUSE_NO_PRBS_LOCK. TRACK is training: the far end sends PRBS7.
+//   READY    ready = 1, loop running, on any traffic.
 //   FAULT    fault = 1, fault_cause holds the reason; left only by a recal or restart request.
-// Loss of lock in TRACK or READY is judged on the data: prbs7_check's lock_lost (8 or more wrong bits
-// in 64). cdr_mm's vote-balance detector serves ACQUIRE only: a loop that follows sinusoidal jitter
-// votes one way for much of each half period, so its blocks fail while the data are clean
-// (docs/notes/rtl-lock-loss-under-sj.md). A loss returns to ACQUIRE (the CDR cleared and acquired
-// afresh) while the losses since the last RESET or recal
-// number at most relock_max; the next one -> FAULT CAUSE_LOCK_LOST. dlev_sat in ACQUIRE, TRACK or
-// READY -> FAULT CAUSE_DLEV_SAT.
-// A recal request, in CAL to FAULT, goes back to CAL (and clears the count of losses); a restart
-// request, in any state, goes to RESET. Status from the other blocks is ignored in the first
-// IGNORE cycles of a state, while they answer the pulse given on entry (pipelines of 1 to 2 cycles).
+// Loss of lock: cdr_mm's `lost` (pattern-independent) in TRACK and READY; prbs7_check's lock_lost
+// in TRACK, and in READY only with prbs_mon set. A loss returns to ACQUIRE (the CDR cleared and
+// acquired afresh) while the losses since the last RESET or recal number at most relock_max; the
+// next one -> FAULT CAUSE_LOCK_LOST. Once READY has been reached, a relock goes from ACQUIRE
+// straight back to READY on cdr_mm's lock unless prbs_mon is set: mission traffic is not PRBS7, and
+// TRACK would wait for it until its time-out. dlev_sat in ACQUIRE, TRACK or READY -> FAULT
+// CAUSE_DLEV_SAT.
+// A recal request, in CAL to FAULT, goes back to CAL (and clears the count of losses and the
+// trained flag); a restart request, in any state, goes to RESET. Status from the other blocks is
+// ignored in the first IGNORE cycles of a state, while they answer the pulse given on entry
+// (pipelines of 1 to 2 cycles).
 `default_nettype none
 
 module bringup_seq (
@@ -41,9 +42,11 @@ module bringup_seq (
   input  wire         cal_done,        // offset_cal
   input  wire         cal_rail,        // offset_cal's rail_flag
   input  wire         cdr_locked,      // cdr_mm
+  input  wire         cdr_lost,        // cdr_mm
   input  wire         dlev_sat,        // cdr_mm
   input  wire         prbs_locked,     // prbs7_check
   input  wire         prbs_lock_lost,  // prbs7_check
+  input  wire         prbs_mon,        // regs: PRBS checking in READY
   output logic [2:0]  state,
   output logic        cal_start,       // pulse, first cycle of CAL
   output logic        cdr_clear,       // pulse, first cycle of ACQUIRE
@@ -70,6 +73,7 @@ module bringup_seq (
   logic [2:0]    next;
   logic [2:0]    cause_n;
   logic          lost;
+  logic          trained;                         // READY reached since RESET or recal
 
   // ---- count limits ----------------------------------------------------------------------------
   // Every comparison of a count with a limit is registered one edge ahead: where the state stays,
@@ -127,7 +131,7 @@ module bringup_seq (
   logic hold_acq, hold_track;                     // held >= 64 x lock_hold, held >= READY_HOLD
 
   assign cnt1 = (cnt == '1) ? cnt : cnt + 1'b1;
-  assign lost = past_ignore && prbs_lock_lost;
+  assign lost = past_ignore && (cdr_lost || (prbs_lock_lost && (state == S_TRACK || prbs_mon)));
   assign stay = (next == state) && !recal && !restart;
   // the awaited lock: cdr_mm's in ACQUIRE, prbs7_check's (without lock_lost) in TRACK
   assign bump = stay && past_ignore && ((state == S_ACQUIRE && cdr_locked) ||
@@ -175,7 +179,7 @@ module bringup_seq (
         if (past_ignore && dlev_sat) begin
           next = S_FAULT; cause_n = CAUSE_DLEV_SAT;
         end else if (nil_hold || hold_acq) begin
-          next = S_TRACK;
+          next = (trained && !prbs_mon) ? S_READY : S_TRACK;
         end else if (nil_acq || end_acq) begin
           next = S_FAULT; cause_n = CAUSE_NO_CDR_LOCK;
         end
@@ -204,6 +208,7 @@ module bringup_seq (
       cnt         <= '0;
       held        <= '0;
       relocks     <= '0;
+      trained     <= 1'b0;
       cal_start   <= 1'b0;
       cdr_clear   <= 1'b0;
       prbs_seed   <= 1'b0;
@@ -215,6 +220,10 @@ module bringup_seq (
       prbs_seed   <= (next == S_TRACK) && (next != state);
       cnt  <= stay ? cnt1 : '0;
       held <= !bump ? '0 : (held == '1) ? held : held + 1'b1;
+      if (next == S_RESET || (recal && state >= S_CAL))
+        trained <= 1'b0;
+      else if (next == S_READY)
+        trained <= 1'b1;
       if (next == S_RESET || (recal && state >= S_CAL))
         relocks <= '0;
       else if ((state == S_TRACK || state == S_READY) && next == S_ACQUIRE && relocks != 3'd7)

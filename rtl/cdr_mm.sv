@@ -1,7 +1,11 @@
 // cdr_mm: baud-rate Mueller-Muller CDR loop and dLev tracking, one update a 16-bit word (ck125).
 //
 // Phase detector: mm_pd on the registered word and the previous word's last bits; its vote v is
-// +1 (code up: sampling early), -1 (code down) or 0.
+// +1 (code up: sampling early), -1 (code down) or 0. The vote compares the word's sum with a bias
+// (pd_bias, in quarters, a quarter applied as one word in four a unit higher) instead of zero,
+// subtracted from the first partial sum a cycle ahead of the vote's own compare: the
+// plain Mueller-Muller balance locks 16 to 58 ps before the best-eye phase at CTLE 12/12, and a bias
+// of -1/2 moves the settled phase within 9 ps of it at tt, ss and ff (docs/notes/cdr-centre-bias.md).
 //
 // Second-order loop (design review R7), in codes of the interpolator, FP = 16 fractional bits:
 //     phase[k+1] = phase[k] + freq[k] + v Kp      Kp = 2^-(3 + kp_sel) code     (<= 1/8 code)
@@ -27,17 +31,21 @@
 // error bits 1 (above the threshold) than 0 move dLev up by 2^-dlev_step_sel code, more 0 than 1
 // move it down; FD = 8 fractional bits, dLev held in 0 .. 127 + 255/256 codes, never wrapping.
 // thr = zero - dLev (integer part), saturated at 0; dlev_sat (sticky until `clear`) is set when,
-// with the loop running, a threshold saturates or dLev is held at its top.
+// with the loop running, a threshold saturates or dLev's integer part reaches 127.
 //
 // Lock detector: over blocks of 64 words with the loop running, `locked` is set at the end of a
-// block when at least LOCK_MIN_VOTES words voted, |ups - downs| <= LOCK_MAX_BAL for the phase, and
-// the dLev loop's own moves are balanced too (|ups - downs| <= LOCK_MAX_BAL); it is cleared at the
-// end of a block that fails, or whose integral path is beyond 1/4 code a cycle (a rotating phase,
-// about 490 ppm: no false lock at +-2000 ppm). A dead channel (no data-one bits: no votes) is never
-// locked; a loop
-// still slewing (at 0.1 code a cycle and Kp = 1/8, a net 80 % of the votes one way) is not locked;
-// nor is one whose dLev is still ramping from the zero codes, where the phase votes carry no
-// information and balance by chance.
+// block when at least LOCK_MIN_VOTES words voted, |ups - downs| <= LOCK_MAX_BAL for the phase and
+// for dLev's own moves, and the integral path is within 1/4 code a cycle; it is cleared at the end
+// of a block that fails. A dead channel (no votes), a loop still slewing (a net 80 % of the votes
+// one way at 0.1 code a cycle) and a dLev still ramping from the zero codes (phase votes balanced by
+// chance) are not locked. A phase slipping through the UI at +-2000 ppm balances its votes too, and
+// is declared locked until the integral path runs past its bound. The balance serves acquisition
+// only: a loop that follows sinusoidal jitter votes one way for much of each half period.
+//
+// Loss of lock (`lost`) reads nothing of the data pattern. At the end of a block it is set when
+// fewer than LOST_MIN_VOTES words voted, the integral path is beyond 1/4 code a cycle (the +-200 ppm
+// to hold and the jitter curve's steepest slope, 188 ppm, take at most 0.2), or dLev is under
+// DLEV_FLOOR codes (a dead channel); it is cleared at the end of a block that passes.
 //
 // clear (a pulse, priority over en): phase to code_init, freq to 0, dLev to dlev_init, dlev_sat,
 // locked and the block to zero.
@@ -57,13 +65,15 @@ module cdr_mm (
   input  wire  [2:0]  ki_sel,         // Ki = 2^-(8 + ki_sel) code a cycle
   input  wire  [2:0]  dlev_step_sel,  // dLev step = 2^-dlev_step_sel code
   input  wire  [6:0]  dlev_init,      // dLev start, threshold codes
+  input  wire  [4:0]  pd_bias,        // signed, 1/4 units: the word sum that counts as balanced
   output logic [5:0]  cdr_code,       // target to pi_decode
   output logic [6:0]  thr_e,          // zero_e - dLev, saturated at 0
   output logic [6:0]  thr_o,          // zero_o - dLev, saturated at 0
   output logic [6:0]  dlev,           // dLev, integer part
   output logic        dlev_sat,       // a threshold saturated or dLev at its top (sticky)
   output logic [1:0]  vote,           // last word's vote: 01 up, 11 down, 00 none
-  output logic        locked          // lock detector
+  output logic        locked,         // lock detector
+  output logic        lost            // loss of lock, pattern-independent
 );
 
   localparam int FP = 16;                         // fractional bits of phase and freq
@@ -73,6 +83,8 @@ module cdr_mm (
   localparam int DW = 7 + FD;
   localparam int LOCK_MIN_VOTES = 16;             // of 64 words
   localparam int LOCK_MAX_BAL   = 16;             // |ups - downs| of 64 words
+  localparam int LOST_MIN_VOTES = 8;              // of 64 words
+  localparam logic [6:0] DLEV_FLOOR = 7'd8;       // codes
   // a frequency the loop may lock at: |freq| <= 1/4 code a cycle (about 490 ppm, 2.4 times the
   // +-200 ppm the lane must hold); beyond it the phase is rotating, not locked (+-2000 ppm learns
   // freq at its rail, and the vote balance alone declared a false lock there)
@@ -105,9 +117,13 @@ module cdr_mm (
   logic signed [6:0] pd_sum;
   mm_pd_sum u_pd (.pairs(pairs_q), .parts(parts), .parts_q(parts_q), .sum(pd_sum));
 
+  logic signed [4:0] bias;                        // this word's balanced sum, -4 .. 4
+  logic signed [4:0] part0;                       // the first partial sum less the bias
+  assign part0 = $signed(parts[4:0]) - bias;
+  logic        [1:0] dither;                      // word count, modulo 4
   logic vote_up, vote_dn;                         // the tree's vote, ahead of its register
   logic up, dn;                                   // the registered vote of the word before last
-  assign vote_up = (pd_sum > 7'sd0);
+  assign vote_up = (pd_sum > 7'sd0);               // the sum less the bias
   assign vote_dn = (pd_sum < 7'sd0);
   assign vote = up ? 2'b01 : dn ? 2'b11 : 2'b00;
 
@@ -130,7 +146,12 @@ module cdr_mm (
     if (!rstb) begin
       kp_step <= '0; kp_neg <= '0; ki_step <= '0; ki_neg <= '0;
       dlev_step <= '0;
+      bias <= '0;
+      dither <= '0;
     end else begin
+      // a quarter of pd_bias a word: its fraction as one word in four a sum higher
+      dither <= dither + 2'd1;
+      bias <= 5'($signed(pd_bias[4:2])) + ((dither < pd_bias[1:0]) ? 5'sd1 : 5'sd0);
       dlev_step <= DW'(1) << (FD - int'(dlev_step_sel));
       kp_step <= PW'(1) << (FP - 3 - int'(kp_sel));
       kp_neg  <= -(PW'(1) << (FP - 3 - int'(kp_sel)));
@@ -159,6 +180,7 @@ module cdr_mm (
   end
 
   assign phase = phase_h - HALF;                  // the loop's phase (benches; no logic reads it)
+  assign cdr_code = phase_h[PW-1:FP];             // the nearest code
 
   // ---- dLev ---------------------------------------------------------------------------------------
   // Per word: sum over the data-one bits of +1 (error 1) or -1 (error 0), in a balanced tree as in
@@ -170,11 +192,9 @@ module cdr_mm (
   logic [15:0]       h3_q;                        // h3, registered, 4 bits each
   logic signed [4:0] h4 [2];
   logic signed [5:0] h5;                          // data-one bits with error 1 less those with 0
-  logic signed [5:0] h5_q;                        // registered; its sign moves dLev (dl_up, dl_dn)
-  logic          dl_up, dl_dn;                    // dLev up / down for the word before last
+  logic          dl_up, dl_dn;                    // h5's sign, registered: dLev up / down
   logic [DW-1:0] dlev_acc, dlev_n;
   logic [DW:0]   dlev_inc, dlev_dec;              // with carry, borrow
-  logic          dlev_top;                        // held at the top this word
 
   always_comb begin
     for (int i = 0; i < 16; i++) h1[i] = !d_q[i] ? 2'sd0 : e_q[i] ? 2'sd1 : -2'sd1;
@@ -184,16 +204,13 @@ module cdr_mm (
     h5 = 6'(h4[0]) + 6'(h4[1]);
   end
 
-  assign dl_dn = h5_q[5];
-  assign dl_up = !h5_q[5] && (h5_q[4:0] != 5'd0);
 
   always_comb begin
     dlev_inc = {1'b0, dlev_acc} + {1'b0, dlev_step};
     dlev_dec = {1'b0, dlev_acc} - {1'b0, dlev_step};
     dlev_n = dlev_acc;
-    dlev_top = 1'b0;
     if (dl_up) begin
-      if (dlev_inc[DW]) begin dlev_n = DLEV_MAX; dlev_top = 1'b1; end   // carry: over the top
+      if (dlev_inc[DW]) dlev_n = DLEV_MAX;                               // carry: over the top
       else                    dlev_n = dlev_inc[DW-1:0];
     end else if (dl_dn) begin
       if (dlev_dec[DW]) dlev_n = '0;                                     // borrow: under 0
@@ -231,14 +248,14 @@ module cdr_mm (
     if (!rstb) begin
       phase_h  <= HALF;
       freq     <= '0;
-      cdr_code <= '0;
       parts_q  <= '0;
       up       <= 1'b0;
       dn       <= 1'b0;
       kp_term  <= '0;
       ki_term  <= '0;
       h3_q     <= '0;
-      h5_q     <= '0;
+      dl_up    <= 1'b0;
+      dl_dn    <= 1'b0;
       dlev_acc <= '0;
       dlev_sat <= 1'b0;
       thr_e    <= 7'd64;
@@ -248,20 +265,21 @@ module cdr_mm (
       bal      <= '0;
       dbal     <= '0;
       locked   <= 1'b0;
+      lost     <= 1'b0;
     end else begin
-      parts_q <= parts;
+      parts_q <= {parts[19:5], part0};
       up      <= vote_up;
       dn      <= vote_dn;
       kp_term <= vote_up ? kp_step : vote_dn ? kp_neg : '0;
       ki_term <= vote_up ? ki_step : vote_dn ? ki_neg : '0;
       h3_q    <= {h3[3], h3[2], h3[1], h3[0]};
-      h5_q    <= h5;
+      dl_up   <= !h5[5] && (h5[4:0] != 5'd0);
+      dl_dn   <= h5[5];
       thr_e   <= diff_e[7] ? 7'd0 : diff_e[6:0];
       thr_o   <= diff_o[7] ? 7'd0 : diff_o[6:0];
       if (clear) begin
         phase_h  <= {code_init, 1'b1, {(FP-1){1'b0}}};
         freq     <= '0;
-        cdr_code <= code_init;
         dlev_acc <= {dlev_init, {FD{1'b0}}};
         dlev_sat <= 1'b0;
         blk      <= '0;
@@ -269,15 +287,16 @@ module cdr_mm (
         bal      <= '0;
         dbal     <= '0;
         locked   <= 1'b0;
+        lost     <= 1'b0;
       end else if (en) begin
         phase_h  <= phase_n;
         freq     <= freq_n;
-        cdr_code <= phase_n[PW-1:FP];             // phase_h's integer part: the nearest code
         dlev_acc <= dlev_n;
-        if (diff_e[7] || diff_o[7] || dlev_top) dlev_sat <= 1'b1;
+        if (diff_e[7] || diff_o[7] || dlev == 7'd127) dlev_sat <= 1'b1;
         blk <= blk + 6'd1;
         if (blk == 6'd63) begin
           locked  <= (n_votes_n >= 7'(LOCK_MIN_VOTES)) && bal_ok && dbal_ok && freq_ok;
+          lost    <= (n_votes_n < 7'(LOST_MIN_VOTES)) || !freq_ok || (dlev < DLEV_FLOOR);
           n_votes <= '0;
           bal     <= '0;
           dbal    <= '0;

@@ -10,7 +10,7 @@
 //
 // Codes to the analog blocks, register overrides first (regs CTRL bits):
 //   trim_e/o : ovr_trim_en ? TRIM register : offset_cal's trims
-//   thr_e/o  : ovr_thr_en ? THR register : while calibrating (bringup_seq in CAL or offset_cal busy)
+//   thr_e/o  : ovr_thr_en ? THR register : while calibrating (CAL or offset_cal busy, a cycle late)
 //              offset_cal's zero codes, else cdr_mm's thresholds (zero - dLev, saturated)
 //   cal      : ovr_cal_en ? CTRL.ovr_cal : offset_cal's cal
 //   pi code  : pi_decode's override (PI register) when ovr_pi_en, slewed one step a cycle
@@ -70,16 +70,18 @@ module comet_rx_logic (
                           .ck125(ck125), .data16(data16), .err16(err16));
 
   // ---- registers ----------------------------------------------------------------------------------
-  logic        ovr_pi_en, ovr_trim_en, ovr_thr_en, ovr_cal_en, ovr_cal, prbs_order;
+  logic        ovr_pi_en, ovr_trim_en, ovr_thr_en, ovr_cal_en, ovr_cal, prbs_order, prbs_mon;
+  logic        prbs_mon_seq;                                  // prbs_mon, once the reseed is done
   logic        recal_req, restart_req;
   logic [5:0]  ovr_pi_code, code_init, ovr_trim_e, ovr_trim_o;
   logic [6:0]  ovr_thr_e, ovr_thr_o, dlev_init;
   logic [15:0] settle_count, to_cal, to_acq, to_track;
   logic [2:0]  kp_sel, ki_sel, dlev_step_sel, relock_max;
   logic [3:0]  settle_words, lock_hold;
+  logic [4:0]  pd_bias;
 
   // ---- status -------------------------------------------------------------------------------------
-  logic        cdr_locked, prbs_locked, prbs_lock_lost, dlev_sat, rail_flag, pi_settled;
+  logic        cdr_locked, cdr_lost, prbs_locked, prbs_lock_lost, dlev_sat, rail_flag, pi_settled;
   logic [2:0]  relocks;
   logic [1:0]  vote;
   logic [6:0]  dlev;
@@ -90,9 +92,9 @@ module comet_rx_logic (
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready),
     .ovr_pi_en(ovr_pi_en), .ovr_trim_en(ovr_trim_en), .ovr_thr_en(ovr_thr_en),
-    .ovr_cal_en(ovr_cal_en), .ovr_cal(ovr_cal), .prbs_order(prbs_order),
+    .ovr_cal_en(ovr_cal_en), .ovr_cal(ovr_cal), .prbs_order(prbs_order), .prbs_mon(prbs_mon),
     .recal_req(recal_req), .restart_req(restart_req),
-    .ctle1_code(ctle1_code), .ctle2_code(ctle2_code),
+    .ctle1_code(ctle1_code), .ctle2_code(ctle2_code), .pd_bias(pd_bias),
     .ovr_pi_code(ovr_pi_code), .code_init(code_init),
     .ovr_trim_e(ovr_trim_e), .ovr_trim_o(ovr_trim_o), .ovr_thr_e(ovr_thr_e), .ovr_thr_o(ovr_thr_o),
     .settle_count(settle_count), .to_cal(to_cal), .to_acq(to_acq), .to_track(to_track),
@@ -112,8 +114,9 @@ module comet_rx_logic (
     .ck(ck125), .rstb(rstb125), .restart(restart_req), .recal(recal_req),
     .settle_count(settle_count), .to_cal(to_cal), .to_acq(to_acq), .to_track(to_track),
     .relock_max(relock_max), .lock_hold(lock_hold),
-    .cal_done(cal_done), .cal_rail(rail_flag), .cdr_locked(cdr_locked), .dlev_sat(dlev_sat),
-    .prbs_locked(prbs_locked), .prbs_lock_lost(prbs_lock_lost),
+    .cal_done(cal_done), .cal_rail(rail_flag), .cdr_locked(cdr_locked), .cdr_lost(cdr_lost),
+    .dlev_sat(dlev_sat), .prbs_locked(prbs_locked), .prbs_lock_lost(prbs_lock_lost),
+    .prbs_mon(prbs_mon_seq),
     .state(state), .cal_start(cal_start), .cdr_clear(cdr_clear), .cdr_en(cdr_en),
     .prbs_seed(prbs_seed), .ready(ready), .fault(fault), .fault_cause(fault_cause),
     .relocks(relocks));
@@ -134,25 +137,44 @@ module comet_rx_logic (
   cdr_mm u_cdr (
     .ck(ck125), .rstb(rstb125), .en(cdr_en), .clear(cdr_clear), .data16(data16), .err16(err16),
     .zero_e(zero_e), .zero_o(zero_o), .code_init(code_init), .kp_sel(kp_sel), .ki_sel(ki_sel),
-    .dlev_step_sel(dlev_step_sel), .dlev_init(dlev_init), .cdr_code(cdr_code),
+    .dlev_step_sel(dlev_step_sel), .dlev_init(dlev_init), .pd_bias(pd_bias), .cdr_code(cdr_code),
     .thr_e(cdr_thr_e), .thr_o(cdr_thr_o), .dlev(dlev), .dlev_sat(dlev_sat), .vote(vote),
-    .locked(cdr_locked));
+    .locked(cdr_locked), .lost(cdr_lost));
 
   pi_decode u_pi (
     .ck(ck125), .rstb(rstb125), .cdr_code(cdr_code), .ovr_en(ovr_pi_en), .ovr_code(ovr_pi_code),
     .code(pi_code), .settled(pi_settled), .isgn(isgn), .qsgn(qsgn), .w(w));
 
   // ---- PRBS7 checker ------------------------------------------------------------------------------
+  // It takes every word. Its flags reach the sequencer in TRACK, and in READY only with
+  // CTRL.prbs_mon; setting prbs_mon reseeds it. Gating its enable instead cost prbs7_check's lock
+  // decision a mux level, and 0.2 ns of setup at the slow corner.
+  // The sequencer sees prbs_mon three cycles late, once the reseed has cleared the checker's flags:
+  // a lock_lost left from mission traffic would otherwise read as a loss.
+  logic [2:0] prbs_mon_q;
+  logic       prbs_seed_any;
+
+  always_ff @(posedge ck125 or negedge rstb125)
+    if (!rstb125) prbs_mon_q <= '0;
+    else          prbs_mon_q <= {prbs_mon_q[1:0], prbs_mon};
+
+  assign prbs_seed_any = prbs_seed || (prbs_mon && !prbs_mon_q[0]);
+  assign prbs_mon_seq = prbs_mon && (&prbs_mon_q);
+
   /* verilator lint_off PINCONNECTEMPTY */
   prbs7_check u_prbs (
-    .ck(ck125), .rstb(rstb125), .din(data16), .en(1'b1), .order(prbs_order), .seed(prbs_seed),
+    .ck(ck125), .rstb(rstb125), .din(data16), .en(1'b1), .order(prbs_order), .seed(prbs_seed_any),
     .locked(prbs_locked), .lock_lost(prbs_lock_lost), .hunting(), .bits(prbs_bits),
     .errors(prbs_errors));
   /* verilator lint_on PINCONNECTEMPTY */
 
   // ---- codes to the analog blocks -----------------------------------------------------------------
+  // Registered, a cycle late at CAL's ends, so that the threshold outputs start at registers: the
+  // error slicers' codes matter only from offset_cal's seventh step on.
   logic calibrating;
-  assign calibrating = (state == 3'd2) || cal_busy;      // bringup_seq's CAL
+  always_ff @(posedge ck125 or negedge rstb125)
+    if (!rstb125) calibrating <= 1'b0;
+    else          calibrating <= (state == 3'd2) || cal_busy;      // bringup_seq's CAL
 
   assign trim_e = ovr_trim_en ? ovr_trim_e : cal_trim_e;
   assign trim_o = ovr_trim_en ? ovr_trim_o : cal_trim_o;

@@ -20,8 +20,9 @@
 // keeps failing and the sequencer reseeds.
 //
 // Pipeline: din, en and seed are registered first (din comes from the ck250 domain), then checked;
-// the flags and `bits` change two ck125 edges after the word was presented, `errors` three (its add
-// has a cycle of its own; a seed clears it at the second edge, as it clears the rest).
+// the flags and `bits` change two ck125 edges after the word was presented, `errors` and a loss of
+// lock three (each has a cycle of its own; a seed clears them at the second edge, as it clears the
+// rest).
 //
 // Structure for the 8 ns ck125 cycle at the flow's slow Liberty corner (docs/notes/flow-cdr-loop-path.md):
 // the wrong bits of a word are counted in a balanced adder tree; a clean word is found by equality,
@@ -109,13 +110,14 @@ module prbs7_check #(
   state_t      st;
   logic [15:0] expd_q;       // the generator's next word; its state is the last word's 7 last bits
   logic        clean1;       // one clean word seen towards the 32 clean bits
-  logic [4:0]  win1, win2, win3;   // wrong bits in the three previous words
+  logic [4:0]  win1, win2, win3, win4;   // wrong bits in the four previous words
+  logic        judged;       // the last word was compared while locked
 
   logic [15:0] w, expd;
   logic [4:0]  nerr;
   logic        clean;        // the word equals the generator's: nerr == 0
-  logic [6:0]  win_old;      // wrong bits in the three previous words
-  logic        win_full;     // with this word's, 8 or more in the window: nerr >= 8 - win_old
+  logic [6:0]  win_sum;      // wrong bits in the four previous words
+  logic        win_full;     // 8 or more of them
   logic        can_seed;
   logic [BITS_W:0] bits_sum;
   logic [4:0]  nerr_q;       // the last word's wrong bits, counted into `errors` one edge later
@@ -127,8 +129,8 @@ module prbs7_check #(
     expd     = expd_q;
     nerr     = ones16(w ^ expd);
     clean    = (w == expd);
-    win_old  = 7'(win1) + 7'(win2) + 7'(win3);      // registers only
-    win_full = (win_old >= 7'd8) || (7'(nerr) >= 7'd8 - win_old);   // no adder after the count
+    win_sum  = 7'(win1) + 7'(win2) + 7'(win3) + 7'(win4);      // registers only
+    win_full = (win_sum >= 7'd8);
     can_seed = is_prbs_word(w) && (state_after(w) != 7'd0);
     bits_sum = {1'b0, bits} + (BITS_W+1)'(16);
   end
@@ -155,6 +157,24 @@ module prbs7_check #(
     end
   endgenerate
 
+  // ---- flags ------------------------------------------------------------------------------------
+  // The loss of lock is judged an edge after the window's last word, on registered counts alone: a
+  // word's popcount and the lock decision together left no setup margin at the slow corner.
+  logic drop, declare_q;
+  assign drop      = judged && locked && win_full;
+  assign declare_q = en_q && clean1 && ((st == VERIFY) || (st == RUN && !locked));
+
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin
+      locked    <= 1'b0;
+      lock_lost <= 1'b0;
+      judged    <= 1'b0;
+    end else begin
+      judged    <= !seed_q && en_q && (st == RUN) && locked;
+      locked    <= !seed_q && ((locked && !drop) || (declare_q && clean));
+      lock_lost <= !seed_q && (lock_lost || drop);
+    end
+
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
       st        <= IDLE;
@@ -163,13 +183,10 @@ module prbs7_check #(
       win1      <= '0;
       win2      <= '0;
       win3      <= '0;
-      locked    <= 1'b0;
-      lock_lost <= 1'b0;
+      win4      <= '0;
       bits      <= '0;
     end else if (seed_q) begin
       bits      <= '0;
-      locked    <= 1'b0;
-      lock_lost <= 1'b0;
       clean1    <= 1'b0;
       if (en_q && can_seed) begin
         st  <= VERIFY;
@@ -191,12 +208,12 @@ module prbs7_check #(
             expd_q <= prbs_word(state_after(expd));
             if (clean1) begin                     // 32 clean bits: lock, start counting
               st     <= RUN;
-              locked <= 1'b1;
               bits   <= BITS_W'(32);
               clean1 <= 1'b0;
               win1   <= '0;
               win2   <= '0;
               win3   <= '0;
+              win4   <= '0;
             end else begin
               clean1 <= 1'b1;
             end
@@ -213,21 +230,19 @@ module prbs7_check #(
           win1   <= nerr;
           win2   <= win1;
           win3   <= win2;
-          if (locked) begin                       // clean1 is 0 throughout a lock
-            if (win_full) begin
-              locked    <= 1'b0;
-              lock_lost <= 1'b1;
+          win4   <= win3;
+          if (!locked) begin                      // clean1 is 0 throughout a lock
+            if (!clean) begin
+              clean1 <= 1'b0;
+            end else if (clean1) begin            // 32 clean bits again
+              clean1 <= 1'b0;
+              win1   <= '0;
+              win2   <= '0;
+              win3   <= '0;
+              win4   <= '0;
+            end else begin
+              clean1 <= 1'b1;
             end
-          end else if (!clean) begin
-            clean1 <= 1'b0;
-          end else if (clean1) begin              // 32 clean bits again
-            locked <= 1'b1;
-            clean1 <= 1'b0;
-            win1   <= '0;
-            win2   <= '0;
-            win3   <= '0;
-          end else begin
-            clean1 <= 1'b1;
           end
         end
         default: st <= IDLE;

@@ -27,11 +27,13 @@ module regs (
   output logic        ovr_cal_en,
   output logic        ovr_cal,
   output logic        prbs_order,
+  output logic        prbs_mon,         // PRBS checking in READY
   output logic        recal_req,        // pulse
   output logic        restart_req,      // pulse
   // 1 CTLE
   output logic [3:0]  ctle1_code,
   output logic [3:0]  ctle2_code,
+  output logic [4:0]  pd_bias,          // signed, for this CTLE code pair
   // 2 PI
   output logic [5:0]  ovr_pi_code,
   output logic [5:0]  code_init,
@@ -75,6 +77,7 @@ module regs (
 
   localparam logic [3:0] CTLE1_INIT = 4'd12;      // register defaults, every corner
   localparam logic [3:0] CTLE2_INIT = 4'd12;
+  localparam logic [4:0] PD_BIAS_INIT = -5'sd2;   // -1/2, trained at 12/12
   localparam logic [15:0] SETTLE_INIT = 16'd32768;   // x 32: 2^20 ck125 cycles
   localparam logic [15:0] TO_CAL_INIT = 16'd16;      // x 64: 1024 cycles
   localparam logic [15:0] TO_ACQ_INIT = 16'd1024;    // x 64: 65536 cycles
@@ -91,11 +94,12 @@ module regs (
 
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
-      {ovr_pi_en, ovr_trim_en, ovr_thr_en, ovr_cal_en, ovr_cal, prbs_order} <= '0;
+      {prbs_mon, prbs_order, ovr_cal, ovr_cal_en, ovr_thr_en, ovr_trim_en, ovr_pi_en} <= '0;
       recal_req     <= 1'b0;
       restart_req   <= 1'b0;
       ctle1_code    <= CTLE1_INIT;
       ctle2_code    <= CTLE2_INIT;
+      pd_bias       <= PD_BIAS_INIT;
       ovr_pi_code   <= 6'd0;
       code_init     <= 6'd0;
       ovr_trim_e    <= 6'd32;
@@ -118,9 +122,9 @@ module regs (
       restart_req <= wr && paddr == A_CTRL && pwdata[9];
       if (wr)
         case (paddr)
-          A_CTRL:     {prbs_order, ovr_cal, ovr_cal_en, ovr_thr_en, ovr_trim_en, ovr_pi_en}
-                        <= pwdata[5:0];
-          A_CTLE:     {ctle2_code, ctle1_code} <= pwdata[7:0];
+          A_CTRL:     {prbs_mon, prbs_order, ovr_cal, ovr_cal_en, ovr_thr_en, ovr_trim_en, ovr_pi_en}
+                        <= pwdata[6:0];
+          A_CTLE:     {pd_bias, ctle2_code, ctle1_code} <= pwdata[12:0];
           A_PI:       begin ovr_pi_code <= pwdata[5:0]; code_init <= pwdata[13:8]; end
           A_TRIM:     begin ovr_trim_e <= pwdata[5:0]; ovr_trim_o <= pwdata[13:8]; end
           A_THR:      begin ovr_thr_e <= pwdata[6:0]; ovr_thr_o <= pwdata[14:8]; end
@@ -139,8 +143,9 @@ module regs (
   logic [15:0] rd;
   always_comb begin
     case (paddr)
-      A_CTRL:     rd = {10'd0, prbs_order, ovr_cal, ovr_cal_en, ovr_thr_en, ovr_trim_en, ovr_pi_en};
-      A_CTLE:     rd = {8'd0, ctle2_code, ctle1_code};
+      A_CTRL:     rd = {9'd0, prbs_mon, prbs_order, ovr_cal, ovr_cal_en, ovr_thr_en, ovr_trim_en,
+                        ovr_pi_en};
+      A_CTLE:     rd = {3'd0, pd_bias, ctle2_code, ctle1_code};
       A_PI:       rd = {2'd0, code_init, 2'd0, ovr_pi_code};
       A_TRIM:     rd = {2'd0, ovr_trim_o, 2'd0, ovr_trim_e};
       A_THR:      rd = {1'b0, ovr_thr_o, 1'b0, ovr_thr_e};

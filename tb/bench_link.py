@@ -6,16 +6,20 @@ COMET_CORNER = the parameter set's path and COMET_MODEL_OUT = a folder, and read
 there. Nothing is asserted here that a row judges: each run writes its figures, and a run that cannot
 reach READY writes that (state, fault cause), so the bench prints it and the rows fail on it.
 
-- train: bring-up to READY at 0 ppm (a short SETTLE by register), the codes the logic applies at
-  READY, then WORDS_AFTER more words for the CDR's dither; a trace of state, interpolator code and
-  dLev every 8 ck125 cycles (the training trace).
-- ppm_plus, ppm_minus: bring-up at +200 / -200 ppm, then PPM_BITS bits: slips, data and PRBS errors,
-  the phases the CDR visited and the error-rate estimate over them (comet.model.ber_visited).
+- train: bring-up to READY at 0 ppm (a short SETTLE by register) and the codes the logic applies at
+  READY, then SETTLE_WORDS ck125 words for the loop to settle and a window of WINDOW_WORDS ck125
+  words whose codes are the corner's codes (architecture, "Training"): the interpolator code used
+  most, the most-used thr_e and thr_o, the trims (any change after READY is counted), and the mean
+  and rms of the model's sampled phases; a trace of state, interpolator code and dLev every 8 ck125
+  cycles (the training trace).
+- ppm_plus, ppm_minus: bring-up at +200 / -200 ppm, the PRBS monitor on, then PPM_BITS bits: slips,
+  data and PRBS errors, the phases the CDR visited and the error-rate estimate over them
+  (comet.model.ber_visited).
 - supply_step (robustness, outside the benches: python3 -m comet.robust --supply): bring-up to READY
   at the parameter set COMET_CORNER, STEP_WORDS words, then the link steps to the set
   COMET_CORNER_STEP (the same corner at another supply) for STEP_WORDS words, then back for
-  STEP_WORDS words: state, codes, data and PRBS errors, slips and the checker's loss of lock in each
-  window.
+  STEP_WORDS words, the PRBS monitor on throughout: state, codes, data and PRBS errors, slips and the
+  checker's loss of lock in each window.
 """
 import json
 import os
@@ -25,16 +29,19 @@ import numpy as np
 from cocotb.triggers import ReadOnly, RisingEdge
 
 import model_link as ml
-from comet import model
+from comet import model, training
 
 PARAMS = os.environ.get("COMET_CORNER", "")
 OUT = os.environ.get("COMET_MODEL_OUT", "")
 SEED = int(os.environ.get("COMET_SEED", "11"))
 PPM_BITS = int(os.environ.get("COMET_PPM_BITS", "200000"))
 BRINGUP_MAX = 40000                  # ck125 cycles to READY at most
-WORDS_AFTER = 2000                   # ck250 words after READY at 0 ppm
+SETTLE_WORDS = 1000                  # ck125 words after READY before the window
+WINDOW_WORDS = 2000                  # ck125 words over which the settled codes are taken
+MONITOR_LOCK = 32                    # ck125 cycles for the reseeded PRBS checker to lock
 READY = 5
-A_SETTLE, A_OBS, A_ERRORS, A_BITS_HI, A_BITS_LO = 5, 12, 15, 13, 14
+A_CTRL, A_SETTLE, A_OBS, A_ERRORS, A_BITS_HI, A_BITS_LO = 0, 5, 12, 15, 13, 14
+PRBS_MON = 1 << 6                    # CTRL bit 6
 
 
 def save(name, fig):
@@ -92,6 +99,13 @@ async def ready_figures(dut, n):
     return s
 
 
+async def monitor_on(dut):
+    """PRBS monitor on (CTRL.prbs_mon, the other bits 0): the checker reseeds and locks before its
+    counts are read. Logic without the bit ignores the write and keeps counting from TRACK."""
+    await ml.apb_write(dut, A_CTRL, PRBS_MON)
+    await ml.ck125_cycles(dut, MONITOR_LOCK)
+
+
 @cocotb.test()
 async def train(dut):
     par = params()
@@ -101,14 +115,17 @@ async def train(dut):
     fig = {"ready": ready, "fault": fault, "status": status(dut)}
     if ready and not fault:
         fig["at_ready"] = await ready_figures(dut, n)
+        k_ready, e_ready = len(feeder.codes), feeder.errors
+        await ml.ck125_cycles(dut, SETTLE_WORDS)
         k0 = len(feeder.codes)
-        e0 = feeder.errors
-        await words(dut, WORDS_AFTER)
-        codes = [c[0] for c in feeder.codes[k0:]]
-        fig["dither_histogram"] = {int(k): int(v) for k, v in zip(*np.unique(codes,
-                                                                           return_counts=True))}
-        fig["data_errors_after"] = feeder.errors - e0
-        fig["words_after"] = WORDS_AFTER
+        await ml.ck125_cycles(dut, WINDOW_WORDS)
+        k1 = len(feeder.codes)
+        trims = (fig["at_ready"]["trim_e"], fig["at_ready"]["trim_o"])
+        fig["settled"] = training.settled(feeder.codes[k0:k1], link.rec_tau[k0:k1], par.tau_c)
+        fig["settled"]["trim_changes"] = sum(c[1:3] != trims for c in feeder.codes[k_ready:k1])
+        fig["settled"]["data_errors"] = feeder.errors - e_ready
+        fig["settle_words"], fig["window_words"] = SETTLE_WORDS, WINDOW_WORDS
+        fig["window_model_words"] = k1 - k0
         fig["status_end"] = status(dut)
     fig["trace"] = rows
     fig["code_mismatch"] = feeder.code_mismatch
@@ -122,6 +139,7 @@ async def ppm_run(dut, ppm, name):
     fig = {"ppm": ppm, "ready": ready, "fault": fault, "status": status(dut)}
     if ready and not fault:
         fig["at_ready"] = await ready_figures(dut, n)
+        await monitor_on(dut)
         k0 = len(link.rec_tau)
         j0 = int(link.rec_j[k0 - 1][-1])             # the last bit decided before the window
         twice0, skip0 = link.slips()
@@ -171,6 +189,7 @@ async def supply_step(dut):
     fig = {"ready": ready, "fault": fault, "status": status(dut), "windows": []}
     if ready and not fault:
         fig["at_ready"] = await ready_figures(dut, n)
+        await monitor_on(dut)
         for name, p in (("before", None), ("stepped", par_step), ("back", par)):
             if p is not None:
                 link.set_params(p)

@@ -44,6 +44,7 @@ class CheckerModel:
         self.hist = []            # last 7 bits of the generator, earliest first
         self.clean = 0            # clean words towards lock
         self.win = [0, 0, 0]      # wrong bits in the three previous words
+        self.drop_next = False    # the window of the last word compared while locked is full
         self.locked = self.lock_lost = False
         self.bits = self.errors = 0
 
@@ -60,6 +61,12 @@ class CheckerModel:
         b = unpack([word], 16)
         if order:
             b = b[::-1]
+        drop, self.drop_next = self.drop_next and self.locked and not seed, False
+        self._step(b, en, seed)
+        if drop:                                  # judged an edge after the window's last word
+            self.locked, self.lock_lost = False, True
+
+    def _step(self, b, en, seed):
         if seed:
             self.bits = self.errors = 0
             self.locked = self.lock_lost = False
@@ -96,8 +103,7 @@ class CheckerModel:
         total = nerr + sum(self.win)
         self.win = [nerr] + self.win[:2]
         if self.locked:
-            if total >= 8:
-                self.locked, self.lock_lost, self.clean = False, True, 0
+            self.drop_next = total >= 8
         elif nerr:
             self.clean = 0
         else:

@@ -35,8 +35,10 @@ def rtl_sources():
 JTOL_CASES = ["jitter_tolerance_100khz", "jitter_tolerance_1mhz"]
 
 # suites whose test module is not named after its top: module suffix -> top
-TOP_OF = {"comet_rx_link": "comet_rx_logic", "comet_rx_jtol": "comet_rx_logic"}
+TOP_OF = {"comet_rx_link": "comet_rx_logic", "comet_rx_jtol": "comet_rx_logic",
+          "comet_rx_mission": "comet_rx_logic"}
 LINK_CORNERS = ["tt", "ss", "ff"]
+MISSION_CORNERS = ["tt", "ss"]
 
 
 def suites():
@@ -52,6 +54,10 @@ def suites():
     # review P3: tests/test_paramsets.py checks that each set is the current netlists')
     for corner in LINK_CORNERS:
         out.append((f"comet_rx_link_{corner}", "comet_rx_logic", "test_comet_rx_link", {},
+                    {"COMET_CORNER": corner}, None))
+    # mission traffic (design review T4, V1) at tt and ss
+    for corner in MISSION_CORNERS:
+        out.append((f"comet_rx_mission_{corner}", "comet_rx_logic", "test_comet_rx_mission", {},
                     {"COMET_CORNER": corner}, None))
     # jitter tolerance: the logic top's CDR against the link model with sinusoidal jitter, at the tt
     # set only (tb/test_comet_rx_jtol.py), at two of its six frequencies: 100 kHz, the largest

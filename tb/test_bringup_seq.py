@@ -1,7 +1,8 @@
 """cocotb tests of bringup_seq against a small world of the blocks it sequences (offset_cal,
 cdr_mm, prbs7_check answering its pulses): SETTLE counts the register's count (design review R5),
 each step's time-out reaches FAULT with its cause, loss of lock returns to ACQUIRE relock_max times
-and then faults, a recal request goes back to CAL, a restart to RESET."""
+and then faults (a relock after READY goes straight back to READY unless the PRBS monitor is on), a
+recal request goes back to CAL, a restart to RESET."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge
@@ -22,6 +23,8 @@ class World:
         self.dlev_sat = False
         self.lose_lock = False            # prbs lock_lost (held until the next seed)
         self.cdr_drop = False             # cdr_mm's locked low
+        self.cdr_lose = False             # cdr_mm's lost (held until the next clear)
+        self.lost = 0
         self.cycle = 0
         self.pulses = []                  # (cycle, name)
         self.states = []                  # state after each rising edge
@@ -30,7 +33,7 @@ class World:
 
     async def run(self):
         dut = self.dut
-        done = locked = p_locked = lost = 0
+        done = locked = p_locked = cdr_lost = 0
         while self.active:
             await RisingEdge(dut.ck)
             await ReadOnly()
@@ -43,9 +46,9 @@ class World:
             if int(dut.cal_start.value):
                 self.t_cal, done = self.cycle, 0
             if int(dut.cdr_clear.value):
-                self.t_cdr, locked = self.cycle, 0
+                self.t_cdr, locked, cdr_lost, self.cdr_lose = self.cycle, 0, 0, False
             if int(dut.prbs_seed.value):
-                self.t_prbs, p_locked, lost = self.cycle, 0, 0
+                self.t_prbs, p_locked, self.lost = self.cycle, 0, 0
             if self.t_cal is not None and self.cal_cycles is not None and \
                     self.cycle - self.t_cal == self.cal_cycles:
                 done = 1                  # a level until the next start, as offset_cal's
@@ -58,14 +61,17 @@ class World:
             if self.cdr_drop:
                 locked = 0
             if self.lose_lock and p_locked:
-                lost, p_locked, self.lose_lock = 1, 0, False
+                self.lost, p_locked, self.lose_lock = 1, 0, False
+            if self.cdr_lose:
+                cdr_lost, locked = 1, 0
             await FallingEdge(dut.ck)
             dut.cal_done.value = done
             dut.cal_rail.value = done and self.rail
             dut.cdr_locked.value = locked
             dut.dlev_sat.value = int(self.dlev_sat)
             dut.prbs_locked.value = p_locked
-            dut.prbs_lock_lost.value = lost
+            dut.prbs_lock_lost.value = self.lost
+            dut.cdr_lost.value = cdr_lost
 
 
 async def start(dut, world, settle=4, to_cal=16, to_acq=64, to_track=16, relock_max=3, lock_hold=4):
@@ -73,7 +79,8 @@ async def start(dut, world, settle=4, to_cal=16, to_acq=64, to_track=16, relock_
     for name, v in (("restart", 0), ("recal", 0), ("settle_count", settle), ("to_cal", to_cal),
                     ("to_acq", to_acq), ("to_track", to_track), ("relock_max", relock_max),
                     ("lock_hold", lock_hold), ("cal_done", 0), ("cal_rail", 0), ("cdr_locked", 0),
-                    ("dlev_sat", 0), ("prbs_locked", 0), ("prbs_lock_lost", 0)):
+                    ("dlev_sat", 0), ("prbs_locked", 0), ("prbs_lock_lost", 0), ("cdr_lost", 0),
+                    ("prbs_mon", 0)):
         getattr(dut, name).value = v
     Clock(dut.ck, 8, unit="ns").start()
     await RisingEdge(dut.ck)
@@ -214,28 +221,46 @@ async def sequencer_dlev_saturated_faults(dut):
 
 @cocotb.test()
 async def sequencer_lock_lost_relocks_then_faults(dut):
-    """relock_max = 2: a loss of lock in READY returns to ACQUIRE twice (the CDR cleared, PRBS
-    reseeded each time); the third loss is FAULT, cause 6. cdr_mm's locked low in READY, however
-    long, is not a loss: the loss is judged on the data (docs/notes/rtl-lock-loss-under-sj.md)."""
+    """relock_max = 2. READY, then cdr_mm's loss of lock: ACQUIRE, and on its lock straight back to
+    READY (no TRACK, no reseed: mission traffic is not PRBS7). A PRBS loss of lock in READY with the
+    monitor off changes nothing. With prbs_mon set, a PRBS loss goes through ACQUIRE and TRACK (the
+    checker reseeded) to READY. The third loss is FAULT, cause 6. cdr_mm's lock detector low in
+    READY, however long, is not a loss (docs/notes/rtl-lock-loss-under-sj.md)."""
     w = World(dut)
     await start(dut, w, relock_max=2)
     await until(dut, w, lambda: int(dut.ready.value), 2000)
-    for n in (1, 2):
-        w.lose_lock = True
-        await until(dut, w, lambda: int(dut.state.value) == ACQUIRE, 20)
-        dut._log.info("loss %d: back in ACQUIRE", n)
-        assert int(dut.relocks.value) == n
-        await until(dut, w, lambda: int(dut.ready.value), 2000)
+
+    w.cdr_lose = True
+    await until(dut, w, lambda: int(dut.state.value) == ACQUIRE, 20)
+    assert int(dut.relocks.value) == 1
+    await until(dut, w, lambda: int(dut.ready.value), 2000)
+
     w.lose_lock = True
+    for _ in range(200):
+        await FallingEdge(dut.ck)
+        assert int(dut.ready.value) == 1 and int(dut.relocks.value) == 1
+    assert w.lost == 1, "the test world did not raise prbs lock_lost"
+
+    w.lost = 0                            # setting prbs_mon reseeds the checker in the top
+    dut.prbs_mon.value = 1
+    for _ in range(20):
+        await FallingEdge(dut.ck)
+    w.lose_lock = True
+    await until(dut, w, lambda: int(dut.state.value) == ACQUIRE, 20)
+    assert int(dut.relocks.value) == 2
+    await until(dut, w, lambda: int(dut.ready.value), 2000)
+
+    w.cdr_lose = True
     await until(dut, w, lambda: int(dut.fault.value), 20)
     assert int(dut.fault_cause.value) == CAUSE_LOCK_LOST
     seq = [s for s, _, _ in spans(w.states)]
-    assert seq == [SETTLE, CAL, ACQUIRE, TRACK, READY, ACQUIRE, TRACK, READY, ACQUIRE, TRACK,
-                   READY, FAULT], seq
+    assert seq == [SETTLE, CAL, ACQUIRE, TRACK, READY, ACQUIRE, READY, ACQUIRE, TRACK, READY,
+                   FAULT], seq
     assert [p[1] for p in w.pulses].count("cdr_clear") == 3
-    assert [p[1] for p in w.pulses].count("prbs_seed") == 3
-    # cdr_mm's lock detector dropping in READY (a loop following jitter) is not a loss: restart,
-    # then hold it low for 2000 cycles with clean data
+    assert [p[1] for p in w.pulses].count("prbs_seed") == 2
+
+    # cdr_mm's lock detector dropping in READY (a loop following jitter) is not a loss
+    dut.prbs_mon.value = 0
     await pulse(dut, "restart")
     w.active = False
     await RisingEdge(dut.ck)

@@ -25,6 +25,7 @@ async def start(dut, kp_sel=0, ki_sel=3, dlev_step_sel=2, code_init=0, dlev_init
     dut.ki_sel.value = ki_sel
     dut.dlev_step_sel.value = dlev_step_sel
     dut.dlev_init.value = dlev_init
+    dut.pd_bias.value = 0
     Clock(dut.ck, 8, unit="ns").start()
     for _ in range(2):
         await RisingEdge(dut.ck)
@@ -49,7 +50,7 @@ async def cycle(dut, word):
            "freq": dut.freq.value.to_signed(), "vote": int(dut.vote.value),
            "locked": int(dut.locked.value), "thr_e": int(dut.thr_e.value),
            "thr_o": int(dut.thr_o.value), "dlev": int(dut.dlev.value),
-           "dlev_sat": int(dut.dlev_sat.value)}
+           "dlev_sat": int(dut.dlev_sat.value), "lost": int(dut.lost.value)}
     await FallingEdge(dut.ck)
     return out
 
@@ -169,6 +170,37 @@ async def cdr_lock_detector(dut):
     votes = [o["vote"] for o in outs[2:]]
     assert votes.count(0b01) == votes.count(0b11) == len(votes) // 2, votes[:8]
     assert outs[-1]["dlev"] >= 2
+
+
+@cocotb.test()
+async def cdr_loss_detector(dut):
+    """`lost` reads no data pattern: in a closed loop at +0.1 code a cycle with dLev at 20 codes it
+    stays low; it rises at the end of the first whole block without votes, of a block whose dLev is
+    under 8 codes, and of a block whose integral path is beyond 1/4 code a cycle; clear drops it."""
+    await start(dut, code_init=10, dlev_init=20, dlev_step_sel=7)
+    dut.en.value = 1
+    trace = await closed_loop(dut, 0.1, 600)
+    assert not any(t[2]["lost"] for t in trace), "lost while tracking +0.1 code a cycle"
+    assert min(t[2]["dlev"] for t in trace) >= 19
+    outs = [await cycle(dut, NONE_WORD) for _ in range(130)]
+    first = next((k for k, o in enumerate(outs) if o["lost"]), None)
+    assert first is not None and all(o["lost"] for o in outs[first:]), "no votes, not lost"
+    await clear(dut)
+    assert (await cycle(dut, NONE_WORD))["lost"] == 0
+
+    await start(dut, code_init=10, dlev_init=7, dlev_step_sel=7)
+    dut.en.value = 1
+    trace = await closed_loop(dut, 0.0, 200)
+    assert all(t[2]["lost"] for t in trace[70:]), "dLev under the floor, not lost"
+
+    await start(dut, code_init=10, dlev_init=20, dlev_step_sel=7)
+    dut.en.value = 1
+    trace = await closed_loop(dut, 0.4, 2000)
+    freq = [t[2]["freq"] / (1 << FP) for t in trace]
+    k = next((i for i, f in enumerate(freq) if f > 0.25), None)
+    assert k is not None, f"the integral path reached {max(freq):.3f} code a cycle only"
+    dut._log.info("integral path beyond 1/4 code a cycle at cycle %d", k)
+    assert all(t[2]["lost"] for t in trace[k + 70:]), "a rotating phase, not lost"
 
 
 @cocotb.test()

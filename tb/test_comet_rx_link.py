@@ -23,6 +23,7 @@ from comet import model
 CORNER = os.environ.get("COMET_CORNER", "tt")
 READY, FAULT = 5, 6
 A_CTRL, A_PI, A_SETTLE, A_STATUS, A_OBS, A_ERRORS = 0, 2, 5, 11, 12, 15
+PRBS_MON = 1 << 6              # CTRL: the PRBS checker runs in READY
 BRINGUP_MAX = 40000            # ck125 cycles to READY at most (SETTLE 32, CAL, ACQUIRE, TRACK)
 PPM_BITS = 200_000
 SEED = int(os.environ.get("COMET_SEED", "11"))
@@ -54,6 +55,13 @@ async def bring_up(dut, link, code_init=0):
     return feeder, n, ready, fault
 
 
+async def monitor_on(dut):
+    """Set CTRL.prbs_mon (the checker reseeds) and give it 32 cycles to lock on PRBS7."""
+    await ml.apb_write(dut, A_CTRL, PRBS_MON)
+    for _ in range(32):
+        await RisingEdge(dut.ck125)
+
+
 async def left_ready(dut, max_cycles=16):
     """After a restart: wait (by count) until the sequencer has left READY."""
     for _ in range(max_cycles):
@@ -76,11 +84,13 @@ def status(dut):
 @cocotb.test()
 async def bringup_reaches_ready(dut):
     """From reset to READY against the corner's model (nominal offsets, no frequency offset); then
-    2000 words with no data error, and the PRBS checker's error count 0."""
+    2000 words with no data error, and the PRBS monitor's error count 0."""
     par = params()
     link = model.Link(par, seed=SEED)
     feeder, n, ready, fault = await bring_up(dut, link)
     assert ready and not fault, f"no READY in {n} ck125 cycles: {status(dut)}"
+    await monitor_on(dut)
+    assert (await ml.apb_read(dut, A_STATUS) >> 9) & 1, "the PRBS monitor did not lock"
     e0, k0 = feeder.errors, len(feeder.codes)
     await words(dut, 2000)
     assert feeder.errors == e0, f"{feeder.errors - e0} data errors after READY"
@@ -124,8 +134,10 @@ async def calibration_trims_within_a_step(dut):
 
 @cocotb.test()
 async def cdr_locks_from_eight_start_codes(dut):
-    """From start codes 0, 8, ..., 56 the CDR reaches READY, and the codes it settles on lie within
-    two codes of each other modulo 32 codes: half a 1 GHz period is one UI, and a lock one UI over
+    """From start codes 0, 8, ..., 56 the CDR reaches READY, and the codes it settles on (the code
+    used most over 2000 words after 2000 words of settling; with the detector bias the loop moves
+    from its READY code to its settled code over some 1000 words) lie within two codes of each
+    other modulo 32 codes: half a 1 GHz period is one UI, and a lock one UI over
     (ck0 on the odd bits) is the same sampling phase."""
     par = params()
     finals = []
@@ -138,8 +150,10 @@ async def cdr_locks_from_eight_start_codes(dut):
         await left_ready(dut)
         n, ready, fault = await ml.wait_ready(dut, BRINGUP_MAX)
         assert ready and not fault, f"start code {c}: no READY in {n} cycles: {status(dut)}"
-        await words(dut, 512)
-        finals.append(status(dut)["pi_code"])
+        await words(dut, 2000)                              # settling: 1000 ck125 words
+        k0 = len(feeder.codes)
+        await words(dut, 2000)
+        finals.append(int(np.bincount([x[0] for x in feeder.codes[k0:]]).argmax()))
     ref = finals[0]
     spread = max(abs(int(model.wrap(f - ref, 32))) for f in finals)
     dut._log.info(f"final codes {finals}")
@@ -153,6 +167,7 @@ async def ppm_run(dut, ppm):
     link = model.Link(par, ppm=ppm, seed=SEED)
     feeder, n, ready, fault = await bring_up(dut, link)
     assert ready and not fault, f"{ppm:+g} ppm: no READY in {n} cycles: {status(dut)}"
+    await monitor_on(dut)
     k0 = len(link.rec_tau)
     e0, err0 = feeder.errors, await ml.apb_read(dut, A_ERRORS)
     twice0, skip0 = link.slips()
@@ -330,8 +345,8 @@ async def override_jump_in_ready_slews_and_keeps_or_regains_ready(dut):
     - 4 codes away (62 ps), held 16 cycles: the sampling stays in the eye and cdr_mm's lock is not
       low for 256 cycles, so READY is kept (no relock);
     - 32 codes away (1 UI, the tie, which goes up), held 64 cycles: the code slews through the eye's
-      edge, the PRBS checker loses lock, and the sequencer goes back through ACQUIRE and TRACK to
-      READY again, with at most one relock and no FAULT.
+      edge, and the lane is READY again after the release, with at most one relock (cdr_mm's loss
+      of lock, then ACQUIRE straight back to READY) and no FAULT.
     At no cycle does the applied code move more than one step, and isgn, qsgn, w always decode to it
     (one unit cell a step: no runt clock pulse, second design review case S2)."""
     par = params()

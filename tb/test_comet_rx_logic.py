@@ -2,9 +2,12 @@
 access on ck125, codes at their defaults, overrides reaching the analog codes (the interpolator's
 code slewed), and a bring-up against a crude slicer model: a short SETTLE by register, calibration
 by the real offset_cal, ACQUIRE on a dead channel timing out to FAULT with its cause."""
+import os
+import re
+
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
 
 SETTLE, CAL, ACQUIRE, FAULT = 1, 2, 3, 6
 A_CTRL, A_CTLE, A_PI, A_TRIM, A_THR, A_SETTLE, A_TO_ACQ, A_STATUS, A_OBS = 0, 1, 2, 3, 4, 5, 7, 11, 12
@@ -55,17 +58,75 @@ async def read(dut, addr):
     return v
 
 
+def output_ports():
+    """Every output of comet_rx_logic, read from its module header."""
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl",
+                        "comet_rx_logic.sv")
+    text = open(path).read()
+    header = text[text.index("module comet_rx_logic"):]
+    header = header[:header.index(");")]
+    names = re.findall(r"^\s*output\s+(?:wire|logic|reg)?\s*(?:\[[^\]]*\]\s*)?(\w+)", header, re.M)
+    assert names, f"no output port found in {path}"
+    return names
+
+
 @cocotb.test()
 async def top_reset_defaults_and_registers(dut):
-    """After reset: ck125 runs at ck250 / 2, the register port reads and writes on it, the codes
-    are at their defaults (CTLE 12 and 12, trims 32, thresholds 64, interpolator code 0, cal 0), and
-    the sequencer counts SETTLE."""
-    await start(dut)
+    """Every output port is known (no X or Z bit) at every ck250 edge, rising and falling, from the
+    assertion of reset with ck250 running until 100 ck125 cycles after its release, and ck125 is
+    low in reset. After reset: ck125 runs at ck250 / 2, the register port reads and writes on it,
+    the codes are at their defaults (CTLE 12 and 12, trims 32, thresholds 64, interpolator code 0,
+    cal 0), and the sequencer counts SETTLE."""
+    ports = output_ports()
+    dut.data8.value = 0
+    dut.err8.value = 0
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    dut.paddr.value = 0
+    dut.pwdata.value = 0
+    dut.rstb.value = 1
+    Clock(dut.ck250, 4, unit="ns").start()
+
+    # power-up state, not checked
+    for _ in range(2):
+        await RisingEdge(dut.ck250)
+    await FallingEdge(dut.ck250)
+    dut.rstb.value = 0
+
+    # every edge from the assertion of reset
+    release_edge = 8
+    edge = rises = 0
+    last_ck125 = 0
+    while rises < 100:
+        await ReadOnly()
+        rising = str(dut.ck250.value) == "1"
+        phase = "in reset" if edge < release_edge else "after release"
+        values = {n: str(getattr(dut, n).value) for n in ports}
+        unknown = [f"{n} = {v}" for n, v in values.items() if not set(v) <= {"0", "1"}]
+        assert not unknown, (f"unknown output at ck250 edge {edge} after the assertion of reset "
+                             f"({'rising' if rising else 'falling'}, {phase}): "
+                             + ", ".join(unknown))
+        ck125 = int(dut.ck125.value)
+        if edge < release_edge:
+            assert ck125 == 0, f"ck125 high at ck250 edge {edge}, in reset"
+        elif ck125 and not last_ck125:
+            rises += 1
+        last_ck125 = ck125
+        assert edge < 600, f"{rises} ck125 cycles in {edge - release_edge} edges after release"
+        await ValueChange(dut.ck250)
+        edge += 1
+        if edge == release_edge:
+            dut.rstb.value = 1
+
+    # ck125 period
     await RisingEdge(dut.ck125)
     t0 = cocotb.utils.get_sim_time(unit="ns")
     for _ in range(10):
         await RisingEdge(dut.ck125)
     assert cocotb.utils.get_sim_time(unit="ns") - t0 == 80
+
+    # defaults
     await FallingEdge(dut.ck125)
     got = {n: int(getattr(dut, n).value) for n in ("ctle1_code", "ctle2_code", "trim_e", "trim_o",
                                                    "thr_e", "thr_o", "pi_code", "cal", "isgn",
@@ -74,11 +135,13 @@ async def top_reset_defaults_and_registers(dut):
     assert got == {"ctle1_code": 12, "ctle2_code": 12, "trim_e": 32, "trim_o": 32, "thr_e": 64,
                    "thr_o": 64, "pi_code": 0, "cal": 0, "isgn": 0, "qsgn": 0, "w": 0xFFFF,
                    "ready": 0, "fault": 0, "state": SETTLE, "fault_cause": 0}, got
-    assert await read(dut, A_CTLE) == 0xCC
+
+    # register port
+    assert await read(dut, A_CTLE) == 0x1ECC              # CTLE 12/12, detector bias -1/2
     assert await read(dut, A_SETTLE) == 0x8000
     assert await read(dut, A_STATUS) & 0x7 == SETTLE
-    await write(dut, A_CTLE, 0x3C)
-    assert await read(dut, A_CTLE) == 0x3C
+    await write(dut, A_CTLE, 0x1E3C)
+    assert await read(dut, A_CTLE) == 0x1E3C
     assert int(dut.ctle1_code.value) == 0xC and int(dut.ctle2_code.value) == 0x3
 
 

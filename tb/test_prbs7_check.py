@@ -136,7 +136,8 @@ async def late_seed(dut):
 
 @cocotb.test()
 async def loss_of_lock(dut):
-    """7 errors in 64 bits hold lock; 8 lose it; lock_lost holds through relock until the next seed."""
+    """7 errors in 64 bits hold lock; 8 lose it, an edge after the word of the 8th; lock_lost holds
+    through relock until the next seed."""
     await start(dut)
     words = pack(prbs7_bits(16 * 40, start=0x0F), 16)
     seven = [100, 108, 116, 124, 132, 140, 150]                       # 7 in words 6..9 (64 bits)
@@ -146,7 +147,7 @@ async def loss_of_lock(dut):
     snaps = await feed(dut, items)
     assert snaps[10]["locked"] == 1 and snaps[10]["lock_lost"] == 0 and snaps[10]["errors"] == 7
     k_lost = next(k for k in range(40) if snaps[k]["lock_lost"])
-    assert k_lost == 449 // 16, k_lost                                # the word of the 8th error
+    assert k_lost == 449 // 16 + 1, k_lost                   # an edge after the 8th error's word
     assert snaps[k_lost]["locked"] == 0
     assert snaps[k_lost + 1]["locked"] == 0                           # 16 clean bits
     assert snaps[k_lost + 2]["locked"] == 1 and snaps[k_lost + 2]["lock_lost"] == 1   # relocked

@@ -9,8 +9,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 # address: (name, reset value, writable mask) -- the map of rtl/README.md
 MAP = {
-    0: ("CTRL", 0x0000, 0x003F),
-    1: ("CTLE", 0x00CC, 0x00FF),
+    0: ("CTRL", 0x0000, 0x007F),
+    1: ("CTLE", 0x1ECC, 0x1FFF),
     2: ("PI", 0x0000, 0x3F3F),
     3: ("TRIM", 0x2020, 0x3F3F),
     4: ("THR", 0x4040, 0x7F7F),
@@ -115,8 +115,9 @@ async def registers_fields_reach_outputs(dut):
     """Each field of a write reaches its output: overrides (pi code, trims, thresholds, cal), CTLE
     codes, counts, loop gains, sequencer settings; recal and restart are one-cycle pulses."""
     await start(dut)
-    await write(dut, 0, 0x003F)
-    for name in ("ovr_pi_en", "ovr_trim_en", "ovr_thr_en", "ovr_cal_en", "ovr_cal", "prbs_order"):
+    await write(dut, 0, 0x007F)
+    for name in ("ovr_pi_en", "ovr_trim_en", "ovr_thr_en", "ovr_cal_en", "ovr_cal", "prbs_order",
+                 "prbs_mon"):
         assert int(getattr(dut, name).value) == 1, name
     await write(dut, 0, 0x0000)
     await write(dut, 1, 0x00A5)

@@ -8,7 +8,7 @@ The analog blocks are hand-written SPICE subcircuits sized from gm/ID and delay 
 synthesisable SystemVerilog. The lane trains itself: the logic (offset calibration, a baud-rate
 Mueller-Muller CDR with dLev tracking, a bring-up sequencer, registers) is run against a bit-by-bit link
 model built from each corner's own simulations, and the transistor lane runs with the codes the logic
-applied at READY. The front end (pad clamps, rail clamp, termination and the pads' wiring) is drawn
+settled on after READY. The front end (pad clamps, rail clamp, termination and the pads' wiring) is drawn
 (`layout/frontend.py`, gdstk) and every bench simulates its extracted netlist; the other nine blocks are
 working transistor circuits on their schematics, not yet drawn (see `signoff/pending`).
 
@@ -36,7 +36,8 @@ configuration judges pad_capacitance extracted alone). The esd bench takes the c
 with series resistances from the drawn geometry. *Model* marks a figure of the link model (built in the same run from the corner's
 simulations, with the RTL logic against it); the others are transistor runs. The CTLE codes are the
 register defaults (12/12, the same at every corner); the interpolator code, trims and thresholds are
-the ones the logic applied at READY against the corner's model. The full table, block by block, is in
+the ones the logic settled on against the corner's model (1000 words past READY, then the code used
+most over 2000 words). The full table, block by block, is in
 [docs/datasheet.md](docs/datasheet.md).
 
 | row | figure (tt / ss / ff) | limit | run | state |

@@ -2,7 +2,7 @@
 
 Each finding of the plan's design review (R1 to R10), of the second review of the plan (S1, S2), of the
 review of the first cut (F1 to F6), of the review of the plan for training, layout and flow (P1 to
-P5) and of the review of the trained lane (T7 and T11 so far; the other T and V findings are not built yet), with the test or run that shows its fix, or the pending key that says it is not built yet.
+P5) and of the review of the trained lane (T1 to T13) and of its changed plan (V1 to V6), with the test or run that shows its fix, or the pending key that says it is not built yet.
 "Lane" and "model" are the two benches of `python3 -m comet.lane` (sign-off benches `lane` and
 `model`), which run at tt, ss and ff on the transistor blocks (the front end extracted from its
 layout, the other blocks schematic): `model` measures the
@@ -24,7 +24,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | S1 slicers trimmed at a common mode that need not match the one they work at | sa_latch takes its cal reference from the midpoint of its own input pins through 2 x 52 kohm res_high_po and a 1 pF MIM, so it follows ctle2's output common mode at every corner | `benches/slicer_cm.sp` prints `cal_cm_error_mv` at input common modes of 1.10 and 1.45 V, judged by the project's own row cal_cm_tracking (at most 25 mV; 17.5 / 16.7 / 18.9 mV at tt / ss / ff); the `offset` bench measures the residual with cal = 0 at ctle2's output common mode of the corner | run |
 | S2 overriding the interpolator code makes the logic's clock jump | pi_decode moves the applied code at most one step per ck125 cycle, the shorter way round, also on entering and leaving an override; regs' override goes through it | `tb/test_pi_decode.py`: a 32-code jump, 33 and 31 codes, entering and leaving an override; `tb/test_comet_rx_link.py`: an override jump in READY against the tt model | run (logic bench) |
 | F1 the error-slicer threshold's span and step moved fourfold with common mode | dac_thr7's output common mode is 0.65 vdd (ratiometric), which holds the threshold pair's gain about as well as a follower would; span set inside +-260 to +-350 mV input-referred at ctle2's output common mode (docs/notes/dac-thr-common-mode.md) | thr bench prints `span_mv`, `step_mv`, `step_max_mv`, `k_threshold` at tt, ss, ff (project row thr_span, 260 to 350 mV) | run |
-| F2 the lane sampled at the bench's phase, not the CDR's | the lane's interpolator code is the one the RTL CDR applied at READY against the corner's model | lane prints `cdr_minus_best_ps` (the CDR's phase less the best-eye phase), `eye_model_at_best_mv` and `eye_model_at_cdr_mv`, and the eye at the CDR's code (`eye_height_mv`) | run |
+| F2 the lane sampled at the bench's phase, not the CDR's | the lane's interpolator code and thresholds are the ones the RTL CDR settled on against the corner's model (T5) | lane prints `cdr_settled_minus_best_ps` (the settled loop's mean phase less the best-eye phase), `eye_model_at_best_mv` and `eye_model_at_cdr_mv`, and the eye at the CDR's code (`eye_height_mv`) | run |
 | F3 the CTLE's offset had no home | the half-eye budget takes 20 mV (3 sigma); the model's error rate applies it | ctle_offset bench and row (at most 20 mV at every corner, register-default codes); model `ber_decades` with 12 + 20 mV of offset | run; at the crossings ss cold and ff with passives high it read 21.2 / 21.3 mV at the old codes 8/8 and 16.1 / 16.7 mV at the defaults 12/12 (docs/crossed-corners.md) |
 | F4 the lane knew 17 of 64 codes | the model's clock table holds all 64 codes for ck0 and ck180, pi and clkbuf with the lane's clock loads, anchored to the whole lane's quadrant codes (comet/linkparams.py) | model bench prints `clock_max_step_ps`, `clock_min_step_ps` and `clock_anchor_error_ps`; the +-200 ppm runs turn the code through every code | run |
 | F5 the trims on transistors were not the logic's | rtl/offset_cal.sv drives the trim bits in the offset deck through d_cosim (Icarus) | offset bench prints the RTL's codes (`trim_a`, `trim_b`) and the residual at tt, ss, ff with 5 seeds (row offset_residual); planted fault offset_cal_majority (majority inverted) must fail that row | run |
@@ -34,5 +34,22 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | P3 rows judged on numbers from outside the run | the model bench measures its parameters in the run and applies the rows' limits (12 mV, 20 mV), the CTLE's 20 mV is a row measured at every corner; the logic bench's committed parameter sets carry a digest of their netlists, channel and CTLE codes | `tests/test_paramsets.py` fails on a stale set; ctle_offset row | run |
 | P4 CI cost grows past its budget unseen | each bench's share of CI's CPU time stands beside it in signoff/comet_rx.toml; runs that judge no row (crossed corners, robustness, crosstalk, the whole jitter-tolerance curve) are make targets outside CI | CI timed on clean clones, on six and on two cores (README, Commands) | see README |
 | P5 the training issue was ordered backwards | the threshold repair (F1) came first; the committed parameter sets were made after it | git history of this revision | done |
+| T1 the lane is simulated without junctions, wire loads or the I/Q source impedance | not built | | pending review_trained_lane |
+| T2 the trims are found with the CTLE's offset outside the loop | not built | | pending review_trained_lane |
+| T3 the interpolator's amplitude moves its phase in the cold | not built | | pending review_trained_lane |
+| T4 READY dropped as soon as the link carried mission data | cdr_mm's `lost` reads the loop, not the pattern (fewer than 8 of 64 words voting, the integral path beyond 1/4 code a cycle, dLev under 8 codes); prbs7_check checks in TRACK, and in READY only with CTRL.prbs_mon set | logic bench, `tb/test_comet_rx_mission.py` at the tt and ss models: 10^5 bits of scrambled data, of data with runs of 64 equal bits, and with sinusoidal jitter at 1 MHz (0.12 UI), 20 MHz (0.1 UI) and 100 kHz (0.3 UI) hold READY with no loss and no relock; a dead channel is found in 134 to 198 ck125 cycles, a +-2000 ppm step in 5,507 to 22,595; the PRBS monitor flags a burst | met; jitter the loop cannot follow goes unreported (listed miss, logic_misses) and a +-2000 ppm step is found slowly (far_ppm_false_relock) |
+| T5 the lane was checked at the code of READY, not where the loop settles | training runs 1000 words past READY and takes the code used most over the next 2000 words, with the thresholds then; the lane runs there | model and lane benches print the READY and settled codes and the settled phase (datasheet) | met |
+| T6 the error-rate figure is not shown to converge | not built | | pending review_trained_lane |
 | T7 the flow's setup misses were mostly the platform's adder map | `ADDER_MAP_FILE` empty; ABC on six modules apart; every ck125 register a sum and a decision, the vote tree's second register being the loop's sixth and last budgeted cycle; the gearbox's words straight to enable flops; the ck125 reset synchroniser cleared by rstb | flow bench: setup +0.111 ns at the slow corner, hold +0.115 ns, 0 DRC violations (CI run of eb751af; row flow_setup_slack); docs/notes/flow-setup-attempts.md | met |
+| T8 the CTLE codes are not adapted by the logic | not built | | pending review_trained_lane |
+| T9 the reset test passed an output that is X through reset | every output port of comet_rx_logic checked for X and Z at every ck250 edge from the assertion of reset until 100 ck125 cycles after release | logic bench `comet_rx_logic.top_reset_defaults_and_registers`; planted fault pi_decode_no_reset (pi_decode's sign and unit registers without reset) fails it in every CI run | met |
+| T10 a stale parameter set can pass its digest | not built | | pending review_trained_lane |
 | T11 CI over its budget, and too slow for two cores | the benches made cheaper with the same figures: pi and thr's offset deck at a 10 ps largest step, esd ending at 40 ns, ctle_offset's figures outside its big plot, the offset deck at trtol 1 ending after the trims, the lane decks' equal fingers joined and 0 ppm training alone, the DAC deck solving the data path once, the flow's density, routing and four threads, bringup_seq's comparisons, jitter tolerance at two frequencies in CI | CI timed on clean clones on six and on two cores (README, Commands) | partly met: pending ci_cost, ci_two_cores |
+| T12 the second lane's package is not modelled | not built | | pending review_trained_lane |
+| T13 training_repeat blamed the environment | each training run builds from copies of rtl/ and its parameter set in its own folder and records their sha256 digests beside its codes | four runs of one tree in four folders gave the same codes, phases and digests (docs/notes/training-repeat.md); the earlier differences came from different RTL and parameter files | met |
+| V1 after READY any loss on mission traffic still ended in FAULT | once READY has been reached, a relock goes from ACQUIRE straight back to READY on cdr_mm's lock unless prbs_mon is set | logic bench: a 2 us channel drop on scrambled data relocks straight to READY (one relock, no TRACK, no data error after) at the tt and ss models; `tb/test_bringup_seq.py` sequencer_lock_lost_relocks_then_faults | met |
+| V2 a vote scaled by the word's sum costs dither and latency | sign-sign kept; jitter tolerance measured again with READY holding | `make jtol` at tt: 0.438 / 0.156 / 0.141 / 0.133 / 0.117 / 0.125 UI at 0.1 / 0.25 / 1 / 2.5 / 10 / 20 MHz | partly met: 100 and 250 kHz under their floors (jtol_floors) |
+| V3 one detector bias cannot centre the lock point at every CTLE code pair | a detector bias beside the CTLE codes (CTLE[12:8], quarters of a word sum), trained for 12/12 at -1/2 | settled phase less best-eye phase at the models: -8.3 / +4.6 / -8.3 ps at tt / ss / ff in the training scan (docs/notes/cdr-centre-bias.md); project row cdr_centre (+-20 ps) on the model bench | met for 12/12; other code pairs need their own value (T8 not built) |
+| V4 neither proposed way of zeroing the differential for the trim works as stated | not built | | pending review_trained_lane |
+| V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11) | CI timed on clean clones (README) | not met: pending ci_cost |
+| V6 a constant-envelope interpolator is impossible with these cells | not built | | pending review_trained_lane |

@@ -75,7 +75,8 @@ compares, so each wrong bit counts once.
   32 clean bits declare `locked` again (`lock_lost` stays set); after a slip, errors go on and the
   sequencer reseeds.
 - Latency: inputs are registered first (din crosses from the ck250 domain); the flags and counts
-  answer at the second ck125 edge after a word was presented.
+  answer at the second ck125 edge after a word was presented, a loss of lock at the third (the
+  window's count is registered before it is judged, for the flow's slow corner).
 
 ## pi_decode
 
@@ -147,9 +148,9 @@ random words against this equation, and the direction on a three-tap pulse respo
 
 ## cdr_mm
 
-Ports as the lead's table (docs: architecture, "Logic"): ck, rstb, en, clear, data16, err16,
-zero_e, zero_o, code_init, kp_sel, ki_sel, dlev_step_sel, dlev_init; out cdr_code, thr_e, thr_o,
-dlev, dlev_sat, vote, locked.
+Ports as the architecture's table ("Logic"): ck, rstb, en, clear, data16, err16, zero_e, zero_o,
+code_init, kp_sel, ki_sel, dlev_step_sel, dlev_init, pd_bias; out cdr_code, thr_e, thr_o, dlev, dlev_sat,
+vote, locked, lost.
 
 **Loop** (one update a word, ck125; FP = 16 fractional bits; v = +1, -1, 0 from mm_pd):
 
@@ -167,6 +168,20 @@ revision: freq settles at +-0.0996 code a cycle, and from cycle 1000 to 2000 the
 error stays within -0.20 .. +0.67 codes at +0.1 (the mirror at -0.1) and the applied code within
 -0.3 .. +0.8 codes of the data's phase: the dither is a few proportional steps of 1/8 code.
 
+**Bias** (design review T5, V3). cdr_mm votes up when the word's sum exceeds a bias b and down when it
+falls below it, so the loop settles where the sum's median is b rather than 0. pd_bias holds 4b
+(signed, -4 .. +3.75): its integer part is the threshold and its fraction is applied as one word in
+four with a threshold one higher. At CTLE 12/12 the balance at b = 0 settles early; b = -1/2 centres
+it (settled mean phase less the best-eye phase, training runs against the models):
+
+| b | tt | ss | ff |
+|---|---|---|---|
+| 0 | -57.6 ps | -47.3 ps | -16.4 ps |
+| -1/2 | -8.3 ps | +4.6 ps | -8.3 ps |
+| -3/4 | +9.8 ps | +16.5 ps | -4.9 ps |
+| -1 | +18.2 ps | +22.2 ps | -0.6 ps |
+| -2 | +30.0 ps | +31.7 ps | +5.7 ps |
+
 **Latency.** The word is registered at the ck125 edge that takes it from the gearbox (with mm_pd's
 pair votes, mm_pd_pairs, made ahead of that register); the next edge registers the adder tree's four
 partial sums, the next the vote itself; the edge after that updates phase and cdr_code; pi_decode
@@ -181,21 +196,44 @@ saturation (docs/notes/rtl-timing-restructure.md).
 0 lower it. It has 8 fractional bits and is held within 0 .. 127 + 255/256 codes, never wrapping.
 thr_e = zero_e - dLev and thr_o = zero_o - dLev (integer part), saturated at 0: a higher dLev is a
 lower threshold code, which trips at a higher input level. dlev_sat, sticky until clear, is set
-while the loop runs (en = 1) if a threshold saturates or dLev is held at its top. Thresholds are
+while the loop runs (en = 1) if a threshold saturates or dLev's integer part reaches 127. Thresholds are
 registered from the dLev of the previous word. dLev's tree registers its partial sums like the
 vote's, so dLev moves one cycle after the phase for the same word. R4's test: `cdr_dlev_saturates_never_wraps`.
 
 **Lock detector.** Over blocks of 64 words (while en = 1), `locked` is set at the end of a block in
 which at least 16 words voted, the phase votes balance (|ups - downs| <= 16), so do dLev's moves
-(|ups - downs| <= 16), and the integral path is within 1/4 code a cycle (about 490 ppm: a phase
-rotating at +-2000 ppm is not a lock, docs/notes/rtl-far-ppm-false-lock.md); it is cleared at the
-end of a block that fails. A dead channel (no votes), a loop
-still slewing (a constant vote) and a dLev still ramping from the zero codes (when the phase votes
-carry no information and balance by chance) are never locked
-(docs/notes/rtl-cdr-lock-during-dlev-ramp.md).
+(|ups - downs| <= 16), and the integral path is within 1/4 code a cycle (about 490 ppm,
+docs/notes/rtl-far-ppm-false-lock.md); it is cleared at the end of a block that fails. A dead
+channel (no votes), a loop still slewing (a constant vote) and a dLev still ramping from the zero
+codes (when the phase votes carry no information and balance by chance) are never locked
+(docs/notes/rtl-cdr-lock-during-dlev-ramp.md). A phase slipping through the UI at +-2000 ppm
+balances its votes too: it is declared locked until the integral path runs past its bound, some
+5,500 to 22,600 cycles later (docs/notes/rtl-lock-loss-mission.md).
 
-**clear** (priority over en): phase to code_init, freq 0, dLev to dlev_init, dlev_sat and the lock
-detector cleared. `vote` is the registered vote of the last word, for tests and R2.
+The balance serves acquisition only: a loop that follows sinusoidal jitter votes one way for much of
+each half period, and its blocks fail while the data are clean (docs/notes/rtl-lock-loss-under-sj.md).
+
+**Loss of lock** (`lost`, design review T4), for a lane already locked, reads nothing of the data
+pattern. At the end of each block it is set when any of these holds, and cleared when none does:
+
+| sign | limit | what it catches |
+|---|---|---|
+| words that voted | fewer than 8 of 64 | no transitions reach the detector |
+| integral path | beyond 1/4 code a cycle either way | a phase rotating (the +-200 ppm held and the jitter curve's steepest slope, 188 ppm, take at most 0.2) |
+| dLev | under 8 codes | the eye collapsed: a dead channel |
+
+Against the tt and ss models (logic bench, mission tests), a dead channel is found 134 to 198
+ck125 cycles after it drops. A step to +-2000 ppm takes 5,507 to 22,595 cycles, the time the
+integral path needs to creep to its bound while the phase slips through the UI and the votes nearly
+balance. In that state the vote-balance lock can also be declared again, so a relock at such a step
+is a false one until the bound is reached once more. Scrambled data, runs of 64 equal bits and
+sinusoidal jitter the loop follows (1 MHz at 0.12 UI, 20 MHz at 0.1 UI, 100 kHz at 0.3 UI) never set
+it over 10^5 bits. A loop that slews behind jitter it cannot follow (1.2 UI at 100 kHz) is not
+found: the three signs stay in range while 1.2 to 1.4 % of the bits are wrong (a listed miss of the
+logic bench).
+
+**clear** (priority over en): phase to code_init, freq 0, dLev to dlev_init, dlev_sat, the lock
+detector and `lost` cleared. `vote` is the registered vote of the last word, for tests and R2.
 
 ## offset_cal
 
@@ -237,7 +275,9 @@ a calibration that is running. At the last step cal and busy fall and done rises
 | lock_hold | in | 4 | ACQUIRE: cdr_mm locked held 64 x lock_hold cycles |
 | cal_done, cal_rail | in | 1 | offset_cal's done and rail_flag |
 | cdr_locked, dlev_sat | in | 1 | cdr_mm |
+| cdr_lost | in | 1 | cdr_mm's loss of lock |
 | prbs_locked, prbs_lock_lost | in | 1 | prbs7_check |
+| prbs_mon | in | 1 | regs: PRBS checking in READY |
 | state | out | 3 | 0 RESET, 1 SETTLE, 2 CAL, 3 ACQUIRE, 4 TRACK, 5 READY, 6 FAULT |
 | cal_start, cdr_clear, prbs_seed | out | 1 | one-cycle pulses, in the first cycle of CAL, ACQUIRE, TRACK |
 | cdr_en | out | 1 | ACQUIRE, TRACK, READY |
@@ -256,12 +296,18 @@ cycle. Every step but SETTLE ends by its event or its time-out:
 | CAL | 64 x to_cal cycles (default 1024) | FAULT 1 |
 | ACQUIRE | cdr_mm locked for 64 x lock_hold cycles without a break (default 256) | TRACK |
 | ACQUIRE | 64 x to_acq cycles (default 65536) | FAULT 3 |
+| ACQUIRE | the same, once READY has been reached (since RESET or recal) and prbs_mon is 0 | READY |
 | TRACK | prbs7_check locked and no lock_lost for 64 cycles (1024 bits) | READY |
 | TRACK | 64 x to_track cycles (default 4096) | FAULT 4 |
 | ACQUIRE, TRACK, READY | dlev_sat | FAULT 5 |
-| TRACK, READY | loss of lock, judged on the data: prbs7_check's lock_lost (cdr_mm's vote-balance detector serves ACQUIRE only: a loop following sinusoidal jitter fails its blocks while the data are clean, docs/notes/rtl-lock-loss-under-sj.md; a loss detector for traffic that is not PRBS7 is not built) | ACQUIRE (cdr cleared, PRBS reseeded in TRACK) while relocks < relock_max, else FAULT 6 |
+| TRACK | loss of lock: cdr_mm's lost, or prbs7_check's lock_lost | ACQUIRE while relocks < relock_max, else FAULT 6 |
+| READY | loss of lock: cdr_mm's lost, or prbs7_check's lock_lost with prbs_mon set | ACQUIRE while relocks < relock_max, else FAULT 6 |
 | CAL .. FAULT | recal request | CAL (relocks and the cause cleared) |
 | any | restart request | RESET |
+
+TRACK is training: the far end sends PRBS7 the first time. In READY the lane carries any traffic, so
+a relock returns from ACQUIRE straight to READY on cdr_mm's lock; only with prbs_mon set (the far
+end known to send PRBS7) does it go through TRACK again. A recal or restart clears that memory.
 
 Fault causes: 0 none, 1 calibration time-out, 2 calibration out of range (offset_cal's rail_flag),
 3 no CDR lock, 4 no PRBS lock, 5 dLev saturated, 6 lock lost too often. FAULT is left only by a
@@ -280,8 +326,8 @@ pwrite = 1); pready is always 1; prdata is the addressed register while psel = 1
 
 | addr | name | bits (reset) |
 |---|---|---|
-| 0 | CTRL | 0 ovr_pi_en, 1 ovr_trim_en, 2 ovr_thr_en, 3 ovr_cal_en, 4 ovr_cal (cal's value when overridden), 5 prbs_order (all 0); 8 recal, 9 restart: write 1 for a one-cycle request, read 0 |
-| 1 | CTLE | 3:0 ctle1_code (12), 7:4 ctle2_code (12): `CTLE1_INIT`, `CTLE2_INIT` in regs.sv, the same at every corner (docs/notes/ctle-default-codes-h0.md) |
+| 0 | CTRL | 0 ovr_pi_en, 1 ovr_trim_en, 2 ovr_thr_en, 3 ovr_cal_en, 4 ovr_cal (cal's value when overridden), 5 prbs_order, 6 prbs_mon (all 0); 8 recal, 9 restart: write 1 for a one-cycle request, read 0 |
+| 1 | CTLE | 3:0 ctle1_code (12), 7:4 ctle2_code (12), 12:8 pd_bias (-2: -1/2), cdr_mm's detector bias for this code pair, signed, in quarters of a word sum: `CTLE1_INIT`, `CTLE2_INIT`, `PD_BIAS_INIT` in regs.sv, the same at every corner (docs/notes/ctle-default-codes-h0.md, docs/notes/cdr-centre-bias.md) |
 | 2 | PI | 5:0 override code (0), 13:8 code_init, cdr_mm's start code (0) |
 | 3 | TRIM | 5:0 trim_e override (32), 13:8 trim_o override (32) |
 | 4 | THR | 6:0 thr_e override (64), 14:8 thr_o override (64) |
@@ -307,15 +353,28 @@ Ports as the lead's table. Inside: rstb's release is synchronised to ck250 (two 
 gearbox and its clkdiv2, so ck125 is low in reset) and then to ck125 (two flops, cleared by rstb
 itself; they see no ck125 edge before the gearbox leaves reset; everything else).
 Codes out, overrides first: trim = TRIM register or offset_cal's; thr = THR register, else offset_cal's
-zero codes while calibrating (state CAL or offset_cal busy), else cdr_mm's thresholds; cal = CTRL's
+zero codes while calibrating (state CAL or offset_cal busy, registered: a cycle late at both ends), else cdr_mm's thresholds; cal = CTRL's
 ovr_cal or offset_cal's; the interpolator code is pi_decode's (override or cdr_mm's, slewed).
-prbs7_check takes every word (en = 1) with the order bit from CTRL.
+prbs7_check takes every word (en = 1) with the order bit from CTRL. The sequencer reads its flags in
+TRACK, and in READY only with CTRL.prbs_mon set; on mission traffic its flags and counts describe
+whatever the far end sends. Setting prbs_mon reseeds it, so its counts start from the lock it then
+declares (two clean words later). The sequencer sees prbs_mon three cycles after the write, once the
+reseed has cleared a lock_lost left from mission traffic.
 
 Lint: Verilator copies the top's ports into its top scope, so its `w` port (fixed by the interface)
 makes every function argument named `w` below it a VARHIDDEN warning (prbs7_check's and offset_cal's
 word arguments). `tb/run_logic.py` waives that one name for this top only; renaming those arguments
 would let the waiver go.
 
-`tb/test_comet_rx_logic.py`: reset and defaults, register access, overrides, a bring-up with
+`tb/test_comet_rx_logic.py`: every output port free of X and Z at every ck250 edge from the
+assertion of reset until 100 ck125 cycles after its release, then defaults, register access, overrides, a bring-up with
 offset_cal against crude slicers ending in FAULT 3 on a dead channel, and a whole bring-up to READY
 on a toy lane (triangular pulse, not the project's link model).
+
+`tb/test_comet_rx_mission.py` (at the tt and ss models): READY on PRBS7, then 10^5 bits of
+scrambled data, of data with runs of up to 64 equal bits, and of scrambled data with sinusoidal
+jitter, each holding READY with no loss reported and no relock; a 2 us channel drop relocking
+straight back to READY; a dead channel ending in FAULT 3; steps to +-2000 ppm ending in FAULT 6
+(relock_max 0); and
+the PRBS monitor flagging a burst of errors. The mission tests state their counts: a dead channel
+is found within 1,024 ck125 cycles and a +-2000 ppm step within 32,768.

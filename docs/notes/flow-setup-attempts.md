@@ -76,3 +76,21 @@ paths at the slow corner are u_seq/state -> thr_o (an output through the top's t
 The flow's setup repair stays bounded (worst 5 % of endpoints, 300 moves, no last gasp). Attempt 7
 asked the repair for 0.3 ns of margin: it gained 0.01 ns for 9 more CPU-minutes, so the margin
 stays 0.05 ns. The same three paths lead there (thr_e, thr_o, lock_lost, at +0.11 to +0.13 ns).
+
+**Attempts 9 to 13 (the loop's loss detector and detector bias).** The new cdr_mm (loss of lock,
+detector bias) and the PRBS monitor moved the slow corner's worst paths each time the placement
+changed, although none of the old paths grew:
+
+| attempt | change | worst setup, slow corner |
+|---|---|---|
+| 9 | loss detector, bias compared at the vote, prbs7_check's enable gated | -0.641 ns, u_cdr/dlev_sat (dLev's carry chain into the flag) |
+| 10 | dlev_sat from the thresholds' signs and dLev's integer part at 127; cdr_code as phase_h's top bits (one register, not two); dLev's vote decoded before its register | -0.048 ns, u_prbs/locked |
+| 11 | prbs7_check's enable tied to 1 again | -0.164 ns, u_prbs/lock_lost |
+| 12 | prbs7_check's locked and lock_lost as equations with register-only qualifiers; the top's `calibrating` registered | -0.038 ns, u_cdr/kp_term (the vote's compare with the bias) |
+| 13 | the bias subtracted from the first partial sum a cycle ahead, so that the vote is a sign again | -0.252 ns, u_prbs/lock_lost |
+| 14 | prbs7_check judges a loss of lock an edge after the window's last word, on the four words' registered counts | +0.149 ns, the gearbox's port paths; hold +0.124 ns, 0 DRC |
+
+Each path that failed had met by 0.1 to 0.2 ns before. The margin short of +0.3 ns leaves the slow
+corner to placement noise of that size. Attempt 14 (flow bench alone, four threads, 38 CPU-minutes)
+meets setup at both corners; its worst paths are the gearbox's port paths, which the logic does not
+reach, and the next are the register port's read paths (+0.31 ns).

@@ -1,0 +1,30 @@
+# CDR settled phase off the best eye
+
+## What was seen
+
+We ran the training against the models at CTLE 12/12 and let the loop settle for 1000 words after
+READY. Over the next 2000 words its mean sampling phase, less the best-eye phase, was -57.6 ps at
+tt, -47.3 ps at ss and -16.4 ps at ff. The Mueller-Muller balance h(+1) = h(-1) falls early on this
+pulse. One code of dither around that point is 15.6 ps, so the dithered phase is not where the
+eye is largest.
+
+## Fix
+
+cdr_mm now compares each word's vote sum with a bias b instead of zero, so the loop settles where
+the sum's median is b. The bias is a register field beside the CTLE codes (CTLE[12:8], quarters of
+a sum). Its fraction is applied as one word in four with a threshold one higher. The reset value,
+-1/2, comes from the scan below. Each run brought the lane up on PRBS7 at 0 ppm, waited 1000 words
+after READY, then measured 2000 words, with seed 11.
+
+| attempt | b | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | 0 | -57.6 ps | -47.3 ps | -16.4 ps |
+| 2 | -2 | +30.0 ps | +31.7 ps | +5.7 ps |
+| 3 | -1 | +18.2 ps | +22.2 ps | -0.6 ps |
+| 4 | -3/4 | +9.8 ps | +16.5 ps | -4.9 ps |
+| 5 | -1/2 | -8.3 ps | +4.6 ps | -8.3 ps |
+
+At b = -1/2 the model's error-rate estimate over the visited phases rose from 21 to 90 decades at
+tt. It was 53 decades at ss before and 211 after, and 46 at ff before and 64 after. There were no
+data errors. The bias is right for 12/12 only: another code pair needs its own value. The model
+bench's `cdr_settled_minus_best_ps` is the row `cdr_centre` at every corner.
