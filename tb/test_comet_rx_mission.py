@@ -187,9 +187,9 @@ async def mission_long_runs_hold_ready(dut):
 
 
 # The jitter curve: 1.5 UI below 80 kHz, 20 dB a decade down to 0.1 UI from 1.2 MHz. At 1 MHz and
-# 20 MHz the loop follows about what the curve asks; at 100 kHz it follows 0.44 UI of the curve's
-# 1.2 UI (tb/misses, jitter tolerance), so that case runs at 0.3 UI, and a second case at 1.2 UI shows
-# that a loop which cannot follow is found to have lost lock.
+# 20 MHz the loop follows about what the curve asks; at 100 kHz it follows 0.31 UI of the curve's
+# 1.2 UI (tb/misses, jitter tolerance), so that case runs at 0.3 UI. A second case at 1.2 UI asks that
+# a loop which cannot follow be found to have lost lock; it is a listed miss (tb/misses).
 def curve_ui(hz):
     return max(0.1, min(1.5, 1.5 * 80e3 / hz))
 

@@ -43,32 +43,34 @@ most over 2000 words). The full table, block by block, is in
 | row | figure (tt / ss / ff) | limit | run | state |
 |---|---|---|---|---|
 | PRBS7 through the 14 dB channel, logic's codes | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met |
-| eye height at the data-slicer input | 266 / **302** / 216 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
-| model against transistors on eye height | 2.9 / 2.5 / 2.7 % | <= 20 % | lane bench (model and transistors) | met |
-| error rate at +-200 ppm, -log10 | **20.3** / 29.1 / 44.9 | >= 12 | model bench (model) | met |
-| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 1.15 pJ at tt (flow bench, typical Liberty): 7.8 pJ together |
+| eye height at the data-slicer input | 264 / **301** / 215 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
+| model against transistors on eye height | 1.5 / 0.6 / 4.0 % | <= 20 % | lane bench (model and transistors) | met |
+| error rate at +-200 ppm, -log10 | 61.4 / 131.7 / **48.2** | >= 12 | model bench (model) | met |
+| CDR's settled mean phase less the best-eye phase | -7.9 / +5.5 / -6.9 ps | +-20 ps (project row cdr_centre) | model bench (model; detector bias -1/2) | met |
+| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 1.12 pJ at tt (flow bench, typical Liberty): 7.8 pJ together |
 | residual data-slicer offset with the logic's trims, worst of two, 5 seeds | 9.6 / 8.0 / **10.2** mV | <= 12 | offset bench (offset_cal through d_cosim) | met |
 | untrimmed data-slicer offset, 5 seeds (reported) | up to 44.7 / 43.2 / 46.3 mV | | offset bench | reported |
 | on-die capacitance at each pad | 101.0 / **106.8** / 94.9 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
 | differential return loss, 10 MHz to 1 GHz | 29.8 / 21.6 / **20.3** dB | >= 12, extracted | pad bench, front end extracted | met |
 | CTLE boost at 1 GHz, code 15 | 17.6 dB at ss | >= 12 at ss | ctle bench | met |
 | interpolator largest / smallest step | 21.8 / 11.4 ps at ss | <= 30 / >= 0 at ss | pi bench | met |
-| logic tests | 108 run, 0 failed, 3 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter tolerance at 100 kHz and 1 MHz, calibration at ss one code off) on the pending list |
-| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **+0.111** ns; 0.115 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | met (docs/notes/flow-setup-attempts.md) |
+| logic tests | 131 run, 0 failed, 4 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter tolerance at 100 kHz, calibration at ss one code off, SJ the loop cannot follow not reported at tt and ss) on the pending list |
+| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **+0.149** ns; 0.124 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | met (docs/notes/flow-setup-attempts.md) |
 | HBM peak at the pad, 1 and 2 kV, both polarities (reported) | 101.9 / 104.6 / 99.4 V | no rating claimed | esd bench (clamps' schematics, series resistance from the drawing) | reported; upper-bound well terms (pending esd_hbm_series_bound) |
 | leakage of both pads' clamps and the rail clamp at 125 C (reported) | 7.3 / 5.8 / 10.5 nA | (F6: rail clamp < 10 nA: 4.9 / 3.9 / 6.8) | esd bench at 125 C | reported |
 | front-end area (reported) | 20415 um2 | | signoff/frontend.toml, drawn | reported |
 
 The project's own rows in the same run: the threshold DAC's span +-316 / +-326 / +-287 mV (260 to 350)
 and its headroom over h0 + 4 sigma 16.1 / **10.4** / 21.4 codes (at least 8, thr bench); dLev's headroom
-at READY 31 / **26** / 38 codes (at least 8, model); the CTLE's offset, 3 sigma of 64 copies, at most
+at READY 31 / **24** / 37 codes (at least 8, model); the CTLE's offset, 3 sigma of 64 copies, at most
 15.2 mV (at most 20); the interpolator under five mismatch seeds at ss, 23.5 / 10.6 ps largest /
 smallest step; the slicer's cal reference 17.5 / 16.7 / 18.9 mV from the input common mode (at most
 25) with 0.017 mV of data at the gates at worst (at most 1). Missed, and on the pending list: the main
 cursor h0 is 210 mV at ss at the register defaults, over design review R4's 200 mV budget (13/13
 met it but over-equalised the pulse, so the CDR locked 75 ps early and the model's error rate fell
-under 12 decades at ff: docs/notes/ctle-default-codes-h0.md); the lane's own phase-detector votes
-read 2.36 and 3.25 codes from the model's curve at tt and ss (at most 2; 12 words; 0.38 at ff). The drawn front end's wiring is
+under 12 decades at ff: docs/notes/ctle-default-codes-h0.md); the lane's own phase-detector votes,
+at the settled code, read 2.98 codes from the model's curve at ss (at most 2; 12 words; 1.60 at tt and
+1.38 at ff). The drawn front end's wiring is
 30.7 fF a pad, over the architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds. The sign-off verdict of this
 revision is SIGNOFF OPEN: everything that fails is on the pending list.
 
@@ -114,14 +116,14 @@ outside CI; docs/crosstalk.md); `make robust` the robustness cases; `make flow` 
 (the logic through OpenROAD-flow-scripts, as the sign-off runs it) and the routed block's plot. `make
 lane-behavioural` runs the lane on the behavioural views (not run since the training was added).
 The lane bench at one corner takes 15 to 28 minutes of wall time in CI. CI on a clean clone of
-eb751af passed (exit 0, SIGNOFF OPEN with both open rows on the pending list, the front end SIGNOFF
-PASS) in 36.3 minutes on six of this machine's cores (taskset 2-7, while other runs held cores 0 and
-1) and 183 CPU-minutes: inside the architecture's 200 CPU-minutes, over the 150 and the 30 minutes it
-aims at (pending ci_cost). The critical path is the lane bench at ff (28 minutes of one thread) and
-the flow bench, which the sign-off starts after the corner benches (16 minutes in). On two cores
-(taskset -c 0,1, clean clone of 765d74a, which differs from eb751af by a slower logic bench and a
-pending row) CI ran 98.6 minutes and 190 CPU-minutes and exited 2, failing only on that pending row
-(flow_setup_slack, met in that run); the two-core time of eb751af itself was not measured.
+589267a passed (exit 0, SIGNOFF OPEN with both open rows on the pending list, the front end SIGNOFF
+PASS) in 41.3 minutes on seven of this machine's cores (taskset 1-7, while a jitter-tolerance run and a
+lane run held core 0 part of the time) and 222 CPU-minutes: over the architecture's 200 CPU-minutes
+and the 150 and 30 minutes it aims at (pending ci_cost). The logic bench grew by its mission tests
+(about 20 CPU-minutes alone, 10 before) and the training by its settling window. The critical path
+is the lane bench at ff (28 minutes of one thread) and the flow bench, which the sign-off starts after
+the corner benches. The two-core time of this revision was not measured; a clean clone of 765d74a
+took 98.6 minutes and 190 CPU-minutes there.
 
 ## Where things are
 

@@ -20,22 +20,27 @@ with series resistances from the drawn geometry. "Lane" and "model" are the two 
 ## Training: the logic against the corner's model (model bench; model built from schematic runs)
 
 The RTL itself (`rtl/comet_rx_logic.sv` under Icarus and cocotb) brought up against the model to READY
-at 0 ppm; its applied codes are the corner's codes. CTLE codes are the register defaults 12/12 at every
-corner (a part does not know its corner).
+at 0 ppm, then run 1000 ck125 words more to let the loop settle; over the next 2000 words the code it
+used most and the thresholds then are the corner's codes. CTLE codes are the register defaults 12/12 at
+every corner (a part does not know its corner), with the detector bias trained for them (-1/2). Each
+run records the sha256 digests of rtl/ and of its parameter set beside its codes (codes.json in the
+bench's folder). Figures of the CI run of this revision:
 
 | figure | tt | ss | ff | limit / budget | source |
 |---|---|---|---|---|---|
-| codes at READY: interpolator, trims (even, odd), thresholds (even, odd) | 9; 31, 31; 31, 31 | 9; 31, 31; 26, 26 | 13; 30, 31; 38, 38 | | model |
-| error slicers' zero codes (even = odd), dLev in codes / mV | 63; 32 / 169 mV | 64; 38 / 203 mV | 64; 26 / 122 mV | | model |
-| dLev's headroom: threshold codes left at READY | 31 | **26** | 38 | >= 8 (project row dlev_headroom, R4, P1) | model |
-| ck125 cycles from reset to READY (SETTLE shortened to 32 by register) | 695 | 759 | 695 | | model |
+| interpolator code at READY / settled (share of the window) | 12 / 11 (44 %) | 11 / 10 (63 %) | 14 / 14 (52 %) | | model |
+| settled codes: trims (even, odd); thresholds (even, odd) | 31, 31; 31, 31 | 31, 31; 24, 24 | 30, 31; 37, 37 | | model |
+| error slicers' zero codes (even = odd), dLev in codes / mV | 63; 32 / 169 mV | 64; 40 / 214 mV | 63; 26 / 123 mV | | model |
+| dLev's headroom: threshold codes left at READY | 31 | **24** | 37 | >= 8 (project row dlev_headroom, R4, P1) | model |
+| ck125 cycles from reset to READY (SETTLE shortened to 32 by register) | 695 | 759 | 823 | | model |
 | main cursor h0 at the best phase | 171 mV | 208 mV | 128 mV | 110 to 200 mV (R4): **over at ss** | model (pulse from the extracted front end and schematic CTLEs) |
-| CDR's phase less the best-eye phase (F2) | -37 ps | -12 ps | -15 ps | | model |
-| worst-case eye at the best phase / at the CDR's | 260 / 221 mV | 288 / 275 mV | 204 / 202 mV | | model |
-| codes visited after READY at 0 ppm (dither), largest step from the READY code | 5, 3 | 4, 3 | 3, 1 | (R7) | model |
-| error rate at +200 / -200 ppm, -log10, 2 x 10^5 bits each | 20.4 / 20.3 | 29.6 / 29.1 | 44.9 / 45.0 | >= 12 (model_ber) | model |
+| settled mean phase less the best-eye phase, rms of the visited phase | -7.9 ps, 11.0 ps | +5.5 ps, 8.3 ps | -6.9 ps, 7.6 ps | +-20 ps (project row cdr_centre, T5, V3) | model |
+| the same at READY (the READY code's clock table) | +3.7 ps | +14.1 ps | -0.9 ps | | model |
+| worst-case eye at the best phase / at the settled code | 260 / 253 mV | 288 / 287 mV | 204 / 204 mV | | model |
+| codes visited in the window (dither), largest step from the settled code | 5, 2 | 4, 2 | 4, 2 | (R7) | model |
+| error rate at +200 / -200 ppm, -log10, 2 x 10^5 bits each | 72.4 / 61.4 | 131.7 / 135.3 | 54.5 / 48.2 | >= 12 (model_ber) | model |
 | slips and data errors in those runs | 0 / 0 | 0 / 0 | 0 / 0 | | model |
-| phase spread at +200 ppm (rms) | 10.2 ps | 10.8 ps | 9.0 ps | | model |
+| phase spread at +200 ppm (rms) | 11.8 ps | 11.4 ps | 8.7 ps | | model |
 | clock table, 64 codes: largest / smallest step; anchor to the whole lane | 21.1 / 10.2 ps; 7.0 ps | 22.0 / 8.6 ps; 6.2 ps | 20.1 / 11.3 ps; 6.8 ps | (F4) | schematic |
 
 The error-rate figure takes the phases the CDR visited, 0.02 UI rms random jitter, 2 mV rms noise and,
@@ -48,26 +53,27 @@ worse direction. The model's bathtub at ss and the training trace at tt (`make t
 
 The lane bench trains at 0 ppm against the corner's committed parameter set (comet/params, made by the
 same decks from the same netlists; its digest is checked), where the model bench measures the set
-again; the two benches' READY codes can differ by a code (pending training_repeat), and in this run
-they agree at every corner but ff's thresholds (37 in the lane bench, 38 in the model bench). The
-lane bench's decks join the extracted front end's equal parallel fingers into one instance each
-(exact without mismatch; docs/notes/lane-bench-fingers-merged.md).
+again, so the two benches' settled codes can differ slightly: in the CI run of this revision they
+agree but for tt's thresholds (30 in the lane bench, 31 in the model bench). The lane runs at the
+settled code and thresholds. The lane bench's decks join the extracted front end's equal parallel
+fingers into one instance each (exact without mismatch; docs/notes/lane-bench-fingers-merged.md).
 
 | figure | tt | ss | ff | limit / budget |
 |---|---|---|---|---|
-| codes the lane ran with: interpolator; trims; thresholds | 9; 31, 31; 31, 31 | 9; 31, 31; 26, 26 | 13; 30, 31; 37, 37 | |
+| codes the lane ran with (settled): interpolator; trims; thresholds | 11; 31, 31; 30, 30 | 10; 31, 31; 24, 24 | 14; 30, 31; 37, 37 |  |
+| interpolator code at READY in the same training | 12 | 12 | 13 |  |
 | PRBS7 errors / bits compared by the RTL checker | 0 / 192 | 0 / 192 | 0 / 192 | 0 errors, >= 127 bits |
 | bit order from the known pattern | right | right | right | (R1) |
-| eye height at the data-slicer input, at the CDR's code (front end extracted) | 266 mVppd | 302 mVppd | 216 mVppd | >= 80 at ss, extracted |
-| the model's eye at the same phases, bits and codes | 258 mVppd | 295 mVppd | 221 mVppd | |
-| model against transistors | 2.9 % | 2.5 % | 2.7 % | <= 20 % (eye_agreement) |
-| the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | **2.36** | **3.25** | 0.38 | <= 2 (project row r2_vote_codes, P2): **missed at tt and ss** |
-| worst hand-off window at the block pins (setup or hold) | 293 ps | 235 ps | 348 ps | >= 150 ps (budget, R1) |
-| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 358 / 353 ps | 426 / 419 ps | 355 / 351 ps | (R2) |
+| eye height at the data-slicer input, at the settled code (front end extracted) | 264 mVppd | 301 mVppd | 215 mVppd | >= 80 at ss, extracted |
+| the model's eye at the same phases, bits and codes | 268 mVppd | 299 mVppd | 224 mVppd |  |
+| model against transistors | 1.5 % | 0.6 % | 4.0 % | <= 20 % (eye_agreement) |
+| the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | 1.60 | **2.98** | 1.38 | <= 2 (project row r2_vote_codes, P2) |
+| worst hand-off window at the block pins (setup or hold) | 301 ps | 233 ps | 348 ps | >= 150 ps (budget, R1) |
+| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 386 / 381 ps | 440 / 433 ps | 368 / 365 ps | (R2) |
 | coupling caps' initial differential voltage | 0 mV | 0 mV | 0 mV | < 1 mV (R5) |
 | supply power, references included | 13.4 mW | 11.5 mW | 15.9 mW | 30 mW (stretch) |
 | energy per bit | 6.7 pJ | 5.8 pJ | 8.0 pJ | <= 15 pJ at tt (stretch) |
-| the logic's energy per bit, apart (flow bench: typical Liberty, routed parasitics) | 1.15 pJ | | | |
+| the logic's energy per bit, apart (flow bench: typical Liberty, routed parasitics) | 1.12 pJ | | | |
 | lane and logic together | 7.8 pJ | | | <= 15 pJ at tt (stretch) |
 
 The hand-off windows are between the clock edge at the receiving block's pin and the nearest change of
@@ -123,22 +129,38 @@ response matches the FFT of the `.ac` S21 within 0.05 % of the peak (`tests/test
 ## Logic (logic bench: cocotb under Icarus, Verilator lint, Yosys synthesis)
 
 Modules: gearbox_2to1, prbs7_check, offset_cal, mm_pd (with mm_pd_pairs and mm_pd_sum), cdr_mm,
-pi_decode, bringup_seq, regs and the top comet_rx_logic. The bench runs unit tests of each, the top
-against the link model at the committed tt, ss and ff parameter sets (bring-up, calibration, CDR lock
-from 8 start codes, ±200 ppm over 2 x 10^5 bits, a dead channel, a stuck slicer, ±2000 ppm, an
-override jump in READY, a recalibration request), jitter tolerance at tt at 100 kHz and 1 MHz, and
-lint and synthesis of every module as a top: 108 tests, 0 failed, 3 listed misses (603 CPU-s when run
-alone on one core). Listed misses (`tb/misses`): jitter tolerance at
-100 kHz and 1 MHz, and calibration at ss one code off (4.00 mV against a 3.83 mV trim step). Every
-ck125 register takes at most a sum and a decision, so the CDR loop takes six ck125 cycles from the
-captured word to the interpolator code, the architecture's whole budget (rtl/README.md).
+pi_decode, bringup_seq, regs and the top comet_rx_logic. The bench runs unit tests of each, the reset
+test (every output port free of X and Z at every ck250 edge from reset until 100 ck125 cycles after
+release), the top against the link model at the committed tt, ss and ff parameter sets (bring-up,
+calibration, CDR lock from 8 start codes, ±200 ppm over 2 x 10^5 bits, a dead channel, a stuck slicer,
+±2000 ppm, an override jump in READY, a recalibration request), the mission tests at the tt and ss sets,
+jitter tolerance at tt at 100 kHz and 1 MHz, and lint and synthesis of every module as a top: 131 tests,
+0 failed, 4 listed misses (about 1,120 CPU-s alone on one core). Listed misses (`tb/misses`): jitter
+tolerance at 100 kHz, calibration at ss one code off (4.00 mV against a 3.83 mV trim step), and SJ the
+loop cannot follow (1.2 UI at 100 kHz) going unreported at tt and ss. Every ck125 register takes at
+most a sum and a decision, so the CDR loop takes six ck125 cycles from the captured word to the
+interpolator code, the architecture's whole budget (rtl/README.md).
+
+Mission traffic (logic bench, tt and ss models; READY reached on PRBS7, then the far end's data
+changes):
+
+| case | tt | ss | expected |
+|---|---|---|---|
+| 10^5 bits scrambled; runs of up to 64 equal bits | READY held, 0 errors | READY held, 0 errors | no loss, no relock |
+| 10^5 bits scrambled with SJ: 1 MHz 0.12 UI, 20 MHz 0.1 UI, 100 kHz 0.3 UI | READY held, 0 errors | READY held, 0 errors | no loss, no relock |
+| SJ 1.2 UI at 100 kHz (beyond what the loop follows) | 1,432 errors, no loss reported | 1,333 errors, no loss reported | a loss (listed miss) |
+| channel dead for 2 us, then back | found in 134 cycles; ACQUIRE, READY; 0 errors after | found in 198 cycles; the same | one relock, no TRACK |
+| channel dead for good | found in 134 cycles; FAULT 3 | found in 198 cycles; FAULT 3 | within 1,024 cycles |
+| step to +2000 / -2000 ppm (relock_max 0) | found in 15,235 / 5,507 cycles; FAULT 6 | 22,595 / 8,579 cycles; FAULT 6 | within 32,768 cycles |
+| PRBS monitor on, burst of errors | lock_lost; ACQUIRE, TRACK, READY | the same | one relock |
 
 Jitter tolerance at tt (RTL CDR against the tt model, sinusoidal jitter on the Tx edges, amplitude where
-the estimated error rate reaches 1e-12; `make jtol` on this revision's RTL, committed tt set): 0.312 UI
-at 100 kHz, 0.125 UI at 250 kHz and 1 MHz, 0.102 UI at 2.5 MHz, 0.094 UI at 10 and 20 MHz, under the
-floors the tests assert at all six frequencies (pending jtol_floors). The sixth cycle of loop latency
-moved only 2.5 MHz (0.109 UI before it). The plot is `make trainplots` of this revision (the JSON of
-`make jtol`); the training trace and the ss bathtub above come from the same run.
+the estimated error rate reaches 1e-12 with READY held and no data error; `make jtol` on this
+revision's RTL, committed tt set): 0.312 UI at 100 kHz, 0.188 UI at 250 kHz, 0.141 UI at 1 MHz,
+0.125 UI at 2.5 MHz, 0.117 UI at 10 MHz and 0.125 UI at 20 MHz. From 1 MHz up the tests' floors and the
+architecture's curve are met; 100 and 250 kHz are under both (pending jtol_floors). The detector bias
+(settled phase 8 ps early instead of 58 ps) brought 1 MHz over its floor. The plot is of the JSON of
+that `make jtol` run.
 
 ![jitter tolerance](plots/jitter_tolerance.png)
 
@@ -213,15 +235,19 @@ flow's SPEF, one corner loaded at a time):
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **+0.111** / +0.604 ns | >= 0 |
-| worst hold slack (slow / fast) | +0.310 / +0.115 ns | >= 0 |
+| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **+0.149** / +0.611 ns | >= 0 |
+| worst hold slack (slow / fast) | +0.304 / +0.124 ns | >= 0 |
 | detailed router's violations | 0 | 0 |
-| die / core area; cells routed (synthesised) | 135 634 / 133 290 um2; 5 922 (5 579) | |
-| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 2.30 mW | |
-| the logic's energy per bit at 2 Gb/s | 1.15 pJ | (the lane's: 6.7 pJ at tt; together 7.8 pJ, stretch limit 15) |
-| run time in that CI run (four threads, beside the corner benches) | 16.7 min wall, 36.5 CPU-minutes | |
+| die / core area; cells routed (synthesised) | 133 229 / 130 145 um2; 5 820 (5 436) | |
+| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 2.24 mW | |
+| the logic's energy per bit at 2 Gb/s | 1.12 pJ | (the lane's: 6.7 pJ at tt; together 7.8 pJ, stretch limit 15) |
+| run time in that CI run (four threads, beside the corner benches) | 18.2 min wall, 44.4 CPU-minutes | |
 
-Setup at the slow corner took eight recorded runs (docs/notes/flow-setup-attempts.md): -34.0, -4.33
+With the loss detector, the detector bias and the PRBS monitor (this revision), the slow corner's
+worst paths moved with each placement; six more recorded runs (attempts 9 to 14 in
+docs/notes/flow-setup-attempts.md) cut dlev_sat, cdr_code, dLev's vote, the bias compare and
+prbs7_check's lock decisions to registers, and the worst paths are now the gearbox's port paths
+(+0.15 ns). Before that, setup at the slow corner took eight recorded runs: -34.0, -4.33
 and -2.76 ns with the platform's adder map, -1.61 ns without it, then -1.00 and -1.14 ns while every
 ck125 register was cut to a sum and a decision (docs/notes/rtl-sum-and-decision.md), and +0.104 ns once
 the hold buffers that the fast-corner repair had put on the gearbox's reset and `loaded` nets were gone

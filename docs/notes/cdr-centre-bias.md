@@ -28,3 +28,9 @@ At b = -1/2 the model's error-rate estimate over the visited phases rose from 21
 tt. It was 53 decades at ss before and 211 after, and 46 at ff before and 64 after. There were no
 data errors. The bias is right for 12/12 only: another code pair needs its own value. The model
 bench's `cdr_settled_minus_best_ps` is the row `cdr_centre` at every corner.
+
+For timing, the bias was later moved to the first partial sum, subtracted a cycle ahead of the vote.
+The votes are the same, but the dither's one word in four falls on a different word. In the CI run
+of that revision the model bench read -7.9 / +5.5 / -6.9 ps, and the model's error rate rose to 61.4 /
+131.7 / 48.2 decades (20.3 / 29.1 / 44.9 before the bias). Jitter tolerance rose too, with 1 MHz now
+over its floor.
