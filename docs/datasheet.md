@@ -83,8 +83,8 @@ pJ a bit at 2 Gb/s), stated apart from the lane's, which holds no logic. The ear
 other RTL and a larger netlist (docs/notes/flow-power-enable-flops.md).
 
 Eye at the data-slicer input, tt (`make lane`, this revision: front end extracted, other blocks on
-their schematics, the codes the RTL reached at READY against the committed tt model; 265.7 mVppd, 0
-PRBS errors in 192 bits; the dashed line is the CDR's ck0 decision phase):
+their schematics, the settled codes the RTL reached against the committed tt model, code 11; 264.5
+mVppd, 0 PRBS errors in 192 bits; the dashed line is the CDR's ck0 decision phase):
 ![eye tt](plots/eye_tt.png)
 
 ## Blocks (front end extracted; the rest schematic)
