@@ -48,7 +48,7 @@
 // DLEV_FLOOR codes (a dead channel); it is cleared at the end of a block that passes.
 //
 // clear (a pulse, priority over en): phase to code_init, freq to 0, dLev to dlev_init, dlev_sat,
-// locked and the block to zero.
+// locked, lost and the block to zero.
 `default_nettype none
 
 module cdr_mm (

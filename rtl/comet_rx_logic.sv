@@ -147,8 +147,7 @@ module comet_rx_logic (
 
   // ---- PRBS7 checker ------------------------------------------------------------------------------
   // It takes every word. Its flags reach the sequencer in TRACK, and in READY only with
-  // CTRL.prbs_mon; setting prbs_mon reseeds it. Gating its enable instead cost prbs7_check's lock
-  // decision a mux level, and 0.2 ns of setup at the slow corner.
+  // CTRL.prbs_mon; setting prbs_mon reseeds it.
   // The sequencer sees prbs_mon three cycles late, once the reseed has cleared the checker's flags:
   // a lock_lost left from mission traffic would otherwise read as a loss.
   logic [2:0] prbs_mon_q;

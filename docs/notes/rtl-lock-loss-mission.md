@@ -11,8 +11,9 @@ TRACK then waited for a PRBS lock that never came until FAULT 4.
 - cdr_mm has a `lost` output that reads the loop and not the pattern: fewer than 8 of 64 words with
   a vote, the integral path beyond 1/4 code a cycle, or dLev under 8 codes.
 - The sequencer reads prbs7_check's flags in TRACK, and in READY only with CTRL.prbs_mon set.
-  Setting prbs_mon reseeds the checker. We first gated the checker's enable instead, but that put a
-  mux level on its lock decision and cost 0.2 ns of setup at the slow corner.
+  Setting prbs_mon reseeds the checker. A first version gated the checker's enable instead; it was
+  tied to 1 again while the slow corner's setup was chased (flow attempt 11), which showed no gain
+  from it, and it stayed tied because the checker's counts then need no gating.
 - Once READY has been reached, a relock goes from ACQUIRE straight back to READY unless prbs_mon is
   set.
 
