@@ -34,3 +34,11 @@ The votes are the same, but the dither's one word in four falls on a different w
 of that revision the model bench read -7.9 / +5.5 / -6.9 ps, and the model's error rate rose to 61.4 /
 131.7 / 48.2 decades (20.3 / 29.1 / 44.9 before the bias). Jitter tolerance rose too, with 1 MHz now
 over its floor.
+
+## Lock from eight start codes
+
+With the bias, the logic bench's lock test failed. It read the applied code 512 words after READY,
+and the eight start codes gave codes spread over 6. The loop was still moving from its READY code
+towards its settled code. After 1000 ck125 words of settling, the code used most over the next 2000
+words came out within one code for every start code (a scratch run at tt). The test now reads the
+code that way, and its 2-code limit is unchanged.

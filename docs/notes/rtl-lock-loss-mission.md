@@ -40,3 +40,10 @@ removed.
   on a false lock before the next loss.
 - Sinusoidal jitter the loop cannot follow (1.2 UI at 100 kHz) corrupts 1.2 to 1.9 % of the bits,
   and no sign reports it. This is a listed miss of the logic bench.
+
+## Enabling the monitor in READY
+
+With the checker taking every word, a lock_lost left from mission traffic was still set when
+prbs_mon was written, so the sequencer saw a loss before the reseed had cleared it. The mission
+test `prbs_monitor_flags_loss` caught an extra relock. The fix was to give the sequencer prbs_mon
+three cycles late, once the reseed has acted.
