@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../blocks/sa_latch.spice
 .include ../blocks/dac_trim6.spice
+.include ../blocks/levels/wire.spice
 .include ../blocks/levels/slicer_data.spice
 * Two data slicers (a even, b odd) with their trims, pins at 0.7*vdd through ctle2's 428 ohm loads,
 * clocked at 1 GHz. offset_cal runs in the deck through d_cosim (benches/offset_cal_cosim.sv, built

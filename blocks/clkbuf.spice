@@ -51,38 +51,38 @@ xrfp  ap  bp vss sky130_fd_pr__res_high_po w=0.35 l=50         $ ~50 kohm, outpu
 xrfn  an  bn vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * stage 1 (self-biased): ap -> bp, an -> bn
-xs1pp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-xs1pn bp ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ 0.11 mA static at trip (tt)
-xs1np bn an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-xs1nn bn an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xs1pp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1pn bp ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ 0.11 mA static at trip (tt)
+xs1np bn an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1nn bn an vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * stage 2: bp -> cp, bn -> cn
-xs2pp cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xs2pn cp bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xs2np cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xs2nn cn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xs2pp cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2pn cp bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2np cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2nn cn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 3: cp -> dp, cn -> dn
-xs3pp dp cp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-xs3pn dp cp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-xs3np dn cn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-xs3nn dn cn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xs3pp dp cp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs3pn dp cp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs3np dn cn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs3nn dn cn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cross-coupling after stage 3: two thirds of stage 3
-xx3ap dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xx3an dn dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xx3bp dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xx3bn dp dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xx3ap dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx3an dn dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx3bp dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx3bn dp dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drivers: dp -> ck0 (inp rising -> ap rising -> bp falling -> cp rising -> dp falling -> ck0 rising)
-xs4pp ck0   dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15     $ 50 fF in ~30 ps
-xs4pn ck0   dp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
-xs4np ck180 dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
-xs4nn ck180 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xs4pp ck0   dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ 50 fF in ~30 ps
+xs4pn ck0   dp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs4np ck180 dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs4nn ck180 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cross-coupling of the clocks themselves: a third of the driver
-xx4ap ck180 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xx4an ck180 ck0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xx4bp ck0 ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xx4bn ck0 ck180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xx4ap ck180 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx4an ck180 ck0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx4bp ck0 ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx4bn ck0 ck180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends clkbuf

@@ -26,15 +26,15 @@ Xct trig vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * (0.01 nA at 125 C); its high threshold also ignores trig's lag of about 0.4 V below vdd during a
 * 10 us ramp at ss (a pfet_01v8 at L 0.18 here fired the clamp, 13 mA); 60 um so that h follows vdd
 * within about half a nanosecond of a strike. NMOS: holds h at vss in normal operation, minimum-ish
-Xi1p h trig vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.25 m=6 mult=6
-Xi1n h trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18
+Xi1p h trig vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.25 ad=1.692 as=1.692 pd=12 ps=12 m=6 mult=6
+Xi1n h trig vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * second inverter, h -> g. PMOS: holds the clamp's gate at vdd in normal operation (on; the 20 pF
 * gate follows a 10 us ramp with 3 uA). NMOS: pulls the gate to vss within a nanosecond of a strike;
 * two 160 um devices in series, as strong as one 80 um but leaking 1.7 nA at ff, 125 C, against
 * 5.4 nA for the single one (off in normal operation with vdd across it)
-Xi2p g h vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18
-Xi2n g h n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 m=16 mult=16
-Xi2m n2 h vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 m=16 mult=16
+Xi2p g h vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xi2n g h n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=1.541 as=1.541 pd=10.93 ps=10.93 m=16 mult=16
+Xi2m n2 h vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=1.541 as=1.541 pd=10.93 ps=10.93 m=16 mult=16
 * clamp: pfet_01v8_hvt 320 x 25 um = 8000 um, L 0.25: 1 A at 2.07 / 2.12 / 2.01 V of gate drive
 * (tt / ss / ff, the NMOS clamp's figures at sizing: 2.09 / 2.16 / 2.03 V); L 0.25, where the
 * high-Vt device's leakage stops falling with L (37 nA at L 0.18 for the same 1 A at ff, 125 C);

@@ -63,7 +63,7 @@ BLOCKS = ["frontend", "ctle1", "ctle2", "pi", "clkbuf", "sa_latch", "dac_trim6",
           "clkdiv4"]
 FRONTEND_LEAVES = ["esd_clamp", "rail_clamp", "rx_term"]
 EXTRACTED = {"frontend": ROOT / "build" / "extracted" / "frontend.spice"}   # signoff extract's output
-LEVELS = ["frontend", "slicer_data", "slicer_err", "rx_afe", "rx_lane"]
+LEVELS = ["wire", "frontend", "slicer_data", "slicer_err", "rx_afe", "rx_lane"]
 
 # Bench timing (counts, not seconds)
 T_IDLE = 2e-9             # Tx at 0 V differential through the operating point and this run-in (R5)
@@ -296,10 +296,30 @@ def supplies(vdd):
             "Iib1 vdd ib1 50u\nIib2 vdd ib2 50u\nIibpi vdd ibpi 50u\n")
 
 
+IQ_SOURCE_OHM = 50          # the I/Q generator's source impedance, each of the four lines
+
+
 def iq_sources():
-    # 1 GHz quadrature, 0.6 Vppd differential around 1.3 V; Q lags I by 90 degrees. Phase 0 at t = 0.
-    return ("Vckip ckip 0 SIN(1.3 0.15 1G 0 0 0)\nVckin ckin 0 SIN(1.3 0.15 1G 0 0 180)\n"
-            "Vckqp ckqp 0 SIN(1.3 0.15 1G 0 0 -90)\nVckqn ckqn 0 SIN(1.3 0.15 1G 0 0 90)\n")
+    # 1 GHz quadrature, 0.6 Vppd differential around 1.3 V; Q lags I by 90 degrees. Phase 0 at t = 0
+    # at the generator, whose 50 ohm each line sees the pi's code-dependent input load behind it.
+    out = ""
+    for node, deg in (("ckip", 0), ("ckin", 180), ("ckqp", -90), ("ckqn", 90)):
+        out += (f"V{node} {node}_src 0 SIN(1.3 0.15 1G 0 0 {deg})\n"
+                f"R{node} {node}_src {node} {IQ_SOURCE_OHM}\n")
+    return out
+
+
+def wire_lines(levels, *nets):
+    """The wire-level instances that the levels text puts on NETS (the lane's estimated routes), for
+    decks that rebuild part of the lane around its blocks."""
+    out = []
+    for net in nets:
+        hits = [l for l in levels.splitlines()
+                if l.split()[:1] and l.split()[0].lower().startswith("xw") and l.split()[1:2] == [net]]
+        if len(hits) != 1:
+            raise LaneError(f"no single wire on net {net} in the levels ({len(hits)} found)")
+        out.append(hits[0].replace(" vss ", " 0 ") + "\n")
+    return "".join(out)
 
 
 def ctle_sources(vdd, ctle):
@@ -443,7 +463,8 @@ def pulse_response(su, ctle, t0=2e-9, span_ui=36):
             "Xsde vsp vsn ck0 cal te5 te4 te3 te2 te1 te0 sde sdeb vdd 0 slicer_data\n"
             "Xsdo vsp vsn ck180 cal to5 to4 to3 to2 to1 to0 sdo sdob vdd 0 slicer_data\n"
             "Xsee vsp vsn ck0 cal he6 he5 he4 he3 he2 he1 he0 see seeb vdd 0 slicer_err\n"
-            "Xseo vsp vsn ck180 cal ho6 ho5 ho4 ho3 ho2 ho1 ho0 seo seob vdd 0 slicer_err\n")
+            "Xseo vsp vsn ck180 cal ho6 ho5 ho4 ho3 ho2 ho1 ho0 seo seob vdd 0 slicer_err\n" +
+            wire_lines(su.levels, "vsp", "vsn"))
     # a pulse train would mix the slicers' kickback in; the pulse is the response minus the idle level
     name = f"pulse_{ctle[0]}_{ctle[1]}"
     ctl = ["save v(vsp) v(vsn)", f"tran 5p {tstop:.6e} 0 {TMAX:.3e}",

@@ -196,7 +196,7 @@ def clock_codes(su, codes, name, cm, expect, loads=None, dac_cm=None):
             f"Vrstb rstb 0 PWL(0 0 1n 0 1.02n {su.vdd})\n" +
             "Xpi ckip ckin ckqp ckqn isgn qsgn w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 "
             "ibpi pip pin vdd 0 pi\nXcb pip pin ck0 ck180 vdd 0 clkbuf\n" +
-            loads(cm, su.vdd, dac_cm))
+            lane.wire_lines(su.levels, "pip", "pin", "ck0", "ck180") + loads(cm, su.vdd, dac_cm))
     tstop = last[-1] + TCK + 0.1e-9
     # lane.TMAX, not more: the edges take the largest step (20 ps through a 45 ps rise, not smaller
     # ones by truncation error), and at 50 ps the table moved by up to 8 ps a code at more CPU

@@ -60,12 +60,20 @@ TSTEP = 0.5e-12                         # s, transient step ceiling
 TEDGE = 50e-12                          # s, 0-100 % of the ideal ramp that feeds the shaper
 
 
-SD_EXT = 0.29                           # um, contacted source/drain length (xschem's sky130 default)
+SD_EXT = 0.29                           # um, contacted source/drain strip length (xschem's sky130 default)
 
 
-def diff_geom(w):
-    """Source/drain area and perimeter of a one-finger device, so its junctions load the node."""
-    a, p = w * SD_EXT, 2 * (w + SD_EXT)
+def diff_geom(w, fingers=1):
+    """Drain and source junctions of one finger of a device drawn as FINGERS gates in a row.
+
+    The row has fingers + 1 contacted strips, each SD_EXT long, W wide and of perimeter
+    2 (W + SD_EXT) (gate edges counted, as BSIM's perMod = 1 expects); the two end strips are its
+    own, the others are shared by neighbouring fingers. Drain and source each take half of them,
+    so one finger carries (fingers + 1) / (2 fingers) strips a side: one for a lone device, about
+    half for a wide one. A device line with m = N is N fingers of one row.
+    """
+    share = (fingers + 1) / (2 * fingers)
+    a, p = share * w * SD_EXT, share * 2 * (w + SD_EXT)
     return f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}"
 
 

@@ -5,4 +5,7 @@
 Xfe padp padn vdd vss frontend
 Xc1 padp padn m1p m1n a3 a2 a1 a0 ib1 vdd vss ctle1
 Xc2 m1p m1n outp outn c3 c2 c1 c0 ib2 vdd vss ctle2
+* ctle1 to ctle2 (wire level, um)
+Xwm1p m1p vss wire um=30
+Xwm1n m1n vss wire um=30
 .ends rx_afe

@@ -26,4 +26,22 @@ Xde sde ck0 ld0 deq3 deq2 deq1 deq0 vdd vss deser4
 Xdo sdo ck180 ld180 doq3 doq2 doq1 doq0 vdd vss deser4
 Xee see ck0 ld0 eeq3 eeq2 eeq1 eeq0 vdd vss deser4
 Xeo seo ck180 ld180 eoq3 eoq2 eoq1 eoq0 vdd vss deser4
+* WIRES (lengths in um)
+* ctle2 to the four slicers, one column of them beside it
+Xwvsp vsp vss wire um=100
+Xwvsn vsn vss wire um=100
+* pi to clkbuf, abutted
+Xwpip pip vss wire um=20
+Xwpin pin vss wire um=20
+* clkbuf to two slicers, two deserialisers and the divider
+Xwck0 ck0 vss wire um=150
+Xwck180 ck180 vss wire um=150
+* divider to two deserialisers
+Xwld0 ld0 vss wire um=80
+Xwld180 ld180 vss wire um=80
+* each slicer to its deserialiser
+Xwsde sde vss wire um=20
+Xwsdo sdo vss wire um=20
+Xwsee see vss wire um=20
+Xwseo seo vss wire um=20
 .ends rx_lane

@@ -5,4 +5,7 @@
 .subckt slicer_data inp inn ck cal t5 t4 t3 t2 t1 t0 outp outn vdd vss
 Xs inp inn trp trn ck cal outp outn vdd vss sa_latch
 Xd t5 t4 t3 t2 t1 t0 trp trn vdd vss dac_trim6
+* DAC to the threshold pair (wire level, um)
+Xwtrp trp vss wire um=15
+Xwtrn trn vss wire um=15
 .ends slicer_data

@@ -6,4 +6,7 @@
 .subckt slicer_err inp inn ck cal t6 t5 t4 t3 t2 t1 t0 outp outn vdd vss
 Xs inp inn trp trn ck cal outp outn vdd vss sa_latch
 Xd t6 t5 t4 t3 t2 t1 t0 trp trn vdd vss dac_thr7
+* DAC to the threshold pair (wire level, um)
+Xwtrp trp vss wire um=15
+Xwtrn trn vss wire um=15
 .ends slicer_err
