@@ -1,6 +1,7 @@
 # comet-rx: make lane (the lane at typical, results table and eye plot), make test (all tests)
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 4
 
 .PHONY: all setup gds extract touchstone robust flow crosstalk lane model lane-behavioural test pytest logic jtol signoff channel sizing params trainplots crossed clean
 
@@ -101,9 +102,9 @@ crosstalk: setup extract
 	$(PYTHON) -m comet.crosstalk --corner tt
 	$(PYTHON) -m comet.crosstalk --corner ss
 
-# Crossed corners (outside CI): one ngspice at a time, about an hour; writes docs/crossed-corners.md
+# Crossed corners (outside CI): JOBS runs at a time, about an hour of CPU; writes docs/crossed-corners.md
 crossed: setup
-	$(PYTHON) -m comet.crossed
+	$(PYTHON) -m comet.crossed --jobs $(JOBS)
 
 clean:
 	rm -rf build

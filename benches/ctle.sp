@@ -6,10 +6,9 @@
 * Two copies of the data path side by side, each on its own supply: code 15 (b3..b0 = 1111, most
 * boost) and code 0 (least). Inputs at the pad common mode (2/3 of vdd, as rx_term sets it),
 * +-0.5 V AC differential, so v(outp) - v(outn) is the gain.
-* The four slicers are lumped (their transistor inputs are not in this bench): 4 x 10 fF a side to
-* vss, and their four 2 x 50 kohm common-mode senses as 12.5 kohm a side to one node with
-* 4 x 200 fF of filter capacitance (block interfaces; the sa_latch input network). The lane's wire
-* loads (wire level) sit between the stages and on the slicer node.
+* The four slicers are lumped (their transistor inputs are not in this bench) as 4 x 10 fF a side to
+* vss (block interfaces). The lane's wire loads (wire level) sit between the stages and on the slicer
+* node. ctle2's cal is held at 0 (operation).
 * Each 50 uA bias reference is pushed from the chain's own supply into its ibias pin, so idd_ma
 * counts both stages and both references.
 .param vcm_in={vdd*2/3}
@@ -22,16 +21,13 @@ ib15 vdd15 ibb15 dc 50u
 vip15 ip15 0 dc {vcm_in} ac 0.5
 vin15 in15 0 dc {vcm_in} ac 0.5 180
 X1c15 ip15 in15 m1p15 m1n15 hi15 hi15 hi15 hi15 iba15 vdd15 0 ctle1
-X2c15 m1p15 m1n15 op15 on15 hi15 hi15 hi15 hi15 ibb15 vdd15 0 ctle2
+X2c15 m1p15 m1n15 op15 on15 hi15 hi15 hi15 hi15 0 ibb15 vdd15 0 ctle2
 xwm1p15 m1p15 0 wire um=30
 xwm1n15 m1n15 0 wire um=30
 xwop15 op15 0 wire um=100
 xwon15 on15 0 wire um=100
 cslp15 op15 0 40f
 csln15 on15 0 40f
-rcmp15 op15 cm15 12.5k
-rcmn15 on15 cm15 12.5k
-ccm15 cm15 0 800f
 
 * ---- code 0
 vdd0 vdd0 0 dc {vdd}
@@ -41,16 +37,13 @@ ib0 vdd0 ibb0 dc 50u
 vip0 ip0 0 dc {vcm_in} ac 0.5
 vin0 in0 0 dc {vcm_in} ac 0.5 180
 X1c0 ip0 in0 m1p0 m1n0 lo0 lo0 lo0 lo0 iba0 vdd0 0 ctle1
-X2c0 m1p0 m1n0 op0 on0 lo0 lo0 lo0 lo0 ibb0 vdd0 0 ctle2
+X2c0 m1p0 m1n0 op0 on0 lo0 lo0 lo0 lo0 lo0 ibb0 vdd0 0 ctle2
 xwm1p0 m1p0 0 wire um=30
 xwm1n0 m1n0 0 wire um=30
 xwop0 op0 0 wire um=100
 xwon0 on0 0 wire um=100
 cslp0 op0 0 40f
 csln0 on0 0 40f
-rcmp0 op0 cm0 12.5k
-rcmn0 on0 cm0 12.5k
-ccm0 cm0 0 800f
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 
 Usage: python3 benches/gen_ctle_offset.py [--copies N] [--code1 C] [--code2 C] [--out PATH]\n(default 64 copies, as committed; the codes default to those in the deck's .param line, else 8 and 8)
 
-The deck holds N copies of the data path (ctle1 -> ctle2 -> the four slicers' lumped common-mode sense),
+The deck holds N copies of the data path (ctle1 -> ctle2, cal = 0),
 side by side at one operating point. With the kit's mismatch on, every copy draws its own devices, so the
 N offsets of one run are N draws: their rms is the offset's sigma (design review F3, P3). The copies and the
 figures' arithmetic are written out here so that the deck stays plain ngspice; edit this file, not the deck.
@@ -25,10 +25,10 @@ HEAD = """\
 *
 * What it measures: {n} copies of the data path side by side, each drawing its own devices under the
 * kit's mismatch (a sign-off row's samples turn it on; by hand the tt_mm section above does). Each copy:
-* inputs shorted at the pad common mode (2/3 of vdd, as rx_term sets it), ctle1 -> ctle2, ctle2's
-* outputs into the four slicers' common-mode senses lumped as 12.5 kohm a side to one node (as in the
-* ctle bench), each stage with its own 50 uA reference. One operating point; per copy the output
-* offset o = v(outp) - v(outn) at the slicer inputs, where design review R9 / F3 budget it. Prints, in mV:
+* inputs shorted at the pad common mode (2/3 of vdd, as rx_term sets it), ctle1 -> ctle2 in operation
+* (cal = 0), each stage with its own 50 uA reference (the slicers draw no DC current from ctle2). One
+* operating point; per copy the output offset o = v(outp) - v(outn) at the slicer inputs, where design
+* review R9 / F3 budget it. Prints, in mV:
 *   offset_3sigma_mv  3 x rms of o over the {n} copies (the half-eye budget's CTLE term, 20 mV, F3)
 *   offset_rms_mv     rms of o over the copies (about zero: the sigma)
 *   offset_mean_mv    mean of o over the copies (a systematic part; reported)
@@ -54,9 +54,7 @@ COPY = """\
 ia{i} vdd ia{i} dc 50u
 ib{i} vdd ib{i} dc 50u
 X1c{i} in in m{i}p m{i}n a3 a2 a1 a0 ia{i} vdd 0 ctle1
-X2c{i} m{i}p m{i}n o{i}p o{i}n b3 b2 b1 b0 ib{i} vdd 0 ctle2
-rp{i} o{i}p cm{i} 12.5k
-rn{i} o{i}n cm{i} 12.5k
+X2c{i} m{i}p m{i}n o{i}p o{i}n b3 b2 b1 b0 0 ib{i} vdd 0 ctle2
 """
 
 

@@ -1,32 +1,61 @@
-* comet-rx offset bench: trimmed and untrimmed offset of the data slicers under mismatch, the trims from rtl/offset_cal.sv (R3, F5)
+* comet-rx offset bench: slicer offsets after offset_cal's search in the operating state (T2, V4, R3, F5)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/ctle1.spice
+.include ../blocks/ctle2.spice
 .include ../blocks/sa_latch.spice
 .include ../blocks/dac_trim6.spice
+.include ../blocks/dac_thr7.spice
 .include ../blocks/levels/wire.spice
 .include ../blocks/levels/slicer_data.spice
-* Two data slicers (a even, b odd) with their trims, pins at 0.7*vdd through ctle2's 428 ohm loads,
-* clocked at 1 GHz. offset_cal runs in the deck through d_cosim (benches/offset_cal_cosim.sv, built
-* from the tree under test by benches/offset_cosim_build.sh), so the whole bench is one transient,
-* paused where a source changes:
-*   60 to 102 ns    untrimmed offset by bisection, offset_cal in reset (trims 32)
-*   from 102 ns     PRBS on the pins, offset_cal started: the trim search, then its first zero step
-*   from 624 ns     data off, the slicers' cal released by the bench, residual offset by bisection
+.include ../blocks/levels/slicer_err.spice
+* The lane's data path from ctle1 on: ctle1 -> ctle2 (register-default codes 12/12) into the four
+* slicers on one pair of pins (vsp vsn), data even and odd with dac_trim6, error even and odd with
+* dac_thr7, with rx_afe's and rx_lane's wire loads, clocked at 1 GHz (ck0 and ck180) with the
+* deserialisers' and divider's clock load. offset_cal runs in the deck through d_cosim
+* (benches/offset_cal_cosim.sv, built from the tree under test by benches/offset_cosim_build.sh). Its
+* cal steers ctle2, its trims drive the data slicers' DACs. The far end keeps sending PRBS7 at
+* ctle1's input through the whole search.
+* The rows judge the data slicers only, so the deck runs no zero-code search and bisects no error
+* slicer. The error slicers stay on the pins and clocked at their mid code (64) for their load and
+* kickback. Once the trims are final, the deck holds offset_cal in the first step of its zero-code
+* search, where the zero codes are still 64, and releases cal itself.
+* An ideal source in series with each of ctle2's outputs adds a DC differential at the slicer pins for
+* the bisections (0 V otherwise). A slicer's offset is the pins' differential at which it balances, so
+* the CTLE's own offset, judged by the ctle_offset bench, is not counted against the slicer. Each
+* bisection runs one slicer, 11 steps of 2 ns over +-150 mV. A step changes the pins half-way between
+* two of the slicer's decisions and reads the second decision after the change. The pins' differential
+* is averaged over the clock period before that decision, at the last step each way.
+*   from 40 ns    untrimmed offset of the data slicers, offset_cal in reset (trims 32, zero codes 64)
+*   then          PRBS on, offset_cal started: trim search, then held (cal back to 0)
+*   then          data off, residual offset of the data slicers
 * Figures are absolute values in mV. A measurement that does not run leaves the figures unprinted.
-.param vdat=0.1
+.param vdat=0.5 vcm_in={vdd*2/3}
 vdd vdd 0 dc {vdd}
-vck ck 0 pulse(0 {vdd} 0.25n 30p 30p 470p 1n)
 
 * BENCH CONTROLS
-* data on/off, DC inputs (V), offset_cal's reset and go, cal held (1) or released (0) by the bench
+* data on/off, offset_cal's reset, go and hold
 vkdat kdat 0 dc 0
-vdca dca 0 dc 0
-vdcb dcb 0 dc 0
 vkrst krst 0 dc 0
 vkgo kgo 0 dc 0
-vkhold khold 0 dc 1
+vkhold khold 0 dc 0
 
-* PINS
-* PRBS7 (x^7 + x^6 + 1), 500 ps a bit, changing mid-way between decisions, repeated every 63.5 ns
+* CLOCKS
+* The lane's clock edges at tt (clkbuf into the same loads, slicer_cm deck: 47 to 70 ps from 20 to
+* 80 %) from a source with about clkbuf's driver resistance. clkbuf itself took a quarter of the run's
+* time. ck0 rises through vdd/2 at 0.25 ns in each period, ck180 at 0.75 ns.
+vck0 pk0 0 pulse(0 {vdd} 0.205n 90p 90p 410p 1n)
+vck180 pk180 0 pulse({vdd} 0 0.205n 90p 90p 410p 1n)
+rck0 pk0 ck0 150
+rck180 pk180 ck180 150
+xwck0 ck0 0 wire um=150
+xwck180 ck180 0 wire um=150
+* deser4 and clkdiv4 on each phase
+cck0 ck0 0 20f
+cck180 ck180 0 20f
+
+* DATA
+* PRBS7 (x^7 + x^6 + 1), 500 ps a bit, at ctle1's input, +-vdat/2 a side around the pad common mode.
+* Delayed 0.4 ns, so the transitions reach the pins about half-way between decisions.
 vpat pat 0 pwl(0.000n -1 0.500n -1 0.530n 1 1.500n 1 1.530n -1 2.000n -1 2.030n 1 4.000n 1
 + 4.030n -1 4.500n -1 4.530n 1 5.500n 1 5.530n -1 7.000n -1 7.030n 1 8.000n 1 8.030n -1 8.500n -1
 + 8.530n 1 9.000n 1 9.030n -1 10.000n -1 10.030n 1 10.500n 1 10.530n -1 11.000n -1 11.030n 1
@@ -41,49 +70,83 @@ vpat pat 0 pwl(0.000n -1 0.500n -1 0.530n 1 1.500n 1 1.530n -1 2.000n -1 2.030n 
 + 51.000n 1 51.030n -1 51.500n -1 51.530n 1 52.000n 1 52.030n -1 54.000n -1 54.030n 1 55.500n 1
 + 55.530n -1 57.000n -1 57.030n 1 57.500n 1 57.530n -1 58.500n -1 58.530n 1 59.000n 1 59.030n -1
 + 60.000n -1 60.030n 1 61.000n 1 61.030n -1 61.500n -1 61.530n 1 62.500n 1 62.530n -1 63.000n -1
-+ 63.030n 1 63.500n 1 63.530n -1 64.000n -1) r=0.5n
-bap sap 0 v = 0.7*v(vdd) + v(kdat)*{vdat}/2*v(pat) + v(dca)/2
-ban san 0 v = 0.7*v(vdd) - v(kdat)*{vdat}/2*v(pat) - v(dca)/2
-bbp sbp 0 v = 0.7*v(vdd) + v(kdat)*{vdat}/2*v(pat) + v(dcb)/2
-bbn sbn 0 v = 0.7*v(vdd) - v(kdat)*{vdat}/2*v(pat) - v(dcb)/2
-rap sap inap 428
-ran san inan 428
-rbp sbp inbp 428
-rbn sbn inbn 428
++ 63.030n 1 63.500n 1 63.530n -1 64.000n -1) r=0.5n td=0.4n
+bip ip 0 v = {vcm_in} + v(kdat)*{vdat}/2*v(pat)
+bin in 0 v = {vcm_in} - v(kdat)*{vdat}/2*v(pat)
+
+* CTLE
+vhi hi 0 dc {vdd}
+ia vdd iba dc 50u
+ib vdd ibb dc 50u
+x1 ip in m1p m1n hi hi 0 0 iba vdd 0 ctle1
+xwm1p m1p 0 wire um=30
+xwm1n m1n 0 wire um=30
+x2 m1p m1n o2p o2n hi hi 0 0 cal ibb vdd 0 ctle2
+* bisection source, half a side
+vbp vsp o2p dc 0
+vbn vsn o2n dc 0
+xwsp vsp 0 wire um=100
+xwsn vsn 0 wire um=100
 
 * OFFSET_CAL
 * The bridges' delays are 1 ps, because their 1 ns default would shift the clock against the data.
-bnck nck 0 v = v(ck)/v(vdd)
-bnda nda 0 v = v(outa)/v(vdd)
-bndb ndb 0 v = v(outb)/v(vdd)
-aadc [nck krst kgo nda ndb] [dck drst dgo dda ddb] tologic
+bnck nck 0 v = v(ck0)/v(vdd)
+bnda nda 0 v = v(sde)/v(vdd)
+bndb ndb 0 v = v(sdo)/v(vdd)
+bnea nea 0 v = v(see)/v(vdd)
+bneb neb 0 v = v(seo)/v(vdd)
+aadc [nck krst kgo khold nda ndb nea neb] [dck drst dgo dhold dda ddb dea deb] tologic
 .model tologic adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
-acal [dck drst dgo dda ddb] [dcal ddone drail dzs dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3
-+ dtb2 dtb1 dtb0] offcal
+acal [dck drst dgo dhold dda ddb dea deb] [dcal ddone dtrm drail dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3
++ dtb2 dtb1 dtb0 dza6 dza5 dza4 dza3 dza2 dza1 dza0 dzb6 dzb5 dzb4 dzb3 dzb2 dzb1 dzb0] offcal
 .model offcal d_cosim simulation="ivlng" sim_args=["offset_cal_cosim.vvp"] delay=10p
-adac [dcal ddone drail dzs dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3 dtb2 dtb1 dtb0] [kcal kdone
-+ krail kzs ka5 ka4 ka3 ka2 ka1 ka0 kb5 kb4 kb3 kb2 kb1 kb0] fromlogic
+adac [dcal ddone dtrm drail dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3 dtb2 dtb1 dtb0 dza6 dza5 dza4
++ dza3 dza2 dza1 dza0 dzb6 dzb5 dzb4 dzb3 dzb2 dzb1 dzb0] [kcal kdone ktrm krail kta5 kta4 kta3 kta2 kta1
++ kta0 ktb5 ktb4 ktb3 ktb2 ktb1 ktb0 kza6 kza5 kza4 kza3 kza2 kza1 kza0 kzb6 kzb5 kzb4 kzb3 kzb2 kzb1
++ kzb0] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
-bcal cal 0 v = v(vdd)*v(kcal)*v(khold)
-ba5 ta5 0 v = v(vdd)*v(ka5)
-ba4 ta4 0 v = v(vdd)*v(ka4)
-ba3 ta3 0 v = v(vdd)*v(ka3)
-ba2 ta2 0 v = v(vdd)*v(ka2)
-ba1 ta1 0 v = v(vdd)*v(ka1)
-ba0 ta0 0 v = v(vdd)*v(ka0)
-bb5 tb5 0 v = v(vdd)*v(kb5)
-bb4 tb4 0 v = v(vdd)*v(kb4)
-bb3 tb3 0 v = v(vdd)*v(kb3)
-bb2 tb2 0 v = v(vdd)*v(kb2)
-bb1 tb1 0 v = v(vdd)*v(kb1)
-bb0 tb0 0 v = v(vdd)*v(kb0)
+bcal cal 0 v = v(vdd)*v(kcal)
+bta5 ta5 0 v = v(vdd)*v(kta5)
+bta4 ta4 0 v = v(vdd)*v(kta4)
+bta3 ta3 0 v = v(vdd)*v(kta3)
+bta2 ta2 0 v = v(vdd)*v(kta2)
+bta1 ta1 0 v = v(vdd)*v(kta1)
+bta0 ta0 0 v = v(vdd)*v(kta0)
+btb5 tb5 0 v = v(vdd)*v(ktb5)
+btb4 tb4 0 v = v(vdd)*v(ktb4)
+btb3 tb3 0 v = v(vdd)*v(ktb3)
+btb2 tb2 0 v = v(vdd)*v(ktb2)
+btb1 tb1 0 v = v(vdd)*v(ktb1)
+btb0 tb0 0 v = v(vdd)*v(ktb0)
+bza6 za6 0 v = v(vdd)*v(kza6)
+bza5 za5 0 v = v(vdd)*v(kza5)
+bza4 za4 0 v = v(vdd)*v(kza4)
+bza3 za3 0 v = v(vdd)*v(kza3)
+bza2 za2 0 v = v(vdd)*v(kza2)
+bza1 za1 0 v = v(vdd)*v(kza1)
+bza0 za0 0 v = v(vdd)*v(kza0)
+bzb6 zb6 0 v = v(vdd)*v(kzb6)
+bzb5 zb5 0 v = v(vdd)*v(kzb5)
+bzb4 zb4 0 v = v(vdd)*v(kzb4)
+bzb3 zb3 0 v = v(vdd)*v(kzb3)
+bzb2 zb2 0 v = v(vdd)*v(kzb2)
+bzb1 zb1 0 v = v(vdd)*v(kzb1)
+bzb0 zb0 0 v = v(vdd)*v(kzb0)
 
 * SLICERS
-xa inap inan ck cal ta5 ta4 ta3 ta2 ta1 ta0 outa outab vdd 0 slicer_data
-xb inbp inbn ck cal tb5 tb4 tb3 tb2 tb1 tb0 outb outbb vdd 0 slicer_data
+xsde vsp vsn ck0 ta5 ta4 ta3 ta2 ta1 ta0 sde sdeb vdd 0 slicer_data
+xsdo vsp vsn ck180 tb5 tb4 tb3 tb2 tb1 tb0 sdo sdob vdd 0 slicer_data
+xsee vsp vsn ck0 za6 za5 za4 za3 za2 za1 za0 see seeb vdd 0 slicer_err
+xseo vsp vsn ck180 zb6 zb5 zb4 zb3 zb2 zb1 zb0 seo seob vdd 0 slicer_err
 * a deser4 input and wiring
-coa outa 0 5f
-cob outb 0 5f
+csde sde 0 5f
+csdo sdo 0 5f
+csee see 0 5f
+cseo seo 0 5f
+.save v(vdd) v(vsp) v(vsn) v(sde) v(sdo) v(kcal) v(ktrm)
+.save v(kta5) v(kta4) v(kta3) v(kta2) v(kta1) v(kta0) v(ktb5) v(ktb4) v(ktb3) v(ktb2) v(ktb1) v(ktb0)
+.save v(kza6) v(kza5) v(kza4) v(kza3) v(kza2) v(kza1) v(kza0)
+.save v(kzb6) v(kzb5) v(kzb4) v(kzb3) v(kzb2) v(kzb1) v(kzb0)
 
 .control
 set num_threads=1
@@ -101,163 +164,209 @@ end
 let ok = 1
 let untr = vector(2)
 let resid = vector(2)
-let loa = 0
-let hia = 0
-let lob = 0
-let hib = 0
-let ma = 0
-let mb = 0
+let codes = vector(4)
+let lo = 0
+let hi = 0
+let m = 0
+let half = 0
 let n = 0
+let k = 0
 let vh = 0
-let tp = 60e-9
+let tp = 40e-9
+let t1 = 0
+let t2 = 0
 let tr = 0
-let da = 0
-let db = 0
-let ca = 0
-let cb = 0
+let d = 0
+let pa = 0
+let pb = 0
+let plo = 0
+let phi = 0
+let nlo = 0
+let nhi = 0
+let shift = 0
 let w = 0
+let c = 0
 let kbit = 0
-* no vector takes a node's name: a vector kzs would hide v(kzs) from meas
-let kzf = 0
+let ktr = 0
 let kcl = 0
 
 * DAC SETTLING
-* The trims are 0 in the operating point until offset_cal's reset takes effect at its first clock
-* edge (4.8 ns), and dac_trim6 settles with a time constant of about 8 ns.
+* The codes are 0 in the operating point until offset_cal's reset takes effect at its first clock
+* edge (4.8 ns); dac_trim6 settles with a time constant of about 4 ns, dac_thr7 of about 6 ns.
 * trtol stays at 1 (the XSPICE setting) for the whole transient. At trtol 7 the slicer's decision
 * followed the time grid within several mV of its threshold at ff, in the bisections and in the
 * trim search alike.
 set xtrtol=1
-stop when time > 60e-9
-tran 5p 671n 0 20p
+option bypass=1
+stop when time > 40e-9
+tran 5p 700n 0 20p
 let vh = 0.5*v(vdd)[0]
 
 foreach phase 1 2
-  * offset_cal's codes on the DACs: its reset code before the untrimmed bisection, its own after the
-  * trim search
-  let w = 32
-  let ca = 0
-  let cb = 0
-  foreach bit 5 4 3 2 1 0
-    let kbit = -9
-    meas tran kbit find v(ka$bit) at=$&tp
-    let ca = ca + w*(kbit gt 0.5)
-    let kbit = -9
-    meas tran kbit find v(kb$bit) at=$&tp
-    let cb = cb + w*(kbit gt 0.5)
-    let w = w/2
+  * offset_cal's codes on the DACs: its reset codes before the untrimmed bisection, its own after
+  * the search
+  let k = 0
+  foreach dac ta tb za zb
+    let w = 32
+    if k gt 1
+      let w = 64
+    end
+    let c = 0
+    foreach bit 6 5 4 3 2 1 0
+      if (k lt 2 and $bit lt 6) or k gt 1
+        let kbit = -9
+        meas tran kbit find v(k$dac$bit) at=$&tp
+        let c = c + w*(kbit gt 0.5)
+        let w = w/2
+      end
+    end
+    let codes[k] = c
+    let k = k + 1
   end
-  if $phase eq 1 and (ca ne 32 or cb ne 32)
-    echo "offset: the trims were $&ca, $&cb, not offset_cal's reset code 32, at $&tp s"
+  if $phase eq 1 and (codes[0] ne 32 or codes[1] ne 32 or codes[2] ne 64 or codes[3] ne 64)
+    echo "offset: the codes were not offset_cal's reset codes at $&tp s"
+    let ok = 0
+  end
+  if $phase eq 2 and (codes[2] ne 64 or codes[3] ne 64)
+    echo "offset: the error slicers were not at their mid code at $&tp s"
     let ok = 0
   end
 
   * BISECTION
-  * both slicers at once, 3 ns a step, the decision of the third clock after the change (read at
-  * 2.7 ns)
-  let loa = -0.2
-  let hia = 0.2
-  let lob = -0.2
-  let hib = 0.2
-  let n = 0
-  while n lt 14
-    let ma = (loa + hia)/2
-    let mb = (lob + hib)/2
-    alter vdca dc = $&ma
-    alter vdcb dc = $&mb
-    let tr = tp + 2.7e-9
-    let tp = tp + 3e-9
-    delete all
-    stop when time > $&tp
-    resume
-    let da = -9
-    let db = -9
-    meas tran da find v(outa) at=$&tr
-    meas tran db find v(outb) at=$&tr
-    if da lt -1 or db lt -1
+  * one slicer at a time, sde then sdo; even slicers decide near 0.25 ns in each period, odd ones
+  * near 0.75 ns, so a step starts at 0.75 ns or 0.25 ns
+  let k = 0
+  foreach s sde sdo
+    let shift = 0.75 - (tp*1e9 - floor(tp*1e9 + 1e-6))
+    if k eq 1
+      let shift = shift - 0.5
+    end
+    if shift lt 0
+      let shift = shift + 1
+    end
+    let tp = tp + shift*1e-9
+    let lo = -0.15
+    let hi = 0.15
+    let nlo = 0
+    let nhi = 0
+    let n = 0
+    while n lt 11
+      let m = (lo + hi)/2
+      let half = m/2
+      alter vbp dc = $&half
+      let half = -m/2
+      alter vbn dc = $&half
+      let t1 = tp + 0.5e-9
+      let t2 = tp + 1.5e-9
+      let tr = tp + 1.95e-9
+      let tp = tp + 2e-9
+      delete all
+      stop when time > $&tp
+      resume
+      let d = -9
+      let pa = -9
+      let pb = -9
+      meas tran d find v($s) at=$&tr
+      meas tran pa avg v(vsp) from=$&t1 to=$&t2
+      meas tran pb avg v(vsn) from=$&t1 to=$&t2
+      if d lt -1 or pa lt -1 or pb lt -1
+        let ok = 0
+      end
+      if d gt vh
+        let hi = m
+        let phi = pa - pb
+        let nhi = nhi + 1
+      else
+        let lo = m
+        let plo = pa - pb
+        let nlo = nlo + 1
+      end
+      let n = n + 1
+    end
+    alter vbp dc = 0
+    alter vbn dc = 0
+    if nlo eq 0 or nhi eq 0
+      echo "offset: $s did not balance within the bisection's range"
       let ok = 0
     end
-    if da gt vh
-      let hia = ma
+    if $phase eq 1
+      let untr[k] = abs(plo + phi)/2
     else
-      let loa = ma
+      let resid[k] = abs(plo + phi)/2
     end
-    if db gt vh
-      let hib = mb
-    else
-      let lob = mb
-    end
-    let n = n + 1
+    let k = k + 1
   end
-  if $phase eq 1
-    let untr[0] = abs(loa + hia)/2
-    let untr[1] = abs(lob + hib)/2
 
+  if $phase eq 1
     * CALIBRATION
-    * The trims are final once the zero codes leave 64 (offset_cal searches them after the trims).
-    * Start comes within two ck125 edges of go (16 ns), the trim search and the first zero step take
-    * 7 steps of 4 + 5 cycles of 8 ns (504 ns), and the wait after the last trim change (72 ns, nine
-    * time constants of the DAC) is that first zero step.
-    alter vdca dc = 0
-    alter vdcb dc = 0
+    * Start comes within two ck125 edges of go (16 ns) and the trim search takes 6 steps of 4 + 5
+    * words of 8 ns (432 ns), so the trims are final by go + 448 ns. The first zero-code step changes
+    * no code before go + 504 ns. The deck holds offset_cal at go + 460 ns, then allows 12 ns for
+    * ctle2 to leave cal.
     alter vkdat dc = 1
     alter vkrst dc = 1
     alter vkgo dc = 1
-    let tp = tp + 522e-9
+    let tp = tp + 460e-9
     delete all
     stop when time > $&tp
     resume
-    let kzf = -9
+    let ktr = -9
     let kcl = -9
-    meas tran kzf find v(kzs) at=$&tp
+    meas tran ktr find v(ktrm) at=$&tp
     meas tran kcl find v(kcal) at=$&tp
-    if kzf lt 0.5 or kcl lt 0.5
-      echo "offset: offset_cal had not finished its trim search (zero search $&kzf, cal $&kcl at $&tp s)"
+    if ktr lt 0.5 or kcl lt 0.5
+      echo "offset: offset_cal was not past its trim search (trimmed $&ktr, cal $&kcl at $&tp s)"
       let ok = 0
     end
+    alter vkhold dc = 1
     alter vkdat dc = 0
-    alter vkhold dc = 0
-    let tp = tp + 5e-9
+    let tp = tp + 12e-9
     delete all
     stop when time > $&tp
     resume
-  else
-    let resid[0] = abs(loa + hia)/2
-    let resid[1] = abs(lob + hib)/2
   end
 end
 
-* the codes held from the end of the trim search to the last bisection step
-let w = 32
-let qa = 0
-let qb = 0
-foreach bit 5 4 3 2 1 0
-  let kbit = -9
-  meas tran kbit find v(ka$bit) at=$&tr
-  let qa = qa + w*(kbit gt 0.5)
-  let kbit = -9
-  meas tran kbit find v(kb$bit) at=$&tr
-  let qb = qb + w*(kbit gt 0.5)
-  let w = w/2
+* the codes held from the end of the search to the last bisection step
+let k = 0
+let moved = 0
+foreach dac ta tb za zb
+  let w = 32
+  if k gt 1
+    let w = 64
+  end
+  let c = 0
+  foreach bit 6 5 4 3 2 1 0
+    if (k lt 2 and $bit lt 6) or k gt 1
+      let kbit = -9
+      meas tran kbit find v(k$dac$bit) at=$&tr
+      let c = c + w*(kbit gt 0.5)
+      let w = w/2
+    end
+  end
+  let moved = moved + (c ne codes[k])
+  let k = k + 1
 end
-if qa ne ca or qb ne cb
-  echo "offset: offset_cal's codes moved during the residual bisection ($&ca, $&cb to $&qa, $&qb)"
+if moved gt 0
+  echo "offset: offset_cal's codes moved during the residual bisections"
   let ok = 0
 end
 let kcl = -9
 meas tran kcl find v(kcal) at=$&tr
-if kcl lt 0.5
-  echo "offset: offset_cal left calibration during the residual bisection"
+if kcl gt 0.5
+  echo "offset: cal was not released during the residual bisections"
   let ok = 0
 end
 
 if ok gt 0
+  let ta = codes[0]
+  let tb = codes[1]
   let u0 = untr[0]*1000
   let u1 = untr[1]*1000
   let r0 = resid[0]*1000
   let r1 = resid[1]*1000
-  echo "trim_a = $&ca"
-  echo "trim_b = $&cb"
+  echo "trim_a = $&ta"
+  echo "trim_b = $&tb"
   echo "untrimmed_mv = $&u0"
   echo "untrimmed_mv = $&u1"
   echo "residual_mv = $&r0"

@@ -6,8 +6,9 @@
 .include ../blocks/ctle1.spice
 .include ../blocks/ctle2.spice
 .include ../blocks/levels/frontend.spice
+.include ../blocks/levels/wire.spice
 * The lane's input: frontend (clamps, rail clamp, termination, wire loads) -> ctle1 -> ctle2 into
-* four lumped slicer inputs (4 x 10 fF a side, 4 x 2 x 50 kohm common-mode sense), CTLE code 8
+* four lumped slicer inputs (4 x 10 fF a side) with the lane's wire loads, CTLE code 8
 * (b3..b0 = 1000, the middle of the range). The pads are driven differentially, +-0.5 V AC from
 * ideal sources through 1 uF (a short at 10 MHz and above; the pads keep the common mode that
 * rx_term sets). With the drive balanced, rx_term's centre tap is an AC ground, so
@@ -33,12 +34,13 @@ ccp sp padp 1u
 ccn sn padn 1u
 Xfe padp padn vdd 0 frontend
 X1 padp padn m1p m1n hi lo lo lo iba vdd 0 ctle1
-X2 m1p m1n o2p o2n hi lo lo lo ibb vdd 0 ctle2
+X2 m1p m1n o2p o2n hi lo lo lo lo ibb vdd 0 ctle2
+xwm1p m1p 0 wire um=30
+xwm1n m1n 0 wire um=30
+xwo2p o2p 0 wire um=100
+xwo2n o2n 0 wire um=100
 cslp o2p 0 40f
 csln o2n 0 40f
-rcmp o2p cm 12.5k
-rcmn o2n cm 12.5k
-ccm cm 0 800f
 
 * ===== the same with the 100 fF bond pads: return loss
 vdb vdb 0 dc {vdd}
@@ -52,12 +54,13 @@ cbondp bpadp 0 100f
 cbondn bpadn 0 100f
 Xfeb bpadp bpadn vdb 0 frontend
 X1b bpadp bpadn bm1p bm1n vdb 0 0 0 ibab vdb 0 ctle1
-X2b bm1p bm1n bo2p bo2n vdb 0 0 0 ibbb vdb 0 ctle2
+X2b bm1p bm1n bo2p bo2n vdb 0 0 0 0 ibbb vdb 0 ctle2
+xwbm1p bm1p 0 wire um=30
+xwbm1n bm1n 0 wire um=30
+xwbo2p bo2p 0 wire um=100
+xwbo2n bo2n 0 wire um=100
 cblp bo2p 0 40f
 cbln bo2n 0 40f
-rbcp bo2p bcm 12.5k
-rbcn bo2n bcm 12.5k
-cbcm bcm 0 800f
 
 * ===== contributors, each on a copy at the pad common mode
 * esd_clamp alone
@@ -85,12 +88,13 @@ ibc vdc ibbc dc 50u
 vcp cip 0 dc {vcm_in} ac 0.5
 vcn cin 0 dc {vcm_in} ac 0.5 180
 X1c cip cin cm1p cm1n vdc 0 0 0 ibac vdc 0 ctle1
-X2c cm1p cm1n co2p co2n vdc 0 0 0 ibbc vdc 0 ctle2
+X2c cm1p cm1n co2p co2n vdc 0 0 0 0 ibbc vdc 0 ctle2
+xwcm1p cm1p 0 wire um=30
+xwcm1n cm1n 0 wire um=30
+xwco2p co2p 0 wire um=100
+xwco2n co2n 0 wire um=100
 cclp co2p 0 40f
 ccln co2n 0 40f
-rccp co2p ccm 12.5k
-rccn co2n ccm 12.5k
-cccm ccm 0 800f
 
 .control
 set num_threads=1

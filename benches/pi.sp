@@ -1,36 +1,33 @@
-comet-rx pi bench: I/Q -> pi -> clkbuf -> lane load, all 64 codes in one run
-*
-* What it measures (figures printed by pi_post.py from the wrdata file this deck writes):
-*   max_step_ps, min_step_ps  over the 64 code steps, wrap 63 -> 0 included; phase of code c is
-*                             the first ck0 rising crossing of vdd/2 in the last period of the code,
-*                             less the I source's rising zero crossing in that period, modulo 1 ns
-*   duty_pct                  ck0 duty cycle of the code farthest from 50 % (last full period)
-*   ck_delay_ps               code 0: I zero crossing to ck0 rising at vdd/2
-*   pi_ma, clkbuf_ma, supply_ma  mean supply currents over the run (pi includes its 50 uA bias)
-*   pi_amp_mv                 smallest pi output amplitude a side over the codes
-* Codes: B-sources decode c = floor((time - 4 ns) / 4 ns) mod 64 into isgn, qsgn, w15..w0 exactly as
-* the interfaces' pi table (pi_decode): 4 periods a code, 64 codes, after a 4 ns lead-in at code 0
-* (the clock buffer's large-signal bias settles over the first few periods from the operating
-* point), 260 ns in one run.
-
+comet-rx pi bench: I/Q -> pi -> clkbuf -> the lane's clock loads, all 64 codes in one run
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../blocks/pi.spice
 .include ../blocks/clkbuf.spice
+.include ../blocks/sa_latch.spice
+.include ../blocks/levels/wire.spice
 
-* supplies: the pi and the clock buffer on their own sources so that each current is read
+* SUPPLIES
+* The pi, the clock buffer and the loads each have their own source so that each current is read.
 vddp vddp 0 {vdd}
 vddb vddb 0 {vdd}
+vddl vddl 0 {vdd}
 ibias vddp ibias 50u
 
-* bench I/Q: 1 GHz sines, 0.6 Vppd around 1.3 V, Q lagging I by 90 degrees
-vip ckip 0 sin(1.3  0.15 1g 0 0 0)
-vin ckin 0 sin(1.3 -0.15 1g 0 0 0)
-vqp ckqp 0 sin(1.3  0.15 1g 0 0 -90)
-vqn ckqn 0 sin(1.3 -0.15 1g 0 0 -90)
+* I/Q GENERATOR
+* 1 GHz sines, 0.6 Vppd around 1.3 V, Q lagging I by 90 degrees, 50 ohm a line as in the lane. The
+* phase is taken at the generator (gip, gin), which is the lane's time origin.
+vip gip 0 sin(1.3  0.15 1g 0 0 0)
+vin gin 0 sin(1.3 -0.15 1g 0 0 0)
+vqp gqp 0 sin(1.3  0.15 1g 0 0 -90)
+vqn gqn 0 sin(1.3 -0.15 1g 0 0 -90)
+rip gip ckip 50
+rin gin ckin 50
+rqp gqp ckqp 50
+rqn gqn ckqn 50
 
-* code decode (pi_decode): c = 16 q + k; isgn = q in {1, 2}; qsgn = q in {2, 3};
-* nI = 16 - k in even quadrants, k in odd ones; wj = 1 for j < nI (thermometer from unit 0)
-bc  c  0 V = max(floor(time/4e-9) - 1, 0) - 64*floor(max(floor(time/4e-9) - 1, 0)/64)
+* CODE DECODE
+* pi_decode: c = 16 q + k, isgn = q in {1, 2}, qsgn = q in {2, 3}; nI = 16 - k in even quadrants and
+* k in odd ones, wj = 1 for j < nI. Code 0 is held for a 12 ns lead-in, then every code for 4 ns.
+bc  c  0 V = max(floor((time - 12e-9)/4e-9), 0) - 64*floor(max(floor((time - 12e-9)/4e-9), 0)/64)
 bq  q  0 V = floor(v(c)/16 + 1e-6)
 bk  k  0 V = v(c) - 16*v(q)
 bni ni 0 V = (v(q) < 0.5 || (v(q) > 1.5 && v(q) < 2.5)) ? 16 - v(k) : v(k)
@@ -53,22 +50,58 @@ bw2  w2 0 V = (v(ni) > 2.5) ? {vdd} : 0
 bw1  w1 0 V = (v(ni) > 1.5) ? {vdd} : 0
 bw0  w0 0 V = (v(ni) > 0.5) ? {vdd} : 0
 
+* CLOCK PATH
 xpi ckip ckin ckqp ckqn isgn qsgn w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
-+ ibias pio pin vddp 0 pi
-xcb pio pin ck0 ck180 vddb 0 clkbuf
++ ibias pip pin vddp 0 pi
+xcb pip pin ck0 ck180 vddb 0 clkbuf
 
-* lane load a phase: two sa_latch clocks (15 fF each), deser4 (10 fF), clkdiv4 (10 fF)
-cl0   ck0   0 50f
-cl180 ck180 0 50f
+* WIRES (lengths in um, as in rx_lane)
+xwpip pip 0 wire um=20
+xwpin pin 0 wire um=20
+xwck0 ck0 0 wire um=150
+xwck180 ck180 0 wire um=150
+
+* SLICER LATCHES
+* Data and error slicer of each phase. The inputs sit 100 mV apart around ctle2's output common mode
+* at tt (1.27 V) at every corner, so every decision is quick. trp/trn at the DACs' common mode.
+vsp vsp 0 1.32
+vsn vsn 0 1.22
+vtr tr 0 {0.65*vdd}
+xsde vsp vsn tr tr ck0 sde sdeb vddl 0 sa_latch
+xsee vsp vsn tr tr ck0 see seeb vddl 0 sa_latch
+xsdo vsp vsn tr tr ck180 sdo sdob vddl 0 sa_latch
+xseo vsp vsn tr tr ck180 seo seob vddl 0 sa_latch
+
+* DESERIALISER AND DIVIDER CLOCK PINS
+* Each clock pin drives one inverter of the block's own size. What lies behind that inverter reaches
+* the pin only through its gate-drain capacitance, so it is a capacitor here (about 1.8 fF a um of
+* gate plus drains). Against the whole blocks this moved the clock by a constant 0.9 ps at ss
+* (docs/notes/model-clock-deck-lean-load.md), for a third of the deck's devices.
+.subckt ckpin a y vdd vss wn=1.26 wp=2.52
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends ckpin
+xde ck0 deb vddl 0 ckpin
+xee ck0 eeb vddl 0 ckpin
+xdo ck180 dob vddl 0 ckpin
+xeo ck180 eob vddl 0 ckpin
+xdv0 ck0 dv0b vddl 0 ckpin
+xdv1 ck180 dv1b vddl 0 ckpin wn=0.84 wp=1.68
+cde deb 0 20f
+cee eeb 0 20f
+cdo dob 0 20f
+ceo eob 0 20f
+cdv0 dv0b 0 18f
+cdv1 dv1b 0 10f
 
 .options klu
 .control
 set num_threads=1
-* Time steps of at most 10 ps: a 4 ps limit moves no code step by more than 0.06 ps and ck_delay_ps
-* by 0.4 ps, at two to three times the cost (docs/notes/pi-bench-time-grid.md).
-tran 4p 260n 0 10p
+* Largest step 15 ps: against 10 ps no step moves by more than 0.13 ps, for 13 % less CPU
+* (docs/notes/pi-bench-lane-loads.md).
+tran 4p 268n 0 15p
 set wr_vecnames
 set wr_singlescale
-wrdata pi_wave.txt v(vddp) v(ckip) v(ckin) v(pio) v(pin) v(ck0) v(ck180) v(c) i(vddp) i(vddb)
+wrdata pi_wave.txt v(vddp) v(gip) v(gin) v(pip) v(pin) v(ck0) v(ck180) v(c) i(vddp) i(vddb) i(vddl)
 .endc
 .end

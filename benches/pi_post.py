@@ -1,15 +1,18 @@
 """Figures of the pi bench (benches/pi.sp) from the wrdata file it writes.
 
-Usage: python3 benches/pi_post.py [pi_wave.txt] [-v]   (-v adds the per-code phases, steps, duties)
+Usage: python3 benches/pi_post.py [pi_wave.txt] [-v]   (-v adds the per-code figures)
 
-The deck holds code 0 for a 4 ns lead-in, then steps the interpolator code every 4 ns (four 1 GHz
-periods a code), c = floor((time - 4 ns) / 4 ns) mod 64. For each code, in its last period (3 to 4 ns
-after the code changed), the phase is the first ck0 rising crossing of vdd/2 less the I source's
-rising zero crossing, modulo one period. The 64 steps are the phase differences of consecutive codes,
-63 -> 0 included, each folded into (-T/2, T/2]. The duty cycle of ck0 is taken over the last full
-period of each code (rising edge in the period before the last to the next rising edge). pi_amp_mv is
-the smallest peak a side of the pi output, (max - min) / 4 of v(pio) - v(pin) in the last period.
-Currents are the mean over the whole run (supply sources deliver a negative current).
+The deck holds code 0 for a 12 ns lead-in, then steps the interpolator code every 4 ns (four 1 GHz
+periods a code), c = floor((time - 12 ns) / 4 ns) mod 64. For each code the phase is the first ck0
+rising crossing of vdd/2 in its last period (up to 0.2 ns later, still the code's own edge) less the
+generator's rising zero crossing (gip - gin) in that period, modulo one period. The 64 steps are the
+phase differences of consecutive codes, 63 -> 0 included, each folded into (-T/2, T/2]. The duty cycle
+of ck0 is taken over the period that ends at that edge. ck_delay_spread_ps is the largest less the
+smallest, over the codes, of the delay to that edge from the pi output's (pip - pin) last rising
+crossing of its mean over the period before it: the clock buffer's delay over the pi's amplitude
+range. pi_amp_mv and pi_amp_max_mv are the
+smallest and largest peak a side of the pi output, (max - min) / 4 of v(pip) - v(pin) in the last
+period. Currents are the mean over the whole run (supply sources deliver a negative current).
 
 Prints `name = value` lines. Exits non-zero when the file is short, empty, not numeric, when the
 deck's code v(c) in a code's last period is not that code (deck and PERIODS or T_LEAD out of step), or
@@ -23,7 +26,7 @@ import numpy as np
 T = 1e-9           # clock period
 PERIODS = 4        # periods a code is held
 T_CODE = PERIODS * T
-T_LEAD = 4e-9      # lead-in at code 0 before the stepping starts
+T_LEAD = 12e-9     # lead-in at code 0 before the stepping starts
 N_CODES = 64
 
 
@@ -78,14 +81,16 @@ def figures(w):
         raise PostError(f"run ends at {t[-1] * 1e9:.1f} ns, before the last code's last period")
     vdd = float(np.mean(w["v(vddp)"]))
     half = vdd / 2
-    ref = crossings(t, w["v(ckip)"] - w["v(ckin)"], 0.0, True)
+    ref = crossings(t, w["v(gip)"] - w["v(gin)"], 0.0, True)
     ck_r = crossings(t, w["v(ck0)"], half, True)
     ck_f = crossings(t, w["v(ck0)"], half, False)
-    pid = w["v(pio)"] - w["v(pin)"]
+    pid = w["v(pip)"] - w["v(pin)"]
+    area = np.r_[0.0, np.cumsum((pid[1:] + pid[:-1]) / 2 * np.diff(t))]
 
     phase = np.empty(N_CODES)
     duty = np.empty(N_CODES)
     amp = np.empty(N_CODES)
+    delay = np.empty(N_CODES)
     for c in range(N_CODES):
         last = T_LEAD + c * T_CODE + (PERIODS - 1) * T
         held = w["v(c)"][(t > last + 1e-12) & (t < last + T - 1e-12)]
@@ -94,12 +99,18 @@ def figures(w):
             raise PostError(f"the deck does not hold code {c} in its last period "
                             f"({last * 1e9:.3f} ns on)")
         r = first_in(ref, last - 1e-12, last + T - 1e-12, f"I zero crossing, code {c}")
-        e = first_in(ck_r, last, last + T, f"ck0 rising edge, code {c}")
+        e = first_in(ck_r, last, last + 1.2 * T, f"ck0 rising edge, code {c}")
         phase[c] = (e - r) % T
-        r1 = first_in(ck_r, last - T, last, f"ck0 rising edge, code {c}, third period")
-        f1 = first_in(ck_f, r1, r1 + T, f"ck0 falling edge, code {c}")
-        r2 = first_in(ck_r, f1, f1 + T, f"ck0 next rising edge, code {c}")
-        duty[c] = 100.0 * (f1 - r1) / (r2 - r1)
+        # the clock buffer is AC-coupled: its delay runs from the pi output's crossing of its own mean
+        level = (np.interp(e, t, area) - np.interp(e - T, t, area)) / T
+        m = (t >= e - T) & (t <= e)
+        cross = crossings(t[m], pid[m], level, True)
+        if cross.size == 0:
+            raise PostError(f"no pi output crossing within a period before ck0's edge, code {c}")
+        delay[c] = e - cross[-1]
+        r1 = first_in(ck_r, e - 1.5 * T, e - 0.5 * T, f"ck0 rising edge before the last, code {c}")
+        f1 = first_in(ck_f, r1, e, f"ck0 falling edge, code {c}")
+        duty[c] = 100.0 * (f1 - r1) / (e - r1)
         m = (t >= last) & (t < last + T)
         amp[c] = (pid[m].max() - pid[m].min()) / 4     # peak a side of a differential sine
 
@@ -113,11 +124,14 @@ def figures(w):
         "duty_pct": duty[worst],
         "duty_code": float(worst),
         "ck_delay_ps": phase[0] * 1e12,
+        "ck_delay_spread_ps": np.ptp(delay) * 1e12,
         "pi_amp_mv": amp.min() * 1e3,
+        "pi_amp_max_mv": amp.max() * 1e3,
         "pi_ma": -np.mean(w["i(vddp)"]) * 1e3,
         "clkbuf_ma": -np.mean(w["i(vddb)"]) * 1e3,
         "supply_ma": -np.mean(w["i(vddp)"] + w["i(vddb)"]) * 1e3,
-    }, phase, steps, duty
+        "loads_ma": -np.mean(w["i(vddl)"]) * 1e3,
+    }, phase, steps, duty, delay, amp
 
 
 def main(argv):
@@ -125,7 +139,7 @@ def main(argv):
     # in a sign-off run the deck writes into $SIGNOFF_DIR, and this script starts in the project root
     path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pi_wave.txt")
     try:
-        figs, phase, steps, duty = figures(read_wrdata(path))
+        figs, phase, steps, duty, delay, amp = figures(read_wrdata(path))
     except (OSError, KeyError, PostError) as e:
         print(f"pi_post: error: {e}", file=sys.stderr)
         return 1
@@ -136,6 +150,8 @@ def main(argv):
         print("phase_ps", phase * 1e12)
         print("steps_ps", steps * 1e12)
         print("duty_pct", duty)
+        print("delay_ps", delay * 1e12)
+        print("amp_mv", amp * 1e3)
     return 0
 
 

@@ -1,105 +1,225 @@
-* comet-rx slicer_cm bench: the sa_latch's own calibration reference (design review R3, second review case 1)
+* comet-rx slicer_cm bench: the slicer pins in ctle2's calibration state (design review T2, V4, R3)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/ctle1.spice
+.include ../blocks/ctle2.spice
+.include ../blocks/clkbuf.spice
 .include ../blocks/sa_latch.spice
-* One sa_latch with cal = 1, clocked at 1 GHz as during the trim search, its input pins at ctle2's
-* output common mode through ctle2's load resistance (428 ohm a side), with +-50 mV differential
-* PRBS data on them (the far end keeps sending while the slicers calibrate). Two runs, at the ends
-* of the interfaces' common-mode range for ctle2's output, 1.10 and 1.45 V.
-* At the start of each decision (ck rising through 5 % of vdd, before the edge itself kicks the gates),
-* over 30 edges after 25 ns (the reference's filter, 25 kohm x 200 fF, has settled):
-*   cal_cm_error_mv  worst |v(gate) - input common mode| over both gates, both runs (mV)
-*   cal_leak_mv      worst |v(xdut.gp) - v(xdut.gn)|, the data left at the pair's gates (mV)
-*   cal_ones         decisions outp = 1 out of the 30 of the last run (1.45 V): with the pair's gates
-*                    shorted they follow the slicer's offset, not the data (reported, not judged)
-*   cal_follow       decisions equal to the data bit then on the pins, same run (reported)
+.include ../blocks/dac_trim6.spice
+.include ../blocks/dac_thr7.spice
+.include ../blocks/levels/wire.spice
+.include ../blocks/levels/slicer_data.spice
+.include ../blocks/levels/slicer_err.spice
+* The slicers are trimmed while ctle2's tails feed its dummy path (cal = 1) and the far end sends.
+* They must then see the operating common mode, and no data. ctle1 -> ctle2 (codes 12/12) into the
+* four slicers on one pair of pins, with the lane's wire loads, clocked by clkbuf from a 1 GHz sine
+* pair of the pi's output amplitude. The slicers' codes are held at the ends of their ranges (data 0
+* and 63, error 0 and 127), so every slicer decides the same way in every cycle and its kickback
+* repeats exactly. One transient, three states:
+*   A  20 ns, cal = 1, no data
+*   B  64 ns, cal = 1, PRBS7 at ctle1's input, +-0.6 V a side: ctle1's tails fully steered, its
+*      largest output swing (printed as ctle1_swing_mv, peak differential)
+*   C  20 ns, cal = 0, no data
+* The pins are read at every decision instant (ck0 or ck180 rising through 5 % of vdd, before its
+* own edge kicks them), the last 8 ns of A and C and from the 4th ns of B on:
+*   cm_shift_mv   |mean common mode of A - mean common mode of C| (mV)
+*   data_leak_mv  worst |differential in B - mean differential of A at the same clock's instants| (mV)
+*   idle_spread_mv  largest minus smallest differential of A (reported: kickback repeats, about 0)
 * A measurement that does not run leaves its figure unprinted (the row fails).
-.param vcm=1.10 vdat=0.05
+.param vdat=1.2 vcm_in={vdd*2/3}
 vdd vdd 0 dc {vdd}
+vkdat kdat 0 dc 0
 vcal cal 0 dc {vdd}
-vck ck 0 pulse(0 {vdd} 0.25n 30p 30p 470p 1n)
-* data: one period of PRBS7 (x^7 + x^6 + 1, seed 0x5a), 500 ps a bit from 0.5 ns
-* (changes mid-way between decisions), +-1 scaled by vdat below
-vpat pat 0 pwl(0.000n 0 0.500n 0 0.530n 1 1.500n 1 1.530n -1 2.000n -1 2.030n 1 4.000n 1
-+ 4.030n -1 4.500n -1 4.530n 1 5.500n 1 5.530n -1 7.000n -1 7.030n 1 8.000n 1
-+ 8.030n -1 8.500n -1 8.530n 1 9.000n 1 9.030n -1 10.000n -1 10.030n 1 10.500n 1
-+ 10.530n -1 11.000n -1 11.030n 1 12.500n 1 12.530n -1 13.000n -1 13.030n 1 14.500n 1
-+ 14.530n -1 15.500n -1 15.530n 1 16.500n 1 16.530n -1 17.500n -1 17.530n 1 18.000n 1
-+ 18.030n -1 18.500n -1 18.530n 1 19.000n 1 19.030n -1 19.500n -1 19.530n 1 20.000n 1
-+ 20.030n -1 20.500n -1 20.530n 1 24.000n 1 24.030n -1 27.000n -1 27.030n 1 27.500n 1
-+ 27.530n -1 30.000n -1 30.030n 1 31.000n 1 31.030n -1 33.000n -1 33.030n 1 33.500n 1
-+ 33.530n -1 34.000n -1 34.030n 1 34.500n 1 34.530n -1 36.000n -1 36.030n 1 38.000n 1
-+ 38.030n -1 39.000n -1 39.030n 1 39.500n 1 39.530n -1 41.000n -1 41.030n 1 41.500n 1
-+ 41.530n -1 42.000n -1 42.030n 1 43.000n 1 43.030n -1 44.000n -1 44.030n 1 45.500n 1
-+ 45.530n -1 46.000n -1 46.030n 1 46.500n 1 46.530n -1 47.000n -1 47.030n 1 47.500n 1
-+ 47.530n -1 48.500n -1 48.530n 1 51.000n 1 51.030n -1 51.500n -1 51.530n 1 52.000n 1
-+ 52.030n -1 54.000n -1 54.030n 1 55.500n 1 55.530n -1 57.000n -1 57.030n 1 57.500n 1
-+ 57.530n -1 58.500n -1 58.530n 1 59.000n 1 59.030n -1 60.000n -1 60.030n 1 61.000n 1
-+ 61.030n -1 61.500n -1 61.530n 1 62.500n 1 62.530n -1 63.000n -1 63.030n 1 63.500n 1
-+ 63.530n -1)
-bp sp 0 v = {vcm} + {vdat}/2*v(pat)
-bn sn 0 v = {vcm} - {vdat}/2*v(pat)
-rsp sp inp 428
-rsn sn inn 428
-xdut inp inn trp trn ck cal outp outn vdd 0 sa_latch
-* threshold pair at its DAC's common mode (0.722 vdd), zero differential
-vtp trp 0 dc {0.722*vdd}
-vtn trn 0 dc {0.722*vdd}
-* outputs: a deser4 input and wiring
-cop outp 0 5f
-con outn 0 5f
+
+* CLOCKS
+* I crosses upwards 40 ps into each period, so ck0 rises near 0.25 ns and ck180 near 0.75 ns
+vcki cki 0 sin(1.3 0.17 1G 0 0 -14.4)
+vckn ckn 0 sin(1.3 0.17 1G 0 0 165.6)
+xcb cki ckn ck0 ck180 vdd 0 clkbuf
+xwck0 ck0 0 wire um=150
+xwck180 ck180 0 wire um=150
+* deser4 and clkdiv4 on each phase
+cck0 ck0 0 20f
+cck180 ck180 0 20f
+
+* DATA
+* PRBS7 (x^7 + x^6 + 1), 500 ps a bit, at ctle1's input. Delayed 0.4 ns, so the transitions reach
+* the pins about half-way between decisions.
+vpat pat 0 pwl(0.000n -1 0.500n -1 0.530n 1 1.500n 1 1.530n -1 2.000n -1 2.030n 1 4.000n 1
++ 4.030n -1 4.500n -1 4.530n 1 5.500n 1 5.530n -1 7.000n -1 7.030n 1 8.000n 1 8.030n -1 8.500n -1
++ 8.530n 1 9.000n 1 9.030n -1 10.000n -1 10.030n 1 10.500n 1 10.530n -1 11.000n -1 11.030n 1
++ 12.500n 1 12.530n -1 13.000n -1 13.030n 1 14.500n 1 14.530n -1 15.500n -1 15.530n 1 16.500n 1
++ 16.530n -1 17.500n -1 17.530n 1 18.000n 1 18.030n -1 18.500n -1 18.530n 1 19.000n 1 19.030n -1
++ 19.500n -1 19.530n 1 20.000n 1 20.030n -1 20.500n -1 20.530n 1 24.000n 1 24.030n -1 27.000n -1
++ 27.030n 1 27.500n 1 27.530n -1 30.000n -1 30.030n 1 31.000n 1 31.030n -1 33.000n -1 33.030n 1
++ 33.500n 1 33.530n -1 34.000n -1 34.030n 1 34.500n 1 34.530n -1 36.000n -1 36.030n 1 38.000n 1
++ 38.030n -1 39.000n -1 39.030n 1 39.500n 1 39.530n -1 41.000n -1 41.030n 1 41.500n 1 41.530n -1
++ 42.000n -1 42.030n 1 43.000n 1 43.030n -1 44.000n -1 44.030n 1 45.500n 1 45.530n -1 46.000n -1
++ 46.030n 1 46.500n 1 46.530n -1 47.000n -1 47.030n 1 47.500n 1 47.530n -1 48.500n -1 48.530n 1
++ 51.000n 1 51.030n -1 51.500n -1 51.530n 1 52.000n 1 52.030n -1 54.000n -1 54.030n 1 55.500n 1
++ 55.530n -1 57.000n -1 57.030n 1 57.500n 1 57.530n -1 58.500n -1 58.530n 1 59.000n 1 59.030n -1
++ 60.000n -1 60.030n 1 61.000n 1 61.030n -1 61.500n -1 61.530n 1 62.500n 1 62.530n -1 63.000n -1
++ 63.030n 1 63.500n 1 63.530n -1 64.000n -1) r=0.5n td=0.4n
+bip ip 0 v = {vcm_in} + v(kdat)*{vdat}/2*v(pat)
+bin in 0 v = {vcm_in} - v(kdat)*{vdat}/2*v(pat)
+
+* CTLE
+vhi hi 0 dc {vdd}
+ia vdd iba dc 50u
+ib vdd ibb dc 50u
+x1 ip in m1p m1n hi hi 0 0 iba vdd 0 ctle1
+xwm1p m1p 0 wire um=30
+xwm1n m1n 0 wire um=30
+x2 m1p m1n vsp vsn hi hi 0 0 cal ibb vdd 0 ctle2
+xwsp vsp 0 wire um=100
+xwsn vsn 0 wire um=100
+
+* SLICERS
+* data even at code 63, odd at 0; error even at 127, odd at 0
+xsde vsp vsn ck0 hi hi hi hi hi hi sde sdeb vdd 0 slicer_data
+xsdo vsp vsn ck180 0 0 0 0 0 0 sdo sdob vdd 0 slicer_data
+xsee vsp vsn ck0 hi hi hi hi hi hi hi see seeb vdd 0 slicer_err
+xseo vsp vsn ck180 0 0 0 0 0 0 0 seo seob vdd 0 slicer_err
+* a deser4 input and wiring
+csde sde 0 5f
+csdo sdo 0 5f
+csee see 0 5f
+cseo seo 0 5f
+.save v(vdd) v(vsp) v(vsn) v(ck0) v(ck180) v(m1p) v(m1n)
 
 .control
 set num_threads=1
 let ok = 1
-let cmerr = 0
+let tk = 0
+let a = 0
+let b = 0
+let k = 0
+let n = 0
+let d = 0
+let s = 0
+let dmax = -1
+let dmin = 1
 let leak = 0
-foreach cm 1.10 1.45
-  alterparam vcm=$cm
-  reset
-  tran 2p 55.3n
-  let ones = 0
-  let follow = 0
-  let k = 26
-  while k < 56
+let vlo = 0
+let vhi = 0
+let cma = 0
+let cmc = 0
+let ref = vector(2)
+let vth = 0
+let t0 = 0
+stop when time > 20e-9
+tran 5p 104n 0 20p
+let vth = 0.05*v(vdd)[0]
+
+* A: cal = 1, no data. Each clock's last 8 instants before 20 ns.
+let ph = 0
+foreach ck ck0 ck180
+  let s = 0
+  let n = 0
+  let k = 12
+  while k lt 20
     let tk = -1
-    meas tran tk when v(ck)=0.09 rise=$&k
-    if tk lt 0
+    let t0 = k*1e-9
+    meas tran tk when v($ck)=$&vth rise=1 td=$&t0
+    let a = -9
+    let b = -9
+    if tk gt 0
+      meas tran a find v(vsp) at=$&tk
+      meas tran b find v(vsn) at=$&tk
+    end
+    if tk lt 0 or a lt -1 or b lt -1
       let ok = 0
     else
-      let tp = tk + 0.45n
-      let gpv = -9
-      let gnv = -9
-      let opv = -9
-      let pav = -9
-      meas tran gpv find v(xdut.gp) at=$&tk
-      meas tran gnv find v(xdut.gn) at=$&tk
-      meas tran opv find v(outp) at=$&tp
-      meas tran pav find v(pat) at=$&tk
-      if gpv lt -1 or gnv lt -1 or opv lt -1 or pav lt -2
-        let ok = 0
-      else
-        let e1 = abs(gpv - $cm)
-        let e2 = abs(gnv - $cm)
-        let cmerr = max(cmerr, max(e1, e2))
-        let leak = max(leak, abs(gpv - gnv))
-        let dec = opv gt 0.5*v(vdd)[0]
-        let dat = pav gt 0
-        let ones = ones + dec
-        let follow = follow + (dec eq dat)
-      end
+      let d = a - b
+      let s = s + d
+      let cma = cma + (a + b)/2
+      let dmax = max(dmax, d)
+      let dmin = min(dmin, d)
+      let n = n + 1
+    end
+    let k = k + 1
+  end
+  if n gt 0
+    let ref[ph] = s/n
+  end
+  let ph = ph + 1
+end
+let cma = cma/16
+
+* B: PRBS on from 20 ns, cal = 1, read from 24 ns to 84 ns
+alter vkdat dc = 1
+delete all
+stop when time > 84e-9
+resume
+let ph = 0
+foreach ck ck0 ck180
+  let k = 24
+  while k lt 84
+    let tk = -1
+    let t0 = k*1e-9
+    meas tran tk when v($ck)=$&vth rise=1 td=$&t0
+    let a = -9
+    let b = -9
+    if tk gt 0
+      meas tran a find v(vsp) at=$&tk
+      meas tran b find v(vsn) at=$&tk
+    end
+    if tk lt 0 or a lt -1 or b lt -1
+      let ok = 0
+    else
+      let leak = max(leak, abs(a - b - ref[ph]))
+    end
+    let k = k + 1
+  end
+  let ph = ph + 1
+end
+let m1 = -1
+let dm1 = abs(v(m1p) - v(m1n))
+meas tran m1 max dm1 from=24n to=84n
+
+* C: cal = 0, no data, from 84 ns; the last 8 instants of each clock before 104 ns
+alter vkdat dc = 0
+alter vcal dc = 0
+delete all
+stop when time > 104e-9
+resume
+foreach ck ck0 ck180
+  let k = 96
+  while k lt 104
+    let tk = -1
+    let t0 = k*1e-9
+    meas tran tk when v($ck)=$&vth rise=1 td=$&t0
+    let a = -9
+    let b = -9
+    if tk gt 0
+      meas tran a find v(vsp) at=$&tk
+      meas tran b find v(vsn) at=$&tk
+    end
+    if tk lt 0 or a lt -1 or b lt -1
+      let ok = 0
+    else
+      let cmc = cmc + (a + b)/2
     end
     let k = k + 1
   end
 end
-if ok gt 0
-  let cal_cm_error_mv = cmerr*1000
-  let cal_leak_mv = leak*1000
-  echo "cal_cm_error_mv = $&cal_cm_error_mv"
-  echo "cal_leak_mv = $&cal_leak_mv"
-  echo "cal_ones = $&ones"
-  echo "cal_follow = $&follow"
+let cmc = cmc/16
+
+if ok gt 0 and m1 gt 0
+  let cm_shift_mv = abs(cma - cmc)*1000
+  let data_leak_mv = leak*1000
+  let idle_spread_mv = (dmax - dmin)*1000
+  let ctle1_swing_mv = m1*1000
+  let cm_cal_v = cma
+  let cm_operation_v = cmc
+  echo "cm_shift_mv = $&cm_shift_mv"
+  echo "data_leak_mv = $&data_leak_mv"
+  echo "idle_spread_mv = $&idle_spread_mv"
+  echo "ctle1_swing_mv = $&ctle1_swing_mv"
+  echo "cm_cal_v = $&cm_cal_v"
+  echo "cm_operation_v = $&cm_operation_v"
 else
   echo "slicer_cm: a measurement did not run; no figures printed"
 end
+rusage cputime
 .endc
 .end

@@ -1,5 +1,6 @@
-* ctle2: second CTLE stage of comet-rx; drives the four slicers (about 10 fF a side each and a
-* 2 x 50 kohm common-mode sense each: 40 fF a side and 25 kohm differential in all).
+* ctle2: second CTLE stage of comet-rx; drives the four slicers (about 10 fF a side each, 40 fF a side
+* in all). With cal = 1 its tails feed a dummy path instead of the input pair, so the slicers see the
+* operating common mode and source impedance with no data, while they are trimmed (design review T2, V4).
 * Same circuit as ctle1 at about twice its current: source-degenerated nfet_01v8_lvt pair,
 * res_high_po loads, switched source degeneration; code b3..b0 = 0 least boost, 15 most.
 *
@@ -8,32 +9,67 @@
 * one diode; two thirds of the tail current runs as 1/R, so the output common mode (slicer inputs,
 * 1.1 to 1.45 V in the block interfaces) holds over the corners.
 *
-* Figures at tt / ss / ff (ctle bench, schematic, ctle1 -> ctle2 into four lumped slicers):
-* output common mode 1.267 / 1.163 / 1.363 V; both stages at code 15: boost at 1 GHz over DC
-* 17.5 / 17.6 / 16.5 dB, DC gain -16.1 / -15.5 / -16.8 dB, peak +2.2 / +2.4 / +1.3 dB at
-* 2.3 / 1.8 / 2.8 GHz, -3 dB above the peak at 10.6 / 8.6 / 13.0 GHz; at code 0: boost 4.0 / 4.2 /
-* 3.5 dB, DC gain +2.4 / +2.3 / +1.9 dB. Supply, both stages and both references: 3.95 / 3.38 /
-* 4.68 mA. Offset at the slicers under mismatch: 4.1 mV rms at code 15, 6.8 mV rms at code 8 (tt,
-* ctle_offset bench).
-.subckt ctle2 inp inn outp outn b3 b2 b1 b0 ibias vdd vss
+* Figures at tt / ss / ff (ctle bench, schematic, ctle1 -> ctle2 into four lumped slicers; ss and ff
+* from an earlier tree, before the wire loads and the cal steering, not rerun): output common mode
+* 1.262 / 1.163 / 1.363 V; both stages at code 15: boost at 1 GHz over DC 19.0 / 17.6 / 16.5 dB,
+* DC gain -16.5 / -15.5 / -16.8 dB, peak +3.7 / +2.4 / +1.3 dB at 2.5 / 1.8 / 2.8 GHz, -3 dB above the
+* peak at 6.6 / 8.6 / 13.0 GHz; at code 0: boost 4.2 / 4.2 / 3.5 dB, DC gain +2.4 / +2.3 / +1.9 dB.
+* Supply, both stages and both references: 4.01 / 3.38 / 4.68 mA. At tt the cal steering, the larger
+* tails and loads and the neutralisation added 1.2 dB of boost and 1.0 dB of peak and took the upper
+* -3 dB point from 8.3 to 6.6 GHz (the same bench without them). Offset at the slicers under mismatch,
+* codes 12/12, tt: 3.8 to 4.1 mV rms in operation (ctle_offset bench, two samples), 1.7 to 1.9 mV rms
+* in cal (tails and loads; the same deck with cal = 1, two samples, before the sources were held at
+* the common mode).
+.subckt ctle2 inp inn outp outn b3 b2 b1 b0 cal ibias vdd vss
 
-* --- bias: diode 27.5 um nfet_01v8 L 0.5 at 150 uA (ibias + 101 uA through 10.3 k), gm/ID 12
-Xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=0.957 as=0.957 pd=6.948 ps=6.948 m=5 mult=5
+* --- bias: diode 55 um nfet_01v8 L 1 at about 150 uA (ibias + about 100 uA through 10.3 k)
+Xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=1.914 as=1.914 pd=13.55 ps=13.55 m=5 mult=5
 Xrr vdd ibias vss sky130_fd_pr__res_high_po w=0.5 l=14.4
-* tails: 8.4 x the diode = 1.26 mA a side at tt, 231 um at 5.45 uA/um (gm/ID 12, L 0.5)
-Xta sa ibias vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=0.8165 as=0.8165 pd=5.928 ps=5.928 m=42 mult=42
-Xtb sb ibias vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=0.8165 as=0.8165 pd=5.928 ps=5.928 m=42 mult=42
+* tails: 8.4 x the diode, about 1.3 mA a side at tt. L 1 and 462 um (first cut L 0.5, 231 um): in cal
+* each output carries its own tail's current, so the tails' mismatch is in the pins' differential that
+* the slicers are trimmed to (3.3 mV rms of the 4.0 in cal at the first cut's size)
+Xta ta ibias vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=1.633 as=1.633 pd=11.56 ps=11.56 m=42 mult=42
+Xtb tb ibias vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=1.633 as=1.633 pd=11.56 ps=11.56 m=42 mult=42
+
+* --- calibration steering. Each tail reaches its own pair through a series switch (on while cal = 0)
+* or its own side's output through a dummy (on while cal = 1). A side's output current is then its
+* tail's in both states, so the dummies' own mismatch never reaches the slicers, and the two sides
+* share no node in cal. Switch 20 um: about 70 ohm in series with the tail's current source, so it
+* leaves the signal alone. Dummy 7 um: the tail's drain sits about where the switch leaves it in
+* operation, so the tails' current and the output common mode hold (1.3 / 0.8 / 2.3 mV apart at
+* tt / ss / ff, slicer_cm bench). In cal the pair's sources are held at the outputs' common mode
+* (ocm, the midpoint of 2 x 20 kohm across the outputs): the pair then has no drain-source voltage,
+* so a gate lifted by ctle1's data cannot pass current to the outputs. Held at vdd they passed 0.3 %
+* of ctle1's output at ss, 125 C (design note on ctle2's pair in cal).
+Xsa sa calb ta vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.9062 as=0.9062 pd=6.612 ps=6.612 m=4 mult=4
+Xsb sb calb tb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.9062 as=0.9062 pd=6.612 ps=6.612 m=4 mult=4
+Xda outn cal ta vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.7612 as=0.7612 pd=5.685 ps=5.685 m=2 mult=2
+Xdb outp cal tb vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.7612 as=0.7612 pd=5.685 ps=5.685 m=2 mult=2
+Xua sa calb ocm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xub sb calb ocm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xca outp ocm vss sky130_fd_pr__res_high_po w=0.35 l=19
+Xcb outn ocm vss sky130_fd_pr__res_high_po w=0.35 l=19
+Xicp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- input pair, lvt, L 0.15: W 25 um at 50 uA/um, gm/ID 8 (sizing table, nfet_01v8_lvt tt),
 * gm 10 mS at tt, 8.0 mS at ss (op runs at 1.25 mA); input common mode is ctle1's output, 1.36 to 1.54 V
 Xpa outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 Xpb outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* neutralisation: each input to the other side's output through about the pair's gate-drain overlap
+* (MIM, 1.7 um square, found by a sweep). In cal that overlap alone carried ctle1's edges to the
+* slicers: +-71 mV at the edges and 0.9 mV half a bit later (ss model at 27 C, ctle1 at full swing,
+* scratch deck); 2.8 and 0.24 mV with these. Half a pair device in their place cancelled it better but
+* its junctions took the upper -3 dB point from 7.6 to 6.8 GHz (ctle bench, tt).
+Xna inp outp sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+Xnb inn outn sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
-* --- loads RD: w 8, l 9.25 -> 42 ohm head + 386 ohm body = 428 ohm; I*RD 0.54 V at tt
+* --- loads RD: w 16, l 19.5 -> 21 ohm head + 407 ohm body = 428 ohm; I*RD 0.54 V at tt
 * (output pole: 428 ohm x about 75 fF with the slicers = 5 GHz). Width for matching: at w 2 the
-* heads' mismatch gave 14 mV rms at the slicers (design note on the load mismatch)
-Xla vdd outn vss sky130_fd_pr__res_high_po w=8 l=9.25
-Xlb vdd outp vss sky130_fd_pr__res_high_po w=8 l=9.25
+* heads' mismatch gave 14 mV rms at the slicers (design note on the load mismatch); w 8 left 2.2 mV
+* rms in cal, which the trims learn
+Xla vdd outn vss sky130_fd_pr__res_high_po w=16 l=19.5
+Xlb vdd outp vss sky130_fd_pr__res_high_po w=16 l=19.5
 
 * --- degeneration. Fixed Rs0 (code 15): w 1, l 4.5 -> 1.84 k
 Xrs0 sa sb vss sky130_fd_pr__res_high_po w=1 l=4.5

@@ -31,9 +31,13 @@
 *   of the sign-off run, in the datasheet.
 *   The first try (a = 0.23) gave +-354.6 mV at ss, over the +-350 mV the architecture allows.
 * One resistor width throughout, so a, vd and the common mode are ratios and hold at every corner.
-* R = 100.5 kohm (l = 100 um, 995 ohm/um + 0.96 kohm of heads). Rup 40.3 k (l 39.5), Rdn 90.3 k
-* (l 89.8): Rp = Rup||Rdn = 27.9 k, a = Rp/(R + Rp) = 0.217, vd = 0.692*vdd, common mode
-* a*vdd/2 + (1 - a)*vd = 0.65*vdd. 2R is two R in series.
+* R = 100.5 kohm (l = 100 um, 995 ohm/um + 0.96 kohm of heads). Rup 30.2 k (l 29.4), Rdn 64.4 k
+* (l 63.8): Rp = Rup||Rdn = 20.6 k, a = Rp/(R + Rp) = 0.170, vd = 0.681*vdd, common mode
+* a*vdd/2 + (1 - a)*vd = 0.65*vdd. 2R is two R in series. a was 0.217 (the figures above) until the
+* junctions and the threshold pair's 2.8 um raised k to 1.18 at tt: the span read +-455.6 mV;
+* a = 0.150 gave +-254.8 / 270.1 / 251.5 mV at tt / ss / ff (k falls with the swing).
+* At 0.170 (thr bench, CTLE 12/12, tt / ss / ff): k 1.02 / 1.13 / 0.96, span +-309.1 / 324.0 / 305.1 mV,
+* step 4.87 / 5.10 / 4.80 mV, headroom 15.3 / 8.3 / 24.9 codes.
 .subckt dac_thr7 t6 t5 t4 t3 t2 t1 t0 outp outn vdd vss
 * bit 6 (MSB): tb6 = not t6 drives the outn ladder, tt6 = t6 the outp ladder.
 * Drivers n 1 / p 2: their ron (~2 kohm) is ~1 % of 2R and nearly equal high and low; minimum
@@ -120,10 +124,10 @@ xrnta nn0 mnt vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrntb mnt tz vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * attenuators at the outputs (ladder output nodes outp = outp, outn = outn): Rup 40.3 k, Rdn 90.3 k
-xrupp outp vdd vss sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrdnp outp vss vss sky130_fd_pr__res_high_po w=0.35 l=89.8
-xrupn outn vdd vss sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrdnn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=89.8
+xrupp outp vdd vss sky130_fd_pr__res_high_po w=0.35 l=29.4
+xrdnp outp vss vss sky130_fd_pr__res_high_po w=0.35 l=63.8
+xrupn outn vdd vss sky130_fd_pr__res_high_po w=0.35 l=29.4
+xrdnn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=63.8
 * kickback: 400 fF against ~2 fC a cycle from the threshold pair's gates (R||Rp = 22 k: tau 9 ns)
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14

@@ -4,19 +4,17 @@
 * bend the levels). Each ladder's output (Thevenin R) is pulled by Rup to vdd and Rdn to vss:
 *   v(out) = a*vdd*code/64 + (1-a)*vd,   a = Rp/(R + Rp), Rp = Rup||Rdn, vd = vdd*Rdn/(Rup + Rdn)
 *   outp - outn = a*vdd*(2*code - 63)/64: code 32 gives +a*vdd/64 (half an LSB), higher code higher.
-* a = 0.075. Measured (DAC transfer over all codes, op, scratch deck): outp - outn +-133 / +-126 /
-* +-140 mV at tt / ss / ff, LSB 4.2 / 4.0 / 4.4 mV, DNL -0.05 / -0.06 / -0.04 LSB, common mode 1.30 /
-* 1.23 / 1.36 V (0.722*vdd), 51 / 41 / 62 uA. Input-referred through the threshold pair's gain k (0.53
-* to 2.3 over corners and the 1.1 to 1.45 V input common mode; balance by bisection, slicer_data, codes
-* 0 and 63): +-112 / +-120 / +-107 mV at ctle2's common mode of each corner (1.27 / 1.16 / 1.36 V),
-* +-62 mV at its weakest (ss, 1.45 V). Against the untrimmed offset: kit mismatch figures give sigma
-* ~ 9.1 mV (input pair) and k*12.9 mV (threshold pair) plus the latch, about 12 to 15 mV, so +-4 sigma
-* is 48 to 60 mV; the offset bench read at most 44.5 mV untrimmed over 5 seeds at each corner
-* (sign-off run, datasheet). Common mode 0.722*vdd, where
-* the threshold pair has a useful overdrive. One resistor width throughout, so a, vd and the common mode
-* are ratios and hold at every corner; only the ladder's absolute value moves.
-* R = 200 kohm (l = 200 um at ~995 ohm/um + 0.96 kohm of heads): a small a needs Rp << R, and
-* Rp = 16 kohm keeps the attenuator at ~25 uA an output. 2R is two R in series (heads match exactly).
+* a = 0.050 and a common mode of 0.65*vdd, as dac_thr7's, so the threshold pair's gain k is the one
+* the error slicers have (k 0.82 / 0.89 / 0.71 at tt / ss / ff, dac_thr7's figures; design review
+* T2, V4). The span is set at the weakest k: +-88.6 mV at the DAC is +-62 mV input-referred at ff,
+* about 4 sigma of the untrimmed offset (about 15 mV), and the step 2.8 mV at the DAC is 2.0 to 2.5 mV
+* at the input (about 2.0 mV at tt in the offset bench: 30.8 mV untrimmed took the trim to code 47). The first cut (a = 0.075, common mode 0.722*vdd) gave about 4 mV steps and a k of
+* 0.53 to 2.3 over the input common mode.
+* One resistor width throughout, so a, vd and the common mode are ratios and hold at every corner;
+* only the ladder's absolute value moves. R = 200 kohm (l = 200 um at ~995 ohm/um + 0.96 kohm of
+* heads), 2R two R in series (heads match exactly). Rup 16.0 k (l 15.1), Rdn 30.8 k (l 30.0):
+* Rp = Rup||Rdn = 10.5 k, a = Rp/(R + Rp) = 0.050, vd = 0.658*vdd, common mode 0.650*vdd, 38 uA an
+* output.
 .subckt dac_trim6 t5 t4 t3 t2 t1 t0 outp outn vdd vss
 * bit 5 (MSB): tb5 = not t5 drives the outn ladder, tt5 = t5 the outp ladder.
 * Drivers n 1 / p 2: their ron (~2 kohm) is ~1 % of 2R and nearly equal high and low; minimum
@@ -91,12 +89,12 @@ xrptb mpt tz vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrnta nn0 mnt vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrntb mnt tz vss sky130_fd_pr__res_high_po w=0.35 l=200
 
-* attenuators at the outputs (ladder output nodes outp = outp, outn = outn): Rup 21.9 k, Rdn 62.4 k
-xrupp outp vdd vss sky130_fd_pr__res_high_po w=0.35 l=21.1
-xrdnp outp vss vss sky130_fd_pr__res_high_po w=0.35 l=61.7
-xrupn outn vdd vss sky130_fd_pr__res_high_po w=0.35 l=21.1
-xrdnn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=61.7
-* kickback: the threshold pair's gates kick ~2 fC a cycle; 400 fF holds that to a few mV (tau 6 ns)
+* attenuators at the outputs (ladder output nodes outp = outp, outn = outn): Rup 16.0 k, Rdn 30.8 k
+xrupp outp vdd vss sky130_fd_pr__res_high_po w=0.35 l=15.1
+xrdnp outp vss vss sky130_fd_pr__res_high_po w=0.35 l=30.0
+xrupn outn vdd vss sky130_fd_pr__res_high_po w=0.35 l=15.1
+xrdnn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=30.0
+* kickback: the threshold pair's gates kick ~2 fC a cycle; 400 fF holds that to a few mV (tau 4 ns)
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends dac_trim6

@@ -27,11 +27,14 @@
 * 7 and 8 the lightest (0.79). Each unit scales sink W, pair W and 1/R together, so every unit pair
 * has the same current density and the same linear range.
 *
-* Measured (pi bench: I/Q -> pi -> clkbuf -> 50 fF a phase, all 64 codes, schematic), at ss / tt / ff:
-*   largest step 21.9 / 20.8 / 19.2 ps, smallest 11.3 / 10.9 / 12.0 ps (wrap 63 -> 0 included);
-*   pi supply 1.57 / 1.59 / 1.60 mA with its 50 uA bias. Within a quadrant the steps fall from ~21 ps
-*   at its first code to ~12 ps at its last: the remaining amplitude-to-phase of the clock buffer
-*   and the pi's own output pole, which symmetric unit weights cannot take out.
+* Measured (pi bench: I/Q through 50 ohm -> pi -> clkbuf -> the lane's wires and clock loads, all 64
+* codes, schematic, signoff sim), at ss / tt / ff:
+*   largest step 19.7 / 18.5 / 17.8 ps, smallest 6.5 / 10.0 / 11.3 ps (wrap 63 -> 0 included);
+*   pi supply 1.57 / 1.59 / 1.60 mA with its 50 uA bias; smallest amplitude 160 / 171 / 168 mV a side.
+*   Within a quadrant the steps fall from ~19 ps at its first code to ~13 ps at its last, and the step
+*   into the next quadrant is the smallest (6.5 ps at ss). The clock buffer's delay moves by at most
+*   3.4 ps over the codes there, so this is the pi's own output, which symmetric unit weights cannot
+*   take out.
 *
 * Sizes (weight-1 unit; first cut, schematic). Device figures from the project's sizing tables
 * (gm/ID charts at |VDS| = 0.9 V, VSB = 0, tt unless named):
@@ -48,7 +51,7 @@
 *   loads res_high_po w=2 l=2.2: ~575 ohm at tt (about +18 % at ss, -15 % at ff; scratch calibration
 *     run). Gain is R_load/R_deg, a ratio of one resistor type, so it holds over the resistor
 *     corners. Output common mode 1.21 / 1.37 / 1.52 V at ss / tt / ff (scratch op runs, code 8);
-*     smallest amplitude, mid-quadrant, 163 / 171 / 166 mV a side (pi bench, ss / tt / ff), against
+*     smallest amplitude, mid-quadrant, 160 / 171 / 168 mV a side (pi bench, ss / tt / ff), against
 *     >= 150 mV in the block interfaces.
 *   headroom at ss (scratch op run, code 8): half-sink drains 0.40 V, pair sources 0.51 V, pair
 *     drains 0.88 V; at tt 0.46 / 0.53 / 1.00 V.

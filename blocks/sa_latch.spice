@@ -1,4 +1,5 @@
-* sa_latch: StrongARM slicer of comet-rx with a threshold pair, series input gates and an SR latch out. Decides while ck is high, resets while ck is low.
+* sa_latch: StrongARM slicer of comet-rx with a threshold pair, series input gates and an SR latch out.
+* Decides while ck is high, resets while ck is low.
 *   outp = 1 iff (inp - inn) + k*(trp - trn) > 0,  k = threshold pair over input pair.
 * k is set by the widths (2 : 4 um) and by the two pairs' overdrives: with trp/trn at 1.30 V it is
 * 0.8 at a 1.3 V input common mode, 0.53 at 1.45 V (ss) and up to 2.3 at 1.1 V (tt) (scratch balance
@@ -10,22 +11,24 @@
 *   40 mV in 145 / 178 / 117 ps;  10 mV 167 / 205 / 132 ps;  1 mV 203 / 251 / 158 ps;
 *   0.3 mV 221 / 279 / 170 ps (alternating +-0.3 mV decides right every cycle: no hysteresis seen).
 * Supply 87 to 102 uA at 1 GHz with alternating data (clock input charge not included; first cut). Input
-* capacitance at 1 GHz, tt, cal = 0, pins at 1.27 V: 7.5 fF with ck low, 10.8 fF with ck high (ac from
-* the pin; first cut 7.8 / 10.9).
+* capacitance at 1 GHz, tt, pins at 1.27 V: 7.5 fF with ck low, 10.8 fF with ck high (ac from
+* the pin; first cut 7.8 / 10.9). These figures include the cal network (shorting gates, 2 x 52 kohm
+* and 1 pF to a vref) that the slicer had until its trim moved to ctle2, and were not rerun.
 * Internal names: gp gn (pair gates), rp rn (regeneration nodes; rn falls when the p side wins), sp sn
 * (buffered, rise when that side wins), spb snb, dp dn (pair drains), s (tail).
 .subckt sa_latch inp inn trp trn ck outp outn vdd vss
 
-* --- series gates, pin to pair gate; on while cal = 0. PMOS only (Vsg >= 1.1 V over the 1.1 to 1.45 V
+* --- series gates, pin to pair gate, always on. PMOS only (Vsg >= 1.1 V over the 1.1 to 1.45 V
 * common mode): 9.0 / 4.9 / 3.4 kohm at 1.10 / 1.27 / 1.45 V (tt, DC, scratch deck; the first cut's
 * PMOS + lvt NMOS pair gave 9.2 / 5.9 / 4.1), with ~7 fF of gate behind it: a pole at 2.5 GHz or more.
 * The clock's kick (gates sag by up to 0.4 V at ck rising) is recharged through this gate while the pair
 * integrates, so any mismatch of its resistance is an input offset that only operation sees. An lvt NMOS
 * in parallel (first cut) turned on hard only during the sag, at a small overdrive: its mismatch set
 * several mV of the operating offset (design note on the second offset attempt). 1.5 um PMOS takes the
-* NMOS's place at no more input capacitance.
-xsgp  gp cal  inp vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsgn  gn cal  inn vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* NMOS's place at no more input capacitance. They stay though calibration no longer opens them: they
+* are part of the operating state the trim is found in (design review T2).
+xsgp  gp vss  inp vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsgn  gn vss  inn vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * --- StrongARM core
 * tail: nfet_01v8, wide so the pair's sources fall fast at ck rising (W 6 -> 10 took 12 ps off
@@ -37,10 +40,11 @@ xmt s ck vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=2
 * the series gate's junctions. L 0.18 rather than 0.15: 17 % less sigma for 13 % more gate.
 xmip dp gp s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmin dn gn s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* threshold pair, lvt, half the input pair's width: k ~ 0.5, in parallel on the same drains and tail
-* (trp on the inp side). Its mismatch adds k*9.1 mV*sqrt(2) = 6.4 mV input-referred.
-xmtp dp trp s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtn dn trn s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* threshold pair, lvt, on the same drains and tail (trp on the inp side). W 2.8: with the junctions in,
+* W 2 gave k 0.57 / 0.54 (data / error probes, tt balance deck) and the error span fell to +-207 mV;
+* 2.8 gives 0.86 / 0.84. Its mismatch adds k*7.7 mV*sqrt(2) = 9.2 mV input-referred.
+xmtp dp trp s vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.18 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmtn dn trn s vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.18 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * cross-coupled latch: NMOS on the pair drains, PMOS to vdd. Regeneration at ss sets the delay:
 * n 2 -> 3 and p 1.5 -> 2 took 10 ps off; wider adds its own load and gains nothing (scratch runs, ss)
 xmnp rn rp dp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -7,8 +7,8 @@ but the three sign-off corners do not cross (issue 5). Outside CI; it judges no 
 Each run is a deck as the sign-off tool would run it: the bench's own .lib line and its blocks' .include
 lines give way to a header built here (comet.corners.header_for: process, vdd, temperature and the
 passives' corner files) and to the cells' schematics (cells.spice); levels stay included; vdd and the
-models' parameters follow the deck, so the last .param wins as in sign-off. One ngspice at a time, one
-thread. Deck, log and post output of each run: build/corners/crossed/<crossing>/<bench>/.
+models' parameters follow the deck, so the last .param wins as in sign-off. One ngspice a run, one
+thread; --jobs N runs N at a time. Deck, log and post output of each run: build/corners/crossed/<crossing>/<bench>/.
 
 The figures are held against the limits of the rows in signoff/comet_rx.toml (and its included limits),
 whatever corners a row names there; rows not yet in that file but proposed (PROPOSED_ROWS) are marked so.
@@ -29,6 +29,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -430,6 +431,7 @@ def main(argv=None):
     p = argparse.ArgumentParser(description="Each block's shortest bench at the crossed corners.")
     p.add_argument("--crossing", help="these crossings only, with commas between them")
     p.add_argument("--bench", help="these benches only, with commas between them")
+    p.add_argument("--jobs", type=int, default=1, help="runs at a time (default 1)")
     p.add_argument("--from-logs", action="store_true",
                    help="run nothing: write the table again from the last run's folders under build/corners/crossed")
     p.add_argument("--state", help="with --from-logs: the files' state that the run used (default: git's now)")
@@ -454,29 +456,35 @@ def main(argv=None):
         return 1 if any(r["error"] for r in results.values()) else 0
     started = datetime.datetime.now(datetime.timezone.utc)
     t0 = time.monotonic()
-    results = {}
-    for c in crossings:
-        for b in names:
-            bench = benches[b]
-            folder = OUT / c.name / b
-            folder.mkdir(parents=True, exist_ok=True)
-            for old in folder.iterdir():
-                if old.is_file() or old.is_symlink():
-                    old.unlink()
-            t = time.monotonic()
-            r = {"folder": str(folder.relative_to(ROOT)), "values": {}, "error": "", "cells": []}
-            try:
-                run = run_deck if "deck" in bench else run_command
-                r["values"], r["cells"] = run(c, bench, library, pattern, folder)
-            except (RunFailed, OSError, subprocess.TimeoutExpired) as e:
-                r["error"] = str(e)
-            r["seconds"] = time.monotonic() - t
-            results[(c.name, b)] = r
-            shown = ", ".join(f"{k} = {fmt(v[0]) if len(v) == 1 else '/'.join(map(fmt, v))}"
-                              for k, v in r["values"].items() if any(k == row["figure"].split(".", 1)[1].lower()
-                                                                     for row in rows_of(rows, b)))
-            print(f"{c.name:12s} {b:12s} {r['seconds']:6.0f} s  {('FAILED: ' + r['error']) if r['error'] else shown}",
-                  flush=True)
+
+    def one(c, b):
+        bench = benches[b]
+        folder = OUT / c.name / b
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.iterdir():
+            if old.is_file() or old.is_symlink():
+                old.unlink()
+        t = time.monotonic()
+        r = {"folder": str(folder.relative_to(ROOT)), "values": {}, "error": "", "cells": []}
+        try:
+            run = run_deck if "deck" in bench else run_command
+            r["values"], r["cells"] = run(c, bench, library, pattern, folder)
+        except (RunFailed, OSError, subprocess.TimeoutExpired) as e:
+            r["error"] = str(e)
+        r["seconds"] = time.monotonic() - t
+        shown = ", ".join(f"{k} = {fmt(v[0]) if len(v) == 1 else '/'.join(map(fmt, v))}"
+                          for k, v in r["values"].items() if any(k == row["figure"].split(".", 1)[1].lower()
+                                                                 for row in rows_of(rows, b)))
+        print(f"{c.name:12s} {b:12s} {r['seconds']:6.0f} s  {('FAILED: ' + r['error']) if r['error'] else shown}",
+              flush=True)
+        return r
+
+    # RUNS AT A TIME
+    # each run is one single-threaded ngspice (the model bench two), so --jobs counts cores
+    pairs = [(c, b) for c in crossings for b in names]
+    with ThreadPoolExecutor(max(1, a.jobs)) as pool:
+        done = list(pool.map(lambda cb: one(*cb), pairs))
+    results = {(c.name, b): r for (c, b), r in zip(pairs, done)}
     wall = time.monotonic() - t0
     after = git_state()
     if after != state:

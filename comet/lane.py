@@ -297,6 +297,7 @@ def supplies(vdd):
 
 
 IQ_SOURCE_OHM = 50          # the I/Q generator's source impedance, each of the four lines
+R_CTLE2 = 428               # ctle2's load a side: the source resistance the slicers see
 
 
 def iq_sources():
@@ -370,12 +371,13 @@ def aperture(su):
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
     tstop = t_first + len(offsets) * TCK
     body = (supplies(su.vdd) +
-            f"Vd d 0 PWL({pwl})\nBip inp 0 V={cm}+v(d)/2\nBin inn 0 V={cm}-v(d)/2\n"
+            f"Vd d 0 PWL({pwl})\nBip sp 0 V={cm}+v(d)/2\nBin sn 0 V={cm}-v(d)/2\n"
+            f"Rp sp inp {R_CTLE2}\nRn sn inn {R_CTLE2}\n"
             # clock: rising through vdd/2 at t_first + k*TCK, 30 ps edges
             f"Vck ck 0 PULSE(0 {su.vdd} {t_first - 15e-12:.6e} 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
             "Vcal cal 0 0\n" + bit_sources("", [f"t{i}" for i in range(5, -1, -1)],
                                            code_bits(32, 6), su.vdd) +
-            "Xs inp inn ck cal t5 t4 t3 t2 t1 t0 outp outn vdd 0 slicer_data\n"
+            "Xs inp inn ck t5 t4 t3 t2 t1 t0 outp outn vdd 0 slicer_data\n"
             "Cl outp 0 10f\nCl2 outn 0 10f\n")
     ctl = ["save v(ck) v(outp) v(outn)", f"tran 1p {tstop:.6e}",
            "wrdata aperture.txt v(ck) v(outp) v(outn)"]
@@ -459,11 +461,11 @@ def pulse_response(su, ctle, t0=2e-9, span_ui=36):
             slicer_code_sources(su.vdd) +
             f"Vck0 ck0 0 PULSE(0 {su.vdd} 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
             f"Vck180 ck180 0 PULSE({su.vdd} 0 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
-            "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 ib1 ib2 vdd 0 rx_afe\n"
-            "Xsde vsp vsn ck0 cal te5 te4 te3 te2 te1 te0 sde sdeb vdd 0 slicer_data\n"
-            "Xsdo vsp vsn ck180 cal to5 to4 to3 to2 to1 to0 sdo sdob vdd 0 slicer_data\n"
-            "Xsee vsp vsn ck0 cal he6 he5 he4 he3 he2 he1 he0 see seeb vdd 0 slicer_err\n"
-            "Xseo vsp vsn ck180 cal ho6 ho5 ho4 ho3 ho2 ho1 ho0 seo seob vdd 0 slicer_err\n" +
+            "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 cal ib1 ib2 vdd 0 rx_afe\n"
+            "Xsde vsp vsn ck0 te5 te4 te3 te2 te1 te0 sde sdeb vdd 0 slicer_data\n"
+            "Xsdo vsp vsn ck180 to5 to4 to3 to2 to1 to0 sdo sdob vdd 0 slicer_data\n"
+            "Xsee vsp vsn ck0 he6 he5 he4 he3 he2 he1 he0 see seeb vdd 0 slicer_err\n"
+            "Xseo vsp vsn ck180 ho6 ho5 ho4 ho3 ho2 ho1 ho0 seo seob vdd 0 slicer_err\n" +
             wire_lines(su.levels, "vsp", "vsn"))
     # a pulse train would mix the slicers' kickback in; the pulse is the response minus the idle level
     name = f"pulse_{ctle[0]}_{ctle[1]}"

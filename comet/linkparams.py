@@ -19,7 +19,7 @@ time, one thread each:
     driving a capacitor for the logic behind it (clock_loads_lean; the front end, CTLEs and DACs
     left out). The codes step in order, one unit cell a step as the CDR moves them, one period a
     code (three for a code whose step in flips a sign, two for the code after it: hold_periods):
-    each code's last period starts 0.3 ns before its expected ck0 edge (interpolated from the
+    each code's last period starts 0.55 ns before its expected ck0 edge (interpolated from the
     quadrant codes), its ck180 edge half a period later. One deck of all 64 codes, led in by 52 to
     63 (CLOCK_LEAD: the deck settles from its operating point); the lead-in 63 is compared with the
     settled 63 at the end as a check (the overlap error).
@@ -83,10 +83,10 @@ def clock_loads(cm, vdd, dac_cm=None):
     return (f"Vvsp vsp 0 {cm + 0.05:.4f}\nVvsn vsn 0 {cm - 0.05:.4f}\n"
             f"Vtrp trp 0 {vd:.4f}\nVtrn trn 0 {vd:.4f}\nVhrp hrp 0 {ve:.4f}\nVhrn hrn 0 {ve:.4f}\n"
             "Vcal cal 0 0\n"
-            "Xsde vsp vsn trp trn ck0 cal sde sdeb vdd 0 sa_latch\n"
-            "Xsdo vsp vsn trp trn ck180 cal sdo sdob vdd 0 sa_latch\n"
-            "Xsee vsp vsn hrp hrn ck0 cal see seeb vdd 0 sa_latch\n"
-            "Xseo vsp vsn hrp hrn ck180 cal seo seob vdd 0 sa_latch\n"
+            "Xsde vsp vsn trp trn ck0 sde sdeb vdd 0 sa_latch\n"
+            "Xsdo vsp vsn trp trn ck180 sdo sdob vdd 0 sa_latch\n"
+            "Xsee vsp vsn hrp hrn ck0 see seeb vdd 0 sa_latch\n"
+            "Xseo vsp vsn hrp hrn ck180 seo seob vdd 0 sa_latch\n"
             "Xdiv ck0 ck180 rstb ld0 ld180 ck250 vdd 0 clkdiv4\n"
             "Xde sde ck0 ld0 deq3 deq2 deq1 deq0 vdd 0 deser4\n"
             "Xdo sdo ck180 ld180 doq3 doq2 doq1 doq0 vdd 0 deser4\n"
@@ -140,7 +140,11 @@ def clock_codes_list():
     return list(range(64 - CLOCK_LEAD, 64)) + list(range(64))
 
 
-CK0_AFTER_SWITCH = 0.3e-9   # where ck0's edge of a code is placed after the code's switch
+# Where ck0's edge of a code is placed after the code's switch. It must exceed clkbuf's delay, so
+# that the pi crossing behind the edge comes after the switch (at 0.3 ns, a code held one period
+# read as the code before it once clkbuf's limiter had added 100 ps), and leave ck180's crossing,
+# half a period later, before the next switch.
+CK0_AFTER_SWITCH = 0.55e-9
 SIGN_FLIP_CODES = (0, 16, 32, 48)   # a step into these flips isgn or qsgn
 
 
@@ -163,8 +167,9 @@ def clock_codes(su, codes, name, cm, expect, loads=None, dac_cm=None):
     Code k is switched in at s_k and held n_k = hold_periods(code) periods (plus one code's phase
     step), placed so that its last ck0 edge, expected at EXPECT(code) (mod TCK, from the whole lane's
     quadrant codes), falls CK0_AFTER_SWITCH after the start of its last period and its ck180 edge
-    about half a period after that, both before the next switch. So each code settles for the same
-    time: 0.3 ns before ck0 (the pi's output node: a few tens of ps), 0.8 ns before ck180, more for
+    about half a period after that, the pi crossings behind both before the next switch. So each
+    code settles for the same
+    time: 0.55 ns before ck0 (clkbuf's delay and the pi's output node), 1.05 ns before ck180, more for
     the codes around a sign flip. The clkbuf's coupling (about 2 ns) lags a steadily stepping code
     by a nearly constant amount, which the anchor's shift takes out. LOADS (cm, vdd, dac_cm) ->
     netlist text: clock_loads_lean unless given (clock_loads, the full logic, to check it against);
@@ -210,8 +215,9 @@ def clock_codes(su, codes, name, cm, expect, loads=None, dac_cm=None):
     r1 = crossings(t, ck180, su.vdd / 2, "rise")
     out = []
     for k, c in enumerate(codes):
-        e0 = r0[(r0 >= last[k] + 0.05e-9) & (r0 < last[k] + 0.55e-9)]
-        e1 = r1[(r1 >= last[k] + 0.55e-9) & (r1 < last[k] + TCK + 0.05e-9)]
+        mid = last[k] + CK0_AFTER_SWITCH
+        e0 = r0[(r0 >= mid - TCK / 4) & (r0 < mid + TCK / 4)]
+        e1 = r1[(r1 >= mid + TCK / 4) & (r1 < mid + 3 * TCK / 4)]
         if len(e0) != 1 or len(e1) != 1:
             raise LaneError(f"corner {su.corner}, deck {su.workdir / name}.sp: code {c}: "
                             f"{len(e0)} ck0 and {len(e1)} ck180 rising edges where one each was "
@@ -353,7 +359,7 @@ def dac_op(su, ctle):
             if c == n // 2:
                 ctl += [f"let m = (v({vp}) + v({kind}n)) / 2", f"echo VAL {kind}cm 0 $&m"]
     afe = [supplies(su.vdd), ctle_sources(su.vdd, ctle),
-           "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 ib1 ib2 vdd 0 rx_afe\n"]
+           "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 0 ib1 ib2 vdd 0 rx_afe\n"]
     afe_ctl = ["op", "let cm = (v(vsp) + v(vsn)) / 2", "echo VAL cm 0 $&cm"]
     vals = {}
     for name, title, deck_body, deck_ctl in (
@@ -412,10 +418,11 @@ def balance(su, cm, trim_v, thr_v):
             lo, hi = min(lo, hi), max(lo, hi)
         ranges.append((lo, hi))
         body.append(f"Vd{i} d{i} 0 {_pwl([(0, lo), (t_ramp, lo), (t_end, hi), (tstop, hi)])}\n"
-                    f"Bp{i} ip{i} 0 V={cm:.5f}+v(d{i})/2\nBn{i} in{i} 0 V={cm:.5f}-v(d{i})/2\n")
+                    f"Bp{i} sp{i} 0 V={cm:.5f}+v(d{i})/2\nBn{i} sn{i} 0 V={cm:.5f}-v(d{i})/2\n"
+                    f"Rp{i} sp{i} ip{i} {lane.R_CTLE2}\nRn{i} sn{i} in{i} {lane.R_CTLE2}\n")
         bits = " ".join(rail(b) for b in code_bits(c, 6 if kind == "t" else 7))
         lvl = "slicer_data" if kind == "t" else "slicer_err"
-        body.append(f"Xs{i} ip{i} in{i} ck cal {bits} op{i} on{i} vdd 0 {lvl}\n"
+        body.append(f"Xs{i} ip{i} in{i} ck {bits} op{i} on{i} vdd 0 {lvl}\n"
                     f"Clp{i} op{i} 0 5f\nCln{i} on{i} 0 5f\n")
         outs += [f"v(op{i})", f"v(on{i})"]
     ctl = ["save v(ck) " + " ".join(outs), f"tran 5p {tstop:.6e} 0 {lane.TMAX:.3e}",

@@ -51,7 +51,7 @@ from comet import corners, lane, ngspice, paramgen
 ROOT = Path(__file__).resolve().parent.parent
 # The CTLE codes are the register defaults (CTLE1_INIT, CTLE2_INIT of rtl/regs.sv), the same at every
 # corner: a part does not know its corner. 12/12 (docs/notes/ctle-default-codes-h0.md).
-R_CTLE2 = 428          # ctle2's load resistance a side: the source resistance the slicers see
+R_CTLE2 = lane.R_CTLE2
 N_MC = 16              # error-slicer copies in the mismatch deck
 MC_SEED = 1            # fixed seed of the mismatch deck, the same in and out of a sign-off run
 SPAN_CODES = (0, 64, 127)
@@ -71,8 +71,8 @@ def ctle_chain(vdd, ctle):
             "ia vdd iba 50u\nib vdd ibb 50u\n"
             f"vpin pin 0 {vdd * 2 / 3}\n"
             f"X1 pin pin m1p m1n {nodes(a)} iba vdd 0 ctle1\n"
-            f"X2 m1p m1n o2p o2n {nodes(c)} ibb vdd 0 ctle2\n"
-            "cslp o2p 0 40f\ncsln o2n 0 40f\nrcmp o2p cmx 12.5k\nrcmn o2n cmx 12.5k\nccm cmx 0 800f\n"
+            f"X2 m1p m1n o2p o2n {nodes(c)} lo ibb vdd 0 ctle2\n"
+            "cslp o2p 0 40f\ncsln o2n 0 40f\n"
             "bcm cm2 0 v=(v(o2p)+v(o2n))/2\n"
             f"vck ck 0 pulse(0 {vdd} 0.25n 30p 30p 470p 1n)\nvcal cal 0 0\n")
 
@@ -83,7 +83,7 @@ def slicer_copy(i, code):
     return (f"vdc{i} dc{i} 0 0\n"
             f"bp{i} sp{i} 0 v=v(cm2)+v(dc{i})/2\nbn{i} sn{i} 0 v=v(cm2)-v(dc{i})/2\n"
             f"rp{i} sp{i} ip{i} {R_CTLE2}\nrn{i} sn{i} in{i} {R_CTLE2}\n"
-            f"xe{i} ip{i} in{i} ck cal {tb} op{i} on{i} vdd 0 slicer_err\n"
+            f"xe{i} ip{i} in{i} ck {tb} op{i} on{i} vdd 0 slicer_err\n"
             f"cop{i} op{i} 0 5f\ncon{i} on{i} 0 5f\n")
 
 
@@ -140,7 +140,7 @@ class Setup:
         self.vdd = self.su.vdd
         self.header = self.su.header
         self.cells = self.su.cells
-        self.level = lane.Setup.level_text("slicer_err")
+        self.level = lane.Setup.level_text("wire") + lane.Setup.level_text("slicer_err")
 
     def run(self, name, body, control, mc=False):
         # ngspice takes the first .option seed and the last .param: the seed goes ahead of the header

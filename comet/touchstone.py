@@ -53,7 +53,7 @@ def rx_deck(corner, cells, header):
             f"xfe{s} padp{s} padn{s} vdd 0 frontend",
             f"ia{s} vdd iba{s} dc 50u", f"ib{s} vdd ibb{s} dc 50u",
             f"x1{s} padp{s} padn{s} m1p{s} m1n{s} {b1} iba{s} vdd 0 ctle1",
-            f"x2{s} m1p{s} m1n{s} o2p{s} o2n{s} {b2} ibb{s} vdd 0 ctle2",
+            f"x2{s} m1p{s} m1n{s} o2p{s} o2n{s} {b2} 0 ibb{s} vdd 0 ctle2",
             # the lane's four slicer inputs, lumped as in the pad bench
             f"clp{s} o2p{s} 0 40f", f"cln{s} o2n{s} 0 40f",
             f"rcp{s} o2p{s} cm{s} 12.5k", f"rcn{s} o2n{s} cm{s} 12.5k", f"ccm{s} cm{s} 0 800f",

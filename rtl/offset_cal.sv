@@ -8,7 +8,7 @@ module offset_cal (
   input  wire [15:0] data16,        // data word, bit 0 earliest, even bits from the even slicer
   input  wire [15:0] err16,         // error word, same order
   input  wire [3:0]  settle_words,  // words skipped after each code change
-  output logic       cal,           // 1 while calibrating: slicers' inputs shorted
+  output logic       cal,           // 1 while calibrating: ctle2 steered to its dummy path
   output logic [5:0] trim_e,        // even data slicer's trim (dac_trim6), MSB first
   output logic [5:0] trim_o,        // odd data slicer's trim
   output logic [6:0] zero_e,        // even error slicer's zero code (dac_thr7)

@@ -1,9 +1,10 @@
 * ctle2, behavioural view: one real zero and two poles, boost set by the code.
 * H(s) = adc * (1 + kb * s*tz/(1 + s*tz)) / (1 + s/wp2), kb = kmax*code/15.
-* The high-pass branch: hp = vd * s*tz/(1 + s*tz), tz = rz*cz.
-.subckt ctle2 inp inn outp outn b3 b2 b1 b0 ibias vdd vss
+* The high-pass branch: hp = vd * s*tz/(1 + s*tz), tz = rz*cz. With cal = 1 the input is cut off and
+* the outputs sit at their common mode, as the transistor view's steered tails leave them.
+.subckt ctle2 inp inn outp outn b3 b2 b1 b0 cal ibias vdd vss
 .param adc=0.6 kmax=1.6 rz=1k cz=0.32p rp=1k cp=0.064p ocm=1.25
-Ea a vss inp inn 1
+Ba a vss V = (v(inp)-v(inn))*(v(cal)<v(vdd)/2)
 Cz a hp {cz}
 Rz hp vss {rz}
 Bcode code vss V = 8*(v(b3)>v(vdd)/2) + 4*(v(b2)>v(vdd)/2) + 2*(v(b1)>v(vdd)/2) + (v(b0)>v(vdd)/2)

@@ -1,9 +1,9 @@
 * sa_latch, behavioural view: a sampler that decides sign((inp - inn) + k*(trp - trn)) as ck rises,
-* and holds it (SR latch) until the next rising edge. With cal = 1 the input is cut off, as in the
-* transistor view, so only the threshold decides.
-.subckt sa_latch inp inn trp trn ck cal outp outn vdd vss
-.param k=0.5
-Bcmp c vss V = {vdd}*((((v(inp)-v(inn))*(v(cal)<v(vdd)/2)) + {k}*(v(trp)-v(trn))) > 0)
+* and holds it (SR latch) until the next rising edge. k as the transistor view's at tt (thr bench,
+* dac_thr7 at full scale: 1.02).
+.subckt sa_latch inp inn trp trn ck outp outn vdd vss
+.param k=1.0
+Bcmp c vss V = {vdd}*(((v(inp)-v(inn)) + {k}*(v(trp)-v(trn))) > 0)
 Aadc [c ck] [dc dck] sa_adc
 Aff dc dck NULL NULL dq dqb sa_dff
 Adac [dq dqb] [outp outn] sa_dac

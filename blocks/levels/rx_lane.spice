@@ -12,15 +12,15 @@
 + cal rstb ib1 ib2 ibpi
 + deq3 deq2 deq1 deq0 doq3 doq2 doq1 doq0 eeq3 eeq2 eeq1 eeq0 eoq3 eoq2 eoq1 eoq0 ck250
 + vdd vss
-Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 ib1 ib2 vdd vss rx_afe
+Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 cal ib1 ib2 vdd vss rx_afe
 Xpi ckip ckin ckqp ckqn isgn qsgn w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 ibpi
 + pip pin vdd vss pi
 Xcb pip pin ck0 ck180 vdd vss clkbuf
 * data and error slicers of one phase share a clock: even on ck0, odd on ck180
-Xsde vsp vsn ck0 cal te5 te4 te3 te2 te1 te0 sde sdeb vdd vss slicer_data
-Xsdo vsp vsn ck180 cal to5 to4 to3 to2 to1 to0 sdo sdob vdd vss slicer_data
-Xsee vsp vsn ck0 cal he6 he5 he4 he3 he2 he1 he0 see seeb vdd vss slicer_err
-Xseo vsp vsn ck180 cal ho6 ho5 ho4 ho3 ho2 ho1 ho0 seo seob vdd vss slicer_err
+Xsde vsp vsn ck0 te5 te4 te3 te2 te1 te0 sde sdeb vdd vss slicer_data
+Xsdo vsp vsn ck180 to5 to4 to3 to2 to1 to0 sdo sdob vdd vss slicer_data
+Xsee vsp vsn ck0 he6 he5 he4 he3 he2 he1 he0 see seeb vdd vss slicer_err
+Xseo vsp vsn ck180 ho6 ho5 ho4 ho3 ho2 ho1 ho0 seo seob vdd vss slicer_err
 Xdiv ck0 ck180 rstb ld0 ld180 ck250 vdd vss clkdiv4
 Xde sde ck0 ld0 deq3 deq2 deq1 deq0 vdd vss deser4
 Xdo sdo ck180 ld180 doq3 doq2 doq1 doq0 vdd vss deser4

@@ -26,17 +26,20 @@ this page fixes the levels, polarities and internal names that one block relies 
 | I/Q clocks from the bench | sines, 0.6 Vppd differential around 1.3 V, 1 GHz; Q lags I by 90 degrees |
 | pi out | differential sine, >= 150 mV peak a side at every code; common mode free (clkbuf is AC-coupled) |
 | ck0 / ck180 | rail to rail; ck0 rises where v(outp) - v(outn) of the pi crosses upwards; ck180 is its complement |
-| dac outputs (trp/trn) | differential voltage around the common mode that the sa_latch threshold pair needs; dac_thr7: 0.65*vdd (1.17 / 1.11 / 1.23 V at tt / ss / ff, just under ctle2's output common mode, so that k holds over corners: design review F1), +-0.217*vdd*127/128 differential at codes 127 / 0 |
+| dac outputs (trp/trn) | differential voltage around the common mode that the sa_latch threshold pair needs; dac_thr7 and dac_trim6: 0.65*vdd (1.17 / 1.11 / 1.23 V at tt / ss / ff, just under ctle2's output common mode, so that k holds over corners: design review F1, T2), +-0.217*vdd*127/128 (dac_thr7) and +-0.050*vdd*63/64 (dac_trim6) differential at the end codes |
 
 ## Polarities and timing
 
 - **sa_latch** evaluates while ck is high and resets while it is low. Its decision is
   `outp = 1` iff `(inp - inn) + k*(trp - trn) > 0`, with k the threshold pair's gain over the input
   pair's. `outp`/`outn` are static CMOS from an SR latch; they change once, at most about 200 ps after ck
-  rises, and hold until the next rising edge. With `cal = 1` the series gates open and the latch's own
-  input gates are shorted to a common-mode reference that the slicer takes from the midpoint of its own
-  input pins through high-value resistors, so that the reference follows ctle2's output common mode (the
-  second review's case 1); no data reaches the pair, and nothing is shorted on ctle2's output.
+  rises, and hold until the next rising edge. The slicer has no calibration state of its own: it is
+  trimmed as it operates, with its series gates closed and its pins on ctle2's output.
+- **ctle2** carries the lane's `cal` (between b0 and ibias, so its port list differs from the
+  architecture's table, which puts `cal` on sa_latch). With `cal = 1` each tail current leaves the input
+  pair for a dummy device into its own side's output, so the slicers' pins keep ctle2's output common
+  mode and source impedance and carry no data while the far end sends. `rx_afe` takes `cal` and
+  `rx_lane` routes its own `cal` port there.
 - **dac_trim6 / dac_thr7**: the mid code (32 / 64) gives `outp - outn` about 0 (half an LSB); a higher
   code gives a higher `outp - outn`.
   dac_thr7 at ctle2's output common mode of the corner, input-referred through k: a span of +-260 to

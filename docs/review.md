@@ -13,7 +13,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 |---|---|---|---|
 | R1 deserialiser hand-offs race, bit order flips | deser4 shifts on ck falling and loads on ck rising with ld0/ld180; clkdiv4's ck250 rises 1.5 ns after the even load (docs/interfaces.md, deser4 and clkdiv4) | lane prints `handoff_*_setup_ps` / `_hold_ps` for slicer to shift, shift to load, the load enable, and load to the ck250 capture, and `bit_order_ok` from a known 32-bit pattern ahead of the PRBS, at every corner; `tests/test_deser.py` checks the order and the >= 150 ps windows at tt | run; figures in the README |
 | R2 the model's code does not carry over | the model's parameters are measured at each corner on the Tx's time origin, loaded as in the lane (the model bench measures them in each run; the lane bench trains against the corner's committed set, made by the same decks, while its digest over the netlists, the drawing, the measuring code and the CTLE codes is current): the slicer's decision instant, the pulse response at the slicer input, the decision instant of all 64 interpolator codes (anchored to the whole lane's quadrant codes); the lane runs with the code the RTL CDR reached against that model | lane prints `cdr_phase_ck0_ps` / `cdr_phase_ck180_ps` (the model's phase of the READY code) beside `phase_lane_ps` (measured at the slicers' decision instants in the lane run), and `r2_code_error`: the lane's own words through `rtl/mm_pd.sv`, the vote balance in codes of the model's vote-against-code curve (project row r2_vote_codes, at most 2) | run (r2_vote_codes missed at tt, on the pending list); the logic in the loop of the transistor deck itself, the first plan, was replaced by this test (P2: a warm-started CDR in a 224-bit lane could not fail) and is not built |
-| R3 calibration shorted a live shared node | sa_latch's cal opens series gates and shorts its own gates to its own common-mode reference | `benches/slicer_cm.sp` (`cal_leak_mv`, the project's row cal_data_isolation: +-50 mV of PRBS on the pins during cal leaves at most 0.017 mV at the gates); the `offset` bench drives PRBS at the slicer inputs while its trim search runs (residual 9.9 mV worst over 5 seeds at three corners, at most 12) | run |
+| R3 calibration shorted a live shared node | the slicers are no longer shorted: ctle2 steers its tails into a dummy path while cal = 1, so no data reaches the slicers' shared node and its common mode holds (T2) | `benches/slicer_cm.sp` (rows cal_cm_tracking: common mode at the slicer pins in cal against operation, at most 25 mV; cal_data_isolation: data left at the pins at the decision instants with PRBS at ctle1's largest swing, at most 1 mV); the offset bench runs its trim search with PRBS at ctle1 | run |
 | R4 error-slicer threshold cannot reach dLev | CTLE register defaults 12/12 (the same at every corner); dac_thr7's span held over corners (F1); cdr_mm saturates the threshold at 0 with a sticky flag, never wraps. 13/13 held h0 in 110 to 200 mV but over-equalised the pulse (docs/notes/ctle-default-codes-h0.md) | thr bench prints `h0_mv` (project row h0_window) and `headroom_codes` (thr_headroom, at least 8); model bench prints `dlev_headroom_codes` at READY (dlev_headroom, at least 8); `tb/test_cdr_mm.py` `cdr_dlev_saturates_never_wraps` | run: the headroom rows are met (10.4 codes at ss, 25 at READY); h0 is 210 mV at ss, over the 200 mV window: pending `comet_rx:spec:h0_window` |
 | R5 AC coupling upsets the start | the bench Tx holds 0 V differential through the operating point and a run-in; bringup_seq's SETTLE (2^20 ck125 cycles by default) before CAL | lane prints `cap_initial_diff_mv` at every corner; `tb/test_bringup_seq.py` `sequencer_settle_counts_register` | run |
 | R6 one CTLE cell broke the pad budget | ctle1 and ctle2 are separate cells; ctle1's pair is small; the front end is drawn (layout/frontend.py) and every bench simulates its extracted netlist | `benches/pad.sp` prints each contributor to the pad capacitance (`c_ggnmos_ff`, `c_pmos_ff`, `c_term_ff`, `c_ctle1_ff`, `c_wire_ff`) beside `cpad_ff`, on the extracted front end: at most 106.8 fF at ss (row pad_capacitance in signoff/comet_rx.toml and in signoff/frontend.toml, at most 120), wiring 30.7 fF a pad | run, extracted; the wiring is over the architecture's pre-layout 25 fF (pending `frontend_wiring`), the row is met |
@@ -21,7 +21,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | R8 the PRBS7 checker locked onto junk | prbs7_check seeds only on command and never from zeros, locks after 32 clean bits, flags loss of lock | `tb/test_prbs7_check.py`: all-zero start, late seed, loss of lock, single errors counted exactly, both bit orders | run (logic bench) |
 | R9 the half-eye budget spent its margin twice | CTLE offset included in the budget (20 mV, 3 sigma, F3) | `benches/ctle_offset.sp`: 64 mismatched copies at the register-default codes, `offset_3sigma_mv`, project row ctle_offset (at most 20 mV, tt, ss, ff, 2 seeds); the model's error-rate figure applies 12 + 20 mV in the worse direction | run |
 | R10 the HBM figure would not follow the clamp sizes | the esd bench (`benches/esd.sp`, generated by `benches/gen_esd.py` from layout/frontend.py's drawn geometry) puts each conducting junction's series resistance from the drawing (contacts, diffusion, the well or substrate path to the guard ring, the ring) between the pad and its clamp, and prints it beside the peaks | `tests/test_esd.py`: a variant with the clamp junction halved (half the area, twice the series resistance) reads a higher 2 kV peak at tt, both polarities; the esd bench prints `hbm_peak_v`, each case, and ctle1's gate peaks at tt, ss, ff | run; the peaks are far above the reference article's 4 V bar under the bench's upper-bound well terms (pending `esd_hbm_series_bound`); no rating is claimed |
-| S1 slicers trimmed at a common mode that need not match the one they work at | sa_latch takes its cal reference from the midpoint of its own input pins through 2 x 52 kohm res_high_po and a 1 pF MIM, so it follows ctle2's output common mode at every corner | `benches/slicer_cm.sp` prints `cal_cm_error_mv` at input common modes of 1.10 and 1.45 V, judged by the project's own row cal_cm_tracking (at most 25 mV; 17.5 / 16.7 / 18.9 mV at tt / ss / ff); the `offset` bench measures the residual with cal = 0 at ctle2's output common mode of the corner | run |
+| S1 slicers trimmed at a common mode that need not match the one they work at | the slicers are trimmed in operation, on ctle2's output, with ctle2's tails steered so that its output common mode is the operating one (T2) | `benches/slicer_cm.sp` prints `cm_shift_mv` (row cal_cm_tracking, at most 25 mV) | run |
 | S2 overriding the interpolator code makes the logic's clock jump | pi_decode moves the applied code at most one step per ck125 cycle, the shorter way round, also on entering and leaving an override; regs' override goes through it | `tb/test_pi_decode.py`: a 32-code jump, 33 and 31 codes, entering and leaving an override; `tb/test_comet_rx_link.py`: an override jump in READY against the tt model | run (logic bench) |
 | F1 the error-slicer threshold's span and step moved fourfold with common mode | dac_thr7's output common mode is 0.65 vdd (ratiometric), which holds the threshold pair's gain about as well as a follower would; span set inside +-260 to +-350 mV input-referred at ctle2's output common mode (docs/notes/dac-thr-common-mode.md) | thr bench prints `span_mv`, `step_mv`, `step_max_mv`, `k_threshold` at tt, ss, ff (project row thr_span, 260 to 350 mV) | run |
 | F2 the lane sampled at the bench's phase, not the CDR's | the lane's interpolator code and thresholds are the ones the RTL CDR settled on against the corner's model (T5) | lane prints `cdr_settled_minus_best_ps` (the settled loop's mean phase less the best-eye phase), `eye_model_at_best_mv` and `eye_model_at_cdr_mv`, and the eye at the CDR's code (`eye_height_mv`) | run |
@@ -34,9 +34,9 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | P3 rows judged on numbers from outside the run | the model bench measures its parameters in the run and applies the rows' limits (12 mV, 20 mV), the CTLE's 20 mV is a row measured at every corner; the logic bench's committed parameter sets carry a digest of their netlists, channel and CTLE codes | `tests/test_paramsets.py` fails on a stale set; ctle_offset row | run |
 | P4 CI cost grows past its budget unseen | each bench's share of CI's CPU time stands beside it in signoff/comet_rx.toml; runs that judge no row (crossed corners, robustness, crosstalk, the whole jitter-tolerance curve) are make targets outside CI | CI timed on clean clones, on six and on two cores (README, Commands) | see README |
 | P5 the training issue was ordered backwards | the threshold repair (F1) came first; the committed parameter sets were made after it | git history of this revision | done |
-| T1 the lane is simulated without junctions, wire loads or the I/Q source impedance | not built | | pending review_trained_lane |
-| T2 the trims are found with the CTLE's offset outside the loop | not built | | pending review_trained_lane |
-| T3 the interpolator's amplitude moves its phase in the cold | not built | | pending review_trained_lane |
+| T1 the lane is simulated without junctions, wire loads or the I/Q source impedance | every MOS device in blocks/ carries ad/as/pd/ps by one rule (end and shared strips, comet/sizing.py); the levels carry estimated wire loads (the wire level, 0.18 fF/um); the I/Q reach the pi through 50 ohm in the lane and the pi bench; the pi, offset, slicer_cm, thr, ctle, pad and model decks load and drive their blocks as the lane does | `tests/test_junctions.py` (every MOS line, the rule's values); every row in the CI run of this revision | run |
+| T2 the trims are found with the CTLE's offset outside the loop | the slicers are trimmed in their operating state: ctle2's tails steered into a dummy path while cal = 1 (its outputs keep their common mode and impedance), sa_latch without a cal state; dac_trim6 at 0.65 vdd with a step of about 2 mV | offset bench (ctle1, ctle2 and four slicers on one node with the lane's clock edges; rows offset_residual and offset_design, 5 samples at tt, ss, ff); slicer_cm bench (rows cal_cm_tracking, cal_data_isolation in the new state) | run |
+| T3 the interpolator's amplitude moves its phase in the cold | clkbuf takes the pi's output through a coupling capacitor and two limiting stages ahead of its inverters | pi bench with the lane's loads (rows clkbuf_delay_spread, ck_duty_cycle at tt, ss, ff; pi_mismatch_* at ss); `make crossed` at ss -40 C and ff 125 C (docs/crossed-corners.md); model bench rows clock_table_max_step and clock_table_monotonic at ss, with the planted fault pi_unit_q_swapped | run |
 | T4 READY dropped as soon as the link carried mission data | cdr_mm's `lost` reads the loop, not the pattern (fewer than 8 of 64 words voting, the integral path beyond 1/4 code a cycle, dLev under 8 codes); prbs7_check checks in TRACK, and in READY only with CTRL.prbs_mon set | logic bench, `tb/test_comet_rx_mission.py` at the tt and ss models: 10^5 bits of scrambled data, of data with runs of 64 equal bits, and with sinusoidal jitter at 1 MHz (0.12 UI), 20 MHz (0.1 UI) and 100 kHz (0.3 UI) hold READY with no loss and no relock; a dead channel is found in 134 to 198 ck125 cycles, a +-2000 ppm step in 5,507 to 22,595; the PRBS monitor flags a burst | met; jitter the loop cannot follow goes unreported (listed miss, logic_misses) and a +-2000 ppm step is found slowly (far_ppm_false_relock) |
 | T5 the lane was checked at the code of READY, not where the loop settles | training runs 1000 words past READY and takes the code used most over the next 2000 words, with the thresholds then; the lane runs there | model and lane benches print the READY and settled codes and the settled phase (CI run of 589267a: settled code 11 / 10 / 14, settled phase less best-eye phase -7.9 / +5.5 / -6.9 ps; datasheet) | met |
 | T6 the error-rate figure is not shown to converge | not built | | pending review_trained_lane |
@@ -50,6 +50,6 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | V1 after READY any loss on mission traffic still ended in FAULT | once READY has been reached, a relock goes from ACQUIRE straight back to READY on cdr_mm's lock unless prbs_mon is set | logic bench: a 2 us channel drop on scrambled data relocks straight to READY (one relock, no TRACK, no data error after) at the tt and ss models; `tb/test_bringup_seq.py` sequencer_lock_lost_relocks_then_faults | met |
 | V2 a vote scaled by the word's sum costs dither and latency | sign-sign kept; jitter tolerance measured again with READY holding | `make jtol` at tt: 0.312 / 0.188 / 0.141 / 0.125 / 0.117 / 0.125 UI at 0.1 / 0.25 / 1 / 2.5 / 10 / 20 MHz | partly met: 100 and 250 kHz under their floors (jtol_floors) |
 | V3 one detector bias cannot centre the lock point at every CTLE code pair | a detector bias beside the CTLE codes (CTLE[12:8], quarters of a word sum), trained for 12/12 at -1/2 | settled phase less best-eye phase at the models: -8.3 / +4.6 / -8.3 ps at tt / ss / ff in the training scan (docs/notes/cdr-centre-bias.md); project row cdr_centre (+-20 ps) on the model bench, met in the CI run of 589267a (-7.9 / +5.5 / -6.9 ps) | met for 12/12; other code pairs need their own value (T8 not built) |
-| V4 neither proposed way of zeroing the differential for the trim works as stated | not built | | pending review_trained_lane |
+| V4 neither proposed way of zeroing the differential for the trim works as stated | each ctle2 tail feeds its own side's dummy through its own switch, so each side's output current is its tail's whatever the dummies' mismatch; the tails and loads were made four times larger in area, so their mismatch learnt in cal is small | offset bench with ctle2 and its mismatch in the loop (offset_design, 6 mV) | run |
 | V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11) | CI timed on clean clones (README) | not met: pending ci_cost |
-| V6 a constant-envelope interpolator is impossible with these cells | not built | | pending review_trained_lane |
+| V6 a constant-envelope interpolator is impossible with these cells | the envelope still dips; the limiting stage ahead of clkbuf keeps the dip from becoming phase | pi bench `ck_delay_spread_ps` (row clkbuf_delay_spread, at most 5 ps) | run |

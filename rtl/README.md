@@ -243,7 +243,7 @@ detector and `lost` cleared. `vote` is the registered vote of the last word, for
 | start | in | 1 | one-cycle pulse from bringup_seq: begin (or restart) a calibration |
 | data16, err16 | in | 16 | words from the gearbox (even bits: even slicers, odd bits: odd) |
 | settle_words | in | 4 | words skipped after each code change (regs, default 6) |
-| cal | out | 1 | 1 while calibrating: the slicers' inputs shorted (sa_latch's own cal) |
+| cal | out | 1 | 1 while calibrating: ctle2's tails steered off its input pair, so the slicers see no data |
 | trim_e, trim_o | out | 6 | data-slicer trims; 32 after reset |
 | zero_e, zero_o | out | 7 | error-slicer zero codes; 64 after reset |
 | done | out | 1 | level, set at the last step, held until the next start |

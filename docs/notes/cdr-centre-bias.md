@@ -42,3 +42,24 @@ and the eight start codes gave codes spread over 6. The loop was still moving fr
 towards its settled code. After 1000 ck125 words of settling, the code used most over the next 2000
 words came out within one code for every start code (a scratch run at tt). The test now reads the
 code that way, and its 2-code limit is unchanged.
+
+## With junctions, wire loads and the new ctle2 and clkbuf
+
+The lane got junctions on every device, wire loads, a ctle2 with tail steering, a clkbuf with a
+limiting stage and a lower dac_thr7 swing. After that the settled phase at b = -1/2 moved to -42.4
+ps at tt and -37.3 ps at ff, against the best-eye phase. At ss it was -14.5 ps, in a run whose clock
+table still had the deck's switch-time fault. Three biases were tried (model bench, training
+against each corner's model, scratch copies of the tree):
+
+| b | tt | ss | ff |
+|---|---|---|---|
+| -1/2 | -42.4 ps | -14.5 ps | -37.3 ps |
+| -1 | -32.9 ps | +43.2 ps | -26.4 ps |
+| -3/2 | -23.1 ps | +48.0 ps | -20.5 ps |
+
+The settled phase at tt and ff moves about 5 ps per quarter of bias, and at ss it jumps by almost
+60 ps between -1/2 and -1. No single bias holds all three corners within the row's 20 ps, which is
+design review V3's finding across corners rather than code pairs. The bias stays at -1/2, where the
+worst corner is about as far off as it is at -1. The row cdr_centre is unmet at tt and ff and is on
+the pending list. The fix is the one V3 names, a refinement that seeks the largest eye, and it is
+not built.
