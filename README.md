@@ -43,40 +43,42 @@ most over 2000 words). The full table, block by block, is in
 | row | figure (tt / ss / ff) | limit | run | state |
 |---|---|---|---|---|
 | PRBS7 through the 14 dB channel, logic's codes | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met |
-| eye height at the data-slicer input | 264 / **301** / 215 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
-| model against transistors on eye height | 1.5 / 0.6 / 4.0 % | <= 20 % | lane bench (model and transistors) | met |
-| error rate at +-200 ppm, -log10 | 61.4 / 131.7 / **48.2** | >= 12 | model bench (model) | met |
-| CDR's settled mean phase less the best-eye phase | -7.9 / +5.5 / -6.9 ps | +-20 ps (project row cdr_centre) | model bench (model; detector bias -1/2) | met |
-| energy per bit (stretch) | **6.7** / 5.8 / 8.0 pJ | <= 15 at tt | lane bench | met; the logic adds 1.12 pJ at tt (flow bench, typical Liberty): 7.8 pJ together |
-| residual data-slicer offset with the logic's trims, worst of two, 5 seeds | 9.6 / 8.0 / **10.2** mV | <= 12 | offset bench (offset_cal through d_cosim) | met |
-| untrimmed data-slicer offset, 5 seeds (reported) | up to 44.7 / 43.2 / 46.3 mV | | offset bench | reported |
+| eye height at the data-slicer input | 260 / **300** / 210 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
+| model against transistors on eye height | 1.7 / 1.8 / 2.5 % | <= 20 % | lane bench (model and transistors) | met |
+| error rate at +-200 ppm, -log10 | 42.5 / 113.8 / **29.5** | >= 12 | model bench (model) | met |
+| CDR's settled mean phase less the best-eye phase | **-60.0** / +28.8 / -36.5 ps | +-20 ps (project row cdr_centre) | model bench (model; detector bias -1/2) | missed at every corner (pending comet_rx:spec:cdr_centre) |
+| energy per bit (stretch) | **7.4** / 6.3 / 8.7 pJ | <= 15 at tt | lane bench | met; the logic adds 1.12 pJ at tt (flow bench of an earlier run, typical Liberty): 8.5 pJ together |
+| residual data-slicer offset with the logic's trims, found in the operating state, worst of two, 5 seeds | 3.2 / 4.1 / **4.5** mV | <= 12 (and the project's 6) | offset bench (ctle1, ctle2, four slicers; offset_cal through d_cosim) | met |
+| untrimmed data-slicer offset, 5 seeds (reported) | up to 30.9 / 30.6 / 31.6 mV | | offset bench | reported |
 | on-die capacitance at each pad | 101.0 / **106.8** / 94.9 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
 | differential return loss, 10 MHz to 1 GHz | 29.8 / 21.6 / **20.3** dB | >= 12, extracted | pad bench, front end extracted | met |
-| CTLE boost at 1 GHz, code 15 | 17.6 dB at ss | >= 12 at ss | ctle bench | met |
-| interpolator largest / smallest step | 21.8 / 11.4 ps at ss | <= 30 / >= 0 at ss | pi bench | met |
+| CTLE boost at 1 GHz, code 15 | 19.2 dB at ss | >= 12 at ss | ctle bench | met |
+| interpolator largest / smallest step (the lane's clock loads, I/Q through 50 ohm) | 18.5 / 10.0, 19.7 / 6.5, 17.8 / 11.3 ps | <= 30 / >= 0 at ss | pi bench | met |
 | logic tests | 131 run, 0 failed, 4 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter tolerance at 100 kHz, calibration at ss one code off, SJ the loop cannot follow not reported at tt and ss) on the pending list |
 | flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **+0.149** ns; 0.124 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | met (docs/notes/flow-setup-attempts.md) |
 | HBM peak at the pad, 1 and 2 kV, both polarities (reported) | 101.9 / 104.6 / 99.4 V | no rating claimed | esd bench (clamps' schematics, series resistance from the drawing) | reported; upper-bound well terms (pending esd_hbm_series_bound) |
 | leakage of both pads' clamps and the rail clamp at 125 C (reported) | 7.3 / 5.8 / 10.5 nA | (F6: rail clamp < 10 nA: 4.9 / 3.9 / 6.8) | esd bench at 125 C | reported |
 | front-end area (reported) | 20415 um2 | | signoff/frontend.toml, drawn | reported |
 
-The project's own rows in the same run: the threshold DAC's span +-316 / +-326 / +-287 mV (260 to 350)
-and its headroom over h0 + 4 sigma 16.1 / **10.4** / 21.4 codes (at least 8, thr bench); dLev's headroom
-at READY 31 / **24** / 37 codes (at least 8, model); the CTLE's offset, 3 sigma of 64 copies, at most
-15.2 mV (at most 20); the interpolator under five mismatch seeds at ss, 23.5 / 10.6 ps largest /
-smallest step; the slicer's cal reference 17.5 / 16.7 / 18.9 mV from the input common mode (at most
-25) with 0.017 mV of data at the gates at worst (at most 1). Missed, and on the pending list: the main
-cursor h0 is 210 mV at ss at the register defaults, over design review R4's 200 mV budget (13/13
-met it but over-equalised the pulse, so the CDR locked 75 ps early and the model's error rate fell
-under 12 decades at ff: docs/notes/ctle-default-codes-h0.md); the lane's own phase-detector votes,
-at the settled code, read 2.98 codes from the model's curve at ss (at most 2; 12 words; 1.60 at tt and
-1.38 at ff). The drawn front end's wiring is
+The project's own rows in the same run: the threshold DAC's span +-309 / +-324 / +-305 mV (260 to 350)
+and its headroom over h0 + 4 sigma 15.3 / **8.3** / 24.9 codes (at least 8, thr bench); dLev's headroom
+at READY 31 / **21** / 38 codes (at least 8, model); the interpolator under five mismatch seeds at ss
+and the model's clock table with the lane's loads (19.5 / 20.3 / 19.2 ps largest, 7.9 ps smallest step
+at ss); clkbuf's delay spread over the codes 2.2 / 3.3 / 1.7 ps (at most 5) and the clocks' duty cycle
+within 49.6 to 50.6 % (49 to 51); the offset after trim under the project's 6 mV (offset_design); ctle2
+in cal moves the slicer pins' common mode by 1.3 / 0.8 / 2.3 mV (at most 25) and leaves 0.27 mV of data
+at worst (at most 1). Missed, and on the pending list: the main cursor h0 is 217 mV at ss at the
+register defaults, over design review R4's 200 mV budget (docs/notes/ctle-default-codes-h0.md); the
+CDR's settled phase is 60 ps early at tt, 29 ps late at ss and 37 ps early at ff, against 20 ps, with
+the detector bias that centred the lane before junctions, wires and the new blocks
+(docs/notes/cdr-centre-bias.md); the lane's own phase-detector votes read 2.20 codes from the model's
+curve at ss (at most 2; 1.92 at tt and 0.38 at ff). The drawn front end's wiring is
 30.7 fF a pad, over the architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds. The sign-off verdict of this
 revision is SIGNOFF OPEN: everything that fails is on the pending list.
 
-The eye at the data-slicer input, tt, from `make lane` of this revision (transistor lane, front end
-extracted, other blocks schematic, the logic's codes; 265.7 mVppd, 0 errors; the dashed line is the
-CDR's decision phase):
+The eye at the data-slicer input, tt, from `make lane` of the revision before the lane got its
+junctions, wire loads and the new ctle2 and clkbuf (265.7 mVppd, 0 errors; the dashed line is the CDR's
+decision phase). It was not drawn again for this revision, whose lane bench reads 260 mVppd at tt:
 
 ![eye at the data-slicer input, tt](docs/plots/eye_tt.png)
 
@@ -110,7 +112,7 @@ drawing, the measuring code and the CTLE defaults: `tests/test_paramsets.py`);
 `make jtol` runs the CDR's jitter tolerance at all six frequencies (the logic bench runs two of them)
 and exits non-zero while a point is under its floor; `make trainplots` draws the jitter-tolerance curve,
 the training trace and the ss bathtub;
-`make crossed` runs the crossed corners (about two hours of one core, outside CI); `make crosstalk`
+`make crossed` runs the crossed corners (about 100 CPU-minutes, JOBS runs at a time, four by default; outside CI); `make crosstalk`
 the second lane at tt and ss (two two-lane transients a corner side by side, about an hour each,
 outside CI; docs/crosstalk.md); `make robust` the robustness cases; `make flow` the flow bench alone
 (the logic through OpenROAD-flow-scripts, as the sign-off runs it) and the routed block's plot. `make

@@ -4,9 +4,8 @@
 Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, R and C high), ff (1.89 V, -40 °C, R and C low).
 
 **Source of every figure.** Unless a row says otherwise, the figures are from the sign-off run
-`signoff run signoff/comet_rx.toml` inside `.ci/run` on a clean clone (CI run of 2026-12-20 of commit
-eb751af, on six of this machine's cores: SIGNOFF OPEN, 25 of 27 spec items, the two others, h0_window
-and r2_vote_codes, on the pending list). *Model* is the bit-by-bit link model (`comet/model.py`) built from the
+`signoff run signoff/comet_rx.toml` inside `.ci/run` on a clean clone (CI run of 2026-12-21 of commit
+2e41588, on six of this machine's cores; its verdict is in the README). *Model* is the bit-by-bit link model (`comet/model.py`) built from the
 corner's own simulations; *schematic* is the transistor blocks' hand-written netlists; *extracted*
 marks a figure in which the front end (pad clamps, rail clamp, termination and the pads' wiring) is
 its drawn layout's extracted netlist (`layout/frontend.py`, Magic through the sign-off, capacitance
@@ -22,26 +21,27 @@ with series resistances from the drawn geometry. "Lane" and "model" are the two 
 The RTL itself (`rtl/comet_rx_logic.sv` under Icarus and cocotb) brought up against the model to READY
 at 0 ppm, then run 1000 ck125 words more to let the loop settle; over the next 2000 words the code it
 used most and the thresholds then are the corner's codes. CTLE codes are the register defaults 12/12 at
-every corner (a part does not know its corner), with the detector bias trained for them (-1/2). Each
+every corner (a part does not know its corner), with the detector bias trained for them (-1/2, which
+no longer centres the lane as built: docs/notes/cdr-centre-bias.md). Each
 run records the sha256 digests of rtl/ and of its parameter set beside its codes (codes.json in the
 bench's folder). Figures of the CI run of this revision:
 
 | figure | tt | ss | ff | limit / budget | source |
 |---|---|---|---|---|---|
-| interpolator code at READY / settled (share of the window) | 12 / 11 (44 %) | 11 / 10 (63 %) | 14 / 14 (52 %) | | model |
-| settled codes: trims (even, odd); thresholds (even, odd) | 31, 31; 31, 31 | 31, 31; 24, 24 | 30, 31; 37, 37 | | model |
-| error slicers' zero codes (even = odd), dLev in codes / mV | 63; 32 / 169 mV | 64; 40 / 214 mV | 63; 26 / 123 mV | | model |
-| dLev's headroom: threshold codes left at READY | 31 | **24** | 37 | >= 8 (project row dlev_headroom, R4, P1) | model |
-| ck125 cycles from reset to READY (SETTLE shortened to 32 by register) | 695 | 759 | 823 | | model |
-| main cursor h0 at the best phase | 171 mV | 208 mV | 128 mV | 110 to 200 mV (R4): **over at ss** | model (pulse from the extracted front end and schematic CTLEs) |
-| settled mean phase less the best-eye phase, rms of the visited phase | -7.9 ps, 11.0 ps | +5.5 ps, 8.3 ps | -6.9 ps, 7.6 ps | +-20 ps (project row cdr_centre, T5, V3) | model |
-| the same at READY (the READY code's clock table) | +3.7 ps | +14.1 ps | -0.9 ps | | model |
-| worst-case eye at the best phase / at the settled code | 260 / 253 mV | 288 / 287 mV | 204 / 204 mV | | model |
-| codes visited in the window (dither), largest step from the settled code | 5, 2 | 4, 2 | 4, 2 | (R7) | model |
-| error rate at +200 / -200 ppm, -log10, 2 x 10^5 bits each | 72.4 / 61.4 | 131.7 / 135.3 | 54.5 / 48.2 | >= 12 (model_ber) | model |
+| interpolator code at READY / settled (share of the window) | 1 / 2 (59 %) | 62 / 63 (68 %) | 5 / 5 (77 %) | | model |
+| settled codes: trims (even, odd); thresholds (even, odd) | 30, 31; 30, 30 | 31, 31; 21, 21 | 30, 31; 37, 37 | | model |
+| error slicers' zero codes (even = odd), dLev in codes / mV | 64; 33 / 173 mV | 63; 42 / 223 mV | 63; 25 / 119 mV | | model |
+| dLev's headroom: threshold codes left at READY | 31 | **21** | 38 | >= 8 (project row dlev_headroom, R4, P1) | model |
+| ck125 cycles from reset to READY (SETTLE shortened to 32 by register) | 695 | 759 | 695 | | model |
+| main cursor h0 at the best phase | 182 mV | 217 mV | 130 mV | 110 to 200 mV (R4): **over at ss** | model (pulse from the extracted front end and schematic CTLEs) |
+| settled mean phase less the best-eye phase, rms of the visited phase | **-60.0 ps**, 11.6 ps | **+28.8 ps**, 8.9 ps | **-36.5 ps**, 8.7 ps | +-20 ps (project row cdr_centre, T5, V3): **missed at every corner** (pending) | model |
+| the same at READY (the READY code's clock table) | -73.6 ps | +14.9 ps | -38.5 ps | | model |
+| worst-case eye at the best phase / at the settled code | 252 / 231 mV | 268 / 269 mV | 198 / 182 mV | | model |
+| codes visited in the window (dither), largest step from the settled code | 5, 2 | 3, 1 | 3, 1 | (R7) | model |
+| error rate at +200 / -200 ppm, -log10, 2 x 10^5 bits each | 42.5 / 46.3 | 124.3 / 113.8 | 29.5 / 32.0 | >= 12 (model_ber) | model |
 | slips and data errors in those runs | 0 / 0 | 0 / 0 | 0 / 0 | | model |
-| phase spread at +200 ppm (rms) | 11.8 ps | 11.4 ps | 8.7 ps | | model |
-| clock table, 64 codes: largest / smallest step; anchor to the whole lane | 21.1 / 10.2 ps; 7.0 ps | 22.0 / 8.6 ps; 6.2 ps | 20.1 / 11.3 ps; 6.8 ps | (F4) | schematic |
+| phase spread at +200 ppm (rms) | 11.3 ps | 10.7 ps | 9.3 ps | | model |
+| clock table, 64 codes: largest / smallest step; anchor to the whole lane | 19.5 / 9.2 ps; 9.4 ps | 20.3 / 7.9 ps; 11.0 ps | 19.2 / 9.9 ps; 7.2 ps | <= 30 / >= 0 ps at ss (project rows clock_table_max_step, clock_table_monotonic; F4) | schematic |
 
 The error-rate figure takes the phases the CDR visited, 0.02 UI rms random jitter, 2 mV rms noise and,
 as offsets, the limits the rows bound: 12 mV for the trimmed slicer and 20 mV for the CTLE, in the
@@ -60,21 +60,21 @@ fingers into one instance each (exact without mismatch; docs/notes/lane-bench-fi
 
 | figure | tt | ss | ff | limit / budget |
 |---|---|---|---|---|
-| codes the lane ran with (settled): interpolator; trims; thresholds | 11; 31, 31; 30, 30 | 10; 31, 31; 24, 24 | 14; 30, 31; 37, 37 |  |
-| interpolator code at READY in the same training | 12 | 12 | 13 |  |
+| codes the lane ran with (settled): interpolator; trims; thresholds | 2; 30, 31; 30, 30 | 63; 31, 31; 21, 21 | 5; 30, 31; 37, 37 |  |
+| interpolator code at READY in the same training | 1 | 62 | 5 |  |
 | PRBS7 errors / bits compared by the RTL checker | 0 / 192 | 0 / 192 | 0 / 192 | 0 errors, >= 127 bits |
 | bit order from the known pattern | right | right | right | (R1) |
-| eye height at the data-slicer input, at the settled code (front end extracted) | 264 mVppd | 301 mVppd | 215 mVppd | >= 80 at ss, extracted |
-| the model's eye at the same phases, bits and codes | 268 mVppd | 299 mVppd | 224 mVppd |  |
-| model against transistors | 1.5 % | 0.6 % | 4.0 % | <= 20 % (eye_agreement) |
-| the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | 1.60 | **2.98** | 1.38 | <= 2 (project row r2_vote_codes, P2) |
-| worst hand-off window at the block pins (setup or hold) | 301 ps | 233 ps | 348 ps | >= 150 ps (budget, R1) |
-| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 386 / 381 ps | 440 / 433 ps | 368 / 365 ps | (R2) |
+| eye height at the data-slicer input, at the settled code (front end extracted) | 260 mVppd | 300 mVppd | 210 mVppd | >= 80 at ss, extracted |
+| the model's eye at the same phases, bits and codes | 255 mVppd | 295 mVppd | 205 mVppd |  |
+| model against transistors | 1.7 % | 1.8 % | 2.5 % | <= 20 % (eye_agreement) |
+| the lane's own words through the RTL phase detector: vote balance in codes of the model's curve (12 words) | 1.92 | **2.20** | 0.38 | <= 2 (project row r2_vote_codes, P2) |
+| worst hand-off window at the block pins (setup or hold) | 266 ps | 189 ps | 312 ps | >= 150 ps (budget, R1) |
+| the CDR's ck0 decision phase, mod 1 UI: lane (measured at the slicers) / model's clock table | 370 / 366 ps | 437 / 427 ps | 329 / 326 ps | (R2) |
 | coupling caps' initial differential voltage | 0 mV | 0 mV | 0 mV | < 1 mV (R5) |
-| supply power, references included | 13.4 mW | 11.5 mW | 15.9 mW | 30 mW (stretch) |
-| energy per bit | 6.7 pJ | 5.8 pJ | 8.0 pJ | <= 15 pJ at tt (stretch) |
+| supply power, references included | 14.7 mW | 12.7 mW | 17.5 mW | 30 mW (stretch) |
+| energy per bit | 7.4 pJ | 6.3 pJ | 8.7 pJ | <= 15 pJ at tt (stretch) |
 | the logic's energy per bit, apart (flow bench: typical Liberty, routed parasitics) | 1.12 pJ | | | |
-| lane and logic together | 7.8 pJ | | | <= 15 pJ at tt (stretch) |
+| lane and logic together | 8.5 pJ | | | <= 15 pJ at tt (stretch) |
 
 The hand-off windows are between the clock edge at the receiving block's pin and the nearest change of
 its data pin; the receiving flip-flop's own setup and hold are not subtracted. The logic's energy is
@@ -82,9 +82,9 @@ the flow bench's (2.30 mW at 125 MHz with its stated activity, typical Liberty, 
 pJ a bit at 2 Gb/s), stated apart from the lane's, which holds no logic. The earlier 3.37 mW came from
 other RTL and a larger netlist (docs/notes/flow-power-enable-flops.md).
 
-Eye at the data-slicer input, tt (`make lane`, this revision: front end extracted, other blocks on
-their schematics, the settled codes the RTL reached against the committed tt model, code 11; 264.5
-mVppd, 0 PRBS errors in 192 bits; the dashed line is the CDR's ck0 decision phase):
+Eye at the data-slicer input, tt (`make lane` of the revision before the junctions, wire loads and
+the new ctle2 and clkbuf: code 11, 264.5 mVppd, 0 PRBS errors in 192 bits; the dashed line is the CDR's
+ck0 decision phase). It was not drawn again for this revision (lane bench at tt: 260 mVppd, code 2):
 ![eye tt](plots/eye_tt.png)
 
 ## Blocks (front end extracted; the rest schematic)
@@ -100,22 +100,23 @@ mVppd, 0 PRBS errors in 192 bits; the dashed line is the CDR's ck0 decision phas
 | | series resistance of the conducting junction, from the drawn geometry: PMOS drain diode / ggNMOS drain diode | 26.4 / 126.4 ohm | | | upper bound (low-injection well terms) | esd bench |
 | | leakage at 125 C: both pads' clamps and the rail clamp (rail clamp alone) | 7.3 nA (4.9) | 5.8 nA (3.9) | 10.5 nA (6.8) | reported; rail clamp < 10 nA (F6) | esd bench at 125 C |
 | | drawn area (bounding box); one esd_clamp; the rail clamp's PMOS (four rows) | 20415 um2; 157 um2; about 11600 um2 | | | reported (reference article: about 684 um2 a pad for local clamps) | signoff/frontend.toml; the GDS's cells |
-| ctle1 + ctle2 | boost at 1 GHz over DC, code 15 | | 17.6 dB | | >= 12 dB at ss | ctle bench |
+| ctle1 + ctle2 | boost at 1 GHz over DC, code 15 | | 19.2 dB | | >= 12 dB at ss | ctle bench |
 | | output offset under mismatch, 3 sigma of 64 copies, codes 12/12, two seeds | 14.3, 15.1 mV | 13.6, 14.6 mV | 14.6, 15.2 mV | <= 20 mV (project row ctle_offset, F3) | ctle_offset bench |
-| | supply current, both stages and references | | 3.38 mA | | 1.2 + 2.5 mA (budget, tt) | ctle bench |
-| pi + clkbuf | largest / smallest phase step over 64 codes, wrap included | | 21.8 / 11.4 ps | | <= 30 / >= 0 ps at ss | pi bench |
-| | the same under mismatch, five seeds (largest of the largest, smallest of the smallest) | | 23.5 / 10.6 ps | | <= 30 / >= 0 ps (project rows pi_mismatch_*) | pi bench |
-| | worst duty cycle of ck0 (code 0, measured while clkbuf's bias still settles: 49.6 % held 4 ns later; pending pi_duty_startup) | | 49.3 % | | 50 ± 1 % (R7) | pi bench |
-| | supply current | | 2.22 mA | | 3 mA (budget, tt) | pi bench |
-| sa_latch + dac_trim6 | residual offset after the logic's trims (offset_cal through d_cosim), worst of two, 5 seeds | 9.6 mV | 8.0 mV | 10.2 mV | <= 12 mV | offset bench |
-| | untrimmed offset, 5 seeds, largest | 44.7 mV | 43.2 mV | 46.3 mV | reported | offset bench |
-| sa_latch | cal reference against the input common mode (1.10 and 1.45 V) | 17.5 mV | 16.7 mV | 18.9 mV | <= 25 mV (project row, S1) | slicer_cm bench |
-| | data left at the pair's gates during cal, ±50 mV on the pins | 0.001 mV | 0.017 mV | 0.000 mV | <= 1 mV (project row, R3) | slicer_cm bench |
-| sa_latch + dac_thr7 | threshold span, input-referred at ctle2's output common mode | ±316 mV | ±326 mV | ±287 mV | ±260 to ±350 mV (project row thr_span, F1) | thr bench |
-| | step, average / largest | 4.97 / 5.02 mV | 5.13 / 5.19 mV | 4.52 / 4.55 mV | about 4 mV (F1) | thr bench |
-| | threshold pair's gain k | 0.82 | 0.89 | 0.71 | | thr bench |
-| | error slicer's untrimmed offset, sigma of 16 copies | 15.3 mV | 15.4 mV | 15.4 mV | | thr bench |
-| | headroom (span - h0 - 4 sigma) / largest step, codes 12/12 | 16.1 | **10.4** | 21.4 | >= 8 (project row thr_headroom, P1) | thr bench |
+| | supply current, both stages and references | | 3.44 mA | | 1.2 + 2.5 mA (budget, tt) | ctle bench |
+| pi + clkbuf | largest / smallest phase step over 64 codes, wrap included (the lane's loads, I/Q through 50 ohm) | 18.5 / 10.0 ps | 19.7 / 6.5 ps | 17.8 / 11.3 ps | <= 30 / >= 0 ps at ss | pi bench |
+| | the same under mismatch, five seeds (largest of the largest, smallest of the smallest) | | 20.6 / 6.2 ps | | <= 30 / >= 0 ps (project rows pi_mismatch_*) | pi bench (five seeds: single-bench run, schematic) |
+| | worst duty cycle of ck0 over the 64 codes | 50.26 % | 50.61 % | 49.61 % | 50 ± 1 % (project row ck_duty_cycle, R7) | pi bench |
+| | clkbuf's delay spread over the 64 codes (pi output crossing to ck0) | 2.25 ps | 3.35 ps | 1.69 ps | <= 5 ps (project row clkbuf_delay_spread, T3) | pi bench |
+| | supply current, pi + clkbuf | 2.77 mA | 2.64 mA | 2.99 mA | 3 mA (budget, tt) | pi bench |
+| ctle2 + sa_latch + dac_trim6 | residual offset at the slicer pins after the logic's trims found in the operating state (offset_cal through d_cosim), worst of two, 5 seeds | 3.2 mV | 4.1 mV | 4.5 mV | <= 12 mV; <= 6 mV (project row offset_design, T2) | offset bench |
+| | untrimmed offset, 5 seeds, largest | 30.9 mV | 30.6 mV | 31.6 mV | reported | offset bench |
+| ctle2 in cal | common mode at the slicer pins, cal = 1 against cal = 0 | 1.33 mV | 0.78 mV | 2.27 mV | <= 25 mV (project row cal_cm_tracking, S1, T2) | slicer_cm bench |
+| | data left at the slicer pins at the decision instants in cal, ctle1 at full swing | 0.20 mV | 0.27 mV | 0.09 mV | <= 1 mV (project row cal_data_isolation, R3, V4) | slicer_cm bench |
+| sa_latch + dac_thr7 | threshold span, input-referred at ctle2's output common mode | ±309 mV | ±324 mV | ±305 mV | ±260 to ±350 mV (project row thr_span, F1) | thr bench |
+| | step, average / largest | 4.87 / 4.91 mV | 5.10 / 5.16 mV | 4.80 mV (average) | about 4 mV (F1) | thr bench |
+| | threshold pair's gain k (secant to dac_thr7's full scale) | 1.02 | 1.13 | 0.96 | | thr bench |
+| | error slicer's untrimmed offset, sigma of 16 copies | 13.1 mV | 14.0 mV | 13.2 mV | | thr bench |
+| | headroom (span - h0 - 4 sigma) / largest step, codes 12/12 | 15.3 | **8.3** | 24.9 | >= 8 (project row thr_headroom, P1) | thr bench (ff: single-bench run of the same deck, schematic) |
 
 The offset bench runs at trtol 1: at the default the time grid decided slicer outcomes within several
 mV of their threshold, so the residual read 5.4 to 9.7 mV for one trim code depending on when it was
@@ -167,9 +168,12 @@ that `make jtol` run.
 ## Crossed corners
 
 Each block's shortest bench and the model bench at six crossings of the specification's ranges that
-the sign-off corners do not cross (`make crossed`, outside CI): `docs/crossed-corners.md`. Missed there:
-the pi's largest step at ss, -40 °C (31.0 ps against 30) and the slicer's cal reference at ss, -40 °C
-(28.1 mV against the project's 25); both on the pending list.
+the sign-off corners do not cross (`make crossed` of this revision, outside CI, schematic):
+`docs/crossed-corners.md`. The interpolator's largest step is 18.2 ps at ss, -40 °C and 19.9 ps at ff,
+125 °C, 1.71 V (at most 30; 31.0 ps at ss, -40 °C before clkbuf's limiter). The residual offset
+after trim, nominal devices, is at most 1.2 mV at every crossing (at most 12). Missed there and on
+the pending list: data left on the slicer pins in cal at ss, -40 °C (19.45 mV against 1 mV), and the
+CDR's settled phase at three crossings (+25.5, -61.9 and -69.2 ps against 20 ps).
 
 ## The drawn front end
 

@@ -38,7 +38,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | T2 the trims are found with the CTLE's offset outside the loop | the slicers are trimmed in their operating state: ctle2's tails steered into a dummy path while cal = 1 (its outputs keep their common mode and impedance), sa_latch without a cal state; dac_trim6 at 0.65 vdd with a step of about 2 mV | offset bench (ctle1, ctle2 and four slicers on one node with the lane's clock edges; rows offset_residual and offset_design, 5 samples at tt, ss, ff); slicer_cm bench (rows cal_cm_tracking, cal_data_isolation in the new state) | run |
 | T3 the interpolator's amplitude moves its phase in the cold | clkbuf takes the pi's output through a coupling capacitor and two limiting stages ahead of its inverters | pi bench with the lane's loads (rows clkbuf_delay_spread, ck_duty_cycle at tt, ss, ff; pi_mismatch_* at ss); `make crossed` at ss -40 C and ff 125 C (docs/crossed-corners.md); model bench rows clock_table_max_step and clock_table_monotonic at ss, with the planted fault pi_unit_q_swapped | run |
 | T4 READY dropped as soon as the link carried mission data | cdr_mm's `lost` reads the loop, not the pattern (fewer than 8 of 64 words voting, the integral path beyond 1/4 code a cycle, dLev under 8 codes); prbs7_check checks in TRACK, and in READY only with CTRL.prbs_mon set | logic bench, `tb/test_comet_rx_mission.py` at the tt and ss models: 10^5 bits of scrambled data, of data with runs of 64 equal bits, and with sinusoidal jitter at 1 MHz (0.12 UI), 20 MHz (0.1 UI) and 100 kHz (0.3 UI) hold READY with no loss and no relock; a dead channel is found in 134 to 198 ck125 cycles, a +-2000 ppm step in 5,507 to 22,595; the PRBS monitor flags a burst | met; jitter the loop cannot follow goes unreported (listed miss, logic_misses) and a +-2000 ppm step is found slowly (far_ppm_false_relock) |
-| T5 the lane was checked at the code of READY, not where the loop settles | training runs 1000 words past READY and takes the code used most over the next 2000 words, with the thresholds then; the lane runs there | model and lane benches print the READY and settled codes and the settled phase (CI run of 589267a: settled code 11 / 10 / 14, settled phase less best-eye phase -7.9 / +5.5 / -6.9 ps; datasheet) | met |
+| T5 the lane was checked at the code of READY, not where the loop settles | training runs 1000 words past READY and takes the code used most over the next 2000 words, with the thresholds then; the lane runs there | model and lane benches print the READY and settled codes and the settled phase (CI run of 589267a: settled code 11 / 10 / 14, settled phase less best-eye phase -7.9 / +5.5 / -6.9 ps; datasheet) | met before the lane got its junctions, wire loads and new blocks; now missed at every corner (-60.0 / +28.8 / -36.5 ps, CI run of 2e41588): pending comet_rx:spec:cdr_centre |
 | T6 the error-rate figure is not shown to converge | not built | | pending review_trained_lane |
 | T7 the flow's setup misses were mostly the platform's adder map | `ADDER_MAP_FILE` empty; ABC on six modules apart; every ck125 register a sum and a decision, the vote tree's second register being the loop's sixth and last budgeted cycle; the gearbox's words straight to enable flops; the ck125 reset synchroniser cleared by rstb | flow bench: setup +0.111 ns at the slow corner, hold +0.115 ns, 0 DRC violations (CI run of eb751af; row flow_setup_slack); docs/notes/flow-setup-attempts.md | met |
 | T8 the CTLE codes are not adapted by the logic | not built | | pending review_trained_lane |
@@ -49,7 +49,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | T13 training_repeat blamed the environment | each training run builds from copies of rtl/ and its parameter set in its own folder and records their sha256 digests beside its codes | four runs of one tree in four folders gave the same codes, phases and digests (docs/notes/training-repeat.md); the earlier differences came from different RTL and parameter files | met |
 | V1 after READY any loss on mission traffic still ended in FAULT | once READY has been reached, a relock goes from ACQUIRE straight back to READY on cdr_mm's lock unless prbs_mon is set | logic bench: a 2 us channel drop on scrambled data relocks straight to READY (one relock, no TRACK, no data error after) at the tt and ss models; `tb/test_bringup_seq.py` sequencer_lock_lost_relocks_then_faults | met |
 | V2 a vote scaled by the word's sum costs dither and latency | sign-sign kept; jitter tolerance measured again with READY holding | `make jtol` at tt: 0.312 / 0.188 / 0.141 / 0.125 / 0.117 / 0.125 UI at 0.1 / 0.25 / 1 / 2.5 / 10 / 20 MHz | partly met: 100 and 250 kHz under their floors (jtol_floors) |
-| V3 one detector bias cannot centre the lock point at every CTLE code pair | a detector bias beside the CTLE codes (CTLE[12:8], quarters of a word sum), trained for 12/12 at -1/2 | settled phase less best-eye phase at the models: -8.3 / +4.6 / -8.3 ps at tt / ss / ff in the training scan (docs/notes/cdr-centre-bias.md); project row cdr_centre (+-20 ps) on the model bench, met in the CI run of 589267a (-7.9 / +5.5 / -6.9 ps) | met for 12/12; other code pairs need their own value (T8 not built) |
+| V3 one detector bias cannot centre the lock point at every CTLE code pair | a detector bias beside the CTLE codes (CTLE[12:8], quarters of a word sum), trained for 12/12 at -1/2 | settled phase less best-eye phase at the models: -8.3 / +4.6 / -8.3 ps at tt / ss / ff in the training scan (docs/notes/cdr-centre-bias.md); project row cdr_centre (+-20 ps) on the model bench, met in the CI run of 589267a (-7.9 / +5.5 / -6.9 ps) | not met: one bias cannot centre the lane as built at all three corners either (docs/notes/cdr-centre-bias.md, pending comet_rx:spec:cdr_centre); other code pairs need their own value (T8 not built) |
 | V4 neither proposed way of zeroing the differential for the trim works as stated | each ctle2 tail feeds its own side's dummy through its own switch, so each side's output current is its tail's whatever the dummies' mismatch; the tails and loads were made four times larger in area, so their mismatch learnt in cal is small | offset bench with ctle2 and its mismatch in the loop (offset_design, 6 mV) | run |
 | V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11) | CI timed on clean clones (README) | not met: pending ci_cost |
 | V6 a constant-envelope interpolator is impossible with these cells | the envelope still dips; the limiting stage ahead of clkbuf keeps the dip from becoming phase | pi bench `ck_delay_spread_ps` (row clkbuf_delay_spread, at most 5 ps) | run |

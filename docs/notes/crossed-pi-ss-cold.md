@@ -15,3 +15,9 @@ bends away from the law that the unit weights were set for (docs/notes/pi-square
 
 **Fix.** Not mended: owner of blocks/pi.spice. Ways: more degeneration or smaller input swing in the
 cold (held over temperature by the bias), or unit weights set for the measured tilt.
+
+## Mended
+
+clkbuf now takes the pi's output through a coupling capacitor and two limiting stages, so the pi's
+amplitude dip no longer becomes delay. `make crossed` of the revision with junctions and the lane's
+clock loads read a largest step of 18.23 ps at ss, -40 C, 1.71 V, passives high (pi bench, schematic).

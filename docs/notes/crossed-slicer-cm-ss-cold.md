@@ -12,3 +12,10 @@ that the note above describes, larger with the slow, cold devices, is not filter
 
 **Fix.** Not mended: owner of blocks/sa_latch.spice (a larger vref filter, or smaller shorting
 switches' charge); the row holds at the three sign-off corners.
+
+## Afterwards
+
+The slicer's own cal reference is gone. The slicers are trimmed on ctle2's output with ctle2's tails
+steered, and the slicer_cm bench now measures that state. `make crossed` of that revision read a
+common-mode shift of 0.28 mV at ss -40 C, so this failure no longer applies. The same run found
+19.45 mV of data left at the pins in the cold (pending crossed_cal_leak_ss_cold).
