@@ -74,7 +74,8 @@ the detector bias that centred the lane before junctions, wires and the new bloc
 (docs/notes/cdr-centre-bias.md); the lane's own phase-detector votes read 2.20 codes from the model's
 curve at ss (at most 2; 1.92 at tt and 0.38 at ff). The drawn front end's wiring is
 30.7 fF a pad, over the architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds. The sign-off verdict of this
-revision is SIGNOFF OPEN: everything that fails is on the pending list.
+revision's CI run was SIGNOFF FAIL on one planted fault that the design change left uncaught (see
+below); every failing row and that fault are now on the pending list.
 
 The eye at the data-slicer input, tt, from `make lane` of the revision before the lane got its
 junctions, wire loads and the new ctle2 and clkbuf (265.7 mVppd, 0 errors; the dashed line is the CDR's
@@ -117,15 +118,7 @@ the second lane at tt and ss (two two-lane transients a corner side by side, abo
 outside CI; docs/crosstalk.md); `make robust` the robustness cases; `make flow` the flow bench alone
 (the logic through OpenROAD-flow-scripts, as the sign-off runs it) and the routed block's plot. `make
 lane-behavioural` runs the lane on the behavioural views (not run since the training was added).
-The lane bench at one corner takes 15 to 28 minutes of wall time in CI. CI on a clean clone of
-589267a passed (exit 0, SIGNOFF OPEN with both open rows on the pending list, the front end SIGNOFF
-PASS) in 41.3 minutes on seven of this machine's cores (taskset 1-7, while a jitter-tolerance run and a
-lane run held core 0 part of the time) and 222 CPU-minutes: over the architecture's 200 CPU-minutes
-and the 150 and 30 minutes it aims at (pending ci_cost). The logic bench grew by its mission tests
-(about 20 CPU-minutes alone, 10 before) and the training by its settling window. The critical path
-is the lane bench at ff (28 minutes of one thread) and the flow bench, which the sign-off starts after
-the corner benches. The two-core time of this revision was not measured; a clean clone of 765d74a
-took 98.6 minutes and 190 CPU-minutes there.
+CI on a clean clone of 2e41588 ran 61.3 minutes on six of this machine's cores (taskset 2-7, beside a `make crossed` run on the other two) and 314 CPU-minutes, and it **failed**: the spec was SIGNOFF OPEN with its three open rows on the pending list, the front end SIGNOFF PASS, but the planted fault ctle1_cs_open was no longer caught (the steered ctle2 raised the chain's boost, so ctle1 with its Cs open still reads 12.2 dB at ss). That fault is now on the pending list (comet_rx:faults:ctle1_cs_open), and CI was not run again on it. The run is far over the architecture's 200 CPU-minutes (pending ci_cost): the offset bench alone takes about 97. The two-core time was not measured.
 
 ## Where things are
 

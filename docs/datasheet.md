@@ -104,7 +104,7 @@ ck0 decision phase). It was not drawn again for this revision (lane bench at tt:
 | | output offset under mismatch, 3 sigma of 64 copies, codes 12/12, two seeds | 14.3, 15.1 mV | 13.6, 14.6 mV | 14.6, 15.2 mV | <= 20 mV (project row ctle_offset, F3) | ctle_offset bench |
 | | supply current, both stages and references | | 3.44 mA | | 1.2 + 2.5 mA (budget, tt) | ctle bench |
 | pi + clkbuf | largest / smallest phase step over 64 codes, wrap included (the lane's loads, I/Q through 50 ohm) | 18.5 / 10.0 ps | 19.7 / 6.5 ps | 17.8 / 11.3 ps | <= 30 / >= 0 ps at ss | pi bench |
-| | the same under mismatch, five seeds (largest of the largest, smallest of the smallest) | | 20.6 / 6.2 ps | | <= 30 / >= 0 ps (project rows pi_mismatch_*) | pi bench (five seeds: single-bench run, schematic) |
+| | the same under mismatch, five seeds (largest of the largest, smallest of the smallest) | | 20.6 / 6.2 ps | | <= 30 / >= 0 ps (project rows pi_mismatch_*) | pi bench |
 | | worst duty cycle of ck0 over the 64 codes | 50.26 % | 50.61 % | 49.61 % | 50 ± 1 % (project row ck_duty_cycle, R7) | pi bench |
 | | clkbuf's delay spread over the 64 codes (pi output crossing to ck0) | 2.25 ps | 3.35 ps | 1.69 ps | <= 5 ps (project row clkbuf_delay_spread, T3) | pi bench |
 | | supply current, pi + clkbuf | 2.77 mA | 2.64 mA | 2.99 mA | 3 mA (budget, tt) | pi bench |
@@ -136,32 +136,36 @@ release), the top against the link model at the committed tt, ss and ff paramete
 calibration, CDR lock from 8 start codes, ±200 ppm over 2 x 10^5 bits, a dead channel, a stuck slicer,
 ±2000 ppm, an override jump in READY, a recalibration request), the mission tests at the tt and ss sets,
 jitter tolerance at tt at 100 kHz and 1 MHz, and lint and synthesis of every module as a top: 131 tests,
-0 failed, 4 listed misses (about 1,120 CPU-s alone on one core). Listed misses (`tb/misses`): jitter
-tolerance at 100 kHz, calibration at ss one code off (4.00 mV against a 3.83 mV trim step), and SJ the
-loop cannot follow (1.2 UI at 100 kHz) going unreported at tt and ss. Every ck125 register takes at
+0 failed, 5 listed misses (CI run of 2e41588). Listed misses (`tb/misses`): jitter tolerance at 100 kHz
+(0.19 UI) and 1 MHz (0.109 UI), calibration at ss one code off (2.84 mV against a 2.34 mV trim step),
+and SJ the loop cannot follow (1.2 UI at 100 kHz) going unreported at tt and ss. Every ck125 register takes at
 most a sum and a decision, so the CDR loop takes six ck125 cycles from the captured word to the
 interpolator code, the architecture's whole budget (rtl/README.md).
 
 Mission traffic (logic bench, tt and ss models; READY reached on PRBS7, then the far end's data
-changes):
+changes). Every case passed again in the CI run of 2e41588 with the parameter sets of the lane as
+built; the errors of the listed miss are that run's, the detection times those of the CI run of
+589267a (not reprinted):
 
 | case | tt | ss | expected |
 |---|---|---|---|
 | 10^5 bits scrambled; runs of up to 64 equal bits | READY held, 0 errors | READY held, 0 errors | no loss, no relock |
 | 10^5 bits scrambled with SJ: 1 MHz 0.12 UI, 20 MHz 0.1 UI, 100 kHz 0.3 UI | READY held, 0 errors | READY held, 0 errors | no loss, no relock |
-| SJ 1.2 UI at 100 kHz (beyond what the loop follows) | 1,432 errors, no loss reported | 1,333 errors, no loss reported | a loss (listed miss) |
+| SJ 1.2 UI at 100 kHz (beyond what the loop follows) | 2,229 errors, no loss reported | 2,082 errors, no loss reported | a loss (listed miss) |
 | channel dead for 2 us, then back | found in 134 cycles; ACQUIRE, READY; 0 errors after | found in 198 cycles; the same | one relock, no TRACK |
 | channel dead for good | found in 134 cycles; FAULT 3 | found in 198 cycles; FAULT 3 | within 1,024 cycles |
 | step to +2000 / -2000 ppm (relock_max 0) | found in 15,235 / 5,507 cycles; FAULT 6 | 22,595 / 8,579 cycles; FAULT 6 | within 32,768 cycles |
 | PRBS monitor on, burst of errors | lock_lost; ACQUIRE, TRACK, READY | the same | one relock |
 
 Jitter tolerance at tt (RTL CDR against the tt model, sinusoidal jitter on the Tx edges, amplitude where
-the estimated error rate reaches 1e-12 with READY held and no data error; `make jtol` on this
-revision's RTL, committed tt set): 0.312 UI at 100 kHz, 0.188 UI at 250 kHz, 0.141 UI at 1 MHz,
+the estimated error rate reaches 1e-12 with READY held and no data error; `make jtol` on the
+revision before the lane as built, its committed tt set): 0.312 UI at 100 kHz, 0.188 UI at 250 kHz, 0.141 UI at 1 MHz,
 0.125 UI at 2.5 MHz, 0.117 UI at 10 MHz and 0.125 UI at 20 MHz. From 1 MHz up the tests' floors and the
 architecture's curve are met; 100 and 250 kHz are under both (pending jtol_floors). The detector bias
 (settled phase 8 ps early instead of 58 ps) brought 1 MHz over its floor. The plot is of the JSON of
-that `make jtol` run.
+that `make jtol` run. With the parameter sets of the lane as built, the logic bench of the CI run of
+2e41588 reads 0.19 UI at 100 kHz and 0.109 UI at 1 MHz (under both floors; `make jtol` was not run
+again).
 
 ![jitter tolerance](plots/jitter_tolerance.png)
 
