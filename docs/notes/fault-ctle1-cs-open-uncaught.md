@@ -15,8 +15,26 @@ stayed over the row:
 - ctle2's Cs open: 15.6 dB.
 - ctle1's largest degeneration switch driven by its code bit instead of the inverse: 14.0 dB.
 
+No slip in either stage's degeneration can do better than the first of these. With Cs in place,
+|Z(1 GHz)| is at most Rs(code), so a stage at any code keeps at least the boost it has with Cs open.
+A wrong switch polarity or missing code inverters only move the stage between codes, and the chain
+stays over 12 dB.
+
 ## Fix
 
-None yet. The fault is listed as unmet (comet_rx:faults:ctle1_cs_open), and the CTLE is not weakened
-to catch it. A planted CTLE slip that the boost row catches has still to be found, or a row that
-sees ctle1's boost alone.
+ctle1_cs_open is retired, and the CTLE is not weakened to catch it. In its place, ctle2_load_long
+types both of ctle2's load resistors with l = 195 instead of 19.5. Each load is then about 4.1 k
+instead of 428 ohm, so the tails pull ctle2's outputs down to 0.07 V and the stage no longer
+amplifies. On a copy of the tree with the patch applied, the ctle bench at ss (signoff sim, samples
+0) reads:
+
+| figure | clean | fault |
+|---|---|---|
+| boost_db | 19.18 dB | 7.89 dB |
+| dc_gain_db | -15.7 dB | -40.1 dB |
+| ocm2_v | 1.154 V | 0.074 V |
+
+The row fails by 4.1 dB. Three other load slips were tried on the same bench. ctle1's two loads at
+l = 61.5 left the bench's peak measure with nothing to find, so the row was not measured, which is
+no catch. One load alone at ten times its length read 23.2 dB (ctle1) and 19.6 dB (ctle2), both
+over the row. The fault reruns one ctle bench at ss, about 1.5 CPU-seconds.
