@@ -15,7 +15,7 @@ Four decks, two at a time, one thread each:
    is +span, at 127 -span.
    A second deck (dac) runs dac_thr7 alone at each of its 128 codes (op) for the DAC's own steps.
 2. offset (mismatch on, MC_MM_SWITCH=1, fixed seed): 16 error slicers at code 64, each with its own
-   devices, at the same common mode; the input that balances each (12 steps over +-0.15 V). The sigma
+   devices, at the same common mode; the input that balances each (11 steps over +-75 mV). The sigma
    is the rms over the copies (the systematic part, half an LSB at code 64, included).
 3. h0: the data path's pulse response at the data-slicer input at the default codes, and its main
    cursor at the best-eye phase, with comet.lane's pulse_response and best_phase.
@@ -91,7 +91,9 @@ def bisection_control(n, vdd, rng, steps, tmax=None):
     """Bisect each copy's DC input at once: outp = 1 at the second decision (clock edge at 1.25 ns,
     read at 1.7 ns) -> the threshold is lower. tmax, when given, is the transient's largest time step
     (else the 5 ps print step)."""
-    c = ["set num_threads=1", "let cmv = -9"]
+    # only the vectors that the bisection reads are kept: about a tenth less CPU time for the
+    # offset deck, with the same balances
+    c = ["set num_threads=1", "save v(cm2) " + " ".join(f"v(op{i})" for i in range(n)), "let cmv = -9"]
     # every vector that outlives a tran is made before the first one, in the const plot
     for i in range(n):
         c += [f"let lo{i} = {-rng}", f"let hi{i} = {rng}", f"let m{i} = 0", f"let b{i} = 0"]
@@ -193,7 +195,9 @@ def offsets(s, ctle):
     # Time steps of up to 10 ps move the balances here by up to 0.22 mV, as much as 5 ps against 2.5 ps.
     # The span deck stays at 5 ps, where 10 ps moved its balance by 2.7 mV
     # (docs/notes/thr-bench-time-grid.md).
-    log = s.run("offset", body, bisection_control(N_MC, s.vdd, 0.15, 12, tmax="10p"), mc=True)
+    # 11 steps over +-75 mV end on the same 0.073 mV grid as 12 over +-150 mV, whose second step only
+    # tested +-75 mV. The balances lie within 25 mV at every corner; one past the range stops the bench.
+    log = s.run("offset", body, bisection_control(N_MC, s.vdd, 0.075, 11, tmax="10p"), mc=True)
     v = read(log, [f"bal{i}" for i in range(N_MC)], f"corner {s.corner}, deck {s.workdir / 'offset'}.sp")
     return np.array([v[f"bal{i}"] for i in range(N_MC)])
 
