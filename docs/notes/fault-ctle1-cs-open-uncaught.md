@@ -37,4 +37,6 @@ amplifies. On a copy of the tree with the patch applied, the ctle bench at ss (s
 The row fails by 4.1 dB. Three other load slips were tried on the same bench. ctle1's two loads at
 l = 61.5 left the bench's peak measure with nothing to find, so the row was not measured, which is
 no catch. One load alone at ten times its length read 23.2 dB (ctle1) and 19.6 dB (ctle2), both
-over the row. The fault reruns one ctle bench at ss, about 1.5 CPU-seconds.
+over the row. The sign-off's own faults check (`signoff run signoff/comet_rx.toml --only faults`,
+stopped after its first items) read the same 7.89 dB for ctle2_load_long. The fault reruns one ctle
+bench at ss, about 1.5 CPU-seconds.
