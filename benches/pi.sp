@@ -94,14 +94,17 @@ ceo eob 0 20f
 cdv0 dv0b 0 18f
 cdv1 dv1b 0 10f
 
-.options klu
+* Device bypass: about a sixth less CPU, and no step at ss moves by more than 0.26 ps (nominal and
+* five seeds, docs/notes/pi-bench-cost.md).
+.options klu bypass=1
 .control
 set num_threads=1
 * Largest step 15 ps: against 10 ps no step moves by more than 0.13 ps, for 13 % less CPU
 * (docs/notes/pi-bench-lane-loads.md).
+save v(vddp) v(gip) v(gin) v(pip) v(pin) v(ck0) v(c) i(vddp) i(vddb) i(vddl)
 tran 4p 268n 0 15p
 set wr_vecnames
 set wr_singlescale
-wrdata pi_wave.txt v(vddp) v(gip) v(gin) v(pip) v(pin) v(ck0) v(ck180) v(c) i(vddp) i(vddb) i(vddl)
+wrdata pi_wave.txt v(vddp) v(gip) v(gin) v(pip) v(pin) v(ck0) v(c) i(vddp) i(vddb) i(vddl)
 .endc
 .end
