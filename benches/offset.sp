@@ -299,14 +299,14 @@ foreach phase 1 2
 
   if $phase eq 1
     * CALIBRATION
-    * Start comes within two ck125 edges of go (16 ns) and the trim search takes 6 steps of 4 + 5
-    * words of 8 ns (432 ns), so the trims are final by go + 448 ns. The first zero-code step changes
-    * no code before go + 504 ns. The deck holds offset_cal at go + 460 ns, then allows 12 ns for
-    * ctle2 to leave cal.
+    * Start comes within two ck125 edges of go (16 ns) and the trim search takes 4 steps of 4 + 2
+    * words and 2 steps of 4 + 5 words, 8 ns a word (336 ns), so the trims are final by go + 352 ns.
+    * The first zero-code step (4 + 2 words) changes no code before go + 400 ns. The deck holds
+    * offset_cal at go + 364 ns, then allows 12 ns for ctle2 to leave cal.
     alter vkdat dc = 1
     alter vkrst dc = 1
     alter vkgo dc = 1
-    let tp = tp + 460e-9
+    let tp = tp + 364e-9
     delete all
     stop when time > $&tp
     resume

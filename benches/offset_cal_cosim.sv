@@ -58,7 +58,7 @@ module offset_cal_cosim #(
 
   always @(posedge ck125) go_q <= {go_q[0], go};
 
-  // The bench skips the zero-code search. Its first step leaves the zero codes at 64 for nine words,
+  // The bench skips the zero-code search. Its first step leaves the zero codes at 64 for six words,
   // so the bench holds offset_cal there and takes cal away itself. Only that search tries bit 6.
   assign cal = cal_q & ~hold;
   assign trimmed = busy && (u_cal.bitn == 3'd6);

@@ -18,16 +18,28 @@ module offset_cal (
   output logic       rail_flag      // a code ended at an end of its range; with done
 );
 
-  localparam logic [5:0] TRIM_MID = 6'd32;
-  localparam logic [6:0] ZERO_MID = 7'd64;
-  localparam logic [5:0] HALF     = 6'd16;    // ones of 32 that mean "1" (ties count as "1")
+  localparam logic [5:0] TRIM_MID   = 6'd32;
+  localparam logic [6:0] ZERO_MID   = 7'd64;
+  localparam logic [2:0] LONG_BELOW = 3'd2;   // steps at bits under this count 4 words, the rest 1
+  localparam logic [5:0] HALF_LONG  = 6'd16;  // ones of 32 that mean "1" (ties count as "1")
+  localparam logic [5:0] HALF_SHORT = 6'd4;   // ones of 8 that mean "1" (ties count as "1")
+
+  // STEP LENGTH
+  // A step at bit 2 or above decides on one word (8 decisions a slicer), the steps at bits 1 and 0
+  // on four (32), in both searches. A majority goes the wrong way only when the slicer is within
+  // about its noise of balance at the code under trial: 8 decisions 2 sigma away from balance (2.3 %
+  // wrong each) give a wrong majority about once in 57,000 steps. A wrong decision at bit k
+  // leaves the balance within that noise of the code under trial, and the lower bits then take the
+  // code to the trial code or the one below it, whichever side the decision chose: the code ends
+  // within the noise plus one step of balance. The last two steps choose among the codes next to
+  // balance, where the noise decides most; they keep the 32 decisions of the full-length search.
 
   typedef enum logic [1:0] {IDLE, TRIM, ZERO} phase_t;
 
   phase_t      phase;
   logic [2:0]  bitn;       // bit under trial: 5..0 in TRIM, 6..0 in ZERO
   logic [4:0]  wait_n;     // registered words still to skip in this step
-  logic [1:0]  word_n;     // words counted in this step, before this one
+  logic [1:0]  word_n;     // words counted in this step, before this one (0 in a 1-word step)
   logic [4:0]  acc_e;      // ones counted so far (at most 24 before the 4th word)
   logic [4:0]  acc_o;
   logic [15:0] word;       // data16 or err16, one cycle late
@@ -75,20 +87,22 @@ module offset_cal (
   logic [5:0]  onehot6, below6; // the same for the 6-bit trims
   logic [5:0]  trim_e_n, trim_o_n;
   logic [6:0]  zero_e_n, zero_o_n;
+  logic        long_step;       // the bit under trial counts four words
   logic        last;            // this word ends the step
   logic        rail_e, rail_o;  // a zero code ends its search at 0 or 127
 
   always_comb begin
-    skip    = {1'b0, settle_words} + 5'd1;
-    sum_e   = {1'b0, acc_e} + {2'd0, ones_even(word)};
-    sum_o   = {1'b0, acc_o} + {2'd0, ones_odd(word)};
-    hi_e    = (sum_e >= HALF);
-    hi_o    = (sum_o >= HALF);
-    onehot  = 7'd1 << bitn;
-    below   = onehot >> 1;
-    onehot6 = 6'd1 << bitn;
-    below6  = onehot6 >> 1;
-    last    = (phase != IDLE) && (wait_n == 5'd0) && (word_n == 2'd3);
+    skip      = {1'b0, settle_words} + 5'd1;
+    sum_e     = {1'b0, acc_e} + {2'd0, ones_even(word)};
+    sum_o     = {1'b0, acc_o} + {2'd0, ones_odd(word)};
+    long_step = (bitn < LONG_BELOW);
+    hi_e      = (sum_e >= (long_step ? HALF_LONG : HALF_SHORT));
+    hi_o      = (sum_o >= (long_step ? HALF_LONG : HALF_SHORT));
+    onehot    = 7'd1 << bitn;
+    below     = onehot >> 1;
+    onehot6   = 6'd1 << bitn;
+    below6    = onehot6 >> 1;
+    last      = (phase != IDLE) && (wait_n == 5'd0) && (!long_step || word_n == 2'd3);
     // clear the bit under trial if the slicer said "1" in the majority, then try the next bit
     trim_e_n = (hi_e ? (trim_e & ~onehot6) : trim_e) | below6;
     trim_o_n = (hi_o ? (trim_o & ~onehot6) : trim_o) | below6;
@@ -144,7 +158,7 @@ module offset_cal (
           acc_e  <= sum_e[4:0];                     // at most 24 here
           acc_o  <= sum_o[4:0];
           word_n <= word_n + 2'd1;
-        end else begin                              // the step's 4th word: decide
+        end else begin                              // the step's last word: decide
           acc_e  <= 5'd0;
           acc_o  <= 5'd0;
           word_n <= 2'd0;

@@ -252,12 +252,18 @@ detector and `lost` cleared. `vote` is the registered vote of the last word, for
 
 With cal = 1, a binary search MSB first on both slicers of a kind at once: the data slicers' trims
 first (6 steps), then the error slicers' zero codes (7 steps). Each step skips `settle_words` words,
-then counts 4 words (32 decisions a slicer); 16 or more ones (a tie included) clear the bit under
-trial, else it is kept (a higher code makes the slicer say 1 more often). The word under count is
-registered first, so a step skips one registered word more than `settle_words` and the words counted
-after a code change are those of the unregistered design. A calibration takes
-13 x (settle_words + 5) cycles from the start edge: 143 cycles (1.144 us) at the default 6. Codes
-change only at step ends; zero codes stay 64 during the trim search, and the trims hold after it.
+then counts words: one word (8 decisions a slicer) at bits 6 to 2, four words (32 decisions) at
+bits 1 and 0, in both searches. Half of the decisions or more (4 of 8, 16 of 32; a tie included)
+clear the bit under trial, else it is kept (a higher code makes the slicer say 1 more often). A
+majority goes wrong only when the slicer is within about its noise of balance at the code under
+trial, and the later steps then end at that code or the one below, so a wrong early decision leaves
+the code within the noise plus one step of balance; the last two steps, which choose among the codes
+next to balance, keep 32 decisions. The word under count is registered first, so a step skips one
+registered word more than `settle_words` and the words counted after a code change are those of the
+unregistered design. A step takes settle_words + 2 cycles at bits 6 to 2 and settle_words + 5 at
+bits 1 and 0; a calibration 13 x settle_words + 38 cycles from the start edge: 116 cycles
+(0.928 us) at the default 6 (the trims' 6 steps 4 x settle_words + 18). Codes change only at step
+ends; zero codes stay 64 during the trim search, and the trims hold after it.
 `start` sets trims to 32, zero codes to 64, cal and busy to 1, done and rail_flag to 0; it restarts
 a calibration that is running. At the last step cal and busy fall and done rises. Tests:
 `tb/test_offset_cal.py`; on transistors the offset bench runs it through d_cosim
