@@ -195,7 +195,8 @@ let kcl = 0
 * edge (4.8 ns); dac_trim6 settles with a time constant of about 4 ns, dac_thr7 of about 6 ns.
 * trtol stays at 1 (the XSPICE setting) for the whole transient. At trtol 7 the slicer's decision
 * followed the time grid within several mV of its threshold at ff, in the bisections and in the
-* trim search alike.
+* trim search alike. At trtol 2 the untrimmed offsets at ff still moved by up to 1.5 mV, and four of
+* eight trims by a code.
 set xtrtol=1
 option bypass=1
 stop when time > 40e-9
