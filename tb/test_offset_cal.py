@@ -20,7 +20,6 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 TRIM_MID, ZERO_MID = 32, 64
 TRIM_BITS, ZERO_BITS = 6, 7
-STEPS = TRIM_BITS + ZERO_BITS
 LONG_BELOW = 2     # the steps at bits 1 and 0 count 4 words, the others 1
 
 

@@ -262,7 +262,7 @@ next to balance, keep 32 decisions. The word under count is registered first, so
 registered word more than `settle_words` and the words counted after a code change are those of the
 unregistered design. A step takes settle_words + 2 cycles at bits 6 to 2 and settle_words + 5 at
 bits 1 and 0; a calibration 13 x settle_words + 38 cycles from the start edge: 116 cycles
-(0.928 us) at the default 6 (the trims' 6 steps 4 x settle_words + 18). Codes change only at step
+(0.928 us) at the default 6 (the trims' 6 steps 6 x settle_words + 18). Codes change only at step
 ends; zero codes stay 64 during the trim search, and the trims hold after it.
 `start` sets trims to 32, zero codes to 64, cal and busy to 1, done and rail_flag to 0; it restarts
 a calibration that is running. At the last step cal and busy fall and done rises. Tests:
