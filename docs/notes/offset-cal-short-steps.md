@@ -43,15 +43,17 @@ The ff runs each shared the machine with other work.
 | run | before | after |
 |---|---|---|
 | tt, no mismatch, pair | 190.7 CPU-s | 165.5 CPU-s |
+| tt, samples 1 and 2, pair, a run | 202.0 CPU-s | 177.9 CPU-s |
 | ff, 5 samples, a run | 233.7 CPU-s | 170.9 CPU-s |
 
-The pair gives 13 % less. On the lighter load of the first baseline (169.0 CPU-s) that is about
+The pairs give 12 to 13 % less. On the lighter load of the first baseline (169.0 CPU-s) that is about
 147 CPU-s a run, still over the 140 of the share.
 
 ## Figures
 
 tt without mismatch: trims 31 and 31 both times, untrimmed 0.75 and 1.05 mV both times, residual 1.02
-and 1.08 mV before, 0.90 and 0.95 mV after.
+and 1.08 mV before, 0.90 and 0.95 mV after. tt samples 1 and 2: the same trims (47, 34 and 34, 30) and
+untrimmed offsets, residual 0.72, 0.84 and 2.38, 3.20 mV before, 0.87, 1.07 and 2.27, 2.76 mV after.
 
 ff, 5 samples, slicers a and b:
 
