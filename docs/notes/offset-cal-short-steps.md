@@ -2,8 +2,8 @@
 
 **Seen.** The offset bench cost about 170 CPU-s a run at tt without mismatch and about 230 at ff with
 mismatch, against a share of 140. A run is about 600 ns of transient, and 460 ns of it is offset_cal's
-trim search through d_cosim. A profile of the tt deck (run by hand with `rusage` at each phase, same
-load as the rest) shows the cost follows the simulated time, about 0.35 CPU-s a nanosecond in every
+trim search through d_cosim. A profile of the tt deck (run by hand with `rusage` after each phase, on a
+loaded machine) shows the cost follows the simulated time, about 0.35 CPU-s a nanosecond in every
 phase:
 
 | phase | simulated | CPU-s |
@@ -36,8 +36,8 @@ ending within 2 sigma plus one step of balance in 12 calibrations. The planted m
 
 ## Cost
 
-`signoff sim signoff/comet_rx.toml offset`, schematic, user + system CPU. The tt pair ran at the same
-time on two cores of a loaded 8-core machine (load average 6.5 to 8), so it is the fair comparison.
+`signoff sim signoff/comet_rx.toml offset`, schematic, user + system CPU. Each tt pair ran at the same
+time on two cores of a loaded 8-core machine (load average 4 to 8), so the pairs are the fair comparison.
 The ff runs each shared the machine with other work.
 
 | run | before | after |
