@@ -195,7 +195,8 @@ let kcl = 0
 * edge (4.8 ns); dac_trim6 settles with a time constant of about 4 ns, dac_thr7 of about 6 ns.
 * trtol stays at 1 (the XSPICE setting) for the whole transient. At trtol 7 the slicer's decision
 * followed the time grid within several mV of its threshold at ff, in the bisections and in the
-* trim search alike.
+* trim search alike. At trtol 2 the untrimmed offsets at ff still moved by up to 1.5 mV, and four of
+* eight trims by a code.
 set xtrtol=1
 option bypass=1
 stop when time > 40e-9
@@ -299,14 +300,14 @@ foreach phase 1 2
 
   if $phase eq 1
     * CALIBRATION
-    * Start comes within two ck125 edges of go (16 ns) and the trim search takes 6 steps of 4 + 5
-    * words of 8 ns (432 ns), so the trims are final by go + 448 ns. The first zero-code step changes
-    * no code before go + 504 ns. The deck holds offset_cal at go + 460 ns, then allows 12 ns for
-    * ctle2 to leave cal.
+    * Start comes within two ck125 edges of go (16 ns) and the trim search takes 4 steps of 4 + 2
+    * words and 2 steps of 4 + 5 words, 8 ns a word (336 ns), so the trims are final by go + 352 ns.
+    * The first zero-code step (4 + 2 words) changes no code before go + 400 ns. The deck holds
+    * offset_cal at go + 364 ns, then allows 12 ns for ctle2 to leave cal.
     alter vkdat dc = 1
     alter vkrst dc = 1
     alter vkgo dc = 1
-    let tp = tp + 460e-9
+    let tp = tp + 364e-9
     delete all
     stop when time > $&tp
     resume
