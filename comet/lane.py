@@ -194,6 +194,21 @@ class Setup:
             res[key] = (hdr, data)
         return res, log
 
+    def sim_klu(self, name, title, body, control, outputs):
+        """sim on KLU, for the whole-lane decks: (results, log, 1), or (results, log, 0) from the
+        default solver where KLU stopped.
+
+        KLU factors the whole lane's matrix in about a quarter of the default solver's time and
+        gives the same waveforms there (docs/notes/lane-bench-cost.md). It is not used on the
+        smaller decks: on the pulse deck it stops at the first step (lane-klu.md), and on the
+        64-code clock deck it found another operating point with the clocks stalled."""
+        try:
+            res, log = self.sim(name, title, body, control, outputs, klu=True)
+            return res, log, 1
+        except ngspice.SimulationError:
+            res, log = self.sim(name, title, body, control, outputs)
+            return res, log, 0
+
 
 # ----------------------------------------------------------------------------------------------
 # parallel fingers
@@ -433,7 +448,7 @@ def clock_table(su, t_ap, codes, name, ctle=(8, 8)):
     tstop = t_start + len(codes) * tcode
     ctl = ["save v(xlane.ck0) v(xlane.ck180)", f"tran 5p {tstop:.6e} 0 {TMAX:.3e}",
            f"wrdata {name}.txt v(xlane.ck0) v(xlane.ck180)"]
-    res, _ = su.sim(name, "clock path per code", body, ctl, {"ck": f"{name}.txt"})
+    res, _, _ = su.sim_klu(name, "clock path per code", body, ctl, {"ck": f"{name}.txt"})
     t, ck0 = vec(res, "ck", "v(xlane.ck0)", tstop)
     _, ck180 = vec(res, "ck", "v(xlane.ck180)")
     r0 = crossings(t, ck0, su.vdd / 2, "rise")
@@ -524,8 +539,8 @@ def lane_run(su, ctle, code, trim, thr):
     probes += ["i(vvdd)", "v(txp)", "v(xboard.cp)", "v(txn)", "v(xboard.cn)"]
     ctl = ["save " + " ".join(probes), f"tran 5p {tstop:.6e} 0 {TMAX:.3e}",
            "wrdata lane.txt " + " ".join(probes)]
-    res, _ = su.sim("lane", "whole lane", body, ctl, {"lane": "lane.txt"})
-    return res, bits, t0, tstop
+    res, _, klu = su.sim_klu("lane", "whole lane", body, ctl, {"lane": "lane.txt"})
+    return res, bits, t0, tstop, klu
 
 
 def transitions(t, v, level):
@@ -859,8 +874,9 @@ def main(argv=None):
             tau = par.tau_c * 1e-12
             ctle = (out["ctle1_code"], out["ctle2_code"])
             code = out["pi_code"]
-            lres, bits, t0, tstop = lane_run(su, ctle, code, (out["trim_e"], out["trim_o"]),
-                                             (out["thr_e"], out["thr_o"]))
+            lres, bits, t0, tstop, klu = lane_run(su, ctle, code, (out["trim_e"], out["trim_o"]),
+                                                  (out["thr_e"], out["thr_o"]))
+            out["lane_solver_klu"] = klu
             fig, data8, err8, words = analyse_lane(su, lres, bits, t0, tstop, t_ap, tau)
             out.update({k: v for k, v in fig.items() if not k.startswith("_")})
             if words is None:

@@ -117,9 +117,12 @@ def run(params_path, workdir, seed=11, ppm_bits=200_000, runs=RUNS, extra_env=No
         sys.path.insert(0, str(ROOT))
     runner = get_runner("icarus")
     xml = build / "results.xml"
+    # No pytest assertion rewriting: with no bytecode written, it compiled every module the
+    # simulator imported again in each run (8 of the train run's 13 CPU-s at tt); the runs and their
+    # results are the same without it, only a failed assert's message is shorter.
     env = {"COMET_CORNER": str(params_copy), "COMET_MODEL_OUT": str(out),
            "COMET_SEED": str(seed), "COMET_PPM_BITS": str(ppm_bits), "PYTHONDONTWRITEBYTECODE": "1",
-           **(extra_env or {})}
+           "COCOTB_REWRITE_ASSERTION_FILES": "", **(extra_env or {})}
     try:
         runner.build(sources=sources, hdl_toplevel="comet_rx_logic", build_dir=build, always=True,
                      timescale=("1ns", "1ps"), log_file=build / "build.log")
