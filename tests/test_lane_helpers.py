@@ -96,3 +96,28 @@ def test_fingers_are_joined_only_with_mismatch_off():
     assert lane.mismatch_off(".param MC_MM_SWITCH=0\n.param vdd=1.8\n")
     assert not lane.mismatch_off(".param MC_MM_SWITCH=0\n.param mc_mm_switch=1\n")
     assert not lane.mismatch_off("* no switch at all\n")
+
+
+class _Solvers(lane.Setup):
+    """A Setup whose sim records the solver asked for and fails on KLU when told to."""
+
+    def __init__(self, klu_fails):
+        self.klu_fails, self.asked = klu_fails, []
+
+    def sim(self, name, title, body, control, outputs, klu=False):
+        self.asked.append(klu)
+        if klu and self.klu_fails:
+            raise lane.ngspice.SimulationError("timestep too small")
+        return {"x": klu}, "log"
+
+
+def test_whole_lane_decks_run_on_klu():
+    su = _Solvers(klu_fails=False)
+    assert su.sim_klu("lane", "t", "", [], {}) == ({"x": True}, "log", 1)
+    assert su.asked == [True]
+
+
+def test_a_deck_that_stops_on_klu_runs_again_on_the_default_solver():
+    su = _Solvers(klu_fails=True)
+    assert su.sim_klu("lane", "t", "", [], {}) == ({"x": False}, "log", 0)
+    assert su.asked == [True, False]
