@@ -73,10 +73,12 @@ thresholds 37, trims 30 / 31).
 | model, after | 158 | 199 | 195 | 9.2 min |
 
 These bench runs did not share one load, so they overstate the saving. Run side by side on the two
-cores, at a machine load of 3 to 6, the lane's 150 ns transient at ff (the bench's own deck, before
-and after) took 503 and 396 CPU-s (53990 and 54668 iterations, factoring 92 and 35 s, solving 42 and
-11 s). The model bench at ss, side by side, took 204 and 192 CPU-s. So the lane costs about a fifth
-less and the model bench about a twentieth less at ss, more at tt.
+cores, at a machine load of 3 to 8, the lane's 150 ns transient (the bench's own deck, before and
+after) took 503 and 396 CPU-s at ff (53990 and 54668 iterations, factoring 92 and 35 s, solving 42
+and 11 s) and 420 and 329 CPU-s at tt (43941 and 43942 iterations). The model bench, before and after
+side by side, took 232 and 209 CPU-s at tt, 204 and 192 at ss and 259 and 223 at ff (tt and ff as four
+benches on the two cores, at a machine load of 8). So the lane's transient costs about a fifth less,
+and the model bench 6 to 14 % less.
 
 Lane figures (before → after):
 
