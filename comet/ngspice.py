@@ -59,8 +59,9 @@ def run(deck_text: str, workdir: Path, name: str, corner: str) -> str:
 def control_block(lines, klu=False):
     """The .control block every lane deck uses: one thread, vector names in wrdata files.
 
-    KLU is off: with the kit's transistors it stopped the lane's decks at their first time step
-    ('timestep too small' at 1 fs), where the default solver runs (docs/notes/lane-klu.md).
+    KLU only where the caller asks: the whole-lane decks run on it (docs/notes/lane-bench-cost.md),
+    while on the smaller decks it stopped at the first time step or found another operating point
+    (docs/notes/lane-klu.md).
     """
     body = ["set num_threads=1"] + (["option klu"] if klu else []) + \
         ["option noinit", "set wr_vecnames", "set wr_singlescale", "option numdgt=9"]
