@@ -57,33 +57,40 @@ class ModelLink:
         self.code_mismatch = 0   # words where pi_code (observation) differs from the decoded code
         self.codes = []          # (pi code, trim_e, trim_o, thr_e, thr_o, cal) a word
         self.running = True
+        # handles looked up once: the feeder reads them every ck250 cycle
+        self.pi = (dut.isgn, dut.qsgn, dut.w)
+        self.pi_code = dut.pi_code if hasattr(dut, "pi_code") else None
+        self.slicers = (dut.trim_e, dut.trim_o, dut.thr_e, dut.thr_o, dut.cal)
 
     def read_codes(self):
-        d = self.dut
-        code = code_of(_u(d.isgn), _u(d.qsgn), _u(d.w))
-        if hasattr(d, "pi_code") and _u(d.pi_code) != code:
+        isgn, qsgn, w = self.pi
+        code = code_of(_u(isgn), _u(qsgn), _u(w))
+        if self.pi_code is not None and _u(self.pi_code) != code:
             self.code_mismatch += 1
-        return (code, _u(d.trim_e), _u(d.trim_o), _u(d.thr_e), _u(d.thr_o), _u(d.cal))
+        return (code, *(_u(s) for s in self.slicers))
 
     async def feed(self):
         d = self.dut
+        rstb, data8, err8 = d.rstb, d.data8, d.err8
+        rising, falling, settled = RisingEdge(d.ck250), FallingEdge(d.ck250), ReadOnly()
+        step, codes_seen = self.link.step, self.codes
         while self.running:
-            await RisingEdge(d.ck250)
-            if not _u(d.rstb):
-                await FallingEdge(d.ck250)
-                d.data8.value = 0
-                d.err8.value = 0
+            await rising
+            if not _u(rstb):
+                await falling
+                data8.value = 0
+                err8.value = 0
                 continue
-            await ReadOnly()
+            await settled
             codes = self.read_codes()
-            await FallingEdge(d.ck250)
-            d8, e8, tx8 = self.link.step(*codes)
-            d.data8.value = d8
-            d.err8.value = e8
+            await falling
+            d8, e8, tx8 = step(*codes)
+            data8.value = d8
+            err8.value = e8
             self.words += 1
             if not codes[5]:
                 self.errors += bin(d8 ^ tx8).count("1")
-            self.codes.append(codes)
+            codes_seen.append(codes)
 
 
 async def start(dut, link, reset_cycles=8):
@@ -93,7 +100,9 @@ async def start(dut, link, reset_cycles=8):
     dut.err8.value = 0
     for s in ("psel", "penable", "pwrite", "paddr", "pwdata"):
         getattr(dut, s).value = 0
-    cocotb.start_soon(Clock(dut.ck250, CK250_NS, unit="ns").start())
+    # The simulator toggles ck250 itself (cocotb's C clock): a Python clock woke the testbench at
+    # every edge, and the feeder already wakes at both.
+    Clock(dut.ck250, CK250_NS, unit="ns", impl="gpi").start()
     for _ in range(reset_cycles):
         await RisingEdge(dut.ck250)
     await FallingEdge(dut.ck250)

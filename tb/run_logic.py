@@ -38,6 +38,12 @@ JTOL_CASES = ["jitter_tolerance_100khz", "jitter_tolerance_1mhz"]
 TOP_OF = {"comet_rx_link": "comet_rx_logic", "comet_rx_jtol": "comet_rx_logic",
           "comet_rx_mission": "comet_rx_logic"}
 LINK_CORNERS = ["tt", "ss", "ff"]
+
+# bringup_seq's default SETTLE runs 2^20 ck125 cycles. With inertial writes trusted, cocotb's clock
+# is the simulator's own and not a Python task woken at every edge (148 -> 102 CPU-s for that test).
+# Every write of that suite is made at a falling edge or before the clock starts, where the two
+# kinds of write land alike.
+SUITE_ENV = {"bringup_seq": {"COCOTB_TRUST_INERTIAL_WRITES": "1"}}
 MISSION_CORNERS = ["tt", "ss"]
 
 
@@ -49,7 +55,7 @@ def suites():
         top = os.path.basename(path)[len("test_"):-len(".py")]
         if top in TOP_OF:
             continue
-        out.append((top, top, "test_" + top, {}, {}, None))
+        out.append((top, top, "test_" + top, {}, dict(SUITE_ENV.get(top, {})), None))
     # the logic top against the link model, at each corner's committed parameter set (design
     # review P3: tests/test_paramsets.py checks that each set is the current netlists')
     for corner in LINK_CORNERS:
@@ -87,21 +93,46 @@ def results_of(xml_path):
     return out
 
 
-def run_suite(runner_cls, work, suite):
+# pytest's assertion rewriting in the simulator, for the project's own modules only. Left at
+# cocotb's default (every module imported after the hook) it rewrote numba's and scipy's modules on
+# every start, about 10 CPU-s a simulation that imports the link model, and could keep none of it
+# (PYTHONDONTWRITEBYTECODE). The tests' own messages are unchanged.
+REWRITE = "tb/*.py comet/*.py"
+
+
+def build_top(runner_cls, work, builds, top, params):
+    """One Icarus build of TOP with PARAMS for every suite that runs against it; (runner, error)."""
+    key = (top, tuple(sorted(params.items())))
+    if key not in builds:
+        tag = "_".join(f"{k}{v}" for k, v in key[1])
+        build = os.path.join(work, "build_" + top + ("_" + tag if tag else ""))
+        os.makedirs(build, exist_ok=True)
+        runner = runner_cls()
+        try:
+            runner.build(sources=rtl_sources(), hdl_toplevel=top, build_dir=build, parameters=params,
+                         always=True, timescale=("1ns", "1ps"),
+                         log_file=os.path.join(build, "build.log"))
+            builds[key] = (runner, None)
+        except (SystemExit, Exception) as e:      # the runner exits on a compiler failure
+            builds[key] = (None, f"build failed ({e!r}); log {os.path.join(build, 'build.log')}")
+    return builds[key]
+
+
+def run_suite(runner_cls, work, builds, suite):
     name, top, module, params, env, cases = suite
-    sources = rtl_sources()
     if not os.path.isfile(os.path.join(RTL, top + ".sv")):
         return [(name, False, f"no rtl/{top}.sv for tb/{module}.py")]
-    build = os.path.join(work, name)
-    os.makedirs(build, exist_ok=True)
-    xml = os.path.join(build, "results.xml")
-    log = os.path.join(build, "sim.log")
-    runner = runner_cls()
+    runner, error = build_top(runner_cls, work, builds, top, params)
+    if runner is None:
+        return [(name, False, f"simulator failed: {error}")]
+    run = os.path.join(work, name)
+    os.makedirs(run, exist_ok=True)
+    xml = os.path.join(run, "results.xml")
+    log = os.path.join(run, "sim.log")
     try:
-        runner.build(sources=sources, hdl_toplevel=top, build_dir=build, parameters=params,
-                     always=True, timescale=("1ns", "1ps"), log_file=os.path.join(build, "build.log"))
-        runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=build,
-                    results_xml=xml, extra_env={**env, "PYTHONDONTWRITEBYTECODE": "1"},
+        runner.test(test_module=module, hdl_toplevel=top, test_dir=run, results_xml=xml,
+                    extra_env={**env, "PYTHONDONTWRITEBYTECODE": "1",
+                               "COCOTB_REWRITE_ASSERTION_FILES": REWRITE},
                     testcase=cases, log_file=log, seed=1)
     except (SystemExit, Exception) as e:          # the runner exits on a simulator failure
         if not os.path.isfile(xml):
@@ -180,10 +211,11 @@ def main():
     sys.path.insert(0, TB)                       # the runner passes sys.path on to the simulator
     work = tempfile.mkdtemp(prefix="comet-logic-")
     results = []
+    builds = {}                                  # (top, parameters) -> its one build in this run
     try:
         for suite in suites():
             if only is None or suite[0] in only:
-                results += run_suite(runner_cls, work, suite)
+                results += run_suite(runner_cls, work, builds, suite)
         sources = rtl_sources()
         if only is None:
             for src in sources:
