@@ -40,9 +40,10 @@ LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib",
            "fast": LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 TYPICAL = LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-# Flow threads: at most four. The router's CPU time grows with its threads (33 CPU-minutes on three,
-# 47 on six, for about the same routed block), and beside the corner benches four end it in time.
-CORES = max(1, min(4, len(os.sched_getaffinity(0))))
+# Flow threads: at most two. The router's CPU time grows with its threads for the same routed block
+# and the same figures: 23.5 CPU-minutes on two, 33 on three, 36 on four (CI), 47 on six. On two
+# threads the flow takes about 14 minutes of wall time (docs/notes/flow-logic-cost.md).
+CORES = max(1, min(2, len(os.sched_getaffinity(0))))
 BITRATE = 2e9
 
 # Absolute: make runs in FLOW_HOME, where a relative WORK_HOME would land.

@@ -66,6 +66,8 @@ export POST_CTS_TCL = $(COMET_FLOW)/post_cts.tcl
 # time only: the bench times the routed block itself.
 export COMET_FLOW
 export PRE_GLOBAL_ROUTE_TCL = $(COMET_FLOW)/grt_repair.tcl
+# The router's antenna passes reuse its pin access (flow/drt_antenna.tcl).
+export PRE_DETAIL_ROUTE_TCL = $(COMET_FLOW)/drt_antenna.tcl
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP  = 1
 
