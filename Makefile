@@ -30,7 +30,7 @@ robust: extract
 	$(PYTHON) -m comet.robust
 
 # The logic through OpenROAD-flow-scripts (sky130hd) to the routed block, as the sign-off's flow bench
-# runs it (about 33 CPU-minutes), then the routed block's PNG
+# runs it (about 18 CPU-minutes on two threads), then the routed block's PNG
 flow:
 	$(PYTHON) flow/bench.py
 	$${PYTHON_EXE:-python3} flow/plot_routed.py
