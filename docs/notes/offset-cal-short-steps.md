@@ -110,3 +110,24 @@ On a 140 ns window of the tt deck (lead-in and 100 ns of search), in Newton iter
 trtol 2 over the whole ff run (samples 1 to 4) moved four of eight trims by a code (sample 1 a 48,
 2 b 29, 3 b 42, 4 b 22) and the untrimmed offsets by up to 1.5 mV (sample 3 b 21.78 against
 20.26 mV), where trtol 1 reads them identically run to run. The deck keeps trtol 1.
+
+## ss in the CI run
+
+The CI run of 89f60ae read a worst residual of 5.13 mV at ss sample 5, slicer a, against 4.5 mV
+worst in the CI run of 2e41588 (offset_design 6 mV). We ran the ss samples again with `signoff sim
+--samples 5` on the deck and RTL of 49152ae (before the short steps) and on 89f60ae with the wait
+after cal stretched from 12 to 60 ns (scratch copy):
+
+| ss sample | trims, before | trims, after | residual a / b before | residual a / b, CI of 89f60ae | a / b, 60 ns wait |
+|---|---|---|---|---|---|
+| 1 | 47, 33 | 47, 33 | 0.15 / 1.33 | 0.13 / 1.49 | 0.18 / 1.34 |
+| 2 | 33, 30 | 33, 31 | 2.48 / 2.45 | 2.42 / 0.12 | 2.47 / 0.02 |
+| 3 | 33, 39 | 33, 39 | 1.57 / 1.57 | 1.49 / 1.62 | 1.67 / 1.85 |
+| 4 | 31, 20 | 31, 20 | 0.78 / 3.53 | 1.24 / 3.33 | 0.73 / 3.45 |
+| 5 | 28, 22 | 28, 22 | 4.04 / 4.07 | 5.13 / 3.99 | 5.17 / 3.89 |
+
+The short steps land on the same trims at ss but one (sample 2 b, one code nearer balance). At the
+same codes the residual reads up to 1.1 mV apart depending on when the bisection runs, as at ff, and
+the longer wait does not bring it down, so ctle2 leaving cal is not the cause. The row's margin at ss
+is therefore about 1 mV less than the codes alone would give. The time-grid dependence of the
+bisection is not mended.
