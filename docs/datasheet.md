@@ -16,6 +16,25 @@ with series resistances from the drawn geometry. "Lane" and "model" are the two 
 `python3 -m comet.lane`; the other benches are the plain decks in `benches/` and the command benches
 `comet.thr` and `tb/run_logic.py`.
 
+The CI run of 89f60ae (eight cores, clean clone) made the benches cheaper and shortened offset_cal's
+search (one word a step at its high bits). Its figures are the same as those below to the digits
+given, except these:
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| residual data-slicer offset, worst of two, 5 seeds | 2.76 mV | 5.13 mV | 3.22 mV | offset bench, schematic (docs/notes/offset-cal-short-steps.md) |
+| error rate at +-200 ppm, -log10 | 38.3 | 124.3 | 31.3 | model bench, model |
+| settled phase less the best-eye phase | -60.1 ps | +28.7 ps | -36.8 ps | model bench, model |
+| dLev headroom at READY | 30 codes | 22 codes | 37 codes | model bench, model |
+| interpolator largest / smallest step | 18.42 / 9.99 ps | 19.77 / 6.53 ps | 18.18 / 11.17 ps | pi bench, schematic (docs/notes/pi-bench-cost.md) |
+| clamp leakage at 125 C, both pads and the rail clamp (rail clamp alone) | 8.6 (6.2) nA | 7.1 (5.2) nA | 12.0 (8.2) nA | esd bench, schematic |
+| flow: worst setup / hold slack | +0.147 / +0.114 ns | | | flow bench, routed (offset_cal's new step length) |
+| logic tests | 133 run, 0 failed, 5 listed misses | | | logic bench |
+
+The leakage figures in the tables below are lower than this run's, although the clamps, their
+benches and the kit did not change between the two runs; which run those figures came from was not
+traced.
+
 ## Training: the logic against the corner's model (model bench; model built from schematic runs)
 
 The RTL itself (`rtl/comet_rx_logic.sv` under Icarus and cocotb) brought up against the model to READY
