@@ -62,15 +62,28 @@ xwck0 ck0 0 wire um=150
 xwck180 ck180 0 wire um=150
 
 * SLICER LATCHES
-* Data and error slicer of each phase. The inputs sit 100 mV apart around ctle2's output common mode
-* at tt (1.27 V) at every corner, so every decision is quick. trp/trn at the DACs' common mode.
-vsp vsp 0 1.32
-vsn vsn 0 1.22
+* Data and error slicer of each phase. Their inputs come through ctle2's 428 ohm loads from levels
+* 100 mV apart around ctle2's output common mode at tt (1.27 V) at every corner, so every decision is
+* quick; trp/trn through the DACs' output resistance (ladder R against Rup || Rdn, about 10 kohm) from
+* their common mode.
+* static levels
+vsp sp 0 1.32
+vsn sn 0 1.22
 vtr tr 0 {0.65*vdd}
-xsde vsp vsn tr tr ck0 sde sdeb vddl 0 sa_latch
-xsee vsp vsn tr tr ck0 see seeb vddl 0 sa_latch
-xsdo vsp vsn tr tr ck180 sdo sdob vddl 0 sa_latch
-xseo vsp vsn tr tr ck180 seo seob vddl 0 sa_latch
+rsp sp vsp 428
+rsn sn vsn 428
+rtpde tr tpde 10k
+rtnde tr tnde 10k
+rtpee tr tpee 10k
+rtnee tr tnee 10k
+rtpdo tr tpdo 10k
+rtndo tr tndo 10k
+rtpeo tr tpeo 10k
+rtneo tr tneo 10k
+xsde vsp vsn tpde tnde ck0 sde sdeb vddl 0 sa_latch
+xsee vsp vsn tpee tnee ck0 see seeb vddl 0 sa_latch
+xsdo vsp vsn tpdo tndo ck180 sdo sdob vddl 0 sa_latch
+xseo vsp vsn tpeo tneo ck180 seo seob vddl 0 sa_latch
 
 * DESERIALISER AND DIVIDER CLOCK PINS
 * Each clock pin drives one inverter of the block's own size. What lies behind that inverter reaches
@@ -101,10 +114,10 @@ cdv1 dv1b 0 10f
 set num_threads=1
 * Largest step 15 ps: against 10 ps no step moves by more than 0.13 ps, for 13 % less CPU
 * (docs/notes/pi-bench-lane-loads.md).
-save v(vddp) v(gip) v(gin) v(pip) v(pin) v(ck0) v(c) i(vddp) i(vddb) i(vddl)
+save v(vddp) v(gip) v(gin) v(pip) v(pin) v(ck0) v(ck180) v(c) i(vddp) i(vddb) i(vddl)
 tran 4p 268n 0 15p
 set wr_vecnames
 set wr_singlescale
-wrdata pi_wave.txt v(vddp) v(gip) v(gin) v(pip) v(pin) v(ck0) v(c) i(vddp) i(vddb) i(vddl)
+wrdata pi_wave.txt v(vddp) v(gip) v(gin) v(pip) v(pin) v(ck0) v(ck180) v(c) i(vddp) i(vddb) i(vddl)
 .endc
 .end

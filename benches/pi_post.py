@@ -7,7 +7,12 @@ periods a code), c = floor((time - 12 ns) / 4 ns) mod 64. For each code the phas
 rising crossing of vdd/2 in its last period (up to 0.2 ns later, still the code's own edge) less the
 generator's rising zero crossing (gip - gin) in that period, modulo one period. The 64 steps are the
 phase differences of consecutive codes, 63 -> 0 included, each folded into (-T/2, T/2]. The duty cycle
-of ck0 is taken over the period that ends at that edge. ck_delay_spread_ps is the largest less the
+of ck0 is taken over the period that ends at that edge, and that of ck180 over the period that ends
+at ck180's rising edge half a period before it. odd_spacing_ps is how long after an even decision
+instant the odd one comes: ck180's rising edge before ck0's, plus one period, less ck0's. The slicer's
+delay from its clock to its decision instant (the lane model's aperture) is one figure for both
+phases, so the decision instants are spaced as the clocks' crossings. duty_pct, duty180_pct and
+odd_spacing_ps are the codes farthest from 50 % and 500 ps. ck_delay_spread_ps is the largest less the
 smallest, over the codes, of the delay to that edge from the pi output's (pip - pin) last rising
 crossing of its mean over the period before it: the clock buffer's delay over the pi's amplitude
 range. pi_amp_mv and pi_amp_max_mv are the
@@ -84,11 +89,15 @@ def figures(w):
     ref = crossings(t, w["v(gip)"] - w["v(gin)"], 0.0, True)
     ck_r = crossings(t, w["v(ck0)"], half, True)
     ck_f = crossings(t, w["v(ck0)"], half, False)
+    ckb_r = crossings(t, w["v(ck180)"], half, True)
+    ckb_f = crossings(t, w["v(ck180)"], half, False)
     pid = w["v(pip)"] - w["v(pin)"]
     area = np.r_[0.0, np.cumsum((pid[1:] + pid[:-1]) / 2 * np.diff(t))]
 
     phase = np.empty(N_CODES)
     duty = np.empty(N_CODES)
+    duty180 = np.empty(N_CODES)
+    spacing = np.empty(N_CODES)
     amp = np.empty(N_CODES)
     delay = np.empty(N_CODES)
     for c in range(N_CODES):
@@ -111,18 +120,31 @@ def figures(w):
         r1 = first_in(ck_r, e - 1.5 * T, e - 0.5 * T, f"ck0 rising edge before the last, code {c}")
         f1 = first_in(ck_f, r1, e, f"ck0 falling edge, code {c}")
         duty[c] = 100.0 * (f1 - r1) / (e - r1)
+        b = first_in(ckb_r, e - 0.75 * T, e - 0.25 * T, f"ck180 rising edge before ck0's, code {c}")
+        spacing[c] = b + T - e
+        b1 = first_in(ckb_r, b - 1.25 * T, b - 0.75 * T, f"ck180 rising edge before the last, code {c}")
+        bf = first_in(ckb_f, b1, b, f"ck180 falling edge, code {c}")
+        duty180[c] = 100.0 * (bf - b1) / (b - b1)
         m = (t >= last) & (t < last + T)
         amp[c] = (pid[m].max() - pid[m].min()) / 4     # peak a side of a differential sine
 
     steps = np.diff(np.r_[phase, phase[0] + T])
     steps = (steps + T / 2) % T - T / 2
     worst = int(np.argmax(np.abs(duty - 50.0)))
+    worst180 = int(np.argmax(np.abs(duty180 - 50.0)))
+    apart = int(np.argmax(np.abs(spacing - T / 2)))
     return {
         "max_step_ps": steps.max() * 1e12,
         "min_step_ps": steps.min() * 1e12,
         "max_step_code": float(np.argmax(steps)),
         "duty_pct": duty[worst],
         "duty_code": float(worst),
+        "duty180_pct": duty180[worst180],
+        "duty180_code": float(worst180),
+        "odd_spacing_ps": spacing[apart] * 1e12,
+        "odd_spacing_code": float(apart),
+        "odd_spacing_min_ps": spacing.min() * 1e12,
+        "odd_spacing_max_ps": spacing.max() * 1e12,
         "ck_delay_ps": phase[0] * 1e12,
         "ck_delay_spread_ps": np.ptp(delay) * 1e12,
         "pi_amp_mv": amp.min() * 1e3,
@@ -131,7 +153,7 @@ def figures(w):
         "clkbuf_ma": -np.mean(w["i(vddb)"]) * 1e3,
         "supply_ma": -np.mean(w["i(vddp)"] + w["i(vddb)"]) * 1e3,
         "loads_ma": -np.mean(w["i(vddl)"]) * 1e3,
-    }, phase, steps, duty, delay, amp
+    }, phase, steps, duty, delay, amp, duty180, spacing
 
 
 def main(argv):
@@ -139,7 +161,7 @@ def main(argv):
     # in a sign-off run the deck writes into $SIGNOFF_DIR, and this script starts in the project root
     path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pi_wave.txt")
     try:
-        figs, phase, steps, duty, delay, amp = figures(read_wrdata(path))
+        figs, phase, steps, duty, delay, amp, duty180, spacing = figures(read_wrdata(path))
     except (OSError, KeyError, PostError) as e:
         print(f"pi_post: error: {e}", file=sys.stderr)
         return 1
@@ -150,6 +172,8 @@ def main(argv):
         print("phase_ps", phase * 1e12)
         print("steps_ps", steps * 1e12)
         print("duty_pct", duty)
+        print("duty180_pct", duty180)
+        print("odd_spacing_ps", spacing * 1e12)
         print("delay_ps", delay * 1e12)
         print("amp_mv", amp * 1e3)
     return 0

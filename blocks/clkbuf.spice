@@ -12,7 +12,10 @@
 * "clkbuf: amplitude to phase with the lane's loads"). The limiter keeps the inverters' input the same at every code. Stage A is fast and
 * clips the pi's sine. Stage B is slow on purpose: its pair switches fully within a small part of its
 * own output time constant, so its output edge is its RC step response and no longer depends on the
-* input's slope. A faster stage B left 4 to 5 ps of the bump at ss.
+* input's slope. A faster stage B left 4 to 5 ps of the bump at ss. With tau about 0.36 ns against a
+* 0.5 ns half-period it keeps part of each edge's error into the next: after a code step the first
+* edges sit 2.2 ps early on average and 3.4 ps at most at ss, and within 1.1 ps from 1 ns after the
+* switch on (pi bench; design note "Clock path: random jitter and edge-to-edge memory").
 *
 * Bias: a res_high_po into a diode, 42 / 33 / 53 uA at tt / ss / ff; both tails mirror it. The stage
 * swings are tail current times a load of the same resistor type, so they hold over the corners.
@@ -30,6 +33,11 @@
 *   to 4.71 ps over five mismatch seeds at ss); ck0 duty cycle, worst code, 50.61 / 50.26 / 49.61 %,
 *   then 49.13 and 50.61 % (49.65 to 50.66 % over the seeds); generator to ck0 at code 0 441 / 340 /
 *   252 ps; supply 1.07 / 1.18 / 1.39 mA, with the pi 2.64 / 2.77 / 2.99 mA (budget 3 mA at tt).
+*   At ss: ck180 duty cycle, worst code, 50.70 %; ck180's rising crossing 497.5 to 500.9 ps after
+*   ck0's; both clocks rise in 118 ps and fall in 79 ps (10 to 90 %).
+* Random jitter at ck0, pi and clkbuf (clock jitter bench, ss, schematic, code 0): 0.74 ps rms from
+* each stage's .noise at its crossing over its slope, 0.75 ps from a transient with seeded sources
+* sized from them; limiter stages A and B and the pi give 0.42, 0.43 and 0.34 ps of it.
 
 .subckt clkbuf inp inn ck0 ck180 vdd vss
 
