@@ -125,6 +125,10 @@ set wr_vecnames
 set wr_singlescale
 echo "* clock jitter bench: noise per stage" > jitter_noise.txt
 
+* Each stage's source gain: a held Gaussian sequence of sigma g and hold TS has the one-sided density
+* 2 g^2 TS sinc^2(f TS); through the transfer the run gives (onoise over inoise) it must carry the
+* run's integrated noise. The integral over the 20 points a decade is a sum of f df/f.
+
 * PI, AT ITS OWN CROSSING
 op
 let lev = v(vdd)/2

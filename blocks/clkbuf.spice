@@ -29,14 +29,16 @@
 *
 * Measured (pi bench: I/Q through 50 ohm -> pi -> clkbuf -> the lane's wires and clock loads, all 64
 * codes, schematic, signoff sim), ss / tt / ff, then ss -40 C and ff 125 C 1.71 V:
-*   delay over the codes, largest less smallest, 3.35 / 2.25 / 1.69 ps, then 1.91 and 3.17 ps (2.95
-*   to 4.71 ps over five mismatch seeds at ss); ck0 duty cycle, worst code, 50.61 / 50.26 / 49.61 %,
-*   then 49.13 and 50.61 % (49.65 to 50.66 % over the seeds); generator to ck0 at code 0 441 / 340 /
-*   252 ps; supply 1.07 / 1.18 / 1.39 mA, with the pi 2.64 / 2.77 / 2.99 mA (budget 3 mA at tt).
-*   At ss: ck180 duty cycle, worst code, 50.70 %; ck180's rising crossing 497.5 to 500.9 ps after
-*   ck0's; both clocks rise in 118 ps and fall in 79 ps (10 to 90 %).
+*   delay over the codes, largest less smallest, 3.35 / 2.25 / 1.69 ps, then 1.91 and 3.17 ps;
+*   ck0 duty cycle, worst code, 50.61 / 50.26 / 49.61 %, then 49.13 and 50.61 %; generator to ck0 at
+*   code 0 441 / 340 / 252 ps; supply 1.07 / 1.18 / 1.39 mA, with the pi 2.64 / 2.77 / 2.99 mA
+*   (budget 3 mA at tt). ck180 duty cycle, worst code, 50.69 / 50.38 / 49.64 %; ck180's rising
+*   crossing 497.5 to 500.9 / 497.5 to 500.7 / 498.5 to 500.5 ps after ck0's.
+*   Five mismatch seeds at ss (the bench with ck180 read): delay over the codes 3.36 to 4.45 ps, ck0's
+*   duty cycle 50.43 to 50.91 %, ck180's 50.38 to 50.83 %, ck180 after ck0 494.7 to 504.4 ps. At ss
+*   both clocks rise in 118 ps and fall in 79 ps (10 to 90 %).
 * Random jitter at ck0, pi and clkbuf (clock jitter bench, ss, schematic, code 0): 0.74 ps rms from
-* each stage's .noise at its crossing over its slope, 0.75 ps from a transient with seeded sources
+* each stage's .noise at its crossing over its slope, 0.81 ps from a transient with seeded sources
 * sized from them; limiter stages A and B and the pi give 0.42, 0.43 and 0.34 ps of it.
 
 .subckt clkbuf inp inn ck0 ck180 vdd vss

@@ -29,7 +29,9 @@ hold spectrum. ck0's rising crossings after 20 ns (200 of them) give the standar
 
 ## Results
 
-Clock jitter bench at ss, schematic, seed 22, 222 ns:
+Clock jitter bench at ss, schematic, seed 22 (`signoff sim` of the bench; the noise and slope
+columns are printed with `-v` from a scratch run of the same deck 2 ns shorter, whose jitter column
+agrees to the digits shown):
 
 | stage | noise (mV rms) | slope (mV/ps) | jitter (ps rms) |
 |---|---|---|---|
@@ -42,8 +44,11 @@ Clock jitter bench at ss, schematic, seed 22, 222 ns:
 | driver and its cross-coupling | 1.13 | 33.8 | 0.03 |
 | sum in quadrature | | | 0.74 |
 
-The transient gives 0.75 ps rms over 201 ck0 edges, and the same run with every source at zero gain
-gives 0.03 ps. Both are well within the 5 ps rms that the timing budget allows the clock path.
+The transient gives 0.81 ps rms over 202 ck0 edges (0.75 ps over 201 in the scratch run), and the
+scratch run with every source at zero gain gives 0.03 ps. The two methods agree within the scatter
+of 200 edges, and both are well within the 5 ps rms that the timing budget allows the clock path.
+The run costs 426 CPU-s at ss with signoff sim at a load of 7 to 8, against 181 for the pi bench's
+ss run at the same time.
 
 Stages 3 and the driver are read at the symmetric point of their back-to-back inverters, where the
 differential mode has a negative conductance. `.noise` takes only the magnitude of the impedance, so
