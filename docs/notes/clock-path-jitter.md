@@ -50,6 +50,10 @@ of 200 edges, and both are well within the 5 ps rms that the timing budget allow
 The run costs 426 CPU-s at ss with signoff sim at a load of 7 to 8, against 181 for the pi bench's
 ss run at the same time.
 
+The bench was run once at tt and ff as well (signoff sim, schematic, seed 22). The sum of the stages
+and the transient give 0.54 and 0.60 ps at tt, and 0.43 and 0.40 ps at ff. The slow corner is the
+worst, so the two rows are judged there.
+
 Stages 3 and the driver are read at the symmetric point of their back-to-back inverters, where the
 differential mode has a negative conductance. `.noise` takes only the magnitude of the impedance, so
 these two rows hold the noise of a latch that regenerates at its own rate. They are small beside the

@@ -28,6 +28,9 @@ by a separate amount for each clock (comet/lane.py, clock_table: three periods a
 quarter-turn jump). At ss they move ck0 by -1.4 ps and ck180 by +3.0 ps, which adds 4.4 ps to the
 spacing (3.3 ps at tt, 2.3 at ff). Together that is the 504.5 to 514.5 ps.
 
+At tt and ff the pi bench reads 497.5 to 500.7 and 498.5 to 500.5 ps, and over five mismatch seeds
+at ss 494.7 to 504.4 ps (ck0's and ck180's duty cycles 50.43 to 50.91 % and 50.38 to 50.83 %).
+
 **Fix.** The circuit meets the budget: the pi bench now reads the spacing at every code
 (decision_spacing at the three corners, decision_spacing_mismatch over five seeds at ss) and ck180's
 duty cycle. No circuit change was made for it. The table's deck should take ck0 and ck180 from the
