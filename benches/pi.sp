@@ -27,6 +27,7 @@ rqn gqn ckqn 50
 * CODE DECODE
 * pi_decode: c = 16 q + k, isgn = q in {1, 2}, qsgn = q in {2, 3}; nI = 16 - k in even quadrants and
 * k in odd ones, wj = 1 for j < nI. Code 0 is held for a 12 ns lead-in, then every code for 4 ns.
+* control levels: ideal sources, as the logic's register outputs held for each code
 bc  c  0 V = max(floor((time - 12e-9)/4e-9), 0) - 64*floor(max(floor((time - 12e-9)/4e-9), 0)/64)
 bq  q  0 V = floor(v(c)/16 + 1e-6)
 bk  k  0 V = v(c) - 16*v(q)
