@@ -12,9 +12,9 @@ once per corner), so the slicers add nothing to the spacing.
 
 **Cause.** The table is measured by a deck that steps through the codes in order and holds most codes
 for one period (comet/linkparams.py, clock_codes). ck0's edge of a code is taken 0.55 ns after the
-code's switch, so its pi crossing comes about 0.11 ns after the switch, before the pi's output and
-clkbuf have settled on the new phase. ck180's edge is taken half a period later, from a settled
-crossing. The same deck at ss with every code held four periods (a scratch copy of that function,
+code's switch, so its pi crossing comes only about 0.1 ns after the switch, before the pi's output
+and clkbuf have settled on the new phase. ck180's edge is taken half a period later, from a crossing
+that has had 0.5 ns more to settle. The same deck at ss with every code held four periods (a scratch copy of that function,
 the committed ss set's quadrant codes as the guess) gives:
 
 | codes held | ck180 after ck0, over the 64 codes | mean |
