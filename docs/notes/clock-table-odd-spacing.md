@@ -14,16 +14,16 @@ once per corner), so the slicers add nothing to the spacing.
 for one period (comet/linkparams.py, clock_codes). ck0's edge of a code is taken 0.55 ns after the
 code's switch, so its pi crossing comes only about 0.1 ns after the switch, before the pi's output
 and clkbuf have settled on the new phase. ck180's edge is taken half a period later, from a crossing
-that has had 0.5 ns more to settle. The same deck at ss with every code held four periods (a scratch copy of that function,
-the committed ss set's quadrant codes as the guess) gives:
+that has had 0.5 ns more to settle. The same deck at ss with every code held four periods (a scratch
+copy of that function, the committed ss set's quadrant codes as the guess) gives:
 
 | codes held | ck180 after ck0, over the 64 codes | mean |
 |---|---|---|
 | as committed: 1 period (3 and 2 around a sign flip) | 500.1 to 509.4 ps | 505.4 ps |
 | 4 periods | 499.0 to 500.1 ps | 499.4 ps |
 
-In the committed table the codes held three periods, where a sign flips, read 504.5 to 505.7 ps at
-ss, and those held one period 509 to 514.5 ps. The whole lane's quadrant codes then shift the table
+In the committed ss table, codes 16, 32 and 48 (held three periods where a sign flips) and the codes
+after them (held two) read 504.5 to 505.7 ps, and the codes held one period 508.5 to 514.5 ps. The whole lane's quadrant codes then shift the table
 by a separate amount for each clock (comet/lane.py, clock_table: three periods a code after a
 quarter-turn jump). At ss they move ck0 by -1.4 ps and ck180 by +3.0 ps, which adds 4.4 ps to the
 spacing (3.3 ps at tt, 2.3 at ff). Together that is the 504.5 to 514.5 ps.
