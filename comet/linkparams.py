@@ -17,9 +17,8 @@ time, one thread each:
     with rx_lane's clock loads: the four slicers' latches as in the lane (slicer inputs at ctle2's
     output common mode), the deserialisers and the divider cut to their clock-pin inverters, each
     driving a capacitor for the logic behind it (clock_loads_lean; the front end, CTLEs and DACs
-    left out). The codes step in order, one unit cell a step as the CDR moves them, one period a
-    code (three for a code whose step in flips a sign, two for the code after it: hold_periods):
-    each code's last period starts 0.55 ns before its expected ck0 edge (interpolated from the
+    left out). The codes step in order, one unit cell a step as the CDR moves them, four periods a
+    code (hold_periods): each code's last period starts 0.55 ns before its expected ck0 edge (interpolated from the
     quadrant codes), its ck180 edge half a period later. One deck of all 64 codes, led in by 52 to
     63 (CLOCK_LEAD: the deck settles from its operating point); the lead-in 63 is compared with the
     settled 63 at the end as a check (the overlap error).
@@ -145,19 +144,16 @@ def clock_codes_list():
 # read as the code before it once clkbuf's limiter had added 100 ps), and leave ck180's crossing,
 # half a period later, before the next switch.
 CK0_AFTER_SWITCH = 0.55e-9
-SIGN_FLIP_CODES = (0, 16, 32, 48)   # a step into these flips isgn or qsgn
 
 
 def hold_periods(code):
-    """Periods a code is held: 3 for a code whose step in flips a sign, 2 for the code after it, 1
-    for the rest. The sign switches' kick takes about 2 ns to leave the clkbuf's coupling: with one
-    period each, the code after each flip read 8 to 12 ps early (steps of 3.7 then 30.4 ps at the
-    quadrant codes, tt, first run of this deck), against 10.9 to 20.8 ps in the pi bench."""
-    if code in SIGN_FLIP_CODES:
-        return 3
-    if code - 1 in SIGN_FLIP_CODES:
-        return 2
-    return 1
+    """Periods a code is held: four for every code. ck0's edge is taken 0.55 ns into the code's last
+    period, so with one period a code its pi crossing came 0.1 ns after the switch, before the pi and
+    clkbuf had settled, while ck180's came half a period later. That put the odd decision instants
+    500.1 to 509.4 ps after the even ones at ss against 499.0 to 500.1 ps with four periods a code
+    (docs/notes/clock-table-odd-spacing.md). Four periods also cover the sign switches' kick of
+    about 2 ns."""
+    return 4
 
 
 def clock_codes(su, codes, name, cm, expect, loads=None, dac_cm=None):
