@@ -25,10 +25,11 @@ HEAD = """\
 *
 * What it measures: {n} copies of the data path side by side, each drawing its own devices under the
 * kit's mismatch (a sign-off row's samples turn it on; by hand the tt_mm section above does). Each copy:
-* inputs shorted at the pad common mode (2/3 of vdd, as rx_term sets it), ctle1 -> ctle2 in operation
-* (cal = 0), each stage with its own 50 uA reference (the slicers draw no DC current from ctle2). One
-* operating point; per copy the output offset o = v(outp) - v(outn) at the slicer inputs, where design
-* review R9 / F3 budget it. Prints, in mV:
+* inputs at the pad common mode (2/3 of vdd, as rx_term sets it) through 50 ohm a pin, the termination's
+* legs, ctle1 -> ctle2 in operation (cal = 0), each stage with its own 50 uA reference. One operating
+* point; per copy the output offset o = v(outp) - v(outn) at the slicer inputs, where design review
+* R9 / F3 budget it. The slicers' inputs and the wires are gates and capacitance, which carry no current
+* at the operating point, so ctle2's outputs are left bare. Prints, in mV:
 *   offset_3sigma_mv  3 x rms of o over the {n} copies (the half-eye budget's CTLE term, 20 mV, F3)
 *   offset_rms_mv     rms of o over the copies (about zero: the sigma)
 *   offset_mean_mv    mean of o over the copies (a systematic part; reported)
@@ -37,7 +38,7 @@ HEAD = """\
 * With {n} copies the sigma is good to about 1/sqrt(2 x {n}) = {acc:.0f} % (one standard error).
 vdd vdd 0 dc {{vdd}}
 vin in 0 dc {{vdd*2/3}}
-* code bits, MSB first, as CMOS levels
+* static codes, MSB first, as CMOS levels
 vk1 k1 0 dc {{code1}}
 vk2 k2 0 dc {{code2}}
 va3 a3 0 dc {{vdd*(floor(code1/8)-2*floor(code1/16))}}
@@ -53,7 +54,9 @@ vb0 b0 0 dc {{vdd*(floor(code2)-2*floor(code2/2))}}
 COPY = """\
 ia{i} vdd ia{i} dc 50u
 ib{i} vdd ib{i} dc 50u
-X1c{i} in in m{i}p m{i}n a3 a2 a1 a0 ia{i} vdd 0 ctle1
+rp{i} in p{i} 50
+rn{i} in n{i} 50
+X1c{i} p{i} n{i} m{i}p m{i}n a3 a2 a1 a0 ia{i} vdd 0 ctle1
 X2c{i} m{i}p m{i}n o{i}p o{i}n b3 b2 b1 b0 0 ib{i} vdd 0 ctle2
 """
 

@@ -6,13 +6,22 @@
 .include ../blocks/ctle1.spice
 .include ../blocks/ctle2.spice
 .include ../blocks/levels/frontend.spice
+.include ../blocks/sa_latch.spice
+.include ../blocks/dac_trim6.spice
+.include ../blocks/dac_thr7.spice
 .include ../blocks/levels/wire.spice
+.include ../blocks/levels/slicer_data.spice
+.include ../blocks/levels/slicer_err.spice
+.include lane_clocks.spice
 * The lane's input: frontend (clamps, rail clamp, termination, wire loads) -> ctle1 -> ctle2 into
-* four lumped slicer inputs (4 x 10 fF a side) with the lane's wire loads, CTLE code 8
-* (b3..b0 = 1000, the middle of the range). The pads are driven differentially, +-0.5 V AC from
-* ideal sources through 1 uF (a short at 10 MHz and above; the pads keep the common mode that
-* rx_term sets). With the drive balanced, rx_term's centre tap is an AC ground, so
-* Y = i/v at a pad is 1/R_leg + j*w*C and C = Im(Y)/(2 pi f) is the pad's on-die capacitance.
+* the lane's 100 um wire and its four slicers (slicer_data and slicer_err, DACs at mid code), CTLE
+* code 8 (b3..b0 = 1000, the middle of the range). The AC analysis freezes the clocks as the lane is
+* at any instant: ck0 high, its two slicers deciding, ck180 low, its two in reset. The pads are
+* driven differentially, +-0.5 V AC behind the channel's 50 ohm a side and 1 uF (a short at 10 MHz
+* and above; the pads keep the common mode that rx_term sets). With the drive balanced, rx_term's
+* centre tap is an AC ground, so Y = i/v at a pad is 1/R_leg + j*w*C and C = Im(Y)/(2 pi f) is the
+* pad's on-die capacitance. Every admittance below is the current into a pin over the voltage at
+* that pin, so the 50 ohm ahead of it does not enter the figure.
 * Bond pads (100 fF a pad) are left out of cpad_ff and put in for the return loss only.
 *
 * Contributors (design review R6), each measured the same way at 1 GHz on a copy of its own at the
@@ -24,14 +33,17 @@
 
 * ===== the lane input, at the pads (no bond pads): cpad_ff
 vdd vdd 0 dc {vdd}
+* static codes
 vhi hi 0 dc {vdd}
 vlo lo 0 dc 0
 ia vdd iba dc 50u
 ib vdd ibb dc 50u
 vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac 0.5 180
-ccp sp padp 1u
-ccn sn padn 1u
+rsp sp sp1 50
+rsn sn sn1 50
+ccp sp1 padp 1u
+ccn sn1 padn 1u
 Xfe padp padn vdd 0 frontend
 X1 padp padn m1p m1n hi lo lo lo iba vdd 0 ctle1
 X2 m1p m1n o2p o2n hi lo lo lo lo ibb vdd 0 ctle2
@@ -39,8 +51,16 @@ xwm1p m1p 0 wire um=30
 xwm1n m1n 0 wire um=30
 xwo2p o2p 0 wire um=100
 xwo2n o2n 0 wire um=100
-cslp o2p 0 40f
-csln o2n 0 40f
+* static clock levels into the drive copy: ck0 high, ck180 low
+vckp cp 0 dc {vdd}
+vckn cn 0 dc 0
+xck cp cn ck0 ck180 vdd 0 cknets
+xsde o2p o2n ck0 hi lo lo lo lo lo sde sdeb vdd 0 slicer_data
+xsdo o2p o2n ck180 hi lo lo lo lo lo sdo sdob vdd 0 slicer_data
+xsee o2p o2n ck0 hi lo lo lo lo lo lo see seeb vdd 0 slicer_err
+xseo o2p o2n ck180 hi lo lo lo lo lo lo seo seob vdd 0 slicer_err
+* The op would leave the deciding latches at their balance point: start them from a decision.
+.nodeset v(xsde.xs.rn)=0 v(xsde.xs.rp)={vdd} v(xsee.xs.rn)=0 v(xsee.xs.rp)={vdd}
 
 * ===== the same with the 100 fF bond pads: return loss
 vdb vdb 0 dc {vdd}
@@ -48,8 +68,10 @@ iab vdb ibab dc 50u
 ibb vdb ibbb dc 50u
 vbp bsp 0 dc 0 ac 0.5
 vbn bsn 0 dc 0 ac 0.5 180
-cbcp bsp bpadp 1u
-cbcn bsn bpadn 1u
+rbsp bsp bsp1 50
+rbsn bsn bsn1 50
+cbcp bsp1 bpadp 1u
+cbcn bsn1 bpadn 1u
 cbondp bpadp 0 100f
 cbondn bpadn 0 100f
 Xfeb bpadp bpadn vdb 0 frontend
@@ -59,42 +81,68 @@ xwbm1p bm1p 0 wire um=30
 xwbm1n bm1n 0 wire um=30
 xwbo2p bo2p 0 wire um=100
 xwbo2n bo2n 0 wire um=100
-cblp bo2p 0 40f
-cbln bo2n 0 40f
+* static codes
+vbhi bhi 0 dc {vdd}
+* static clock levels into the drive copy: ck0 high, ck180 low
+vckpb cpb 0 dc {vdd}
+vcknb cnb 0 dc 0
+xckb cpb cnb ck0b ck180b vdb 0 cknets
+xsdeb bo2p bo2n ck0b bhi 0 0 0 0 0 sdeb sdebb vdb 0 slicer_data
+xsdob bo2p bo2n ck180b bhi 0 0 0 0 0 sdob sdobb vdb 0 slicer_data
+xseeb bo2p bo2n ck0b bhi 0 0 0 0 0 0 seeb seebb vdb 0 slicer_err
+xseob bo2p bo2n ck180b bhi 0 0 0 0 0 0 seob seobb vdb 0 slicer_err
+.nodeset v(xsdeb.xs.rn)=0 v(xsdeb.xs.rp)={vdd} v(xseeb.xs.rn)=0 v(xseeb.xs.rp)={vdd}
 
 * ===== contributors, each on a copy at the pad common mode
 * esd_clamp alone
 vde vde 0 dc {vdd}
-vep ep 0 dc {vcm_in} ac 1
+vep es 0 dc {vcm_in} ac 1
+res es ep 50
 Xesd ep vde 0 esd_clamp
 * rx_term alone, driven differentially
 vdt vdt 0 dc {vdd}
 vtp tsp 0 dc 0 ac 0.5
 vtn tsn 0 dc 0 ac 0.5 180
-ctp tsp tp 1u
-ctn tsn tn 1u
+rtsp tsp tsp1 50
+rtsn tsn tsn1 50
+ctp tsp1 tp 1u
+ctn tsn1 tn 1u
 Xterm tp tn vdt 0 rx_term
 * frontend alone, driven differentially (for the wiring)
 vdf vdf 0 dc {vdd}
 vfp fsp 0 dc 0 ac 0.5
 vfn fsn 0 dc 0 ac 0.5 180
-cfp fsp fp 1u
-cfn fsn fn 1u
+rfsp fsp fsp1 50
+rfsn fsn fsn1 50
+cfp fsp1 fp 1u
+cfn fsn1 fn 1u
 Xfeo fp fn vdf 0 frontend
-* ctle1 input, with ctle2 and the slicer load behind it, at code 8
+* ctle1 input, with ctle2 and its slicers behind it, at code 8, from the pad common mode behind
+* the termination's 50 ohm legs
 vdc vdc 0 dc {vdd}
 iac vdc ibac dc 50u
 ibc vdc ibbc dc 50u
-vcp cip 0 dc {vcm_in} ac 0.5
-vcn cin 0 dc {vcm_in} ac 0.5 180
+vcp csp 0 dc {vcm_in} ac 0.5
+vcn csn 0 dc {vcm_in} ac 0.5 180
+rcp csp cip 50
+rcn csn cin 50
 X1c cip cin cm1p cm1n vdc 0 0 0 ibac vdc 0 ctle1
 X2c cm1p cm1n co2p co2n vdc 0 0 0 0 ibbc vdc 0 ctle2
 xwcm1p cm1p 0 wire um=30
 xwcm1n cm1n 0 wire um=30
 xwco2p co2p 0 wire um=100
 xwco2n co2n 0 wire um=100
-cclp co2p 0 40f
-ccln co2n 0 40f
+* static codes
+vchi chi 0 dc {vdd}
+* static clock levels into the drive copy: ck0 high, ck180 low
+vckpc cpc 0 dc {vdd}
+vcknc cnc 0 dc 0
+xckc cpc cnc ck0c ck180c vdc 0 cknets
+xsdec co2p co2n ck0c chi 0 0 0 0 0 sdec sdebc vdc 0 slicer_data
+xsdoc co2p co2n ck180c chi 0 0 0 0 0 sdoc sdobc vdc 0 slicer_data
+xseec co2p co2n ck0c chi 0 0 0 0 0 0 seec seebc vdc 0 slicer_err
+xseoc co2p co2n ck180c chi 0 0 0 0 0 0 seoc seobc vdc 0 slicer_err
+.nodeset v(xsdec.xs.rn)=0 v(xsdec.xs.rp)={vdd} v(xseec.xs.rn)=0 v(xseec.xs.rp)={vdd}
 
 .control
 set num_threads=1

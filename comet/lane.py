@@ -63,6 +63,7 @@ BLOCKS = ["frontend", "ctle1", "ctle2", "pi", "clkbuf", "sa_latch", "dac_trim6",
           "clkdiv4"]
 FRONTEND_LEAVES = ["esd_clamp", "rail_clamp", "rx_term"]
 EXTRACTED = {"frontend": ROOT / "build" / "extracted" / "frontend.spice"}   # signoff extract's output
+LANE_CLOCKS = ROOT / "benches" / "lane_clocks.spice"  # clkbuf's drivers and the lane's clock pins
 LEVELS = ["wire", "frontend", "slicer_data", "slicer_err", "rx_afe", "rx_lane"]
 
 # Bench timing (counts, not seconds)
@@ -474,8 +475,10 @@ def pulse_response(su, ctle, t0=2e-9, span_ui=36):
     tstop = t0 + span_ui * UI
     body = (supplies(su.vdd) + tx_source([1], t0, idle_after=2 * UI) + ctle_sources(su.vdd, ctle) +
             slicer_code_sources(su.vdd) +
-            f"Vck0 ck0 0 PULSE(0 {su.vdd} 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
-            f"Vck180 ck180 0 PULSE({su.vdd} 0 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            # the lane's clock nets, driven by a copy of clkbuf's drivers so each corner has its edges
+            f"Vcp cp 0 PULSE(0 {su.vdd} 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            f"Vcn cn 0 PULSE({su.vdd} 0 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            "Xck cp cn ck0 ck180 vdd 0 cknets\n" + LANE_CLOCKS.read_text() +
             "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 cal ib1 ib2 vdd 0 rx_afe\n"
             "Xsde vsp vsn ck0 te5 te4 te3 te2 te1 te0 sde sdeb vdd 0 slicer_data\n"
             "Xsdo vsp vsn ck180 to5 to4 to3 to2 to1 to0 sdo sdob vdd 0 slicer_data\n"

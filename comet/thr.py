@@ -7,12 +7,15 @@ review F1, P1, R4).
 
 Four decks, two at a time, one thread each:
 1. span (schematic, no mismatch): ctle1 -> ctle2 at the register-default CTLE codes (CTLE1_INIT and
-   CTLE2_INIT of rtl/regs.sv; --ctle overrides them while designing), inputs at the pad
-   common mode, loaded by four lumped slicer inputs as in benches/ctle.sp, sets ctle2's output common
-   mode. Error slicers (slicer_err: sa_latch + dac_thr7) at threshold codes 0, 64 and 127 take that
-   common mode through ctle2's 428 ohm loads plus a DC differential, found by bisection (15 steps over
-   +-0.8 V, the second decision a step) where each slicer balances. The balance input at code 0
-   is +span, at 127 -span.
+   CTLE2_INIT of rtl/regs.sv; --ctle overrides them while designing), inputs at the pad common mode
+   behind the termination's legs, loaded by the lane's wire and four slicers as in benches/ctle.sp,
+   sets ctle2's output common mode. Error slicers (slicer_err: sa_latch + dac_thr7) at threshold codes
+   0, 64 and 127 take that common mode through ctle2's 428 ohm loads plus a DC differential, found by
+   bisection (15 steps over +-0.8 V, one decision a step) where each slicer balances. The balance
+   input at code 0 is +span, at 127 -span.
+   Every clock net of a deck is one of the lane's (benches/lane_clocks.spice): a copy of clkbuf's
+   drivers from ideal edges, 150 um of wire, the deserialisers' and divider's clock pins and two
+   slicers on each of ck0 and ck180.
    A second deck (dac) runs dac_thr7 alone at each of its 128 codes (op) for the DAC's own steps.
 2. offset (mismatch on, MC_MM_SWITCH=1, fixed seed): 16 error slicers at code 64, each with its own
    devices, at the same common mode; the input that balances each (11 steps over +-75 mV). The sigma
@@ -54,37 +57,73 @@ ROOT = Path(__file__).resolve().parent.parent
 R_CTLE2 = lane.R_CTLE2
 N_MC = 16              # error-slicer copies in the mismatch deck
 MC_SEED = 1            # fixed seed of the mismatch deck, the same in and out of a sign-off run
-SPAN_CODES = (0, 64, 127)
+# span deck: codes 0 and 127 on ck0, 64 on ck180; the fourth, at 0 V differential, is ck180's
+# second slicer as in the lane
+SPAN_CODES = (0, 127, 64, 64)
+SPAN_BISECTED = 3
 
 
 class ThrError(RuntimeError):
     pass
 
 
+LANE_CLOCKS = lane.LANE_CLOCKS
+
+
 def ctle_chain(vdd, ctle):
-    """ctle1 -> ctle2 at the given codes, inputs at the pad common mode, four lumped slicer inputs
-    (as benches/ctle.sp); cm2 is its output common mode."""
+    """ctle1 -> ctle2 at the given codes as in the lane: pads at the pad common mode behind the
+    termination's 50 ohm legs, the lane's wires, and ctle2 loaded by the lane's four slicers (DACs at
+    mid code) on a ck0 / ck180 pair; cm2 is its output common mode. Also the ideal pulses cp, cn that
+    every clock drive copy of the deck takes."""
     a = lane.code_bits(ctle[0], 4)
     c = lane.code_bits(ctle[1], 4)
     nodes = lambda b: " ".join("hi" if x else "lo" for x in b)  # noqa: E731
-    return (f"vdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvlo lo 0 0\n"
+    return (f"vdd vdd 0 {vdd}\n"
+            "* static codes\n"
+            f"vhi hi 0 {vdd}\nvlo lo 0 0\n"
             "ia vdd iba 50u\nib vdd ibb 50u\n"
             f"vpin pin 0 {vdd * 2 / 3}\n"
-            f"X1 pin pin m1p m1n {nodes(a)} iba vdd 0 ctle1\n"
+            "rpp pin pp 50\nrpn pin pn 50\n"
+            f"X1 pp pn m1p m1n {nodes(a)} iba vdd 0 ctle1\n"
             f"X2 m1p m1n o2p o2n {nodes(c)} lo ibb vdd 0 ctle2\n"
-            "cslp o2p 0 40f\ncsln o2n 0 40f\n"
+            "xwm1p m1p 0 wire um=30\nxwm1n m1n 0 wire um=30\n"
+            "xwo2p o2p 0 wire um=100\nxwo2n o2n 0 wire um=100\n"
+            "xck cp cn ck0 ck180 vdd 0 cknets\n"
+            "xsde o2p o2n ck0 hi lo lo lo lo lo sde sdeb vdd 0 slicer_data\n"
+            "xsdo o2p o2n ck180 hi lo lo lo lo lo sdo sdob vdd 0 slicer_data\n"
+            "xsee o2p o2n ck0 hi lo lo lo lo lo lo see seeb vdd 0 slicer_err\n"
+            "xseo o2p o2n ck180 hi lo lo lo lo lo lo seo seob vdd 0 slicer_err\n"
+            "xwsde sde 0 wire um=20\nxwsdo sdo 0 wire um=20\n"
+            "xwsee see 0 wire um=20\nxwseo seo 0 wire um=20\n"
             "bcm cm2 0 v=(v(o2p)+v(o2n))/2\n"
-            f"vck ck 0 pulse(0 {vdd} 0.25n 30p 30p 470p 1n)\nvcal cal 0 0\n")
+            "* lane clock: ideal edges into the drive copies, which delay them by about 0.13 ns at\n"
+            "* ss, so that ck0 rises near 0.27 and 1.27 ns and the slowest decision is in by 1.7 ns\n"
+            f"vcp cp 0 pulse(0 {vdd} 0.12n 30p 30p 470p 1n)\n"
+            f"vcn cn 0 pulse({vdd} 0 0.12n 30p 30p 470p 1n)\n")
 
 
-def slicer_copy(i, code):
-    """One error slicer at threshold CODE, its pins at cm2 +- v(dc<i>)/2 through ctle2's loads."""
+def slicer_copy(i, code, ck):
+    """One error slicer at threshold CODE on clock net CK, its pins at cm2 +- v(dc<i>)/2 through
+    ctle2's loads, its output on the lane's wire to a deserialiser."""
     tb = " ".join("hi" if x else "lo" for x in lane.code_bits(code, 7))
     return (f"vdc{i} dc{i} 0 0\n"
             f"bp{i} sp{i} 0 v=v(cm2)+v(dc{i})/2\nbn{i} sn{i} 0 v=v(cm2)-v(dc{i})/2\n"
             f"rp{i} sp{i} ip{i} {R_CTLE2}\nrn{i} sn{i} in{i} {R_CTLE2}\n"
-            f"xe{i} ip{i} in{i} ck {tb} op{i} on{i} vdd 0 slicer_err\n"
-            f"cop{i} op{i} 0 5f\ncon{i} on{i} 0 5f\n")
+            f"xe{i} ip{i} in{i} {ck} {tb} op{i} on{i} vdd 0 slicer_err\n"
+            f"xwo{i} op{i} 0 wire um=20\n")
+
+
+def slicer_copies(codes):
+    """The copies in groups of four on clock pairs of their own, loaded as the lane's ck0 and ck180
+    are (two slicers each): copies 4k and 4k+1 on ck0, 4k+2 and 4k+3 on ck180. Each copy is read at
+    1.7 ns, which is the ck0 copies' second decision (about 1.27 ns) and the ck180 copies' first
+    (about 0.77 ns, after 0.5 ns of reset from the operating point)."""
+    out = ""
+    for k in range(0, len(codes), 4):
+        out += f"xck{k} cp cn ck0_{k} ck180_{k} vdd 0 cknets\n"
+        for i in range(k, min(k + 4, len(codes))):
+            out += slicer_copy(i, codes[i], f"ck0_{k}" if i - k < 2 else f"ck180_{k}")
+    return out
 
 
 def bisection_control(n, vdd, rng, steps, tmax=None):
@@ -142,7 +181,8 @@ class Setup:
         self.vdd = self.su.vdd
         self.header = self.su.header
         self.cells = self.su.cells
-        self.level = lane.Setup.level_text("wire") + lane.Setup.level_text("slicer_err")
+        self.level = (lane.Setup.level_text("wire") + lane.Setup.level_text("slicer_data") +
+                      lane.Setup.level_text("slicer_err") + LANE_CLOCKS.read_text())
 
     def run(self, name, body, control, mc=False):
         # ngspice takes the first .option seed and the last .param: the seed goes ahead of the header
@@ -158,11 +198,11 @@ class Setup:
 
 
 def span(s, ctle):
-    body = ctle_chain(s.vdd, ctle) + "".join(slicer_copy(i, c) for i, c in enumerate(SPAN_CODES))
-    log = s.run("span", body, bisection_control(len(SPAN_CODES), s.vdd, 0.8, 15))
-    v = read(log, ["ctle2_cm_v"] + [f"bal{i}" for i in range(len(SPAN_CODES))],
+    body = ctle_chain(s.vdd, ctle) + slicer_copies(SPAN_CODES)
+    log = s.run("span", body, bisection_control(SPAN_BISECTED, s.vdd, 0.8, 15))
+    v = read(log, ["ctle2_cm_v"] + [f"bal{i}" for i in range(SPAN_BISECTED)],
              f"corner {s.corner}, deck {s.workdir / 'span'}.sp")
-    return v["ctle2_cm_v"], v["bal0"], v["bal1"], v["bal2"]
+    return v["ctle2_cm_v"], v["bal0"], v["bal2"], v["bal1"]
 
 
 def dac_steps(s):
@@ -191,7 +231,7 @@ def dac_steps(s):
 
 
 def offsets(s, ctle):
-    body = ctle_chain(s.vdd, ctle) + "".join(slicer_copy(i, 64) for i in range(N_MC))
+    body = ctle_chain(s.vdd, ctle) + slicer_copies([64] * N_MC)
     # Time steps of up to 10 ps move the balances here by up to 0.22 mV, as much as 5 ps against 2.5 ps.
     # The span deck stays at 5 ps, where 10 ps moved its balance by 2.7 mV
     # (docs/notes/thr-bench-time-grid.md).

@@ -44,4 +44,75 @@ Xwsde sde vss wire um=20
 Xwsdo sdo vss wire um=20
 Xwsee see vss wire um=20
 Xwseo seo vss wire um=20
+* deserialisers and divider to the logic: 100 um to its edge, then the flow's own route to the
+* pins (placement estimate at the clock tree step: 1.0 to 6.0 fF a word net, 12.7 fF for ck250)
+Xwdeq3 deq3 vss wire um=135
+Xwdeq2 deq2 vss wire um=135
+Xwdeq1 deq1 vss wire um=135
+Xwdeq0 deq0 vss wire um=135
+Xwdoq3 doq3 vss wire um=135
+Xwdoq2 doq2 vss wire um=135
+Xwdoq1 doq1 vss wire um=135
+Xwdoq0 doq0 vss wire um=135
+Xweeq3 eeq3 vss wire um=135
+Xweeq2 eeq2 vss wire um=135
+Xweeq1 eeq1 vss wire um=135
+Xweeq0 eeq0 vss wire um=135
+Xweoq3 eoq3 vss wire um=135
+Xweoq2 eoq2 vss wire um=135
+Xweoq1 eoq1 vss wire um=135
+Xweoq0 eoq0 vss wire um=135
+Xwck250 ck250 vss wire um=170
+
+* LOGIC INPUT PINS
+* What the flow puts on these nets (flow/config.mk, 4_cts): each word bit goes with no port buffer
+* (flow/place_ports.tcl) to the D pins of two sky130_fd_sc_hd__edfxtp_1, the gearbox's word
+* registers; ck250 goes to the clock tree's root, a sky130_fd_sc_hd__clkbuf_16. Each pin is the kit
+* cell's own devices on it, sized as the kit's netlist has them, with this project's junction areas;
+* the rest of the cell reaches the pin only through their gates. Liberty (tt): D 1.80 fF, A 7.40 fF.
+.subckt logic_dpin d vdd vss
+* edfxtp_1's D into its mux, DE high (D selected): X5 and X28 on D, X6 and X12 to the rails
+x5 m d pu vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+x6 pu vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+x28 m d pd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+x12 pd vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends logic_dpin
+.subckt logic_ckroot a vdd vss
+* clkbuf_16's first stage: four pfet_01v8_hvt 1.0 and four nfet_01v8 0.42 on A
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+.ends logic_ckroot
+Xpdeq3a deq3 vdd vss logic_dpin
+Xpdeq3b deq3 vdd vss logic_dpin
+Xpdeq2a deq2 vdd vss logic_dpin
+Xpdeq2b deq2 vdd vss logic_dpin
+Xpdeq1a deq1 vdd vss logic_dpin
+Xpdeq1b deq1 vdd vss logic_dpin
+Xpdeq0a deq0 vdd vss logic_dpin
+Xpdeq0b deq0 vdd vss logic_dpin
+Xpdoq3a doq3 vdd vss logic_dpin
+Xpdoq3b doq3 vdd vss logic_dpin
+Xpdoq2a doq2 vdd vss logic_dpin
+Xpdoq2b doq2 vdd vss logic_dpin
+Xpdoq1a doq1 vdd vss logic_dpin
+Xpdoq1b doq1 vdd vss logic_dpin
+Xpdoq0a doq0 vdd vss logic_dpin
+Xpdoq0b doq0 vdd vss logic_dpin
+Xpeeq3a eeq3 vdd vss logic_dpin
+Xpeeq3b eeq3 vdd vss logic_dpin
+Xpeeq2a eeq2 vdd vss logic_dpin
+Xpeeq2b eeq2 vdd vss logic_dpin
+Xpeeq1a eeq1 vdd vss logic_dpin
+Xpeeq1b eeq1 vdd vss logic_dpin
+Xpeeq0a eeq0 vdd vss logic_dpin
+Xpeeq0b eeq0 vdd vss logic_dpin
+Xpeoq3a eoq3 vdd vss logic_dpin
+Xpeoq3b eoq3 vdd vss logic_dpin
+Xpeoq2a eoq2 vdd vss logic_dpin
+Xpeoq2b eoq2 vdd vss logic_dpin
+Xpeoq1a eoq1 vdd vss logic_dpin
+Xpeoq1b eoq1 vdd vss logic_dpin
+Xpeoq0a eoq0 vdd vss logic_dpin
+Xpeoq0b eoq0 vdd vss logic_dpin
+Xpck250 ck250 vdd vss logic_ckroot
 .ends rx_lane
