@@ -69,7 +69,9 @@ Xwck250 ck250 vss wire um=170
 * (flow/place_ports.tcl) to the D pins of two sky130_fd_sc_hd__edfxtp_1, the gearbox's word
 * registers; ck250 goes to the clock tree's root, a sky130_fd_sc_hd__clkbuf_16. Each pin is the kit
 * cell's own devices on it, sized as the kit's netlist has them, with this project's junction areas;
-* the rest of the cell reaches the pin only through their gates. Liberty (tt): D 1.80 fF, A 7.40 fF.
+* the rest of the cell reaches the pin only through their gates. By their charge at tt they give
+* 1.33 fF on D and 6.84 fF on A against Liberty's 1.80 and 7.40 fF: the kit's netlist carries none of
+* the cells' own wiring, about 1 fF of a word net's 28 fF.
 .subckt logic_dpin d vdd vss
 * edfxtp_1's D into its mux, DE high (D selected): X5 and X28 on D, X6 and X12 to the rails
 x5 m d pu vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86

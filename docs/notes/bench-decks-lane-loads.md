@@ -35,7 +35,8 @@ nets bare, so R1's capture margin was read on an unloaded clock (design review W
   sky130_fd_sc_hd__edfxtp_1 D pins on each word net, with no port buffer, and the root buffer of
   the ck250 tree, a sky130_fd_sc_hd__clkbuf_16, on ck250. Its placement estimate of the wire inside
   the logic is 1.0 to 6.0 fF a word net and 12.7 fF for ck250. Each pin is the kit cell's own
-  devices on it. The wires are 100 um to the logic's edge, an estimate, plus the flow's worst
+  devices on it: by their charge at tt 1.33 fF on D and 6.84 fF on A, against Liberty's 1.80 and
+  7.40 fF, since the kit's netlist carries none of the cells' wiring. The wires are 100 um to the logic's edge, an estimate, plus the flow's worst
   route inside: 135 um a word net and 170 um for ck250.
 
 ## Figures at ss, before and after
