@@ -77,7 +77,10 @@ have changed, so it measured the parameters again. Its settled code went from 63
 0 errors in 192 bits in both runs.
 
 After the change at tt and ff: boost_db 18.91 / 17.78 dB, cpad_ff 101.16 / 95.11 fF, rl_min_db
-29.82 / 20.29 dB, offset_3sigma_mv 11.36 to 12.27 / 11.04 to 11.94 mV.
+29.82 / 20.29 dB, offset_3sigma_mv 11.36 to 12.27 / 11.04 to 11.94 mV; thr's span_mv 322.53 /
+311.50 mV, h0_mv 163.82 / 131.28 mV and headroom_codes 21.14 / 26.66, every row met. The thr
+figures at tt and ff before the change were not run here; docs/notes/thr-bench-cost.md has 309.11 /
+305.05 mV, 181.63 / 131.37 mV and 15.30 / 24.94 codes from its runs.
 
 ## The figures that moved
 
@@ -121,7 +124,7 @@ sign-off configuration, so each before and after pair is compared, not the absol
 | ctle | 3.2 | 6.8 and 10.8 (two runs) |
 | pad | 34.8 | 71.8 |
 | ctle_offset (two samples) | 103.5 | 79.7 |
-| thr | 241.4 | 280.8, and 322.3 for the first try |
+| thr | 241.4 | 280.8, and 322.3 for the first try; 358.6 at tt, 384.6 at ff |
 | lane | 627.4 (committed parameters) | 728.1 (parameters measured, 220 of it) |
 | model | 243.1 | 248.1 |
 
