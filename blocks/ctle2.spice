@@ -9,17 +9,7 @@
 * one diode; two thirds of the tail current runs as 1/R, so the output common mode (slicer inputs,
 * 1.1 to 1.45 V in the block interfaces) holds over the corners.
 *
-* Figures at tt / ss / ff (ctle bench, schematic, ctle1 -> ctle2 into four lumped slicers; ss and ff
-* from an earlier tree, before the wire loads and the cal steering, not rerun): output common mode
-* 1.262 / 1.163 / 1.363 V; both stages at code 15: boost at 1 GHz over DC 19.0 / 17.6 / 16.5 dB,
-* DC gain -16.5 / -15.5 / -16.8 dB, peak +3.7 / +2.4 / +1.3 dB at 2.5 / 1.8 / 2.8 GHz, -3 dB above the
-* peak at 6.6 / 8.6 / 13.0 GHz; at code 0: boost 4.2 / 4.2 / 3.5 dB, DC gain +2.4 / +2.3 / +1.9 dB.
-* Supply, both stages and both references: 4.01 / 3.38 / 4.68 mA. At tt the cal steering, the larger
-* tails and loads and the neutralisation added 1.2 dB of boost and 1.0 dB of peak and took the upper
-* -3 dB point from 8.3 to 6.6 GHz (the same bench without them). Offset at the slicers under mismatch,
-* codes 12/12, tt: 3.8 to 4.1 mV rms in operation (ctle_offset bench, two samples), 1.7 to 1.9 mV rms
-* in cal (tails and loads; the same deck with cal = 1, two samples, before the sources were held at
-* the common mode).
+* Boost, DC gain, peak and upper -3 dB point at tt / ss / ff: ctle bench (schematic), in the datasheet.
 .subckt ctle2 inp inn outp outn b3 b2 b1 b0 cal ibias vdd vss
 
 * --- bias: diode 55 um nfet_01v8 L 1 at about 150 uA (ibias + about 100 uA through 10.3 k)
@@ -36,33 +26,31 @@ Xtb tb ibias vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=1.633 as=1.633 pd=11.56
 * tail's in both states, so the dummies' own mismatch never reaches the slicers, and the two sides
 * share no node in cal. Switch 20 um: about 70 ohm in series with the tail's current source, so it
 * leaves the signal alone. Dummy 7 um: the tail's drain sits about where the switch leaves it in
-* operation, so the tails' current and the output common mode hold (1.3 / 0.8 / 2.3 mV apart at
-* tt / ss / ff, slicer_cm bench). In cal the pair's sources are held at the outputs' common mode
-* (ocm, the midpoint of 2 x 20 kohm across the outputs): the pair then has no drain-source voltage,
-* so a gate lifted by ctle1's data cannot pass current to the outputs. Held at vdd they passed 0.3 %
-* of ctle1's output at ss, 125 C (design note on ctle2's pair in cal).
+* operation, so the tails' current and the output common mode hold (slicer_cm bench).
 Xsa sa calb ta vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.9062 as=0.9062 pd=6.612 ps=6.612 m=4 mult=4
 Xsb sb calb tb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.9062 as=0.9062 pd=6.612 ps=6.612 m=4 mult=4
 Xda outn cal ta vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.7612 as=0.7612 pd=5.685 ps=5.685 m=2 mult=2
 Xdb outp cal tb vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.7612 as=0.7612 pd=5.685 ps=5.685 m=2 mult=2
-Xua sa calb ocm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xub sb calb ocm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xca outp ocm vss sky130_fd_pr__res_high_po w=0.35 l=19
-Xcb outn ocm vss sky130_fd_pr__res_high_po w=0.35 l=19
 Xicp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xicn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- input pair, lvt, L 0.15: W 25 um at 50 uA/um, gm/ID 8 (sizing table, nfet_01v8_lvt tt),
 * gm 10 mS at tt, 8.0 mS at ss (op runs at 1.25 mA); input common mode is ctle1's output, 1.36 to 1.54 V
-Xpa outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-Xpb outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* neutralisation: each input to the other side's output through about the pair's gate-drain overlap
-* (MIM, 1.7 um square, found by a sweep). In cal that overlap alone carried ctle1's edges to the
-* slicers: +-71 mV at the edges and 0.9 mV half a bit later (ss model at 27 C, ctle1 at full swing,
-* scratch deck); 2.8 and 0.24 mV with these. Half a pair device in their place cancelled it better but
-* its junctions took the upper -3 dB point from 7.6 to 6.8 GHz (ctle bench, tt).
-Xna inp outp sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-Xnb inn outn sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+Xpa dn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+Xpb dp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* --- idle pair in cal. The cascodes open and the pair's drains and sources go to vdd, so ctle1's
+* swing (up to 1.76 V at ss, -40 C) cannot lift a gate past threshold. With the drains on the outputs
+* a gate 0.56 V over their common mode half-formed the channel, whose charge followed ctle1's edges
+* onto the slicer pins (19 mV at ss, -40 C), and no MIM neutraliser tracks that capacitance over the
+* corners (design note on ctle2's idle pair in the cold). Cascodes the pair's size: 0.79 V at their
+* sources at ss, 125 C leaves the pair 0.33 V.
+Xka outn calb dn vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+Xkb outp calb dp vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+Xwa dn calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwb dp calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xua sa calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xub sb calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- loads RD: w 16, l 19.5 -> 21 ohm head + 407 ohm body = 428 ohm; I*RD 0.54 V at tt
 * (output pole: 428 ohm x about 75 fF with the slicers = 5 GHz). Width for matching: at w 2 the
