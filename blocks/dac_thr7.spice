@@ -5,39 +5,19 @@
 *   v(out) = a*vdd*code/128 + (1-a)*vd,   a = Rp/(R + Rp), Rp = Rup||Rdn, vd = vdd*Rdn/(Rup + Rdn)
 *   outp - outn = a*vdd*(2*code - 127)/128: code 64 gives +a*vdd/128 (half an LSB), higher code higher.
 * Design review F1: the threshold pair's gain k (sa_latch) is set by the two pairs' overdrives, so the
-* DAC's common mode has to sit with the slicer's input common mode (ctle2's output, 1.267 / 1.163 /
-* 1.363 V at tt / ss / ff). The first cut's 0.722*vdd and +-0.59 V gave k 0.53 to 2.3 over the
-* interfaces' 1.1 to 1.45 V and a span beyond +-600 mV at ctle2's common mode. Now a = 0.217 and a
-* common mode of 0.65*vdd (1.17 / 1.11 / 1.23 V at tt / ss / ff), a little under ctle2's: a
-* ratiometric common mode with the vdd-proportional swing gives about the flatness of an exact
-* follower (scratch runs with an ideal DAC: k at a common mode equal to the slicer's 0.93 / 0.93 /
-* 0.77 at tt / ss / ff, times vdd a ratio of 1.14 between corners; at 0.65*vdd 1.16), with no port
-* more (docs/notes/dac-thr-common-mode.md).
-* Figures (thr bench, python3 -m comet.thr, schematic, error slicers at ctle2's output common mode of
-* the corner, CTLE codes 13/13), tt / ss / ff:
-*   outp - outn at code 127  +0.386 / +0.367 / +0.406 V (LSB 6.09 / 5.78 / 6.39 mV at the pins),
-*   largest step 1.009 / 1.011 / 1.008 average steps, smallest 0.779 / 0.737 / 0.804 (DNL -0.22 /
-*   -0.26 / -0.20 LSB, monotonic); common mode 1.168 / 1.110 / 1.227 V; 43 / 35 / 53 uA (first cut
-*   25 / 20 / 30 uA: Rup and Rdn are lower now);
-*   k at the input 0.817 / 0.889 / 0.706;  span input-referred +-315.6 / +-325.9 / +-286.8 mV,
-*   step 4.97 / 5.13 / 4.52 mV average, 5.02 / 5.19 / 4.55 mV largest;
-*   zero (code 64, half an LSB, no mismatch) -1.4 / -1.5 / -1.4 mV.
-*   Error slicer's untrimmed offset under mismatch (16 copies at code 64, seed 1): 15.3 / 15.5 / 15.5
-*   mV rms, largest 26.6 / 26.7 / 27.1 mV (seed 2024 gave 11.4 / 11.7 / 11.4: 16 copies pin sigma to
-*   about +-20 %); with h0 at CTLE codes 13/13 (157.7 / 193.7 / 115.2 mV) the headroom
-*   (span - h0 - 4 sigma) / largest step is 19.3 / 13.6 / 24.1 codes (design review P1: >= 8).
-*   The register defaults are now 12/12 (13/13 over-equalised the pulse and moved the CDR's lock
-*   75 ps early: docs/notes/ctle-default-codes-h0.md); the thr bench's figures at 12/12 are those
-*   of the sign-off run, in the datasheet.
-*   The first try (a = 0.23) gave +-354.6 mV at ss, over the +-350 mV the architecture allows.
+* DAC's common mode has to sit with the slicer's input common mode (ctle2's output). The first cut's
+* 0.722*vdd and +-0.59 V gave k 0.53 to 2.3 over the interfaces' 1.1 to 1.45 V. A ratiometric common
+* mode of 0.65*vdd, a little under ctle2's, with the vdd-proportional swing gives about the flatness
+* of an exact follower (scratch runs with an ideal DAC: k at a common mode equal to the slicer's 0.93 /
+* 0.93 / 0.77 at tt / ss / ff, times vdd a ratio of 1.14 between corners; at 0.65*vdd 1.16), with no
+* port more (docs/notes/dac-thr-common-mode.md).
 * One resistor width throughout, so a, vd and the common mode are ratios and hold at every corner.
 * R = 100.5 kohm (l = 100 um, 995 ohm/um + 0.96 kohm of heads). Rup 30.2 k (l 29.4), Rdn 64.4 k
 * (l 63.8): Rp = Rup||Rdn = 20.6 k, a = Rp/(R + Rp) = 0.170, vd = 0.681*vdd, common mode
-* a*vdd/2 + (1 - a)*vd = 0.65*vdd. 2R is two R in series. a was 0.217 (the figures above) until the
-* junctions and the threshold pair's 2.8 um raised k to 1.18 at tt: the span read +-455.6 mV;
-* a = 0.150 gave +-254.8 / 270.1 / 251.5 mV at tt / ss / ff (k falls with the swing).
-* At 0.170 (thr bench, CTLE 12/12, tt / ss / ff): k 1.02 / 1.13 / 0.96, span +-309.1 / 324.0 / 305.1 mV,
-* step 4.87 / 5.10 / 4.80 mV, headroom 15.3 / 8.3 / 24.9 codes.
+* a*vdd/2 + (1 - a)*vd = 0.65*vdd. 2R is two R in series. At a = 0.217 the junctions and the
+* threshold pair's 2.8 um raised k to 1.18 at tt and the span to +-455.6 mV; a = 0.150 fell to
+* +-254.8 mV at tt (k falls with the swing).
+* k, span, step and headroom at tt / ss / ff: thr bench (schematic, CTLE codes 12/12), in the datasheet.
 .subckt dac_thr7 t6 t5 t4 t3 t2 t1 t0 outp outn vdd vss
 * bit 6 (MSB): tb6 = not t6 drives the outn ladder, tt6 = t6 the outp ladder.
 * Drivers n 1 / p 2: their ron (~2 kohm) is ~1 % of 2R and nearly equal high and low; minimum

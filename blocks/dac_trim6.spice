@@ -4,12 +4,14 @@
 * bend the levels). Each ladder's output (Thevenin R) is pulled by Rup to vdd and Rdn to vss:
 *   v(out) = a*vdd*code/64 + (1-a)*vd,   a = Rp/(R + Rp), Rp = Rup||Rdn, vd = vdd*Rdn/(Rup + Rdn)
 *   outp - outn = a*vdd*(2*code - 63)/64: code 32 gives +a*vdd/64 (half an LSB), higher code higher.
-* a = 0.050 and a common mode of 0.65*vdd, as dac_thr7's, so the threshold pair's gain k is the one
-* the error slicers have (k 0.82 / 0.89 / 0.71 at tt / ss / ff, dac_thr7's figures; design review
-* T2, V4). The span is set at the weakest k: +-88.6 mV at the DAC is +-62 mV input-referred at ff,
-* about 4 sigma of the untrimmed offset (about 15 mV), and the step 2.8 mV at the DAC is 2.0 to 2.5 mV
-* at the input (about 2.0 mV at tt in the offset bench: 30.8 mV untrimmed took the trim to code 47). The first cut (a = 0.075, common mode 0.722*vdd) gave about 4 mV steps and a k of
-* 0.53 to 2.3 over the input common mode.
+* a = 0.050 and a common mode of 0.65*vdd, as dac_thr7's, so the threshold pair works at the error
+* slicers' operating point (design review T2, V4). Its gain k there is 1.02 / 1.13 / 0.96 at tt / ss /
+* ff, the secant to dac_thr7's full scale (thr bench, schematic, CTLE codes 12/12): +-88.6 mV at the
+* DAC at tt is then +-89 mV or more input-referred at every corner, and the step 2.7 to 3.0 mV at the
+* DAC is 2.8 to 3.0 mV. No bench measures k over this DAC's own range. In the offset bench at ss
+* (schematic, two samples) the trims moved 4 to 10 codes for 7.4 to 22.9 mV of untrimmed offset, 1.8
+* to 2.3 mV a code, which would put the span at +-58 to +-72 mV. The first cut (a = 0.075, common
+* mode 0.722*vdd) gave about 4 mV steps and a k of 0.53 to 2.3 over the input common mode.
 * One resistor width throughout, so a, vd and the common mode are ratios and hold at every corner;
 * only the ladder's absolute value moves. R = 200 kohm (l = 200 um at ~995 ohm/um + 0.96 kohm of
 * heads), 2R two R in series (heads match exactly). Rup 16.0 k (l 15.1), Rdn 30.8 k (l 30.0):

@@ -1,4 +1,4 @@
-# Crossed corners: data left on the slicer pins in cal at ss, -40 C
+# ctle2's idle pair in the cold passed data to the slicer pins
 
 ## What was seen
 
@@ -9,11 +9,72 @@ and at the sign-off corners 0.09 to 0.27 mV.
 
 ## Cause
 
-Not yet found. In cal the input pair carries no tail current, and its sources are held at the
-outputs' common mode through 2 x 20 kohm. In the cold the thresholds rise and ctle1's output common
-mode moves, so the idle pair is probably not held off over ctle1's whole swing. The ss corner at
-125 C had shown the same path in a smaller form (docs/notes/ctle2-cal-pair-leak.md).
+The idle pair's gate-drain capacitance grows as the gate rises above its drain, and ctle1's full
+swing carries its gates there. We took the slicer_cm deck of that crossing (schematic) apart in
+scratch copies:
+
+- ctle1's outputs swing from 0.72 to 1.76 V, and ctle2's outputs sit at 1.19 V. The pair's drain
+  current stays under 2 nA, so the pair does not conduct. Its channel still half forms at the drain
+  end whenever the gate is well above the outputs.
+- Without the pair and its MIM neutraliser the pins read 0.016 mV. With the pair and no neutraliser
+  they read 69.0 mV, and with the pair's sources at vdd instead of the outputs' common mode, 19.40 mV.
+  The sources play no part, so the path is gate to drain.
+- One pair device with drain and source at 1.19 V (ss, -40 C, gate swept) has 6.0 fF from gate to
+  drain at a gate of 0.70 V, 6.4 fF at 1.36 V, 8.8 fF at 1.70 V and 10.0 fF at 1.76 V. The neutraliser
+  is 8.4 fF. The two devices together are about 4 fF short of the two MIMs near the crossing of
+  ctle1's edges, and the pins read about 5 mV for each fF. A MIM would have to follow the MOS
+  capacitance to 0.2 fF at every crossing to hold 1 mV.
+
+We did not separate why the other crossings read so much less with the same capacitances. ctle1's
+swing is about the same there (847 to 1006 mV peak differential in the runs after the fix), so the timing of its edges against
+the decision instants is the likely difference.
+
+A pfet across ctle2's inputs in cal was also tried. At 10 and 40 um it left 11.8 and 4.0 mV, because
+at ctle1's common mode in the cold it is a weak switch, and its junctions would load ctle1 in
+operation.
 
 ## Fix
 
-None yet (pending crossed_cal_leak_ss_cold). The sign-off corners meet the row.
+A cascode of the pair's size (nfet_01v8_lvt, 25 um, L 0.15) now sits between each pair device and its
+output, with its gate on calb. In cal the cascodes open, and 1 um pfets pull the pair's drains and
+sources to vdd. ctle1's swing then never lifts a gate past threshold, and the outputs no longer see
+the pair's gate-drain capacitance. The neutraliser and the 2 x 20 kohm common-mode sense, which held
+the sources at the outputs' common mode, are gone.
+
+| slicer_cm bench, schematic | data left (mV) | before (mV) | common-mode shift (mV) |
+|---|---|---|---|
+| tt | 0.0045 | 0.20 | 0.74 |
+| ss | 0.0094 | 0.27 | 1.00 |
+| ff | 0.0056 | 0.09 | 1.23 |
+| ss, 1.71 V, -40 C, passives high | 0.0511 | 19.45 | 0.12 |
+| ff, 1.71 V, 125 C, passives low | 0.0054 | 0.32 | 0.57 |
+| tt, passives high | 0.0048 | 0.32 | 0.24 |
+| tt, passives low | 0.0024 | 0.06 | 1.83 |
+| ss, 1.71 V, 125 C, passives low | 0.0026 | 0.09 | 4.26 |
+| ff, 1.89 V, -40 C, passives high | 0.0053 | 0.30 | 0.73 |
+
+The tt, ss and ff rows are `signoff sim ... slicer_cm --corner tt,ss,ff` and the crossings are
+`python3 -m comet.crossed --bench slicer_cm`, both of commit ec468e7. The "before" column is the
+datasheet (sign-off corners) and the crossed-corners run of 2026-12-21 09:50 (crossings).
+
+## What it costs in operation
+
+The cascode adds a pole at the pair's drain and takes about 0.3 V of drain-source voltage from the
+pair at ss, 125 C. The boost holds, and the upper -3 dB point falls by 7 to 9 %.
+
+| ctle bench, schematic, code 15 | tt | ss | ff |
+|---|---|---|---|
+| boost at 1 GHz over DC (dB) | 19.21 (18.98) | 19.17 (19.18) | 18.18 (17.83) |
+| DC gain (dB) | -16.58 (-16.53) | -16.10 (-15.74) | -17.20 (-17.33) |
+| peak (dB) at (GHz) | 3.86 at 2.38 (3.70 at 2.50) | 3.62 at 1.74 (4.14 at 1.93) | 3.03 at 3.05 (2.46 at 3.13) |
+| upper -3 dB point (GHz) | 6.13 (6.61) | 4.51 (4.95) | 7.98 (8.68) |
+| output common mode (V) | 1.263 (1.262) | 1.156 (1.154) | 1.364 (1.362) |
+| supply, both stages and references (mA) | 4.00 (4.01) | 3.43 (3.44) | 4.72 (4.73) |
+
+The figures in brackets come from the same bench on the tree before the change. At code 0 the boost
+reads 4.32 / 4.46 / 3.76 dB and the DC gain +2.56 / +1.94 / +2.28 dB at tt / ss / ff. The
+ctle_offset bench at ss (two samples, codes 12/12) reads 10.22 and 10.58 mV (3 sigma), against 11.26
+and 12.17 mV before.
+
+The main cursor at ss falls by about the DC gain's 0.37 dB. The lane, thr and model benches were not
+run on this tree.

@@ -26,3 +26,10 @@ voltage to drive a current. A weak pull-up to vdd (0.42 x 20 um) had moved the s
 | data left at the pins, sources at the common mode (mV) | 0.18 | 0.27 | 0.07 |
 
 The sense resistors load the outputs in operation too and cost 0.18 dB of DC gain (ctle bench, tt).
+
+## Afterwards
+
+At ss, 1.71 V, -40 C the neutraliser left 19.45 mV, because the pair's gate-drain capacitance grows
+as ctle1 lifts a gate over the outputs. The pair now reaches its outputs through cascodes that open
+in cal, with its drains and sources held at vdd, and the neutraliser and the sense resistors are gone
+(docs/notes/crossed-cal-leak-ss-cold.md).
