@@ -43,10 +43,11 @@ Xpb dp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.
 * swing (up to 1.76 V at ss, -40 C) cannot lift a gate past threshold. With the drains on the outputs
 * a gate 0.56 V over their common mode half-formed the channel, whose charge followed ctle1's edges
 * onto the slicer pins (19 mV at ss, -40 C), and no MIM neutraliser tracks that capacitance over the
-* corners (design note on ctle2's idle pair in the cold). Cascodes the pair's size: 0.79 V at their
-* sources at ss, 125 C leaves the pair 0.33 V.
-Xka outn calb dn vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-Xkb outp calb dp vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* corners (design note on ctle2's idle pair in the cold). Cascodes 40 um in 8 fingers: at the pair's
+* 25 um the pair kept 0.33 V at ss, 125 C and both stages lost 1.2 dB at 5 GHz, now 0.37 V and 0.7 dB
+* (the ctle bench's deck at ss, schematic, against the stage without cascodes).
+Xka outn calb dn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.8156 as=0.8156 pd=5.951 ps=5.951 m=8 mult=8
+Xkb outp calb dp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.8156 as=0.8156 pd=5.951 ps=5.951 m=8 mult=8
 Xwa dn calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwb dp calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xua sa calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
