@@ -9,7 +9,7 @@
 * one diode; two thirds of the tail current runs as 1/R, so the output common mode (slicer inputs,
 * 1.1 to 1.45 V in the block interfaces) holds over the corners.
 *
-* ctle bench (schematic), code 15, tt / ss / ff: boost 19.2 / 19.2 / 18.2 dB, -3 dB 6.1 / 4.5 / 8.0 GHz
+* ctle bench (schematic), code 15, tt / ss / ff: boost 19.3 / 19.3 / 18.2 dB, -3 dB 6.1 / 4.5 / 7.9 GHz
 .subckt ctle2 inp inn outp outn b3 b2 b1 b0 cal ibias vdd vss
 
 * --- bias: diode 55 um nfet_01v8 L 1 at about 150 uA (ibias + about 100 uA through 10.3 k)

@@ -9,8 +9,8 @@
 * ff, the secant to dac_thr7's full scale (thr bench, schematic, CTLE codes 12/12): +-88.6 mV at the
 * DAC at tt is then +-89 mV or more input-referred at every corner, and the step 2.7 to 3.0 mV at the
 * DAC is 2.8 to 3.0 mV. No bench measures k over this DAC's own range. In the offset bench at ss
-* (schematic, two samples) the trims moved 4 to 10 codes for 7.4 to 22.9 mV of untrimmed offset, 1.8
-* to 2.3 mV a code, which would put the span at +-58 to +-72 mV. The first cut (a = 0.075, common
+* (schematic, two samples) the trims moved 4 to 10 codes for 7.2 to 21.9 mV of untrimmed offset, 1.8
+* to 2.4 mV a code, which would put the span at +-57 to +-76 mV. The first cut (a = 0.075, common
 * mode 0.722*vdd) gave about 4 mV steps and a k of 0.53 to 2.3 over the input common mode.
 * One resistor width throughout, so a, vd and the common mode are ratios and hold at every corner;
 * only the ladder's absolute value moves. R = 200 kohm (l = 200 um at ~995 ohm/um + 0.96 kohm of

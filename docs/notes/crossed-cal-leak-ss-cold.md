@@ -22,12 +22,13 @@ scratch copies:
 - One pair device with drain and source at 1.19 V (ss, -40 C, gate swept) has 6.0 fF from gate to
   drain at a gate of 0.70 V, 6.4 fF at 1.36 V, 8.8 fF at 1.70 V and 10.0 fF at 1.76 V. The neutraliser
   is 8.4 fF. The two devices together are about 4 fF short of the two MIMs near the crossing of
-  ctle1's edges, and the pins read about 5 mV for each fF. A MIM would have to follow the MOS
+  ctle1's edges. The pins read about 5 mV for each fF of difference (69.0 mV for the two devices'
+  13 fF alone, 19.45 mV for the 4 fF left). A MIM would have to follow the MOS
   capacitance to 0.2 fF at every crossing to hold 1 mV.
 
 We did not separate why the other crossings read so much less with the same capacitances. ctle1's
-swing is about the same there (847 to 1006 mV peak differential in the runs after the fix), so the timing of its edges against
-the decision instants is the likely difference.
+swing is about the same there (845 to 1005 mV peak differential in the runs after the fix), so the
+timing of its edges against the decision instants is the likely difference.
 
 A pfet across ctle2's inputs in cal was also tried. At 10 and 40 um it left 11.8 and 4.0 mV, because
 at ctle1's common mode in the cold it is a weak switch, and its junctions would load ctle1 in
@@ -35,7 +36,7 @@ operation.
 
 ## Fix
 
-A cascode of the pair's size (nfet_01v8_lvt, 25 um, L 0.15) now sits between each pair device and its
+A cascode (nfet_01v8_lvt, 40 um in 8 fingers, L 0.15) now sits between each pair device and its
 output, with its gate on calb. In cal the cascodes open, and 1 um pfets pull the pair's drains and
 sources to vdd. ctle1's swing then never lifts a gate past threshold, and the outputs no longer see
 the pair's gate-drain capacitance. The neutraliser and the 2 x 20 kohm common-mode sense, which held
@@ -43,38 +44,47 @@ the sources at the outputs' common mode, are gone.
 
 | slicer_cm bench, schematic | data left (mV) | before (mV) | common-mode shift (mV) |
 |---|---|---|---|
-| tt | 0.0045 | 0.20 | 0.74 |
-| ss | 0.0094 | 0.27 | 1.00 |
-| ff | 0.0056 | 0.09 | 1.23 |
-| ss, 1.71 V, -40 C, passives high | 0.0511 | 19.45 | 0.12 |
-| ff, 1.71 V, 125 C, passives low | 0.0054 | 0.32 | 0.57 |
-| tt, passives high | 0.0048 | 0.32 | 0.24 |
-| tt, passives low | 0.0024 | 0.06 | 1.83 |
-| ss, 1.71 V, 125 C, passives low | 0.0026 | 0.09 | 4.26 |
-| ff, 1.89 V, -40 C, passives high | 0.0053 | 0.30 | 0.73 |
+| tt | 0.0050 | 0.20 | 1.26 |
+| ss | 0.0091 | 0.27 | 2.24 |
+| ff | 0.0046 | 0.09 | 1.43 |
+| ss, 1.71 V, -40 C, passives high | 0.0178 | 19.45 | 0.62 |
+| ff, 1.71 V, 125 C, passives low | 0.0046 | 0.32 | 1.33 |
+| tt, passives high | 0.0044 | 0.32 | 0.36 |
+| tt, passives low | 0.0021 | 0.06 | 2.28 |
+| ss, 1.71 V, 125 C, passives low | 0.0029 | 0.09 | 5.39 |
+| ff, 1.89 V, -40 C, passives high | 0.0081 | 0.30 | 0.42 |
 
 The tt, ss and ff rows are `signoff sim ... slicer_cm --corner tt,ss,ff` and the crossings are
-`python3 -m comet.crossed --bench slicer_cm`, both of commit ec468e7. The "before" column is the
-datasheet (sign-off corners) and the crossed-corners run of 2026-12-21 09:50 (crossings).
+`python3 -m comet.crossed --bench slicer_cm`, both of commit 21f0be6 (the crossings with the header
+line of ctle2 since committed, a comment). The "before" column is the datasheet (sign-off corners) and
+the crossed-corners run of 2026-12-21 09:50 (crossings). With the cascodes at the pair's 25 um (commit
+ec468e7) the crossings read 0.0024 to 0.051 mV.
 
 ## What it costs in operation
 
-The cascode adds a pole at the pair's drain and takes about 0.3 V of drain-source voltage from the
-pair at ss, 125 C. The boost holds, and the upper -3 dB point falls by 7 to 9 %.
+The cascode adds a pole at the pair's drain and takes drain-source voltage from the pair (0.37 V left
+at ss, 125 C). At the pair's own 25 um the cascodes left the pair 0.33 V, and the two stages lost
+1.2 dB at 5 GHz against the stage without them; at 40 um in 8 fingers they lose 0.7 dB (the ctle
+bench's deck at ss with probes on ctle1's output, schematic). The boost holds, and the upper -3 dB
+point falls by 7 to 9 %.
 
 | ctle bench, schematic, code 15 | tt | ss | ff |
 |---|---|---|---|
-| boost at 1 GHz over DC (dB) | 19.21 (18.98) | 19.17 (19.18) | 18.18 (17.83) |
-| DC gain (dB) | -16.58 (-16.53) | -16.10 (-15.74) | -17.20 (-17.33) |
-| peak (dB) at (GHz) | 3.86 at 2.38 (3.70 at 2.50) | 3.62 at 1.74 (4.14 at 1.93) | 3.03 at 3.05 (2.46 at 3.13) |
-| upper -3 dB point (GHz) | 6.13 (6.61) | 4.51 (4.95) | 7.98 (8.68) |
+| boost at 1 GHz over DC (dB) | 19.26 (18.98) | 19.30 (19.18) | 18.23 (17.83) |
+| DC gain (dB) | -16.45 (-16.53) | -15.81 (-15.74) | -17.14 (-17.33) |
+| peak (dB) at (GHz) | 4.00 at 2.35 (3.70 at 2.50) | 4.05 at 1.74 (4.14 at 1.93) | 3.09 at 3.00 (2.46 at 3.13) |
+| upper -3 dB point (GHz) | 6.11 (6.61) | 4.53 (4.95) | 7.92 (8.68) |
 | output common mode (V) | 1.263 (1.262) | 1.156 (1.154) | 1.364 (1.362) |
 | supply, both stages and references (mA) | 4.00 (4.01) | 3.43 (3.44) | 4.72 (4.73) |
 
-The figures in brackets come from the same bench on the tree before the change. At code 0 the boost
-reads 4.32 / 4.46 / 3.76 dB and the DC gain +2.56 / +1.94 / +2.28 dB at tt / ss / ff. The
-ctle_offset bench at ss (two samples, codes 12/12) reads 10.22 and 10.58 mV (3 sigma), against 11.26
-and 12.17 mV before.
+The figures in brackets come from the same bench on the tree before the change (commit efe4ccf). At
+code 0 the boost reads 4.34 / 4.51 / 3.77 dB and the DC gain +2.76 / +2.38 / +2.42 dB at tt / ss / ff
+(4.25 / 4.53 / 3.63 dB and +2.37 / +2.31 / +1.73 dB before).
 
-The main cursor at ss falls by about the DC gain's 0.37 dB. The lane, thr and model benches were not
-run on this tree.
+The offsets hold. At ss the ctle_offset bench (codes 12/12) reads 10.94 and 10.59 mV (3 sigma, two
+samples), against 11.26 and 12.17 mV before. The offset bench at ss leaves 0.90 and 0.89 mV at sample
+1 and 0.68 and 2.26 mV at sample 2 after the trims, against 0.13 and 1.49 mV, and 2.42 and 0.12 mV
+before. The new devices shift the kit's mismatch draws of every device after them in the netlist, so
+a sample before and after the change is not the same draw.
+
+The lane, thr and model benches were not run on this tree.
