@@ -87,4 +87,8 @@ samples), against 11.26 and 12.17 mV before. The offset bench at ss leaves 0.90 
 before. The new devices shift the kit's mismatch draws of every device after them in the netlist, so
 a sample before and after the change is not the same draw.
 
+At the six crossings (`python3 -m comet.crossed --bench ctle,ctle_offset`, commit 1fb66af) the boost
+reads 17.22 to 20.12 dB (17.23 to 19.83 dB in the crossed-corners run of 09:50) and ctle_offset 8.93
+to 12.97 mV at seed 1 (9.17 to 12.67 mV).
+
 The lane, thr and model benches were not run on this tree.
