@@ -10,11 +10,11 @@
 .include ../blocks/levels/slicer_err.spice
 * The lane's data path from ctle1 on: ctle1 -> ctle2 (register-default codes 12/12) into the four
 * slicers on one pair of pins (vsp vsn), data even and odd with dac_trim6, error even and odd with
-* dac_thr7, with rx_afe's and rx_lane's wire loads, clocked at 1 GHz (ck0 and ck180) with the
-* deserialisers' and divider's clock load. offset_cal runs in the deck through d_cosim
-* (benches/offset_cal_cosim.sv, built from the tree under test by benches/offset_cosim_build.sh). Its
-* cal steers ctle2, its trims drive the data slicers' DACs. The far end keeps sending PRBS7 at
-* ctle1's input through the whole search.
+* dac_thr7, with rx_afe's and rx_lane's wire loads, clocked at 1 GHz (ck0 and ck180) by clkbuf's
+* drivers, with the deserialisers' and divider's pins on the clocks and the slicer outputs.
+* offset_cal runs in the deck through d_cosim (benches/offset_cal_cosim.sv, built from the tree under
+* test by benches/offset_cosim_build.sh). Its cal steers ctle2, its trims drive the data slicers'
+* DACs. The far end keeps sending PRBS7 at ctle1's input through the whole search.
 * The rows judge the data slicers only, so the deck runs no zero-code search and bisects no error
 * slicer. The error slicers stay on the pins and clocked at their mid code (64) for their load and
 * kickback. Once the trims are final, the deck holds offset_cal in the first step of its zero-code
@@ -33,29 +33,17 @@
 vdd vdd 0 dc {vdd}
 
 * BENCH CONTROLS
-* data on/off, offset_cal's reset, go and hold
+* data on/off, offset_cal's reset, go and hold: static levels
 vkdat kdat 0 dc 0
 vkrst krst 0 dc 0
 vkgo kgo 0 dc 0
 vkhold khold 0 dc 0
 
-* CLOCKS
-* The lane's clock edges at tt (clkbuf into the same loads, slicer_cm deck: 47 to 70 ps from 20 to
-* 80 %) from a source with about clkbuf's driver resistance. clkbuf itself took a quarter of the run's
-* time. ck0 rises through vdd/2 at 0.25 ns in each period, ck180 at 0.75 ns.
-vck0 pk0 0 pulse(0 {vdd} 0.205n 90p 90p 410p 1n)
-vck180 pk180 0 pulse({vdd} 0 0.205n 90p 90p 410p 1n)
-rck0 pk0 ck0 150
-rck180 pk180 ck180 150
-xwck0 ck0 0 wire um=150
-xwck180 ck180 0 wire um=150
-* deser4 and clkdiv4 on each phase
-cck0 ck0 0 20f
-cck180 ck180 0 20f
-
 * DATA
-* PRBS7 (x^7 + x^6 + 1), 500 ps a bit, at ctle1's input, +-vdat/2 a side around the pad common mode.
-* Delayed 0.4 ns, so the transitions reach the pins about half-way between decisions.
+* PRBS7 (x^7 + x^6 + 1), 500 ps a bit, +-vdat/2 a side at ctle1's input around the lane's common
+* mode. The far end drives the channel's 50 ohm into rx_term's 50 ohm to its centre tap, so ctle1
+* sees 25 ohm a side. Delayed 0.4 ns, so the transitions reach the pins about half-way between
+* decisions.
 vpat pat 0 pwl(0.000n -1 0.500n -1 0.530n 1 1.500n 1 1.530n -1 2.000n -1 2.030n 1 4.000n 1
 + 4.030n -1 4.500n -1 4.530n 1 5.500n 1 5.530n -1 7.000n -1 7.030n 1 8.000n 1 8.030n -1 8.500n -1
 + 8.530n 1 9.000n 1 9.030n -1 10.000n -1 10.030n 1 10.500n 1 10.530n -1 11.000n -1 11.030n 1
@@ -71,10 +59,18 @@ vpat pat 0 pwl(0.000n -1 0.500n -1 0.530n 1 1.500n 1 1.530n -1 2.000n -1 2.030n 
 + 55.530n -1 57.000n -1 57.030n 1 57.500n 1 57.530n -1 58.500n -1 58.530n 1 59.000n 1 59.030n -1
 + 60.000n -1 60.030n 1 61.000n 1 61.030n -1 61.500n -1 61.530n 1 62.500n 1 62.530n -1 63.000n -1
 + 63.030n 1 63.500n 1 63.530n -1 64.000n -1) r=0.5n td=0.4n
-bip ip 0 v = {vcm_in} + v(kdat)*{vdat}/2*v(pat)
-bin in 0 v = {vcm_in} - v(kdat)*{vdat}/2*v(pat)
+* centre tap, a static level
+vcm cm 0 dc {vcm_in}
+* far end, channel and termination
+btp tp 0 v = {vcm_in} + v(kdat)*{vdat}*v(pat)
+btn tn 0 v = {vcm_in} - v(kdat)*{vdat}*v(pat)
+rtp tp ip 50
+rtn tn in 50
+rcp ip cm 50
+rcn in cm 50
 
 * CTLE
+* codes 12/12 and the bias references, static levels
 vhi hi 0 dc {vdd}
 ia vdd iba dc 50u
 ib vdd ibb dc 50u
@@ -105,6 +101,7 @@ adac [dcal ddone dtrm drail dta5 dta4 dta3 dta2 dta1 dta0 dtb5 dtb4 dtb3 dtb2 dt
 + kta0 ktb5 ktb4 ktb3 ktb2 ktb1 ktb0 kza6 kza5 kza4 kza3 kza2 kza1 kza0 kzb6 kzb5 kzb4 kzb3 kzb2 kzb1
 + kzb0] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
+* the logic's codes and cal as ideal levels
 bcal cal 0 v = v(vdd)*v(kcal)
 bta5 ta5 0 v = v(vdd)*v(kta5)
 bta4 ta4 0 v = v(vdd)*v(kta4)
@@ -138,11 +135,80 @@ xsde vsp vsn ck0 ta5 ta4 ta3 ta2 ta1 ta0 sde sdeb vdd 0 slicer_data
 xsdo vsp vsn ck180 tb5 tb4 tb3 tb2 tb1 tb0 sdo sdob vdd 0 slicer_data
 xsee vsp vsn ck0 za6 za5 za4 za3 za2 za1 za0 see seeb vdd 0 slicer_err
 xseo vsp vsn ck180 zb6 zb5 zb4 zb3 zb2 zb1 zb0 seo seob vdd 0 slicer_err
-* a deser4 input and wiring
-csde sde 0 5f
-csdo sdo 0 5f
-csee see 0 5f
-cseo seo 0 5f
+* each slicer to its deserialiser
+xwsde sde 0 wire um=20
+xwsdo sdo 0 wire um=20
+xwsee see 0 wire um=20
+xwseo seo 0 wire um=20
+
+* CLOCKS
+* These sections come after the blocks: the kit draws each device's mismatch in netlist order, so
+* the blocks keep the draws that they had before these devices were added, and a sample stays the
+* same part.
+* clkbuf's stages 2 and 3 and its drivers, the block's own devices, into the lane's clock loads. An
+* ideal pulse pair stands for the limiter and stage 1, which took a large share of the run's time
+* with clkbuf whole, so each corner still sets its own edges and the drivers' output resistance.
+* With the same loads, ck0 rises in 65 / 76 / 53 ps and falls in 43 / 55 / 33 ps at tt / ss / ff (20
+* to 80 %), against 70 / 79 / 60 and 42 / 54 / 31 ps from clkbuf itself (scratch deck, schematic;
+* design note "offset and slicer_cm benches: driven and loaded as in the lane"). ck0 rises through
+* vdd/2 at 0.25 ns in each period at tt, 0.28 ns at ss and 0.22 ns at ff, ck180 half a period later.
+.subckt clkbuf_driver bp bn ck0 ck180 vdd vss
+xs2pp cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xs2pn cp bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2np cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xs2nn cn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3pp dp cp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs3pn dp cp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs3np dn cn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs3nn dn cn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xx3ap dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx3an dn dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx3bp dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx3bn dp dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4pp ck0   dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs4pn ck0   dp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs4np ck180 dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs4nn ck180 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xx4ap ck180 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx4an ck180 ck0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xx4bp ck0 ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xx4bn ck0 ck180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends clkbuf_driver
+vstp bp 0 pulse({vdd} 0 15p 150p 150p 350p 1n)
+vstn bn 0 pulse(0 {vdd} 15p 150p 150p 350p 1n)
+xdrv bp bn ck0 ck180 vdd 0 clkbuf_driver
+xwck0 ck0 0 wire um=150
+xwck180 ck180 0 wire um=150
+
+* DESERIALISER AND DIVIDER PINS
+* A deserialiser's ck pin drives one 3x inverter, whose output carries the shift register's gates
+* and the next inverter; its d pin is the first flip-flop's master transmission gate, open while ck
+* is high, when the slicer's output moves, and held open here. The divider's pins each drive one
+* inverter. What lies behind these devices reaches the pins only through them, so it is a capacitor
+* here: about 1.8 fF a um of gate, with the drains.
+.subckt deserialiser_pins d ck vdd vss
+xcbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+xcbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xtmn d vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtmp d vss m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ckb: 16 shift-register gates, 7 to 8 um, and a 3x inverter; m: the master inverter and keeper
+cckb ckb vss 20f
+cm m vss 4f
+.ends deserialiser_pins
+.subckt divider_pin a y vdd vss wn=1.26 wp=2.52
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends divider_pin
+xpde sde ck0 vdd 0 deserialiser_pins
+xpee see ck0 vdd 0 deserialiser_pins
+xpdo sdo ck180 vdd 0 deserialiser_pins
+xpeo seo ck180 vdd 0 deserialiser_pins
+xpv0 ck0 dv0b vdd 0 divider_pin
+xpv1 ck180 dv1b vdd 0 divider_pin wn=0.84 wp=1.68
+* c0b: three flip-flops' 5.0 um and a 3x inverter; c1b: one flip-flop's 1.7 um and a 2x inverter
+cdv0 dv0b 0 18f
+cdv1 dv1b 0 10f
+
 .save v(vdd) v(vsp) v(vsn) v(sde) v(sdo) v(kcal) v(ktrm)
 .save v(kta5) v(kta4) v(kta3) v(kta2) v(kta1) v(kta0) v(ktb5) v(ktb4) v(ktb3) v(ktb2) v(ktb1) v(ktb0)
 .save v(kza6) v(kza5) v(kza4) v(kza3) v(kza2) v(kza1) v(kza0)
