@@ -99,19 +99,32 @@ User and system CPU of each ngspice run on a machine shared with other work (loa
 | run | before | after | after / before |
 |---|---|---|---|
 | offset, tt, sample 1 | 285.2 s | 439.4 s | 1.54 |
-| offset, ss, sample 1 | SSOLD | SSNEW | SSRATIO |
+| offset, tt, sample 1, again | 221.2 s | 298.5 s | 1.35 |
+| offset, ss, sample 1 | 213.4 s | 238.8 s | 1.12 |
 | offset, ff, sample 1 | 261.6 s | 405.8 s | 1.55 |
 | slicer_cm, tt | 52.8 s | 67.8 s | 1.28 |
 | slicer_cm, ss (before: with the new data source) | 42.6 s | 65.5 s | 1.54 |
 | slicer_cm, ff | 76.8 s | 123.4 s | 1.61 |
 
-`signoff sim` of the offset bench at ss with two samples took 1150 CPU-s before and 811 after, at
-different times and loads, so that pair says nothing about the change. On the quieter machine of
+The two tt pairs read 1.54 and 1.35 for the same decks, which is the scatter of side-by-side runs
+here. `signoff sim` of the offset bench at ss with two samples took 1150 CPU-s before and 811 after,
+at different times and loads, so that pair says nothing about the change. On the quieter machine of
 the earlier figures the offset bench was 150 to 180 CPU-s a run (about 40 CPU-minutes for its 15
-runs); at 1.55 times it is about 60 CPU-minutes, against its share of 35. slicer_cm goes from about
-1.5 to about 2.2 CPU-minutes.
+runs); at about 1.4 times it is about 55 CPU-minutes, against its share of 35. slicer_cm goes from
+about 1.5 to about 2.2 CPU-minutes.
 
-PHASES
+By phase, from ngspice's own CPU count at the end of each (sample 1, the second tt pair and the ss
+pair, scratch copies of the runs' decks with the count added):
+
+| phase | tt, before / after | ss, before / after |
+|---|---|---|
+| lead-in, 40 ns | 21.3 / 29.3 s | 20.5 / 26.5 s |
+| untrimmed bisections | 23.0 / 25.1 s | 15.7 / 23.1 s |
+| trim search and the wait after it | 154.9 / 222.4 s | 162.5 / 169.9 s |
+| residual bisections | 21.8 / 21.5 s | 14.6 / 19.4 s |
+
+At tt the extra is in the search, where data and both clocks run together; at ss the search cost
+little more, and the bisections most of it.
 
 Over a 60 ns window of the trim search at tt (data on, offset_cal searching, scratch copies of the
 run's deck), the solver's own counts split the extra work:
