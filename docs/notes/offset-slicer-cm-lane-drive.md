@@ -141,6 +141,12 @@ The clock copy adds about 14 % of the iterations and most of the rejected steps,
 the data source changed the time points by 0.5 %. Feeding the drivers alone from the pulse cost more,
 not less: the ideal edge then lands on the large drivers and the steps around it are rejected.
 
+The pulse's edge into the copy moves the work a little. Over the same window, 60 and 30 ps (0 to
+100 %) took 32,201 and 32,905 transient iterations against 29,901 at the deck's 150 ps, and 250 and
+350 ps took 28,850 and 27,944, about 2 and 5 % fewer once the later start of their clocks (a period,
+about 2 % of the window) is allowed for. The deck keeps 150 ps, at which ck0's edges were checked
+against clkbuf and every figure above was run.
+
 Not tried: starting the DACs at offset_cal's reset codes in the operating point, so that the 40 ns
 lead-in could shrink (about 5 % of the transient), and bisecting over +-75 mV in 10 steps, which
 tries the same points as 11 over +-150 mV while an offset stays inside 75 mV (8 ns). Neither reaches
