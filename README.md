@@ -151,7 +151,7 @@ The planted faults, each a patch applied to a copy that says it is a deliberate 
 
 | fault | slip | caught by |
 |---|---|---|
-| ctle2_load_long | ctle2's loads typed l = 195 instead of 19.5 | ctle_boost, 7.89 dB at ss against 12 |
+| ctle2_load_long | ctle2's loads typed l = 195 instead of 19.5 | ctle_boost, 9.01 dB at ss against 12 |
 | pi_unit_q_swapped | one interpolator unit's Q pair crossed | clock_table_monotonic (model bench at ss), about -11 ps against 0 |
 | cdr_pd_sign | the phase detector's sign flipped | the logic bench's CDR-lock test |
 | pi_decode_no_reset | pi_decode's output registers out of the reset | the logic top's reset test |

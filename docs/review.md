@@ -53,6 +53,6 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | V4 neither proposed way of zeroing the differential for the trim works as stated | each ctle2 tail feeds its own side's dummy through its own switch, so each side's output current is its tail's whatever the dummies' mismatch; the tails and loads were made four times larger in area, so their mismatch learnt in cal is small | offset bench with ctle2 and its mismatch in the loop (offset_design, 6 mV) | run |
 | V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11, X2), offset_cal deciding on fewer words while far from balance | CI timed on clean clones (README, "Run cost") | met: 119.1 CPU-minutes on eight cores (clean clone of 89f60ae) |
 | V6 a constant-envelope interpolator is impossible with these cells | the envelope still dips; the limiting stage ahead of clkbuf keeps the dip from becoming phase | pi bench `ck_delay_spread_ps` (row clkbuf_delay_spread, at most 5 ps) | run |
-| W8 the planted CTLE fault was no longer caught | ctle1_cs_open retired (X4); the circuit fault is now ctle2_load_long, ctle2's two loads typed l = 195 instead of 19.5, a slip in a value that the row catches with the CTLE unchanged | sign-off faults check: ctle2_load_long fails ctle_boost at 7.89 dB against 12 at ss (the clean chain reads 19.18 dB), shown first on a copy with `signoff sim` of the ctle bench; docs/notes/fault-ctle1-cs-open-uncaught.md | run (faults check of every CI run) |
+| W8 the planted CTLE fault was no longer caught | ctle1_cs_open retired (X4); the circuit fault is now ctle2_load_long, ctle2's two loads typed l = 195 instead of 19.5, a slip in a value that the row catches with the CTLE unchanged | sign-off faults check: ctle2_load_long fails ctle_boost at 9.01 dB against 12 at ss on the ctle2 with cascodes (the clean chain reads 19.20 dB, b9de420), shown on a copy with `signoff sim` of the ctle bench (7.89 dB against 19.18 on the ctle2 before, when the fault was adopted); docs/notes/fault-ctle1-cs-open-uncaught.md | run (faults check of every CI run) |
 | X2 the CI budget did not add up | each bench's share and its measured cost stand beside it in signoff/comet_rx.toml; offset_cal decides on one word a step at its high bits (docs/notes/offset-cal-short-steps.md); leaner decks for the offset, pi, thr, lane and model benches; one Icarus build a top in the logic bench; the flow's repair effort | CI on clean clones, timed on eight and on two cores (README, "Run cost") | eight cores: 119.1 CPU-minutes, 21.9 minutes (clean clone of 89f60ae); two cores: CI2_ROW; the offset bench stays over its share (pending offset_share) |
 | X4 no single slip in the CTLE's degeneration can fail ctle_boost | no degeneration slip is planted: ctle1_cs_open is retired with its figures (12.21 dB with ctle1's Cs open, 15.6 dB with ctle2's, 14.0 dB with a switch on the wrong polarity) and ctle2_load_long takes its place; the layout fault frontend_term_via1 (no via1 under the pads' routes onto rx_term's legs) completes the four kinds | faults checks of signoff/comet_rx.toml (ctle2_load_long, pi_unit_q_swapped, cdr_pd_sign, pi_decode_no_reset, offset_cal_majority_logic) and signoff/frontend.toml (frontend_term_via1 fails LVS) | run (every CI run) |
