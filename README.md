@@ -125,10 +125,16 @@ CI (`.ci/run`) runs both sign-off configurations side by side. The architecture 
 CPU-minutes of the 200 that CI may take, so that a two-core machine ends inside CI's 120 minutes.
 Each bench's share and its measured cost stand beside it in `signoff/comet_rx.toml`.
 
-| run of `.ci/run` (clean clone of 89f60ae, empty HOME) | wall | CPU (user + system) |
-|---|---|---|
-| eight cores | 21.9 min | 119.1 CPU-minutes |
-| two cores (`taskset -c 0,1`) | CI2_WALL | CI2_CPU |
+| run of `.ci/run` (clean clone, empty HOME) | machine | wall | CPU (user + system) |
+|---|---|---|---|
+| 89f60ae, eight cores | first | 21.9 min | 119.1 CPU-minutes |
+| efe4ccf, two cores (`taskset -c 0,1`) | second | 110.7 min | 217.2 CPU-minutes |
+
+Both runs exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS, and efe4ccf differs from
+89f60ae only in its documents. The second machine takes about 1.8 times the CPU-seconds for the same
+decks (an offset run 5 to 10 CPU-minutes against 2.5 to 3 on the first), so there CI is over its 200
+CPU-minutes and the two-core run just over the 110 minutes that the plan aims for, inside CI's 120.
+The offset bench holds the most (pending ci_cost, offset_share).
 
 | bench | share | measured, CPU-minutes |
 |---|---|---|

@@ -44,15 +44,15 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | T8 the CTLE codes are not adapted by the logic | not built | | pending review_trained_lane |
 | T9 the reset test passed an output that is X through reset | every output port of comet_rx_logic checked for X and Z at every ck250 edge from the assertion of reset until 100 ck125 cycles after release | logic bench `comet_rx_logic.top_reset_defaults_and_registers`; planted fault pi_decode_no_reset (pi_decode's sign and unit registers without reset) fails it in every CI run | met |
 | T10 a stale parameter set can pass its digest | not built | | pending review_trained_lane |
-| T11 CI over its budget, and too slow for two cores | the benches made cheaper with the same figures: pi and thr's offset deck at a 10 ps largest step, esd ending at 40 ns, ctle_offset's figures outside its big plot, the offset deck at trtol 1 ending after the trims, the lane decks' equal fingers joined and 0 ppm training alone, the DAC deck solving the data path once, the flow's density, routing and four threads, bringup_seq's comparisons, jitter tolerance at two frequencies in CI | CI timed on clean clones on eight and on two cores (README, "Run cost") | met: 119.1 CPU-minutes and 21.9 minutes on eight cores (clean clone of 89f60ae); two cores CI2_ROW |
+| T11 CI over its budget, and too slow for two cores | the benches made cheaper with the same figures: pi and thr's offset deck at a 10 ps largest step, esd ending at 40 ns, ctle_offset's figures outside its big plot, the offset deck at trtol 1 ending after the trims, the lane decks' equal fingers joined and 0 ppm training alone, the DAC deck solving the data path once, the flow's density, routing and four threads, bringup_seq's comparisons, jitter tolerance at two frequencies in CI | CI timed on clean clones on eight and on two cores (README, "Run cost") | met on the first machine: 119.1 CPU-minutes and 21.9 minutes on eight cores (clean clone of 89f60ae); on the second, 1.8 times slower a CPU-second, 217.2 CPU-minutes and 110.7 minutes on two cores (clean clone of efe4ccf): pending ci_cost |
 | T12 the second lane's package is not modelled | not built | | pending review_trained_lane |
 | T13 training_repeat blamed the environment | each training run builds from copies of rtl/ and its parameter set in its own folder and records their sha256 digests beside its codes | four runs of one tree in four folders gave the same codes, phases and digests (docs/notes/training-repeat.md); the earlier differences came from different RTL and parameter files | met |
 | V1 after READY any loss on mission traffic still ended in FAULT | once READY has been reached, a relock goes from ACQUIRE straight back to READY on cdr_mm's lock unless prbs_mon is set | logic bench: a 2 us channel drop on scrambled data relocks straight to READY (one relock, no TRACK, no data error after) at the tt and ss models; `tb/test_bringup_seq.py` sequencer_lock_lost_relocks_then_faults | met |
 | V2 a vote scaled by the word's sum costs dither and latency | sign-sign kept; jitter tolerance measured again with READY holding | `make jtol` at tt: 0.312 / 0.188 / 0.141 / 0.125 / 0.117 / 0.125 UI at 0.1 / 0.25 / 1 / 2.5 / 10 / 20 MHz | partly met: 100 and 250 kHz under their floors (jtol_floors) |
 | V3 one detector bias cannot centre the lock point at every CTLE code pair | a detector bias beside the CTLE codes (CTLE[12:8], quarters of a word sum), trained for 12/12 at -1/2 | settled phase less best-eye phase at the models: -8.3 / +4.6 / -8.3 ps at tt / ss / ff in the training scan (docs/notes/cdr-centre-bias.md); project row cdr_centre (+-20 ps) on the model bench, met in the CI run of 589267a (-7.9 / +5.5 / -6.9 ps) | not met: one bias cannot centre the lane as built at all three corners either (docs/notes/cdr-centre-bias.md, pending comet_rx:spec:cdr_centre); other code pairs need their own value (T8 not built) |
 | V4 neither proposed way of zeroing the differential for the trim works as stated | each ctle2 tail feeds its own side's dummy through its own switch, so each side's output current is its tail's whatever the dummies' mismatch; the tails and loads were made four times larger in area, so their mismatch learnt in cal is small | offset bench with ctle2 and its mismatch in the loop (offset_design, 6 mV) | run |
-| V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11, X2), offset_cal deciding on fewer words while far from balance | CI timed on clean clones (README, "Run cost") | met: 119.1 CPU-minutes on eight cores (clean clone of 89f60ae) |
+| V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11, X2), offset_cal deciding on fewer words while far from balance | CI timed on clean clones (README, "Run cost") | met on the first machine: 119.1 CPU-minutes on eight cores (clean clone of 89f60ae); 217.2 on the second (pending ci_cost) |
 | V6 a constant-envelope interpolator is impossible with these cells | the envelope still dips; the limiting stage ahead of clkbuf keeps the dip from becoming phase | pi bench `ck_delay_spread_ps` (row clkbuf_delay_spread, at most 5 ps) | run |
 | W8 the planted CTLE fault was no longer caught | ctle1_cs_open retired (X4); the circuit fault is now ctle2_load_long, ctle2's two loads typed l = 195 instead of 19.5, a slip in a value that the row catches with the CTLE unchanged | sign-off faults check: ctle2_load_long fails ctle_boost at 9.01 dB against 12 at ss on the ctle2 with cascodes (the clean chain reads 19.20 dB, b9de420), shown on a copy with `signoff sim` of the ctle bench (7.89 dB against 19.18 on the ctle2 before, when the fault was adopted); docs/notes/fault-ctle1-cs-open-uncaught.md | run (faults check of every CI run) |
-| X2 the CI budget did not add up | each bench's share and its measured cost stand beside it in signoff/comet_rx.toml; offset_cal decides on one word a step at its high bits (docs/notes/offset-cal-short-steps.md); leaner decks for the offset, pi, thr, lane and model benches; one Icarus build a top in the logic bench; the flow's repair effort | CI on clean clones, timed on eight and on two cores (README, "Run cost") | eight cores: 119.1 CPU-minutes, 21.9 minutes (clean clone of 89f60ae); two cores: CI2_ROW; the offset bench stays over its share (pending offset_share) |
+| X2 the CI budget did not add up | each bench's share and its measured cost stand beside it in signoff/comet_rx.toml; offset_cal decides on one word a step at its high bits (docs/notes/offset-cal-short-steps.md); leaner decks for the offset, pi, thr, lane and model benches; one Icarus build a top in the logic bench; the flow's repair effort | CI on clean clones, timed on eight and on two cores (README, "Run cost") | first machine, eight cores: 119.1 CPU-minutes, 21.9 minutes (clean clone of 89f60ae); second machine, two cores: 217.2 CPU-minutes, 110.7 minutes (clean clone of efe4ccf); the offset bench stays over its share (pending ci_cost, offset_share) |
 | X4 no single slip in the CTLE's degeneration can fail ctle_boost | no degeneration slip is planted: ctle1_cs_open is retired with its figures (12.21 dB with ctle1's Cs open, 15.6 dB with ctle2's, 14.0 dB with a switch on the wrong polarity) and ctle2_load_long takes its place; the layout fault frontend_term_via1 (no via1 under the pads' routes onto rx_term's legs) completes the four kinds | faults checks of signoff/comet_rx.toml (ctle2_load_long, pi_unit_q_swapped, cdr_pd_sign, pi_decode_no_reset, offset_cal_majority_logic) and signoff/frontend.toml (frontend_term_via1 fails LVS) | run (every CI run) |
