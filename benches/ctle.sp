@@ -39,9 +39,9 @@ xwm1n15 m1n15 0 wire um=30
 xwop15 op15 0 wire um=100
 xwon15 on15 0 wire um=100
 * static clock levels into the drive copy: ck0 high, ck180 low
-vcp15 cp15 0 dc {vdd}
-vcn15 cn15 0 dc 0
-xck15 cp15 cn15 ck0_15 ck180_15 vl15 0 cknets
+vbp15 bp15 0 dc 0
+vbn15 bn15 0 dc {vdd}
+xck15 bp15 bn15 ck0_15 ck180_15 vl15 0 cknets
 xsde15 op15 on15 ck0_15 hi15 lo15 lo15 lo15 lo15 lo15 sde15 sdeb15 vl15 0 slicer_data
 xsdo15 op15 on15 ck180_15 hi15 lo15 lo15 lo15 lo15 lo15 sdo15 sdob15 vl15 0 slicer_data
 xsee15 op15 on15 ck0_15 hi15 lo15 lo15 lo15 lo15 lo15 lo15 see15 seeb15 vl15 0 slicer_err
@@ -68,9 +68,9 @@ xwm1n0 m1n0 0 wire um=30
 xwop0 op0 0 wire um=100
 xwon0 on0 0 wire um=100
 * static clock levels into the drive copy: ck0 high, ck180 low
-vcp0 cp0 0 dc {vdd}
-vcn0 cn0 0 dc 0
-xck0 cp0 cn0 ck0_0 ck180_0 vl0 0 cknets
+vbp0 bp0 0 dc 0
+vbn0 bn0 0 dc {vdd}
+xck0 bp0 bn0 ck0_0 ck180_0 vl0 0 cknets
 xsde0 op0 on0 ck0_0 hi0 lo0 lo0 lo0 lo0 lo0 sde0 sdeb0 vl0 0 slicer_data
 xsdo0 op0 on0 ck180_0 hi0 lo0 lo0 lo0 lo0 lo0 sdo0 sdob0 vl0 0 slicer_data
 xsee0 op0 on0 ck0_0 hi0 lo0 lo0 lo0 lo0 lo0 lo0 see0 seeb0 vl0 0 slicer_err

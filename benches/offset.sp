@@ -8,6 +8,7 @@
 .include ../blocks/levels/wire.spice
 .include ../blocks/levels/slicer_data.spice
 .include ../blocks/levels/slicer_err.spice
+.include lane_clocks.spice
 * The lane's data path from ctle1 on: ctle1 -> ctle2 (register-default codes 12/12) into the four
 * slicers on one pair of pins (vsp vsn), data even and odd with dac_trim6, error even and odd with
 * dac_thr7, with rx_afe's and rx_lane's wire loads, clocked at 1 GHz (ck0 and ck180) by clkbuf's
@@ -145,69 +146,18 @@ xwseo seo 0 wire um=20
 * These sections come after the blocks: the kit draws each device's mismatch in netlist order, so
 * the blocks keep the draws that they had before these devices were added, and a sample stays the
 * same part.
-* clkbuf's stages 2 and 3 and its drivers, the block's own devices, into the lane's clock loads. An
-* ideal pulse pair stands for the limiter and stage 1, which took a large share of the run's time
-* with clkbuf whole, so each corner still sets its own edges and the drivers' output resistance.
-* With the same loads, ck0 rises in 65 / 76 / 53 ps and falls in 43 / 55 / 33 ps at tt / ss / ff (20
-* to 80 %), against 70 / 79 / 60 and 42 / 54 / 31 ps from clkbuf itself (scratch deck, schematic;
-* design note "offset and slicer_cm benches: driven and loaded as in the lane"). ck0 rises through
-* vdd/2 at 0.25 ns in each period at tt, 0.28 ns at ss and 0.22 ns at ff, ck180 half a period later.
-.subckt clkbuf_driver bp bn ck0 ck180 vdd vss
-xs2pp cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xs2pn cp bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2np cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xs2nn cn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3pp dp cp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs3pn dp cp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xs3np dn cn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs3nn dn cn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xx3ap dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xx3an dn dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xx3bp dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xx3bn dp dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4pp ck0   dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs4pn ck0   dp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs4np ck180 dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs4nn ck180 dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xx4ap ck180 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xx4an ck180 ck0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xx4bp ck0 ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xx4bn ck0 ck180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends clkbuf_driver
+* The lane's clock nets (benches/lane_clocks.spice) from an ideal edge pair in place of clkbuf's
+* limiter and stage 1. ck0 rises through vdd/2 at 0.25 ns in each period at tt, 0.28 ns at ss and
+* 0.22 ns at ff, ck180 half a period later.
 vstp bp 0 pulse({vdd} 0 15p 150p 150p 350p 1n)
 vstn bn 0 pulse(0 {vdd} 15p 150p 150p 350p 1n)
-xdrv bp bn ck0 ck180 vdd 0 clkbuf_driver
-xwck0 ck0 0 wire um=150
-xwck180 ck180 0 wire um=150
+xck bp bn ck0 ck180 vdd 0 cknets
 
-* DESERIALISER AND DIVIDER PINS
-* A deserialiser's ck pin drives one 3x inverter, whose output carries the shift register's gates
-* and the next inverter; its d pin is the first flip-flop's master transmission gate, open while ck
-* is high, when the slicer's output moves, and held open here. The divider's pins each drive one
-* inverter. What lies behind these devices reaches the pins only through them, so it is a capacitor
-* here: about 1.8 fF a um of gate, with the drains.
-.subckt deserialiser_pins d ck vdd vss
-xcbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-xcbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-xtmn d vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtmp d vss m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ckb: 16 shift-register gates, 7 to 8 um, and a 3x inverter; m: the master inverter and keeper
-cckb ckb vss 20f
-cm m vss 4f
-.ends deserialiser_pins
-.subckt divider_pin a y vdd vss wn=1.26 wp=2.52
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends divider_pin
-xpde sde ck0 vdd 0 deserialiser_pins
-xpee see ck0 vdd 0 deserialiser_pins
-xpdo sdo ck180 vdd 0 deserialiser_pins
-xpeo seo ck180 vdd 0 deserialiser_pins
-xpv0 ck0 dv0b vdd 0 divider_pin
-xpv1 ck180 dv1b vdd 0 divider_pin wn=0.84 wp=1.68
-* c0b: three flip-flops' 5.0 um and a 3x inverter; c1b: one flip-flop's 1.7 um and a 2x inverter
-cdv0 dv0b 0 18f
-cdv1 dv1b 0 10f
+* DESERIALISER DATA PINS
+xpde sde vdd 0 dpin
+xpee see vdd 0 dpin
+xpdo sdo vdd 0 dpin
+xpeo seo vdd 0 dpin
 
 .save v(vdd) v(vsp) v(vsn) v(sde) v(sdo) v(kcal) v(ktrm)
 .save v(kta5) v(kta4) v(kta3) v(kta2) v(kta1) v(kta0) v(ktb5) v(ktb4) v(ktb3) v(ktb2) v(ktb1) v(ktb0)

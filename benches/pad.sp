@@ -52,9 +52,9 @@ xwm1n m1n 0 wire um=30
 xwo2p o2p 0 wire um=100
 xwo2n o2n 0 wire um=100
 * static clock levels into the drive copy: ck0 high, ck180 low
-vckp cp 0 dc {vdd}
-vckn cn 0 dc 0
-xck cp cn ck0 ck180 vdd 0 cknets
+vckp bp 0 dc 0
+vckn bn 0 dc {vdd}
+xck bp bn ck0 ck180 vdd 0 cknets
 xsde o2p o2n ck0 hi lo lo lo lo lo sde sdeb vdd 0 slicer_data
 xsdo o2p o2n ck180 hi lo lo lo lo lo sdo sdob vdd 0 slicer_data
 xsee o2p o2n ck0 hi lo lo lo lo lo lo see seeb vdd 0 slicer_err
@@ -84,9 +84,9 @@ xwbo2n bo2n 0 wire um=100
 * static codes
 vbhi bhi 0 dc {vdd}
 * static clock levels into the drive copy: ck0 high, ck180 low
-vckpb cpb 0 dc {vdd}
-vcknb cnb 0 dc 0
-xckb cpb cnb ck0b ck180b vdb 0 cknets
+vckpb bpb 0 dc 0
+vcknb bnb 0 dc {vdd}
+xckb bpb bnb ck0b ck180b vdb 0 cknets
 xsdeb bo2p bo2n ck0b bhi 0 0 0 0 0 sdeb sdebb vdb 0 slicer_data
 xsdob bo2p bo2n ck180b bhi 0 0 0 0 0 sdob sdobb vdb 0 slicer_data
 xseeb bo2p bo2n ck0b bhi 0 0 0 0 0 0 seeb seebb vdb 0 slicer_err
@@ -135,9 +135,9 @@ xwco2n co2n 0 wire um=100
 * static codes
 vchi chi 0 dc {vdd}
 * static clock levels into the drive copy: ck0 high, ck180 low
-vckpc cpc 0 dc {vdd}
-vcknc cnc 0 dc 0
-xckc cpc cnc ck0c ck180c vdc 0 cknets
+vckpc bpc 0 dc 0
+vcknc bnc 0 dc {vdd}
+xckc bpc bnc ck0c ck180c vdc 0 cknets
 xsdec co2p co2n ck0c chi 0 0 0 0 0 sdec sdebc vdc 0 slicer_data
 xsdoc co2p co2n ck180c chi 0 0 0 0 0 sdoc sdobc vdc 0 slicer_data
 xseec co2p co2n ck0c chi 0 0 0 0 0 0 seec seebc vdc 0 slicer_err

@@ -63,7 +63,7 @@ BLOCKS = ["frontend", "ctle1", "ctle2", "pi", "clkbuf", "sa_latch", "dac_trim6",
           "clkdiv4"]
 FRONTEND_LEAVES = ["esd_clamp", "rail_clamp", "rx_term"]
 EXTRACTED = {"frontend": ROOT / "build" / "extracted" / "frontend.spice"}   # signoff extract's output
-LANE_CLOCKS = ROOT / "benches" / "lane_clocks.spice"  # clkbuf's drivers and the lane's clock pins
+LANE_CLOCKS = ROOT / "benches" / "lane_clocks.spice"  # clkbuf from stage 2 on, the lane's clock nets
 LEVELS = ["wire", "frontend", "slicer_data", "slicer_err", "rx_afe", "rx_lane"]
 
 # Bench timing (counts, not seconds)
@@ -79,6 +79,8 @@ CLK_PERIODS_PER_CODE = 3  # clock-path table (the anchor): periods a code, the l
 R2_CODES = 6              # the model's vote-against-code curve: the settled code +-6
 R2_WORDS = 250            # ck250 words of the model a code for that curve
 TMAX = 20e-12             # largest transient step; edges take smaller ones by truncation error
+CLOCK_NETS_DELAY = 0.14e-9  # clock_nets' ideal mid-edge to ck0's vdd/2 crossing: 0.13 / 0.17 / 0.11 ns
+                            # at tt / ss / ff with the lane's loads
 
 
 class LaneError(RuntimeError):
@@ -373,45 +375,77 @@ def tx_source(bits, t0, idle_after=None):
 # step 1: decision instant of the slicer against its clock
 
 def aperture(su):
-    """Delay from the slicer clock's vdd/2 crossing to the instant whose input decides."""
+    """Delay from the slicer clock's vdd/2 crossing to the instant whose input decides.
+
+    The slicer under test is a data slicer on ck0 of the lane's clock nets, with the latches of the
+    lane's other three slicers as the clock's loads. Those sit on a pair of their own, 100 mV apart,
+    so their kickback stays off the input under test and they decide quickly, and their thresholds
+    come from the DACs' common mode through the DACs' output resistance (about 10 kohm). Each data
+    step is placed against ck0's expected crossing, and each decision is then taken against ck0's
+    simulated one."""
     cm, amp = 1.25, 0.05
     offsets = np.arange(-80e-12, 81e-12, 4e-12)
     t_first = 2e-9
     pts = [(0.0, -amp)]
     edges = []
     for i, off in enumerate(offsets):
-        te = t_first + i * TCK                       # clock rising edge (vdd/2) of cycle i
+        te = t_first + i * TCK                       # expected ck0 rising edge (vdd/2) of cycle i
         edges.append(te)
         ts = te + off                                 # data steps up here ...
         pts += [(ts - 1e-12, -amp), (ts, amp), (te + 0.45e-9, amp), (te + 0.46e-9, -amp)]
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
     tstop = t_first + len(offsets) * TCK
+    loads = "".join(f"Rt{s}p tr t{s}p 10k\nRt{s}n tr t{s}n 10k\n"
+                    f"X{s} lip lin t{s}p t{s}n {ck} {s} {s}b vdd 0 sa_latch\n"
+                    for s, ck in (("see", "ck0"), ("sdo", "ck180"), ("seo", "ck180")))
     body = (supplies(su.vdd) +
             f"Vd d 0 PWL({pwl})\nBip sp 0 V={cm}+v(d)/2\nBin sn 0 V={cm}-v(d)/2\n"
             f"Rp sp inp {R_CTLE2}\nRn sn inn {R_CTLE2}\n"
-            # clock: rising through vdd/2 at t_first + k*TCK, 30 ps edges
-            f"Vck ck 0 PULSE(0 {su.vdd} {t_first - 15e-12:.6e} 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
-            "Vcal cal 0 0\n" + bit_sources("", [f"t{i}" for i in range(5, -1, -1)],
-                                           code_bits(32, 6), su.vdd) +
-            "Xs inp inn ck t5 t4 t3 t2 t1 t0 outp outn vdd 0 slicer_data\n"
-            "Cl outp 0 10f\nCl2 outn 0 10f\n")
-    ctl = ["save v(ck) v(outp) v(outn)", f"tran 1p {tstop:.6e}",
-           "wrdata aperture.txt v(ck) v(outp) v(outn)"]
+            "* static levels: the load latches' pair and thresholds, codes and cal\n"
+            f"Vlp lp 0 {cm + 0.05}\nVln ln 0 {cm - 0.05}\n"
+            f"Rlp lp lip {R_CTLE2}\nRln ln lin {R_CTLE2}\n"
+            f"Vtr tr 0 {0.65 * su.vdd:.4f}\n"
+            "Vcal cal 0 0\n" + bit_sources("", [f"t{i}" for i in range(5, -1, -1)], code_bits(32, 6), su.vdd) +
+            "Xs inp inn ck0 t5 t4 t3 t2 t1 t0 outp outn vdd 0 slicer_data\n" + loads +
+            output_loads("outp", "see", "sdo", "seo") +
+            clock_nets(su.vdd, t_first) + LANE_CLOCKS.read_text())
+    ctl = ["save v(ck0) v(outp) v(outn)", f"tran 1p {tstop:.6e}",
+           "wrdata aperture.txt v(ck0) v(outp) v(outn)"]
     res, _ = su.sim("aperture", "slicer decision instant", body, ctl, {"ap": "aperture.txt"})
-    t, ck = vec(res, "ap", "v(ck)", tstop)
+    t, ck = vec(res, "ap", "v(ck0)", tstop)
     _, op = vec(res, "ap", "v(outp)")
     _, on = vec(res, "ap", "v(outn)")
-    dec = []
-    for te in edges:
-        k = np.searchsorted(t, te + 0.4e-9)
+    rises = crossings(t, ck, su.vdd / 2, "rise")
+    dec, delay = [], []
+    for te, off in zip(edges, offsets):
+        near = rises[np.abs(rises - te) < TCK / 4]
+        if len(near) != 1:
+            raise LaneError(f"corner {su.corner}, deck {su.workdir / 'aperture'}.sp: {len(near)} ck0 "
+                            f"rising edges within a quarter period of {te * 1e9:.3f} ns")
+        k = np.searchsorted(t, near[0] + 0.4e-9)
         dec.append(1 if op[k] - on[k] > 0 else 0)
-    dec = np.array(dec)
+        delay.append(te + off - near[0])             # data step after the simulated crossing
+    dec, delay = np.array(dec), np.array(delay)
     # decisions are 1 where the step came before the sampling instant (early offsets)
     if dec[0] != 1 or dec[-1] != 0:
         raise LaneError(f"corner {su.corner}: the slicer's decision did not flip across the "
                         f"swept step ({''.join(map(str, dec))})")
     flip = np.argmax(dec == 0)
-    return float((offsets[flip - 1] + offsets[flip]) / 2)
+    return float((delay[flip - 1] + delay[flip]) / 2)
+
+
+def clock_nets(vdd, t_cross):
+    """The lane's clock nets (LANE_CLOCKS' cknets) from an ideal edge pair, placed so that ck0 rises
+    through vdd/2 near T_CROSS and each period after it."""
+    start = t_cross - CLOCK_NETS_DELAY - 15e-12
+    return (f"Vbp bp 0 PULSE({vdd} 0 {start:.6e} 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            f"Vbn bn 0 PULSE(0 {vdd} {start:.6e} 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            "Xck bp bn ck0 ck180 vdd 0 cknets\n")
+
+
+def output_loads(*nets):
+    """Each slicer output as in the lane: rx_lane's 20 um wire and a deserialiser's data pin."""
+    return "".join(f"Xw{n} {n} 0 wire um=20\nXp{n} {n} vdd 0 dpin\n" for n in nets)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -475,10 +509,10 @@ def pulse_response(su, ctle, t0=2e-9, span_ui=36):
     tstop = t0 + span_ui * UI
     body = (supplies(su.vdd) + tx_source([1], t0, idle_after=2 * UI) + ctle_sources(su.vdd, ctle) +
             slicer_code_sources(su.vdd) +
-            # the lane's clock nets, driven by a copy of clkbuf's drivers so each corner has its edges
-            f"Vcp cp 0 PULSE(0 {su.vdd} 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
-            f"Vcn cn 0 PULSE({su.vdd} 0 0.2n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
-            "Xck cp cn ck0 ck180 vdd 0 cknets\n" + LANE_CLOCKS.read_text() +
+            # the lane's clock nets, driven by a copy of clkbuf so each corner has its edges
+            f"Vbp bp 0 PULSE({su.vdd} 0 0.17n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            f"Vbn bn 0 PULSE(0 {su.vdd} 0.17n 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n"
+            "Xck bp bn ck0 ck180 vdd 0 cknets\n" + LANE_CLOCKS.read_text() +
             "Xafe padp padn vsp vsn a3 a2 a1 a0 c3 c2 c1 c0 cal ib1 ib2 vdd 0 rx_afe\n"
             "Xsde vsp vsn ck0 te5 te4 te3 te2 te1 te0 sde sdeb vdd 0 slicer_data\n"
             "Xsdo vsp vsn ck180 to5 to4 to3 to2 to1 to0 sdo sdob vdd 0 slicer_data\n"

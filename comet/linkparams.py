@@ -15,9 +15,9 @@ time, one thread each:
     First the whole rx_lane deck (pads idle) measures the quadrant codes 0, 16, 32, 48 as
     comet.lane.clock_table does (two periods a code). Then a short deck: pi -> clkbuf -> ck0/ck180
     with rx_lane's clock loads: the four slicers' latches as in the lane (slicer inputs at ctle2's
-    output common mode), the deserialisers and the divider cut to their clock-pin inverters, each
-    driving a capacitor for the logic behind it (clock_loads_lean; the front end, CTLEs and DACs
-    left out). The codes step in order, one unit cell a step as the CDR moves them, four periods a
+    output common mode behind its output resistance), the deserialisers and the divider cut to their
+    clock-pin inverters, each driving a capacitor for the logic behind it, and to their data pins
+    (clock_loads_lean; the front end, CTLEs and DACs left out). The codes step in order, one unit cell a step as the CDR moves them, four periods a
     code (hold_periods): each code's last period starts 0.55 ns before its expected ck0 edge (interpolated from the
     quadrant codes), its ck180 edge half a period later. One deck of all 64 codes, led in by 52 to
     63 (CLOCK_LEAD: the deck settles from its operating point); the lead-in 63 is compared with the
@@ -29,8 +29,8 @@ time, one thread each:
     differential output (one dac_trim6 and one dac_thr7, each code set by `alter`, an operating point
     each) and both DACs' output common modes at their mid codes (where (c) holds the latches'
     trp/trn). A second one gives ctle2's output common mode (rx_afe, pads idle). One transient
-    balances four slicers (data at trim 32 and 63, error at threshold 64 and 127), each on a slow
-    ramp of input differential at that common mode: the input where the decision turns 0 -> 1 is
+    balances four slicers (data at trim 32 and 63, error at threshold 64 and 127) on the lane's clock
+    nets, each on a slow ramp of input differential at that common mode: the input where the decision turns 0 -> 1 is
     -u, with u = offset + k vdac. The mid and end probes give k (the threshold pair's gain, secant to
     full scale) and the offset; T(code) = k vdac(code), so a higher code gives a larger T (the slicer
     says 1 more often).
@@ -79,13 +79,16 @@ def clock_loads(cm, vdd, dac_cm=None):
     try: over 4 CPU-minutes for 34 codes), and the latches' clock pins load the clock alike either
     way."""
     vd, ve = dac_cm or (0.722 * vdd, 0.722 * vdd)
-    return (f"Vvsp vsp 0 {cm + 0.05:.4f}\nVvsn vsn 0 {cm - 0.05:.4f}\n"
+    return ("* static levels: the slicer inputs behind ctle2's output resistance, the DACs' outputs\n"
+            f"Vvsp sp 0 {cm + 0.05:.4f}\nVvsn sn 0 {cm - 0.05:.4f}\n"
+            f"Rvsp sp vsp {lane.R_CTLE2}\nRvsn sn vsn {lane.R_CTLE2}\n"
             f"Vtrp trp 0 {vd:.4f}\nVtrn trn 0 {vd:.4f}\nVhrp hrp 0 {ve:.4f}\nVhrn hrn 0 {ve:.4f}\n"
             "Vcal cal 0 0\n"
             "Xsde vsp vsn trp trn ck0 sde sdeb vdd 0 sa_latch\n"
             "Xsdo vsp vsn trp trn ck180 sdo sdob vdd 0 sa_latch\n"
             "Xsee vsp vsn hrp hrn ck0 see seeb vdd 0 sa_latch\n"
             "Xseo vsp vsn hrp hrn ck180 seo seob vdd 0 sa_latch\n"
+            "Xwsde sde 0 wire um=20\nXwsdo sdo 0 wire um=20\nXwsee see 0 wire um=20\nXwseo seo 0 wire um=20\n"
             "Xdiv ck0 ck180 rstb ld0 ld180 ck250 vdd 0 clkdiv4\n"
             "Xde sde ck0 ld0 deq3 deq2 deq1 deq0 vdd 0 deser4\n"
             "Xdo sdo ck180 ld180 doq3 doq2 doq1 doq0 vdd 0 deser4\n"
@@ -93,39 +96,20 @@ def clock_loads(cm, vdd, dac_cm=None):
             "Xeo seo ck180 ld180 eoq3 eoq2 eoq1 eoq0 vdd 0 deser4\n")
 
 
-# The logic behind the clock pins, as seen from them (blocks/deser4.spice, blocks/clkdiv4.spice):
-# each deserialiser's ck pin drives one 3x inverter (n 1.26 / p 2.52 um) whose output ckb carries
-# the shift register's 16 gates (6.7 um) and the next 3x inverter (3.8 um); the divider's ck0 pin
-# one 3x inverter (c0b: three flip-flops' 5.0 um and a 3x inverter), its ck180 pin one 2x inverter
-# (c1b: one flip-flop's 1.7 um and a 2x inverter). Past the first inverter, a pin sees the logic
-# only through that inverter's gate-drain capacitance, so each first inverter is kept and what it
-# drives is a capacitor: about 1.8 fF per um of gate at l = 0.15 plus the inverter's own drains.
-CKB_LOAD_F = {"deser4": 20e-15, "div_ck0": 18e-15, "div_ck180": 10e-15}
-
-
 def clock_loads_lean(cm, vdd, dac_cm=None):
     """clock_loads with the deserialisers and the divider cut to their clock-pin inverters, each
-    driving a capacitor for what lies behind it (CKB_LOAD_F): the four latches as in the lane. The
-    whole lane's quadrant codes still set the table's mean (the anchor). Against the full logic
-    (ss, the same deck otherwise) the table moved by a constant, -0.9 ps (ck0) and +0.8 ps (ck180),
-    no code by more than 0.03 ps against another (docs/notes/model-clock-deck-lean-load.md)."""
+    driving a capacitor for what lies behind it, and to their data pins (LANE_CLOCKS' ckpin and dpin):
+    the four latches as in the lane. The whole lane's quadrant codes still set the table's mean (the
+    anchor). Against the full logic (ss, the same deck otherwise) the table moved by a constant,
+    -0.9 ps (ck0) and +0.8 ps (ck180), no code by more than 0.03 ps against another
+    (docs/notes/model-clock-deck-lean-load.md)."""
     full = clock_loads(cm, vdd, dac_cm)
     cut = ("Xdiv", "Xde", "Xdo", "Xee", "Xeo")
     keep = "".join(l + "\n" for l in full.splitlines() if not l.startswith(cut))
-    # the blocks' own inverter: l = 0.15, junctions ad = as = 0.29 w, pd = ps = 2 w + 0.58
-    inv = (".subckt ckpin_inv a y vdd vss wn=1.26 wp=2.52\n"
-           "Xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} "
-           "pd={2*wn+0.58} ps={2*wn+0.58}\n"
-           "Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} "
-           "pd={2*wp+0.58} ps={2*wp+0.58}\n"
-           ".ends ckpin_inv\n")
-    c = CKB_LOAD_F
-    lines = []
-    for name, ck in (("de", "ck0"), ("do", "ck180"), ("ee", "ck0"), ("eo", "ck180")):
-        lines.append(f"X{name}i {ck} {name}_ckb vdd 0 ckpin_inv\nC{name}b {name}_ckb 0 {c['deser4']:.3e}\n")
-    lines.append(f"Xdv0 ck0 dv_c0b vdd 0 ckpin_inv\nCdv0 dv_c0b 0 {c['div_ck0']:.3e}\n")
-    lines.append(f"Xdv1 ck180 dv_c1b vdd 0 ckpin_inv wn=0.84 wp=1.68\nCdv1 dv_c1b 0 {c['div_ck180']:.3e}\n")
-    return inv + keep + "".join(lines)
+    pins = ("Xpde sde vdd 0 dpin\nXpdo sdo vdd 0 dpin\nXpee see vdd 0 dpin\nXpeo seo vdd 0 dpin\n"
+            "Xdei ck0 vdd 0 ckpin\nXdoi ck180 vdd 0 ckpin\nXeei ck0 vdd 0 ckpin\nXeoi ck180 vdd 0 ckpin\n"
+            "Xdv0 ck0 vdd 0 ckpin cload=18f\nXdv1 ck180 vdd 0 ckpin wn=0.84 wp=1.68 cload=10f\n")
+    return lane.LANE_CLOCKS.read_text() + keep + pins
 
 
 CLOCK_LEAD = 12             # lead-in codes before code 0 (52..63, in order): from the operating
@@ -391,17 +375,18 @@ def balance(su, cm, trim_v, thr_v):
     ramp spans +-BAL_MID_MV; an end code's spans the balance that a threshold pair's gain of 0.4 to
     2.5 would give (the sa_latch's notes: 0.53 to 2.3). BAL_CYCLES steps resolve the balance to
     0.4 mV at the mid codes and to 2.1 |vdac| / BAL_CYCLES at the end codes (about 2 % of full scale:
-    the secant gain k to about 1 %). Each slicer has its own input sources; the slicer's clock is ideal (30 ps
-    edges, 1 GHz). The ramp moves less than 0.02 mV in the slicer's aperture offset: not counted.
+    the secant gain k to about 1 %). Each slicer has its own input sources behind ctle2's output
+    resistance. The probes are the lane's four slicers on its clock nets, a data and an error slicer
+    on each of ck0 and ck180, and each decision is read against its own clock's simulated crossing.
+    The ramp moves less than 0.02 mV in the slicer's aperture offset: not counted.
     """
     t_first = 2e-9
     n_skip = 2                # the first decisions after the operating point can be either: held, unread
-    tstop = t_first + (n_skip + BAL_CYCLES + 1) * TCK
+    tstop = t_first + (n_skip + BAL_CYCLES + 2) * TCK
     probes = [("t", 32, trim_v[32]), ("t", 63, trim_v[63]), ("h", 64, thr_v[64]), ("h", 127, thr_v[127])]
-    body = [supplies(su.vdd),
-            f"Vck ck 0 PULSE(0 {su.vdd} {t_first - 15e-12:.6e} 30p 30p {UI - 30e-12:.6e} {TCK:.6e})\n",
-            "Vcal cal 0 0\n"]
-    ranges, outs = [], []
+    clocks = ["ck0", "ck180", "ck0", "ck180"]
+    body = [supplies(su.vdd), "* static level\n", "Vcal cal 0 0\n"]
+    ranges, outs, pwls = [], [], []
     rail = lambda b: "vdd" if b else "0"   # noqa: E731
     t_ramp = t_first + n_skip * TCK
     t_end = t_ramp + BAL_CYCLES * TCK
@@ -413,28 +398,37 @@ def balance(su, cm, trim_v, thr_v):
             lo, hi = -2.5 * vd - 0.02, -0.4 * vd + 0.02
             lo, hi = min(lo, hi), max(lo, hi)
         ranges.append((lo, hi))
-        body.append(f"Vd{i} d{i} 0 {_pwl([(0, lo), (t_ramp, lo), (t_end, hi), (tstop, hi)])}\n"
+        pwls.append([(0, lo), (t_ramp, lo), (t_end, hi), (tstop, hi)])
+        body.append(f"Vd{i} d{i} 0 {_pwl(pwls[-1])}\n"
                     f"Bp{i} sp{i} 0 V={cm:.5f}+v(d{i})/2\nBn{i} sn{i} 0 V={cm:.5f}-v(d{i})/2\n"
                     f"Rp{i} sp{i} ip{i} {lane.R_CTLE2}\nRn{i} sn{i} in{i} {lane.R_CTLE2}\n")
         bits = " ".join(rail(b) for b in code_bits(c, 6 if kind == "t" else 7))
         lvl = "slicer_data" if kind == "t" else "slicer_err"
-        body.append(f"Xs{i} ip{i} in{i} ck {bits} op{i} on{i} vdd 0 {lvl}\n"
-                    f"Clp{i} op{i} 0 5f\nCln{i} on{i} 0 5f\n")
+        body.append(f"Xs{i} ip{i} in{i} {clocks[i]} {bits} op{i} on{i} vdd 0 {lvl}\n")
         outs += [f"v(op{i})", f"v(on{i})"]
-    ctl = ["save v(ck) " + " ".join(outs), f"tran 5p {tstop:.6e} 0 {lane.TMAX:.3e}",
-           "wrdata balance.txt v(ck) " + " ".join(outs)]
+    body += [lane.output_loads(*[f"op{i}" for i in range(len(probes))]),
+             lane.clock_nets(su.vdd, t_first + 0.25e-9), lane.LANE_CLOCKS.read_text()]
+    ctl = ["save v(ck0) v(ck180) " + " ".join(outs), f"tran 5p {tstop:.6e} 0 {lane.TMAX:.3e}",
+           "wrdata balance.txt v(ck0) v(ck180) " + " ".join(outs)]
     res, _ = su.sim("balance", "slicer balance against DAC code", "".join(body), ctl,
                     {"b": "balance.txt"})
-    t, ck = vec(res, "b", "v(ck)", tstop)
-    edges = t_ramp + np.arange(BAL_CYCLES + 1) * TCK
-    k = np.minimum(np.searchsorted(t, edges + 0.9e-9), len(t) - 1)
+    t, ck0 = vec(res, "b", "v(ck0)", tstop)
+    _, ck180 = vec(res, "b", "v(ck180)")
+    rises = {"ck0": crossings(t, ck0, su.vdd / 2, "rise"), "ck180": crossings(t, ck180, su.vdd / 2, "rise")}
     u = []
     for i, (kind, c, vd) in enumerate(probes):
+        # the clock's first BAL_CYCLES + 1 crossings from the ramp's start on, read 0.9 ns after each
+        edges = rises[clocks[i]][rises[clocks[i]] >= t_ramp][:BAL_CYCLES + 1]
+        if len(edges) != BAL_CYCLES + 1 or edges[-1] + 0.9e-9 > t[-1]:
+            raise LaneError(f"corner {su.corner}, deck {su.workdir / 'balance.sp'}: {len(edges)} "
+                            f"{clocks[i]} rising edges on the ramp where {BAL_CYCLES + 1} were expected")
+        k = np.minimum(np.searchsorted(t, edges + 0.9e-9), len(t) - 1)
         _, op = vec(res, "b", f"v(op{i})")
         _, on = vec(res, "b", f"v(on{i})")
         dec = (op[k] - on[k]) > 0
         lo, hi = ranges[i]
-        vin = lo + (hi - lo) * (edges - t_ramp) / (BAL_CYCLES * TCK)
+        pt, pv = zip(*pwls[i])
+        vin = np.interp(edges, pt, pv)
         if dec[0] or not dec[-1]:
             raise LaneError(f"corner {su.corner}, deck {su.workdir / 'balance.sp'}: slicer {kind}{c} "
                             f"did not turn 0 -> 1 from {lo * 1e3:.0f} to {hi * 1e3:.0f} mV")

@@ -13,9 +13,9 @@ Four decks, two at a time, one thread each:
    0, 64 and 127 take that common mode through ctle2's 428 ohm loads plus a DC differential, found by
    bisection (15 steps over +-0.8 V, one decision a step) where each slicer balances. The balance
    input at code 0 is +span, at 127 -span.
-   Every clock net of a deck is one of the lane's (benches/lane_clocks.spice): a copy of clkbuf's
-   drivers from ideal edges, 150 um of wire, the deserialisers' and divider's clock pins and two
-   slicers on each of ck0 and ck180.
+   Every clock net of a deck is one of the lane's (benches/lane_clocks.spice): a copy of clkbuf from
+   its stage 2 on, fed ideal edges, 150 um of wire, the deserialisers' and divider's clock pins and
+   two slicers on each of ck0 and ck180.
    A second deck (dac) runs dac_thr7 alone at each of its 128 codes (op) for the DAC's own steps.
 2. offset (mismatch on, MC_MM_SWITCH=1, fixed seed): 16 error slicers at code 64, each with its own
    devices, at the same common mode; the input that balances each (11 steps over +-75 mV). The sigma
@@ -73,8 +73,8 @@ LANE_CLOCKS = lane.LANE_CLOCKS
 def ctle_chain(vdd, ctle):
     """ctle1 -> ctle2 at the given codes as in the lane: pads at the pad common mode behind the
     termination's 50 ohm legs, the lane's wires, and ctle2 loaded by the lane's four slicers (DACs at
-    mid code) on a ck0 / ck180 pair; cm2 is its output common mode. Also the ideal pulses cp, cn that
-    every clock drive copy of the deck takes."""
+    mid code) on a ck0 / ck180 pair; cm2 is its output common mode. Also the ideal pulses bp, bn that
+    every clock drive copy of the deck takes, and the lane's clock parts."""
     a = lane.code_bits(ctle[0], 4)
     c = lane.code_bits(ctle[1], 4)
     nodes = lambda b: " ".join("hi" if x else "lo" for x in b)  # noqa: E731
@@ -88,7 +88,7 @@ def ctle_chain(vdd, ctle):
             f"X2 m1p m1n o2p o2n {nodes(c)} lo ibb vdd 0 ctle2\n"
             "xwm1p m1p 0 wire um=30\nxwm1n m1n 0 wire um=30\n"
             "xwo2p o2p 0 wire um=100\nxwo2n o2n 0 wire um=100\n"
-            "xck cp cn ck0 ck180 vdd 0 cknets\n"
+            "xck bp bn ck0 ck180 vdd 0 cknets\n"
             "xsde o2p o2n ck0 hi lo lo lo lo lo sde sdeb vdd 0 slicer_data\n"
             "xsdo o2p o2n ck180 hi lo lo lo lo lo sdo sdob vdd 0 slicer_data\n"
             "xsee o2p o2n ck0 hi lo lo lo lo lo lo see seeb vdd 0 slicer_err\n"
@@ -96,10 +96,10 @@ def ctle_chain(vdd, ctle):
             "xwsde sde 0 wire um=20\nxwsdo sdo 0 wire um=20\n"
             "xwsee see 0 wire um=20\nxwseo seo 0 wire um=20\n"
             "bcm cm2 0 v=(v(o2p)+v(o2n))/2\n"
-            "* lane clock: ideal edges into the drive copies, which delay them by about 0.13 ns at\n"
+            "* lane clock: ideal edges into the drive copies, which delay them by about 0.17 ns at\n"
             "* ss, so that ck0 rises near 0.27 and 1.27 ns and the slowest decision is in by 1.7 ns\n"
-            f"vcp cp 0 pulse(0 {vdd} 0.12n 30p 30p 470p 1n)\n"
-            f"vcn cn 0 pulse({vdd} 0 0.12n 30p 30p 470p 1n)\n")
+            f"vbp bp 0 pulse({vdd} 0 0.09n 30p 30p 470p 1n)\n"
+            f"vbn bn 0 pulse(0 {vdd} 0.09n 30p 30p 470p 1n)\n" + LANE_CLOCKS.read_text())
 
 
 def slicer_copy(i, code, ck):
@@ -120,7 +120,7 @@ def slicer_copies(codes):
     (about 0.77 ns, after 0.5 ns of reset from the operating point)."""
     out = ""
     for k in range(0, len(codes), 4):
-        out += f"xck{k} cp cn ck0_{k} ck180_{k} vdd 0 cknets\n"
+        out += f"xck{k} bp bn ck0_{k} ck180_{k} vdd 0 cknets\n"
         for i in range(k, min(k + 4, len(codes))):
             out += slicer_copy(i, codes[i], f"ck0_{k}" if i - k < 2 else f"ck180_{k}")
     return out
@@ -182,7 +182,7 @@ class Setup:
         self.header = self.su.header
         self.cells = self.su.cells
         self.level = (lane.Setup.level_text("wire") + lane.Setup.level_text("slicer_data") +
-                      lane.Setup.level_text("slicer_err") + LANE_CLOCKS.read_text())
+                      lane.Setup.level_text("slicer_err"))
 
     def run(self, name, body, control, mc=False):
         # ngspice takes the first .option seed and the last .param: the seed goes ahead of the header

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "bench_decks"
 GROUND = {"0", "gnd"}
 
@@ -76,6 +77,25 @@ def statements(text, title=True):
             continue
         if code.split():
             out.append((code.split(), (label + " " + inline).strip()))
+    return out
+
+
+def bench_includes(stmts, found, seen=()):
+    """STMTS with each `.include` of a bench-side file (one in benches/, named from there) replaced by
+    that file's statements; the blocks' and levels' includes stay out (they are the library). A
+    bench-side include that is missing is a finding."""
+    out = []
+    for words, label in stmts:
+        if words[0].lower() != ".include" or len(words) < 2:
+            out.append((words, label))
+            continue
+        path = (BENCHES / words[1].strip("'\"")).resolve()
+        if path.parent != BENCHES.resolve():
+            continue
+        if not path.is_file():
+            found.append(f"include: {words[1]} is not in benches/")
+        elif path not in seen:
+            out += bench_includes(statements(path.read_text(), title=False), found, seen + (path,))
     return out
 
 
@@ -155,10 +175,10 @@ def is_voltage_source(e):
 # THE RULE
 
 def violations(text, title=True):
-    stmts = statements(text, title)
+    found = []
+    stmts = bench_includes(statements(text, title), found)
     subs, top = subcircuits(stmts)
     flat = flatten(top, subs)
-    found = []
 
     # pins of each net: (block, port)
     pins = {}
@@ -346,6 +366,9 @@ CASE_KINDS = {
     "capacitor_liberty_pin.sp": set(),
     "capacitor_logic_pin_no_reason.sp": {"capacitor"},
     "series_offset_source.sp": set(),
+    "clock_lane_nets_include.sp": set(),
+    "clock_lane_nets_include_pulse_on_pin.sp": {"clock"},
+    "include_missing.sp": {"include", "clock"},
 }
 
 
