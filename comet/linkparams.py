@@ -365,6 +365,10 @@ BAL_MID_MV = 20.0         # the mid-code probes' ramp: +-20 mV (offset plus half
 
 
 BAL_FLIPS = 3              # decisions out of place allowed next to the balance, each a ramp step of span / BAL_CYCLES
+# The balance deck's largest time step. The clock nets' edges have no breakpoints, and at lane.TMAX
+# (20 ps) through them the end-code balances read 9 to 22 % low (tt: 261.5 against 322.3 mV at
+# threshold 127); 5 and 2.5 ps turn at the same ramp step.
+BAL_TMAX = 5e-12
 
 
 def balance(su, cm, trim_v, thr_v):
@@ -408,7 +412,7 @@ def balance(su, cm, trim_v, thr_v):
         outs += [f"v(op{i})", f"v(on{i})"]
     body += [lane.output_loads(*[f"op{i}" for i in range(len(probes))]),
              lane.clock_nets(su.vdd, t_first + 0.25e-9), lane.LANE_CLOCKS.read_text()]
-    ctl = ["save v(ck0) v(ck180) " + " ".join(outs), f"tran 5p {tstop:.6e} 0 {lane.TMAX:.3e}",
+    ctl = ["save v(ck0) v(ck180) " + " ".join(outs), f"tran 5p {tstop:.6e} 0 {BAL_TMAX:.3e}",
            "wrdata balance.txt v(ck0) v(ck180) " + " ".join(outs)]
     res, _ = su.sim("balance", "slicer balance against DAC code", "".join(body), ctl,
                     {"b": "balance.txt"})
