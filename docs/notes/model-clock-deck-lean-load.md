@@ -24,8 +24,8 @@ ss. At tt: two 64-code clock decks 171 + 178, whole-lane anchor 55, balance 59, 
 **Fix** (comet/linkparams.py).
 - `clock_loads_lean`: the four sa_latch as in the lane. Each deser4 and the divider are cut to the
   inverter on their clock pin, with the blocks' own sizes, driving a capacitor for the gates behind
-  it (`CKB_LOAD_F`: 20 fF on a deser4's ckb, 18 fF on the divider's c0b, 10 fF on c1b: about 1.8 fF a
-  um of gate, plus drains). The latches' trp/trn sit at each DAC's measured mid-code common mode,
+  it (20 fF on a deser4's ckb, 18 fF on the divider's c0b, 10 fF on c1b: about 1.8 fF a um of gate,
+  plus drains; these pins now live in benches/lane_clocks.spice as `ckpin`). The latches' trp/trn sit at each DAC's measured mid-code common mode,
   not 0.722 vdd for both: dac_thr7 now sits at 0.65 vdd. At tt this moved the table by under 1.1 ps
   a code, 0.0 ps on average.
 - One deck of all 64 codes instead of two 32-code decks, each with its own start-up. It is led in by
