@@ -63,4 +63,4 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | W9 in the cold ctle2's idle pair passed data into the trim | the idle pair's gate-drain capacitance was the path, not conduction; a cascode gated by calb now sits between each pair device and its output, and in cal small PMOS pull the pair's drains and sources to vdd; the MIM neutraliser and the common-mode sense are gone (docs/notes/crossed-cal-leak-ss-cold.md) | slicer_cm at tt / ss / ff and at the six crossings: at most 0.018 mV of data at the slicer pins (ss -40 C: 0.0178 mV, was 19.45; signoff sim and comet.crossed --bench slicer_cm, schematic); row cal_data_isolation | W9_STATE |
 | W10 comments and headers that no longer held | ctle2's header keeps one line of figures naming its run; dac_trim6 quotes dac_thr7's k (1.02 / 1.13 / 0.96, thr bench, schematic); clkbuf's seed figures follow the pi bench | reading against the runs named beside them | partly met: cdr_mm's and mm_pd's comments are left to the trained lock point (pending review_lane_as_built) |
 | X3 `.noise` of the clock path at its operating point gives no jitter | each stage's `.noise` run holds that stage at its crossing; the sum is checked by a seeded trrandom transient over 202 ck0 edges (W5) | clk_jitter bench, rows clock_jitter_noise and clock_jitter_transient | W5_STATE |
-| X5 a 500 +- 10 ps clock spacing failed at nominal | the circuit was inside it (ck180 497.5 to 500.9 ps after ck0 at ss, every code held four periods); the 504.5 to 514.5 ps came from the model's clock-table deck, which read ck0 0.1 ns after a code's switch, before the pi and clkbuf had settled: every code is now held four periods there (docs/notes/clock-table-odd-spacing.md) | pi bench rows decision_spacing (490 to 510 ps at every corner) and decision_spacing_mismatch (five seeds at ss): 494.7 to 504.4 ps over the seeds; committed clock tables X5_TABLES | X5_STATE |
+| X5 a 500 +- 10 ps clock spacing failed at nominal | the circuit was inside it (ck180 497.5 to 500.9 ps after ck0 at ss, every code held four periods); the 504.5 to 514.5 ps came from the model's clock-table deck, which read ck0 0.1 ns after a code's switch, before the pi and clkbuf had settled: every code is now held four periods there (docs/notes/clock-table-odd-spacing.md) | pi bench rows decision_spacing (490 to 510 ps at every corner) and decision_spacing_mismatch (five seeds at ss): 494.7 to 504.4 ps over the seeds; committed clock tables (comet.paramgen, schematic): 504.2 to 505.2 / 505.7 to 507.0 / 502.1 to 504.0 ps at tt / ss / ff, against 503.9 to 510.7 / 504.5 to 514.5 / 503.0 to 508.6 before | met |

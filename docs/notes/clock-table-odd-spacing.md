@@ -31,9 +31,12 @@ spacing (3.3 ps at tt, 2.3 at ff). Together that is the 504.5 to 514.5 ps.
 At tt and ff the pi bench reads 497.5 to 500.7 and 498.5 to 500.5 ps, and over five mismatch seeds
 at ss 494.7 to 504.4 ps (ck0's and ck180's duty cycles 50.43 to 50.91 % and 50.38 to 50.83 %).
 
-**Fix.** The circuit meets the budget: the pi bench now reads the spacing at every code
+**Fix.** The circuit meets the budget: the pi bench reads the spacing at every code
 (decision_spacing at the three corners, decision_spacing_mismatch over five seeds at ss) and ck180's
-duty cycle. No circuit change was made for it. The table's deck should take ck0 and ck180 from the
-same settled code, for example by holding every code long enough for its ck0 edge to leave about
-1 ns after the switch. That change is in comet/linkparams.py and in the anchor's placement in
-comet/lane.py, and the parameter sets are made again after it.
+duty cycle. No circuit change was made for it. The table's deck now holds every code four periods
+(comet/linkparams.py, hold_periods), so ck0's and ck180's edges are both read from a settled code.
+The parameter sets made again with it (comet.paramgen at tt, ss and ff, with the benches driven and
+loaded as in the lane) put the odd decision instants 504.2 to 505.2, 505.7 to 507.0 and 502.1 to
+504.0 ps after the even ones at tt / ss / ff. What is left is the whole lane's anchor, which moves
+ck0 by -1.9 / -2.7 / -0.5 ps and ck180 by +3.1 / +4.2 / +3.3 ps. The deck costs about 2.5 times its
+CPU, outside CI (the lane bench takes the committed sets while their digest holds).
