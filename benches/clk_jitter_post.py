@@ -20,6 +20,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pi_post import PostError, crossings, read_wrdata  # noqa: E402
+
 T = 1e-9
 T_SETTLE = 20e-9
 MIN_EDGES = 200
@@ -33,34 +36,6 @@ STAGES = {
     "s3": ("v(xcb.dp)", "v(xcb.dn)", False),
     "s4": ("v(ck0)", "v(ck180)", True),
 }
-
-
-class PostError(Exception):
-    pass
-
-
-def read_wrdata(path):
-    with open(path) as f:
-        header = f.readline().split()
-        if not header:
-            raise PostError(f"{path}: empty file")
-        rows = []
-        for n, line in enumerate(f, start=2):
-            parts = line.split()
-            if not parts:
-                continue
-            if len(parts) != len(header):
-                raise PostError(f"{path}:{n}: {len(parts)} columns, header has {len(header)}")
-            try:
-                rows.append([float(p) for p in parts])
-            except ValueError as e:
-                raise PostError(f"{path}:{n}: not a number ({e})")
-    data = np.array(rows)
-    if data.size == 0:
-        raise PostError(f"{path}: no data rows")
-    if not np.all(np.isfinite(data)):
-        raise PostError(f"{path}: nan or inf in the data")
-    return {h: data[:, i] for i, h in enumerate(header)}
 
 
 def read_noise(path):
@@ -87,17 +62,6 @@ def read_noise(path):
     return out
 
 
-def crossings(t, v, level, rising):
-    """Linear-interpolated crossing times of v through level, and the slope there."""
-    y = v - level
-    if rising:
-        i = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
-    else:
-        i = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
-    dt = t[i + 1] - t[i]
-    return t[i] - y[i] * dt / (y[i + 1] - y[i]), (y[i + 1] - y[i]) / dt
-
-
 def figures(noise, w):
     t = w["time"]
     if t[-1] < T_SETTLE + (MIN_EDGES + 0.5) * T:
@@ -106,7 +70,7 @@ def figures(noise, w):
     figs = {}
     total = 0.0
     for name, (p, n, rises) in STAGES.items():
-        tc, slope = crossings(t, w[p] - w[n], 0.0, rises)
+        tc, slope = crossings(t, w[p] - w[n], 0.0, rises, slope=True)
         slope = np.abs(slope[tc > T_SETTLE])
         if slope.size < MIN_EDGES:
             raise PostError(f"stage {name}: {slope.size} crossings after {T_SETTLE * 1e9:.0f} ns")
@@ -119,7 +83,7 @@ def figures(noise, w):
     figs["jitter_noise_ps"] = np.sqrt(total) * 1e12
 
     vdd = float(np.max(w["v(ck0)"]))
-    edges, _ = crossings(t, w["v(ck0)"], vdd / 2, True)
+    edges = crossings(t, w["v(ck0)"], vdd / 2, True)
     edges = edges[edges > T_SETTLE]
     if edges.size < MIN_EDGES:
         raise PostError(f"{edges.size} ck0 rising edges after {T_SETTLE * 1e9:.0f} ns, "

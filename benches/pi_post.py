@@ -63,14 +63,17 @@ def read_wrdata(path):
     return {h: data[:, i] for i, h in enumerate(header)}
 
 
-def crossings(t, v, level, rising):
-    """Linear-interpolated crossing times of v through level (rising or falling)."""
+def crossings(t, v, level, rising, slope=False):
+    """Linear-interpolated crossing times of v through level (rising or falling), and with SLOPE the
+    slope there."""
     y = v - level
     if rising:
         i = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
     else:
         i = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
-    return t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+    dt = t[i + 1] - t[i]
+    times = t[i] - y[i] * dt / (y[i + 1] - y[i])
+    return (times, (y[i + 1] - y[i]) / dt) if slope else times
 
 
 def first_in(times, lo, hi, what):
