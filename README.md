@@ -28,8 +28,8 @@ bench Tx 1.0 Vppd, 50 ohm, 30 ps ─ 100 nF ─ 100 fF ─ stripline RLGC, 14 dB
 
 ## Results
 
-Figures from the sign-off runs of 89f60ae (`signoff run signoff/comet_rx.toml` and
-`signoff run signoff/frontend.toml`, inside `.ci/run` on a clean clone on eight cores). The front end is **extracted**
+Figures from the sign-off runs of bd70d37 (`signoff run signoff/comet_rx.toml` and
+`signoff run signoff/frontend.toml`, inside `.ci/run` on a clean clone on eight cores of the second machine). The front end is **extracted**
 from its layout in every bench that holds it (pad, lane, model, thr); ctle1 to clkdiv4 are on their
 **schematics**, so the sign-off tool reports those rows "on the schematic" (the front end's own
 configuration judges pad_capacitance extracted alone). The esd bench takes the clamps' schematics
@@ -43,43 +43,54 @@ most over 2000 words). The full table, block by block, is in
 | row | figure (tt / ss / ff) | limit | run | state |
 |---|---|---|---|---|
 | PRBS7 through the 14 dB channel, logic's codes | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met |
-| eye height at the data-slicer input | 260 / **300** / 210 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
-| model against transistors on eye height | 1.7 / 1.8 / 2.5 % | <= 20 % | lane bench (model and transistors) | met |
-| error rate at +-200 ppm, -log10 | 38.3 / 124.3 / **31.3** | >= 12 | model bench (model) | met |
-| CDR's settled mean phase less the best-eye phase | **-60.1** / +28.7 / -36.8 ps | +-20 ps (project row cdr_centre) | model bench (model; detector bias -1/2) | missed at every corner (pending comet_rx:spec:cdr_centre) |
-| energy per bit (stretch) | **7.4** / 6.3 / 8.7 pJ | <= 15 at tt | lane bench | met; the logic adds 1.12 pJ at tt (flow bench of an earlier run, typical Liberty): 8.5 pJ together |
-| residual data-slicer offset with the logic's trims, found in the operating state, worst of two, 5 seeds | 2.8 / **5.1** / 3.2 mV | <= 12 (and the project's 6) | offset bench (ctle1, ctle2, four slicers; offset_cal through d_cosim) | met |
-| untrimmed data-slicer offset, 5 seeds (reported) | up to 30.9 / 30.6 / 31.6 mV | | offset bench | reported |
-| on-die capacitance at each pad | 101.0 / **106.9** / 94.9 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
+| eye height at the data-slicer input | 262 / **293** / 217 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
+| model against transistors on eye height | 6.0 / 7.0 / 6.6 % | <= 20 % | lane bench (model and transistors) | met |
+| error rate at +-200 ppm, -log10 | 23.8 / 54.0 / **23.3** | >= 12 | model bench (model) | met |
+| CDR's settled mean phase less the best-eye phase | +19.2 / +24.8 / **-121.0** ps | +-20 ps (project row cdr_centre) | model bench (model; detector bias -1/2) | missed at ss and ff (pending comet_rx:spec:cdr_centre) |
+| energy per bit (stretch) | **7.4** / 6.4 / 8.8 pJ | <= 15 at tt | lane bench | met; the logic adds 1.12 pJ at tt (flow bench of an earlier run, typical Liberty): 8.5 pJ together |
+| residual data-slicer offset with the logic's trims, found in the operating state, worst of two, 5 seeds | 4.2 / 3.8 / **4.3** mV | <= 12 (and the project's 6) | offset bench (ctle1, ctle2, four slicers; offset_cal through d_cosim) | met |
+| untrimmed data-slicer offset, 5 seeds (reported) | up to 31.8 / 34.4 / 32.8 mV | | offset bench | reported |
+| on-die capacitance at each pad | 101.2 / **107.0** / 95.1 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
 | differential return loss, 10 MHz to 1 GHz | 29.8 / 21.6 / **20.3** dB | >= 12, extracted | pad bench, front end extracted | met |
-| CTLE boost at 1 GHz, code 15 | 19.2 dB at ss | >= 12 at ss | ctle bench | met |
-| interpolator largest / smallest step (the lane's clock loads, I/Q through 50 ohm) | 18.4 / 10.0, 19.8 / 6.5, 18.2 / 11.2 ps | <= 30 / >= 0 at ss | pi bench | met |
-| logic tests | 133 run, 0 failed, 5 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter tolerance at 100 kHz and 1 MHz, the ff calibration test's zero codes read back one low, SJ the loop cannot follow not reported at tt and ss) on the pending list |
+| CTLE boost at 1 GHz, code 15 (ctle2 loaded by the four slicers) | 19.2 dB at ss | >= 12 at ss | ctle bench | met |
+| interpolator largest / smallest step (the lane's clock loads, I/Q through 50 ohm) | 18.4 / 10.0, 19.8 / 6.5, 17.9 / 11.2 ps | <= 30 / >= 0 at ss | pi bench | met |
+| logic tests | 133 run, 0 failed, 7 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter tolerance at 100 kHz and 1 MHz, the calibration test's error-slicer zero codes at tt, ss and ff, SJ the loop cannot follow not reported at tt and ss) on the pending list |
 | flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **+0.147** ns; 0.114 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | met (docs/notes/flow-setup-attempts.md) |
 | HBM peak at the pad, 1 and 2 kV, both polarities (reported) | 101.9 / 104.6 / 99.4 V | no rating claimed | esd bench (clamps' schematics, series resistance from the drawing) | reported; upper-bound well terms (pending esd_hbm_series_bound) |
 | leakage of both pads' clamps and the rail clamp at 125 C (reported) | 8.6 / 7.1 / 12.0 nA | (F6: rail clamp < 10 nA: 6.2 / 5.2 / 8.2) | esd bench at 125 C | reported |
 | front-end area (reported) | 20415 um2 | | signoff/frontend.toml, drawn | reported |
 
-The project's own rows in the same run: the threshold DAC's span +-309 / +-324 / +-305 mV (260 to 350)
-and its headroom over h0 + 4 sigma 15.3 / **8.3** / 24.9 codes (at least 8, thr bench); dLev's headroom
-at READY 30 / **22** / 37 codes (at least 8, model); the interpolator under five mismatch seeds at ss
-and the model's clock table with the lane's loads (19.5 / 20.3 / 19.2 ps largest, 7.9 ps smallest step
-at ss); clkbuf's delay spread over the codes 2.2 / 3.3 / 1.7 ps (at most 5) and the clocks' duty cycle
-within 49.6 to 50.6 % (49 to 51); the offset after trim under the project's 6 mV (offset_design); ctle2
-in cal moves the slicer pins' common mode by 1.3 / 0.8 / 2.3 mV (at most 25) and leaves 0.27 mV of data
-at worst (at most 1). Missed, and on the pending list: the main cursor h0 is 217 mV at ss at the
-register defaults, over design review R4's 200 mV budget (docs/notes/ctle-default-codes-h0.md); the
-CDR's settled phase is 60 ps early at tt, 29 ps late at ss and 37 ps early at ff, against 20 ps, with
-the detector bias that centred the lane before junctions, wires and the new blocks
-(docs/notes/cdr-centre-bias.md); the lane's own phase-detector votes read 2.20 codes from the model's
-curve at ss (at most 2; 1.92 at tt and 0.38 at ff). The drawn front end's wiring is
-30.7 fF a pad, over the architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds.
-The lane's verdict is SIGNOFF OPEN, with those three rows on the pending list, and the front end's
-SIGNOFF PASS. Every planted fault was caught (see "Run cost").
+The project's own rows in the same run:
+
+| row | figure (tt / ss / ff) | limit | state |
+|---|---|---|---|
+| threshold DAC's span (thr bench) | +-321 / +-331 / +-309 mV | 260 to 350 | met |
+| its headroom over h0 + 4 sigma (thr_headroom) | 19.6 / 13.4 / 22.9 codes | >= 8 | met |
+| main cursor h0 at the register defaults (h0_window) | 165.6 / **200.9** / 140.6 mV | 110 to 200 | missed at ss (pending) |
+| dLev's headroom at READY (model) | 30 / 24 / 38 codes | >= 8 | met |
+| the lane's own phase-detector votes (r2_vote_codes) | **3.00** / 1.03 / 1.46 codes | <= 2 | missed at tt (pending) |
+| interpolator, five mismatch seeds at ss: largest / smallest step | 20.64 / 6.26 ps | <= 30 / >= 0 | met |
+| the model's clock table: largest / smallest step at ss | 19.7 / 6.3 ps | <= 30 / >= 0 | met |
+| clkbuf's delay spread over the codes | 2.3 / 3.3 / 1.9 ps | <= 5 | met |
+| ck0 / ck180 duty cycle, worst code | 50.25, 50.38 / 50.61, 50.69 / 49.62, 49.64 % | 49 to 51 | met |
+| the same over five mismatch seeds at ss | ck0 49.65 to 50.66 %, ck180 50.71 to **51.33** % | 49 to 51 | ck180 missed at seed 4 (pending) |
+| odd decision instants after the even ones, worst code | 497.5 / 497.5 / 498.5 ps; 492.4 to 497.2 ps over five seeds at ss | 490 to 510 | met |
+| clock path's random jitter at ck0, ss: stages' `.noise` summed / seeded transient | 0.74 / 0.81 ps rms | <= 5 | met |
+| offset after trim (offset_design) | 4.2 / 3.8 / 4.3 mV | <= 6 | met |
+| ctle2 in cal: common-mode shift / data left at the slicer pins | 1.3 / 2.4 / 1.4 mV; 0.001 / 0.002 / 0.001 mV | <= 25; <= 1 | met |
+| CTLE output offset, 3 sigma of 64 copies, two seeds | up to 11.3 / 10.9 / 11.3 mV | reported | reported |
+
+Missed, and on the pending list: h0 at ss (docs/notes/ctle-default-codes-h0.md), the CDR's settled
+phase at ss and ff against 20 ps (the lock point is not yet trained, docs/notes/cdr-centre-bias.md),
+the lane's own votes at tt, and ck180's duty cycle under one mismatch seed at ss
+(docs/notes/ck180-duty-mismatch-ss.md). The drawn front end's wiring is 30.7 fF a pad, over the
+architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds. The lane's verdict is
+SIGNOFF OPEN, with those rows on the pending list, and the front end's SIGNOFF PASS. Every planted
+fault was caught (see "Run cost").
 
 The eye at the data-slicer input, tt, from `make lane` of the revision before the lane got its
 junctions, wire loads and the new ctle2 and clkbuf (265.7 mVppd, 0 errors; the dashed line is the CDR's
-decision phase). It was not drawn again for this revision, whose lane bench reads 260 mVppd at tt:
+decision phase). It was not drawn again for this revision, whose lane bench reads 262 mVppd at tt:
 
 ![eye at the data-slicer input, tt](docs/plots/eye_tt.png)
 
@@ -138,19 +149,20 @@ The offset bench holds the most (pending ci_cost, offset_share).
 
 | bench | share | measured, CPU-minutes |
 |---|---|---|
-| offset (15 runs) | 35 | about 40 (pending offset_share) |
+| offset (15 runs) | 35 | about 40; about 55 driven and loaded as in the lane (pending offset_share) |
 | lane (3 corners) | 40 | 18.9 |
 | flow | 30 | 18.1 |
-| pi (8 runs) | 15 | 8.4 |
+| pi (8 runs) and clk_jitter (1 run) | 15 | 8.4 and about 2.5 |
 | logic | 15 | 8.3 |
-| model (3 corners) | 12 | 9.2 |
-| thr | 6 | 6.2 |
+| model (3 corners) | 12 | 9.2 (about 13.5 with the measuring decks on the lane's clock nets, pending model_share) |
+| thr | 6 | 6.2 (7 to 8 with the lane's slicers and clock nets, pending thr_share) |
 | pad, esd, ctle, ctle_offset, slicer_cm | 8 | 4.3 |
 | planted faults | 20 | about 6 |
 | front end's configuration, pytest, builds | 9 | about 2 |
 
-The bench figures come from `signoff sim` of each bench at each corner on this machine with other
-runs beside it, so each is good to about 15 %. The design notes say what made each bench cheaper
+The bench figures come from `signoff sim` of each bench at each corner on the first machine with other
+runs beside it, so each is good to about 15 %; the figures after the benches were driven and loaded as
+in the lane are side-by-side ratios from the second machine scaled to the first (the bench notes). The design notes say what made each bench cheaper
 (offset-cal-short-steps, lane-bench-cost, pi-bench-cost, flow-logic-cost, thr-bench-cost).
 
 The planted faults, each a patch applied to a copy that says it is a deliberate test bug:
@@ -174,7 +186,7 @@ ctle1_cs_open was retired: no single slip in the CTLE's degeneration can take th
 | `blocks/` | the twelve leaf blocks, one hand-written subcircuit a file; `blocks/behavioural/` the same ports as behavioural views; `blocks/levels/` frontend (the drawn cell's schematic), slicer_data, slicer_err, rx_afe, rx_lane |
 | `layout/` | `frontend.py`: the front end's layout (gdstk), with the drawn geometry that the esd bench reads |
 | `channel/` | the bench channel (fit and generated stripline), the board and the bench Tx |
-| `benches/` | plain ngspice decks: pad, esd (and its generator, from the drawn geometry), ctle, ctle_offset (and its generator), pi, slicer_cm, offset (offset_cal through d_cosim) |
+| `benches/` | plain ngspice decks: pad, esd (and its generator, from the drawn geometry), ctle, ctle_offset (and its generator), pi, clk_jitter, slicer_cm, offset (offset_cal through d_cosim); `lane_clocks.spice`, the bench-side copy of clkbuf's output end, the clock and data pins and the lane's clock nets that every slicer clock in a deck comes from |
 | `comet/` | the lane and model benches (`lane.py`), the link model (`model.py`), its parameters from a corner's runs (`linkparams.py`) and the committed sets with their generator (`params/`, `paramgen.py`), the logic against the model (`training.py`), the threshold bench (`thr.py`), crossed corners (`crossed.py`), measurement code, ngspice output reader, sizing tables and their generator |
 | `rtl/`, `tb/` | the logic and its cocotb tests (Icarus), the tests against the link model, the listed misses (`tb/misses`) |
 | `flow/` | the logic through OpenROAD-flow-scripts on sky130hd: configuration, constraints, the bench script and the routed block's plot |
