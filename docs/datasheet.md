@@ -35,6 +35,45 @@ The leakage figures in the tables below are lower than this run's, although the 
 benches and the kit did not change between the two runs; which run those figures came from was not
 traced.
 
+The CI run of bd70d37 (eight cores of the second machine, clean clone) follows three changes: every
+bench drives and loads its blocks as the lane does (ctle1 through rx_term's legs from a 50 ohm far
+end, every slicer clock from a copy of clkbuf's output end, the slicers as cells on ctle2, the
+deserialisers' and divider's pins as their inverters, wire and the logic's pins on ck250 and the word
+nets), ctle2's idle pair is cascoded off in cal, and the parameter sets were made again with every
+code held four periods in the clock table. Its figures differ from those above and below in these
+rows, and add the clock rows at the end:
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| residual data-slicer offset, worst of two, 5 seeds | 4.21 mV | 3.80 mV | 4.33 mV | offset bench, schematic |
+| untrimmed data-slicer offset, largest of 5 seeds | 31.8 mV | 34.4 mV | 32.8 mV | offset bench, schematic |
+| eye height at the data-slicer input | 262 mVppd | 293 mVppd | 217 mVppd | lane bench, front end extracted |
+| model against transistors on eye height | 6.0 % | 7.0 % | 6.6 % | lane bench |
+| energy per bit / supply power | 7.42 pJ / 14.8 mW | 6.38 pJ / 12.8 mW | 8.79 pJ / 17.6 mW | lane bench |
+| worst hand-off window at the block pins | 266 ps | 191 ps | 313 ps | lane bench (ld_enable setup) |
+| ck250 capture of the words, setup / hold (ck250 and the words loaded) | 829 / 2611 ps | 789 / 2690 ps | 854 / 2563 ps | lane bench |
+| error rate at +-200 ppm, -log10 | 23.8 | 54.0 | 23.3 | model bench, model |
+| settled phase less the best-eye phase | +19.2 ps | +24.8 ps | -121.0 ps | model bench, model |
+| dLev headroom at READY | 30 codes | 24 codes | 38 codes | model bench, model |
+| the lane's own votes, codes of the model's curve | 3.00 | 1.03 | 1.46 | lane bench |
+| main cursor h0 at 12/12 | 165.6 mV | 200.9 mV | 140.6 mV | thr bench |
+| threshold span; headroom | +-321 mV; 19.6 codes | +-331 mV; 13.4 codes | +-309 mV; 22.9 codes | thr bench |
+| CTLE boost at 1 GHz, code 15 (ctle2 with cascodes, the slicers on it) | | 19.20 dB | | ctle bench |
+| CTLE output offset, 3 sigma of 64 copies, two seeds | 11.3, 10.8 mV | 10.9, 10.6 mV | 11.3, 10.7 mV | ctle_offset bench |
+| ctle2 in cal: common-mode shift at the slicer pins | 1.31 mV | 2.39 mV | 1.43 mV | slicer_cm bench |
+| ctle2 in cal: data left at the slicer pins | 0.0014 mV | 0.0024 mV | 0.0010 mV | slicer_cm bench |
+| interpolator largest / smallest step | 18.42 / 9.99 ps | 19.77 / 6.53 ps | 17.94 / 11.22 ps | pi bench, schematic |
+| ck0 / ck180 duty cycle, worst code | 50.25 / 50.38 % | 50.61 / 50.69 % | 49.62 / 49.64 % | pi bench |
+| ck0 / ck180 duty cycle, five mismatch seeds | | 49.65 to 50.66 / 50.71 to 51.33 % | | pi bench (ck180 over 51 % at seed 4, pending) |
+| odd decision instants after the even ones, worst code | 497.5 ps | 497.5 ps (492.4 to 497.2 over five seeds) | 498.5 ps | pi bench |
+| the same in the model's clock table, over the 64 codes | 504.2 to 505.2 ps | 505.7 to 507.0 ps | 502.1 to 504.0 ps | comet.paramgen of b13403f |
+| clock path's random jitter at ck0: stages' `.noise` summed / seeded transient | | 0.74 / 0.81 ps rms | | clk_jitter bench (0.54 / 0.60 at tt, 0.43 / 0.40 at ff, signoff sim) |
+| logic tests | 133 run, 0 failed, 7 listed misses | | | logic bench |
+
+ctle2's idle pair in cal at the six crossed corners leaves at most 0.018 mV of data at the slicer pins
+(slicer_cm bench at each crossing, schematic, docs/notes/crossed-cal-leak-ss-cold.md); the crossed
+table in docs/crossed-corners.md is from an earlier revision (pending crossed_table).
+
 ## Training: the logic against the corner's model (model bench; model built from schematic runs)
 
 The RTL itself (`rtl/comet_rx_logic.sv` under Icarus and cocotb) brought up against the model to READY
