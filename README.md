@@ -140,12 +140,15 @@ Each bench's share and its measured cost stand beside it in `signoff/comet_rx.to
 |---|---|---|---|
 | 89f60ae, eight cores | first | 21.9 min | 119.1 CPU-minutes |
 | efe4ccf, two cores (`taskset -c 0,1`) | second | 110.7 min | 217.2 CPU-minutes |
+| bd70d37, eight cores | second | 48.9 min | 318.6 CPU-minutes |
 
-Both runs exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS, and efe4ccf differs from
-89f60ae only in its documents. The second machine takes about 1.8 times the CPU-seconds for the same
+All three runs exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS, and efe4ccf differs from
+89f60ae only in its documents. bd70d37 adds the benches driven and loaded as in the lane, the model's
+measuring decks on the lane's clock nets, the clock jitter bench and the pi bench's new rows. The second machine takes about 1.8 times the CPU-seconds for the same
 decks (an offset run 5 to 10 CPU-minutes against 2.5 to 3 on the first), so there CI is over its 200
 CPU-minutes and the two-core run just over the 110 minutes that the plan aims for, inside CI's 120.
-The offset bench holds the most (pending ci_cost, offset_share).
+bd70d37's 318.6 CPU-minutes would take about 160 minutes on two such cores, over CI's 120; it was not
+run on two cores. The offset bench holds the most (pending ci_cost, offset_share).
 
 | bench | share | measured, CPU-minutes |
 |---|---|---|
