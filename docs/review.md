@@ -54,7 +54,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11, X2), offset_cal deciding on fewer words while far from balance | CI timed on clean clones (README, "Run cost") | met on the first machine: 119.1 CPU-minutes on eight cores (clean clone of 89f60ae); 217.2 on the second (pending ci_cost) |
 | V6 a constant-envelope interpolator is impossible with these cells | the envelope still dips; the limiting stage ahead of clkbuf keeps the dip from becoming phase | pi bench `ck_delay_spread_ps` (row clkbuf_delay_spread, at most 5 ps) | run |
 | W8 the planted CTLE fault was no longer caught | ctle1_cs_open retired (X4); the circuit fault is now ctle2_load_long, ctle2's two loads typed l = 195 instead of 19.5, a slip in a value that the row catches with the CTLE unchanged | sign-off faults check: ctle2_load_long fails ctle_boost at 9.01 dB against 12 at ss on the ctle2 with cascodes (the clean chain reads 19.20 dB, b9de420), shown on a copy with `signoff sim` of the ctle bench (7.89 dB against 19.18 on the ctle2 before, when the fault was adopted); docs/notes/fault-ctle1-cs-open-uncaught.md | run (faults check of every CI run) |
-| X2 the CI budget did not add up | each bench's share and its measured cost stand beside it in signoff/comet_rx.toml; offset_cal decides on one word a step at its high bits (docs/notes/offset-cal-short-steps.md); leaner decks for the offset, pi, thr, lane and model benches; one Icarus build a top in the logic bench; the flow's repair effort | CI on clean clones, timed on eight and on two cores (README, "Run cost") | first machine, eight cores: 119.1 CPU-minutes, 21.9 minutes (clean clone of 89f60ae); second machine, two cores: 217.2 CPU-minutes, 110.7 minutes (clean clone of efe4ccf); the offset bench stays over its share (pending ci_cost, offset_share) |
+| X2 the CI budget did not add up | each bench's share and its measured cost stand beside it in signoff/comet_rx.toml; offset_cal decides on one word a step at its high bits (docs/notes/offset-cal-short-steps.md); leaner decks for the offset, pi, thr, lane and model benches; one Icarus build a top in the logic bench; the flow's repair effort | CI on clean clones, timed on eight and on two cores (README, "Run cost") | first machine, eight cores: 119.1 CPU-minutes, 21.9 minutes (clean clone of 89f60ae); second machine, two cores: 217.2 CPU-minutes, 110.7 minutes (clean clone of efe4ccf); after the benches were driven and loaded as in the lane (W4), 318.6 CPU-minutes and 48.9 minutes on eight cores of the second machine (clean clone of bd70d37); the offset bench stays over its share (pending ci_cost, offset_share, thr_share, model_share) |
 | X4 no single slip in the CTLE's degeneration can fail ctle_boost | no degeneration slip is planted: ctle1_cs_open is retired with its figures (12.21 dB with ctle1's Cs open, 15.6 dB with ctle2's, 14.0 dB with a switch on the wrong polarity) and ctle2_load_long takes its place; the layout fault frontend_term_via1 (no via1 under the pads' routes onto rx_term's legs) completes the four kinds | faults checks of signoff/comet_rx.toml (ctle2_load_long, pi_unit_q_swapped, cdr_pd_sign, pi_decode_no_reset, offset_cal_majority_logic) and signoff/frontend.toml (frontend_term_via1 fails LVS) | run (every CI run) |
 | W4 benches drove blocks from ideal sources and loaded them with ideal parts | ctle1 fed by a 50 ohm far end through rx_term's legs at the lane's common mode; every slicer clock from a copy of clkbuf's output end (stage 2 onwards, device for device, benches/lane_clocks.spice), so each corner gives its own edges and output resistance; the deserialisers' and divider's clock pins as their inverters; ctle2 loaded by the four slicers as cells in the ctle, pad, thr, offset and slicer_cm decks and the model's pulse deck (docs/notes/bench-decks-lane-loads.md, docs/notes/offset-slicer-cm-lane-drive.md) | tests/test_bench_decks.py over every bench deck and the decks that the lane, model and thr benches write, with 19 cases that each break one part of the rule | met (the test passes on every deck in CI; the benches' cost over their shares: pending offset_share, thr_share, model_share) |
 | W5 the clock path's jitter was not stated, and clkbuf's stage B never settles | the clk_jitter bench: each stage's `.noise` held at its crossing over its slope from the transient, summed, and a seeded trrandom transient (docs/notes/clock-path-jitter.md); stage B left as it is, its memory stated: after a code step the first edges come 2.2 ps early on average (3.4 ps at most) at ss, within 1.1 ps from 1 ns on, and consecutive ck0 edge errors correlate by 0.12 (pi and clk_jitter benches at ss, schematic) | rows clock_jitter_noise and clock_jitter_transient (at most 5 ps at ss): 0.74 and 0.81 ps (signoff sim, ss, schematic; 0.54 / 0.60 at tt, 0.43 / 0.40 at ff) | met (CI run of bd70d37: 0.74 / 0.81 ps at ss) |
