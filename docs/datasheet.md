@@ -71,8 +71,8 @@ rows, and add the clock rows at the end:
 | logic tests | 133 run, 0 failed, 7 listed misses | | | logic bench |
 
 ctle2's idle pair in cal at the six crossed corners leaves at most 0.018 mV of data at the slicer pins
-(slicer_cm bench at each crossing, schematic, docs/notes/crossed-cal-leak-ss-cold.md); the crossed
-table in docs/crossed-corners.md is from an earlier revision (pending crossed_table).
+(slicer_cm bench at each crossing, schematic, docs/notes/crossed-cal-leak-ss-cold.md); `make crossed`
+of 349ecb5 (docs/crossed-corners.md) reads at most 0.0014 mV there, and misses only cdr_centre.
 
 ## Training: the logic against the corner's model (model bench; model built from schematic runs)
 

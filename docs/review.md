@@ -60,7 +60,7 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | W5 the clock path's jitter was not stated, and clkbuf's stage B never settles | the clk_jitter bench: each stage's `.noise` held at its crossing over its slope from the transient, summed, and a seeded trrandom transient (docs/notes/clock-path-jitter.md); stage B left as it is, its memory stated: after a code step the first edges come 2.2 ps early on average (3.4 ps at most) at ss, within 1.1 ps from 1 ns on, and consecutive ck0 edge errors correlate by 0.12 (pi and clk_jitter benches at ss, schematic) | rows clock_jitter_noise and clock_jitter_transient (at most 5 ps at ss): 0.74 and 0.81 ps (signoff sim, ss, schematic; 0.54 / 0.60 at tt, 0.43 / 0.40 at ff) | met (CI run of bd70d37: 0.74 / 0.81 ps at ss) |
 | W6 the duty-cycle row read ck0 only | the pi bench reads ck180's duty cycle and the spacing of the two clocks at every code | rows ck180_duty_cycle, ck_mismatch_duty_cycle and ck180_mismatch_duty_cycle (five seeds at ss): ck0 50.43 to 50.91 %, ck180 50.38 to 50.83 % over the seeds (signoff sim, ss, schematic) | partly met: ck180 reads 51.33 % at one of the five seeds in the CI run of bd70d37 (pending comet_rx:spec:ck180_mismatch_duty_cycle) |
 | W7 ck250 and the nibble outputs carried no load | rx_lane's 16 word nets get 135 um of wire and two sky130_fd_sc_hd__edfxtp_1 D pins each, ck250 170 um and the clkbuf_16 at the root of the logic's clock tree, each pin as the kit cell's own devices (what the flow puts there) | lane bench hand-off margins at ss: load_capture setup 788.9 ps, hold 2690.3 ps (844.3 and 2620.6 unloaded; lane bench, ss, h-loads branch) | met (CI run of bd70d37: 789 / 2690 ps at ss) |
-| W9 in the cold ctle2's idle pair passed data into the trim | the idle pair's gate-drain capacitance was the path, not conduction; a cascode gated by calb now sits between each pair device and its output, and in cal small PMOS pull the pair's drains and sources to vdd; the MIM neutraliser and the common-mode sense are gone (docs/notes/crossed-cal-leak-ss-cold.md) | slicer_cm at tt / ss / ff and at the six crossings: at most 0.018 mV of data at the slicer pins (ss -40 C: 0.0178 mV, was 19.45; signoff sim and comet.crossed --bench slicer_cm, schematic); row cal_data_isolation | met (CI run of bd70d37: at most 0.0024 mV at tt / ss / ff; the crossed table itself is from an earlier revision, pending crossed_table) |
+| W9 in the cold ctle2's idle pair passed data into the trim | the idle pair's gate-drain capacitance was the path, not conduction; a cascode gated by calb now sits between each pair device and its output, and in cal small PMOS pull the pair's drains and sources to vdd; the MIM neutraliser and the common-mode sense are gone (docs/notes/crossed-cal-leak-ss-cold.md) | slicer_cm at tt / ss / ff and at the six crossings: at most 0.018 mV of data at the slicer pins (ss -40 C: 0.0178 mV, was 19.45; signoff sim and comet.crossed --bench slicer_cm, schematic); row cal_data_isolation | met (CI run of bd70d37: at most 0.0024 mV at tt / ss / ff; `make crossed` of 349ecb5: at most 0.0014 mV at the six crossings) |
 | W10 comments and headers that no longer held | ctle2's header keeps one line of figures naming its run; dac_trim6 quotes dac_thr7's k (1.02 / 1.13 / 0.96, thr bench, schematic); clkbuf's seed figures follow the pi bench | reading against the runs named beside them | partly met: cdr_mm's and mm_pd's comments are left to the trained lock point (pending review_lane_as_built) |
 | X3 `.noise` of the clock path at its operating point gives no jitter | each stage's `.noise` run holds that stage at its crossing; the sum is checked by a seeded trrandom transient over 202 ck0 edges (W5) | clk_jitter bench, rows clock_jitter_noise and clock_jitter_transient | met (CI run of bd70d37: 0.74 / 0.81 ps at ss) |
 | X5 a 500 +- 10 ps clock spacing failed at nominal | the circuit was inside it (ck180 497.5 to 500.9 ps after ck0 at ss, every code held four periods); the 504.5 to 514.5 ps came from the model's clock-table deck, which read ck0 0.1 ns after a code's switch, before the pi and clkbuf had settled: every code is now held four periods there (docs/notes/clock-table-odd-spacing.md) | pi bench rows decision_spacing (490 to 510 ps at every corner) and decision_spacing_mismatch (five seeds at ss): 494.7 to 504.4 ps over the seeds; committed clock tables (comet.paramgen, schematic): 504.2 to 505.2 / 505.7 to 507.0 / 502.1 to 504.0 ps at tt / ss / ff, against 503.9 to 510.7 / 504.5 to 514.5 / 503.0 to 508.6 before | met |
