@@ -124,3 +124,10 @@ load slicers are now bare latches.
   about a ramp step. The thr bench's span on the same clock nets is 331.2 mV at ss, 6.7 mV over the
   balance's 324.5 mV (1.4 % under it before). The gap between the two measurements of the span
   (pending row thr_span_methods) was largest at tt, where the thr bench was not run here.
+
+## The two span measurements now agree
+
+With both decks clocked from the lane's clock nets, the thr bench's span (CI run of bd70d37:
++-320.6 / +-331.2 / +-309.4 mV at tt / ss / ff) and the link model's balance deck (parameter sets of
+b13403f: +-322.9 / +-326.7 / +-311.5 mV) differ by 0.7 / 1.4 / 0.7 %, against up to 8 % when the
+balance deck had an ideal clock. The pending row on the two methods was taken off.
