@@ -62,19 +62,19 @@ signoff: gds
 	signoff run signoff/frontend.toml
 	signoff run signoff/comet_rx.toml
 
-# The test command (.ci/run calls it): unit tests, the front end's GDS, then the two sign-off runs side
-# by side: the drawn front end (DRC, LVS, extraction and its row) and the lane (its bench `logic` runs
-# the logic tests, tb/run_logic.py); then the list of what is not met yet. Each run's last line is its
+# The test command (.ci/run calls it): unit tests, the front end's GDS, then the two sign-off runs one
+# after the other, each with the machine's cores to itself: the lane (its bench `logic` runs the logic
+# tests, tb/run_logic.py), then the drawn front end (DRC, LVS, extraction and its row); then the list
+# of what is not met yet. More runs than cores cost more CPU-seconds a run (design note "CI's cost
+# follows the parallel load"). Each run's last line is its
 # verdict; the target fails if either run fails.
 test: setup
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/frontend.py
 	@mkdir -p build
-	@signoff run signoff/frontend.toml > build/signoff_frontend.log 2>&1 & fe=$$!; \
-	  signoff run signoff/comet_rx.toml; lane=$$?; \
-	  wait $$fe; front=$$?; \
-	  echo "---- signoff run signoff/frontend.toml (run beside the lane's) ----"; \
-	  cat build/signoff_frontend.log; \
+	@signoff run signoff/comet_rx.toml; lane=$$?; \
+	  echo "---- signoff run signoff/frontend.toml ----"; \
+	  signoff run signoff/frontend.toml; front=$$?; \
 	  echo "---- signoff/pending: what is not met or not built yet ----"; \
 	  cat signoff/pending; \
 	  test $$lane -eq 0 -a $$front -eq 0

@@ -4,21 +4,21 @@
 .include ../blocks/ctle2.spice
 .include ../blocks/sa_latch.spice
 .include ../blocks/dac_trim6.spice
-.include ../blocks/dac_thr7.spice
 .include ../blocks/levels/wire.spice
 .include ../blocks/levels/slicer_data.spice
-.include ../blocks/levels/slicer_err.spice
 .include lane_clocks.spice
+.include thr_held.spice
 * The lane's data path from ctle1 on: ctle1 -> ctle2 (register-default codes 12/12) into the four
 * slicers on one pair of pins (vsp vsn), data even and odd with dac_trim6, error even and odd with
-* dac_thr7, with rx_afe's and rx_lane's wire loads, clocked at 1 GHz (ck0 and ck180) by clkbuf's
+* their threshold held, with rx_afe's and rx_lane's wire loads, clocked at 1 GHz (ck0 and ck180) by clkbuf's
 * drivers, with the deserialisers' and divider's pins on the clocks and the slicer outputs.
 * offset_cal runs in the deck through d_cosim (benches/offset_cal_cosim.sv, built from the tree under
 * test by benches/offset_cosim_build.sh). Its cal steers ctle2, its trims drive the data slicers'
 * DACs. The far end keeps sending PRBS7 at ctle1's input through the whole search.
 * The rows judge the data slicers only, so the deck runs no zero-code search and bisects no error
-* slicer. The error slicers stay on the pins and clocked at their mid code (64) for their load and
-* kickback. Once the trims are final, the deck holds offset_cal in the first step of its zero-code
+* slicer. The error slicers stay on the pins and clocked for their load and kickback, each threshold
+* pair on dac_thr7's output impedance at its mid code (benches/thr_held.spice): the DAC's ladder and
+* drivers took a fifth of the deck's CPU time. Once the trims are final, the deck holds offset_cal in the first step of its zero-code
 * search, where the zero codes are still 64, and releases cal itself.
 * An ideal source in series with each of ctle2's outputs adds a DC differential at the slicer pins for
 * the bisections (0 V otherwise). A slicer's offset is the pins' differential at which it balances, so
@@ -116,26 +116,19 @@ btb3 tb3 0 v = v(vdd)*v(ktb3)
 btb2 tb2 0 v = v(vdd)*v(ktb2)
 btb1 tb1 0 v = v(vdd)*v(ktb1)
 btb0 tb0 0 v = v(vdd)*v(ktb0)
-bza6 za6 0 v = v(vdd)*v(kza6)
-bza5 za5 0 v = v(vdd)*v(kza5)
-bza4 za4 0 v = v(vdd)*v(kza4)
-bza3 za3 0 v = v(vdd)*v(kza3)
-bza2 za2 0 v = v(vdd)*v(kza2)
-bza1 za1 0 v = v(vdd)*v(kza1)
-bza0 za0 0 v = v(vdd)*v(kza0)
-bzb6 zb6 0 v = v(vdd)*v(kzb6)
-bzb5 zb5 0 v = v(vdd)*v(kzb5)
-bzb4 zb4 0 v = v(vdd)*v(kzb4)
-bzb3 zb3 0 v = v(vdd)*v(kzb3)
-bzb2 zb2 0 v = v(vdd)*v(kzb2)
-bzb1 zb1 0 v = v(vdd)*v(kzb1)
-bzb0 zb0 0 v = v(vdd)*v(kzb0)
 
 * SLICERS
 xsde vsp vsn ck0 ta5 ta4 ta3 ta2 ta1 ta0 sde sdeb vdd 0 slicer_data
 xsdo vsp vsn ck180 tb5 tb4 tb3 tb2 tb1 tb0 sdo sdob vdd 0 slicer_data
-xsee vsp vsn ck0 za6 za5 za4 za3 za2 za1 za0 see seeb vdd 0 slicer_err
-xseo vsp vsn ck180 zb6 zb5 zb4 zb3 zb2 zb1 zb0 seo seob vdd 0 slicer_err
+* error slicers, each threshold held at the mid code as dac_thr7's output impedance
+xsee vsp vsn tpe tne ck0 see seeb vdd 0 sa_latch
+xhe tpe tne vdd 0 thr_held
+xwtpe tpe 0 wire um=15
+xwtne tne 0 wire um=15
+xseo vsp vsn tpo tno ck180 seo seob vdd 0 sa_latch
+xho tpo tno vdd 0 thr_held
+xwtpo tpo 0 wire um=15
+xwtno tno 0 wire um=15
 * each slicer to its deserialiser
 xwsde sde 0 wire um=20
 xwsdo sdo 0 wire um=20
@@ -208,7 +201,7 @@ let kcl = 0
 
 * DAC SETTLING
 * The codes are 0 in the operating point until offset_cal's reset takes effect at its first clock
-* edge (4.8 ns); dac_trim6 settles with a time constant of about 4 ns, dac_thr7 of about 6 ns.
+* edge (4.8 ns); dac_trim6 settles with a time constant of about 4 ns.
 * trtol stays at 1 (the XSPICE setting) for the whole transient. At trtol 7 the slicer's decision
 * followed the time grid within several mV of its threshold at ff, in the bisections and in the
 * trim search alike. At trtol 2 the untrimmed offsets at ff still moved by up to 1.5 mV, and four of
@@ -245,7 +238,7 @@ foreach phase 1 2
     let ok = 0
   end
   if $phase eq 2 and (codes[2] ne 64 or codes[3] ne 64)
-    echo "offset: the error slicers were not at their mid code at $&tp s"
+    echo "offset: offset_cal's zero codes were not at their mid code at $&tp s"
     let ok = 0
   end
 
