@@ -6,6 +6,7 @@ or cut short raises SimulationError naming the corner and the deck. Nothing is r
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|could not find a valid modelname|"
@@ -18,6 +19,13 @@ BENIGN = re.compile(r"reltol|abstol|vntol|chgtol|trtol|Reference value|"
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+# RUNS AT A TIME
+# A bench runs at most as many ngspice runs at once as it was given cores: the sign-off tool gives
+# each run its cores in OMP_NUM_THREADS (one for a bench); outside it, two. Runs beyond the cores
+# share them and each costs about 1.3 times the CPU-seconds (design note "CI's cost follows the
+# parallel load").
+SLOTS = threading.BoundedSemaphore(max(1, int(os.environ.get("OMP_NUM_THREADS") or 2)))
 
 
 class SimulationError(RuntimeError):
@@ -42,8 +50,9 @@ def run(deck_text: str, workdir: Path, name: str, corner: str) -> str:
     try:
         # stdout and stderr apart: merged, a solver note on stderr (e.g. 'Starting dynamic gmin
         # stepping') can land inside a line that the deck echoes on stdout and garble its number
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        with SLOTS:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                                  stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     except OSError as e:
         raise SimulationError(f"ngspice could not be started ({where}): {e}") from None
     text = proc.stdout + ("\n" + proc.stderr if proc.stderr else "")

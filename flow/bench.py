@@ -40,10 +40,11 @@ LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib",
            "fast": LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 TYPICAL = LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-# Flow threads: at most two. The router's CPU time grows with its threads for the same routed block
+# Flow threads: at most two, and no more than the cores the sign-off tool gave the bench
+# (OMP_NUM_THREADS, one). The router's CPU time grows with its threads for the same routed block
 # and the same figures: 23.5 CPU-minutes on two, 33 on three, 36 on four (CI), 47 on six. On two
 # threads the flow takes about 14 minutes of wall time (docs/notes/flow-logic-cost.md).
-CORES = max(1, min(2, len(os.sched_getaffinity(0))))
+CORES = max(1, min(2, len(os.sched_getaffinity(0)), int(os.environ.get("OMP_NUM_THREADS") or 2)))
 BITRATE = 2e9
 
 # Absolute: make runs in FLOW_HOME, where a relative WORK_HOME would land.

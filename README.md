@@ -189,7 +189,7 @@ ctle1_cs_open was retired: no single slip in the CTLE's degeneration can take th
 | `blocks/` | the twelve leaf blocks, one hand-written subcircuit a file; `blocks/behavioural/` the same ports as behavioural views; `blocks/levels/` frontend (the drawn cell's schematic), slicer_data, slicer_err, rx_afe, rx_lane |
 | `layout/` | `frontend.py`: the front end's layout (gdstk), with the drawn geometry that the esd bench reads |
 | `channel/` | the bench channel (fit and generated stripline), the board and the bench Tx |
-| `benches/` | plain ngspice decks: pad, esd (and its generator, from the drawn geometry), ctle, ctle_offset (and its generator), pi, clk_jitter, slicer_cm, offset (offset_cal through d_cosim); `lane_clocks.spice`, the bench-side copy of clkbuf's output end, the clock and data pins and the lane's clock nets that every slicer clock in a deck comes from |
+| `benches/` | plain ngspice decks: pad, esd (and its generator, from the drawn geometry), ctle, ctle_offset (and its generator), pi, clk_jitter, slicer_cm, offset (offset_cal through d_cosim); `lane_clocks.spice`, the bench-side copy of clkbuf's output end, the clock and data pins and the lane's clock nets that every slicer clock in a deck comes from; `thr_held.spice`, an error slicer's threshold DAC held at its mid code as its output impedance (the offset deck) |
 | `comet/` | the lane and model benches (`lane.py`), the link model (`model.py`), its parameters from a corner's runs (`linkparams.py`) and the committed sets with their generator (`params/`, `paramgen.py`), the logic against the model (`training.py`), the threshold bench (`thr.py`), crossed corners (`crossed.py`), measurement code, ngspice output reader, sizing tables and their generator |
 | `rtl/`, `tb/` | the logic and its cocotb tests (Icarus), the tests against the link model, the listed misses (`tb/misses`) |
 | `flow/` | the logic through OpenROAD-flow-scripts on sky130hd: configuration, constraints, the bench script and the routed block's plot |

@@ -20,10 +20,28 @@ share one 8 MB L3 cache and the host's memory, so the CPU-minutes that `/usr/bin
 whole CI run depend on how many runs went at a time: eight cores buy about 4 times one core's work
 for 8 times its CPU-seconds. A two-core machine pays about one core's rate.
 
+More runs than cores cost more too. Four copies under `taskset -c 0,1` (two cores, nothing else
+running) took 66.7 to 69.1 CPU-s each, 1.33 times one copy alone: the kernel shares the cores out
+between them and each comes back to cold caches.
+
+**The two-core run.** A clean clone of 235504e under `taskset -c 0,1` with nothing else running
+took 205.8 CPU-minutes (12,239.8 s user, 111.1 s system) and 104.7 minutes, exit 0. Per bench,
+from the run folders' times (on two cores each run has a core to itself, so wall time is about its
+CPU time): offset 65.4 minutes for its 15 runs, model 26.0, flow 24.1 (26.7 CPU-minutes in the
+flow's own count, 1600 CPU-s on two threads), lane 19.1, logic 15.6, pi 15.2, thr 13.0, clk_jitter
+4.6, slicer_cm 3.8, ctle_offset 2.6, pad 2.0, esd 0.8, ctle 0.1; the faults 5.5 minutes and the
+front end's run 3.1 minutes of wall time. The model and thr benches ran two ngspice decks at a time
+and the flow two threads, each on the one core that the sign-off tool gave it, beside the tool's
+other run: three or four processes on two cores.
+
 **Fix.** The Makefile runs the two sign-off runs one after the other, so that the front end's DRC,
-LVS and benches no longer run beside the lane's eight. The budget that the architecture sets is for
-a two-core machine, so CI's cost is timed there (`taskset -c 0,1`, nothing else running), and the
-eight-core figure stands beside it in the README's run cost.
+LVS and benches no longer run beside the lane's. A bench runs no more at a time than the cores it
+was given: comet/ngspice.py lets as many ngspice runs go at once as OMP_NUM_THREADS (which the
+sign-off tool sets to a run's cores, one for a bench; two outside it), and the flow takes at most
+that many threads. The model and thr benches keep their two-at-a-time pools, which now wait on
+those slots. The budget that the architecture sets is for a two-core machine, so CI's cost is
+timed there (`taskset -c 0,1`, nothing else running), and the eight-core figure stands beside it
+in the README's run cost.
 
 The offset bench, 15 of CI's runs, was also made cheaper. Its error slicers are only the data
 slicers' neighbours (their load and kickback on the pins and clocks); their threshold DACs were the
