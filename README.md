@@ -28,8 +28,8 @@ bench Tx 1.0 Vppd, 50 ohm, 30 ps ─ 100 nF ─ 100 fF ─ stripline RLGC, 14 dB
 
 ## Results
 
-Figures from the sign-off runs of bd70d37 (`signoff run signoff/comet_rx.toml` and
-`signoff run signoff/frontend.toml`, inside `.ci/run` on a clean clone on eight cores of the second machine). The front end is **extracted**
+Figures from the sign-off runs of 7e2850a (`signoff run signoff/comet_rx.toml` and
+`signoff run signoff/frontend.toml`, inside `.ci/run` on a clean clone on two cores of the second machine). Only the offset bench's figures differ from the run of bd70d37. The front end is **extracted**
 from its layout in every bench that holds it (pad, lane, model, thr); ctle1 to clkdiv4 are on their
 **schematics**, so the sign-off tool reports those rows "on the schematic" (the front end's own
 configuration judges pad_capacitance extracted alone). The esd bench takes the clamps' schematics
@@ -48,8 +48,8 @@ most over 2000 words). The full table, block by block, is in
 | error rate at +-200 ppm, -log10 | 23.8 / 54.0 / **23.3** | >= 12 | model bench (model) | met |
 | CDR's settled mean phase less the best-eye phase | +19.2 / +24.8 / **-121.0** ps | +-20 ps (project row cdr_centre) | model bench (model; detector bias -1/2) | missed at ss and ff (pending comet_rx:spec:cdr_centre) |
 | energy per bit (stretch) | **7.4** / 6.4 / 8.8 pJ | <= 15 at tt | lane bench | met; the logic adds 1.12 pJ at tt (flow bench of an earlier run, typical Liberty): 8.5 pJ together |
-| residual data-slicer offset with the logic's trims, found in the operating state, worst of two, 5 seeds | 4.2 / 3.8 / **4.3** mV | <= 12 (and the project's 6) | offset bench (ctle1, ctle2, four slicers; offset_cal through d_cosim) | met |
-| untrimmed data-slicer offset, 5 seeds (reported) | up to 31.8 / 34.4 / 32.8 mV | | offset bench | reported |
+| residual data-slicer offset with the logic's trims, found in the operating state, worst of two, 5 seeds | 4.3 / 3.7 / **4.4** mV | <= 12 (and the project's 6) | offset bench (ctle1, ctle2, four slicers; offset_cal through d_cosim) | met |
+| untrimmed data-slicer offset, 5 seeds (reported) | up to 31.8 / 33.1 / 32.8 mV | | offset bench | reported |
 | on-die capacitance at each pad | 101.2 / **107.0** / 95.1 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
 | differential return loss, 10 MHz to 1 GHz | 29.8 / 21.6 / **20.3** dB | >= 12, extracted | pad bench, front end extracted | met |
 | CTLE boost at 1 GHz, code 15 (ctle2 loaded by the four slicers) | 19.2 dB at ss | >= 12 at ss | ctle bench | met |
@@ -76,7 +76,7 @@ The project's own rows in the same run:
 | the same over five mismatch seeds at ss | ck0 49.65 to 50.66 %, ck180 50.71 to **51.33** % | 49 to 51 | ck180 missed at seed 4 (pending) |
 | odd decision instants after the even ones, worst code | 497.5 / 497.5 / 498.5 ps; 492.4 to 497.2 ps over five seeds at ss | 490 to 510 | met |
 | clock path's random jitter at ck0, ss: stages' `.noise` summed / seeded transient | 0.74 / 0.81 ps rms | <= 5 | met |
-| offset after trim (offset_design) | 4.2 / 3.8 / 4.3 mV | <= 6 | met |
+| offset after trim (offset_design) | 4.3 / 3.7 / 4.4 mV | <= 6 | met |
 | ctle2 in cal: common-mode shift / data left at the slicer pins | 1.3 / 2.4 / 1.4 mV; 0.001 / 0.002 / 0.001 mV | <= 25; <= 1 | met |
 | CTLE output offset, 3 sigma of 64 copies, two seeds | up to 11.3 / 10.9 / 11.3 mV | reported | reported |
 
@@ -132,41 +132,43 @@ lane-behavioural` runs the lane on the behavioural views (not run since the trai
 
 ## Run cost
 
-CI (`.ci/run`) runs both sign-off configurations side by side. The architecture shares out 190
-CPU-minutes of the 200 that CI may take, so that a two-core machine ends inside CI's 120 minutes.
+CI (`.ci/run`) runs the two sign-off configurations one after the other. The architecture shares out
+190 CPU-minutes of the 200 that CI may take, so that a two-core machine ends inside CI's 120 minutes.
 Each bench's share and its measured cost stand beside it in `signoff/comet_rx.toml`.
 
 | run of `.ci/run` (clean clone, empty HOME) | machine | wall | CPU (user + system) |
 |---|---|---|---|
 | 89f60ae, eight cores | first | 21.9 min | 119.1 CPU-minutes |
-| efe4ccf, two cores (`taskset -c 0,1`) | second | 110.7 min | 217.2 CPU-minutes |
+| efe4ccf, two cores (`taskset -c 0,1`), other work beside it | second | 110.7 min | 217.2 CPU-minutes |
 | bd70d37, eight cores | second | 48.9 min | 318.6 CPU-minutes |
+| 235504e, two cores, nothing beside it | second | 104.7 min | 205.8 CPU-minutes |
+| 7e2850a, two cores, nothing beside it | second | **98.2 min** | **189.3 CPU-minutes** (11,256.0 s user + 101.6 s system) |
 
-All three runs exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS, and efe4ccf differs from
-89f60ae only in its documents. bd70d37 adds the benches driven and loaded as in the lane, the model's
-measuring decks on the lane's clock nets, the clock jitter bench and the pi bench's new rows. The second machine takes about 1.8 times the CPU-seconds for the same
-decks (an offset run 5 to 10 CPU-minutes against 2.5 to 3 on the first), so there CI is over its 200
-CPU-minutes and the two-core run just over the 110 minutes that the plan aims for, inside CI's 120.
-bd70d37's 318.6 CPU-minutes would take about 160 minutes on two such cores, over CI's 120; it was not
-run on two cores. The offset bench holds the most (pending ci_cost, offset_share).
+All five exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS. On the second machine a
+run's CPU-seconds grow with the runs beside it (about 2.1 times with eight at once, 1.3 times with
+four on two cores; design note "CI's cost follows the parallel load"), so the eight-core figure of
+bd70d37 overstates what a two-core machine pays. 235504e put the offset deck's error-slicer
+thresholds on dac_thr7's output impedance and ran the two configurations one after the other;
+7e2850a lets a bench run no more ngspice runs or flow threads at once than the cores it was given.
+7e2850a was not run on eight cores.
 
-| bench | share | measured, CPU-minutes |
+Per bench in the run of 7e2850a, from the run folders' times (each run had a core to itself):
+
+| bench | share | minutes |
 |---|---|---|
-| offset (15 runs) | 35 | about 40; about 55 driven and loaded as in the lane (pending offset_share) |
-| lane (3 corners) | 40 | 18.9 |
-| flow | 30 | 18.1 |
-| pi (8 runs) and clk_jitter (1 run) | 15 | 8.4 and about 2.5 |
-| logic | 15 | 8.3 |
-| model (3 corners) | 12 | 9.2 (about 13.5 with the measuring decks on the lane's clock nets, pending model_share) |
-| thr | 6 | 6.2 (7 to 8 with the lane's slicers and clock nets, pending thr_share) |
-| pad, esd, ctle, ctle_offset, slicer_cm | 8 | 4.3 |
-| planted faults | 20 | about 6 |
-| front end's configuration, pytest, builds | 9 | about 2 |
+| offset (15 runs) | 35 | 61.2 (pending offset_share) |
+| lane (3 corners) | 40 | 20.9 |
+| flow | 30 | 23.8 (1404 CPU-s in its own count, one thread) |
+| pi (8 runs) and clk_jitter (1 run) | 15 | 13.1 and 4.1 |
+| logic | 15 | 11.2 |
+| model (3 corners) | 12 | 19.4 (pending model_share) |
+| thr | 6 | 13.1 (pending thr_share) |
+| pad, esd, ctle, ctle_offset, slicer_cm | 8 | 7.6 |
+| planted faults | 20 | at most 16 (8.0 minutes of wall time on two cores) |
+| front end's configuration, pytest, builds | 9 | about 5 (the front end's run 3.3 minutes of wall time) |
 
-The bench figures come from `signoff sim` of each bench at each corner on the first machine with other
-runs beside it, so each is good to about 15 %; the figures after the benches were driven and loaded as
-in the lane are side-by-side ratios from the second machine scaled to the first (the bench notes). The design notes say what made each bench cheaper
-(offset-cal-short-steps, lane-bench-cost, pi-bench-cost, flow-logic-cost, thr-bench-cost).
+The design notes say what made each bench cheaper (offset-cal-short-steps, lane-bench-cost,
+pi-bench-cost, flow-logic-cost, thr-bench-cost, ci-cost-parallel-load).
 
 The planted faults, each a patch applied to a copy that says it is a deliberate test bug:
 

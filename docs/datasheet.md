@@ -35,6 +35,16 @@ The leakage figures in the tables below are lower than this run's, although the 
 benches and the kit did not change between the two runs; which run those figures came from was not
 traced.
 
+The CI run of 7e2850a (two cores of the second machine, clean clone) holds the offset deck's error
+slicers on dac_thr7's output impedance at their mid code (benches/thr_held.spice). Its figures are
+those of the run of bd70d37 below except these (the trims are the same but one, ss sample 3 b, 30
+against 31):
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| residual data-slicer offset, worst of two, 5 seeds | 4.27 mV | 3.67 mV | 4.39 mV | offset bench, schematic |
+| untrimmed data-slicer offset, largest of 5 seeds | 31.8 mV | 33.1 mV | 32.8 mV | offset bench, schematic |
+
 The CI run of bd70d37 (eight cores of the second machine, clean clone) follows three changes: every
 bench drives and loads its blocks as the lane does (ctle1 through rx_term's legs from a 50 ohm far
 end, every slicer clock from a copy of clkbuf's output end, the slicers as cells on ctle2, the

@@ -44,17 +44,17 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | T8 the CTLE codes are not adapted by the logic | not built | | pending review_trained_lane |
 | T9 the reset test passed an output that is X through reset | every output port of comet_rx_logic checked for X and Z at every ck250 edge from the assertion of reset until 100 ck125 cycles after release | logic bench `comet_rx_logic.top_reset_defaults_and_registers`; planted fault pi_decode_no_reset (pi_decode's sign and unit registers without reset) fails it in every CI run | met |
 | T10 a stale parameter set can pass its digest | not built | | pending review_trained_lane |
-| T11 CI over its budget, and too slow for two cores | the benches made cheaper with the same figures: pi and thr's offset deck at a 10 ps largest step, esd ending at 40 ns, ctle_offset's figures outside its big plot, the offset deck at trtol 1 ending after the trims, the lane decks' equal fingers joined and 0 ppm training alone, the DAC deck solving the data path once, the flow's density, routing and four threads, bringup_seq's comparisons, jitter tolerance at two frequencies in CI | CI timed on clean clones on eight and on two cores (README, "Run cost") | met on the first machine: 119.1 CPU-minutes and 21.9 minutes on eight cores (clean clone of 89f60ae); on the second, 1.8 times slower a CPU-second, 217.2 CPU-minutes and 110.7 minutes on two cores (clean clone of efe4ccf): pending ci_cost |
+| T11 CI over its budget, and too slow for two cores | the benches made cheaper with the same figures: pi and thr's offset deck at a 10 ps largest step, esd ending at 40 ns, ctle_offset's figures outside its big plot, the offset deck at trtol 1 ending after the trims, the lane decks' equal fingers joined and 0 ppm training alone, the DAC deck solving the data path once, the flow's density, routing and four threads, bringup_seq's comparisons, jitter tolerance at two frequencies in CI | CI timed on clean clones on eight and on two cores (README, "Run cost") | met on the first machine: 119.1 CPU-minutes and 21.9 minutes on eight cores (clean clone of 89f60ae); on the second, 217.2 CPU-minutes and 110.7 minutes on two cores with other work beside them (clean clone of efe4ccf), and 189.3 CPU-minutes and 98.2 minutes on two cores with nothing beside them (clean clone of 7e2850a) |
 | T12 the second lane's package is not modelled | not built | | pending review_trained_lane |
 | T13 training_repeat blamed the environment | each training run builds from copies of rtl/ and its parameter set in its own folder and records their sha256 digests beside its codes | four runs of one tree in four folders gave the same codes, phases and digests (docs/notes/training-repeat.md); the earlier differences came from different RTL and parameter files | met |
 | V1 after READY any loss on mission traffic still ended in FAULT | once READY has been reached, a relock goes from ACQUIRE straight back to READY on cdr_mm's lock unless prbs_mon is set | logic bench: a 2 us channel drop on scrambled data relocks straight to READY (one relock, no TRACK, no data error after) at the tt and ss models; `tb/test_bringup_seq.py` sequencer_lock_lost_relocks_then_faults | met |
 | V2 a vote scaled by the word's sum costs dither and latency | sign-sign kept; jitter tolerance measured again with READY holding | `make jtol` at tt: 0.312 / 0.188 / 0.141 / 0.125 / 0.117 / 0.125 UI at 0.1 / 0.25 / 1 / 2.5 / 10 / 20 MHz | partly met: 100 and 250 kHz under their floors (jtol_floors) |
 | V3 one detector bias cannot centre the lock point at every CTLE code pair | a detector bias beside the CTLE codes (CTLE[12:8], quarters of a word sum), trained for 12/12 at -1/2 | settled phase less best-eye phase at the models: -8.3 / +4.6 / -8.3 ps at tt / ss / ff in the training scan (docs/notes/cdr-centre-bias.md); project row cdr_centre (+-20 ps) on the model bench, met in the CI run of 589267a (-7.9 / +5.5 / -6.9 ps) | not met: one bias cannot centre the lane as built at all three corners either (docs/notes/cdr-centre-bias.md, pending comet_rx:spec:cdr_centre); other code pairs need their own value (T8 not built) |
 | V4 neither proposed way of zeroing the differential for the trim works as stated | each ctle2 tail feeds its own side's dummy through its own switch, so each side's output current is its tail's whatever the dummies' mismatch; the tails and loads were made four times larger in area, so their mismatch learnt in cal is small | offset bench with ctle2 and its mismatch in the loop (offset_design, 6 mV) | run |
-| V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11, X2), offset_cal deciding on fewer words while far from balance | CI timed on clean clones (README, "Run cost") | met on the first machine: 119.1 CPU-minutes on eight cores (clean clone of 89f60ae); 217.2 on the second (pending ci_cost) |
+| V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11, X2), offset_cal deciding on fewer words while far from balance | CI timed on clean clones (README, "Run cost") | met on the first machine: 119.1 CPU-minutes on eight cores (clean clone of 89f60ae); on the second machine 189.3 CPU-minutes on two cores (clean clone of 7e2850a; X2) |
 | V6 a constant-envelope interpolator is impossible with these cells | the envelope still dips; the limiting stage ahead of clkbuf keeps the dip from becoming phase | pi bench `ck_delay_spread_ps` (row clkbuf_delay_spread, at most 5 ps) | run |
 | W8 the planted CTLE fault was no longer caught | ctle1_cs_open retired (X4); the circuit fault is now ctle2_load_long, ctle2's two loads typed l = 195 instead of 19.5, a slip in a value that the row catches with the CTLE unchanged | sign-off faults check: ctle2_load_long fails ctle_boost at 9.01 dB against 12 at ss on the ctle2 with cascodes (the clean chain reads 19.20 dB, b9de420), shown on a copy with `signoff sim` of the ctle bench (7.89 dB against 19.18 on the ctle2 before, when the fault was adopted); docs/notes/fault-ctle1-cs-open-uncaught.md | run (faults check of every CI run) |
-| X2 the CI budget did not add up | each bench's share and its measured cost stand beside it in signoff/comet_rx.toml; offset_cal decides on one word a step at its high bits (docs/notes/offset-cal-short-steps.md); leaner decks for the offset, pi, thr, lane and model benches; one Icarus build a top in the logic bench; the flow's repair effort | CI on clean clones, timed on eight and on two cores (README, "Run cost") | first machine, eight cores: 119.1 CPU-minutes, 21.9 minutes (clean clone of 89f60ae); second machine, two cores: 217.2 CPU-minutes, 110.7 minutes (clean clone of efe4ccf); after the benches were driven and loaded as in the lane (W4), 318.6 CPU-minutes and 48.9 minutes on eight cores of the second machine (clean clone of bd70d37); the offset bench stays over its share (pending ci_cost, offset_share, thr_share, model_share) |
+| X2 the CI budget did not add up | each bench's share and its measured cost stand beside it in signoff/comet_rx.toml; offset_cal decides on one word a step at its high bits (docs/notes/offset-cal-short-steps.md); leaner decks for the offset, pi, thr, lane and model benches; one Icarus build a top in the logic bench; the flow's repair effort; the offset deck's error-slicer thresholds on dac_thr7's output impedance; the two sign-off runs one after the other, and a bench runs no more ngspice runs or flow threads at once than its cores (docs/notes/ci-cost-parallel-load.md) | CI on clean clones, timed on eight and on two cores (README, "Run cost") | first machine, eight cores: 119.1 CPU-minutes, 21.9 minutes (clean clone of 89f60ae); second machine, eight cores: 318.6 CPU-minutes, 48.9 minutes (clean clone of bd70d37, each run's CPU-seconds about doubled by eight runs at once); second machine, two cores with nothing beside them: 189.3 CPU-minutes, 98.2 minutes (clean clone of 7e2850a); met on two cores, with the offset, model and thr benches over their shares (pending offset_share, model_share, thr_share) |
 | X4 no single slip in the CTLE's degeneration can fail ctle_boost | no degeneration slip is planted: ctle1_cs_open is retired with its figures (12.21 dB with ctle1's Cs open, 15.6 dB with ctle2's, 14.0 dB with a switch on the wrong polarity) and ctle2_load_long takes its place; the layout fault frontend_term_via1 (no via1 under the pads' routes onto rx_term's legs) completes the four kinds | faults checks of signoff/comet_rx.toml (ctle2_load_long, pi_unit_q_swapped, cdr_pd_sign, pi_decode_no_reset, offset_cal_majority_logic) and signoff/frontend.toml (frontend_term_via1 fails LVS) | run (every CI run) |
 | W4 benches drove blocks from ideal sources and loaded them with ideal parts | ctle1 fed by a 50 ohm far end through rx_term's legs at the lane's common mode; every slicer clock from a copy of clkbuf's output end (stage 2 onwards, device for device, benches/lane_clocks.spice), so each corner gives its own edges and output resistance; the deserialisers' and divider's clock pins as their inverters; ctle2 loaded by the four slicers as cells in the ctle, pad, thr, offset and slicer_cm decks and the model's pulse deck (docs/notes/bench-decks-lane-loads.md, docs/notes/offset-slicer-cm-lane-drive.md) | tests/test_bench_decks.py over every bench deck and the decks that the lane, model and thr benches write, with 19 cases that each break one part of the rule | met (the test passes on every deck in CI; the benches' cost over their shares: pending offset_share, thr_share, model_share) |
 | W5 the clock path's jitter was not stated, and clkbuf's stage B never settles | the clk_jitter bench: each stage's `.noise` held at its crossing over its slope from the transient, summed, and a seeded trrandom transient (docs/notes/clock-path-jitter.md); stage B left as it is, its memory stated: after a code step the first edges come 2.2 ps early on average (3.4 ps at most) at ss, within 1.1 ps from 1 ns on, and consecutive ck0 edge errors correlate by 0.12 (pi and clk_jitter benches at ss, schematic) | rows clock_jitter_noise and clock_jitter_transient (at most 5 ps at ss): 0.74 and 0.81 ps (signoff sim, ss, schematic; 0.54 / 0.60 at tt, 0.43 / 0.40 at ff) | met (CI run of bd70d37: 0.74 / 0.81 ps at ss) |

@@ -60,3 +60,11 @@ the stage ahead's output impedance at the lane's common mode. `signoff sim ... o
 The trims are the same. Sample 1's untrimmed offset of slicer a moved by 1.06 mV; the residuals moved
 by up to 1.2 mV, the spread that the same codes show at different times in the transient (design
 note "offset_cal: one word a step while the search is far from balance", its ss table).
+
+**After.** A clean clone of 7e2850a under `taskset -c 0,1` with nothing else running took 189.3
+CPU-minutes (11,256.0 s user, 101.6 s system) and 98.2 minutes, exit 0, with the same figures as
+235504e's run in every row. Per bench (run folders' times): offset 61.2, flow 23.8 (1404 CPU-s in its
+own count, one thread, the same slacks and no DRC errors), lane 20.9, model 19.4 (measuring decks
+394.0 / 310.3 / 319.7 CPU-s at tt / ss / ff, against 506.6 / 517.3 / 505.0), thr 13.1, pi 13.1,
+logic 11.2, clk_jitter 4.1, slicer_cm 2.9, ctle_offset 2.7, pad 1.4, esd 0.5, ctle 0.1; the faults
+8.0 and the front end's run 3.3 minutes of wall time.
