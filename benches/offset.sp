@@ -10,16 +10,16 @@
 .include thr_held.spice
 * The lane's data path from ctle1 on: ctle1 -> ctle2 (register-default codes 12/12) into the four
 * slicers on one pair of pins (vsp vsn), data even and odd with dac_trim6, error even and odd with
-* their threshold held, with rx_afe's and rx_lane's wire loads, clocked at 1 GHz (ck0 and ck180) by clkbuf's
-* drivers, with the deserialisers' and divider's pins on the clocks and the slicer outputs.
+* their threshold held, with rx_afe's and rx_lane's wire loads, clocked at 1 GHz (ck0 and ck180) by
+* clkbuf's drivers, with the deserialisers' and divider's pins on the clocks and the slicer outputs.
 * offset_cal runs in the deck through d_cosim (benches/offset_cal_cosim.sv, built from the tree under
 * test by benches/offset_cosim_build.sh). Its cal steers ctle2, its trims drive the data slicers'
 * DACs. The far end keeps sending PRBS7 at ctle1's input through the whole search.
 * The rows judge the data slicers only, so the deck runs no zero-code search and bisects no error
 * slicer. The error slicers stay on the pins and clocked for their load and kickback, each threshold
 * pair on dac_thr7's output impedance at its mid code (benches/thr_held.spice): the DAC's ladder and
-* drivers took a fifth of the deck's CPU time. Once the trims are final, the deck holds offset_cal in the first step of its zero-code
-* search, where the zero codes are still 64, and releases cal itself.
+* drivers took a fifth of the deck's CPU time. Once the trims are final, the deck holds offset_cal in
+* the first step of its zero-code search, where the zero codes are still 64, and releases cal itself.
 * An ideal source in series with each of ctle2's outputs adds a DC differential at the slicer pins for
 * the bisections (0 V otherwise). A slicer's offset is the pins' differential at which it balances, so
 * the CTLE's own offset, judged by the ctle_offset bench, is not counted against the slicer. Each

@@ -61,6 +61,10 @@ The trims are the same. Sample 1's untrimmed offset of slicer a moved by 1.06 mV
 by up to 1.2 mV, the spread that the same codes show at different times in the transient (design
 note "offset_cal: one word a step while the search is far from balance", its ss table).
 
+Tried on the same 140 ns window and not kept: a largest time step of 40 or 100 ps instead of 20
+(12,994 and 12,977 time points against 12,996, the same CPU-s): the clock edges and the latches'
+decisions set the steps, not the limit.
+
 **After.** A clean clone of 7e2850a under `taskset -c 0,1` with nothing else running took 189.3
 CPU-minutes (11,256.0 s user, 101.6 s system) and 98.2 minutes, exit 0, with the same figures as
 235504e's run in every row. Per bench (run folders' times): offset 61.2, flow 23.8 (1404 CPU-s in its
