@@ -347,12 +347,13 @@ def trained_codes(su, reuse):
         out = json.loads(path.read_text())
         if out.get("corner", su.corner) != su.corner:
             raise LaneError(f"{path} is from corner {out['corner']}")
+        if "centre_ps" not in out:
+            raise LaneError(f"{path} has no bathtub centre (centre_ps): train again")
         return out, "reused " + str(path)
     t = time.time()
-    par, raw, res, out = lane.train(su, lambda *a, **k: None)
+    _, raw, _, out = lane.train(su, lambda *a, **k: None)
     out = {k: (v.item() if hasattr(v, "item") else v) for k, v in out.items()}
-    out.update(corner=su.corner, aperture_ps=raw["aperture_ps"], tau_c_ps=par.tau_c,
-               train_wall_s=time.time() - t)
+    out.update(corner=su.corner, aperture_ps=raw["aperture_ps"], train_wall_s=time.time() - t)
     path.write_text(json.dumps(out, indent=1, default=str))
     return out, "comet.lane.train"
 
@@ -388,7 +389,7 @@ def main(argv=None):
         victim, aggressor = streams()
         tstop = T_IDLE + len(victim) * UI
         (ra, ca, wa), (ri, ci, wi), cpu_pair = run_pair(su, codes, tstop)
-        t_ap, tau = tr["aperture_ps"] * 1e-12, tr["tau_c_ps"] * 1e-12
+        t_ap, tau = tr["aperture_ps"] * 1e-12, tr["centre_ps"] * 1e-12
         out = {"corner": su.corner,
                "views": "two transistor lanes; victim: front end extracted less the rail clamp; "
                         "aggressor: front end extracted with the rail clamp; other blocks schematic",

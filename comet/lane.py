@@ -28,9 +28,10 @@ The `lane` bench then runs the whole transistor lane with the settled codes (int
 trims, thresholds; CTLE codes from the register defaults): run-in at 0 V differential, a known
 pattern (bit order, R1), then PRBS7, checked by the RTL gearbox and PRBS7 checker (Icarus). It
 compares the eye at the data-slicer input with the model's at the same phases, bits and codes
-(`eye_model_error_pct`), prints the settled loop's mean phase beside the best-eye phase (F2, T5), and
-runs the lane's own data and error words through the RTL phase detector (rtl/mm_pd.sv): its vote
-balance, turned into codes by the model's vote-against-code curve, is `r2_code_error` (R2, P2).
+(`eye_model_error_pct`), prints the settled loop's mean phase beside the centre of the model's 1e-12
+bathtub and the margin to its nearer edge (F2, T5, X1), and runs the lane's own data and error words
+through the RTL phase detector (rtl/mm_pd.sv): its vote balance, turned into codes by the model's
+vote-against-code curve, is `r2_code_error` (R2, P2).
 
 Every deck joins the equal parallel fingers of a subcircuit into one instance (merge_parallel), so
 the extracted front end's 384 fingers become 34 instances. With the kit's mismatch off, as in both
@@ -539,22 +540,6 @@ def pulse_response(su, ctle, t0=2e-9, span_ui=36):
     return tt, p
 
 
-def best_phase(tt, p):
-    """Sampling phase (from the bit's start) that maximises h0 - sum|h_k|, and that figure."""
-    best = None
-    for tau in np.arange(0, len(tt) * 2e-12 - 12 * UI, 2e-12):
-        k = np.arange(-2, 14)
-        ts = tau + k * UI
-        ok = (ts >= 0) & (ts < tt[-1])
-        h = np.interp(ts[ok], tt, p)
-        h0 = np.interp(tau, tt, p)
-        isi = np.sum(np.abs(h)) - abs(h0)
-        eye = 2 * (h0 - isi)
-        if best is None or eye > best[1]:
-            best = (tau, eye, h0)
-    return best
-
-
 # ----------------------------------------------------------------------------------------------
 # step 4: the whole lane
 
@@ -766,7 +751,8 @@ def train(su, log, reuse=False, ppm=True):
     step_h = float(np.mean(np.diff(par.thr_mv)))
     out = {
         "ctle1_code": at["ctle1_code"], "ctle2_code": at["ctle2_code"],
-        "h0_mv": model.h0(par), "best_phase_ps": par.tau_c,
+        "h0_mv": model.h0(par), "centre_ps": par.tau_c,
+        "edge_left_ps": par.centre[1], "edge_right_ps": par.centre[2],
         "clock_max_step_ps": raw["clock_max_step_ps"], "clock_min_step_ps": raw["clock_min_step_ps"],
         "clock_anchor_error_ps": raw["clock_anchor_error_ps"],
         "thr_step_mv": step_h,
@@ -783,20 +769,21 @@ def train(su, log, reuse=False, ppm=True):
         "cycles_to_ready": at["cycles_to_ready"],
         "settle_words": tr["settle_words"], "window_words": tr["window_words"],
     }
-    # the CDR's phase against the best-eye phase (F2, T5): a code's decision instants in the model's
-    # clock table, as the phase of the bit each samples; the settled loop's mean sampled phase
+    # the CDR's phase against the bathtub's centre (F2, T5, X1): a code's decision instants in the
+    # model's clock table, as the phase of the bit each samples; the settled loop's mean sampled phase
     def on_table(table, c):
         return par.tau_c + float(model.wrap(table[c] - par.tau_c, UI * 1e12))
 
     tau0, tau1 = on_table(par.ck0, code), on_table(par.ck180, code)
     ready0, ready1 = on_table(par.ck0, at["pi_code"]), on_table(par.ck180, at["pi_code"])
     out["cdr_phase_ck0_ps"], out["cdr_phase_ck180_ps"] = tau0, tau1
-    out["cdr_ready_minus_best_ps"] = (ready0 + ready1) / 2 - par.tau_c
-    out["cdr_code_minus_best_ps"] = (tau0 + tau1) / 2 - par.tau_c
+    out["cdr_ready_minus_centre_ps"] = (ready0 + ready1) / 2 - par.tau_c
+    out["cdr_code_minus_centre_ps"] = (tau0 + tau1) / 2 - par.tau_c
     out["cdr_settled_phase_ps"] = st["phase_mean_ps"]
-    out["cdr_settled_minus_best_ps"] = st["minus_best_ps"]
+    out["cdr_settled_minus_centre_ps"] = st["minus_centre_ps"]
     out["cdr_settled_rms_ps"] = st["phase_rms_ps"]
-    out["eye_model_at_best_mv"] = model.pulse_eye(par, par.tau_c)
+    out["cdr_margin_ps"] = st["margin_ps"]
+    out["eye_model_at_centre_mv"] = model.pulse_eye(par, par.tau_c)
     out["eye_model_at_cdr_mv"] = min(model.pulse_eye(par, tau0), model.pulse_eye(par, tau1))
     # the CDR's dither in the window (R7): codes visited, and their spread about the settled code
     hist = {int(k): v for k, v in st["code_histogram"].items()}
@@ -831,7 +818,7 @@ def record_codes(su, tr, out, committed=None):
                                  "settle_words", "window_words")},
            "params_committed": None if committed is None else {
                "path": str(committed), "sha256": training.file_digest(committed)},
-           "best_phase_ps": out["best_phase_ps"],
+           "centre_ps": out["centre_ps"],
            "at_ready": tr["at_ready"], "settled": tr["settled"]}
     (su.workdir / "codes.json").write_text(json.dumps(doc, indent=1))
 
@@ -993,8 +980,8 @@ def results_table(out, su):
         shown_val = "not printed" if val is None else f"{val:.4g}"
         rows.append(f"| {spec['figure']} | {shown_val} | {lim} | {spec['name']} |")
     for name in ("bit_order_ok", "h0_mv", "pi_code_ready", "pi_code", "trim_e", "trim_o", "thr_e",
-                 "thr_o", "dlev_headroom_codes", "ctle1_code", "ctle2_code", "best_phase_ps",
-                 "cdr_settled_minus_best_ps", "cdr_settled_rms_ps", "eye_model_mv",
+                 "thr_o", "dlev_headroom_codes", "ctle1_code", "ctle2_code", "centre_ps",
+                 "cdr_settled_minus_centre_ps", "cdr_settled_rms_ps", "cdr_margin_ps", "eye_model_mv",
                  "r2_code_error", "cap_initial_diff_mv", "power_mw"):
         rows.append(f"| {name} | {out[name]:.4g} | | |")
     worst = min((v, k) for k, v in out.items() if k.startswith("handoff_"))

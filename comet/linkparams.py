@@ -488,9 +488,6 @@ def measure(su, ctle=DEFAULT_CTLE, log=print):
 
     clk = assemble_clock(anchor, seq, t_ap)
 
-    # (b) pulse: h0 and best phase
-    tau, eye, h0 = lane.best_phase(tt, p)
-
     # (d, e)
     trim_mv, off_d, k_d = transfer(trim_v, probes[0][2], u[0], probes[1][2], u[1])
     thr_mv, off_e, k_e = transfer(thr_v, probes[2][2], u[2], probes[3][2], u[3])
@@ -503,7 +500,6 @@ def measure(su, ctle=DEFAULT_CTLE, log=print):
         "dac_cm_v": {"trim": dac_cm[0], "thr": dac_cm[1]},
         "pulse_t0_ps": float(tt[0] * 1e12), "pulse_dt_ps": float((tt[1] - tt[0]) * 1e12),
         "pulse_mv": (p * 1e3).tolist(),
-        "best_phase_ps": tau * 1e12, "pulse_eye_mv": eye * 1e3, "h0_mv": h0 * 1e3,
         **clk,
         "trim_dac_v": trim_v.tolist(), "thr_dac_v": thr_v.tolist(),
         "trim_mv": (trim_mv * 1e3).tolist(), "thr_mv": (thr_mv * 1e3).tolist(),
@@ -518,11 +514,16 @@ def measure(su, ctle=DEFAULT_CTLE, log=print):
 
 
 def summary(par):
+    from comet import model
     lines = []
-    for k in ("aperture_ps", "ctle2_out_cm_v", "h0_mv", "best_phase_ps", "pulse_eye_mv",
-              "clock_max_step_ps", "clock_min_step_ps", "clock_anchor_error_ps",
-              "clock_overlap_error_ps", "cpu_s", "wall_s"):
+    for k in ("aperture_ps", "ctle2_out_cm_v", "clock_max_step_ps", "clock_min_step_ps",
+              "clock_anchor_error_ps", "clock_overlap_error_ps", "cpu_s", "wall_s"):
         lines.append(f"{k} = {par[k]:.6g}")
+    # the model's 1e-12 bathtub and the main cursor at its centre
+    pulse = model.Pulse(par["pulse_mv"], par["pulse_dt_ps"], par["pulse_t0_ps"])
+    tau, left, right, _ = pulse.centre
+    lines.append(f"centre_ps = {tau:.6g} (edges {left:.1f} .. {right:.1f})")
+    lines.append(f"h0_mv = {model.h0(pulse):.6g}")
     lines.append("clock_anchor_shift_ps = " + ", ".join(f"{x:.2f}" for x in par["clock_anchor_shift_ps"]))
     t, h = np.array(par["trim_mv"]), np.array(par["thr_mv"])
     lines.append(f"trim_span_mv = {t[0]:.2f} .. {t[-1]:.2f} (step {np.mean(np.diff(t)):.3f})")

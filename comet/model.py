@@ -22,8 +22,8 @@ earlier). ck0 of Rx cycle m and its ck180 sample at
 with d0(c), d180(c) the decision instants of interpolator code c (clock table, mod TCK) and phi the
 unwrapped phase of the applied code: on a change c -> c', phi += wrap(d0(c') - d0(c)) into
 [-TCK/2, TCK/2). A bit is decided by the sample whose main cursor it is: j = round((t - tau_c)/UI)
-with tau_c the best phase of the pulse; under a frequency offset with a frozen code j repeats (a bit
-sampled twice) or skips one, as it would in silicon.
+with tau_c the centre of the pulse's 1e-12 bathtub (below); under a frequency offset with a frozen
+code j repeats (a bit sampled twice) or skips one, as it would in silicon.
 
 Sinusoidal jitter (optional, SJ; off by default): the Tx's bit edges move late by
 
@@ -61,9 +61,19 @@ and the random jitter is integrated, not linearised: BER(tau) = sum_i w_i BER_n(
 on a 1 ps grid over +-8 RJ, w_i the normal weights. Over the phases a CDR visited, with counts n_i:
 
     ber_decades = -log10( sum_i n_i BER(tau_i) / sum_i n_i )
+
+Centre of the bathtub (the lane's one phase reference): BER(tau) on a 1 ps grid over one UI about the
+middle of the pulse's top (where p is over 90 % of its peak). Searching outward from its minimum, the
+edges tau_L and tau_R are where log10 BER crosses log10(1e-12), linear between grid points; if the
+minimum stays above 1e-12, where it is one decade above the minimum. Then
+
+    tau_c = (tau_L + tau_R) / 2,      margin = min((m - 3 r) - tau_L, tau_R - (m + 3 r))
+
+for visited phases of mean m and rms r.
 """
 import json
 import math
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -98,41 +108,30 @@ def prbs7_sequence(seed=PRBS7_SEED):
 # ----------------------------------------------------------------------------------------------
 # parameters
 
-class LinkParams:
-    """One corner's parameters (a comet/params/<corner>.json set, or linkparams' dict)."""
+class Pulse:
+    """A pulse response at the data-slicer input: P_MV (mV) on a grid of DT_PS from T0_PS, cut to the
+    span rule."""
 
-    def __init__(self, d):
-        self.raw = d
-        self.corner = d.get("corner", "?")
-        p = np.asarray(d["pulse_mv"], dtype=float)
-        dt = float(d["pulse_dt_ps"])
-        t0 = float(d.get("pulse_t0_ps", 0.0))
+    def __init__(self, pulse_mv, dt_ps, t0_ps=0.0):
+        p = np.asarray(pulse_mv, dtype=float)
+        dt = float(dt_ps)
         self.dt = dt
         lo, hi, cut_lo, cut_hi = span(p, dt)
         self.p = p[lo:hi].copy()
-        self.t_lo = t0 + lo * dt
-        self.t_hi = t0 + (hi - 1) * dt
+        self.t_lo = float(t0_ps) + lo * dt
+        self.t_hi = float(t0_ps) + (hi - 1) * dt
         self.span_cut_mv = (cut_lo, cut_hi)
         n_ui = int(round(UI / dt))
         self.tail_mv = float(np.max(np.abs(p[-n_ui:])))
-        self.ck0 = np.asarray(d["ck0_ps"], dtype=float)
-        self.ck180 = np.asarray(d["ck180_ps"], dtype=float)
-        if self.ck0.shape != (64,) or self.ck180.shape != (64,):
-            raise ValueError("the clock table needs 64 codes for ck0 and for ck180")
-        self.trim_mv = np.asarray(d["trim_mv"], dtype=float)
-        self.thr_mv = np.asarray(d["thr_mv"], dtype=float)
-        if self.trim_mv.shape != (64,) or self.thr_mv.shape != (128,):
-            raise ValueError("the transfers need 64 trim codes and 128 threshold codes")
-        off = d["offset_mv"]
-        self.offset_mv = np.array([off["de"], off["do"], off["ee"], off["eo"]], dtype=float)
-        self.tau_c = float(d["best_phase_ps"]) if "best_phase_ps" in d else best_phase(self)[0]
 
-    @classmethod
-    def load(cls, corner_or_path):
-        path = Path(corner_or_path)
-        if not path.suffix:
-            path = PARAMS_DIR / f"{corner_or_path}.json"
-        return cls(json.loads(path.read_text()))
+    @cached_property
+    def centre(self):
+        """(centre, left edge, right edge, log10 BER at the centre) of the 1e-12 bathtub; ps."""
+        return centre(self)
+
+    @property
+    def tau_c(self):
+        return self.centre[0]
 
     def pulse_at(self, tau):
         """p(tau), mV, linear between samples, zero outside the span."""
@@ -146,6 +145,32 @@ class LinkParams:
         k_hi = math.floor((self.t_hi - tau) / UI)
         ks = np.array([k for k in range(k_lo, k_hi + 1) if k != 0])
         return float(self.pulse_at(tau)), self.pulse_at(tau + ks * UI)
+
+
+class LinkParams(Pulse):
+    """One corner's parameters (a comet/params/<corner>.json set, or linkparams' dict)."""
+
+    def __init__(self, d):
+        super().__init__(d["pulse_mv"], d["pulse_dt_ps"], d.get("pulse_t0_ps", 0.0))
+        self.raw = d
+        self.corner = d.get("corner", "?")
+        self.ck0 = np.asarray(d["ck0_ps"], dtype=float)
+        self.ck180 = np.asarray(d["ck180_ps"], dtype=float)
+        if self.ck0.shape != (64,) or self.ck180.shape != (64,):
+            raise ValueError("the clock table needs 64 codes for ck0 and for ck180")
+        self.trim_mv = np.asarray(d["trim_mv"], dtype=float)
+        self.thr_mv = np.asarray(d["thr_mv"], dtype=float)
+        if self.trim_mv.shape != (64,) or self.thr_mv.shape != (128,):
+            raise ValueError("the transfers need 64 trim codes and 128 threshold codes")
+        off = d["offset_mv"]
+        self.offset_mv = np.array([off["de"], off["do"], off["ee"], off["eo"]], dtype=float)
+
+    @classmethod
+    def load(cls, corner_or_path):
+        path = Path(corner_or_path)
+        if not path.suffix:
+            path = PARAMS_DIR / f"{corner_or_path}.json"
+        return cls(json.loads(path.read_text()))
 
     def code_nearest(self, tau, clock=0):
         """The interpolator code whose decision instant lies nearest tau (mod TCK)."""
@@ -170,16 +195,6 @@ def span(p, dt, tol=SPAN_TOL_MV):
     c_lo, s_lo = cut(a)
     c_hi, s_hi = cut(a[::-1])
     return c_lo, len(p) - c_hi, s_lo, s_hi
-
-
-def best_phase(par):
-    """Phase (ps) maximising the worst-case eye 2(h0 - sum|h_k|) on a 1 ps grid, and that eye (mV)."""
-    ipk = int(np.argmax(par.p))
-    t_pk = par.t_lo + ipk * par.dt
-    taus = np.arange(t_pk - UI / 2, t_pk + UI / 2, 1.0)
-    eyes = [2 * (h0 - np.sum(np.abs(h))) for h0, h in (par.cursors(t) for t in taus)]
-    i = int(np.argmax(eyes))
-    return float(taus[i]), float(eyes[i])
 
 
 # ----------------------------------------------------------------------------------------------
@@ -415,20 +430,64 @@ def ber_noise(par, tau, noise_mv=NOISE_MV, offset_mv=SLICER_OFFSET_MV + CTLE_OFF
     return min(worst, 1.0)
 
 
-def ber(par, taus, rj_ui=RJ_UI, noise_mv=NOISE_MV, offset_mv=SLICER_OFFSET_MV + CTLE_OFFSET_MV):
-    """Error rate at each phase in TAUS (ps), the random jitter integrated over +-8 sigma."""
-    taus = np.atleast_1d(np.asarray(taus, dtype=float))
+def _ber_over(par, lo, hi, rj_ui=RJ_UI, noise_mv=NOISE_MV,
+              offset_mv=SLICER_OFFSET_MV + CTLE_OFFSET_MV):
+    """BER(tau) for phases within [lo, hi] ps, as a function of an array of them: BER_n once on a
+    1 ps grid covering every tau + delta, then the jitter sum at each tau asked for."""
     sj = rj_ui * UI
     if sj <= 0:
-        return np.array([ber_noise(par, t, noise_mv, offset_mv) for t in taus])
+        return lambda taus: np.array([ber_noise(par, t, noise_mv, offset_mv) for t in taus])
     d = np.arange(-np.ceil(8 * sj), np.ceil(8 * sj) + 1, 1.0)
     w = np.exp(-0.5 * (d / sj) ** 2)
     w /= w.sum()
-    # BER_n on a 1 ps grid covering every tau + delta, then the jitter sum
-    lo, hi = np.floor(taus.min() + d[0]), np.ceil(taus.max() + d[-1])
-    grid = np.arange(lo, hi + 1, 1.0)
+    grid = np.arange(np.floor(lo + d[0]), np.ceil(hi + d[-1]) + 1, 1.0)
     bn = np.array([ber_noise(par, t, noise_mv, offset_mv) for t in grid])
-    return np.array([np.sum(w * np.interp(t + d, grid, bn)) for t in taus])
+    return lambda taus: np.array([np.sum(w * np.interp(t + d, grid, bn)) for t in taus])
+
+
+def ber(par, taus, rj_ui=RJ_UI, noise_mv=NOISE_MV, offset_mv=SLICER_OFFSET_MV + CTLE_OFFSET_MV):
+    """Error rate at each phase in TAUS (ps), the random jitter integrated over +-8 sigma."""
+    taus = np.atleast_1d(np.asarray(taus, dtype=float))
+    return _ber_over(par, taus.min(), taus.max(), rj_ui, noise_mv, offset_mv)(taus)
+
+
+def centre(pulse, target=1e-12, **kw):
+    """(centre, left edge, right edge, log10 BER at the centre) of PULSE's bathtub at TARGET, ps;
+    KW as ber's (rj_ui, noise_mv, offset_mv)."""
+    # one UI about the middle of the pulse's top
+    top = pulse.p >= 0.9 * np.max(pulse.p)
+    i_pk = int(np.argmax(pulse.p))
+    i_lo, i_hi = i_pk, i_pk
+    while i_lo > 0 and top[i_lo - 1]:
+        i_lo -= 1
+    while i_hi < len(top) - 1 and top[i_hi + 1]:
+        i_hi += 1
+    mid = round(pulse.t_lo + 0.5 * (i_lo + i_hi) * pulse.dt)
+    taus = mid + np.arange(-UI / 2, UI / 2 + 1, 1.0)
+    rate = _ber_over(pulse, taus[0], taus[-1], **kw)
+    log_b = np.log10(np.maximum(rate(taus), 1e-300))
+
+    # edges outward from the minimum
+    i_min = int(np.argmin(log_b))
+    level = max(math.log10(target), log_b[i_min] + 1.0)
+
+    def edge(step):
+        i = i_min
+        while 0 <= i + step < len(taus) and log_b[i + step] <= level:
+            i += step
+        if not 0 <= i + step < len(taus):
+            return float(taus[i])
+        a, b = log_b[i], log_b[i + step]
+        return float(taus[i] + step * (level - a) / (b - a))
+    left, right = edge(-1), edge(1)
+    tau_c = 0.5 * (left + right)
+    return tau_c, left, right, float(np.log10(max(rate([tau_c])[0], 1e-300)))
+
+
+def margin(pulse, mean_ps, rms_ps):
+    """Horizontal margin (ps) of visited phases, mean +- 3 rms, to the nearer 1e-12 edge."""
+    _, left, right, _ = pulse.centre
+    return min((mean_ps - 3 * rms_ps) - left, right - (mean_ps + 3 * rms_ps))
 
 
 def ber_visited(par, phases, counts, **kw):
@@ -441,7 +500,7 @@ def ber_visited(par, phases, counts, **kw):
 
 
 def bathtub(par, n=201, **kw):
-    """Error rate against phase over one UI centred on the best phase: (taus, ber)."""
+    """Error rate against phase over one UI about the bathtub's centre: (taus, ber)."""
     taus = par.tau_c + np.linspace(-UI / 2, UI / 2, n)
     return taus, ber(par, taus, **kw)
 
@@ -453,7 +512,7 @@ def pulse_eye(par, tau):
 
 
 def h0(par, tau=None):
-    """Main cursor at phase tau (default the best phase), mV."""
+    """Main cursor at phase tau (default the centre), mV."""
     return float(par.pulse_at(par.tau_c if tau is None else tau))
 
 
@@ -482,7 +541,7 @@ def eye_height(par, tau, bits, first=None, last=None):
 # figures of a parameter set (no logic in the loop)
 
 def frozen_code_run(par, ppm, n_bits=200_000, seed=1, code=None):
-    """The bit model at PPM with the code frozen at the best phase's: (link, data errors)."""
+    """The bit model at PPM with the code frozen at the centre's: (link, data errors)."""
     code = par.code_nearest(par.tau_c) if code is None else code
     link = Link(par, ppm=ppm, seed=seed, start_code=code)
     trim = [int(np.argmin(np.abs(par.trim_mv + o))) for o in par.offset_mv[:2]]
@@ -495,14 +554,18 @@ def frozen_code_run(par, ppm, n_bits=200_000, seed=1, code=None):
 
 
 def report(par, n_bits=200_000, png=None, phase=None):
-    """name = value lines: h0, best phase, eyes, the clock table's steps, the DAC spans, dLev's
-    headroom in threshold codes, the error rate at the best phase (and at PHASE, ps, if given) and
-    the frozen best code's at +-200 ppm."""
+    """name = value lines: the bathtub's centre and 1e-12 edges, h0 and eyes at the centre, the clock
+    table's steps, the DAC spans, dLev's headroom in threshold codes, the error rate at the centre
+    (and at PHASE, ps, if given) and the frozen centre code's at +-200 ppm."""
     out = {}
-    tau, eye = best_phase(par)
-    out["best_phase_ps"] = tau
+    tau, left, right, log_b = par.centre
+    out["centre_ps"] = tau
+    out["edge_left_ps"] = left
+    out["edge_right_ps"] = right
+    out["eye_width_ui"] = (right - left) / UI
+    out["ber_centre_decades"] = -log_b
     out["h0_mv"] = h0(par, tau)
-    out["pulse_eye_mv"] = eye
+    out["pulse_eye_mv"] = pulse_eye(par, tau)
     bits = prbs7_sequence()[np.arange(127 * 4) % 127]
     out["eye_prbs7_mv"] = eye_height(par, tau, bits)
     if phase is not None:
@@ -525,8 +588,6 @@ def report(par, n_bits=200_000, png=None, phase=None):
     out["span_ps"] = f"{par.t_lo:.0f} .. {par.t_hi:.0f}"
     out["span_cut_mv"] = f"{par.span_cut_mv[0]:.3f}, {par.span_cut_mv[1]:.3f}"
     out["tail_mv"] = par.tail_mv
-    b = ber(par, [tau])[0]
-    out["ber_best_phase_decades"] = -math.log10(max(b, 1e-300))
     code = par.code_nearest(tau)
     out["frozen_code"] = code
     for ppm in (200.0, -200.0):
@@ -542,7 +603,7 @@ def report(par, n_bits=200_000, png=None, phase=None):
         taus, bt = bathtub(par)
         plots.bathtub_plot(png, taus, bt, par.corner, "model, parameter set "
                            f"{par.corner}: RJ 0.02 UI, 2 mV rms, 32 mV offset", phase_ps=tau,
-                           phase_label="best phase (peak distortion)")
+                           phase_label="centre of the 1e-12 bathtub")
     return out
 
 

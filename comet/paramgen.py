@@ -12,7 +12,7 @@ CTLE2_INIT), so tests/test_paramsets.py fails when any of them changes and the s
 (comet.lane.committed_params) rather than measure it again.
 Contents: the pulse at the data-slicer input on PULSE_STEP_PS over the span the model uses, the
 64-code clock table (ck0, ck180 decision instants, ps mod 1 ns), the DACs' input-referred transfers
-(mV a code), the slicers' nominal offsets, h0 and the best phase, and the measurement's own checks.
+(mV a code), the slicers' nominal offsets, and the measurement's own checks.
 """
 import argparse
 import hashlib
@@ -70,10 +70,9 @@ def condense(raw):
     t = raw["pulse_t0_ps"] + dt * np.arange(len(p))
     tq = np.arange(t[lo], t[hi - 1] + 1e-9, PULSE_STEP_PS)
     pq = np.interp(tq, t, p)
-    keep = ("corner", "views", "ctle", "ui_ps", "tck_ps", "aperture_ps", "ctle2_out_cm_v", "best_phase_ps",
-            "pulse_eye_mv", "h0_mv", "clock_anchor_shift_ps", "clock_anchor_error_ps",
-            "clock_overlap_error_ps", "clock_max_step_ps", "clock_min_step_ps", "balance_probes",
-            "offset_mv", "cpu_s", "wall_s")
+    keep = ("corner", "views", "ctle", "ui_ps", "tck_ps", "aperture_ps", "ctle2_out_cm_v",
+            "clock_anchor_shift_ps", "clock_anchor_error_ps", "clock_overlap_error_ps",
+            "clock_max_step_ps", "clock_min_step_ps", "balance_probes", "offset_mv", "cpu_s", "wall_s")
     out = {k: raw[k] for k in keep}
     out["pulse_t0_ps"] = float(tq[0])
     out["pulse_dt_ps"] = PULSE_STEP_PS

@@ -33,7 +33,7 @@ def bathtub_plot(png, taus_ps, ber, corner, source, phase_ps=None, floor=1e-30,
     """Error rate against sampling phase (a bathtub), log scale, floored at FLOOR for the plot only.
 
     taus_ps: phases in ps; ber: the model's error rate at each (comet.model.bathtub); phase_ps: a
-    phase to mark (the CDR's, or the best one); source: what made the figure (named in the title).
+    phase to mark (the CDR's, or the bathtub's centre); source: what made the figure (named in the title).
     """
     import matplotlib
     matplotlib.use("Agg")

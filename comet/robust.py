@@ -22,7 +22,6 @@ case; a real supply moves over nanoseconds. Lock is held if the state stays READ
 error, slip or loss of the checker's lock appears in any window.
 """
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -30,7 +29,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from comet import crossed, training
+from comet import crossed, model, training
 from comet.corners import CORNERS, header_for
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,10 +91,9 @@ def supply_step():
     nominal = ROOT / "comet" / "params" / "ss.json"
     res = training.run(nominal, folder, runs=["supply_step"],
                        extra_env={"COMET_CORNER_STEP": str(stepped)})["supply_step"]
-    low = json.loads(stepped.read_text())
+    centres = [model.LinkParams.load(p).tau_c for p in (nominal, stepped)]
     print(f"\nsupply step at ss: {c.vdd:g} V -> {vdd:g} V -> {c.vdd:g} V in the model, mid-TRACK "
-          f"(best phase {json.loads(nominal.read_text())['best_phase_ps']:.0f} -> "
-          f"{low['best_phase_ps']:.0f} ps)")
+          f"(bathtub centre {centres[0]:.0f} -> {centres[1]:.0f} ps)")
     if not res["ready"] or res["fault"]:
         print(f"the logic did not reach READY: {res['status']}")
         return 1

@@ -20,8 +20,9 @@ Four decks, two at a time, one thread each:
 2. offset (mismatch on, MC_MM_SWITCH=1, fixed seed): 16 error slicers at code 64, each with its own
    devices, at the same common mode; the input that balances each (11 steps over +-75 mV). The sigma
    is the rms over the copies (the systematic part, half an LSB at code 64, included).
-3. h0: the data path's pulse response at the data-slicer input at the default codes, and its main
-   cursor at the best-eye phase, with comet.lane's pulse_response and best_phase.
+3. h0: the data path's pulse response at the data-slicer input at the default codes
+   (comet.lane.pulse_response), and its main cursor at the centre of the link model's 1e-12 bathtub
+   (comet.model.Pulse).
 
 Figures (mV unless named otherwise):
   ctle2_cm_v       ctle2's output common mode at the default codes (V)
@@ -36,7 +37,8 @@ Figures (mV unless named otherwise):
   step_max_mv      step_mv * dac_max_step_lsb: the largest step, input-referred through the average k
   zero_mv          balance input at code 64 (the half-LSB of the mid code), no mismatch
   offset_sigma_mv  rms of the 16 untrimmed offsets;  offset_max_mv  the largest of them
-  h0_mv            main cursor at the default codes
+  h0_mv            main cursor at the default codes, at the bathtub's centre
+  pulse_eye_estimate_mv  worst-case eye 2 (h0 - sum |h_k|) there
   headroom_codes   (span_mv - h0_mv - 4 offset_sigma_mv) / step_max_mv
 A failed simulation or measurement exits non-zero naming the corner and the deck, and prints no figure.
 """
@@ -49,7 +51,7 @@ from pathlib import Path
 
 import numpy as np
 
-from comet import corners, lane, ngspice, paramgen
+from comet import corners, lane, model, ngspice, paramgen
 
 ROOT = Path(__file__).resolve().parent.parent
 # The CTLE codes are the register defaults (CTLE1_INIT, CTLE2_INIT of rtl/regs.sv), the same at every
@@ -242,10 +244,14 @@ def offsets(s, ctle):
     return np.array([v[f"bal{i}"] for i in range(N_MC)])
 
 
+def main_cursor(tt, p):
+    """h0 and the worst-case eye (mV) at the centre of the model's bathtub, of a pulse P (V) on TT (s)."""
+    pulse = model.Pulse(np.asarray(p) * 1e3, (tt[1] - tt[0]) * 1e12, tt[0] * 1e12)
+    return model.h0(pulse), model.pulse_eye(pulse, pulse.tau_c)
+
+
 def h0(s, ctle):
-    tt, p = lane.pulse_response(s.su, ctle)
-    tau, eye, h = lane.best_phase(tt, p)
-    return h * 1e3, eye * 1e3
+    return main_cursor(*lane.pulse_response(s.su, ctle))
 
 
 def main(argv=None):

@@ -56,10 +56,12 @@ def histogram(values):
     return {int(v): int(n) for v, n in sorted(Counter(values).items())}
 
 
-def settled(codes, taus, best_ps):
+def settled(codes, taus, pulse):
     """The corner's codes over a window of words: CODES a word as the feeder logs them (pi code,
     trim_e, trim_o, thr_e, thr_o, cal), TAUS the model's sampled phases of the same words (ps from
-    the decided bit's start), BEST_PS the best-eye phase."""
+    the decided bit's start), PULSE the parameter set (comet.model.LinkParams), whose bathtub's
+    centre and 1e-12 edges the phases are held against."""
+    from comet import model
     codes = list(codes)
     if not codes:
         raise ValueError("an empty window")
@@ -69,14 +71,15 @@ def settled(codes, taus, best_ps):
     tau = np.concatenate([np.asarray(t, dtype=float) for t in taus])
     code = most_used(pi)
     mean = float(np.mean(tau))
+    rms = float(np.std(tau))
     return {
         "pi_code": int(code), "code_share": pi.count(code) / len(pi),
         "thr_e": int(most_used(thr_e)), "thr_o": int(most_used(thr_o)),
         "thr_e_end": int(thr_e[-1]), "thr_o_end": int(thr_o[-1]),
         "thr_min": int(min(min(thr_e), min(thr_o))),
         "trim_e": int(codes[-1][1]), "trim_o": int(codes[-1][2]),
-        "phase_mean_ps": mean, "phase_rms_ps": float(np.std(tau)),
-        "minus_best_ps": mean - float(best_ps),
+        "phase_mean_ps": mean, "phase_rms_ps": rms,
+        "minus_centre_ps": mean - pulse.tau_c, "margin_ps": model.margin(pulse, mean, rms),
         "code_histogram": histogram(pi)}
 
 

@@ -117,8 +117,9 @@ def main(argv=None):
         print(f"training trace: {len(res['trace'])} rows, {end}, cycles to READY {cyc}{codes}")
         if st:
             print(f"settled (window of {res['window_words']} ck125 words): thresholds "
-                  f"{st['thr_e']}/{st['thr_o']}, mean phase less best-eye phase "
-                  f"{st['minus_best_ps']:.1f} ps, rms {st['phase_rms_ps']:.1f} ps")
+                  f"{st['thr_e']}/{st['thr_o']}, mean phase less the bathtub's centre "
+                  f"{st['minus_centre_ps']:.1f} ps, rms {st['phase_rms_ps']:.1f} ps, margin to the "
+                  f"nearer 1e-12 edge {st['margin_ps']:.1f} ps")
         print(f"rtl/ sha256 {res['rtl_sha256']}, params/tt.json sha256 {res['params_sha256']}")
         made.append("training_trace_tt.png")
 
@@ -134,7 +135,7 @@ def main(argv=None):
             taus, b = model.bathtub(par)
             plots.bathtub_plot(PLOTS / "bathtub_ss.png", taus, b, "ss",
                                "model, parameter set ss: RJ 0.02 UI, 2 mV rms, 32 mV offset",
-                               phase_ps=par.tau_c, phase_label="best phase (peak distortion)")
+                               phase_ps=par.tau_c, phase_label="centre of the 1e-12 bathtub")
             made.append("bathtub_ss.png")
 
     print(f"written: {', '.join(made) or 'none'}; not made: {', '.join(not_made) or 'none'}")

@@ -23,7 +23,8 @@ export SYNTH_ARGS = -noabc
 # with '/' (u_cdr/freq), the rest with '.' (u_gearbox.data16_q). The names are slang's, module$instance.
 export SYNTH_KEEP_MODULES = cdr_mm$$comet_rx_logic.u_cdr bringup_seq$$comet_rx_logic.u_seq \
   prbs7_check$$comet_rx_logic.u_prbs offset_cal$$comet_rx_logic.u_cal pi_decode$$comet_rx_logic.u_pi \
-  regs$$comet_rx_logic.u_regs
+  regs$$comet_rx_logic.u_regs centre_train$$comet_rx_logic.u_centre \
+  dlev_track$$comet_rx_logic.u_cdr.u_dlev
 # No adder map: the platform's map turns every adder into fa_1/ha_1 chains that ABC cannot restructure
 # (1.3 ns on the routed worst path at the slow corner, docs/notes/flow-setup-attempts.md).
 export ADDER_MAP_FILE :=
@@ -49,10 +50,12 @@ export PRE_SYNTH_TCL = $(COMET_FLOW)/ck125_gate.tcl
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-# 100 ps over-repair of hold, 50 ps of setup: room for the gap between the repair's placement
+# 100 ps over-repair of hold, 250 ps of setup: room for the gap between the repair's placement
 # parasitics (hold is not repaired after global routing) and the routed, extracted timing of the bench.
+# With centre_train in, 50 ps left dLev's adder 80 ps short after routing, 250 ps 51 ps short; dLev's
+# accumulator is now a kept module of its own (docs/notes/flow-centre-train-timing.md).
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.25
 
 # Port budgets follow the clock tree: no repair inside CTS; the hook marks the tree built, reads the
 # constraints again (at_mean_arrival gives -reference_pin now), repairs and legalises.

@@ -8,20 +8,22 @@
 //   CAL      start pulse to offset_cal on entry; its done ends CAL: rail_flag -> FAULT CAUSE_RAIL,
 //            else -> ACQUIRE. Time-out 64 x to_cal cycles -> FAULT CAUSE_CAL_TIMEOUT.
 //   ACQUIRE  clear pulse to cdr_mm on entry (code_init, dLev from dlev_init, i.e. the zero codes),
-//            loop running. "Lock": cdr_mm's locked held for 64 x lock_hold cycles without a break
-//            -> TRACK. Time-out 64 x to_acq -> FAULT CAUSE_NO_CDR_LOCK.
-//   TRACK    seed pulse to prbs7_check on entry, loop running. prbs7_check's locked held for
-//            READY_HOLD cycles (64 words, 1024 bits) without lock_lost -> READY. Time-out
-//            64 x to_track -> FAULT CAUSE_NO_PRBS_LOCK. TRACK is training: the far end sends PRBS7.
+//            loop running. "Lock": cdr_mm's locked held for 64 x lock_hold cycles without a break,
+//            then an eye check by centre_train; open -> TRACK, shut -> the hold starts again.
+//            Time-out 64 x to_acq -> FAULT CAUSE_NO_CDR_LOCK.
+//   TRACK    seed pulse to prbs7_check on entry, loop running; centre_train trains the detector
+//            bias. Once centred, prbs7_check's locked held for READY_HOLD cycles (64 words, 1024
+//            bits) without lock_lost -> READY. Time-out 64 x to_track -> FAULT
+//            CAUSE_NO_PRBS_LOCK. TRACK is training: the far end sends PRBS7.
 //   READY    ready = 1, loop running, on any traffic.
 //   FAULT    fault = 1, fault_cause holds the reason; left only by a recal or restart request.
 // Loss of lock: cdr_mm's `lost` (pattern-independent) in TRACK and READY; prbs7_check's lock_lost
-// in TRACK, and in READY only with prbs_mon set. A loss returns to ACQUIRE (the CDR cleared and
-// acquired afresh) while the losses since the last RESET or recal number at most relock_max; the
-// next one -> FAULT CAUSE_LOCK_LOST. Once READY has been reached, a relock goes from ACQUIRE
-// straight back to READY on cdr_mm's lock unless prbs_mon is set: mission traffic is not PRBS7, and
-// TRACK would wait for it until its time-out. dlev_sat in ACQUIRE, TRACK or READY -> FAULT
-// CAUSE_DLEV_SAT.
+// in TRACK once centred (the training's scans make errors on purpose), and in READY only with
+// prbs_mon set. A loss returns to ACQUIRE (the CDR cleared and acquired afresh) while the losses
+// since the last RESET or recal number at most relock_max; the next one -> FAULT CAUSE_LOCK_LOST.
+// Once READY has been reached, a relock goes from ACQUIRE straight back to READY on cdr_mm's lock
+// and an open eye check unless prbs_mon is set: mission traffic is not PRBS7, and TRACK would wait
+// for it until its time-out. dlev_sat in ACQUIRE, TRACK or READY -> FAULT CAUSE_DLEV_SAT.
 // A recal request, in CAL to FAULT, goes back to CAL (and clears the count of losses and the
 // trained flag); a restart request, in any state, goes to RESET. Status from the other blocks is
 // ignored in the first IGNORE cycles of a state, while they answer the pulse given on entry
@@ -47,6 +49,10 @@ module bringup_seq (
   input  wire         prbs_locked,     // prbs7_check
   input  wire         prbs_lock_lost,  // prbs7_check
   input  wire         prbs_mon,        // regs: PRBS checking in READY
+  input  wire         centred,         // centre_train: training over in TRACK
+  input  wire         eye_done,        // centre_train: pulse, the eye check's answer
+  input  wire         eye_ok,          // with eye_done: the eye is open
+  output logic        eye_check,       // pulse to centre_train, ACQUIRE
   output logic [2:0]  state,
   output logic        cal_start,       // pulse, first cycle of CAL
   output logic        cdr_clear,       // pulse, first cycle of ACQUIRE
@@ -74,6 +80,8 @@ module bringup_seq (
   logic [2:0]    cause_n;
   logic          lost;
   logic          trained;                         // READY reached since RESET or recal
+  logic          checking;                        // ACQUIRE: an eye check is out
+  logic          eye_done_q;
 
   // ---- count limits ----------------------------------------------------------------------------
   // Every comparison of a count with a limit is registered one edge ahead: where the state stays,
@@ -131,11 +139,14 @@ module bringup_seq (
   logic hold_acq, hold_track;                     // held >= 64 x lock_hold, held >= READY_HOLD
 
   assign cnt1 = (cnt == '1) ? cnt : cnt + 1'b1;
-  assign lost = past_ignore && (cdr_lost || (prbs_lock_lost && (state == S_TRACK || prbs_mon)));
+  // the training's scan makes PRBS errors on purpose: TRACK reads the checker once centred
+  assign lost = past_ignore &&
+                (cdr_lost || (prbs_lock_lost && ((state == S_TRACK) ? centred : prbs_mon)));
   assign stay = (next == state) && !recal && !restart;
   // the awaited lock: cdr_mm's in ACQUIRE, prbs7_check's (without lock_lost) in TRACK
   assign bump = stay && past_ignore && ((state == S_ACQUIRE && cdr_locked) ||
-                                        (state == S_TRACK && prbs_locked && !prbs_lock_lost));
+                                        (state == S_TRACK && centred && prbs_locked &&
+                                         !prbs_lock_lost));
 
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
@@ -178,7 +189,7 @@ module bringup_seq (
       S_ACQUIRE:
         if (past_ignore && dlev_sat) begin
           next = S_FAULT; cause_n = CAUSE_DLEV_SAT;
-        end else if (nil_hold || hold_acq) begin
+        end else if (checking && eye_done && eye_ok) begin
           next = (trained && !prbs_mon) ? S_READY : S_TRACK;
         end else if (nil_acq || end_acq) begin
           next = S_FAULT; cause_n = CAUSE_NO_CDR_LOCK;
@@ -212,14 +223,24 @@ module bringup_seq (
       cal_start   <= 1'b0;
       cdr_clear   <= 1'b0;
       prbs_seed   <= 1'b0;
+      checking    <= 1'b0;
+      eye_check   <= 1'b0;
+      eye_done_q  <= 1'b0;
     end else begin
+      // A lock is an eye check's open answer: a phase slipping through the UI can balance its
+      // votes, but not keep the eye open with the votes held. A shut eye starts the hold again.
+      eye_done_q <= eye_done;
+      eye_check  <= stay && state == S_ACQUIRE && !checking && !eye_check && !eye_done_q &&
+                    (nil_hold || hold_acq);
+      if (!stay || state != S_ACQUIRE || eye_done) checking <= 1'b0;
+      else if (eye_check)                            checking <= 1'b1;
       state       <= next;
       fault_cause <= cause_n;
       cal_start   <= (next == S_CAL) && (next != state || recal);
       cdr_clear   <= (next == S_ACQUIRE) && (next != state);
       prbs_seed   <= (next == S_TRACK) && (next != state);
       cnt  <= stay ? cnt1 : '0;
-      held <= !bump ? '0 : (held == '1) ? held : held + 1'b1;
+      held <= (!bump || (eye_done && !eye_ok)) ? '0 : (held == '1) ? held : held + 1'b1;
       if (next == S_RESET || (recal && state >= S_CAL))
         trained <= 1'b0;
       else if (next == S_READY)

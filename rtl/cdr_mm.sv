@@ -1,11 +1,12 @@
 // cdr_mm: baud-rate Mueller-Muller CDR loop and dLev tracking, one update a 16-bit word (ck125).
 //
 // Phase detector: mm_pd on the registered word and the previous word's last bits; its vote v is
-// +1 (code up: sampling early), -1 (code down) or 0. The vote compares the word's sum with a bias
-// (pd_bias, in quarters, a quarter applied as one word in four a unit higher) instead of zero,
-// subtracted from the first partial sum a cycle ahead of the vote's own compare: the
-// plain Mueller-Muller balance locks 16 to 58 ps before the best-eye phase at CTLE 12/12, and a bias
-// of -1/2 moves the settled phase within 9 ps of it at tt, ss and ff (docs/notes/cdr-centre-bias.md).
+// +1 (code up: sampling early), -1 (code down) or 0. The vote compares 32 times the word's sum with
+// pd_bias times its data transitions instead of zero (1/32 of a vote a transition): at a bias of 0
+// the loop settles 105 / 73 / 84 ps before the centre of the model's 1e-12 bathtub at tt / ss / ff,
+// and no constant bias centres all three (design review X1). centre_train trains the bias; the
+// register's value (-8) is its fallback (docs/notes/cdr-centre-bias.md). hold stops the votes for
+// its scans and eye checks.
 //
 // Second-order loop (design review R7), in codes of the interpolator, FP = 16 fractional bits:
 //     phase[k+1] = phase[k] + freq[k] + v Kp      Kp = 2^-(3 + kp_sel) code     (<= 1/8 code)
@@ -65,7 +66,11 @@ module cdr_mm (
   input  wire  [2:0]  ki_sel,         // Ki = 2^-(8 + ki_sel) code a cycle
   input  wire  [2:0]  dlev_step_sel,  // dLev step = 2^-dlev_step_sel code
   input  wire  [6:0]  dlev_init,      // dLev start, threshold codes
-  input  wire  [4:0]  pd_bias,        // signed, 1/4 units: the word sum that counts as balanced
+  input  wire  [5:0]  pd_bias,        // signed, 1/32 vote a transition: the sum that counts as balanced
+  input  wire         hold,           // no votes: phase runs on freq, dLev and lock detector held
+  input  wire         dev_zero,       // pulse: code_dev from zero
+  input  wire         kick,           // pulse: the phase moves by kick_q4 instead of a vote
+  input  wire  [7:0]  kick_q4,        // signed, quarter codes
   output logic [5:0]  cdr_code,       // target to pi_decode
   output logic [6:0]  thr_e,          // zero_e - dLev, saturated at 0
   output logic [6:0]  thr_o,          // zero_o - dLev, saturated at 0
@@ -73,14 +78,14 @@ module cdr_mm (
   output logic        dlev_sat,       // a threshold saturated or dLev at its top (sticky)
   output logic [1:0]  vote,           // last word's vote: 01 up, 11 down, 00 none
   output logic        locked,         // lock detector
-  output logic        lost            // loss of lock, pattern-independent
+  output logic        lost,           // loss of lock, pattern-independent
+  output logic [7:0]  code_dev        // signed, 1/16 code: phase less its frequency trend
 );
 
   localparam int FP = 16;                         // fractional bits of phase and freq
   localparam int PW = 6 + FP;                     // phase: 6 integer bits, modulo 64
   localparam int FW = FP + 2;                     // freq: signed, |freq| < 1 code a cycle
   localparam int FD = 8;                          // fractional bits of dLev
-  localparam int DW = 7 + FD;
   localparam int LOCK_MIN_VOTES = 16;             // of 64 words
   localparam int LOCK_MAX_BAL   = 16;             // |ups - downs| of 64 words
   localparam int LOST_MIN_VOTES = 8;              // of 64 words
@@ -92,39 +97,71 @@ module cdr_mm (
 
   localparam logic signed [FW-1:0] FREQ_MAX = FW'((1 << FP) - 1);
   localparam logic signed [FW-1:0] FREQ_MIN = -FREQ_MAX;
-  localparam logic [DW-1:0] DLEV_MAX = '1;
 
   // ---- input registers: the words cross from the ck250 domain ------------------------------------
   // mm_pd's pair votes are made from the words ahead of this register (a few gates), so that its
   // adder tree starts at registers (dLev's per-bit terms, h1 below, are one gate after d_q, e_q).
   logic [15:0] d_q, e_q;
   logic [47:0] pairs, pairs_q;                    // mm_pd_pairs of d_q with the word before's last bits
+  logic [15:0] trans;                             // data transitions of each pair
+  logic [11:0] trans_q;                           // their count in each quarter, 3 bits each
 
   mm_pd_pairs u_pairs (.data16(data16), .err16(err16), .d_prev(d_q[15]), .e_prev(e_q[15]),
                        .pairs(pairs));
+  assign trans = data16 ^ {data16[14:0], d_q[15]};
 
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
-      d_q <= '0; e_q <= '0; pairs_q <= '0;
+      d_q <= '0; e_q <= '0; pairs_q <= '0; trans_q <= '0;
     end else begin
       d_q <= data16; e_q <= err16; pairs_q <= pairs;
+      for (int i = 0; i < 4; i++)
+        trans_q[3*i +: 3] <= 3'(trans[4*i]) + 3'(trans[4*i+1]) + 3'(trans[4*i+2]) + 3'(trans[4*i+3]);
     end
 
   // ---- phase detector, registered -----------------------------------------------------------------
   // The adder tree's four partial sums are registered (parts_q), then the vote itself: the loop
   // starts at up and dn. This is the sixth and last ck125 cycle of the loop's latency budget.
+  // The bias is per transition, so that a word of a long run is not pushed by it: the vote is the
+  // sign of 32 S - b T (S the pair sum, T the word's transitions, b = pd_bias): with L = floor(b T /
+  // 32), up where S > L, down where S < L, or S = L when b T / 32 is not whole. A table of L and of
+  // that flag for T = 0 .. 16, filled one entry a cycle by an accumulator, keeps any multiplier or
+  // wide adder out of the loop.
   logic [19:0]       parts, parts_q;
   logic signed [6:0] pd_sum;
+  logic [4:0]        n_trans;                     // transitions in the word, 0 .. 16
+  logic signed [5:0] lim [17];                    // floor(b T / 32)
+  logic [16:0]       frac;                        // b T / 32 is not whole
+  logic signed [5:0] lim_at;                      // this word's limit, registered
+  logic              frac_at;
+
   mm_pd_sum u_pd (.pairs(pairs_q), .parts(parts), .parts_q(parts_q), .sum(pd_sum));
 
-  logic signed [4:0] bias;                        // this word's balanced sum, -4 .. 4
-  logic signed [4:0] part0;                       // the first partial sum less the bias
-  assign part0 = $signed(parts[4:0]) - bias;
-  logic        [1:0] dither;                      // word count, modulo 4
+  assign n_trans = (5'(trans_q[2:0]) + 5'(trans_q[5:3])) + (5'(trans_q[8:6]) + 5'(trans_q[11:9]));
+
+  // the table: entry k from the accumulator's k b
+  logic [4:0]         fill;
+  logic signed [10:0] acc;
+
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb) begin
+      fill <= '0; acc <= '0; frac <= '0;
+      for (int k = 0; k < 17; k++) lim[k] <= '0;
+    end else begin
+      lim[fill]  <= 6'(acc >>> 5);
+      frac[fill] <= (acc[4:0] != 5'd0);
+      if (fill == 5'd16) begin
+        fill <= '0; acc <= '0;
+      end else begin
+        fill <= fill + 5'd1;
+        acc  <= acc + 11'($signed(pd_bias));
+      end
+    end
+
   logic vote_up, vote_dn;                         // the tree's vote, ahead of its register
   logic up, dn;                                   // the registered vote of the word before last
-  assign vote_up = (pd_sum > 7'sd0);               // the sum less the bias
-  assign vote_dn = (pd_sum < 7'sd0);
+  assign vote_up = (pd_sum > 7'(lim_at)) && !hold;
+  assign vote_dn = ((pd_sum < 7'(lim_at)) || (frac_at && pd_sum == 7'(lim_at))) && !hold;
   assign vote = up ? 2'b01 : dn ? 2'b11 : 2'b00;
 
   // ---- loop ---------------------------------------------------------------------------------------
@@ -140,19 +177,11 @@ module cdr_mm (
   // (a register write reaches the loop two cycles later).
   logic        [PW-1:0] kp_neg;
   logic signed [FW-1:0] ki_neg;
-  logic        [DW-1:0] dlev_step;
 
   always_ff @(posedge ck or negedge rstb)
     if (!rstb) begin
       kp_step <= '0; kp_neg <= '0; ki_step <= '0; ki_neg <= '0;
-      dlev_step <= '0;
-      bias <= '0;
-      dither <= '0;
     end else begin
-      // a quarter of pd_bias a word: its fraction as one word in four a sum higher
-      dither <= dither + 2'd1;
-      bias <= 5'($signed(pd_bias[4:2])) + ((dither < pd_bias[1:0]) ? 5'sd1 : 5'sd0);
-      dlev_step <= DW'(1) << (FD - int'(dlev_step_sel));
       kp_step <= PW'(1) << (FP - 3 - int'(kp_sel));
       kp_neg  <= -(PW'(1) << (FP - 3 - int'(kp_sel)));
       ki_step <= FW'(1) << (FP - 8 - int'(ki_sel));
@@ -193,8 +222,6 @@ module cdr_mm (
   logic signed [4:0] h4 [2];
   logic signed [5:0] h5;                          // data-one bits with error 1 less those with 0
   logic          dl_up, dl_dn;                    // h5's sign, registered: dLev up / down
-  logic [DW-1:0] dlev_acc, dlev_n;
-  logic [DW:0]   dlev_inc, dlev_dec;              // with carry, borrow
 
   always_comb begin
     for (int i = 0; i < 16; i++) h1[i] = !d_q[i] ? 2'sd0 : e_q[i] ? 2'sd1 : -2'sd1;
@@ -204,21 +231,9 @@ module cdr_mm (
     h5 = 6'(h4[0]) + 6'(h4[1]);
   end
 
+  dlev_track #(.FD(FD)) u_dlev (.ck(ck), .rstb(rstb), .clear(clear), .en(en), .init(dlev_init),
+                                .step_sel(dlev_step_sel), .up(dl_up), .dn(dl_dn), .level(dlev));
 
-  always_comb begin
-    dlev_inc = {1'b0, dlev_acc} + {1'b0, dlev_step};
-    dlev_dec = {1'b0, dlev_acc} - {1'b0, dlev_step};
-    dlev_n = dlev_acc;
-    if (dl_up) begin
-      if (dlev_inc[DW]) dlev_n = DLEV_MAX;                               // carry: over the top
-      else                    dlev_n = dlev_inc[DW-1:0];
-    end else if (dl_dn) begin
-      if (dlev_dec[DW]) dlev_n = '0;                                     // borrow: under 0
-      else              dlev_n = dlev_dec[DW-1:0];
-    end
-  end
-
-  assign dlev = dlev_acc[DW-1:FD];
 
   logic [7:0] diff_e, diff_o;                     // zero - dLev, 8 b two's complement
   assign diff_e = {1'b0, zero_e} - {1'b0, dlev};
@@ -249,6 +264,8 @@ module cdr_mm (
       phase_h  <= HALF;
       freq     <= '0;
       parts_q  <= '0;
+      lim_at   <= '0;
+      frac_at  <= 1'b0;
       up       <= 1'b0;
       dn       <= 1'b0;
       kp_term  <= '0;
@@ -256,7 +273,6 @@ module cdr_mm (
       h3_q     <= '0;
       dl_up    <= 1'b0;
       dl_dn    <= 1'b0;
-      dlev_acc <= '0;
       dlev_sat <= 1'b0;
       thr_e    <= 7'd64;
       thr_o    <= 7'd64;
@@ -267,20 +283,21 @@ module cdr_mm (
       locked   <= 1'b0;
       lost     <= 1'b0;
     end else begin
-      parts_q <= {parts[19:5], part0};
+      parts_q <= parts;
+      lim_at  <= lim[n_trans];
+      frac_at <= frac[n_trans];
       up      <= vote_up;
       dn      <= vote_dn;
-      kp_term <= vote_up ? kp_step : vote_dn ? kp_neg : '0;
+      kp_term <= kick ? (PW'($signed(kick_q4)) << (FP - 2)) : vote_up ? kp_step : vote_dn ? kp_neg : '0;
       ki_term <= vote_up ? ki_step : vote_dn ? ki_neg : '0;
       h3_q    <= {h3[3], h3[2], h3[1], h3[0]};
-      dl_up   <= !h5[5] && (h5[4:0] != 5'd0);
-      dl_dn   <= h5[5];
+      dl_up   <= !h5[5] && (h5[4:0] != 5'd0) && !hold;
+      dl_dn   <= h5[5] && !hold;
       thr_e   <= diff_e[7] ? 7'd0 : diff_e[6:0];
       thr_o   <= diff_o[7] ? 7'd0 : diff_o[6:0];
       if (clear) begin
         phase_h  <= {code_init, 1'b1, {(FP-1){1'b0}}};
         freq     <= '0;
-        dlev_acc <= {dlev_init, {FD{1'b0}}};
         dlev_sat <= 1'b0;
         blk      <= '0;
         n_votes  <= '0;
@@ -291,22 +308,35 @@ module cdr_mm (
       end else if (en) begin
         phase_h  <= phase_n;
         freq     <= freq_n;
-        dlev_acc <= dlev_n;
         if (diff_e[7] || diff_o[7] || dlev == 7'd127) dlev_sat <= 1'b1;
-        blk <= blk + 6'd1;
-        if (blk == 6'd63) begin
-          locked  <= (n_votes_n >= 7'(LOCK_MIN_VOTES)) && bal_ok && dbal_ok && freq_ok;
-          lost    <= (n_votes_n < 7'(LOST_MIN_VOTES)) || !freq_ok || (dlev < DLEV_FLOOR);
-          n_votes <= '0;
-          bal     <= '0;
-          dbal    <= '0;
-        end else begin
-          n_votes <= n_votes_n;
-          bal     <= bal_n;
-          dbal    <= dbal_n;
+        if (!hold) begin
+          blk <= blk + 6'd1;
+          if (blk == 6'd63) begin
+            locked  <= (n_votes_n >= 7'(LOCK_MIN_VOTES)) && bal_ok && dbal_ok && freq_ok;
+            lost    <= (n_votes_n < 7'(LOST_MIN_VOTES)) || !freq_ok || (dlev < DLEV_FLOOR);
+            n_votes <= '0;
+            bal     <= '0;
+            dbal    <= '0;
+          end else begin
+            n_votes <= n_votes_n;
+            bal     <= bal_n;
+            dbal    <= dbal_n;
+          end
         end
       end
     end
+
+  // ---- phase less its trend ------------------------------------------------------------------------
+  // The sum of the proportional steps alone: the phase less the frequency path's trend, which stays
+  // within a few codes under a frequency offset, where the code itself turns. Bits 19:6 of the
+  // phase, since every Kp step is a multiple of 2^6.
+  logic [13:0] dev_acc;
+  assign code_dev = dev_acc[13:6];
+
+  always_ff @(posedge ck or negedge rstb)
+    if (!rstb)                      dev_acc <= '0;
+    else if (dev_zero)              dev_acc <= '0;
+    else if (en && !clear)          dev_acc <= dev_acc + kp_term[FP+3:FP-10];
 
 endmodule
 

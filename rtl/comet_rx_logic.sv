@@ -78,7 +78,8 @@ module comet_rx_logic (
   logic [15:0] settle_count, to_cal, to_acq, to_track;
   logic [2:0]  kp_sel, ki_sel, dlev_step_sel, relock_max;
   logic [3:0]  settle_words, lock_hold;
-  logic [4:0]  pd_bias;
+  logic [5:0]  pd_bias;
+  logic        bias_ovr, trained;
 
   // ---- status -------------------------------------------------------------------------------------
   logic        cdr_locked, cdr_lost, prbs_locked, prbs_lock_lost, dlev_sat, rail_flag, pi_settled;
@@ -94,7 +95,7 @@ module comet_rx_logic (
     .ovr_pi_en(ovr_pi_en), .ovr_trim_en(ovr_trim_en), .ovr_thr_en(ovr_thr_en),
     .ovr_cal_en(ovr_cal_en), .ovr_cal(ovr_cal), .prbs_order(prbs_order), .prbs_mon(prbs_mon),
     .recal_req(recal_req), .restart_req(restart_req),
-    .ctle1_code(ctle1_code), .ctle2_code(ctle2_code), .pd_bias(pd_bias),
+    .ctle1_code(ctle1_code), .ctle2_code(ctle2_code), .pd_bias(pd_bias), .bias_ovr(bias_ovr),
     .ovr_pi_code(ovr_pi_code), .code_init(code_init),
     .ovr_trim_e(ovr_trim_e), .ovr_trim_o(ovr_trim_o), .ovr_thr_e(ovr_thr_e), .ovr_thr_o(ovr_thr_o),
     .settle_count(settle_count), .to_cal(to_cal), .to_acq(to_acq), .to_track(to_track),
@@ -104,11 +105,12 @@ module comet_rx_logic (
     .st_cdr_locked(cdr_locked), .st_prbs_locked(prbs_locked), .st_prbs_lock_lost(prbs_lock_lost),
     .st_dlev_sat(dlev_sat), .st_rail_flag(rail_flag), .st_relocks(relocks),
     .st_pi_code(pi_code), .st_vote(vote), .st_dlev(dlev), .st_pi_settled(pi_settled),
-    .st_bits(prbs_bits), .st_errors(prbs_errors));
+    .st_bits(prbs_bits), .st_errors(prbs_errors), .st_trained(trained));
 
   // ---- sequencer ----------------------------------------------------------------------------------
   logic cal_start, cal_done, cal_busy, cal_oc;
   logic cdr_clear, cdr_en, prbs_seed;
+  logic centred, eye_check, eye_done, eye_ok;
 
   bringup_seq u_seq (
     .ck(ck125), .rstb(rstb125), .restart(restart_req), .recal(recal_req),
@@ -116,7 +118,8 @@ module comet_rx_logic (
     .relock_max(relock_max), .lock_hold(lock_hold),
     .cal_done(cal_done), .cal_rail(rail_flag), .cdr_locked(cdr_locked), .cdr_lost(cdr_lost),
     .dlev_sat(dlev_sat), .prbs_locked(prbs_locked), .prbs_lock_lost(prbs_lock_lost),
-    .prbs_mon(prbs_mon_seq),
+    .prbs_mon(prbs_mon_seq), .centred(centred), .eye_done(eye_done), .eye_ok(eye_ok),
+    .eye_check(eye_check),
     .state(state), .cal_start(cal_start), .cdr_clear(cdr_clear), .cdr_en(cdr_en),
     .prbs_seed(prbs_seed), .ready(ready), .fault(fault), .fault_cause(fault_cause),
     .relocks(relocks));
@@ -131,18 +134,49 @@ module comet_rx_logic (
     .zero_e(zero_e), .zero_o(zero_o), .done(cal_done), .busy(cal_busy), .rail_flag(rail_flag));
 
   // ---- CDR and interpolator -----------------------------------------------------------------------
-  logic [5:0] cdr_code;
+  logic [5:0] cdr_code, pi_target;
   logic [6:0] cdr_thr_e, cdr_thr_o;
+  logic [5:0] loop_bias, code_ofs;
+  logic [7:0] code_dev;
+  logic       hold, dev_zero, scan, train_reseed, kick;
+  logic [7:0] kick_q4;
+  logic [6:0] scan_e, scan_o;
 
   cdr_mm u_cdr (
     .ck(ck125), .rstb(rstb125), .en(cdr_en), .clear(cdr_clear), .data16(data16), .err16(err16),
     .zero_e(zero_e), .zero_o(zero_o), .code_init(code_init), .kp_sel(kp_sel), .ki_sel(ki_sel),
-    .dlev_step_sel(dlev_step_sel), .dlev_init(dlev_init), .pd_bias(pd_bias), .cdr_code(cdr_code),
-    .thr_e(cdr_thr_e), .thr_o(cdr_thr_o), .dlev(dlev), .dlev_sat(dlev_sat), .vote(vote),
-    .locked(cdr_locked), .lost(cdr_lost));
+    .dlev_step_sel(dlev_step_sel), .dlev_init(dlev_init), .pd_bias(loop_bias), .hold(hold),
+    .dev_zero(dev_zero), .kick(kick), .kick_q4(kick_q4), .cdr_code(cdr_code), .thr_e(cdr_thr_e), .thr_o(cdr_thr_o), .dlev(dlev),
+    .dlev_sat(dlev_sat), .vote(vote), .locked(cdr_locked), .lost(cdr_lost), .code_dev(code_dev));
+
+  // ---- training of the lock point -----------------------------------------------------------------
+  centre_train u_centre (
+    .ck(ck125), .rstb(rstb125), .en(state == 3'd4), .prbs_locked(prbs_locked), .check(eye_check),
+    .data16(data16), .err16(err16), .zero_e(zero_e), .zero_o(zero_o), .code_dev(code_dev),
+    .ctle_pair({ctle2_code, ctle1_code}), .reg_bias(pd_bias), .bias_ovr(bias_ovr),
+    .bias(loop_bias), .hold(hold), .dev_zero(dev_zero), .kick(kick),
+    .kick_q4(kick_q4),
+    .code_ofs(code_ofs), .scan(scan),
+    .scan_e(scan_e), .scan_o(scan_o), .prbs_reseed(train_reseed), .centred(centred),
+    .trained(trained), .check_done(eye_done), .check_ok(eye_ok));
+
+  // The training's offset is added a cycle late, beside the loop's own code: the loop's path to
+  // pi_decode keeps no adder, and the offset matters only while the loop is held.
+  logic       ofs_on;
+  logic [5:0] ofs_target;
+
+  always_ff @(posedge ck125 or negedge rstb125)
+    if (!rstb125) begin
+      ofs_on <= 1'b0; ofs_target <= '0;
+    end else begin
+      ofs_on <= (code_ofs != 6'd0);
+      ofs_target <= cdr_code + code_ofs;
+    end
+
+  assign pi_target = ofs_on ? ofs_target : cdr_code;
 
   pi_decode u_pi (
-    .ck(ck125), .rstb(rstb125), .cdr_code(cdr_code), .ovr_en(ovr_pi_en), .ovr_code(ovr_pi_code),
+    .ck(ck125), .rstb(rstb125), .cdr_code(pi_target), .ovr_en(ovr_pi_en), .ovr_code(ovr_pi_code),
     .code(pi_code), .settled(pi_settled), .isgn(isgn), .qsgn(qsgn), .w(w));
 
   // ---- PRBS7 checker ------------------------------------------------------------------------------
@@ -157,7 +191,7 @@ module comet_rx_logic (
     if (!rstb125) prbs_mon_q <= '0;
     else          prbs_mon_q <= {prbs_mon_q[1:0], prbs_mon};
 
-  assign prbs_seed_any = prbs_seed || (prbs_mon && !prbs_mon_q[0]);
+  assign prbs_seed_any = prbs_seed || train_reseed || (prbs_mon && !prbs_mon_q[0]);
   assign prbs_mon_seq = prbs_mon && (&prbs_mon_q);
 
   /* verilator lint_off PINCONNECTEMPTY */
@@ -177,8 +211,8 @@ module comet_rx_logic (
 
   assign trim_e = ovr_trim_en ? ovr_trim_e : cal_trim_e;
   assign trim_o = ovr_trim_en ? ovr_trim_o : cal_trim_o;
-  assign thr_e  = ovr_thr_en ? ovr_thr_e : (calibrating ? zero_e : cdr_thr_e);
-  assign thr_o  = ovr_thr_en ? ovr_thr_o : (calibrating ? zero_o : cdr_thr_o);
+  assign thr_e  = ovr_thr_en ? ovr_thr_e : calibrating ? zero_e : scan ? scan_e : cdr_thr_e;
+  assign thr_o  = ovr_thr_en ? ovr_thr_o : calibrating ? zero_o : scan ? scan_o : cdr_thr_o;
   assign cal    = ovr_cal_en ? ovr_cal : cal_oc;
 
 endmodule

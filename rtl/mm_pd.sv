@@ -6,7 +6,8 @@
 //     z[n] = e[n] d[n-1] - e[n-1] d[n],   E{z} ~ h(+1) - h(-1)
 // (h(k): the pulse response k UI after the sampling instant). Sampling early, before the pulse's
 // peak, makes h(+1) larger than h(-1): z > 0, and the code must go up (a higher interpolator code
-// samples later). The loop settles where h(+1) = h(-1).
+// samples later). The unbiased vote balances where h(+1) = h(-1); cdr_mm's bias sets where the
+// loop settles.
 // With error samples only on data-one bits, each term counts only where its e is valid:
 //     term A = +e[n]   d[n-1]   where d[n]   = 1: up if err[n]   == data[n-1]
 //     term B = -e[n-1] d[n]     where d[n-1] = 1: up if err[n-1] != data[n]

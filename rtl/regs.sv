@@ -33,7 +33,8 @@ module regs (
   // 1 CTLE
   output logic [3:0]  ctle1_code,
   output logic [3:0]  ctle2_code,
-  output logic [4:0]  pd_bias,          // signed, for this CTLE code pair
+  output logic [5:0]  pd_bias,          // signed, 1/32 vote a transition: the untrained default
+  output logic        bias_ovr,         // pd_bias always, no training
   // 2 PI
   output logic [5:0]  ovr_pi_code,
   output logic [5:0]  code_init,
@@ -72,16 +73,17 @@ module regs (
   input  wire  [6:0]  st_dlev,
   input  wire         st_pi_settled,
   input  wire  [31:0] st_bits,
-  input  wire  [31:0] st_errors
+  input  wire  [31:0] st_errors,
+  input  wire         st_trained        // centre_train: a trained bias at this CTLE pair
 );
 
   localparam logic [3:0] CTLE1_INIT = 4'd12;      // register defaults, every corner
   localparam logic [3:0] CTLE2_INIT = 4'd12;
-  localparam logic [4:0] PD_BIAS_INIT = -5'sd2;   // -1/2, trained at 12/12
+  localparam logic [5:0] PD_BIAS_INIT = -6'sd8;   // -1/4 vote a transition
   localparam logic [15:0] SETTLE_INIT = 16'd32768;   // x 32: 2^20 ck125 cycles
   localparam logic [15:0] TO_CAL_INIT = 16'd16;      // x 64: 1024 cycles
   localparam logic [15:0] TO_ACQ_INIT = 16'd1024;    // x 64: 65536 cycles
-  localparam logic [15:0] TO_TRACK_INIT = 16'd64;    // x 64: 4096 cycles
+  localparam logic [15:0] TO_TRACK_INIT = 16'd512;   // x 64: 32768 cycles, the training's scan
 
   localparam logic [3:0] A_CTRL = 4'd0, A_CTLE = 4'd1, A_PI = 4'd2, A_TRIM = 4'd3, A_THR = 4'd4,
                          A_SETTLE = 4'd5, A_TO_CAL = 4'd6, A_TO_ACQ = 4'd7, A_TO_TRACK = 4'd8,
@@ -100,6 +102,7 @@ module regs (
       ctle1_code    <= CTLE1_INIT;
       ctle2_code    <= CTLE2_INIT;
       pd_bias       <= PD_BIAS_INIT;
+      bias_ovr      <= 1'b0;
       ovr_pi_code   <= 6'd0;
       code_init     <= 6'd0;
       ovr_trim_e    <= 6'd32;
@@ -124,7 +127,7 @@ module regs (
         case (paddr)
           A_CTRL:     {prbs_mon, prbs_order, ovr_cal, ovr_cal_en, ovr_thr_en, ovr_trim_en, ovr_pi_en}
                         <= pwdata[6:0];
-          A_CTLE:     {pd_bias, ctle2_code, ctle1_code} <= pwdata[12:0];
+          A_CTLE:     {bias_ovr, pd_bias, ctle2_code, ctle1_code} <= pwdata[14:0];
           A_PI:       begin ovr_pi_code <= pwdata[5:0]; code_init <= pwdata[13:8]; end
           A_TRIM:     begin ovr_trim_e <= pwdata[5:0]; ovr_trim_o <= pwdata[13:8]; end
           A_THR:      begin ovr_thr_e <= pwdata[6:0]; ovr_thr_o <= pwdata[14:8]; end
@@ -145,7 +148,7 @@ module regs (
     case (paddr)
       A_CTRL:     rd = {9'd0, prbs_mon, prbs_order, ovr_cal, ovr_cal_en, ovr_thr_en, ovr_trim_en,
                         ovr_pi_en};
-      A_CTLE:     rd = {3'd0, pd_bias, ctle2_code, ctle1_code};
+      A_CTLE:     rd = {st_trained, bias_ovr, pd_bias, ctle2_code, ctle1_code};
       A_PI:       rd = {2'd0, code_init, 2'd0, ovr_pi_code};
       A_TRIM:     rd = {2'd0, ovr_trim_o, 2'd0, ovr_trim_e};
       A_THR:      rd = {1'b0, ovr_thr_o, 1'b0, ovr_thr_e};

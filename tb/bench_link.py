@@ -121,7 +121,7 @@ async def train(dut):
         await ml.ck125_cycles(dut, WINDOW_WORDS)
         k1 = len(feeder.codes)
         trims = (fig["at_ready"]["trim_e"], fig["at_ready"]["trim_o"])
-        fig["settled"] = training.settled(feeder.codes[k0:k1], link.rec_tau[k0:k1], par.tau_c)
+        fig["settled"] = training.settled(feeder.codes[k0:k1], link.rec_tau[k0:k1], par)
         fig["settled"]["trim_changes"] = sum(c[1:3] != trims for c in feeder.codes[k_ready:k1])
         fig["settled"]["data_errors"] = feeder.errors - e_ready
         fig["settle_words"], fig["window_words"] = SETTLE_WORDS, WINDOW_WORDS

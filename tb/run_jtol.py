@@ -32,7 +32,7 @@ def main():
              {"COMET_CORNER": "tt", "COMET_MODEL_OUT": OUT}, cases)
     work = tempfile.mkdtemp(prefix="comet-jtol-")
     try:
-        results = run_logic.run_suite(type(get_runner("icarus")), work, suite)
+        results = run_logic.run_suite(type(get_runner("icarus")), work, {}, suite)
     finally:
         shutil.rmtree(work, ignore_errors=True)
 
@@ -52,8 +52,8 @@ def main():
         verdict = "meets" if tol >= floor else "under"
         bound = " (lower bound)" if cens else ""
         print(f"  {f / 1e6:6.2f} MHz  {tol:.3f} UI{bound}  floor {floor:.3f} UI  {verdict}")
-    print(f"cdr mean phase {got['cdr_mean_phase_ps']:.1f} ps, best phase "
-          f"{got['best_phase_ps']:.1f} ps, no tracking {got['model_no_tracking_ui']:.3f} UI")
+    print(f"cdr mean phase {got['cdr_mean_phase_ps']:.1f} ps, bathtub centre "
+          f"{got['centre_ps']:.1f} ps, no tracking {got['model_no_tracking_ui']:.3f} UI")
     print(f"failures = {failed}")
     return 1 if failed or got["missing_hz"] else 0
 

@@ -1,8 +1,9 @@
 """cocotb tests of bringup_seq against a small world of the blocks it sequences (offset_cal,
-cdr_mm, prbs7_check answering its pulses): SETTLE counts the register's count (design review R5),
-each step's time-out reaches FAULT with its cause, loss of lock returns to ACQUIRE relock_max times
-and then faults (a relock after READY goes straight back to READY unless the PRBS monitor is on), a
-recal request goes back to CAL, a restart to RESET."""
+cdr_mm, centre_train, prbs7_check answering its pulses): SETTLE counts the register's count (design
+review R5), each step's time-out reaches FAULT with its cause, ACQUIRE ends on an open eye check and
+TRACK waits for the centre's training, loss of lock returns to ACQUIRE relock_max times and then
+faults (a relock after READY goes straight back to READY unless the PRBS monitor is on), a recal
+request goes back to CAL, a restart to RESET."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge
@@ -14,12 +15,18 @@ CAUSE_NONE, CAUSE_CAL_TIMEOUT, CAUSE_RAIL, CAUSE_NO_CDR_LOCK, CAUSE_NO_PRBS_LOCK
 
 class World:
     """The blocks' answers, one ck125 cycle at a time (set at the falling edge, seen at the next
-    rising edge). Each is a count of cycles after the pulse that starts it, None for never."""
+    rising edge). Each is a count of cycles after the pulse that starts it, None for never.
+    centre_train: eye_done (a pulse) eye_cycles after each eye_check, with eye_ok from eye_open (a
+    flag, or a function of the check's number from 0); centred from centre_cycles after each entry
+    to TRACK, while TRACK lasts. The training's end reseeds prbs7_check, as the top wires it."""
 
-    def __init__(self, dut, cal_cycles=130, rail=False, cdr_lock_cycles=300, prbs_lock_cycles=10):
+    def __init__(self, dut, cal_cycles=130, rail=False, cdr_lock_cycles=300, prbs_lock_cycles=10,
+                 eye_cycles=45, eye_open=True, centre_cycles=200):
         self.dut = dut
         self.cal_cycles, self.rail = cal_cycles, rail
         self.cdr_lock_cycles, self.prbs_lock_cycles = cdr_lock_cycles, prbs_lock_cycles
+        self.eye_cycles, self.eye_open, self.centre_cycles = eye_cycles, eye_open, centre_cycles
+        self.eye_answers = []             # (cycle, eye_ok) of each answer
         self.dlev_sat = False
         self.lose_lock = False            # prbs lock_lost (held until the next seed)
         self.cdr_drop = False             # cdr_mm's locked low
@@ -28,7 +35,7 @@ class World:
         self.cycle = 0
         self.pulses = []                  # (cycle, name)
         self.states = []                  # state after each rising edge
-        self.t_cal = self.t_cdr = self.t_prbs = None
+        self.t_cal = self.t_cdr = self.t_prbs = self.t_eye = self.t_track = None
         self.active = True
 
     async def run(self):
@@ -39,8 +46,10 @@ class World:
             await ReadOnly()
             self.cycle += 1
             st = int(dut.state.value)
+            if st == TRACK and (not self.states or self.states[-1] != TRACK):
+                self.t_track = self.cycle
             self.states.append(st)
-            for name in ("cal_start", "cdr_clear", "prbs_seed"):
+            for name in ("cal_start", "cdr_clear", "eye_check", "prbs_seed"):
                 if int(getattr(dut, name).value):
                     self.pulses.append((self.cycle, name, st))
             if int(dut.cal_start.value):
@@ -55,6 +64,20 @@ class World:
             if self.t_cdr is not None and self.cdr_lock_cycles is not None and \
                     int(dut.cdr_en.value) and self.cycle - self.t_cdr >= self.cdr_lock_cycles:
                 locked = 1
+            if int(dut.eye_check.value):
+                self.t_eye = self.cycle
+            eye_done = eye_ok = 0
+            if self.t_eye is not None and self.cycle - self.t_eye == self.eye_cycles:
+                eye_done = 1
+                open_ = self.eye_open
+                eye_ok = int(open_(len(self.eye_answers)) if callable(open_) else open_)
+                self.eye_answers.append((self.cycle, eye_ok))
+            centred = 0
+            if st == TRACK and self.centre_cycles is not None and \
+                    self.cycle - self.t_track >= self.centre_cycles:
+                centred = 1
+                if self.cycle - self.t_track == self.centre_cycles:
+                    self.t_prbs, p_locked, self.lost = self.cycle, 0, 0
             if self.t_prbs is not None and self.prbs_lock_cycles is not None and \
                     self.cycle - self.t_prbs >= self.prbs_lock_cycles:
                 p_locked = 1
@@ -72,6 +95,9 @@ class World:
             dut.prbs_locked.value = p_locked
             dut.prbs_lock_lost.value = self.lost
             dut.cdr_lost.value = cdr_lost
+            dut.eye_done.value = eye_done
+            dut.eye_ok.value = eye_ok
+            dut.centred.value = centred
 
 
 async def start(dut, world, settle=4, to_cal=16, to_acq=64, to_track=16, relock_max=3, lock_hold=4):
@@ -80,7 +106,7 @@ async def start(dut, world, settle=4, to_cal=16, to_acq=64, to_track=16, relock_
                     ("to_acq", to_acq), ("to_track", to_track), ("relock_max", relock_max),
                     ("lock_hold", lock_hold), ("cal_done", 0), ("cal_rail", 0), ("cdr_locked", 0),
                     ("dlev_sat", 0), ("prbs_locked", 0), ("prbs_lock_lost", 0), ("cdr_lost", 0),
-                    ("prbs_mon", 0)):
+                    ("prbs_mon", 0), ("centred", 0), ("eye_done", 0), ("eye_ok", 0)):
         getattr(dut, name).value = v
     Clock(dut.ck, 8, unit="ns").start()
     await RisingEdge(dut.ck)
@@ -118,20 +144,24 @@ async def pulse(dut, name):
 @cocotb.test()
 async def sequencer_bringup_to_ready(dut):
     """RESET, SETTLE, CAL, ACQUIRE, TRACK, READY with each pulse once at its state's first cycle;
-    ACQUIRE leaves after cdr locked has held 64 x lock_hold cycles, TRACK after prbs locked has held
-    64 cycles; the loop runs from ACQUIRE on."""
+    ACQUIRE checks the eye once cdr locked has held 64 x lock_hold cycles and leaves on the open
+    answer; TRACK leaves once centred and prbs locked has held 64 cycles; the loop runs from ACQUIRE
+    on."""
     w = World(dut)
     await start(dut, w)
     await until(dut, w, lambda: int(dut.ready.value), 2000)
     sp = spans(w.states)
     assert [s for s, _, _ in sp] == [SETTLE, CAL, ACQUIRE, TRACK, READY], sp
     first = {s: k for s, k, _ in sp}
+    check = first[TRACK] - 45 - 1                   # answered 45 cycles on, seen an edge later
     assert w.pulses == [(first[CAL], "cal_start", CAL), (first[ACQUIRE], "cdr_clear", ACQUIRE),
-                        (first[TRACK], "prbs_seed", TRACK)], (w.pulses, sp)
+                        (check, "eye_check", ACQUIRE), (first[TRACK], "prbs_seed", TRACK)], \
+        (w.pulses, sp)
+    assert w.eye_answers == [(first[TRACK] - 1, 1)], w.eye_answers
     n = dict((s, c) for s, _, c in sp)
     assert n[CAL] == 130 + 1, sp                    # done seen at the edge after it rose
-    assert n[ACQUIRE] == 300 + 256 + 1, sp          # locked at 300, held 256
-    assert n[TRACK] == 10 + 64 + 1, sp
+    assert check - first[ACQUIRE] == 300 + 256 + 1, sp     # locked at 300, held 256
+    assert n[TRACK] == 200 + 10 + 64 + 1, sp        # centred at 200, reseeded, locked 10 later
     assert int(dut.cdr_en.value) == 1 and int(dut.fault.value) == 0
     assert int(dut.fault_cause.value) == CAUSE_NONE
 
@@ -303,3 +333,74 @@ async def sequencer_recal_request(dut):
     await RisingEdge(dut.ck)
     await ReadOnly()
     assert int(dut.state.value) == SETTLE
+
+
+@cocotb.test()
+async def sequencer_track_waits_for_the_centre(dut):
+    """TRACK reaches READY only once centre_train is centred, however long prbs7_check has been
+    locked: centred 500 cycles into TRACK, with the checker locked from 10. A PRBS loss of lock
+    before centred (the training's scan makes errors on purpose) is no loss; the same loss once
+    centred returns to ACQUIRE, and the next TRACK trains again before READY."""
+    w = World(dut, centre_cycles=500)
+    await start(dut, w, to_track=16)
+    await until(dut, w, lambda: int(dut.state.value) == TRACK, 2000)
+    for _ in range(100):
+        await FallingEdge(dut.ck)
+    assert int(dut.prbs_locked.value) == 1 and int(dut.centred.value) == 0
+    w.lose_lock = True
+    for _ in range(350):
+        await FallingEdge(dut.ck)
+        assert int(dut.state.value) == TRACK and int(dut.relocks.value) == 0
+    assert w.lost == 1, "the test world did not raise prbs lock_lost"
+    await until(dut, w, lambda: int(dut.ready.value), 300)
+    sp = spans(w.states)
+    assert [s for s, _, _ in sp] == [SETTLE, CAL, ACQUIRE, TRACK, READY], sp
+    assert sp[-2][2] == 500 + 10 + 64 + 1, sp      # centred, reseeded, locked 10 later, held 64
+    assert int(dut.relocks.value) == 0
+
+    await pulse(dut, "restart")
+    w.active = False
+    await RisingEdge(dut.ck)
+    w2 = World(dut, centre_cycles=500)
+    cocotb.start_soon(w2.run())
+    await until(dut, w2, lambda: int(dut.centred.value), 3000)
+    w2.lose_lock = True
+    await until(dut, w2, lambda: int(dut.state.value) == ACQUIRE, 20)
+    assert int(dut.relocks.value) == 1
+    await until(dut, w2, lambda: int(dut.ready.value), 3000)
+    sp = spans(w2.states)
+    assert [s for s, _, _ in sp][-5:] == [ACQUIRE, TRACK, ACQUIRE, TRACK, READY], sp
+    assert sp[-2][2] == 500 + 10 + 64 + 1, sp
+
+
+@cocotb.test()
+async def sequencer_shut_eye_is_no_lock(dut):
+    """Every eye check answered shut: cdr_mm's lock alone never leaves ACQUIRE. Each shut answer
+    starts the lock hold again, so the checks repeat 64 x lock_hold cycles after each answer, and
+    ACQUIRE ends at its time-out in FAULT, cause 3 (no CDR lock). With lock_hold = 0 the checks
+    follow each other without a lock, to the same end."""
+    w = World(dut, eye_open=False)
+    await start(dut, w, to_acq=20, lock_hold=4)
+    for lock_hold in (4, 0):
+        if lock_hold == 0:
+            w.active = False
+            dut.lock_hold.value = 0
+            await pulse(dut, "restart")
+            w = World(dut, cdr_lock_cycles=None, eye_open=False)
+            cocotb.start_soon(w.run())
+        await until(dut, w, lambda: int(dut.fault.value), 4000)
+        sp = spans(w.states)
+        assert [s for s, _, _ in sp] == [SETTLE, CAL, ACQUIRE, FAULT], sp
+        assert sp[2][2] == 20 * 64, sp
+        assert int(dut.fault_cause.value) == CAUSE_NO_CDR_LOCK
+        checks = [c for c, name, st in w.pulses if name == "eye_check"]
+        assert all(st == ACQUIRE for _, name, st in w.pulses if name == "eye_check"), w.pulses
+        assert [c for c, _ in w.eye_answers] == [c + 45 for c in checks][:len(w.eye_answers)], \
+            (checks, w.eye_answers)
+        assert all(ok == 0 for _, ok in w.eye_answers), w.eye_answers
+        gaps = [b - a for a, b in zip(checks, checks[1:])]
+        dut._log.info("lock_hold %d: %d eye checks, %d cycles apart", lock_hold, len(checks),
+                      gaps[0] if gaps else 0)
+        assert len(set(gaps)) == 1, gaps
+        assert gaps[0] >= 45 + 64 * lock_hold, gaps
+        assert len(checks) >= (3 if lock_hold else 20), checks

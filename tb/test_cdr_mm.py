@@ -1,6 +1,9 @@
 """cocotb tests of cdr_mm: the code's direction and rate under a constant vote (against the loop's
 equations), the integral path learning +-0.1 code a cycle (+-200 ppm) in a closed loop with the
-proportional dither held, the lock detector, and dLev driven past full scale (design review R4)."""
+proportional dither held, the lock detector, dLev driven past full scale (design review R4), the
+detector's bias per data transition, and the hold and code_dev that centre_train uses."""
+import random
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
@@ -26,6 +29,10 @@ async def start(dut, kp_sel=0, ki_sel=3, dlev_step_sel=2, code_init=0, dlev_init
     dut.dlev_step_sel.value = dlev_step_sel
     dut.dlev_init.value = dlev_init
     dut.pd_bias.value = 0
+    dut.hold.value = 0
+    dut.dev_zero.value = 0
+    dut.kick.value = 0
+    dut.kick_q4.value = 0
     Clock(dut.ck, 8, unit="ns").start()
     for _ in range(2):
         await RisingEdge(dut.ck)
@@ -50,7 +57,8 @@ async def cycle(dut, word):
            "freq": dut.freq.value.to_signed(), "vote": int(dut.vote.value),
            "locked": int(dut.locked.value), "thr_e": int(dut.thr_e.value),
            "thr_o": int(dut.thr_o.value), "dlev": int(dut.dlev.value),
-           "dlev_sat": int(dut.dlev_sat.value), "lost": int(dut.lost.value)}
+           "dlev_sat": int(dut.dlev_sat.value), "lost": int(dut.lost.value),
+           "dev": dut.code_dev.value.to_signed(), "blk": int(dut.blk.value)}
     await FallingEdge(dut.ck)
     return out
 
@@ -239,3 +247,147 @@ async def cdr_dlev_saturates_never_wraps(dut):
     await clear(dut)
     o = await cycle(dut, NONE_WORD)
     assert o["dlev"] == 5 and o["dlev_sat"] == 0 and o["thr_e"] == 15, o
+
+
+def pair_sum(data, err, d_prev, e_prev):
+    """The word's Mueller-Muller pair sum, ups less downs (tb/test_mm_pd.py's model)."""
+    d = [d_prev] + [(data >> i) & 1 for i in range(16)]
+    e = [e_prev] + [(err >> i) & 1 for i in range(16)]
+    total = 0
+    for n in range(1, 17):
+        if d[n]:
+            total += 1 if e[n] == d[n - 1] else -1
+        if d[n - 1]:
+            total += 1 if e[n - 1] != d[n] else -1
+    return total
+
+
+def transitions(data, d_prev):
+    d = [d_prev] + [(data >> i) & 1 for i in range(16)]
+    return sum(d[n] != d[n - 1] for n in range(1, 17))
+
+
+def biased_vote(words, bias):
+    """Each word's vote: the sign of 32 x its pair sum less bias x its data transitions."""
+    out, d_prev, e_prev = [], 0, 0
+    for data, err in words:
+        x = 32 * pair_sum(data, err, d_prev, e_prev) - bias * transitions(data, d_prev)
+        out.append(0b01 if x > 0 else 0b11 if x < 0 else 0b00)
+        d_prev, e_prev = data >> 15, err >> 15
+    return out
+
+
+async def votes_at(dut, words, bias):
+    """The registered votes of WORDS at a detector bias, after 40 words that fill the bias's table
+    afresh (one entry a cycle, 17 entries, from the accumulator's next start) and leave the previous
+    bits at 0; a word's vote is out two edges after the word."""
+    dut.pd_bias.value = bias & 0x3F
+    lead = [NONE_WORD] * 40
+    outs = [await cycle(dut, w) for w in lead + list(words) + [NONE_WORD, NONE_WORD]]
+    return [o["vote"] for o in outs[len(lead) + 2:]]
+
+
+@cocotb.test()
+async def cdr_bias_per_transition(dut):
+    """The vote is the sign of 32 x the pair sum less pd_bias x the data transitions (pair 0 takes
+    the word before's bit 15). A word of pair sum +4 and 8 transitions votes up under a bias of 16,
+    none at 16 and down above; a word with no transition keeps its vote at either end of the bias's
+    range; a sum of -1 from the one transition at the word boundary is balanced at -32 only. Words
+    of random data at flip rates 0.1, 0.5 and 0.9 (seed 11) vote as the formula at eight biases."""
+    await start(dut)
+    four_up = (0x6666, 0x6664)                     # nibble 0 votes +4, the others balance
+    assert pair_sum(*four_up, 0, 0) == 4 and transitions(four_up[0], 0) == 8
+    for bias, want in ((-32, 0b01), (0, 0b01), (15, 0b01), (16, 0b00), (17, 0b11), (31, 0b11)):
+        got = (await votes_at(dut, [four_up], bias))[0]
+        assert got == want, (bias, got, want)
+
+    # a run of ones: pair sum +2 and -2 (e[15] - e[-1]), no transition
+    run_up = [(0xFFFF, 0x0000), (0xFFFF, 0x8000)]
+    run_dn = [(0xFFFF, 0xFFFF), (0xFFFF, 0x7FFF)]
+    for bias in (-32, 31):
+        assert (await votes_at(dut, run_up, bias))[1] == 0b01, bias
+        assert (await votes_at(dut, run_dn, bias))[1] == 0b11, bias
+    # the boundary: the word before ends in a one below dLev, the word is all zeros
+    edge = [(0x8000, 0x0000), (0x0000, 0x0000)]
+    assert pair_sum(0x0000, 0x0000, 1, 0) == -1 and transitions(0x0000, 1) == 1
+    for bias, want in ((-32, 0b00), (-31, 0b11), (31, 0b11)):
+        assert (await votes_at(dut, edge, bias))[1] == want, bias
+
+    rng = random.Random(11)
+    words, d = [], 0
+    for k in range(600):
+        flip = (0.1, 0.5, 0.9)[k % 3]
+        data = 0
+        for i in range(16):
+            d ^= rng.random() < flip
+            data |= d << i
+        words.append((data, rng.getrandbits(16)))
+    changed = 0
+    for bias in (-32, -17, -8, -1, 0, 7, 16, 31):
+        got = await votes_at(dut, words, bias)
+        want = biased_vote(words, bias)
+        bad = [k for k in range(len(words)) if got[k] != want[k]]
+        assert not bad, (bias, [(hex(words[k][0]), hex(words[k][1]), got[k], want[k])
+                                for k in bad[:4]])
+        changed += sum(a != b for a, b in zip(want, biased_vote(words, 0)))
+        dut._log.info("bias %+d: up %d, down %d, none %d", bias, want.count(0b01),
+                      want.count(0b11), want.count(0b00))
+    assert changed > 600, changed                  # the bias moves votes, not only ties
+
+
+@cocotb.test()
+async def cdr_hold_freezes_votes(dut):
+    """Locked in a closed loop at +0.1 code a cycle, then held: whatever the words (a constant up
+    vote, every data one above dLev, every one below), the vote reads 00, dLev, the lock detector's
+    block and its outputs stay, and the phase moves by the frequency register alone. code_dev reads 0
+    within two edges of a dev_zero pulse and stays 0 while held. Released, the loop votes
+    again: code_dev moves by the proportional steps alone (Kp = 1/8 code, 2 sixteenths), the code by
+    the steps and the frequency, and a constant up vote unlocks the detector."""
+    await start(dut, code_init=10, dlev_init=20, dlev_step_sel=0)
+    dut.en.value = 1
+    trace = await closed_loop(dut, 0.1, 1500)
+    before = trace[-1][2]
+    assert before["locked"] == 1 and abs(before["freq"] / (1 << FP) - 0.1) < 0.02, before
+
+    dut.hold.value = 1
+    dlev_up, dlev_dn = (0x6666, 0x6666), (0x6666, 0x0000)
+    words = [UP_WORD] * 150 + [dlev_up] * 100 + [dlev_dn] * 100
+    outs = [await cycle(dut, w) for w in words]
+    # the edge that takes hold applies the last steps already registered
+    for k, o in enumerate(outs):
+        assert o["vote"] == 0, (k, o)
+        assert (o["dlev"], o["locked"], o["lost"], o["blk"], o["freq"]) == \
+            (before["dlev"], 1, 0, outs[0]["blk"], outs[0]["freq"]), (k, o, before)
+        if k:
+            step = (o["phase"] - outs[k - 1]["phase"]) % (64 << FP)
+            assert step == outs[k - 1]["freq"] % (64 << FP), (k, step, outs[k - 1]["freq"])
+
+    dut.dev_zero.value = 1
+    outs = [await cycle(dut, UP_WORD)]
+    dut.dev_zero.value = 0
+    outs += [await cycle(dut, UP_WORD) for _ in range(100)]
+    dut._log.info("code_dev after dev_zero, held: %s", [o["dev"] for o in outs[:6]])
+    assert all(o["dev"] == 0 for o in outs[2:]), \
+        (f"code_dev {[o['dev'] for o in outs[:6]]} sixteenths after dev_zero, held, freq "
+         f"{outs[0]['freq']} / 2^16 code a cycle")
+
+    dut.hold.value = 0
+    trace = await closed_loop(dut, 0.1, 600)
+    outs = [t[2] for t in trace]
+    # code_dev moves with the phase's proportional step at the same edge, in 1/16 code
+    for k in range(1, len(outs)):
+        step = (outs[k]["phase"] - outs[k - 1]["phase"] - outs[k - 1]["freq"]) % (64 << FP)
+        step = step - (64 << FP) if step >= (32 << FP) else step
+        assert step in (-(1 << (FP - 3)), 0, 1 << (FP - 3)), (k, step)
+        assert outs[k]["dev"] - outs[k - 1]["dev"] == step >> (FP - 4), (k, outs[k - 1], outs[k])
+    # closed_loop starts the data's phase afresh: once the loop has it again, code_dev stays
+    # within two codes while the code turns with the data
+    devs = [o["dev"] for o in outs[300:]]
+    turned = (outs[-1]["phase"] - outs[300]["phase"]) % (64 << FP) / (1 << FP)
+    dut._log.info("released: code_dev %d .. %d sixteenths over the last 300 cycles, the phase "
+                  "turned %.1f codes", min(devs), max(devs), turned)
+    assert max(devs) - min(devs) <= 32, (min(devs), max(devs))
+    assert 25 < turned < 35, turned                 # 0.1 code a cycle for 299 cycles
+
+    outs = [await cycle(dut, UP_WORD) for _ in range(200)]
+    assert outs[-1]["locked"] == 0 and all(o["vote"] == 0b01 for o in outs[2:]), outs[-1]

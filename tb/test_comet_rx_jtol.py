@@ -17,9 +17,10 @@ READY ends with a restart to READY without SJ before the next one.
 Floor asserted at each frequency (architecture, budgets, timing; design review R7, F2):
   FLOOR(f) = 0.1 UI + 0.5 * A_SLEW(f)
   - 0.1 UI: SJ the loop does not follow sits wholly in the eye. The model's 1e-12 bathtub at tt
-    (RJ, noise and offsets in it) is 0.57 UI wide; the budget's CDR dither 0.12 UI and duty cycle
-    0.02 UI leave 0.43 UI, +-0.21 UI about the centre; the MM loop settles up to 55 ps (0.11 UI) off the
-    centre (F2), which leaves 0.1 UI on the narrow side.
+    (RJ, noise and offsets in it, comet.model.centre) is 0.489 UI wide, 9789.4 to 10033.7 ps; the
+    budget's CDR dither 0.12 UI and duty cycle 0.02 UI leave 0.349 UI, +-0.174 UI about the centre;
+    the trained loop settles within 20 ps (0.04 UI, row cdr_centre) of the centre, which leaves
+    0.134 UI on the narrow side, of which 0.1 UI is claimed.
   - A_SLEW(f) = (Kp * code step / ck125 period) / (2 pi f UI): the amplitude whose peak slope equals the
     proportional path's own slew (Kp = 1/8 code a ck125 cycle, 15.6 ps a code: 1.95 ps per 8 ns), which
     the loop follows before its integral path helps; half of it is claimed. 7.8e4 / f UI: 0.78 UI at
@@ -65,7 +66,7 @@ def floor_ui(f):
 
 
 class BerTable:
-    """comet.model.ber on every whole ps of the UI about the best phase, computed once: phases from
+    """comet.model.ber on every whole ps of the UI about the bathtub's centre, computed once: phases from
     model.visited (rounded to 1 ps) then give ber_visited's figure by look-up. `check` compares it with
     model.ber_visited itself on a step's phases."""
 
@@ -251,7 +252,7 @@ async def jitter_tolerance_curve(dut):
              "floor_ui": [floor_ui(f) for f, _ in FREQS if f in RESULTS],
              "censored": [RESULTS[f]["censored"] for f, _ in FREQS if f in RESULTS],
              "ber_only_max_ui": [RESULTS[f]["ber_only_max_ui"] for f, _ in FREQS if f in RESULTS],
-             "best_phase_ps": tab.par.tau_c, "cdr_mean_phase_ps": tau_cdr,
+             "centre_ps": tab.par.tau_c, "cdr_mean_phase_ps": tau_cdr,
              "model_no_tracking_ui": no_track_ui,
              "runs": [RESULTS[f] for f, _ in FREQS if f in RESULTS], "missing_hz": missing}
     dut._log.info(f"JTOL at tt: {list(zip(curve['freqs_hz'], curve['tolerance_ui']))}; a phase that "

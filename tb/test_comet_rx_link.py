@@ -22,7 +22,9 @@ from comet import model
 
 CORNER = os.environ.get("COMET_CORNER", "tt")
 READY, FAULT = 5, 6
-A_CTRL, A_PI, A_SETTLE, A_STATUS, A_OBS, A_ERRORS = 0, 2, 5, 11, 12, 15
+A_CTRL, A_CTLE, A_PI, A_SETTLE, A_STATUS, A_OBS, A_ERRORS = 0, 1, 2, 5, 11, 12, 15
+CTLE_TRAINED, CTLE_BIAS_OVR = 1 << 15, 1 << 14
+CENTRE_PS, MARGIN_PS = 20.0, 60.0         # rows cdr_centre and cdr_margin
 PRBS_MON = 1 << 6              # CTRL: the PRBS checker runs in READY
 BRINGUP_MAX = 40000            # ck125 cycles to READY at most (SETTLE 32, CAL, ACQUIRE, TRACK)
 PPM_BITS = 200_000
@@ -84,20 +86,33 @@ def status(dut):
 @cocotb.test()
 async def bringup_reaches_ready(dut):
     """From reset to READY against the corner's model (nominal offsets, no frequency offset); then
-    2000 words with no data error, and the PRBS monitor's error count 0."""
+    2000 words with no data error, and the PRBS monitor's error count 0. The lock point was trained
+    in TRACK (CTLE bit 15): the mean sampled phase lies within 20 ps of the centre of the model's
+    1e-12 bathtub, and the visited phases (mean +- 3 rms) 60 ps inside its nearer edge."""
     par = params()
     link = model.Link(par, seed=SEED)
     feeder, n, ready, fault = await bring_up(dut, link)
     assert ready and not fault, f"no READY in {n} ck125 cycles: {status(dut)}"
     await monitor_on(dut)
     assert (await ml.apb_read(dut, A_STATUS) >> 9) & 1, "the PRBS monitor did not lock"
-    e0, k0 = feeder.errors, len(feeder.codes)
+    e0, k0, t0 = feeder.errors, len(feeder.codes), len(link.rec_tau)
     await words(dut, 2000)
     assert feeder.errors == e0, f"{feeder.errors - e0} data errors after READY"
     codes = [c[0] for c in feeder.codes[k0:]]
     hist = {int(k): int(v) for k, v in zip(*np.unique(codes, return_counts=True))}
     dut._log.info(f"codes over 2000 words after READY (dither, design review R7): {hist}")
-    save("bringup", {"ready_cycles": n, "code_histogram": hist})
+    tau = np.concatenate(link.rec_tau[t0:])
+    centre, left, right = par.centre[:3]
+    mean, rms = float(np.mean(tau)), float(np.std(tau))
+    ctle = await ml.apb_read(dut, A_CTLE)
+    fig = {"ready_cycles": n, "code_histogram": hist, "trained": bool(ctle & CTLE_TRAINED),
+           "bias": int(dut.u_centre.bias.value.to_signed()), "centre_ps": centre,
+           "edges_ps": [left, right], "phase_mean_ps": mean, "phase_rms_ps": rms,
+           "minus_centre_ps": mean - centre, "margin_ps": model.margin(par, mean, rms)}
+    dut._log.info(f"trained lock point: {json.dumps(fig)}")
+    save("bringup", fig)
+    assert fig["trained"], fig
+    assert abs(fig["minus_centre_ps"]) <= CENTRE_PS and fig["margin_ps"] >= MARGIN_PS, fig
     assert await ml.apb_read(dut, A_ERRORS) == 0
     assert feeder.code_mismatch == 0
     dut._log.info(f"READY after {n} ck125 cycles at code {status(dut)['pi_code']}")
@@ -185,7 +200,8 @@ async def ppm_run(dut, ppm):
            "ber": rate, "ber_decades": dec, "code_histogram": hist,
            "phase_mean_ps": float(np.mean(tau)), "phase_sd_ps": float(np.std(tau)),
            "phase_min_max_ps": [float(tau.min()), float(tau.max())],
-           "best_phase_ps": par.tau_c, "phases_ps": u.tolist(), "phase_counts": cnt.tolist()}
+           "centre_ps": par.tau_c, "minus_centre_ps": float(np.mean(tau)) - par.tau_c,
+           "phases_ps": u.tolist(), "phase_counts": cnt.tolist()}
     dut._log.info(f"{ppm:+g} ppm: {json.dumps(fig)}")
     save(f"ppm{ppm:+.0f}", fig)
     assert fig["slips_twice"] == 0 and fig["slips_skipped"] == 0, fig
@@ -212,7 +228,7 @@ async def frequency_offset_minus_200ppm_no_slip(dut):
 
 A_TO_ACQ, A_TO_TRACK, A_STATUS_ = 7, 8, 11
 CAL, ACQUIRE, TRACK = 2, 3, 4
-CAUSE_RAIL, CAUSE_NO_CDR_LOCK, CAUSE_LOCK_LOST = 2, 3, 6
+CAUSE_RAIL, CAUSE_NO_CDR_LOCK, CAUSE_NO_PRBS_LOCK, CAUSE_LOCK_LOST = 2, 3, 4, 6
 SETTLE_AFTER = 2048               # ck125 cycles after an override's release
 
 
@@ -415,3 +431,71 @@ async def recal_from_ready_returns_to_ready(dut):
     assert s["fault_cause"] == 0
     assert (await ml.apb_read(dut, A_STATUS_) >> 13) & 7 == 0
     assert abs(s["trim_e"] - s0["trim_e"]) <= 1 and abs(s["trim_o"] - s0["trim_o"]) <= 1, (s0, s)
+
+
+# ------------------------------------------------------------------------------------------------
+# The trained lock point's fallback and override (CTLE bits 14 and 15)
+
+def scrambled(n=1 << 17):
+    return np.random.default_rng(SEED).integers(0, 2, n).astype(np.int8)
+
+
+@cocotb.test()
+async def centre_fallback_without_prbs7(dut):
+    """The far end sends scrambled data, not PRBS7: ACQUIRE locks on it, the training in TRACK waits
+    2047 words for the PRBS checker and falls back to the register's bias with CTLE bit 15 clear,
+    and TRACK times out: FAULT, cause 4."""
+    link = model.Link(params(), seed=SEED, tx_bits=scrambled())
+    seen = []
+    cocotb.start_soon(state_log(dut, seen))
+    feeder = await ml.start(dut, link)
+    await ml.apb_write(dut, A_SETTLE, 1)
+    await ml.apb_write(dut, A_TO_TRACK, 40)                # 2560 cycles
+    fell_back = None
+    for n in range(12000):
+        await RisingEdge(dut.ck125)
+        if fell_back is None and int(dut.u_centre.centred.value):
+            ctle = await ml.apb_read(dut, A_CTLE)
+            fell_back = {"cycle": n, "state": int(dut.state.value), "ctle": ctle,
+                         "bias": int(dut.u_centre.bias.value.to_signed())}
+        if int(dut.fault.value):
+            break
+    await ck125(dut, 2)
+    s = status(dut)
+    fig = {"states": seen, "fallback": fell_back, **s}
+    dut._log.info(f"fallback: {json.dumps(fig)}")
+    save("centre_fallback", fig)
+    assert fell_back is not None and fell_back["state"] == TRACK, fig
+    assert not fell_back["ctle"] & CTLE_TRAINED and fell_back["bias"] == -8, fig
+    assert s["state"] == FAULT and s["fault_cause"] == CAUSE_NO_PRBS_LOCK, fig
+
+
+@cocotb.test()
+async def centre_register_override(dut):
+    """CTLE bit 14 set with a bias of -3: TRACK skips the training, the loop runs at -3 and CTLE
+    bit 15 stays clear; after READY with the training, a new CTLE code pair drops the trained bias
+    back to the register's."""
+    par = params()
+    link = model.Link(par, seed=SEED)
+    feeder = await ml.start(dut, link)
+    await ml.apb_write(dut, A_SETTLE, 1)
+    await ml.apb_write(dut, A_CTLE, CTLE_BIAS_OVR | ((-3 & 63) << 8) | 0xCC)
+    n, ready, fault = await ml.wait_ready(dut, BRINGUP_MAX)
+    ctle = await ml.apb_read(dut, A_CTLE)
+    fig = {"ready_cycles": n, "ctle_ovr": ctle, "bias_ovr": int(dut.u_centre.bias.value.to_signed())}
+    assert ready and not fault and not ctle & CTLE_TRAINED and fig["bias_ovr"] == -3, fig
+
+    await ml.apb_write(dut, A_CTLE, ((-8 & 63) << 8) | 0xCC)
+    await ml.apb_write(dut, A_CTRL, 1 << 8)                 # recal: CAL, ACQUIRE, TRACK again
+    await left_ready(dut)
+    n, ready, fault = await ml.wait_ready(dut, BRINGUP_MAX)
+    fig["trained_ctle"] = await ml.apb_read(dut, A_CTLE)
+    fig["trained_bias"] = int(dut.u_centre.bias.value.to_signed())
+    await ml.apb_write(dut, A_CTLE, ((-8 & 63) << 8) | 0xCB)    # ctle1 code 11
+    await ck125(dut, 4)
+    fig["other_pair_ctle"] = await ml.apb_read(dut, A_CTLE)
+    fig["other_pair_bias"] = int(dut.u_centre.bias.value.to_signed())
+    dut._log.info(f"override: {json.dumps(fig)}")
+    save("centre_override", fig)
+    assert ready and not fault and fig["trained_ctle"] & CTLE_TRAINED, fig
+    assert not fig["other_pair_ctle"] & CTLE_TRAINED and fig["other_pair_bias"] == -8, fig

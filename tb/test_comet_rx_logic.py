@@ -137,11 +137,11 @@ async def top_reset_defaults_and_registers(dut):
                    "ready": 0, "fault": 0, "state": SETTLE, "fault_cause": 0}, got
 
     # register port
-    assert await read(dut, A_CTLE) == 0x1ECC              # CTLE 12/12, detector bias -1/2
+    assert await read(dut, A_CTLE) == 0x38CC              # CTLE 12/12, bias -8/32, untrained
     assert await read(dut, A_SETTLE) == 0x8000
     assert await read(dut, A_STATUS) & 0x7 == SETTLE
-    await write(dut, A_CTLE, 0x1E3C)
-    assert await read(dut, A_CTLE) == 0x1E3C
+    await write(dut, A_CTLE, 0x383C)
+    assert await read(dut, A_CTLE) == 0x383C
     assert int(dut.ctle1_code.value) == 0xC and int(dut.ctle2_code.value) == 0x3
 
 
@@ -277,28 +277,33 @@ async def toy_drive(dut, lane):
 async def top_bringup_to_ready_toy_lane(dut):
     """The whole bring-up on the toy lane with the register defaults but a short SETTLE: READY,
     with the interpolator code within 3 codes of the toy pulse's centre (where h(+1) = h(-1)),
-    modulo one UI; dLev near h0 (150 mV, 37 codes); no PRBS errors. About 800 ck125 cycles."""
+    modulo one UI; dLev near h0 (150 mV, 37 codes); no PRBS errors; the detector's bias trained at
+    the CTLE pair (CTLE's bit 15). About 4000 ck125 cycles, most of them the training in TRACK."""
     await start(dut)
     lane = ToyLane()
     cocotb.start_soon(toy_drive(dut, lane))
     await write(dut, A_SETTLE, 1)
     seen = []
-    for _ in range(20000):
+    for k in range(40000):
         await RisingEdge(dut.ck125)
         await ReadOnly()
         s = int(dut.state.value)
         if not seen or seen[-1] != s:
             seen.append(s)
+            dut._log.info("state %d at cycle %d", s, k)
         if s == 5 or s == FAULT:
             break
     await FallingEdge(dut.ck125)
     obs = await read(dut, A_OBS)
     dlev = (obs >> 8) & 0x7F
-    dut._log.info("states %s, pi code %d, dlev %d, trims %d %d, thr %d %d, cause %d", seen,
-                  int(dut.pi_code.value), dlev, int(dut.trim_e.value), int(dut.trim_o.value),
-                  int(dut.thr_e.value), int(dut.thr_o.value), int(dut.fault_cause.value))
+    ctle = await read(dut, A_CTLE)
+    dut._log.info("states %s, pi code %d, dlev %d, trims %d %d, thr %d %d, cause %d, CTLE 0x%04X, "
+                  "loop bias %d", seen, int(dut.pi_code.value), dlev, int(dut.trim_e.value),
+                  int(dut.trim_o.value), int(dut.thr_e.value), int(dut.thr_o.value),
+                  int(dut.fault_cause.value), ctle, dut.loop_bias.value.to_signed())
     assert seen == [SETTLE, CAL, ACQUIRE, 4, 5], seen
     # 64 codes span 2 UI: the centre, or the centre one UI away (the same phase of the next bit)
     assert abs(((int(dut.pi_code.value) - lane.centre + 16) % 32) - 16) <= 3
     assert abs(dlev * 0.004 - lane.h0) < 0.02, dlev
     assert await read(dut, 15) == 0
+    assert ctle == 0xB8CC, hex(ctle)                      # trained, register bias untouched

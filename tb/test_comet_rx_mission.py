@@ -146,17 +146,18 @@ async def relocks(dut):
     return (await ml.apb_read(dut, A_STATUS) >> 13) & 7
 
 
-async def hold_on(dut, pattern, name, sj=None):
-    """READY on PRBS7, then MISSION_BITS of PATTERN (with sinusoidal jitter SJ = (UI, Hz)): READY
-    holds, cdr_mm never reports a loss, nothing relocks; data errors are counted."""
-    link = model.Link(params(), seed=SEED)
+async def hold_on(dut, pattern, name, sj=None, ppm=0.0):
+    """READY on PRBS7, then MISSION_BITS of PATTERN (with sinusoidal jitter SJ = (UI, Hz), at a
+    frequency offset PPM throughout): READY holds, cdr_mm never reports a loss, nothing relocks;
+    data errors are counted."""
+    link = model.Link(params(), ppm=ppm, seed=SEED)
     feeder, watch = await ready_on_prbs(dut, link)
     link.set_pattern(pattern)
     if sj:
         link.set_sj(*sj)
     c0, e0 = watch.cycle, feeder.errors
     await words(dut, MISSION_BITS // 8)
-    fig = {"corner": CORNER, "bits": MISSION_BITS, "longest_run": longest_run(pattern),
+    fig = {"corner": CORNER, "bits": MISSION_BITS, "ppm": ppm, "longest_run": longest_run(pattern),
            "sj_ui_hz": list(sj) if sj else None, "data_errors": feeder.errors - e0,
            "states": watch.since(c0), "lost_cycles": len([c for c in watch.lost_cycles if c >= c0]),
            "relocks": await relocks(dut), "state_end": int(dut.state.value),
@@ -183,6 +184,21 @@ async def mission_long_runs_hold_ready(dut):
     pattern = long_runs()
     assert longest_run(pattern) == 64
     fig = await hold_on(dut, pattern, "long_runs")
+    assert fig["data_errors"] == 0, fig
+
+
+@cocotb.test()
+async def mission_plus_200ppm_holds_ready(dut):
+    """READY on PRBS7 at +200 ppm, then 10^5 bits of scrambled data: READY held, no loss, no relock,
+    no data error."""
+    fig = await hold_on(dut, scrambled(), "scrambled_plus_200ppm", ppm=200.0)
+    assert fig["data_errors"] == 0, fig
+
+
+@cocotb.test()
+async def mission_minus_200ppm_holds_ready(dut):
+    """As mission_plus_200ppm_holds_ready at -200 ppm."""
+    fig = await hold_on(dut, scrambled(), "scrambled_minus_200ppm", ppm=-200.0)
     assert fig["data_errors"] == 0, fig
 
 
@@ -285,37 +301,39 @@ async def mission_dead_channel_faults(dut):
 
 async def frequency_step(dut, ppm):
     """Scrambled data in READY; the far end's clock steps by PPM, beyond what the loop can follow.
-    While the phase slips through the UI the votes nearly balance, and cdr_mm's integral path creeps
-    to the bound of its lock range: the loss is found within STEP_CYCLES. With relock_max = 0 it is
-    FAULT, cause 6, at once."""
+    cdr_mm finds the loss within STEP_CYCLES (the integral path creeps to its bound while the phase
+    slips). Each relock declares lock only on an open eye check, and while the phase slips through
+    the UI every check is shut: READY is never asserted again, and ACQUIRE times out (64 units):
+    FAULT, cause 3."""
     link = model.Link(params(), seed=SEED)
-    feeder, watch = await ready_on_prbs(dut, link)
-    await ml.apb_write(dut, A_SEQ, SEQ_DEFAULT & ~(7 << 8))
+    feeder, watch = await ready_on_prbs(dut, link, to_acq=64)
     link.set_pattern(scrambled())
     await words(dut, 1000)
     c0 = watch.cycle
     link.set_ppm(ppm)
-    for _ in range(2 * STEP_CYCLES // 500 + 4):
+    for _ in range(4 * STEP_CYCLES // 500):
         await words(dut, 500)
         if int(dut.fault.value):
             break
     await words(dut, 4)
+    states = watch.since(c0)
     fig = {"corner": CORNER, "ppm": ppm, "detect_cycles": first_after(watch.lost_cycles, c0),
-           "states": watch.since(c0), "fault_cause": int(dut.fault_cause.value),
+           "states": states, "fault_cause": int(dut.fault_cause.value),
            **watch.block_range(c0)}
     dut._log.info(f"{ppm:+g} ppm step: {json.dumps(fig)}")
     save(f"step{ppm:+.0f}ppm", fig)
     assert fig["detect_cycles"] is not None and fig["detect_cycles"] <= STEP_CYCLES, fig
-    assert fig["states"] == [FAULT] and fig["fault_cause"] == CAUSE_LOCK_LOST, fig
+    assert states and states[0] == ACQUIRE and READY not in states, fig
+    assert states[-1] == FAULT and fig["fault_cause"] == CAUSE_NO_CDR_LOCK, fig
 
 
 @cocotb.test()
-async def mission_step_plus_2000ppm_detected(dut):
+async def mission_step_plus_2000ppm_no_false_relock(dut):
     await frequency_step(dut, 2000.0)
 
 
 @cocotb.test()
-async def mission_step_minus_2000ppm_detected(dut):
+async def mission_step_minus_2000ppm_no_false_relock(dut):
     await frequency_step(dut, -2000.0)
 
 

@@ -10,14 +10,14 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 # address: (name, reset value, writable mask) -- the map of rtl/README.md
 MAP = {
     0: ("CTRL", 0x0000, 0x007F),
-    1: ("CTLE", 0x1ECC, 0x1FFF),
+    1: ("CTLE", 0x38CC, 0x7FFF),           # bit 15: st_trained, read-only
     2: ("PI", 0x0000, 0x3F3F),
     3: ("TRIM", 0x2020, 0x3F3F),
     4: ("THR", 0x4040, 0x7F7F),
     5: ("SETTLE", 0x8000, 0xFFFF),
     6: ("TO_CAL", 0x0010, 0xFFFF),
     7: ("TO_ACQ", 0x0400, 0xFFFF),
-    8: ("TO_TRACK", 0x0040, 0xFFFF),
+    8: ("TO_TRACK", 0x0200, 0xFFFF),
     9: ("LOOP", 0x6230, 0xF777),
     10: ("SEQ", 0x4300, 0xF77F),
 }
@@ -26,7 +26,7 @@ READ_ONLY = (11, 12, 13, 14, 15)
 STATUS_INPUTS = ("st_state", "st_ready", "st_fault", "st_fault_cause", "st_cdr_locked",
                  "st_prbs_locked", "st_prbs_lock_lost", "st_dlev_sat", "st_rail_flag",
                  "st_relocks", "st_pi_code", "st_vote", "st_dlev", "st_pi_settled", "st_bits",
-                 "st_errors")
+                 "st_errors", "st_trained")
 
 
 async def start(dut):
@@ -74,13 +74,15 @@ async def read(dut, addr):
 
 @cocotb.test()
 async def registers_reset_values(dut):
-    """Every register reads its documented reset value; CTLE codes 12 and 12, SETTLE 2^20 cycles."""
+    """Every register reads its documented reset value; CTLE codes 12 and 12, the detector bias
+    -8 (1/32 vote a transition) without override, SETTLE 2^20 cycles."""
     await start(dut)
     for addr, (name, reset, _) in MAP.items():
         assert await read(dut, addr) == reset, (name, hex(await read(dut, addr)))
     for addr in READ_ONLY:
         assert await read(dut, addr) == 0, addr           # status inputs all 0
     assert int(dut.ctle1_code.value) == 12 and int(dut.ctle2_code.value) == 12
+    assert dut.pd_bias.value.to_signed() == -8 and int(dut.bias_ovr.value) == 0
     assert int(dut.settle_count.value) * 32 == 1 << 20
     dut.psel.value = 0
     await ReadOnly()
@@ -122,6 +124,12 @@ async def registers_fields_reach_outputs(dut):
     await write(dut, 0, 0x0000)
     await write(dut, 1, 0x00A5)
     assert (int(dut.ctle1_code.value), int(dut.ctle2_code.value)) == (5, 10)
+    assert dut.pd_bias.value.to_signed() == 0 and int(dut.bias_ovr.value) == 0
+    await write(dut, 1, (1 << 14) | (0x2B << 8) | 0x3C)
+    assert (int(dut.ctle1_code.value), int(dut.ctle2_code.value)) == (12, 3)
+    assert dut.pd_bias.value.to_signed() == -21 and int(dut.bias_ovr.value) == 1
+    await write(dut, 1, 0x1F << 8)
+    assert dut.pd_bias.value.to_signed() == 31 and int(dut.bias_ovr.value) == 0
     await write(dut, 2, 0x2A15)
     assert (int(dut.ovr_pi_code.value), int(dut.code_init.value)) == (0x15, 0x2A)
     await write(dut, 3, 0x3F01)
@@ -157,8 +165,9 @@ async def registers_fields_reach_outputs(dut):
 
 @cocotb.test()
 async def registers_status_and_counts(dut):
-    """STATUS and OBS fields at their documented bits; BITS_HI/LO are the halves of the 32-bit
-    count; ERRORS reads the error count saturated at 0xFFFF."""
+    """STATUS and OBS fields at their documented bits; CTLE's bit 15 reads st_trained, and a write
+    does not set it; BITS_HI/LO are the halves of the 32-bit count; ERRORS reads the error count
+    saturated at 0xFFFF."""
     await start(dut)
     fields = {"st_state": (0, 3), "st_ready": (3, 1), "st_fault": (4, 1), "st_fault_cause": (5, 3),
               "st_cdr_locked": (8, 1), "st_prbs_locked": (9, 1), "st_prbs_lock_lost": (10, 1),
@@ -171,6 +180,14 @@ async def registers_status_and_counts(dut):
                     getattr(dut, n).value = 0
                 getattr(dut, name).value = v
                 assert await read(dut, addr) == v << lsb, (name, v)
+    for trained in (1, 0):
+        dut.st_trained.value = trained
+        assert await read(dut, 1) == (trained << 15) | 0x38CC, trained
+    await write(dut, 1, 0xFFFF)
+    assert await read(dut, 1) == 0x7FFF
+    dut.st_trained.value = 1
+    assert await read(dut, 1) == 0xFFFF
+    dut.st_trained.value = 0
     dut.st_bits.value = 0x89ABCDEF
     assert await read(dut, 13) == 0x89AB and await read(dut, 14) == 0xCDEF
     for errs, view in ((0, 0), (1234, 1234), (0xFFFF, 0xFFFF), (0x10000, 0xFFFF),

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from comet import lane
+from comet import lane, model, thr
 
 
 def test_pi_bits_follow_the_interface_table():
@@ -27,14 +27,16 @@ def test_code_bits_msb_first():
     assert lane.code_bits(15, 4) == [1, 1, 1, 1]
 
 
-def test_best_phase_finds_the_cursor_of_a_known_pulse():
+def test_the_thr_bench_takes_h0_at_the_bathtub_centre():
+    # a symmetric pulse peaking 3.2 ns after the bit starts: its bathtub is centred on the peak
     tt = np.arange(0, 20e-9, 2e-12)
-    # a pulse peaking 3.2 ns after the bit starts, 1 UI wide at half height, with one post-cursor
-    p = 0.2 * np.exp(-((tt - 3.2e-9) / 300e-12) ** 2) + 0.03 * np.exp(-((tt - 3.7e-9) / 300e-12) ** 2)
-    tau, eye, h0 = lane.best_phase(tt, p)
-    assert abs(tau - 3.2e-9) < 60e-12
-    assert h0 == pytest.approx(np.interp(tau, tt, p))
-    assert eye < 2 * h0
+    p = 0.2 * np.exp(-((tt - 3.2e-9) / 300e-12) ** 2)
+    h0, eye = thr.main_cursor(tt, p)
+    pulse = model.Pulse(p * 1e3, 2.0)
+    assert pulse.tau_c == pytest.approx(3200.0, abs=0.5)
+    assert h0 == pytest.approx(200.0, abs=0.01)
+    h1 = 200.0 * np.exp(-(500.0 / 300.0) ** 2)
+    assert eye == pytest.approx(2 * (200.0 - 2 * h1), abs=0.5)
 
 
 def test_margins_are_the_nearest_changes_on_each_side():

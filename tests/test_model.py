@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.special import erfcinv
 
 from comet import model
 from comet.measure import eye_height as measure_eye_height
@@ -23,7 +24,7 @@ def params(cursors, tau=5000.0, width=300.0, dt=2.0, offsets=(0, 0, 0, 0), trim_
         "ck0_ps": ck0.tolist(), "ck180_ps": np.mod(ck0 + 500.0, 1000.0).tolist(),
         "trim_mv": ((np.arange(64) - 32) * trim_step).tolist(),
         "thr_mv": ((np.arange(128) - 64) * thr_step).tolist(),
-        "offset_mv": dict(zip(("de", "do", "ee", "eo"), offsets)), "best_phase_ps": tau})
+        "offset_mv": dict(zip(("de", "do", "ee", "eo"), offsets))})
 
 
 def bits_prbs(n):
@@ -117,6 +118,40 @@ def test_error_rate_of_a_single_cursor_is_the_q_function():
     # visit weighting and decades
     rate, dec = model.ber_visited(par2, [par2.tau_c], [10], rj_ui=0.0, noise_mv=sigma, offset_mv=off)
     assert dec == pytest.approx(-math.log10(want2), rel=1e-6)
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(250.0, 250.0), (200.0, 300.0)])
+def test_centre_of_a_triangle_pulse_is_known_in_closed_form(rise_ps, fall_ps):
+    # a triangle one UI wide at its base: within the eye only h0 is not zero, so without RJ
+    # BER = (Q((h0 + o)/sigma) + Q((h0 - o)/sigma)) / 2 and the edges are where
+    # h0 = o + sigma Q^-1(2e-12) (the first term is below 1e-150 there)
+    peak, t_pk, sigma, off = 100.0, 5000.0, 2.0, 20.0
+    t = np.arange(0.0, 12000.0, 2.0)
+    p = peak * np.clip(np.where(t < t_pk, 1 - (t_pk - t) / rise_ps, 1 - (t - t_pk) / fall_ps), 0, None)
+    pulse = model.Pulse(p, 2.0)
+    h_edge = off + sigma * math.sqrt(2) * erfcinv(2 * 2e-12)
+    left = t_pk - rise_ps * (1 - h_edge / peak)
+    right = t_pk + fall_ps * (1 - h_edge / peak)
+    got = model.centre(pulse, rj_ui=0.0, noise_mv=sigma, offset_mv=off)
+    assert got[1] == pytest.approx(left, abs=0.5)
+    assert got[2] == pytest.approx(right, abs=0.5)
+    assert got[0] == pytest.approx((left + right) / 2, abs=0.5)
+    assert got[3] < -100
+    # the margin of visited phases to the nearer edge, and the cached centre's own terms
+    tau_c, lo, hi, _ = pulse.centre
+    assert pulse.tau_c == tau_c and lo < tau_c < hi
+    assert model.margin(pulse, tau_c + 10.0, 5.0) == pytest.approx(hi - tau_c - 25.0)
+    assert model.margin(pulse, tau_c - 10.0, 5.0) == pytest.approx(tau_c - lo - 25.0)
+
+
+def test_a_closed_eye_takes_its_edges_a_decade_over_the_minimum():
+    par = params({0: 41.5})                  # (41.5 - 32) / 2 mV: about 5e-7 on the flat top
+    tau_c, left, right, log_b = par.centre
+    assert -7 < log_b < -6
+    assert tau_c == pytest.approx(5000.0, abs=0.5)
+    assert 100.0 < right - tau_c < 200.0
+    b = model.ber(par, [left, right])
+    assert np.log10(b) == pytest.approx([log_b + 1, log_b + 1], abs=0.05)
 
 
 def test_dac_transfer_has_the_right_sign():

@@ -4,7 +4,13 @@ import hashlib
 import numpy as np
 import pytest
 
-from comet import training
+from comet import model, training
+
+
+def triangle(peak_ps):
+    """A pulse of 200 mV, symmetric about PEAK_PS and one UI wide at its base."""
+    t = np.arange(peak_ps - 2000.0, peak_ps + 2000.0, 2.0)
+    return model.Pulse(200.0 * np.clip(1 - np.abs(t - peak_ps) / 250.0, 0, None), 2.0, t[0])
 
 
 def test_most_used_is_the_mode():
@@ -74,18 +80,22 @@ def test_settled_codes_and_phase_of_a_window():
     # (pi code, trim_e, trim_o, thr_e, thr_o, cal) a word, and its eight sampled phases
     codes = [(8, 31, 30, 33, 34, 0)] * 5 + [(7, 31, 30, 32, 34, 0)] * 2 + [(9, 31, 30, 33, 33, 0)]
     taus = [[100.0, 104.0] * 4] * 4 + [[90.0, 94.0] * 4] * 4
-    st = training.settled(codes, taus, best_ps=110.0)
+    st = training.settled(codes, taus, triangle(110.0))
     assert st["pi_code"] == 8 and st["code_share"] == pytest.approx(5 / 8)
     assert (st["thr_e"], st["thr_o"]) == (33, 34)
     assert (st["thr_e_end"], st["thr_o_end"]) == (33, 33)
     assert st["thr_min"] == 32
     assert (st["trim_e"], st["trim_o"]) == (31, 30)
     assert st["phase_mean_ps"] == pytest.approx(97.0)
-    assert st["minus_best_ps"] == pytest.approx(-13.0)
+    assert st["minus_centre_ps"] == pytest.approx(-13.0, abs=1e-6)
     assert st["phase_rms_ps"] == pytest.approx(np.sqrt(29.0))     # 3 and 7 ps either side of the mean
+    # the nearer 1e-12 edge is the left one, 13 ps nearer the phases' mean
+    _, left, right, _ = triangle(110.0).centre
+    assert st["margin_ps"] == pytest.approx(97.0 - 3 * np.sqrt(29.0) - left)
+    assert right - 110.0 == pytest.approx(110.0 - left, abs=1e-6)
     assert st["code_histogram"] == {7: 2, 8: 5, 9: 1}
 
 
 def test_an_empty_window_is_an_error():
     with pytest.raises(ValueError):
-        training.settled([], [], best_ps=0.0)
+        training.settled([], [], triangle(0.0))

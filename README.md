@@ -46,7 +46,8 @@ most over 2000 words). The full table, block by block, is in
 | eye height at the data-slicer input | 262 / **293** / 217 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
 | model against transistors on eye height | 6.0 / 7.0 / 6.6 % | <= 20 % | lane bench (model and transistors) | met |
 | error rate at +-200 ppm, -log10 | 23.8 / 54.0 / **23.3** | >= 12 | model bench (model) | met |
-| CDR's settled mean phase less the best-eye phase | +19.2 / +24.8 / **-121.0** ps | +-20 ps (project row cdr_centre) | model bench (model; detector bias -1/2) | missed at ss and ff (pending comet_rx:spec:cdr_centre) |
+| CDR's settled mean phase less the centre of the model's 1e-12 bathtub | +2.5 / +5.2 / +0.4 ps | +-20 ps (project row cdr_centre) | quick runs of the logic against the committed sets (model; trained bias -12 / -6 / -18) | met |
+| margin from the visited phases (mean +- 3 rms) to the nearer 1e-12 edge | 97.0 / 79.5 / 101.9 ps | >= 60 ps (project row cdr_margin) | the same runs | met |
 | energy per bit (stretch) | **7.4** / 6.4 / 8.8 pJ | <= 15 at tt | lane bench | met; the logic adds 1.12 pJ at tt (flow bench of an earlier run, typical Liberty): 8.5 pJ together |
 | residual data-slicer offset with the logic's trims, found in the operating state, worst of two, 5 seeds | 4.3 / 3.7 / **4.4** mV | <= 12 (and the project's 6) | offset bench (ctle1, ctle2, four slicers; offset_cal through d_cosim) | met |
 | untrimmed data-slicer offset, 5 seeds (reported) | up to 31.8 / 33.1 / 32.8 mV | | offset bench | reported |
@@ -80,9 +81,8 @@ The project's own rows in the same run:
 | ctle2 in cal: common-mode shift / data left at the slicer pins | 1.3 / 2.4 / 1.4 mV; 0.001 / 0.002 / 0.001 mV | <= 25; <= 1 | met |
 | CTLE output offset, 3 sigma of 64 copies, two seeds | up to 11.3 / 10.9 / 11.3 mV | reported | reported |
 
-Missed, and on the pending list: h0 at ss (docs/notes/ctle-default-codes-h0.md), the CDR's settled
-phase at ss and ff against 20 ps (the lock point is not yet trained, docs/notes/cdr-centre-bias.md),
-the lane's own votes at tt, and ck180's duty cycle under one mismatch seed at ss
+Missed, and on the pending list: h0 at ss (docs/notes/ctle-default-codes-h0.md), the lane's own
+votes at tt, and ck180's duty cycle under one mismatch seed at ss
 (docs/notes/ck180-duty-mismatch-ss.md). The drawn front end's wiring is 30.7 fF a pad, over the
 architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds. The lane's verdict is
 SIGNOFF OPEN, with those rows on the pending list, and the front end's SIGNOFF PASS. Every planted

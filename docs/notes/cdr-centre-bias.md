@@ -63,3 +63,34 @@ design review V3's finding across corners rather than code pairs. The bias stays
 worst corner is about as far off as it is at -1. The row cdr_centre is unmet at tt and ff and is on
 the pending list. The fix is the one V3 names, a refinement that seeks the largest eye, and it is
 not built.
+
+## The lock point trained
+
+The design review's X1 finding holds on the committed sets: against the centre of the model's 1e-12
+bathtub no single bias serves tt, ss and ff. The bias is now trained by the logic (rtl/centre_train.sv)
+in TRACK, on PRBS7. It holds the loop's votes, raises both error slicers 6 codes above their zero
+codes (about 31 mV) and offsets the interpolator code outward until data ones fall under them; the
+two edges, less the loop's mean phase over 128 words, give the centre's error in quarter codes,
+and the bias steps by half of it. The bias is now in 1/32 of a vote per data transition, so a word of
+a long run carries none of it; the first form, per word, pushed the loop through words without
+transitions.
+
+Quick runs of the logic top against the committed parameter sets (seed 11, 2000 words after 1000
+words of READY, outside the benches), settled mean phase less the 1e-12 centre, and the margin from
+the visited phases (mean +- 3 rms) to the nearer 1e-12 edge:
+
+| corner | 0 ppm | +200 ppm | -200 ppm | trained bias (0 ppm) | margin (0 ppm) |
+|---|---|---|---|---|---|
+| tt | +2.5 ps | -11.4 ps | -15.5 ps | -12 | 97.0 ps |
+| ss | +5.2 ps | +2.4 ps | +4.8 ps | -6 | 79.5 ps |
+| ff | +0.4 ps | -20.6 ps | -2.0 ps | -18 | 101.9 ps |
+
+The trained bias runs from -4 to -19 over the corners and offsets, which no constant could cover.
+The estimate's noise is about a code (15.6 ps) from one search to the next: the edges are whole
+codes and are counted over 64 words, so a run can settle 15 to 20 ps from the centre, as ff did at
++200 ppm. The row cdr_centre reads the 0 ppm training of the model bench; the margin row cdr_margin
+reads the same window.
+
+With the training skipped (CTLE bit 14, the same quick runs), a bias of 0 settles 104.7 / 72.9 /
+84.1 ps before the centre at tt / ss / ff, and the register's fallback of -8 settles -14.7 / +17.5 /
+-54.3 ps from it, with margins of 78.3 / 58.6 / 44.2 ps: the fallback meets neither row at ff.

@@ -18,4 +18,17 @@ a direction takes depends on the pulse and the seed.
 lucky block. The slipping case still can, and is caught by TRACK's PRBS check. The two fault tests now
 assert what the lane must do at +-2000 ppm: FAULT, never READY, with one of the two no-lock causes (3
 or 6), and log which (`tb/test_comet_rx_link.py`). A detector that tells a slipping phase from a lock
-(e.g. from the error slicers' statistics) is not built.
+(e.g. from the error slicers' statistics) was not built then.
+
+## The eye check
+
+Once READY had been reached, a relock went from ACQUIRE straight back to READY on cdr_mm's lock, so a
+false lock on a slipping phase asserted READY on garbage until the next loss. ACQUIRE's lock now
+needs an open eye check (rtl/centre_train.sv): the loop's votes are held, so the phase runs on the
+integral path alone, both error slicers sit 6 codes above their zero codes, and data ones under them
+are counted over 128 words. A held lock meets none. A phase slipping through the UI at +-2000 ppm
+meets about 24, and the check calls 4 shut. A shut check restarts the lock hold, and ACQUIRE times out
+to FAULT 3. The mission tests `mission_step_plus_2000ppm_no_false_relock` and
+`mission_step_minus_2000ppm_no_false_relock` step the far end in READY at the tt and ss models and
+see READY dropped and never asserted again; `mission_plus_200ppm_holds_ready` and
+`mission_minus_200ppm_holds_ready` see READY held on scrambled data at +-200 ppm.

@@ -36,8 +36,8 @@ removed.
 
 ## Still open
 
-- A +-2000 ppm step is found slowly (up to 181 us). With relocks allowed, READY is declared again
-  on a false lock before the next loss.
+- A +-2000 ppm step is found slowly (up to 181 us). A relock no longer declares READY on a false
+  lock: ACQUIRE's lock needs an open eye check (docs/notes/rtl-far-ppm-false-lock.md).
 - Sinusoidal jitter the loop cannot follow (1.2 UI at 100 kHz) corrupts 1.2 to 1.9 % of the bits,
   and no sign reports it. This is a listed miss of the logic bench.
 
