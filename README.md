@@ -28,8 +28,9 @@ bench Tx 1.0 Vppd, 50 ohm, 30 ps ─ 100 nF ─ 100 fF ─ stripline RLGC, 14 dB
 
 ## Results
 
-Figures from the sign-off runs of 7e2850a (`signoff run signoff/comet_rx.toml` and
-`signoff run signoff/frontend.toml`, inside `.ci/run` on a clean clone on two cores of the second machine). Only the offset bench's figures differ from the run of bd70d37. The front end is **extracted**
+Figures from the sign-off runs of 0794e31 (`signoff run signoff/comet_rx.toml` and
+`signoff run signoff/frontend.toml`, inside `.ci/run` on a clean clone on two cores of the second
+machine), the revision that trains the CDR's lock point. The front end is **extracted**
 from its layout in every bench that holds it (pad, lane, model, thr); ctle1 to clkdiv4 are on their
 **schematics**, so the sign-off tool reports those rows "on the schematic" (the front end's own
 configuration judges pad_capacitance extracted alone). The esd bench takes the clamps' schematics
@@ -43,20 +44,20 @@ most over 2000 words). The full table, block by block, is in
 | row | figure (tt / ss / ff) | limit | run | state |
 |---|---|---|---|---|
 | PRBS7 through the 14 dB channel, logic's codes | 0 errors in 192 bits at each corner | 0 errors, >= 127 bits | lane bench, transistor lane | met |
-| eye height at the data-slicer input | 262 / **293** / 217 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
-| model against transistors on eye height | 6.0 / 7.0 / 6.6 % | <= 20 % | lane bench (model and transistors) | met |
-| error rate at +-200 ppm, -log10 | 23.8 / 54.0 / **23.3** | >= 12 | model bench (model) | met |
-| CDR's settled mean phase less the centre of the model's 1e-12 bathtub | +2.5 / +5.2 / +0.4 ps | +-20 ps (project row cdr_centre) | quick runs of the logic against the committed sets (model; trained bias -12 / -6 / -18) | met |
-| margin from the visited phases (mean +- 3 rms) to the nearer 1e-12 edge | 97.0 / 79.5 / 101.9 ps | >= 60 ps (project row cdr_margin) | the same runs | met |
-| energy per bit (stretch) | **7.4** / 6.4 / 8.8 pJ | <= 15 at tt | lane bench | met; the logic adds 1.12 pJ at tt (flow bench of an earlier run, typical Liberty): 8.5 pJ together |
+| eye height at the data-slicer input | 260 / **293** / 216 mVppd | >= 80 at ss, extracted | lane bench, front end extracted | met (front end extracted, the rest schematic) |
+| model against transistors on eye height | 4.9 / 7.0 / 3.1 % | <= 20 % | lane bench (model and transistors) | met |
+| error rate at +-200 ppm, -log10 | 158.9 / **126.6** / 157.4 | >= 12 | model bench (model) | met |
+| CDR's settled mean phase less the centre of the model's 1e-12 bathtub | **-14.4** / -11.7 / +5.3 ps | +-20 ps (project row cdr_centre) | model bench (model; trained bias) | met |
+| margin from the visited phases (mean +- 3 rms) to the nearer 1e-12 edge | 76.0 / **72.0** / 100.8 ps | >= 60 ps (project row cdr_margin) | model bench (model) | met |
+| energy per bit (stretch) | **7.4** / 6.4 / 8.8 pJ | <= 15 at tt | lane bench | met; the logic adds 1.27 pJ at tt (flow bench, typical Liberty): 8.7 pJ together |
 | residual data-slicer offset with the logic's trims, found in the operating state, worst of two, 5 seeds | 4.3 / 3.7 / **4.4** mV | <= 12 (and the project's 6) | offset bench (ctle1, ctle2, four slicers; offset_cal through d_cosim) | met |
 | untrimmed data-slicer offset, 5 seeds (reported) | up to 31.8 / 33.1 / 32.8 mV | | offset bench | reported |
 | on-die capacitance at each pad | 101.2 / **107.0** / 95.1 fF | <= 120, extracted | pad bench, front end extracted (both configurations) | met |
 | differential return loss, 10 MHz to 1 GHz | 29.8 / 21.6 / **20.3** dB | >= 12, extracted | pad bench, front end extracted | met |
 | CTLE boost at 1 GHz, code 15 (ctle2 loaded by the four slicers) | 19.2 dB at ss | >= 12 at ss | ctle bench | met |
 | interpolator largest / smallest step (the lane's clock loads, I/Q through 50 ohm) | 18.4 / 10.0, 19.8 / 6.5, 17.9 / 11.2 ps | <= 30 / >= 0 at ss | pi bench | met |
-| logic tests | 133 run, 0 failed, 7 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter tolerance at 100 kHz and 1 MHz, the calibration test's error-slicer zero codes at tt, ss and ff, SJ the loop cannot follow not reported at tt and ss) on the pending list |
-| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **+0.147** ns; 0.114 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | met (docs/notes/flow-setup-attempts.md) |
+| logic tests | 151 run, 0 failed, 6 listed misses | >= 6, 0 failed | logic bench | met; the misses (jitter tolerance at 100 kHz, the calibration test's error-slicer zero codes at tt, ss and ff, SJ the loop cannot follow not reported at tt and ss) on the pending list (logic_misses, jtol_floors) |
+| flow: setup and hold slack, DRC (sky130hd, slow and fast Liberty) | **-0.525** / +0.612 ns; 0.143 ns; 0 | >= 0, >= 0, 0 | flow bench (OpenROAD-flow-scripts, routed) | setup missed at the slow Liberty corner (pending comet_rx:spec:flow_setup_slack, docs/notes/flow-centre-train-timing.md) |
 | HBM peak at the pad, 1 and 2 kV, both polarities (reported) | 101.9 / 104.6 / 99.4 V | no rating claimed | esd bench (clamps' schematics, series resistance from the drawing) | reported; upper-bound well terms (pending esd_hbm_series_bound) |
 | leakage of both pads' clamps and the rail clamp at 125 C (reported) | 8.6 / 7.1 / 12.0 nA | (F6: rail clamp < 10 nA: 6.2 / 5.2 / 8.2) | esd bench at 125 C | reported |
 | front-end area (reported) | 20415 um2 | | signoff/frontend.toml, drawn | reported |
@@ -66,10 +67,10 @@ The project's own rows in the same run:
 | row | figure (tt / ss / ff) | limit | state |
 |---|---|---|---|
 | threshold DAC's span (thr bench) | +-321 / +-331 / +-309 mV | 260 to 350 | met |
-| its headroom over h0 + 4 sigma (thr_headroom) | 19.6 / 13.4 / 22.9 codes | >= 8 | met |
-| main cursor h0 at the register defaults (h0_window) | 165.6 / **200.9** / 140.6 mV | 110 to 200 | missed at ss (pending) |
-| dLev's headroom at READY (model) | 30 / 24 / 38 codes | >= 8 | met |
-| the lane's own phase-detector votes (r2_vote_codes) | **3.00** / 1.03 / 1.46 codes | <= 2 | missed at tt (pending) |
+| its headroom over h0 + 4 sigma (thr_headroom) | 17.6 / 11.8 / 24.0 codes | >= 8 | met |
+| main cursor h0 at the register defaults, at the 1e-12 centre (h0_window) | 175.7 / **209.2** / 135.1 mV | 110 to 200 | missed at ss (pending) |
+| dLev's headroom at READY (model) | 30 / 23 / 36 codes | >= 8 | met |
+| the lane's own phase-detector votes (r2_vote_codes) | **5.43** / 1.03 / 4.81 codes | <= 2 | missed at tt and ff (pending) |
 | interpolator, five mismatch seeds at ss: largest / smallest step | 20.64 / 6.26 ps | <= 30 / >= 0 | met |
 | the model's clock table: largest / smallest step at ss | 19.7 / 6.3 ps | <= 30 / >= 0 | met |
 | clkbuf's delay spread over the codes | 2.3 / 3.3 / 1.9 ps | <= 5 | met |
@@ -81,12 +82,18 @@ The project's own rows in the same run:
 | ctle2 in cal: common-mode shift / data left at the slicer pins | 1.3 / 2.4 / 1.4 mV; 0.001 / 0.002 / 0.001 mV | <= 25; <= 1 | met |
 | CTLE output offset, 3 sigma of 64 copies, two seeds | up to 11.3 / 10.9 / 11.3 mV | reported | reported |
 
-Missed, and on the pending list: h0 at ss (docs/notes/ctle-default-codes-h0.md), the lane's own
-votes at tt, and ck180's duty cycle under one mismatch seed at ss
-(docs/notes/ck180-duty-mismatch-ss.md). The drawn front end's wiring is 30.7 fF a pad, over the
-architecture's pre-layout 25 fF (pending frontend_wiring); the pad row holds. The lane's verdict is
-SIGNOFF OPEN, with those rows on the pending list, and the front end's SIGNOFF PASS. Every planted
-fault was caught (see "Run cost").
+Some figures are missed and on the pending list. h0 is over its window at ss
+(docs/notes/ctle-default-codes-h0.md), the lane's own votes are over 2 codes at tt, and ck180's duty
+cycle leaves 49 to 51 % under one mismatch seed at ss (docs/notes/ck180-duty-mismatch-ss.md). The
+routed logic misses setup at the flow's slow Liberty corner (ss 100 °C 1.60 V) by 0.53 ns, in the
+flow bench on the tree of 0794e31 before its commit (pending comet_rx:spec:flow_setup_slack). Jitter
+tolerance at tt reads 0.438 UI at 100 kHz and 0.219 UI at 250 kHz, under floors of 0.489 and 0.255 UI
+(`make jtol` on the same tree, seed 11; pending jtol_floors). After the eight restarts of the
+eight-start test at ss the trained lock settles 28 to 45 ps after the centre of the model's 1e-12
+bathtub, against 20 ps (quick probe runs, seed 11; pending centre_after_restart_ss). The drawn front
+end's wiring is 30.7 fF a pad, over the architecture's pre-layout 25 fF (pending frontend_wiring);
+the pad row holds. The lane's verdict is SIGNOFF OPEN, with those rows on the pending list, and the
+front end's SIGNOFF PASS. Every planted fault was caught (see "Run cost").
 
 The eye at the data-slicer input, tt, from `make lane` of the revision before the lane got its
 junctions, wire loads and the new ctle2 and clkbuf (265.7 mVppd, 0 errors; the dashed line is the CDR's
@@ -142,15 +149,18 @@ Each bench's share and its measured cost stand beside it in `signoff/comet_rx.to
 | efe4ccf, two cores (`taskset -c 0,1`), other work beside it | second | 110.7 min | 217.2 CPU-minutes |
 | bd70d37, eight cores | second | 48.9 min | 318.6 CPU-minutes |
 | 235504e, two cores, nothing beside it | second | 104.7 min | 205.8 CPU-minutes |
-| 7e2850a, two cores, nothing beside it | second | **98.2 min** | **189.3 CPU-minutes** (11,256.0 s user + 101.6 s system) |
+| 7e2850a, two cores, nothing beside it | second | 98.2 min | 189.3 CPU-minutes (11,256.0 s user + 101.6 s system) |
+| 0794e31, two cores, nothing beside it | second | **64.2 min** | **123.9 CPU-minutes** (7,340.6 s user + 92.8 s system) |
 
-All five exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS. On the second machine a
+All six exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS. On the second machine a
 run's CPU-seconds grow with the runs beside it (about 2.1 times with eight at once, 1.3 times with
 four on two cores; design note "CI's cost follows the parallel load"), so the eight-core figure of
 bd70d37 overstates what a two-core machine pays. 235504e put the offset deck's error-slicer
 thresholds on dac_thr7's output impedance and ran the two configurations one after the other;
 7e2850a lets a bench run no more ngspice runs or flow threads at once than the cores it was given.
-7e2850a was not run on eight cores.
+7e2850a was not run on eight cores. 0794e31 ran on the same two cores with nothing beside it and
+took a third less than 7e2850a; its logic bench runs the training in every bring-up (about 16
+minutes of its folder's span against the share of 15).
 
 Per bench in the run of 7e2850a, from the run folders' times (each run had a core to itself):
 

@@ -81,18 +81,30 @@ rows, and add the clock rows at the end:
 | logic tests | 133 run, 0 failed, 7 listed misses | | | logic bench |
 
 ctle2's idle pair in cal at the six crossed corners leaves at most 0.018 mV of data at the slicer pins
-(slicer_cm bench at each crossing, schematic, docs/notes/crossed-cal-leak-ss-cold.md); `make crossed`
-of 349ecb5 (docs/crossed-corners.md) reads at most 0.0014 mV there, and misses only cdr_centre.
+(slicer_cm bench at each crossing, schematic, docs/notes/crossed-cal-leak-ss-cold.md). `make crossed`
+of 349ecb5 read at most 0.0014 mV there and missed only cdr_centre. The run of 2026-12-22 16:26 UTC on
+the tree of 0794e31 (docs/crossed-corners.md) reads at most 0.0014 mV and misses nothing.
 
 ## Training: the logic against the corner's model (model bench; model built from schematic runs)
 
 The RTL itself (`rtl/comet_rx_logic.sv` under Icarus and cocotb) brought up against the model to READY
 at 0 ppm, then run 1000 ck125 words more to let the loop settle; over the next 2000 words the code it
 used most and the thresholds then are the corner's codes. CTLE codes are the register defaults 12/12 at
-every corner (a part does not know its corner), with the detector bias trained for them (-1/2, which
-no longer centres the lane as built: docs/notes/cdr-centre-bias.md). Each
-run records the sha256 digests of rtl/ and of its parameter set beside its codes (codes.json in the
-bench's folder). Figures of the CI run of this revision:
+every corner (a part does not know its corner).
+
+The detector bias is trained by the logic for that code pair, against the centre of the model's 1e-12
+bathtub (`rtl/centre_train.sv`, docs/notes/cdr-centre-bias.md). In TRACK on PRBS7 it holds the loop's
+votes one count at a time, raises both error slicers 6 codes (about 31 mV) above their zero codes and
+offsets the interpolator code outward until 8 data ones in 64 words fall under them, which marks each
+edge of the eye. It then steps cdr_mm's bias (1/32 of a vote a data transition) by half the distance
+from the loop's mean phase to the midpoint of the two edges, for at most 6 iterations, and moves a
+lock more than a code off straight to the estimated centre. Without a PRBS7 lock in 2047 words it
+falls back to the register's bias (-8) with CTLE bit 15 clear, bit 14 overrides the training, and a
+trained bias is kept only for the code pair it was found at.
+
+Each run records the sha256 digests of rtl/ and of its parameter set beside its codes (codes.json in
+the bench's folder). Figures of the CI run of 2e41588, before the lock point was trained, except the rows
+marked 0794e31 (the CI run of that revision):
 
 | figure | tt | ss | ff | limit / budget | source |
 |---|---|---|---|---|---|
@@ -102,7 +114,9 @@ bench's folder). Figures of the CI run of this revision:
 | dLev's headroom: threshold codes left at READY | 31 | **21** | 38 | >= 8 (project row dlev_headroom, R4, P1) | model |
 | ck125 cycles from reset to READY (SETTLE shortened to 32 by register) | 695 | 759 | 695 | | model |
 | main cursor h0 at the best phase | 182 mV | 217 mV | 130 mV | 110 to 200 mV (R4): **over at ss** | model (pulse from the extracted front end and schematic CTLEs) |
-| settled mean phase less the best-eye phase, rms of the visited phase | **-60.0 ps**, 11.6 ps | **+28.8 ps**, 8.9 ps | **-36.5 ps**, 8.7 ps | +-20 ps (project row cdr_centre, T5, V3): **missed at every corner** (pending) | model |
+| settled mean phase less the centre of the model's 1e-12 bathtub (0794e31) | -14.4 ps | -11.7 ps | +5.3 ps | +-20 ps (project row cdr_centre, W1, X1): met | model |
+| visited phases (mean +- 3 rms) inside the nearer 1e-12 edge (0794e31) | 76.0 ps | 72.0 ps | 100.8 ps | >= 60 ps (project row cdr_margin, X1): met | model |
+| error rate at +-200 ppm, -log10, the lower of the two (0794e31) | 158.9 | 126.6 | 157.4 | >= 12 (model_ber) | model |
 | the same at READY (the READY code's clock table) | -73.6 ps | +14.9 ps | -38.5 ps | | model |
 | worst-case eye at the best phase / at the settled code | 252 / 231 mV | 268 / 269 mV | 198 / 182 mV | | model |
 | codes visited in the window (dither), largest step from the settled code | 5, 2 | 3, 1 | 3, 1 | (R7) | model |
@@ -197,55 +211,96 @@ response matches the FFT of the `.ac` S21 within 0.05 % of the peak (`tests/test
 
 ## Logic (logic bench: cocotb under Icarus, Verilator lint, Yosys synthesis)
 
-Modules: gearbox_2to1, prbs7_check, offset_cal, mm_pd (with mm_pd_pairs and mm_pd_sum), cdr_mm,
-pi_decode, bringup_seq, regs and the top comet_rx_logic. The bench runs unit tests of each, the reset
-test (every output port free of X and Z at every ck250 edge from reset until 100 ck125 cycles after
-release), the top against the link model at the committed tt, ss and ff parameter sets (bring-up,
-calibration, CDR lock from 8 start codes, ±200 ppm over 2 x 10^5 bits, a dead channel, a stuck slicer,
-±2000 ppm, an override jump in READY, a recalibration request), the mission tests at the tt and ss sets,
-jitter tolerance at tt at 100 kHz and 1 MHz, and lint and synthesis of every module as a top: 131 tests,
-0 failed, 5 listed misses (CI run of 2e41588). Listed misses (`tb/misses`): jitter tolerance at 100 kHz
-(0.19 UI) and 1 MHz (0.109 UI), calibration at ss one code off (2.84 mV against a 2.34 mV trim step),
-and SJ the loop cannot follow (1.2 UI at 100 kHz) going unreported at tt and ss. Every ck125 register takes at
-most a sum and a decision, so the CDR loop takes six ck125 cycles from the captured word to the
-interpolator code, the architecture's whole budget (rtl/README.md).
+Modules: gearbox_2to1, prbs7_check, offset_cal, mm_pd (with mm_pd_pairs and mm_pd_sum), cdr_mm (with
+dlev_track), centre_train, pi_decode, bringup_seq, regs and the top comet_rx_logic. The bench runs unit
+tests of each, the reset test (every output port free of X and Z at every ck250 edge from reset until
+100 ck125 cycles after release), the top against the link model at the committed tt, ss and ff
+parameter sets (bring-up with the lock point trained, the fallback without PRBS7, the register
+override, calibration, CDR lock from 8 start codes, ±200 ppm over 2 x 10^5 bits, a dead channel, a
+stuck slicer, ±2000 ppm, an override jump in READY, a recalibration request), the mission tests at the
+tt and ss sets, jitter tolerance at tt at 100 kHz and 1 MHz, and lint and synthesis of every module as
+a top.
+
+The logic bench on the tree of 0794e31 (outside CI) ran 151 tests. 145 passed, none failed, and 6 are
+listed misses (`tb/misses`). Three are the calibration test's read-back of the error slicers' zero
+codes at tt, ss and ff. Two are SJ the loop cannot follow (1.2 UI at 100 kHz) going unreported at tt
+and ss. The last is jitter tolerance at 100 kHz, while 1 MHz now meets its floor. Every ck125 register
+takes at most a sum and a decision, so the CDR loop takes six ck125 cycles from the captured word to
+the interpolator code, the architecture's whole budget (rtl/README.md).
+
+The trained bring-up in the same run (test bringup_reaches_ready, the model's 1e-12 bathtub from
+comet.model.centre on the committed sets):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| centre of the 1e-12 bathtub (its edges); width | 9911.5 ps (9789.4 to 10033.7); 0.489 UI | 9942.9 ps (9836.0 to 10049.9); 0.428 UI | 9890.0 ps (9762.7 to 10017.4); 0.510 UI | |
+| settled mean phase less the centre | +1.2 ps | -13.7 ps | +3.7 ps | ±20 ps (cdr_centre) |
+| margin from the visited phases (mean ± 3 rms) to the nearer 1e-12 edge | 97.8 ps | 66.6 ps | 98.5 ps | >= 60 ps (cdr_margin) |
+| trained bias, 1/32 vote a transition | -11 | -1 | -20 | |
+| ck125 cycles from reset to READY | 9005 | 4746 | 6852 | |
+
+With scrambled data in place of PRBS7 the training fell back. The loop was centred at cycle 2866 in
+TRACK with the bias at -8 and bit 15 clear, and TRACK's time-out ended in FAULT 4. With bit 14 set the
+lane reached READY untrained at a bias of -3 in 818 to 882 cycles, and after a training a new CTLE
+pair gave the register's -8.
+
+Quick probe runs of the logic against the committed sets (cocotb, seed 11, not a bench) add the rest.
+At +200 / -200 ppm the settled phase less the centre reads -13.6 / +19.9 ps at tt, +15.0 / +4.5 ps at
+ss and +5.2 / -1.6 ps at ff. With the training skipped, a bias of 0 settles 104.7 / 72.9 / 84.1 ps
+early at tt / ss / ff, and the fallback bias -8 settles -14.7 / +17.5 / -54.3 ps from the centre.
+After the eight restarts of the eight-start test at ss the lock settles 28 to 45 ps after the centre
+(pending centre_after_restart_ss).
 
 Mission traffic (logic bench, tt and ss models; READY reached on PRBS7, then the far end's data
-changes). Every case passed again in the CI run of 2e41588 with the parameter sets of the lane as
-built; the errors of the listed miss are that run's, the detection times those of the CI run of
-589267a (not reprinted):
+changes). The cases ran in the logic bench on the tree of 0794e31, outside CI, and every one passed
+but the listed miss, whose error counts are those of the CI run of 2e41588. A relock in ACQUIRE now
+needs an open eye check as well as cdr_mm's lock. The loop's votes are held, both error slicers sit 6
+codes above their zero codes, and 4 data ones under them in 128 words call the eye shut
+(docs/notes/rtl-far-ppm-false-lock.md).
 
 | case | tt | ss | expected |
 |---|---|---|---|
 | 10^5 bits scrambled; runs of up to 64 equal bits | READY held, 0 errors | READY held, 0 errors | no loss, no relock |
+| 10^5 bits scrambled at +200 ppm | READY held, 0 errors, no loss | READY held, 0 errors, no loss | no loss, no relock |
+| 10^5 bits scrambled at -200 ppm | READY held, 0 errors, no loss | READY held, 0 errors, no loss | no loss, no relock |
 | 10^5 bits scrambled with SJ: 1 MHz 0.12 UI, 20 MHz 0.1 UI, 100 kHz 0.3 UI | READY held, 0 errors | READY held, 0 errors | no loss, no relock |
 | SJ 1.2 UI at 100 kHz (beyond what the loop follows) | 2,229 errors, no loss reported | 2,082 errors, no loss reported | a loss (listed miss) |
-| channel dead for 2 us, then back | found in 134 cycles; ACQUIRE, READY; 0 errors after | found in 198 cycles; the same | one relock, no TRACK |
-| channel dead for good | found in 134 cycles; FAULT 3 | found in 198 cycles; FAULT 3 | within 1,024 cycles |
-| step to +2000 / -2000 ppm (relock_max 0) | found in 15,235 / 5,507 cycles; FAULT 6 | 22,595 / 8,579 cycles; FAULT 6 | within 32,768 cycles |
+| channel dead for 2 us, then back | found in 162 cycles; ACQUIRE, READY; 0 errors after | found in 145 cycles; the same | one relock, no TRACK |
+| channel dead for good | found in 162 cycles; FAULT 3 | found in 145 cycles; FAULT 3 | within 1,024 cycles |
+| step to +2000 / -2000 ppm in READY | found in 4,834 / 12,642 cycles; READY dropped and never asserted again (every eye check shut); FAULT 3 | found in 7,313 / 3,601 cycles; the same | found within 32,768 cycles; READY not again; FAULT 3 |
 | PRBS monitor on, burst of errors | lock_lost; ACQUIRE, TRACK, READY | the same | one relock |
 
-Jitter tolerance at tt (RTL CDR against the tt model, sinusoidal jitter on the Tx edges, amplitude where
-the estimated error rate reaches 1e-12 with READY held and no data error; `make jtol` on the
-revision before the lane as built, its committed tt set): 0.312 UI at 100 kHz, 0.188 UI at 250 kHz, 0.141 UI at 1 MHz,
-0.125 UI at 2.5 MHz, 0.117 UI at 10 MHz and 0.125 UI at 20 MHz. From 1 MHz up the tests' floors and the
-architecture's curve are met; 100 and 250 kHz are under both (pending jtol_floors). The detector bias
-(settled phase 8 ps early instead of 58 ps) brought 1 MHz over its floor. The plot is of the JSON of
-that `make jtol` run. With the parameter sets of the lane as built, the logic bench of the CI run of
-2e41588 reads 0.19 UI at 100 kHz and 0.109 UI at 1 MHz (under both floors; `make jtol` was not run
-again).
+Jitter tolerance at tt is measured by `make jtol` on the tree of 0794e31 (seed 11, outside CI). The
+RTL CDR runs against the tt model with its lock point trained and sinusoidal jitter on the Tx edges,
+and the tolerance is the amplitude where the estimated error rate reaches 1e-12 with READY held and
+no data error. It reads 0.438 / 0.219 / 0.172 / 0.164 / 0.172 / 0.180 UI at 0.1 / 0.25 / 1 / 2.5 / 10
+/ 20 MHz, against floors of 0.489 / 0.255 / 0.139 / 0.116 / 0.104 / 0.102 UI. The floors derive from
+the 0.489 UI width of the tt model's 1e-12 bathtub. From 1 MHz up the floors and the architecture's
+curve are met. 100 and 250 kHz are under them (pending jtol_floors), because the loop is slew-limited
+there (Kp = 1/8 code a vote, Ki = 2^-11). In those runs the CDR's mean phase sat 16.6 ps before the
+centre, on the side where the lagging phase leaves the eye. The plot is of that run. With the detector
+bias -1/2, before the training, the logic bench of the CI run of 2e41588 read 0.19 UI at 100 kHz and
+0.109 UI at 1 MHz.
 
 ![jitter tolerance](plots/jitter_tolerance.png)
 
 ## Crossed corners
 
-Each block's shortest bench and the model bench at six crossings of the specification's ranges that
-the sign-off corners do not cross (`make crossed` of this revision, outside CI, schematic):
-`docs/crossed-corners.md`. The interpolator's largest step is 18.2 ps at ss, -40 °C and 19.9 ps at ff,
-125 °C, 1.71 V (at most 30; 31.0 ps at ss, -40 °C before clkbuf's limiter). The residual offset
-after trim, nominal devices, is at most 1.2 mV at every crossing (at most 12). Missed there and on
-the pending list: data left on the slicer pins in cal at ss, -40 °C (19.45 mV against 1 mV), and the
-CDR's settled phase at three crossings (+25.5, -61.9 and -69.2 ps against 20 ps).
+`make crossed` runs each block's shortest bench and the model bench at six crossings of the
+specification's ranges that the sign-off corners do not cross (outside CI, schematic). Its run of
+2026-12-22 16:26 UTC on the tree of 0794e31 is in `docs/crossed-corners.md`, and it has no misses.
+
+The CDR's settled phase less the centre of the model's 1e-12 bathtub reads +16.8 / +18.7 / -2.9 /
++1.8 / -1.6 / -1.6 ps at ss -40 °C, ff 125 °C 1.71 V, tt with passives high, tt with passives low, ss
+with passives low and ff with passives high (at most ±20). The margin from the visited phases to the
+nearer 1e-12 edge reads 68.2 / 69.2 / 79.8 / 95.3 / 87.9 / 85.8 ps at the same crossings (at least 60),
+and the model's error rate holds at 54.0 decades or more. The interpolator's largest step is 18.2 ps
+at ss, -40 °C and 20.0 ps at ff, 125 °C, 1.71 V (at most 30; 31.0 ps at ss, -40 °C before clkbuf's
+limiter). The residual offset after trim, nominal devices, is at most 1.3 mV at every crossing (at
+most 12).
+
+The run of 349ecb5, with the detector bias -1/2 and against the earlier best-eye phase, missed
+cdr_centre at four crossings (+57.6, -53.5, +37.2 and -51.5 ps against 20 ps).
 
 ## The drawn front end
 
@@ -279,11 +334,12 @@ to 11.3 ps: monotonic and under 30 ps in all four corners of that box; the duty 
 | Q -5°, ×1.1 | 23.5 ps | 9.8 ps |
 | Q -5°, ×0.9 | 24.3 ps | 11.2 ps |
 
-A 5 % supply step during TRACK at ss, in the link model (model): the parameters measured again at
-1.6245 V (extracted front end, schematic blocks: the clock path 24 to 32 ps slower over the 64 codes,
-29 ps at the READY code; the data path's best phase 18 ps later; h0 207 against 208 mV), and the RTL
-brought up against the committed ss set, then stepped at once to the low set and back, 4000 words
-(64 000 bits) a window: the state stays READY, no data or PRBS error, no slip, no loss of the
+A 5 % supply step during TRACK at ss, in the link model (model; an earlier run, with the RTL before
+the lock point was trained): the parameters measured again at 1.6245 V (extracted front end,
+schematic blocks: the clock path 24 to 32 ps slower over the 64 codes, 29 ps at the READY code; the
+data path's best-eye phase, that run's reference, 18 ps later; h0 207 against 208 mV), and the RTL
+brought up against the ss set committed then, then stepped at once to the low set and back, 4000
+words (64 000 bits) a window: the state stays READY, no data or PRBS error, no slip, no loss of the
 checker's lock; the CDR moved from codes 6 to 8 before the step to 4 to 7 after it. A step with zero
 rise time is the hard case; a supply's real step takes nanoseconds.
 
@@ -306,24 +362,34 @@ ck125 a generated clock on a buffer after the divider, data8/err8 on ck250 risin
 3.0 ns), the register port and the code outputs on ck125 (flow/constraint.sdc states each budget, with
 a 5 % derate). Setup is repaired with both corners loaded, hold once after the clock tree with the fast
 Liberty alone (docs/notes/flow-hold-mixed-corners.md). The flow's own `make lvs` fails as installed
-and is neither run nor counted. Figures of the flow bench in the CI run (OpenSTA on 6_final with the
-flow's SPEF, one corner loaded at a time):
+and is neither run nor counted. Figures of the flow bench (OpenSTA on 6_final with the flow's SPEF,
+one corner loaded at a time), setup, hold and power from the CI run of 0794e31, the rest from the
+CI run of 2e41588:
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **+0.149** / +0.611 ns | >= 0 |
-| worst hold slack (slow / fast) | +0.304 / +0.124 ns | >= 0 |
+| worst setup slack (slow: ss 100 °C 1.60 V / fast: ff -40 °C 1.95 V) | **-0.525** / +0.612 ns | >= 0: **missed at the slow corner** (pending comet_rx:spec:flow_setup_slack) |
+| worst hold slack (slow / fast) | +0.342 / +0.143 ns | >= 0 |
 | detailed router's violations | 0 | 0 |
 | die / core area; cells routed (synthesised) | 133 229 / 130 145 um2; 5 820 (5 436) | |
-| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 2.24 mW | |
-| the logic's energy per bit at 2 Gb/s | 1.12 pJ | (the lane's: 6.7 pJ at tt; together 7.8 pJ, stretch limit 15) |
+| power at tt (typical Liberty), ck250 250 MHz and ck125 125 MHz, data toggling 0.5 a ck250 cycle | 2.53 mW | |
+| the logic's energy per bit at 2 Gb/s | 1.27 pJ | (the lane's: 7.4 pJ at tt; together 8.7 pJ, stretch limit 15) |
 | run time in that CI run (four threads, beside the corner benches) | 18.2 min wall, 44.4 CPU-minutes | |
 
-With the loss detector, the detector bias and the PRBS monitor (this revision), the slow corner's
-worst paths moved with each placement; six more recorded runs (attempts 9 to 14 in
+With centre_train and cdr_mm's bias per data transition (this revision), the flow bench on this
+revision's tree before its commit (outside CI) misses setup at the slow Liberty corner (ss 100 °C 1.60
+V) by 0.53 ns. The worst paths end at cdr_mm's code_dev accumulator and its phase, integral and
+proportional registers. The fast corner holds setup at +0.61 ns, hold is +0.13 ns and DRC is clean
+(0 violations). ABC maps every cone of a kept module to the depth of its deepest one, so the
+training's deeper cones in cdr_mm slowed all its adders. Eight recorded runs read -1.41, -1.20, -0.77,
+-1.11, -0.08, -0.05, -0.53 and -2.63 ns, and the logic as committed is the seventh's (pending
+comet_rx:spec:flow_setup_slack; docs/notes/flow-centre-train-timing.md).
+
+Before the training, with the loss detector, the detector bias -1/2 and the PRBS monitor, the slow
+corner's worst paths moved with each placement; six more recorded runs (attempts 9 to 14 in
 docs/notes/flow-setup-attempts.md) cut dlev_sat, cdr_code, dLev's vote, the bias compare and
-prbs7_check's lock decisions to registers, and the worst paths are now the gearbox's port paths
-(+0.15 ns). Before that, setup at the slow corner took eight recorded runs: -34.0, -4.33
+prbs7_check's lock decisions to registers, and the worst paths were then the gearbox's port
+paths (+0.15 ns). Before that, setup at the slow corner took eight recorded runs: -34.0, -4.33
 and -2.76 ns with the platform's adder map, -1.61 ns without it, then -1.00 and -1.14 ns while every
 ck125 register was cut to a sum and a decision (docs/notes/rtl-sum-and-decision.md), and +0.104 ns once
 the hold buffers that the fast-corner repair had put on the gearbox's reset and `loaded` nets were gone

@@ -37,10 +37,10 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | T1 the lane is simulated without junctions, wire loads or the I/Q source impedance | every MOS device in blocks/ carries ad/as/pd/ps by one rule (end and shared strips, comet/sizing.py); the levels carry estimated wire loads (the wire level, 0.18 fF/um); the I/Q reach the pi through 50 ohm in the lane and the pi bench; the pi, offset, slicer_cm, thr, ctle, pad and model decks load and drive their blocks as the lane does | `tests/test_junctions.py` (every MOS line, the rule's values); every row in the CI run of this revision | run |
 | T2 the trims are found with the CTLE's offset outside the loop | the slicers are trimmed in their operating state: ctle2's tails steered into a dummy path while cal = 1 (its outputs keep their common mode and impedance), sa_latch without a cal state; dac_trim6 at 0.65 vdd with a step of about 2 mV | offset bench (ctle1, ctle2 and four slicers on one node with the lane's clock edges; rows offset_residual and offset_design, 5 samples at tt, ss, ff); slicer_cm bench (rows cal_cm_tracking, cal_data_isolation in the new state) | run |
 | T3 the interpolator's amplitude moves its phase in the cold | clkbuf takes the pi's output through a coupling capacitor and two limiting stages ahead of its inverters | pi bench with the lane's loads (rows clkbuf_delay_spread, ck_duty_cycle at tt, ss, ff; pi_mismatch_* at ss); `make crossed` at ss -40 C and ff 125 C (docs/crossed-corners.md); model bench rows clock_table_max_step and clock_table_monotonic at ss, with the planted fault pi_unit_q_swapped | run |
-| T4 READY dropped as soon as the link carried mission data | cdr_mm's `lost` reads the loop, not the pattern (fewer than 8 of 64 words voting, the integral path beyond 1/4 code a cycle, dLev under 8 codes); prbs7_check checks in TRACK, and in READY only with CTRL.prbs_mon set | logic bench, `tb/test_comet_rx_mission.py` at the tt and ss models: 10^5 bits of scrambled data, of data with runs of 64 equal bits, and with sinusoidal jitter at 1 MHz (0.12 UI), 20 MHz (0.1 UI) and 100 kHz (0.3 UI) hold READY with no loss and no relock; a dead channel is found in 134 to 198 ck125 cycles (earlier design); `mission_plus_200ppm_holds_ready` and `mission_minus_200ppm_holds_ready` hold READY on scrambled data at +-200 ppm; `mission_step_plus_2000ppm_no_false_relock` and `mission_step_minus_2000ppm_no_false_relock` see READY dropped and never asserted again (every relock's eye check shut, FAULT 3); the PRBS monitor flags a burst | met; jitter the loop cannot follow goes unreported (listed miss, logic_misses) |
+| T4 READY dropped as soon as the link carried mission data | cdr_mm's `lost` reads the loop, not the pattern (fewer than 8 of 64 words voting, the integral path beyond 1/4 code a cycle, dLev under 8 codes); prbs7_check checks in TRACK, and in READY only with CTRL.prbs_mon set | logic bench, `tb/test_comet_rx_mission.py` at the tt and ss models: 10^5 bits of scrambled data, of data with runs of 64 equal bits, and with sinusoidal jitter at 1 MHz (0.12 UI), 20 MHz (0.1 UI) and 100 kHz (0.3 UI) hold READY with no loss and no relock; a dead channel is found in 145 to 162 ck125 cycles (logic bench on the tree of 0794e31, outside CI); `mission_plus_200ppm_holds_ready` and `mission_minus_200ppm_holds_ready` hold READY on scrambled data at +-200 ppm; `mission_step_plus_2000ppm_no_false_relock` and `mission_step_minus_2000ppm_no_false_relock` see READY dropped and never asserted again (every relock's eye check shut, FAULT 3); the PRBS monitor flags a burst | met; jitter the loop cannot follow goes unreported (listed miss, logic_misses) |
 | T5 the lane was checked at the code of READY, not where the loop settles | training runs 1000 words past READY and takes the code used most over the next 2000 words, with the thresholds then; the lane runs there | model and lane benches print the READY and settled codes and the settled phase (CI run of 589267a: settled code 11 / 10 / 14, settled phase less best-eye phase -7.9 / +5.5 / -6.9 ps; datasheet) | met; the settled phase is now judged against the centre of the model's 1e-12 bathtub with the trained bias (W1, X1) |
 | T6 the error-rate figure is not shown to converge | not built | | pending review_trained_lane |
-| T7 the flow's setup misses were mostly the platform's adder map | `ADDER_MAP_FILE` empty; ABC on six modules apart; every ck125 register a sum and a decision, the vote tree's second register being the loop's sixth and last budgeted cycle; the gearbox's words straight to enable flops; the ck125 reset synchroniser cleared by rstb | flow bench: setup +0.111 ns at the slow corner, hold +0.115 ns, 0 DRC violations (CI run of eb751af; row flow_setup_slack); docs/notes/flow-setup-attempts.md | met |
+| T7 the flow's setup misses were mostly the platform's adder map | `ADDER_MAP_FILE` empty; ABC on six modules apart; every ck125 register a sum and a decision, the vote tree's second register being the loop's sixth and last budgeted cycle; the gearbox's words straight to enable flops; the ck125 reset synchroniser cleared by rstb | flow bench: setup +0.111 ns at the slow corner, hold +0.115 ns, 0 DRC violations (CI run of eb751af; row flow_setup_slack); docs/notes/flow-setup-attempts.md | met then; with the trained lock point's logic setup is -0.53 ns at the slow Liberty corner (flow bench on the tree of 0794e31 before its commit; pending comet_rx:spec:flow_setup_slack) |
 | T8 the CTLE codes are not adapted by the logic | not built | | pending review_trained_lane |
 | T9 the reset test passed an output that is X through reset | every output port of comet_rx_logic checked for X and Z at every ck250 edge from the assertion of reset until 100 ck125 cycles after release | logic bench `comet_rx_logic.top_reset_defaults_and_registers`; planted fault pi_decode_no_reset (pi_decode's sign and unit registers without reset) fails it in every CI run | met |
 | T10 a stale parameter set can pass its digest | not built | | pending review_trained_lane |
@@ -48,15 +48,15 @@ the whole transistor lane with the logic's codes. Their figures are in the datas
 | T12 the second lane's package is not modelled | not built | | pending review_trained_lane |
 | T13 training_repeat blamed the environment | each training run builds from copies of rtl/ and its parameter set in its own folder and records their sha256 digests beside its codes | four runs of one tree in four folders gave the same codes, phases and digests (docs/notes/training-repeat.md); the earlier differences came from different RTL and parameter files | met |
 | V1 after READY any loss on mission traffic still ended in FAULT | once READY has been reached, a relock goes from ACQUIRE straight back to READY on cdr_mm's lock unless prbs_mon is set | logic bench: a 2 us channel drop on scrambled data relocks straight to READY (one relock, no TRACK, no data error after) at the tt and ss models; `tb/test_bringup_seq.py` sequencer_lock_lost_relocks_then_faults | met |
-| V2 a vote scaled by the word's sum costs dither and latency | sign-sign kept; jitter tolerance measured again with READY holding | `make jtol` at tt: 0.312 / 0.188 / 0.141 / 0.125 / 0.117 / 0.125 UI at 0.1 / 0.25 / 1 / 2.5 / 10 / 20 MHz | partly met: 100 and 250 kHz under their floors (jtol_floors) |
+| V2 a vote scaled by the word's sum costs dither and latency | sign-sign kept; jitter tolerance measured again with READY holding | `make jtol` at tt on the tree of 0794e31 (seed 11, lock point trained): 0.438 / 0.219 / 0.172 / 0.164 / 0.172 / 0.180 UI at 0.1 / 0.25 / 1 / 2.5 / 10 / 20 MHz | partly met: 100 and 250 kHz under their floors (jtol_floors) |
 | V3 one detector bias cannot centre the lock point at every CTLE code pair | a detector bias beside the CTLE codes (CTLE[12:8], quarters of a word sum), trained for 12/12 at -1/2 | settled phase less best-eye phase at the models: -8.3 / +4.6 / -8.3 ps at tt / ss / ff in the training scan (docs/notes/cdr-centre-bias.md); project row cdr_centre (+-20 ps) on the model bench, met in the CI run of 589267a (-7.9 / +5.5 / -6.9 ps) | superseded by X1: the bias is trained by the logic for the CTLE code pair it runs at (CTLE bit 15 says so); other code pairs train their own value, and the CTLE codes themselves are not adapted (T8 not built) |
 | V4 neither proposed way of zeroing the differential for the trim works as stated | each ctle2 tail feeds its own side's dummy through its own switch, so each side's output current is its tail's whatever the dummies' mismatch; the tails and loads were made four times larger in area, so their mismatch learnt in cal is small | offset bench with ctle2 and its mismatch in the loop (offset_design, 6 mV) | run |
 | V5 leaner decks alone cannot bring CI to 150 CPU-minutes | the benches made cheaper (T11, X2), offset_cal deciding on fewer words while far from balance | CI timed on clean clones (README, "Run cost") | met on the first machine: 119.1 CPU-minutes on eight cores (clean clone of 89f60ae); on the second machine 189.3 CPU-minutes on two cores (clean clone of 7e2850a; X2) |
 | V6 a constant-envelope interpolator is impossible with these cells | the envelope still dips; the limiting stage ahead of clkbuf keeps the dip from becoming phase | pi bench `ck_delay_spread_ps` (row clkbuf_delay_spread, at most 5 ps) | run |
 | W8 the planted CTLE fault was no longer caught | ctle1_cs_open retired (X4); the circuit fault is now ctle2_load_long, ctle2's two loads typed l = 195 instead of 19.5, a slip in a value that the row catches with the CTLE unchanged | sign-off faults check: ctle2_load_long fails ctle_boost at 9.01 dB against 12 at ss on the ctle2 with cascodes (the clean chain reads 19.20 dB, b9de420), shown on a copy with `signoff sim` of the ctle bench (7.89 dB against 19.18 on the ctle2 before, when the fault was adopted); docs/notes/fault-ctle1-cs-open-uncaught.md | run (faults check of every CI run) |
-| W1 the row's best-eye phase was defined twice, and at ss it was flat | one reference: `comet.model.centre`, the midpoint of the edges where the model's error rate (RJ 0.02 UI, 2 mV, 12 + 20 mV offset, as model_ber) crosses 1e-12, on a 1 ps grid; comet/lane.py's and comet/model.py's best-phase searches are removed, the parameter sets made again without them; the row, the training's figures, the jitter bench and the datasheet read it | `tests/test_model.py` `test_centre_of_a_triangle_pulse_is_known_in_closed_form` (edges within 0.003 ps of the closed form, symmetric and skewed triangles); model bench figures `centre_ps`, `edge_left_ps`, `edge_right_ps` (9911.6 / 9942.9 / 9890.0 ps at tt / ss / ff, committed sets) | met |
+| W1 the row's best-eye phase was defined twice, and at ss it was flat | one reference: `comet.model.centre`, the midpoint of the edges where the model's error rate (RJ 0.02 UI, 2 mV, 12 + 20 mV offset, as model_ber) crosses 1e-12, on a 1 ps grid; comet/lane.py's and comet/model.py's best-phase searches are removed, the parameter sets made again without them; the row, the training's figures, the jitter bench and the datasheet read it | `tests/test_model.py` `test_centre_of_a_triangle_pulse_is_known_in_closed_form` (edges within 0.003 ps of the closed form, symmetric and skewed triangles); model bench figures `centre_ps`, `edge_left_ps`, `edge_right_ps` (9911.5 / 9942.9 / 9890.0 ps at tt / ss / ff, committed sets) | met |
 | W2 "no single bias centres all corners" did not hold on the committed sets | the bias scanned again against W1's centre: bias 0 settles 104.7 / 72.9 / 84.1 ps early, the fallback -8 at -14.7 / +17.5 / -54.3 ps at tt / ss / ff (quick runs, docs/notes/cdr-centre-bias.md); X1's finding holds, so the bias is trained | the same runs, and the model bench's row cdr_centre on the trained loop | met (by X1's fix) |
-| X1 no single detector bias centres the loop on the 1e-12 centre | rtl/centre_train.sv trains the bias in TRACK on PRBS7 (edge scans with the error slicers at 31 mV, the loop's votes held), keeps it for the CTLE code pair it was found at (CTLE bit 15), falls back to the register's bias without PRBS7, and CTLE bit 14 overrides it; cdr_mm's bias is per data transition | `tb/test_comet_rx_link.py` at tt, ss and ff: `bringup_reaches_ready` (trained, within 20 ps of the centre and 60 ps inside the nearer edge), `centre_fallback_without_prbs7`, `centre_register_override`; model bench rows cdr_centre (+-20 ps) and cdr_margin (>= 60 ps) at tt, ss, ff and in `make crossed` | met at tt / ss / ff in quick runs (+2.5 / +5.2 / +0.4 ps, margins 97 / 80 / 102 ps); the CI figures are in the README |
+| X1 no single detector bias centres the loop on the 1e-12 centre | rtl/centre_train.sv trains the bias in TRACK on PRBS7 (edge scans with the error slicers at 31 mV, the loop's votes held), keeps it for the CTLE code pair it was found at (CTLE bit 15), falls back to the register's bias without PRBS7, and CTLE bit 14 overrides it; cdr_mm's bias is per data transition | `tb/test_comet_rx_link.py` at tt, ss and ff: `bringup_reaches_ready` (trained, within 20 ps of the centre and 60 ps inside the nearer edge), `centre_fallback_without_prbs7`, `centre_register_override`; model bench rows cdr_centre (+-20 ps) and cdr_margin (>= 60 ps) at tt, ss, ff and in `make crossed` | met at tt / ss / ff in the logic bench on the tree of 0794e31 (+1.2 / -13.7 / +3.7 ps, margins 97.8 / 66.6 / 98.5 ps) and at the six crossings (`make crossed` on that tree, +18.7 ps at worst, margins 68.2 ps or more); after restarts at ss the lock settles 28 to 45 ps late (pending centre_after_restart_ss); the CI figures are in the README |
 | W3 the jitter-tolerance misses were the early phase, not the loop's gains | the phase centred by X1's training; the floor's derivation in tb/test_comet_rx_jtol.py starts from the 0.489 UI bathtub at tt | `make jtol` at six frequencies and the logic bench's 100 kHz and 1 MHz points (README, jitter tolerance) | see pending jtol_floors for the points under their floors |
 | X2 the CI budget did not add up | each bench's share and its measured cost stand beside it in signoff/comet_rx.toml; offset_cal decides on one word a step at its high bits (docs/notes/offset-cal-short-steps.md); leaner decks for the offset, pi, thr, lane and model benches; one Icarus build a top in the logic bench; the flow's repair effort; the offset deck's error-slicer thresholds on dac_thr7's output impedance; the two sign-off runs one after the other, and a bench runs no more ngspice runs or flow threads at once than its cores (docs/notes/ci-cost-parallel-load.md) | CI on clean clones, timed on eight and on two cores (README, "Run cost") | first machine, eight cores: 119.1 CPU-minutes, 21.9 minutes (clean clone of 89f60ae); second machine, eight cores: 318.6 CPU-minutes, 48.9 minutes (clean clone of bd70d37, each run's CPU-seconds about doubled by eight runs at once); second machine, two cores with nothing beside them: 189.3 CPU-minutes, 98.2 minutes (clean clone of 7e2850a); met on two cores, with the offset, model and thr benches over their shares (pending offset_share, model_share, thr_share) |
 | X4 no single slip in the CTLE's degeneration can fail ctle_boost | no degeneration slip is planted: ctle1_cs_open is retired with its figures (12.21 dB with ctle1's Cs open, 15.6 dB with ctle2's, 14.0 dB with a switch on the wrong polarity) and ctle2_load_long takes its place; the layout fault frontend_term_via1 (no via1 under the pads' routes onto rx_term's legs) completes the four kinds | faults checks of signoff/comet_rx.toml (ctle2_load_long, pi_unit_q_swapped, cdr_pd_sign, pi_decode_no_reset, offset_cal_majority_logic) and signoff/frontend.toml (frontend_term_via1 fails LVS) | run (every CI run) |
