@@ -75,21 +75,21 @@ and the bias steps by half of it. The bias is now in 1/32 of a vote per data tra
 a long run carries none of it; the first form, per word, pushed the loop through words without
 transitions.
 
-Quick runs of the logic top against the committed parameter sets (seed 11, 2000 words after 1000
-words of READY, outside the benches), settled mean phase less the 1e-12 centre, and the margin from
-the visited phases (mean +- 3 rms) to the nearer 1e-12 edge:
+Quick runs of the logic top as committed in 0794e31 against the committed parameter sets (seed 11,
+2000 words after 1000 words of READY, outside the benches), settled mean phase less the 1e-12
+centre, and the margin from the visited phases (mean +- 3 rms) to the nearer 1e-12 edge:
 
 | corner | 0 ppm | +200 ppm | -200 ppm | trained bias (0 ppm) | margin (0 ppm) |
 |---|---|---|---|---|---|
-| tt | +2.5 ps | -11.4 ps | -15.5 ps | -12 | 97.0 ps |
-| ss | +5.2 ps | +2.4 ps | +4.8 ps | -6 | 79.5 ps |
-| ff | +0.4 ps | -20.6 ps | -2.0 ps | -18 | 101.9 ps |
+| tt | +3.2 ps | -13.6 ps | +19.9 ps | -11 | 94.8 ps |
+| ss | -11.5 ps | +15.0 ps | +4.5 ps | -1 | 70.0 ps |
+| ff | +3.2 ps | +5.2 ps | -1.6 ps | -20 | 102.4 ps |
 
-The trained bias runs from -4 to -19 over the corners and offsets, which no constant could cover.
+The trained bias runs from -1 to -20 over the corners and offsets, which no constant could cover.
 The estimate's noise is about a code (15.6 ps) from one search to the next: the edges are whole
-codes and are counted over 64 words, so a run can settle 15 to 20 ps from the centre, as ff did at
-+200 ppm. The row cdr_centre reads the 0 ppm training of the model bench; the margin row cdr_margin
-reads the same window.
+codes and are counted over 64 words, so a run can settle 15 to 20 ps from the centre, as tt did at
+-200 ppm. The model bench of the CI run of 0794e31 read -14.4 / -11.7 / +5.3 ps (row cdr_centre)
+and margins of 76.0 / 72.0 / 100.8 ps (row cdr_margin) at tt / ss / ff.
 
 With the training skipped (CTLE bit 14, the same quick runs), a bias of 0 settles 104.7 / 72.9 /
 84.1 ps before the centre at tt / ss / ff, and the register's fallback of -8 settles -14.7 / +17.5 /

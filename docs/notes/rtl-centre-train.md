@@ -51,6 +51,11 @@ cdr_mm's proportional step, and then kept there by the stepped bias. Holding the
 the whole training was tried and taken out: at +-200 ppm the frequency learned by then was not
 close enough, and ss settled 71.6 ps early at +200 ppm.
 
+**Still open.** With both, the eight restarts' settled codes agree within a code and the test
+passes, but at ss they settle 28 to 45 ps after the centre: the searches read symmetric edges in
+interpolator codes, whose steps run from 6.3 to 19.6 ps there, and the lock wanders over the flat
+pulse's weak balance (pending centre_after_restart_ss).
+
 ## An eye check passed on a slipping phase
 
 **Seen.** The mission test `mission_step_plus_2000ppm_no_false_relock` at tt: after the step, one
