@@ -212,10 +212,14 @@ def ring(cell, pol, xi0, yi0, xi1, yi1, tw=0.5, top=True):
     imp = PSDM if pol == "n" else NSDM
     for s in sides:
         box(cell, TAP, *s)
-    box(cell, imp, xo0 - 0.125, yo0 - 0.125, xo1 + 0.125, yi0 - 0.135)
-    box(cell, imp, xo0 - 0.125, yi1 + 0.135, xo1 + 0.125, yo1 + 0.125)
-    box(cell, imp, xo0 - 0.125, yi0 - 0.135, xi0 - 0.135, yi1 + 0.135)
-    box(cell, imp, xi1 + 0.135, yi0 - 0.135, xo1 + 0.125, yi1 + 0.135)
+    # implant over the whole tap, 0.125 past it outside (n/psdm.5b); inside, to half the 0.27
+    # tap-to-diffusion gap, where it butts the device's own implant (finger_array), but on the top
+    # (gate-tie) side 0.125 only: the bar's poly contacts stand 0.24 off the tap, and a p+ ring's
+    # implant keeps 0.11 from them (licon.9)
+    box(cell, imp, xo0 - 0.125, yo0 - 0.125, xo1 + 0.125, yi0 + 0.135)
+    box(cell, imp, xo0 - 0.125, yi1 - 0.125, xo1 + 0.125, yo1 + 0.125)
+    box(cell, imp, xo0 - 0.125, yi0 + 0.135, xi0 + 0.135, yi1 - 0.125)
+    box(cell, imp, xi1 - 0.135, yi0 + 0.135, xo1 + 0.125, yi1 - 0.125)
     c = (tw - 0.17) / 2
     # licons: horizontal sides end to end, vertical sides between them
     fill_cuts(cell, LICON, xo0 + c, yo0 + c, xo1 - c, yi0 - c)
