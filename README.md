@@ -151,8 +151,9 @@ Each bench's share and its measured cost stand beside it in `signoff/comet_rx.to
 | 235504e, two cores, nothing beside it | second | 104.7 min | 205.8 CPU-minutes |
 | 7e2850a, two cores, nothing beside it | second | 98.2 min | 189.3 CPU-minutes (11,256.0 s user + 101.6 s system) |
 | 0794e31, two cores, nothing beside it | second | **64.2 min** | **123.9 CPU-minutes** (7,340.6 s user + 92.8 s system) |
+| f805318, two cores, nothing beside it | a KVM guest, Xeon at 2.0 GHz | **139.4 min** | **265.3 CPU-minutes** (15,772.5 s user + 146.5 s system) |
 
-All six exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS. On the second machine a
+All seven exited 0 with comet_rx SIGNOFF OPEN and frontend SIGNOFF PASS. On the second machine a
 run's CPU-seconds grow with the runs beside it (about 2.1 times with eight at once, 1.3 times with
 four on two cores; design note "CI's cost follows the parallel load"), so the eight-core figure of
 bd70d37 overstates what a two-core machine pays. 235504e put the offset deck's error-slicer
@@ -161,6 +162,13 @@ thresholds on dac_thr7's output impedance and ran the two configurations one aft
 7e2850a was not run on eight cores. 0794e31 ran on the same two cores with nothing beside it and
 took a third less than 7e2850a; its logic bench runs the training in every bring-up (about 16
 minutes of its folder's span against the share of 15).
+f805318 ran the same checks to the same worst-case figures as 0794e31 (its change is the front end's
+implant and the parameter sets' digest) on a KVM guest with Xeon cores at 2.0 GHz, where it took over
+CI's 120 minutes and 200 CPU-minutes: there the measuring decks of the tt parameter set, alone on one
+core, took 362 CPU-s against the 160 recorded when the set was made before (comet/params/tt.json of
+5b8eecb), so that machine does less than half the work a CPU-second (pending ci_budget). Its clone
+stood outside the project's folder, so its lock check had no ../shared/lock (N/A); `signoff lock` in
+the project's folder passed.
 
 Per bench in the run of 7e2850a, from the run folders' times (each run had a core to itself):
 
