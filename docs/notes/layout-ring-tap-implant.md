@@ -4,7 +4,7 @@
 nsdm nor psdm: 13 rings (both pads' clamps, the rail clamp's four rows and its trigger inverters' five
 transistors), 140.7 um2 of tap in all. The kit's rule that diffusion and tap lie under n+ or p+ select
 flags it; the sign-off's DRC of the front end (the kit's KLayout deck and Magic's full rules) passed
-it, and LVS and extraction were not changed by it.
+it.
 
 **Cause.** `ring()` in `layout/frontend.py` stopped each side's implant 0.135 um short of the tap's
 inner edge, where `finger_array` meant it to reach 0.135 um past it, to half the 0.27 um tap-to-
