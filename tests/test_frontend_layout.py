@@ -1,6 +1,7 @@
 """The drawn front end (layout/frontend.py): every diffusion and tap lies under n+ or p+ select
-(nsdm or psdm), the kit's rule that the sign-off's DRC runs of the front end do not flag (neither the
-kit's KLayout deck nor Magic's rules check it)."""
+(nsdm or psdm), a kit rule that the sign-off's DRC of the front end does not flag: the kit's KLayout
+deck has no such rule, and Magic, reading the GDS, gives tap without an implant the type of the
+implanted tap beside it."""
 import importlib.util
 from pathlib import Path
 

@@ -308,16 +308,16 @@ cdr_centre at four crossings (+57.6, -53.5, +37.2 and -51.5 ps against 20 ps).
 guard ring, drains under a met3 pad plate), the rail clamp (high-Vt PMOS, 320 x 25 um at L 0.25, with
 its two-inverter trigger, res_high_po and MIM) and rx_term (four-head legs, divider under its MIM);
 76 x 268 um. Its own configuration `signoff/frontend.toml` passes: DRC in the kit's KLayout deck and
-Magic's full rules, LVS (netgen), capacitance-only extraction, and its row pad_capacitance (106.8 fF
-at ss, extracted). Every diffusion and tap lies under nsdm or psdm, a kit rule that neither deck
-checks; `tests/test_frontend_layout.py` does (docs/notes/layout-ring-tap-implant.md). Bond pads sit
-beside the left edge at a 62 um pitch (the benches keep 100 fF a bond pad); the pad nets end at
-ctle1's input pins on the right edge. The metal in the ESD paths is sized for 1.33 A (2 kV HBM) at
-0.2 A per um2 of cross-section (a design figure; the kit gives no ESD current rule). The HBM figures
-above take each conducting junction's series resistance from this drawing with the kit's
-low-injection sheet values, an upper bound (no conductivity modulation or snapback in the kit's
-models): far above the reference article's 4 V bar for thin-oxide inputs, and no rating is claimed
-(pending esd_hbm_series_bound).
+Magic's full rules, LVS (netgen), capacitance-only extraction, and its row pad_capacitance (107.0 fF
+at ss, extracted; CI run of f805318). Every diffusion and tap lies under nsdm or psdm, a kit rule
+that neither deck checks; `tests/test_frontend_layout.py` does
+(docs/notes/layout-ring-tap-implant.md). Bond pads sit beside the left edge at a 62 um pitch (the
+benches keep 100 fF a bond pad); the pad nets end at ctle1's input pins on the right edge. The metal
+in the ESD paths is sized for 1.33 A (2 kV HBM) at 0.2 A per um2 of cross-section (a design figure;
+the kit gives no ESD current rule). The HBM figures above take each conducting junction's series
+resistance from this drawing with the kit's low-injection sheet values, an upper bound (no
+conductivity modulation or snapback in the kit's models): far above the reference article's 4 V bar
+for thin-oxide inputs, and no rating is claimed (pending esd_hbm_series_bound).
 
 ![front end layout](plots/frontend_layout.png)
 
